@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CORNER ?= tt
+MODE ?= ilcm
+N ?= 8
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all loop test pytest signoff plots clean
+
+all: logic-cosim
+
+include mk/logic.mk
+
+# CLOSED LOOP
+loop: logic-cosim
+	$(PYTHON) -m analysis.loop --corner $(CORNER) --mode $(MODE) --n $(N)
+
+# PLOTS
+plots:
+	$(PYTHON) -m analysis.plot_lock build/loop/tt doc/lock_transient.png
+
+# TESTS AND SIGN-OFF
+test: logic-cosim
+	@status=0; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,326 @@
+from typing import NamedTuple
+
+import numpy as np
+
+# INPUT CHECKS
+
+
+def _vector(name: str, values) -> np.ndarray:
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds non-finite values")
+    return array
+
+
+def _scalar(name: str, value) -> float:
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} is not finite")
+    return number
+
+
+def _positive(name: str, value) -> float:
+    number = _scalar(name, value)
+    if number <= 0:
+        raise ValueError(f"{name} must be positive")
+    return number
+
+
+def _count(name: str, value, minimum: int) -> int:
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} must be an integer")
+    if value < minimum:
+        raise ValueError(f"{name} must be at least {minimum}")
+    return int(value)
+
+
+def _waveform(t, v) -> tuple[np.ndarray, np.ndarray]:
+    # Repeated time points are accepted, since a simulator may write one at a
+    # breakpoint. Time running backwards is not.
+    t = _vector("t", t)
+    v = _vector("v", v)
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} points, v has {v.size}")
+    if t.size < 2:
+        raise ValueError("waveform needs at least two points")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise ValueError("t is not monotonic")
+    return t, v
+
+
+def _edges(name: str, edges, minimum: int = 1) -> np.ndarray:
+    edges = _vector(name, edges)
+    if edges.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} edges, has {edges.size}")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return edges
+
+
+def _window(t: np.ndarray, t_start, t_stop) -> tuple[float, float]:
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    if t_stop <= t_start:
+        raise ValueError("t_stop must be after t_start")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s is outside the waveform")
+    return t_start, t_stop
+
+
+def _wrap(delta, period: float):
+    return (np.asarray(delta) + period / 2) % period - period / 2
+
+
+# EDGES AND FREQUENCY
+
+
+def crossings(t, v, level: float, direction: str) -> np.ndarray:
+    """Times at which v crosses level in the given direction ('rise' or 'fall'), interpolated linearly."""
+    t, v = _waveform(t, v)
+    level = _scalar("level", level)
+    above = v >= level
+    if direction == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    elif direction == "fall":
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    else:
+        raise ValueError(f"direction must be 'rise' or 'fall', not {direction!r}")
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+class PeriodStats(NamedTuple):
+    mean: float  # s
+    std: float  # s
+    minimum: float  # s
+    maximum: float  # s
+    count: int  # periods
+
+
+def period_stats(t, v, level: float) -> PeriodStats:
+    """Statistics of the periods between successive rising crossings of level."""
+    rising = crossings(t, v, level, "rise")
+    if rising.size < 2:
+        raise ValueError(f"{rising.size} rising crossings of {level:g}, need two for a period")
+    periods = np.diff(rising)
+    return PeriodStats(float(periods.mean()), float(periods.std()), float(periods.min()),
+                       float(periods.max()), int(periods.size))
+
+
+def frequency(t, v, level: float) -> float:
+    """Mean frequency in Hz from the first to the last rising crossing of level."""
+    return 1.0 / period_stats(t, v, level).mean
+
+
+def delays_to_next(ref_edges, edges) -> np.ndarray:
+    """For each reference edge, the time to the first edge at or after it."""
+    ref_edges = _edges("ref_edges", ref_edges)
+    edges = _edges("edges", edges)
+    index = np.searchsorted(edges, ref_edges, side="left")
+    if index[-1] >= edges.size:
+        raise ValueError("a reference edge has no following edge")
+    return edges[index] - ref_edges
+
+
+# LOCK FIGURES
+
+
+def lock_drift_ps(ref_edges, ph0_rising, last: int = 10) -> float:
+    """Peak-to-peak spread in ps of the delay from each of the last reference edges to the next rising ph0."""
+    last = _count("last", last, 2)
+    ref_edges = _edges("ref_edges", ref_edges)
+    ph0_rising = _edges("ph0_rising", ph0_rising, 2)
+
+    # Reference edges after the last ph0 edge have no delay yet and are dropped.
+    usable = ref_edges[ref_edges <= ph0_rising[-1]]
+    if usable.size < last:
+        raise ValueError(f"{usable.size} reference edges with a following ph0 edge, need {last}")
+    usable = usable[-last:]
+    delays = delays_to_next(usable, ph0_rising)
+
+    # The delay wraps at one ring period when ph0 sits close to the reference
+    # edge, so the spread is the shortest arc of the ring period that holds
+    # every delay. Away from the wrap this is the plain peak-to-peak value.
+    window = ph0_rising[(ph0_rising >= usable[0]) & (ph0_rising <= usable[-1] + delays[-1])]
+    if window.size < 2:
+        raise ValueError("fewer than two ph0 edges over the last reference cycles")
+    period = float(np.median(np.diff(window)))
+    phases = np.sort(delays % period)
+    gaps = np.append(np.diff(phases), phases[0] + period - phases[-1])
+    return float((period - gaps.max()) * 1e12)
+
+
+def phase_errors(inj_times, crossing_times, period: float) -> np.ndarray:
+    """Signed error in s of the nearest stage-0 crossing to each injection instant, wrapped to +-period/2."""
+    inj_times = _vector("inj_times", inj_times)
+    crossing_times = _edges("crossing_times", crossing_times)
+    period = _positive("period", period)
+
+    # Positive means the ring is late, its crossing comes after the instant.
+    index = np.searchsorted(crossing_times, inj_times)
+    before = crossing_times[np.clip(index - 1, 0, crossing_times.size - 1)] - inj_times
+    after = crossing_times[np.clip(index, 0, crossing_times.size - 1)] - inj_times
+    nearest = np.where(np.abs(before) < np.abs(after), before, after)
+    if np.any(np.abs(nearest) > period):
+        raise ValueError("an injection instant has no crossing within one period")
+    return _wrap(nearest, period)
+
+
+def start_error_ps(inj_time: float, crossing_times, count: int = 8) -> tuple[float, float]:
+    """Phase error in ps at the first injection instant as (magnitude, signed).
+
+    The free-running crossings before the instant set the period and phase,
+    which are extrapolated to the instant and wrapped to half that period.
+    Positive means the ring is late.
+    """
+    inj_time = _scalar("inj_time", inj_time)
+    crossing_times = _edges("crossing_times", crossing_times)
+    count = _count("count", count, 2)
+
+    free_running = crossing_times[crossing_times < inj_time][-count:]
+    if free_running.size < 2:
+        raise ValueError("fewer than two crossings before the injection instant")
+    period = (free_running[-1] - free_running[0]) / (free_running.size - 1)
+    signed = float(_wrap(free_running[-1] - inj_time, period)) * 1e12
+    return abs(signed), signed
+
+
+def count_error(ref_edges, ring_rising, n: int, last: int = 10) -> int:
+    """Largest |rising ring edges in [ref_k, ref_k+1) minus n| over the last complete reference periods."""
+    n = _count("n", n, 1)
+    last = _count("last", last, 1)
+    ref_edges = _edges("ref_edges", ref_edges, last + 1)
+    ring_rising = _edges("ring_rising", ring_rising)
+
+    bounds = ref_edges[-(last + 1):]
+    counts = np.diff(np.searchsorted(ring_rising, bounds, side="left"))
+    return int(np.max(np.abs(counts - n)))
+
+
+def correction_sign(errors, first: int = 5, track=None, balance: float | None = None,
+                    overshoot: float = 0.2) -> int:
+    """1 when the first corrections oppose the starting phase error, else -1.
+
+    errors[0] is the signed error at the first reference edge. The phase rule
+    holds when each of errors[1..first], taken in the starting sign and as a
+    fraction of the starting magnitude, lies in (-overshoot, 1): every one is
+    smaller than the start on its side, and none has crossed zero by more than
+    the overshoot fraction. With track (vc1 at the reference edges) and
+    balance (vc1 where the free-running ring runs at N times the reference),
+    vc1 must also end closer to balance than it started.
+    """
+    first = _count("first", first, 1)
+    errors = _vector("errors", errors)
+    overshoot = _scalar("overshoot", overshoot)
+    if not 0 <= overshoot < 1:
+        raise ValueError("overshoot must be in [0, 1)")
+    if errors.size < first + 1:
+        raise ValueError(f"{errors.size} errors, need {first + 1}")
+    if errors[0] == 0:
+        raise ValueError("starting error is zero, no correction to judge")
+
+    relative = errors[1:first + 1] * np.sign(errors[0]) / abs(errors[0])
+    holds = bool(np.all((relative < 1) & (relative > -overshoot)))
+
+    if (track is None) != (balance is None):
+        raise ValueError("track and balance go together")
+    if track is not None:
+        track = _vector("track", track)
+        balance = _scalar("balance", balance)
+        if track.size < 2:
+            raise ValueError("track needs at least two samples")
+        holds = holds and abs(track[-1] - balance) < abs(track[0] - balance)
+
+    return 1 if holds else -1
+
+
+# POWER AND SPUR
+
+
+def power_mw(t, v, i, t_start: float, t_stop: float) -> float:
+    """Mean of v*i in mW over the window, trapezoidal on the simulator's own time grid."""
+    t, v = _waveform(t, v)
+    i = _vector("i", i)
+    if i.size != t.size:
+        raise ValueError(f"t has {t.size} points, i has {i.size}")
+    t_start, t_stop = _window(t, t_start, t_stop)
+
+    inside = (t > t_start) & (t < t_stop)
+    grid = np.concatenate(([t_start], t[inside], [t_stop]))
+    voltage = np.interp(grid, t, v)
+    current = np.interp(grid, t, i)
+    power = np.trapezoid(voltage * current, grid) / (t_stop - t_start)
+    if power <= 0:
+        raise ValueError(f"mean power {power:g} W is not positive, check the current sign")
+    return float(power * 1e3)
+
+
+def spur_dbc(t, v, f_carrier: float, f_offset: float, t_start: float, t_stop: float,
+             oversample: int = 128) -> float:
+    """Larger of the sidebands at f_carrier +- f_offset relative to the carrier, in dBc.
+
+    The window must hold whole periods of both the carrier and the offset, so
+    that every tone sits on an exact bin of a rectangular-window FFT.
+    """
+    t, v = _waveform(t, v)
+    f_carrier = _positive("f_carrier", f_carrier)
+    f_offset = _positive("f_offset", f_offset)
+    oversample = _count("oversample", oversample, 4)
+    t_start, t_stop = _window(t, t_start, t_stop)
+    duration = t_stop - t_start
+
+    # BINS
+    tolerance = 1e-3  # cycles over the window
+    carrier_cycles = f_carrier * duration
+    offset_cycles = f_offset * duration
+    carrier_bin = int(round(carrier_cycles))
+    offset_bin = int(round(offset_cycles))
+    if offset_bin < 1 or abs(offset_cycles - offset_bin) > tolerance:
+        raise ValueError(f"window holds {offset_cycles:.4f} offset periods, not a whole number")
+    if abs(carrier_cycles - carrier_bin) > tolerance:
+        raise ValueError(f"window holds {carrier_cycles:.4f} carrier periods, not a whole number")
+    if offset_bin >= carrier_bin:
+        raise ValueError("offset must be below the carrier")
+
+    # SPECTRUM
+    # The sample rate is set well above the carrier because the harmonics of a
+    # square clock fold back onto exact bins and would pose as sidebands.
+    points = carrier_bin * oversample
+    grid = t_start + np.arange(points) * (duration / points)
+    samples = np.interp(grid, t, v)
+    samples = samples - samples.mean()
+    amplitude = np.abs(np.fft.rfft(samples)) * 2 / points
+
+    carrier = amplitude[carrier_bin]
+    if carrier == 0 or carrier < amplitude[1:].max() * (1 - 1e-9):
+        raise ValueError(f"carrier bin at {f_carrier:g} Hz is empty or not the strongest tone")
+    sideband = max(amplitude[carrier_bin - offset_bin], amplitude[carrier_bin + offset_bin])
+    with np.errstate(divide="ignore"):
+        return float(20 * np.log10(sideband / carrier))
+
+
+# WORST CASE
+
+
+def worst(values, sense: str) -> float:
+    """The worst of values: the largest for sense 'max' (an upper limit), the smallest for 'min'."""
+    values = _vector("values", values)
+    if sense == "max":
+        return float(values.max())
+    if sense == "min":
+        return float(values.min())
+    raise ValueError(f"sense must be 'max' or 'min', not {sense!r}")

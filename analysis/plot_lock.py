@@ -1,0 +1,80 @@
+"""Lock transient plot: vctrl and phase error of the injection and PLL runs of one loop bench run."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from analysis import measure, rawfile  # noqa: E402
+
+FREF = 100e6
+
+
+def phase_error_ilcm(data, vdd, start, period):
+    t = data["time"]
+    samp = measure.crossings(t, data["v(xtop.samp)"], vdd / 2, "rise")
+    samp = samp[samp > start]
+    crossings = measure.crossings(t, data["v(xtop.p0)"] - data["v(xtop.n0)"], 0.0, "rise")
+    return samp, measure.phase_errors(samp, crossings, period)
+
+
+def phase_error_pll(data, vdd, start):
+    t = data["time"]
+    refclk = measure.crossings(t, data["v(xtop.refclk)"], vdd / 2, "rise")
+    refclk = refclk[refclk > start]
+    div = measure.crossings(t, data["v(xtop.div)"], vdd / 2, "rise")
+    return refclk, measure.phase_errors(refclk, div, 1 / FREF)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path, help="the loop bench's run folder, holding ilcm/ and pll/")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--n", type=int, default=8)
+    parser.add_argument("--start", type=float, default=15e-9, help="first loop edge after the configuration edges")
+    args = parser.parse_args(argv)
+
+    runs = {name: rawfile.read(args.folder / name / "out.raw") for name in ("ilcm", "pll")}
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5), sharex="col")
+
+    # INJECTION RUN
+    data = runs["ilcm"]
+    t = data["time"] * 1e6
+    axes[0, 0].plot(t, data["v(xtop.vctrl)"] * 1e3, lw=0.6, label="vctrl")
+    axes[0, 0].plot(t, data["v(xtop.vc1)"] * 1e3, lw=1.0, label="vc1")
+    axes[0, 0].set_ylabel("mV")
+    axes[0, 0].set_title(f"Injection with tracking, N = {args.n}")
+    axes[0, 0].legend(fontsize=7)
+    edges, errors = phase_error_ilcm(data, args.vdd, args.start, 1 / (args.n * FREF))
+    axes[1, 0].plot(edges * 1e6, errors * 1e12, "o-", ms=2, lw=0.8)
+    axes[1, 0].set_ylabel("stage 0 crossing to samp (ps)")
+    axes[1, 0].set_xlabel("time (us)")
+
+    # PLL RUN
+    data = runs["pll"]
+    t = data["time"] * 1e6
+    axes[0, 1].plot(t, data["v(xtop.vctrl)"] * 1e3, lw=0.6, label="vctrl")
+    axes[0, 1].plot(t, data["v(xtop.vc1)"] * 1e3, lw=1.0, label="vc1")
+    axes[0, 1].set_title("PLL, 200 ps reference step")
+    axes[0, 1].legend(fontsize=7)
+    edges, errors = phase_error_pll(data, args.vdd, args.start)
+    axes[1, 1].plot(edges * 1e6, errors * 1e12, "o-", ms=2, lw=0.8)
+    axes[1, 1].set_ylabel("div to refclk (ps)")
+    axes[1, 1].set_xlabel("time (us)")
+
+    for axis in axes.flat:
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=7)
+    figure.tight_layout()
+    figure.savefig(args.output, dpi=90)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

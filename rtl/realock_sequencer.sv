@@ -1,0 +1,422 @@
+// Start-up sequencer, band search and lock detector of the clock multiplier.
+module realock_sequencer #(
+  parameter int COUNT_WIDTH     = 10,
+  parameter int BIAS_CYCLES     = 100,
+  parameter int PRESET_CYCLES   = 255,
+  parameter int SETTLE_CYCLES   = 16,
+  parameter int MAX_WINDOWS     = 8,
+  parameter int BALANCE_LIMIT   = 32,
+  parameter int ONE_SIDED_LIMIT = 4096,
+  parameter int INJ_ATTEMPTS    = 3
+) (
+  input  logic                   clk,
+  input  logic                   rst_n,
+  input  logic                   enable,
+  input  logic [1:0]             mode,
+  input  logic                   override_en,
+  input  logic [2:0]             override_band,
+  input  logic                   restart,
+  input  logic [COUNT_WIDTH-1:0] div_count,
+  input  logic                   error_early,
+  output logic [3:0]             state_code,
+  output logic [2:0]             band,
+  output logic                   inj_en,
+  output logic                   pfd_en,
+  output logic                   lowcur,
+  output logic                   preset,
+  output logic                   kick,
+  output logic                   track_on,
+  output logic                   lock,
+  output logic                   cal_fail,
+  output logic                   pll_mode,
+  output logic [7:0]             loss_count
+);
+
+  typedef enum logic [3:0] {
+    IDLE        = 4'd0,
+    RESET       = 4'd1,
+    BIAS_WAIT   = 4'd2,
+    BAND_SEARCH = 4'd3,
+    PLL_ACQ     = 4'd4,
+    INJ_ON      = 4'd5,
+    LOCKED      = 4'd6,
+    PLL_LOCKED  = 4'd7,
+    CAL_FAIL    = 4'd8
+  } state_t;
+
+  localparam logic [1:0] MODE_AUTO = 2'd0;
+  localparam logic [1:0] MODE_PLL  = 2'd1;
+  localparam logic [1:0] MODE_INJ  = 2'd2;
+
+  // One divided edge per reference cycle over a 64-cycle window
+  localparam logic [COUNT_WIDTH-1:0] TARGET = COUNT_WIDTH'(64);
+
+  localparam int RUN_WIDTH = $clog2(ONE_SIDED_LIMIT + 2);
+
+  localparam logic signed [7:0] BALANCE_MAX = 8'(BALANCE_LIMIT);
+
+  state_t                 state;
+  state_t                 state_next;
+  logic [1:0]             mode_now;
+  logic [1:0]             mode_active;
+  logic [7:0]             timer;
+  logic [7:0]             settle_limit;
+
+  logic [5:0]             window_cycle;
+  logic [COUNT_WIDTH-1:0] window_base;
+  logic [COUNT_WIDTH-1:0] window_count;
+  logic                   window_end;
+  logic                   window_good;
+  logic                   window_restart;
+  logic [2:0]             windows_seen;
+  logic                   good_seen;
+
+  logic signed [7:0]      balance;
+  logic signed [7:0]      balance_now;
+  logic                   balanced;
+  logic [RUN_WIDTH-1:0]   run_length;
+  logic                   last_error;
+  logic                   one_sided;
+
+  logic [1:0]             search_step;
+  logic [1:0]             search_step_next;
+  logic                   settling;
+  logic                   settling_next;
+  logic [2:0]             band_trial;
+  logic [2:0]             band_trial_next;
+  logic [2:0]             band_t3;
+  logic [2:0]             band_t3_next;
+  logic [COUNT_WIDTH-1:0] count_t3;
+  logic [COUNT_WIDTH-1:0] count_t3_next;
+  logic [2:0]             band_result;
+  logic [2:0]             band_result_next;
+  logic                   search_failed;
+  logic                   search_failed_next;
+  logic                   count_high;
+  logic                   trial_msb;
+  logic [COUNT_WIDTH-1:0] error_now;
+  logic [COUNT_WIDTH-1:0] error_t3;
+  logic [COUNT_WIDTH-1:0] step_size;
+  logic [COUNT_WIDTH-1:0] nearest_error;
+  logic                   neighbour_nearer;
+  logic                   search_miss;
+
+  logic [1:0]             inj_failures;
+  logic [1:0]             inj_failures_next;
+  logic                   give_up;
+  logic                   give_up_next;
+  logic                   cal_fail_next;
+  logic [7:0]             loss_next;
+
+  logic                   restart_taken;
+  logic                   search_retry;
+  logic                   search_start;
+  logic                   settle_done;
+  logic                   step_done;
+  logic                   enter;
+
+  assign mode_now = (mode == 2'd3) ? MODE_AUTO : mode;
+
+  // WINDOW COUNT
+  assign window_count = div_count - window_base;
+  assign window_end   = (window_cycle == 6'd63);
+  assign window_good  = (window_count == TARGET);
+
+  // ERROR SIGN STATISTICS
+  assign balance_now = balance + (error_early ? 8'sd1 : -8'sd1);
+  assign balanced    = (balance_now <= BALANCE_MAX) && (balance_now >= -BALANCE_MAX);
+  assign one_sided   = (run_length > RUN_WIDTH'(ONE_SIDED_LIMIT));
+
+  // BAND SEARCH ARITHMETIC
+  assign count_high       = (window_count >= TARGET);
+  assign trial_msb        = band_trial[2];
+  assign error_now        = count_high ? window_count - TARGET : TARGET - window_count;
+  assign error_t3         = (count_t3 >= TARGET) ? count_t3 - TARGET : TARGET - count_t3;
+  assign step_size        = (count_t3 >= window_count) ? count_t3 - window_count : window_count - count_t3;
+  assign neighbour_nearer = (error_now < error_t3);
+  assign nearest_error    = neighbour_nearer ? error_now : error_t3;
+  assign search_miss      = ({nearest_error, 1'b0} > {1'b0, step_size});
+  assign settle_limit     = (search_step == 2'd0) ? 8'(PRESET_CYCLES) : 8'(SETTLE_CYCLES);
+
+  // NEXT STATE
+  always_comb begin
+    state_next         = state;
+    restart_taken      = 1'b0;
+    search_retry       = 1'b0;
+    settle_done        = 1'b0;
+    step_done          = 1'b0;
+    search_step_next   = search_step;
+    settling_next      = settling;
+    band_trial_next    = band_trial;
+    band_t3_next       = band_t3;
+    count_t3_next      = count_t3;
+    band_result_next   = band_result;
+    search_failed_next = search_failed;
+    inj_failures_next  = inj_failures;
+    give_up_next       = give_up;
+    cal_fail_next      = cal_fail;
+    loss_next          = loss_count;
+
+    if (!enable) begin
+      state_next = IDLE;
+    end else if (state == IDLE) begin
+      case (mode_now)
+        MODE_PLL: state_next = PLL_ACQ;
+        MODE_INJ: state_next = INJ_ON;
+        default:  state_next = RESET;
+      endcase
+    end else if (mode_now != mode_active) begin
+      state_next = IDLE;
+    end else if (restart && !(mode_now == MODE_AUTO && (state == RESET || state == BIAS_WAIT))) begin
+      restart_taken = 1'b1;
+      case (mode_now)
+        MODE_PLL: state_next = PLL_ACQ;
+        MODE_INJ: state_next = INJ_ON;
+        default:  state_next = BAND_SEARCH;
+      endcase
+    end else begin
+      case (state)
+        RESET: state_next = BIAS_WAIT;
+
+        BIAS_WAIT:
+          if (timer == 8'(BIAS_CYCLES - 1))
+            state_next = BAND_SEARCH;
+
+        BAND_SEARCH: begin
+          if (override_en) begin
+            if (timer == 8'(PRESET_CYCLES - 1))
+              state_next = PLL_ACQ;
+          end else if (settling) begin
+            if (timer == settle_limit - 8'd1) begin
+              settling_next = 1'b0;
+              settle_done   = 1'b1;
+            end
+          end else if (window_end) begin
+            step_done     = 1'b1;
+            settling_next = 1'b1;
+            case (search_step)
+              2'd0: begin
+                band_trial_next  = {count_high, 2'b10};
+                search_step_next = 2'd1;
+              end
+              2'd1: begin
+                band_trial_next  = {trial_msb, count_high, 1'b1};
+                search_step_next = 2'd2;
+              end
+              2'd2: begin
+                band_t3_next  = band_trial;
+                count_t3_next = window_count;
+                if (window_good) begin
+                  band_result_next   = band_trial;
+                  search_failed_next = 1'b0;
+                  state_next         = PLL_ACQ;
+                end else begin
+                  // Neighbour on the side of the error. Past the slowest band
+                  // band 6 is counted instead, which still gives the band step.
+                  search_step_next = 2'd3;
+                  if (!count_high)
+                    band_trial_next = band_trial - 3'd1;
+                  else if (band_trial == 3'd7)
+                    band_trial_next = 3'd6;
+                  else
+                    band_trial_next = band_trial + 3'd1;
+                end
+              end
+              default: begin
+                band_result_next = neighbour_nearer ? band_trial : band_t3;
+                if (search_miss) begin
+                  if (search_failed) begin
+                    cal_fail_next = 1'b1;
+                    state_next    = CAL_FAIL;
+                  end else begin
+                    search_failed_next = 1'b1;
+                    search_retry       = 1'b1;
+                  end
+                end else begin
+                  search_failed_next = 1'b0;
+                  state_next         = PLL_ACQ;
+                end
+              end
+            endcase
+          end
+        end
+
+        PLL_ACQ:
+          if (window_end) begin
+            if (window_good && good_seen) begin
+              if (mode_now == MODE_PLL || give_up)
+                state_next = PLL_LOCKED;
+              else
+                state_next = INJ_ON;
+            end else if (windows_seen == 3'(MAX_WINDOWS - 1) && mode_now == MODE_AUTO)
+              state_next = BAND_SEARCH;
+          end
+
+        INJ_ON:
+          if (window_end) begin
+            if (window_good && balanced) begin
+              state_next        = LOCKED;
+              inj_failures_next = 2'd0;
+            end else if (windows_seen == 3'(MAX_WINDOWS - 1) && mode_now == MODE_AUTO) begin
+              state_next = PLL_ACQ;
+              if (inj_failures == 2'(INJ_ATTEMPTS - 1))
+                give_up_next = 1'b1;
+              else
+                inj_failures_next = inj_failures + 2'd1;
+            end
+          end
+
+        LOCKED:
+          if ((window_end && !window_good) || one_sided) begin
+            if (mode_now == MODE_INJ)
+              state_next = INJ_ON;
+            else
+              state_next = PLL_ACQ;
+            if (loss_count != 8'hFF)
+              loss_next = loss_count + 8'd1;
+          end
+
+        PLL_LOCKED:
+          if (window_end && !window_good) begin
+            state_next = PLL_ACQ;
+            if (loss_count != 8'hFF)
+              loss_next = loss_count + 8'd1;
+          end
+
+        default: ;
+      endcase
+    end
+
+    // Fresh start clears the failure history
+    if (state_next == IDLE || restart_taken) begin
+      search_failed_next = 1'b0;
+      inj_failures_next  = 2'd0;
+      give_up_next       = 1'b0;
+      cal_fail_next      = 1'b0;
+    end
+
+    search_start = (state_next == BAND_SEARCH) &&
+                   (state != BAND_SEARCH || restart_taken || search_retry);
+    if (search_start) begin
+      search_step_next = 2'd0;
+      band_trial_next  = 3'b100;
+      settling_next    = 1'b1;
+    end
+  end
+
+  assign enter          = (state_next != state) || restart_taken;
+  assign window_restart = enter || settle_done || search_retry;
+
+  // STATE AND COUNTERS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= IDLE;
+      mode_active   <= MODE_AUTO;
+      timer         <= '0;
+      window_cycle  <= '0;
+      window_base   <= '0;
+      windows_seen  <= '0;
+      good_seen     <= 1'b0;
+      balance       <= '0;
+      run_length    <= '0;
+      last_error    <= 1'b0;
+      search_step   <= '0;
+      settling      <= 1'b0;
+      band_trial    <= '0;
+      band_t3       <= '0;
+      count_t3      <= '0;
+      band_result   <= '0;
+      search_failed <= 1'b0;
+      inj_failures  <= '0;
+      give_up       <= 1'b0;
+      cal_fail      <= 1'b0;
+      loss_count    <= '0;
+    end else begin
+      state         <= state_next;
+      mode_active   <= mode_now;
+      search_step   <= search_step_next;
+      settling      <= settling_next;
+      band_trial    <= band_trial_next;
+      band_t3       <= band_t3_next;
+      count_t3      <= count_t3_next;
+      band_result   <= band_result_next;
+      search_failed <= search_failed_next;
+      inj_failures  <= inj_failures_next;
+      give_up       <= give_up_next;
+      cal_fail      <= cal_fail_next;
+      loss_count    <= loss_next;
+
+      if (enter || step_done || search_retry)
+        timer <= '0;
+      else if (timer != 8'hFF)
+        timer <= timer + 8'd1;
+
+      if (window_restart) begin
+        window_cycle <= '0;
+        window_base  <= div_count;
+      end else begin
+        window_cycle <= window_cycle + 6'd1;
+        if (window_end)
+          window_base <= div_count;
+      end
+
+      if (enter) begin
+        windows_seen <= '0;
+        good_seen    <= 1'b0;
+      end else if (window_end) begin
+        windows_seen <= windows_seen + 3'd1;
+        good_seen    <= window_good;
+      end
+
+      if (window_restart || window_end)
+        balance <= '0;
+      else
+        balance <= balance_now;
+
+      last_error <= error_early;
+      if (enter)
+        run_length <= '0;
+      else if (error_early != last_error)
+        run_length <= RUN_WIDTH'(1);
+      else if (!(&run_length))
+        run_length <= run_length + 1'b1;
+    end
+  end
+
+  // OUTPUTS
+  // Decoded from the next state and registered, so no decode glitch reaches
+  // the analog blocks.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band     <= '0;
+      preset   <= 1'b0;
+      kick     <= 1'b0;
+      pfd_en   <= 1'b0;
+      inj_en   <= 1'b0;
+      lowcur   <= 1'b0;
+      track_on <= 1'b0;
+      lock     <= 1'b0;
+      pll_mode <= 1'b0;
+    end else begin
+      if (override_en)
+        band <= override_band;
+      else if (state_next == BAND_SEARCH)
+        band <= band_trial_next;
+      else
+        band <= band_result_next;
+
+      preset   <= (state_next == RESET) || (state_next == BIAS_WAIT) ||
+                  (state_next == BAND_SEARCH) || (state_next == CAL_FAIL);
+      kick     <= (state_next == BIAS_WAIT);
+      pfd_en   <= (state_next == PLL_ACQ) || (state_next == PLL_LOCKED);
+      inj_en   <= (state_next == INJ_ON) || (state_next == LOCKED);
+      lowcur   <= (state_next == INJ_ON) || (state_next == LOCKED);
+      track_on <= (state_next == INJ_ON) || (state_next == LOCKED);
+      lock     <= (state_next == LOCKED) || (state_next == PLL_LOCKED);
+      pll_mode <= (state_next == PLL_LOCKED);
+    end
+  end
+
+  assign state_code = state;
+
+endmodule

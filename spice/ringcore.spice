@@ -1,0 +1,97 @@
+.subckt ringcore_stage vdd vss pbias nbias inp inn outp outn
+* STARVING PAIR, SHARED BY BOTH HALVES
+XMPS railp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.3 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 8.4 um2 starving device, flicker, twice the nfet width for equal drive
+XMNS railn nbias vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 4.2 um2 starving device, flicker
+
+* DELAY INVERTERS
+XMPP outp inp railp vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 2.3x the nfet for balanced edges
+XMNP outp inp railn vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ sets stage delay with band load
+XMPN outn inn railp vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 2.3x the nfet for balanced edges
+XMNN outn inn railn vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ sets stage delay with band load
+
+* LATCH
+XMPLP outp outn railp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the delay inverter, keeps p and n apart
+XMNLP outp outn railn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ quarter of the delay inverter, keeps p and n apart
+XMPLN outn outp railp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the delay inverter, keeps p and n apart
+XMNLN outn outp railn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ quarter of the delay inverter, keeps p and n apart
+.ends ringcore_stage
+
+.subckt ringcore_band vss node band0 band1 band2
+XC0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ unit band step
+XMS0 bottom0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1x unit, switch RC well under a stage delay
+XC1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 2x band step
+XMS1 bottom1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x unit, switch RC well under a stage delay
+XC2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31 $ 4x band step
+XMS2 bottom2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit, switch RC well under a stage delay
+.ends ringcore_band
+
+.subckt ringcore vdd vss pbias nbias band0 band1 band2 pulse kick p0 p1 p2 p3 n0 n1 n2 n3
+* STAGES
+Xstage0 vdd vss pbias nbias n3 p3 p0 n0 ringcore_stage
+Xstage1 vdd vss pbias nbias p0 n0 p1 n1 ringcore_stage
+Xstage2 vdd vss pbias nbias p1 n1 p2 n2 ringcore_stage
+Xstage3 vdd vss pbias nbias p2 n2 p3 n3 ringcore_stage
+
+* BAND BANK
+Xband_p0 vss p0 band0 band1 band2 ringcore_band
+Xband_p1 vss p1 band0 band1 band2 ringcore_band
+Xband_p2 vss p2 band0 band1 band2 ringcore_band
+Xband_p3 vss p3 band0 band1 band2 ringcore_band
+Xband_n0 vss n0 band0 band1 band2 ringcore_band
+Xband_n1 vss n1 band0 band1 band2 ringcore_band
+Xband_n2 vss n2 band0 band1 band2 ringcore_band
+Xband_n3 vss n3 band0 band1 band2 ringcore_band
+
+* INJECTION SWITCH AND OFF COPIES
+XMINJ p0 pulse n0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low Ron for beta, gate cap on pulse
+XMINJ1 p1 vss n1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ junction copy of the switch
+XMINJ2 p2 vss n2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ junction copy of the switch
+XMINJ3 p3 vss n3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ junction copy of the switch
+
+* KICK
+XMKI kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum local inverter
+XMKIN kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum local inverter
+XMKN p0 kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds p0 low against stage 0
+XMKP n0 kickb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds n0 high against stage 0, weaker pfet
+XMKN_n0 n0 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ junction copy of the kick nfet
+XMKP_p0 p0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ junction copy of the kick pfet
+XMKN_p1 p1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ junction copy of the kick nfet
+XMKP_p1 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ junction copy of the kick pfet
+XMKN_p2 p2 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ junction copy of the kick nfet
+XMKP_p2 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ junction copy of the kick pfet
+XMKN_p3 p3 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ junction copy of the kick nfet
+XMKP_p3 p3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ junction copy of the kick pfet
+XMKN_n1 n1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ junction copy of the kick nfet
+XMKP_n1 n1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ junction copy of the kick pfet
+XMKN_n2 n2 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ junction copy of the kick nfet
+XMKP_n2 n2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ junction copy of the kick pfet
+XMKN_n3 n3 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ junction copy of the kick nfet
+XMKP_n3 n3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ junction copy of the kick pfet
+
+* BUFFER INPUT COPIES
+XMBP_n1 dummy_n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the buffer first stage
+XMBN_n1 dummy_n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the buffer first stage
+Cdummy_n1 dummy_n1 vss 5f $ second-stage gate estimate
+XMBP_p3 dummy_p3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the buffer first stage
+XMBN_p3 dummy_p3 p3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the buffer first stage
+Cdummy_p3 dummy_p3 vss 5f $ second-stage gate estimate
+XMBP_n3 dummy_n3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the buffer first stage
+XMBN_n3 dummy_n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the buffer first stage
+Cdummy_n3 dummy_n3 vss 5f $ second-stage gate estimate
+
+* SAMPLER INPUT COPIES
+XMSD_p1 vss p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the sampler input device
+XMSD_n1 vss n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the sampler input device
+XMSD_p3 vss p3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the sampler input device
+XMSD_n3 vss n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the sampler input device
+
+* WIRE ESTIMATE
+Cwire_p0 p0 vss 3f $ stage-to-stage route and band bank strap
+Cwire_p1 p1 vss 3f $ stage-to-stage route and band bank strap
+Cwire_p2 p2 vss 3f $ stage-to-stage route and band bank strap
+Cwire_p3 p3 vss 3f $ stage-to-stage route and band bank strap
+Cwire_n0 n0 vss 3f $ stage-to-stage route and band bank strap
+Cwire_n1 n1 vss 3f $ stage-to-stage route and band bank strap
+Cwire_n2 n2 vss 3f $ stage-to-stage route and band bank strap
+Cwire_n3 n3 vss 3f $ stage-to-stage route and band bank strap
+.ends ringcore
