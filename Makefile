@@ -21,6 +21,7 @@ plots:
 # TESTS AND SIGN-OFF
 test: logic-cosim
 	@status=0; \
+	$(MAKE) -s logic-test || status=1; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \

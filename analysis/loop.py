@@ -22,6 +22,7 @@ STANDINS = ROOT / "benches" / "standins.spice"
 # Register map of the logic
 CTRL = 0x0
 NSEL = 0x1
+TRIM = 0x2  # trim for N = 6; N = 7 and 8 follow
 MODE_PLL = 1
 MODE_ILCM = 2
 
@@ -39,24 +40,27 @@ class Setup:
     n: int
     band: int
     vctrl: float
+    trim: int | None = None
     mode: int = 0
     enable: int = 0
     config_edges: list = field(default_factory=list)
     loop_edges: list = field(default_factory=list)
     stop: float = 40e-9
-    step: float = 5e-12
+    step: float = 10e-12
 
 
 def control_word(enable, mode, band):
     return enable | (mode << 1) | (1 << 3) | (band << 4)
 
 
-def writes(n, enable, mode, band):
+def writes(n, enable, mode, band, trim=None):
     """Register writes, one at each configuration edge; the control word is written twice
     because the sequencer acts on it at the edge after the write."""
     out = []
     if n != 8:
         out.append((NSEL, n - 6))
+    if trim is not None:
+        out.append((TRIM + n - 6, trim))
     word = (CTRL, control_word(enable, mode, band))
     return out + [word, word]
 
@@ -79,7 +83,7 @@ def reference_source(setup, edge=300e-12, high=1.5e-9):
 
 def bus_sources(setup):
     """Write enable, address and data as seen by the logic, changing between configuration edges."""
-    items = writes(setup.n, setup.enable, setup.mode, setup.band)
+    items = writes(setup.n, setup.enable, setup.mode, setup.band, setup.trim)
     if len(items) != len(setup.config_edges):
         raise ValueError(f"{len(items)} writes need as many configuration edges")
     settle = 1e-9
@@ -133,7 +137,7 @@ Xtop vdd 0 en ref_in rst_n wr_en addr0 addr1 addr2 addr3
 {spine}
 
 .ic {ring_ic(setup.vdd)} v(xtop.vctrl)={setup.vctrl:.6f} v(xtop.vc1)={setup.vctrl:.6f}
-.options method=trap
+.options method=trap klu
 .save {' '.join(SAVED)}
 
 .control
@@ -249,6 +253,7 @@ def main(argv=None):
     parser.add_argument("--n", type=int, default=8, choices=[6, 7, 8])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--band", type=int, default=None, help="skip the band look-up")
+    parser.add_argument("--trim", type=int, default=None, help="pulse width code for N, else the reset value")
     parser.add_argument("--standins", default="", help="blocks replaced by behavioural stand-ins, for bring-up only")
     parser.add_argument("--ilcm-cycles", type=int, default=50)
     parser.add_argument("--pll-cycles", type=int, default=150)
@@ -295,8 +300,8 @@ def main(argv=None):
 
     n = args.n
     target = n * FREF
-    config = [2e-9 + 10e-9 * k for k in range(len(writes(n, 0, 0, 0)))]
-    base = dict(header=str(header), netlist=str(netlist), vdd=vdd, n=n, config_edges=config)
+    config = [2e-9 + 10e-9 * k for k in range(len(writes(n, 0, 0, 0, args.trim)))]
+    base = dict(header=str(header), netlist=str(netlist), vdd=vdd, n=n, config_edges=config, trim=args.trim)
     settle = config[-1] + 6e-9
 
     # BAND LOOK-UP
@@ -322,21 +327,38 @@ def main(argv=None):
         raise RuntimeError(f"band {band}: {target / 1e6:.0f} MHz needs vctrl {balance:.3f} V, outside 0.45 to 1.25 V")
     vctrl_ilcm = balance + args.offset_ppm * 1e-6 * target / kvco
     print(f"# band {band}: {tuned[0] / 1e6:.2f} and {tuned[1] / 1e6:.2f} MHz at {points[0]} and {points[1]} V, "
-          f"KVCO {kvco / 1e6:.1f} MHz/V, balance {balance:.4f} V, injection run at {vctrl_ilcm:.4f} V")
+          f"KVCO {kvco / 1e6:.1f} MHz/V")
 
     # TIMING LOOK-UP
+    # The tuning curve bends, so the balance from the two points is refined on the
+    # free-running runs that also give the edge times.
     base.update(band=band)
-    looks = run_all({"free_pll": Setup(vctrl=balance, **base),
-                     "free_ilcm": Setup(vctrl=vctrl_ilcm, **base)}, folder)
-    free_pll, free_ilcm = looks["free_pll"], looks["free_ilcm"]
+    for attempt in range(4):
+        looks = run_all({"free_pll": Setup(vctrl=balance, **base),
+                         "free_ilcm": Setup(vctrl=vctrl_ilcm, **base)}, folder)
+        free_pll, free_ilcm = looks["free_pll"], looks["free_ilcm"]
+        at_balance = ring_frequency(free_pll, vdd, settle)
+        at_offset = ring_frequency(free_ilcm, vdd, settle)
+        print(f"# vctrl {balance:.5f} V: {at_balance / 1e6:.4f} MHz, {vctrl_ilcm:.5f} V: {at_offset / 1e6:.4f} MHz")
+        error_ppm = (at_balance / target - 1) * 1e6
+        offset_ppm = (at_offset / at_balance - 1) * 1e6
+        if abs(error_ppm) < 30 and abs(offset_ppm - args.offset_ppm) < 0.1 * args.offset_ppm:
+            break
+        kvco = (at_offset - at_balance) / (vctrl_ilcm - balance)
+        if kvco <= 0:
+            raise RuntimeError("frequency does not rise with vctrl near the balance")
+        balance -= (at_balance - target) / kvco
+        vctrl_ilcm = balance + args.offset_ppm * 1e-6 * target / kvco
+    else:
+        raise RuntimeError(f"balance not found to 30 ppm: {error_ppm:.0f} ppm at {balance:.5f} V")
+    print(f"# balance {balance:.5f} V, injection run at {vctrl_ilcm:.5f} V ({offset_ppm:.0f} ppm)")
+
     ref_cfg = rising(free_pll, "v(ref_in)", vdd)[-1]
     refclk_delay = rising(free_pll, "v(xtop.refclk)", vdd)[-1] - ref_cfg
     samp_delay = rising(free_ilcm, "v(xtop.samp)", vdd)[-1] - rising(free_ilcm, "v(ref_in)", vdd)[-1]
     earliest = config[-1] + 5e-9
     edge_offset = 150e-12  # ref_in is at half swing halfway up its 300 ps edge
-    print(f"# free running: {ring_frequency(free_pll, vdd, settle) / 1e6:.3f} MHz at balance, "
-          f"{ring_frequency(free_ilcm, vdd, settle) / 1e6:.3f} MHz for the injection run; "
-          f"ref_in to refclk {refclk_delay * 1e12:.0f} ps, to samp {samp_delay * 1e12:.0f} ps")
+    print(f"# ref_in to refclk {refclk_delay * 1e12:.0f} ps, to samp {samp_delay * 1e12:.0f} ps")
 
     jobs = {}
     if args.mode in ("both", "ilcm"):

@@ -27,9 +27,8 @@ Xpfd_flop div 0 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfxtp_1
 Cbridge div 0 18f $ logic input bridge and wire
 
 * START STATE
-* Every flop starts at icv; the counter's slave latch is set with its output.
+* Every flop starts at icv.
 .ic v(xdivider.q1)={icv} v(xdivider.q2)={icv} v(xdivider.count0)={icv} v(xdivider.count1)={icv}
-.ic v(xdivider.xcount0.a_891_413#)={icv} v(xdivider.xcount1.a_891_413#)={icv}
 
 .control
 set num_threads=1
@@ -90,6 +89,12 @@ foreach freq 800e6 1.44e9
         let delay = delay + period
       end
 
+      * OUTPUT EDGES, 10 TO 90 PERCENT
+      meas tran trise trig v(div) val=0.18 rise=2 targ v(div) val=1.62 rise=2
+      meas tran tfall trig v(div) val=1.62 fall=2 targ v(div) val=0.18 fall=2
+      let trise = 1e12*trise
+      let tfall = 1e12*tfall
+
       * SUPPLY
       let tfrom = times[1]
       meas tran idiv avg i(Vdiv) from=$&tfrom to=$&last
@@ -97,7 +102,7 @@ foreach freq 800e6 1.44e9
       let delay = 1e12*delay
       let first = times[0]/period
 
-      echo RESULT f_Hz={$freq} nsel=$code start_V=$start edges=$&edges first_edge_cycles=$&first delay_ps=$&delay power_uW=$&power
+      echo RESULT f_Hz={$freq} nsel=$code start_V=$start edges=$&edges first_edge_cycles=$&first delay_ps=$&delay power_uW=$&power rise_ps=$&trise fall_ps=$&tfall
       echo COUNTS $&counts
     end
   end

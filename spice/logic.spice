@@ -32,26 +32,27 @@ acosim [refclk_d div_d bb_d bbpol_d rst_n_d wr_en_d addr0_d addr1_d addr2_d addr
 adac [band0_d band1_d band2_d trim0_d trim1_d trim2_d nsel0_d nsel1_d inj_en_d pfd_en_d
 + lowcur_d trk_up_d trk_dn_d preset_d kick_d lock_d]
 + [band0_a band1_a band2_a trim0_a trim1_a trim2_a nsel0_a nsel1_a inj_en_a pfd_en_a
-+ lowcur_a trk_up_a trk_dn_a preset_a kick_a lock_a] logic_dac
++ lowcur_a trk_up_a trk_dn_a preset_a kick_a lock] logic_dac
 .model logic_dac dac_bridge out_low=0 out_high=1.8 out_undef=0 input_load=1e-15
 + t_rise=50e-12 t_fall=50e-12
 
 * OUTPUT BUFFERS
-Xbuf_band0  band0_a  vss vss vdd vdd band0  sky130_fd_sc_hd__buf_2  $ drive 2, band bank switch gates
-Xbuf_band1  band1_a  vss vss vdd vdd band1  sky130_fd_sc_hd__buf_2  $ drive 2, band bank switch gates
-Xbuf_band2  band2_a  vss vss vdd vdd band2  sky130_fd_sc_hd__buf_2  $ drive 2, band bank switch gates
-Xbuf_trim0  trim0_a  vss vss vdd vdd trim0  sky130_fd_sc_hd__buf_2  $ drive 2, pulsegen tap select
-Xbuf_trim1  trim1_a  vss vss vdd vdd trim1  sky130_fd_sc_hd__buf_2  $ drive 2, pulsegen tap select
-Xbuf_trim2  trim2_a  vss vss vdd vdd trim2  sky130_fd_sc_hd__buf_2  $ drive 2, pulsegen tap select
-Xbuf_nsel0  nsel0_a  vss vss vdd vdd nsel0  sky130_fd_sc_hd__buf_2  $ drive 2, divider select gates
-Xbuf_nsel1  nsel1_a  vss vss vdd vdd nsel1  sky130_fd_sc_hd__buf_2  $ drive 2, divider select gates
-Xbuf_inj_en inj_en_a vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_2  $ drive 2, pulsegen enable
-Xbuf_pfd_en pfd_en_a vss vss vdd vdd pfd_en sky130_fd_sc_hd__buf_2  $ drive 2, pfd reset gating
-Xbuf_lowcur lowcur_a vss vss vdd vdd lowcur sky130_fd_sc_hd__buf_2  $ drive 2, pump mode switches
-Xbuf_trk_up trk_up_a vss vss vdd vdd trk_up sky130_fd_sc_hd__buf_2  $ drive 2, pump steering, edges inside the gate
-Xbuf_trk_dn trk_dn_a vss vss vdd vdd trk_dn sky130_fd_sc_hd__buf_2  $ drive 2, pump steering, edges inside the gate
-Xbuf_preset preset_a vss vss vdd vdd preset sky130_fd_sc_hd__buf_2  $ drive 2, filter preset switches
-Xbuf_kick   kick_a   vss vss vdd vdd kick   sky130_fd_sc_hd__buf_2  $ drive 2, ring kick devices
-Xbuf_lock   lock_a   vss vss vdd vdd lock   sky130_fd_sc_hd__buf_2  $ drive 2, status pin
+* Drive 1 is enough for every load here, and each one keeps the loop's device count down.
+* The lock pin leaves the macro through its own pad buffer, so the bridge drives it directly.
+Xbuf_band0  band0_a  vss vss vdd vdd band0  sky130_fd_sc_hd__buf_1  $ drive 1, band bank switch gates
+Xbuf_band1  band1_a  vss vss vdd vdd band1  sky130_fd_sc_hd__buf_1  $ drive 1, band bank switch gates
+Xbuf_band2  band2_a  vss vss vdd vdd band2  sky130_fd_sc_hd__buf_1  $ drive 1, band bank switch gates
+Xbuf_trim0  trim0_a  vss vss vdd vdd trim0  sky130_fd_sc_hd__buf_1  $ drive 1, pulsegen tap select
+Xbuf_trim1  trim1_a  vss vss vdd vdd trim1  sky130_fd_sc_hd__buf_1  $ drive 1, pulsegen tap select
+Xbuf_trim2  trim2_a  vss vss vdd vdd trim2  sky130_fd_sc_hd__buf_1  $ drive 1, pulsegen tap select
+Xbuf_nsel0  nsel0_a  vss vss vdd vdd nsel0  sky130_fd_sc_hd__buf_1  $ drive 1, divider select gates
+Xbuf_nsel1  nsel1_a  vss vss vdd vdd nsel1  sky130_fd_sc_hd__buf_1  $ drive 1, divider select gates
+Xbuf_inj_en inj_en_a vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_1  $ drive 1, pulsegen enable
+Xbuf_pfd_en pfd_en_a vss vss vdd vdd pfd_en sky130_fd_sc_hd__buf_1  $ drive 1, pfd reset gating
+Xbuf_lowcur lowcur_a vss vss vdd vdd lowcur sky130_fd_sc_hd__buf_1  $ drive 1, pump mode switches
+Xbuf_trk_up trk_up_a vss vss vdd vdd trk_up sky130_fd_sc_hd__buf_1  $ drive 1, pump steering, edges inside the gate
+Xbuf_trk_dn trk_dn_a vss vss vdd vdd trk_dn sky130_fd_sc_hd__buf_1  $ drive 1, pump steering, edges inside the gate
+Xbuf_preset preset_a vss vss vdd vdd preset sky130_fd_sc_hd__buf_1  $ drive 1, filter preset switches
+Xbuf_kick   kick_a   vss vss vdd vdd kick   sky130_fd_sc_hd__buf_1  $ drive 1, ring kick devices
 
 .ends logic
