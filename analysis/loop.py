@@ -23,6 +23,9 @@ STANDINS = ROOT / "benches" / "standins.spice"
 CTRL = 0x0
 NSEL = 0x1
 TRIM = 0x2  # trim for N = 6; N = 7 and 8 follow
+
+# Pulse width codes at which the pulse generator's samp was aligned with the samplers' balance at tt
+TRIM_CODE = {8: 2}
 MODE_PLL = 1
 MODE_ILCM = 2
 
@@ -54,15 +57,18 @@ def control_word(enable, mode, band):
 
 
 def writes(n, enable, mode, band, trim=None):
-    """Register writes, one at each configuration edge; the control word is written twice
-    because the sequencer acts on it at the edge after the write."""
+    """Register writes, one at each configuration edge.
+
+    The band override is written first with the logic idle, so the band is in place one edge
+    later in every run. The mode is written last, and the sequencer acts on it at the first
+    loop edge, so the free-running look-ups and the loop runs are alike up to that edge.
+    """
     out = []
     if n != 8:
         out.append((NSEL, n - 6))
     if trim is not None:
         out.append((TRIM + n - 6, trim))
-    word = (CTRL, control_word(enable, mode, band))
-    return out + [word, word]
+    return out + [(CTRL, control_word(0, mode, band)), (CTRL, control_word(enable, mode, band))]
 
 
 def pwl(points):
@@ -253,7 +259,7 @@ def main(argv=None):
     parser.add_argument("--n", type=int, default=8, choices=[6, 7, 8])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--band", type=int, default=None, help="skip the band look-up")
-    parser.add_argument("--trim", type=int, default=None, help="pulse width code for N, else the reset value")
+    parser.add_argument("--trim", type=int, default=None, help="pulse width code for N (default: TRIM_CODE)")
     parser.add_argument("--standins", default="", help="blocks replaced by behavioural stand-ins, for bring-up only")
     parser.add_argument("--ilcm-cycles", type=int, default=50)
     parser.add_argument("--pll-cycles", type=int, default=150)
@@ -299,18 +305,27 @@ def main(argv=None):
     netlist.write_text(netlist_text)
 
     n = args.n
+    if args.trim is None:
+        args.trim = TRIM_CODE.get(n)
     target = n * FREF
     config = [2e-9 + 10e-9 * k for k in range(len(writes(n, 0, 0, 0, args.trim)))]
     base = dict(header=str(header), netlist=str(netlist), vdd=vdd, n=n, config_edges=config, trim=args.trim)
     settle = config[-1] + 6e-9
 
     # BAND LOOK-UP
+    # Every second band first, then the neighbours of the nearest, all at the middle of the window.
     if args.band is None:
-        candidates = [2, 3, 4]
-        looks = run_all({f"band{b}": Setup(band=b, vctrl=0.85, **base) for b in candidates}, folder)
-        frequency = {b: ring_frequency(looks[f"band{b}"], vdd, settle) for b in candidates}
-        band = min(candidates, key=lambda b: abs(frequency[b] - target))
-        for b in candidates:
+        frequency = {}
+
+        def look(bands):
+            runs = run_all({f"band{b}": Setup(band=b, vctrl=0.85, **base) for b in bands}, folder)
+            frequency.update({b: ring_frequency(runs[f"band{b}"], vdd, settle) for b in bands})
+
+        look([1, 3, 5])
+        nearest = min(frequency, key=lambda b: abs(frequency[b] - target))
+        look([b for b in (nearest - 1, nearest + 1) if 0 <= b <= 7 and b not in frequency])
+        band = min(frequency, key=lambda b: abs(frequency[b] - target))
+        for b in sorted(frequency):
             print(f"# band {b} at vctrl 0.85 V: {frequency[b] / 1e6:.2f} MHz")
     else:
         band = args.band
@@ -360,22 +375,25 @@ def main(argv=None):
     edge_offset = 150e-12  # ref_in is at half swing halfway up its 300 ps edge
     print(f"# ref_in to refclk {refclk_delay * 1e12:.0f} ps, to samp {samp_delay * 1e12:.0f} ps")
 
+    # The injection run injects from the first loop edge on. The PLL run enables its PFD just
+    # after the first loop edge, so its first compared edges are the second reference edge and
+    # the divided edge before it.
     jobs = {}
+    starts = {}
     if args.mode in ("both", "ilcm"):
         crossings = stage0_rising(free_ilcm)
         crossings = crossings[crossings > earliest + samp_delay + args.start_ps * 1e-12]
         first = crossings[0] - args.start_ps * 1e-12 - samp_delay - edge_offset
         edges = [first + k * 1e-8 for k in range(args.ilcm_cycles + 1)]
+        starts["ilcm"] = first
         jobs["ilcm"] = Setup(vctrl=vctrl_ilcm, mode=MODE_ILCM, enable=1, loop_edges=edges,
                              stop=edges[-1] + 2e-9, **base)
     if args.mode in ("both", "pll"):
-        pfd_on = config[-1] + refclk_delay + 0.3e-9
         div = rising(free_pll, "v(xtop.div)", vdd)
-        div = div[div > pfd_on]
-        first = div[0] + args.step_ps * 1e-12 - refclk_delay - edge_offset
-        if first < config[-1] + 2.2e-9:
-            raise RuntimeError("the first divided edge falls inside the configuration edge; move the configuration edge")
-        edges = [first + k * 1e-8 for k in range(args.pll_cycles + 1)]
+        div = div[div > earliest + 10e-9]
+        second = div[0] + args.step_ps * 1e-12 - refclk_delay - edge_offset
+        edges = [second + (k - 1) * 1e-8 for k in range(args.pll_cycles + 2)]
+        starts["pll"] = second
         jobs["pll"] = Setup(vctrl=balance, mode=MODE_PLL, enable=1, loop_edges=edges,
                             stop=edges[-1] + 2e-9, **base)
 
@@ -384,7 +402,7 @@ def main(argv=None):
     if "ilcm" in runs:
         run = runs["ilcm"]
         samp = rising(run, "v(xtop.samp)", vdd)
-        samp = samp[samp > earliest]
+        samp = samp[samp > starts["ilcm"]]
         crossings = stage0_rising(run)
         period = 1 / target
         magnitude, signed = measure.start_error_ps(samp[0], crossings)
@@ -409,7 +427,7 @@ def main(argv=None):
     if "pll" in runs:
         run = runs["pll"]
         refclk = rising(run, "v(xtop.refclk)", vdd)
-        refclk = refclk[refclk > earliest]
+        refclk = refclk[refclk > starts["pll"]]
         div = rising(run, "v(xtop.div)", vdd)
         errors = measure.phase_errors(refclk, div, 1 / FREF)
         figures = lock_figures(run, vdd, n, errors)

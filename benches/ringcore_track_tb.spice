@@ -8,9 +8,15 @@ ringcore tracking sign: bbpd on stages 0 and 2 under injection at tt, band 3
 * vc800 gives 800.001 MHz free running at this step size; 236 MHz/V around it
 .param vc800=0.89333 kvco=236e6 ppm=1000
 .param vc={vc800 + ppm*800e6*1e-6/kvco}
-* tdel puts the first pulse centre about 80 ps before a free-running rising crossing of stage 0, so the ring locks on
-* the rising crossing. sampdel puts the samp edge 110 ps before the pulse centre, 37 ps ahead of that crossing.
-.param tdel=9.163n sampdel=-3p
+
+* The pulse centre sits 266 ps after tdel for every width, so the ring locks on the rising crossing of stage 0.
+* width is the pulse width at 0.9 V on the switch gate; the driver stretches its input by 26 ps.
+.param tdel=9.163n width=250p
+.param pulse_start={tdel + 162.8p - width/2} pulse_length={width + 24.4p}
+* The samp edge at 0.9 V lands sampdel - 106 ps from the pulse centre, here 110.5 ps before it. The sampler
+* decides about 52 ps after that edge, so the decision flips with the sign of the stage 0 crossing, which moves
+* only 4.8 ps between -1000 and +1000 ppm. A samp edge 4.5 ps earlier or later gives one sign at both offsets.
+.param sampdel=-4.9p
 
 * SUPPLIES AND CONTROLS
 Vring vdd 0 {vdd}
@@ -27,7 +33,7 @@ Vkick kick 0 0
 * Periodic trapezoids from behavioural sources: a PULSE or PWL source here stopped with
 * "timestep too small" at the fourth pulse edge with a 4 ps step limit.
 .func wrap(t, start) {t - start - 10n*floor((t - start)/10n)}
-Bpulse pulse_in 0 V=1.8*max(0, min(1, min(wrap(time, tdel)/50p, (350p - wrap(time, tdel))/50p)))*(time > tdel)
+Bpulse pulse_in 0 V=1.8*max(0, min(1, min(wrap(time, pulse_start)/50p, (pulse_length - wrap(time, pulse_start))/50p)))*(time > pulse_start)
 Bsamp samp_in 0 V=1.8*max(0, min(1, min(wrap(time, tdel + sampdel)/40p, (2.04n - wrap(time, tdel + sampdel))/40p)))*(time > tdel + sampdel)
 Vcell vss_cell 0 0
 Xdriver pulse_in vss_cell vss_cell vddl vddl pulse sky130_fd_sc_hd__buf_2
@@ -65,15 +71,15 @@ option method=trap
 let tdel = 9.163n $ keep equal to the tdel parameter
 
 * LOCKED CYCLES PER OFFSET
-foreach offset -1000 0 1000
+foreach offset -1000 1000
   alterparam ppm = $offset
   reset
   tran 4p 162n 0 4p
   let diff0 = v(p0) - v(n0)
-  let diff2 = v(p2) - v(n2)
+  let common0 = (v(p0) + v(n0))/2
   echo
   echo "OFFSET $offset PPM: last 5 reference cycles"
-  echo "cycle | samp edge, p0-n0 rising crossing (ps from pulse centre) | p0-n0, p2-n2 at samp+37 ps (mV) | bb bbpol error"
+  echo "cycle | pulse width, samp edge, p0-n0 rising crossing (ps, edges from pulse centre) | p0/n0 common mode at centre (V) | bb bbpol error"
   let j = 11
   while j < 16
     let twindow = tdel + j*10n - 1n
@@ -83,20 +89,17 @@ foreach offset -1000 0 1000
     let tc = (tup + tdown)/2
     let tlook = tc - 400p
     meas tran tcross when diff0=0 rise=1 td=$&tlook
-    let tsense = tsamp + 37p
-    meas tran d0 find diff0 at=$&tsense
-    meas tran d2 find diff2 at=$&tsense
+    meas tran vcm find common0 at=$&tc
     let tread = tsamp + 1.5n
     meas tran vbb find v(bb) at=$&tread
     meas tran vbbpol find v(bbpol) at=$&tread
     let bit = vbb gt 0.9
     let pol = vbbpol gt 0.9
     let error = bit ne pol
+    let width_ps = (tdown - tup)*1e12
     let samp_ps = (tsamp - tc)*1e12
     let cross_ps = (tcross - tc)*1e12
-    let d0_mv = d0*1e3
-    let d2_mv = d2*1e3
-    echo "$&j | $&samp_ps $&cross_ps | $&d0_mv $&d2_mv | $&bit $&pol $&error"
+    echo "$&j | $&width_ps $&samp_ps $&cross_ps | $&vcm | $&bit $&pol $&error"
     let j = j + 1
   end
 end

@@ -129,3 +129,16 @@ covers it today and which run is still to come.
        after three failed injection attempts, and left on a wrong count.
      - Now: the Icarus test of the forced-PLL entry. Later: the model bench's repeated-failure
        case.
+   * - T1
+     - With a shorting switch the injection sets stage 0's phase almost alone (beta 0.9 to 0.99 at
+       every pulse width tried), so on the loaded ring the stage-0 crossing moves only 0.24 ps per
+       100 ppm of free-running offset. With samp on the pulse centre both samplers gave the same
+       decision at -1000, 0 and +1000 ppm, and tracking had no sign.
+     - high
+     - At tt samp leads the pulse centre by 110 ps and the N = 8 code is 2 (247 ps), where the
+       decision flips between -1000 and +1000 ppm inside a window about 6 ps wide (1.5 ps at
+       300 ppm). That window will not hold over corners. Stage 2's falling crossing before the
+       pulse carries the whole error, about 10 ps per 1000 ppm whatever beta is, and is the
+       candidate for a reviewed change of the plan.
+     - Now: the ring tracking deck at tt, and the loop bench's injection run (correction_sign with
+       vc1 moving towards the balance). Later: the same at ss and ff.

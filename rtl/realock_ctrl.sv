@@ -37,7 +37,6 @@ module realock_ctrl (
   logic [COUNT_WIDTH-1:0] div_count;
   logic                   track_on;
   logic                   error_early;
-  logic                   inj_request;
 
   realock_regs registers (
     .clk           (refclk),
@@ -97,7 +96,7 @@ module realock_ctrl (
     .error_early   (error_early),
     .state_code    (state_code),
     .band          (band),
-    .inj_en        (inj_request),
+    .inj_en        (inj_en),
     .pfd_en        (pfd_en),
     .lowcur        (lowcur),
     .preset        (preset),
@@ -108,15 +107,5 @@ module realock_ctrl (
     .pll_mode      (pll_mode),
     .loss_count    (loss_count)
   );
-
-  // INJECTION ENABLE
-  // Retimed to the falling edge like the steering, because a change just after
-  // the rising edge would cut the pulse that is being formed and inject a runt.
-  always_ff @(negedge refclk or negedge rst_n) begin
-    if (!rst_n)
-      inj_en <= 1'b0;
-    else
-      inj_en <= inj_request;
-  end
 
 endmodule

@@ -68,10 +68,12 @@ XMop pulse pulseb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 * CENTRE
 XMcp centre launchb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the early ramp
 XMcn centre launchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset edge only
-XCc centre vss sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86 $ pulse centre
-* Offset knob: samp moves about 6 ps later per fF added here and earlier per fF
-* removed; at 20 fF samp sits on the pulse centre.
-XCoffset centre vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 $ samp offset knob
+* samp leads the pulse centre by about 110 ps at tt, because the samplers on the
+* loaded ring balance there: the stage-0 crossing sits about 60 ps ahead of the
+* centre and a sampler decides about 50 ps after its clock edge. samp moves about
+* 6 ps later per fF added on this node.
+XCc centre vss sky130_fd_pr__cap_mim_m3_1 w=3.56 l=3.56 $ samp 110 ps ahead of the pulse centre
+XCoffset centre vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ offset knob at its smallest
 
 * SAMPLE CLOCK
 * The hold reset is weaker than the centre reset, so holdb rises only after the

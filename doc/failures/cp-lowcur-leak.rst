@@ -4,4 +4,5 @@ PLL charge reaching vctrl while tracking
 In tracking mode the PLL sources were off but their switches still toggled, and about 15 fC a cycle
 reached vctrl through the switch capacitances.
 
-The switch gates are gated with lowcur, and the PLL switches rest on their dump side while tracking.
+In tracking mode a series switch cuts each PLL source off, and in the loop up and dn stay low
+because the PFD is held reset whenever lowcur is high.

@@ -318,7 +318,6 @@ module realock_ctrl_tb;
     check(pfd_en && !preset && !lowcur, "PLL_ACQ outputs");
     wait_state(ST_INJ_ON, 200, taken);
     @(negedge refclk);
-    #1;
     check(taken >= 0 && inj_en && lowcur && !pfd_en && trim == 3'd7, "INJ_ON outputs and trim");
     wait_state(ST_LOCKED, 100, taken);
     check(taken >= 0 && lock, "balanced signs lock");
