@@ -2,6 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 MODE ?= ilcm
 N ?= 8
+LOOP_RUN ?= build/loop/$(CORNER)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all loop test pytest signoff plots clean
@@ -16,7 +17,7 @@ loop: logic-cosim
 
 # PLOTS
 plots:
-	$(PYTHON) -m analysis.plot_lock build/loop/tt doc/lock_transient.png
+	$(PYTHON) -m analysis.plot_lock $(LOOP_RUN) doc/lock_transient.png
 
 # TESTS AND SIGN-OFF
 test: logic-cosim

@@ -1,6 +1,7 @@
 """Closed-loop bench: free-running look-ups, then the injection and PLL runs of the whole deck."""
 
 import argparse
+import json
 import os
 import shutil
 import subprocess
@@ -371,7 +372,7 @@ def main(argv=None):
     ref_cfg = rising(free_pll, "v(ref_in)", vdd)[-1]
     refclk_delay = rising(free_pll, "v(xtop.refclk)", vdd)[-1] - ref_cfg
     samp_delay = rising(free_ilcm, "v(xtop.samp)", vdd)[-1] - rising(free_ilcm, "v(ref_in)", vdd)[-1]
-    earliest = config[-1] + 5e-9
+    earliest = config[-1] + 12e-9  # the band is in place and the ring settled for about ten cycles
     edge_offset = 150e-12  # ref_in is at half swing halfway up its 300 ps edge
     print(f"# ref_in to refclk {refclk_delay * 1e12:.0f} ps, to samp {samp_delay * 1e12:.0f} ps")
 
@@ -398,6 +399,7 @@ def main(argv=None):
                             stop=edges[-1] + 2e-9, **base)
 
     # CLOSED LOOP
+    (folder / "starts.json").write_text(json.dumps(starts))
     runs = run_all(jobs, folder)
     if "ilcm" in runs:
         run = runs["ilcm"]
@@ -405,7 +407,7 @@ def main(argv=None):
         samp = samp[samp > starts["ilcm"]]
         crossings = stage0_rising(run)
         period = 1 / target
-        magnitude, signed = measure.start_error_ps(samp[0], crossings)
+        magnitude, signed = measure.start_error_ps(samp[0], crossings, count=4)
         errors = measure.phase_errors(samp, crossings, period)
         errors[0] = signed * 1e-12
         t, vc1 = wave(run, "v(xtop.vc1)")

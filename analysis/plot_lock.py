@@ -1,6 +1,7 @@
 """Lock transient plot: vctrl and phase error of the injection and PLL runs of one loop bench run."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -8,7 +9,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 from analysis import measure, rawfile  # noqa: E402
 
@@ -20,7 +20,9 @@ def phase_error_ilcm(data, vdd, start, period):
     samp = measure.crossings(t, data["v(xtop.samp)"], vdd / 2, "rise")
     samp = samp[samp > start]
     crossings = measure.crossings(t, data["v(xtop.p0)"] - data["v(xtop.n0)"], 0.0, "rise")
-    return samp, measure.phase_errors(samp, crossings, period)
+    errors = measure.phase_errors(samp, crossings, period)
+    errors[0] = measure.start_error_ps(samp[0], crossings, count=4)[1] * 1e-12
+    return samp, errors
 
 
 def phase_error_pll(data, vdd, start):
@@ -37,10 +39,10 @@ def main(argv=None):
     parser.add_argument("output", type=Path)
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--n", type=int, default=8)
-    parser.add_argument("--start", type=float, default=15e-9, help="first loop edge after the configuration edges")
     args = parser.parse_args(argv)
 
     runs = {name: rawfile.read(args.folder / name / "out.raw") for name in ("ilcm", "pll")}
+    starts = json.loads((args.folder / "starts.json").read_text())
     figure, axes = plt.subplots(2, 2, figsize=(8, 5), sharex="col")
 
     # INJECTION RUN
@@ -51,7 +53,7 @@ def main(argv=None):
     axes[0, 0].set_ylabel("mV")
     axes[0, 0].set_title(f"Injection with tracking, N = {args.n}")
     axes[0, 0].legend(fontsize=7)
-    edges, errors = phase_error_ilcm(data, args.vdd, args.start, 1 / (args.n * FREF))
+    edges, errors = phase_error_ilcm(data, args.vdd, starts["ilcm"], 1 / (args.n * FREF))
     axes[1, 0].plot(edges * 1e6, errors * 1e12, "o-", ms=2, lw=0.8)
     axes[1, 0].set_ylabel("stage 0 crossing to samp (ps)")
     axes[1, 0].set_xlabel("time (us)")
@@ -63,7 +65,7 @@ def main(argv=None):
     axes[0, 1].plot(t, data["v(xtop.vc1)"] * 1e3, lw=1.0, label="vc1")
     axes[0, 1].set_title("PLL, 200 ps reference step")
     axes[0, 1].legend(fontsize=7)
-    edges, errors = phase_error_pll(data, args.vdd, args.start)
+    edges, errors = phase_error_pll(data, args.vdd, starts["pll"])
     axes[1, 1].plot(edges * 1e6, errors * 1e12, "o-", ms=2, lw=0.8)
     axes[1, 1].set_ylabel("div to refclk (ps)")
     axes[1, 1].set_xlabel("time (us)")

@@ -6,6 +6,7 @@ XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8
 Cw_mid mid vss 1f $ wire between stages
 
 * SPINE DRIVER
-XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2 $ 54 ps fall into 100 fF, fanout 4 from the first stage
+* One finger: the kit's model of a 3 um finger at this length stops ngspice at ff (negative u0).
+XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 54 ps fall into 100 fF, fanout 4 from the first stage
 XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.92 pd=18.9 ps=28.4 $ 51 ps rise into 100 fF; three times the nfet for the weak pfet
 .ends outbuf

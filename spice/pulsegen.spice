@@ -68,11 +68,11 @@ XMop pulse pulseb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 * CENTRE
 XMcp centre launchb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the early ramp
 XMcn centre launchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset edge only
-* samp leads the pulse centre by about 110 ps at tt, because the samplers on the
-* loaded ring balance there: the stage-0 crossing sits about 60 ps ahead of the
-* centre and a sampler decides about 50 ps after its clock edge. samp moves about
+* samp leads the pulse centre by about 72 ps at tt, where the samplers balance in
+* the closed loop: the locked stage-0 crossing sits about 25 ps ahead of the
+* centre and a sampler decides about 49 ps after its clock edge. samp moves about
 * 6 ps later per fF added on this node.
-XCc centre vss sky130_fd_pr__cap_mim_m3_1 w=3.56 l=3.56 $ samp 110 ps ahead of the pulse centre
+XCc centre vss sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 $ samp 72 ps ahead of the pulse centre
 XCoffset centre vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ offset knob at its smallest
 
 * SAMPLE CLOCK
