@@ -5,7 +5,7 @@ N ?= 8
 LOOP_RUN ?= build/loop/$(CORNER)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop test pytest signoff plots clean
+.PHONY: all loop test plots clean
 
 all: logic-cosim
 

@@ -135,9 +135,10 @@ covers it today and which run is still to come.
        100 ppm of free-running offset. With samp on the pulse centre both samplers gave the same
        decision at -1000, 0 and +1000 ppm, and tracking had no sign.
      - high
-     - At tt samp leads the pulse centre by 110 ps and the N = 8 code is 2 (247 ps), where the
-       decision flips between -1000 and +1000 ppm inside a window about 6 ps wide (1.5 ps at
-       300 ppm). That window will not hold over corners. Stage 2's falling crossing before the
+     - At tt the N = 8 code is 2 (247 ps) and samp leads the pulse centre by 72 ps, where a
+       replay of the closed loop's own stage-0 waveform puts the samplers' balance near the
+       free-running 800 MHz point. The window in which the decision still flips between 0 and
+       +1000 ppm is about 2.4 ps wide, and it will not hold over corners. Stage 2's falling crossing before the
        pulse carries the whole error, about 10 ps per 1000 ppm whatever beta is, and is the
        candidate for a reviewed change of the plan.
      - Now: the ring tracking deck at tt, and the loop bench's injection run (correction_sign with

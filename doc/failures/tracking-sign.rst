@@ -8,6 +8,10 @@ for ever. The injection sets stage 0's phase almost alone, so its crossing moves
 while samp is high, pull the crossing about 25 ps earlier than dummy gates do. A StrongARM also
 decides about 50 ps after its clock edge on an input that slews about 10 mV/ps.
 
-samp now leads the pulse centre by 110 ps and N = 8 uses trim code 2 (247 ps), where the decision
-flips between -1000 and +1000 ppm inside a window about 6 ps wide at tt. The lasting fix is open
+A ring deck with the real samplers put the flip between -1000 and +1000 ppm at samp 110 ps ahead
+of the pulse centre with trim code 2 (247 ps), inside a window about 6 ps wide. In the closed loop
+that setting still read 'late' at +1000 ppm and drove vc1 away from the balance, because the
+locked crossing sat 85 ps after samp there, about 40 ps later than in the ring deck. A replay of
+the loop's own stage-0 waveform into one sampler, with samp shifted in 0.5 ps steps, put the
+decision 49 ps after samp, so samp now leads the pulse centre by 72 ps. The lasting fix is open
 (design review T1).

@@ -23,7 +23,22 @@ the reference. The PLL is also the fallback mode.
  bias (beta multiplier, start-up) ─► reference currents and vmid to every block
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (transistor netlists with junction areas and estimated
+wire loads; no block is drawn yet), from the loop bench of `signoff/realock.toml`, as run by
+`signoff run` in CI at the corner given. The loop bench first runs the free-running deck to find the
+band and the vctrl at which the ring runs at exactly N times the reference, then runs the whole
+transistor deck twice side by side. The injection run (N = 8, tracking on) starts with the ring
+1000 ppm fast and about 250 ps from its lock point and lasts 50 reference cycles; the PLL run
+(N = 8) starts in lock with a 200 ps reference phase step and lasts 150 cycles. Both run the logic
+through d_cosim.
+
+RESULTS_ROWS
+
+Random jitter, bandwidth, lock time, range, quadrature and the model's agreement have no figure yet,
+because their benches are not built. They stand in `signoff/pending` with the rest of the
+specification's rows that are not met, and CI prints that list.
 
 ## Use
 
