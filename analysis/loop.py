@@ -44,12 +44,12 @@ class Setup:
     n: int
     band: int
     vctrl: float
+    stop: float
     trim: int | None = None
     mode: int = 0
     enable: int = 0
     config_edges: list = field(default_factory=list)
     loop_edges: list = field(default_factory=list)
-    stop: float = 40e-9
     step: float = 10e-12
 
 
@@ -311,6 +311,7 @@ def main(argv=None):
     target = n * FREF
     config = [2e-9 + 10e-9 * k for k in range(len(writes(n, 0, 0, 0, args.trim)))]
     base = dict(header=str(header), netlist=str(netlist), vdd=vdd, n=n, config_edges=config, trim=args.trim)
+    look_stop = config[-1] + 28e-9
     settle = config[-1] + 6e-9
 
     # BAND LOOK-UP
@@ -319,7 +320,7 @@ def main(argv=None):
         frequency = {}
 
         def look(bands):
-            runs = run_all({f"band{b}": Setup(band=b, vctrl=0.85, **base) for b in bands}, folder)
+            runs = run_all({f"band{b}": Setup(band=b, vctrl=0.85, stop=look_stop, **base) for b in bands}, folder)
             frequency.update({b: ring_frequency(runs[f"band{b}"], vdd, settle) for b in bands})
 
         look([1, 3, 5])
@@ -333,7 +334,7 @@ def main(argv=None):
 
     # BALANCE
     points = [0.75, 0.95]
-    looks = run_all({f"tune{k}": Setup(band=band, vctrl=v, **base) for k, v in enumerate(points)}, folder)
+    looks = run_all({f"tune{k}": Setup(band=band, vctrl=v, stop=look_stop, **base) for k, v in enumerate(points)}, folder)
     tuned = [ring_frequency(looks[f"tune{k}"], vdd, settle) for k in range(len(points))]
     kvco = (tuned[1] - tuned[0]) / (points[1] - points[0])
     if kvco <= 0:
@@ -350,8 +351,8 @@ def main(argv=None):
     # free-running runs that also give the edge times.
     base.update(band=band)
     for attempt in range(4):
-        looks = run_all({"free_pll": Setup(vctrl=balance, **base),
-                         "free_ilcm": Setup(vctrl=vctrl_ilcm, **base)}, folder)
+        looks = run_all({"free_pll": Setup(vctrl=balance, stop=look_stop, **base),
+                         "free_ilcm": Setup(vctrl=vctrl_ilcm, stop=look_stop, **base)}, folder)
         free_pll, free_ilcm = looks["free_pll"], looks["free_ilcm"]
         at_balance = ring_frequency(free_pll, vdd, settle)
         at_offset = ring_frequency(free_ilcm, vdd, settle)
@@ -391,7 +392,7 @@ def main(argv=None):
                              stop=edges[-1] + 2e-9, **base)
     if args.mode in ("both", "pll"):
         div = rising(free_pll, "v(xtop.div)", vdd)
-        div = div[div > earliest + 10e-9]
+        div = div[div > config[-1] + 15e-9]
         second = div[0] + args.step_ps * 1e-12 - refclk_delay - edge_offset
         edges = [second + (k - 1) * 1e-8 for k in range(args.pll_cycles + 2)]
         starts["pll"] = second
