@@ -266,7 +266,9 @@ def main(argv=None):
     parser.add_argument("--pll-cycles", type=int, default=150)
     parser.add_argument("--offset-ppm", type=float, default=1000.0, help="free-running offset of the injection run")
     parser.add_argument("--start-ps", type=float, default=250.0, help="starting error of the injection run")
-    parser.add_argument("--step-ps", type=float, default=200.0, help="reference phase step of the PLL run")
+    # Enabling the PFD loads div and delays its first compared edge by about 20 ps, so the
+    # step is aimed above the 200 ps that the run must start from.
+    parser.add_argument("--step-ps", type=float, default=230.0, help="reference phase step of the PLL run")
     parser.add_argument("--folder", type=Path, default=None, help="run folder outside the sign-off tool")
     args = parser.parse_args(argv)
 
