@@ -24,11 +24,11 @@ STANDINS = ROOT / "benches" / "standins.spice"
 CTRL = 0x0
 NSEL = 0x1
 TRIM = 0x2  # trim for N = 6; N = 7 and 8 follow
+MODE_PLL = 1
+MODE_ILCM = 2
 
 # Pulse width codes at which the pulse generator's samp was aligned with the samplers' balance at tt
 TRIM_CODE = {8: 2}
-MODE_PLL = 1
-MODE_ILCM = 2
 
 SAVED = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.samp)", "v(xtop.p0)", "v(xtop.n0)",
          "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(xtop.div)", "v(xtop.vctrl)",
@@ -171,7 +171,7 @@ def simulate(name, setup, folder):
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     if not COSIM.exists():
-        raise RuntimeError(f"{COSIM} is missing: build the logic first (make cosim)")
+        raise RuntimeError(f"{COSIM} is missing: build the logic first (make logic-cosim)")
     os.symlink(COSIM, run_dir / "realock_cosim.so")
     (run_dir / "loop.spice").write_text(deck(setup))
     with open(run_dir / "ngspice.log", "w") as log:
