@@ -63,7 +63,7 @@ def main(argv=None):
     t = data["time"] * 1e6
     axes[0, 1].plot(t, data["v(xtop.vctrl)"] * 1e3, lw=0.6, label="vctrl")
     axes[0, 1].plot(t, data["v(xtop.vc1)"] * 1e3, lw=1.0, label="vc1")
-    axes[0, 1].set_title("PLL, 200 ps reference step")
+    axes[0, 1].set_title("PLL, reference phase step")
     axes[0, 1].legend(fontsize=7)
     edges, errors = phase_error_pll(data, args.vdd, starts["pll"])
     axes[1, 1].plot(edges * 1e6, errors * 1e12, "o-", ms=2, lw=0.8)

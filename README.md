@@ -30,11 +30,35 @@ wire loads; no block is drawn yet), from the loop bench of `signoff/realock.toml
 `signoff run` in CI at the corner given. The loop bench first runs the free-running deck to find the
 band and the vctrl at which the ring runs at exactly N times the reference, then runs the whole
 transistor deck twice side by side. The injection run (N = 8, tracking on) starts with the ring
-1000 ppm fast and about 250 ps from its lock point and lasts 50 reference cycles; the PLL run
-(N = 8) starts in lock with a 200 ps reference phase step and lasts 150 cycles. Both run the logic
-through d_cosim.
+1000 ppm fast and about 250 ps from its lock point and lasts 50 reference cycles. The PLL run
+(N = 8) starts in lock with a reference phase step aimed at 230 ps and lasts 150 cycles. Both run
+the logic through d_cosim. The figures are from the CI run of `signoff run` on this revision, at
+tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C), all on the schematic.
 
-RESULTS_ROWS
+| Figure | Run | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| lock_drift_ps | injection | 0.005 | 1.94 | 0.35 | at most 10 |
+| lock_drift_ps | PLL | 0.98 | 2.05 | 0.42 | at most 10 |
+| start_error_ps | injection | 249.8 | 248.1 | 249.2 | at least 200 |
+| start_error_ps | PLL | 211.1 | 195.9 | 218.5 | at least 200 |
+| count_error | both | 0 | 0 | 0 | 0 |
+| correction_sign | injection | 1 | -1 | 1 | 1 |
+| correction_sign | PLL | 1 | 1 | 1 | 1 |
+| spur_dbc | injection | -36.0 | -33.5 | -40.3 | at most -30 |
+| power_mw | injection | 3.37 | 2.96 | 3.92 | at most 6 at tt (stretch 4) |
+| phase_spacing_deg | injection, last reference period | 3.55 | 1.74 | 3.84 | no row (quadrature is judged by the ring bench) |
+| CPU time (s) | injection | 846 | 746 | 971 | 1800 |
+| CPU time (s) | PLL | 1864 | 1689 | 2051 | 1800 |
+
+The look-ups found band 3 at 0.856 V (tt), band 2 at 1.010 V (ss) and band 6 at 0.836 V (ff). The
+ring's gain at the balance spreads from 120 to 713 MHz/V over the corners.
+
+At tt the injection run's vc1 first rises for about 28 reference cycles, while the locked crossing
+settles from 65 to 49 ps after samp, then falls, and ends slightly closer to the balance than it
+started. The samplers' balance sits within a few picoseconds of samp timing, so correction_sign
+is met only narrowly at tt, and at ss it is not. The plot is the tt run.
+
+![Lock transient at tt](doc/lock_transient.png)
 
 Random jitter, bandwidth, lock time, range, quadrature and the model's agreement have no figure yet,
 because their benches are not built. They stand in `signoff/pending` with the rest of the
