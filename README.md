@@ -73,8 +73,9 @@ Two commands do all the set-up and use:
 | `make loop` | Builds the logic's cosimulation library and runs the closed loop in ngspice at `CORNER=tt MODE=ilcm N=8` by default (`MODE=pll` or `MODE=both`), printing the lock figures, the spur and the phase spacing |
 | `make test` | The test command of CI: the logic's Icarus test, pytest, `signoff run` on each configuration in `signoff/`, then the pending list |
 
-`make loop` writes its runs under `build/loop/CORNER/`, and `make plots` redraws
-`doc/lock_transient.png` from them.
+`make loop` writes its runs under `build/loop/CORNER/`. After `make loop MODE=both`, `make plots`
+redraws `doc/lock_transient.png` from them (`LOOP_RUN=` points it at another run folder, such as
+the one that `signoff run` leaves under `build/signoff/`).
 
 ## Tools
 
