@@ -1,5 +1,3 @@
-* realock top wiring
-
 .subckt realock_top vdd vss en ref_in rst_n wr_en addr0 addr1 addr2 addr3
 + wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7
 + ph0 ph90 ph180 ph270 lock
