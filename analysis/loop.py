@@ -225,6 +225,26 @@ def ring_frequency(run, vdd, start):
 
 # FIGURES
 
+def injection_errors(run, vdd, start, period):
+    """samp edges after start and the ring's phase error at each; the first is the free-running
+    error extrapolated to the first instant, before the pulse has moved the ring."""
+    samp = rising(run, "v(xtop.samp)", vdd)
+    samp = samp[samp > start]
+    crossings = stage0_rising(run)
+    magnitude, signed = measure.start_error_ps(samp[0], crossings, count=4)
+    errors = measure.phase_errors(samp, crossings, period)
+    errors[0] = signed * 1e-12
+    return samp, errors, magnitude
+
+
+def pll_errors(run, vdd, start):
+    """refclk edges after start and the divided edge's error at each."""
+    refclk = rising(run, "v(xtop.refclk)", vdd)
+    refclk = refclk[refclk > start]
+    div = rising(run, "v(xtop.div)", vdd)
+    return refclk, measure.phase_errors(refclk, div, 1 / FREF)
+
+
 def lock_figures(run, vdd, n, errors, track=None, balance=None):
     ref = rising(run, "v(ref_in)", vdd)
     ph0 = rising(run, "v(ph0)", vdd)
@@ -406,13 +426,7 @@ def main(argv=None):
     runs = run_all(jobs, folder)
     if "ilcm" in runs:
         run = runs["ilcm"]
-        samp = rising(run, "v(xtop.samp)", vdd)
-        samp = samp[samp > starts["ilcm"]]
-        crossings = stage0_rising(run)
-        period = 1 / target
-        magnitude, signed = measure.start_error_ps(samp[0], crossings, count=4)
-        errors = measure.phase_errors(samp, crossings, period)
-        errors[0] = signed * 1e-12
+        samp, errors, magnitude = injection_errors(run, vdd, starts["ilcm"], 1 / target)
         t, vc1 = wave(run, "v(xtop.vc1)")
         track = np.interp(samp, t, vc1)
         figures = lock_figures(run, vdd, n, errors, track=track, balance=balance)
@@ -431,10 +445,7 @@ def main(argv=None):
         print(f"cpu_ilcm_s = {run.cpu_s:.1f}")
     if "pll" in runs:
         run = runs["pll"]
-        refclk = rising(run, "v(xtop.refclk)", vdd)
-        refclk = refclk[refclk > starts["pll"]]
-        div = rising(run, "v(xtop.div)", vdd)
-        errors = measure.phase_errors(refclk, div, 1 / FREF)
+        _, errors = pll_errors(run, vdd, starts["pll"])
         figures = lock_figures(run, vdd, n, errors)
         print(f"# pll: phase error at the first 8 edges (ps): {np.round(errors[:8] * 1e12, 1).tolist()}")
         print(f"lock_drift_ps = {figures['lock_drift_ps']:.3f}")

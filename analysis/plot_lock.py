@@ -10,27 +10,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from analysis import measure, rawfile  # noqa: E402
-
-FREF = 100e6
-
-
-def phase_error_ilcm(data, vdd, start, period):
-    t = data["time"]
-    samp = measure.crossings(t, data["v(xtop.samp)"], vdd / 2, "rise")
-    samp = samp[samp > start]
-    crossings = measure.crossings(t, data["v(xtop.p0)"] - data["v(xtop.n0)"], 0.0, "rise")
-    errors = measure.phase_errors(samp, crossings, period)
-    errors[0] = measure.start_error_ps(samp[0], crossings, count=4)[1] * 1e-12
-    return samp, errors
-
-
-def phase_error_pll(data, vdd, start):
-    t = data["time"]
-    refclk = measure.crossings(t, data["v(xtop.refclk)"], vdd / 2, "rise")
-    refclk = refclk[refclk > start]
-    div = measure.crossings(t, data["v(xtop.div)"], vdd / 2, "rise")
-    return refclk, measure.phase_errors(refclk, div, 1 / FREF)
+from analysis import rawfile  # noqa: E402
+from analysis.loop import FREF, Run, injection_errors, pll_errors  # noqa: E402
 
 
 def main(argv=None):
@@ -41,31 +22,31 @@ def main(argv=None):
     parser.add_argument("--n", type=int, default=8)
     args = parser.parse_args(argv)
 
-    runs = {name: rawfile.read(args.folder / name / "out.raw") for name in ("ilcm", "pll")}
+    runs = {name: Run(name, rawfile.read(args.folder / name / "out.raw"), 0.0) for name in ("ilcm", "pll")}
     starts = json.loads((args.folder / "starts.json").read_text())
     figure, axes = plt.subplots(2, 2, figsize=(8, 5), sharex="col")
 
     # INJECTION RUN
-    data = runs["ilcm"]
+    data = runs["ilcm"].data
     t = data["time"] * 1e6
     axes[0, 0].plot(t, data["v(xtop.vctrl)"] * 1e3, lw=0.6, label="vctrl")
     axes[0, 0].plot(t, data["v(xtop.vc1)"] * 1e3, lw=1.0, label="vc1")
     axes[0, 0].set_ylabel("mV")
     axes[0, 0].set_title(f"Injection with tracking, N = {args.n}")
     axes[0, 0].legend(fontsize=7)
-    edges, errors = phase_error_ilcm(data, args.vdd, starts["ilcm"], 1 / (args.n * FREF))
+    edges, errors, _ = injection_errors(runs["ilcm"], args.vdd, starts["ilcm"], 1 / (args.n * FREF))
     axes[1, 0].plot(edges * 1e6, errors * 1e12, "o-", ms=2, lw=0.8)
     axes[1, 0].set_ylabel("stage 0 crossing to samp (ps)")
     axes[1, 0].set_xlabel("time (us)")
 
     # PLL RUN
-    data = runs["pll"]
+    data = runs["pll"].data
     t = data["time"] * 1e6
     axes[0, 1].plot(t, data["v(xtop.vctrl)"] * 1e3, lw=0.6, label="vctrl")
     axes[0, 1].plot(t, data["v(xtop.vc1)"] * 1e3, lw=1.0, label="vc1")
     axes[0, 1].set_title("PLL, reference phase step")
     axes[0, 1].legend(fontsize=7)
-    edges, errors = phase_error_pll(data, args.vdd, starts["pll"])
+    edges, errors = pll_errors(runs["pll"], args.vdd, starts["pll"])
     axes[1, 1].plot(edges * 1e6, errors * 1e12, "o-", ms=2, lw=0.8)
     axes[1, 1].set_ylabel("div to refclk (ps)")
     axes[1, 1].set_xlabel("time (us)")
