@@ -1,36 +1,40 @@
-.subckt realock_top vdd vss en ref_in rst_n wr_en addr0 addr1 addr2 addr3
+.subckt realock_top vdd_bias vdd_refbuf vdd_pulsegen vdd_pfd vdd_cp vdd_lpf vdd_vtoi
++ vdd_ring vdd_divider vdd_bbpd vdd_outbuf vdd_logic vss en ref_in rst_n wr_en addr0 addr1 addr2 addr3
 + wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7
 + ph0 ph90 ph180 ph270 lock
 
+* Each block has a supply pin of its own, so a bench can read the power of each.
+
 * BIAS AND REFERENCE
-Xbias vdd vss en iref_cp iref_vtoi vmid bias
-Xrefbuf vdd vss ref_in refclk refbuf
-Xpulsegen vdd vss refclk trim0 trim1 trim2 inj_en pulse samp tgate pulsegen
+Xbias vdd_bias vss en iref_cp iref_vtoi vmid bias
+Xrefbuf vdd_refbuf vss ref_in refclk refbuf
+Xpulsegen vdd_pulsegen vss refclk trim0 trim1 trim2 strim0 strim1 strim2 strim3 strim4 nsel0 nsel1
++ inj_en pulse samp tgate pulsegen
 
 * PLL PATH
-Xpfd vdd vss refclk div pfd_en up upb dn dnb pfd
-Xcp vdd vss up upb dn dnb trk_up trk_dn tgate lowcur iref_cp vctrl vc1 cp
-Xlpf vdd vss vctrl vc1 vmid preset lpf
-Xvtoi vdd vss vctrl iref_vtoi pbias nbias vtoi
+Xpfd vdd_pfd vss refclk div pfd_en up upb dn dnb pfd
+Xcp vdd_cp vss up upb dn dnb trk_up trk_dn tgate lowcur iref_cp vctrl vc1 cp
+Xlpf vdd_lpf vss vctrl vc1 vmid preset lpf
+Xvtoi vdd_vtoi vss vctrl iref_vtoi pbias nbias vtoi
 
 * OSCILLATOR AND DIVIDER
-Xring vdd vss pbias nbias band0 band1 band2 pulse kick p0 p1 p2 p3 n0 n1 n2 n3 ringcore
-Xdivider vdd vss p1 nsel0 nsel1 div divider
+Xring vdd_ring vss pbias nbias band0 band1 band2 pulse kick p0 p1 p2 p3 n0 n1 n2 n3 ringcore
+Xdivider vdd_divider vss p1 nsel0 nsel1 div divider
 
 * SAMPLERS
-Xbb vdd vss p0 n0 samp bb bbpd
-Xbbpol vdd vss p2 n2 samp bbpol bbpd
+Xbb vdd_bbpd vss p3 n3 samp bb bbpd
+Xbbpol vdd_bbpd vss p1 n1 samp bbpol bbpd
 
 * OUTPUT BUFFERS
-Xout0 vdd vss p0 ph0 outbuf
-Xout90 vdd vss p2 ph90 outbuf
-Xout180 vdd vss n0 ph180 outbuf
-Xout270 vdd vss n2 ph270 outbuf
+Xout0 vdd_outbuf vss p0 ph0 outbuf
+Xout90 vdd_outbuf vss p2 ph90 outbuf
+Xout180 vdd_outbuf vss n0 ph180 outbuf
+Xout270 vdd_outbuf vss n2 ph270 outbuf
 
 * LOGIC
-Xlogic vdd vss refclk div bb bbpol rst_n wr_en addr0 addr1 addr2 addr3
+Xlogic vdd_logic vss refclk div bb bbpol rst_n wr_en addr0 addr1 addr2 addr3
 + wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7
-+ band0 band1 band2 trim0 trim1 trim2 nsel0 nsel1
++ band0 band1 band2 trim0 trim1 trim2 strim0 strim1 strim2 strim3 strim4 nsel0 nsel1
 + inj_en pfd_en lowcur trk_up trk_dn preset kick lock logic
 
 * WIRE ESTIMATES
