@@ -1,16 +1,25 @@
-pulsegen bench: width, centre and samp offset for every trim code
+pulsegen bench: samp delay for every samp_trim code, the N step, pulse width for every width code, tgate, power
 .include header.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/refbuf.spice
-.include ../spice/pulsegen.spice
+.include cells.spice
 
-.param code=0 inj=1 high=4.7n
-.param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)} bit2={floor(code/4)}
+.param high=5n
+.include params.spice
+
+* CODE SEQUENCE
+* Codes change 5 ns before each reference edge, while every ramp is empty. Cycle k
+* holds samp_trim k for k < 32 at N = 8, then N = 7 and N = 6, then the width codes
+* 0 to 7, then injection off.
+Bcycle cycle 0 V=floor((time - 6n)/10n)
+Bstrim strim 0 V=v(cycle) < 32 ? max(v(cycle), 0) : 16
+Bwidth width 0 V=(v(cycle) >= 34 && v(cycle) <= 41) ? v(cycle) - 34 : (v(cycle) == 42 ? 7 : 4)
+Bnsel nsel 0 V=v(cycle) == 32 ? 1 : (v(cycle) == 33 ? 0 : 2)
+.func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vdd_ref vdd_ref 0 {vdd}
 Vdd_pg vdd_pg 0 {vdd}
+Vdd_bb vdd_bb 0 {vdd}
 
 * REFERENCE PAD
 Vpad pad 0 pulse(0 {vdd} 1n 300p 300p {high} 10n)
@@ -18,94 +27,151 @@ Rpad pad ref_in 100
 Xref vdd_ref 0 ref_in refclk refbuf
 Cclk refclk 0 25f $ pfd clock pin, logic bridge and wire
 
-* LOGIC INPUTS THROUGH KIT BUFFERS
-Vt0 t0 0 {vdd*bit0}
-Vt1 t1 0 {vdd*bit1}
-Vt2 t2 0 {vdd*bit2}
-Vinj inj 0 {vdd*inj}
-Xb0 t0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
-Xb1 t1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
-Xb2 t2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
-Xbi inj 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
+* LOGIC OUTPUTS
+* Code bits change while every ramp is empty, so a 1 kOhm source with a 20 ps edge serves.
+.subckt codebit vdd vss value out
+Rs value out 1k
+Cs out vss 20f
+.ends codebit
+Bs0 s0 0 V={vdd}*bit(v(strim), 0)
+Bs1 s1 0 V={vdd}*bit(v(strim), 1)
+Bs2 s2 0 V={vdd}*bit(v(strim), 2)
+Bs3 s3 0 V={vdd}*bit(v(strim), 3)
+Bs4 s4 0 V={vdd}*bit(v(strim), 4)
+Bw0 w0 0 V={vdd}*bit(v(width), 0)
+Bw1 w1 0 V={vdd}*bit(v(width), 1)
+Bw2 w2 0 V={vdd}*bit(v(width), 2)
+Bn0 n0 0 V={vdd}*bit(v(nsel), 0)
+Bn1 n1 0 V={vdd}*bit(v(nsel), 1)
+Binj inj 0 V={vdd}*(v(cycle) == 42 ? 0 : 1)
+Xcs0 vdd 0 s0 strim0 codebit
+Xcs1 vdd 0 s1 strim1 codebit
+Xcs2 vdd 0 s2 strim2 codebit
+Xcs3 vdd 0 s3 strim3 codebit
+Xcs4 vdd 0 s4 strim4 codebit
+Xcw0 vdd 0 w0 trim0 codebit
+Xcw1 vdd 0 w1 trim1 codebit
+Xcw2 vdd 0 w2 trim2 codebit
+Xcn0 vdd 0 n0 nsel0 codebit
+Xcn1 vdd 0 n1 nsel1 codebit
+Xcinj vdd 0 inj inj_en codebit
 
-X1 vdd_pg 0 refclk trim0 trim1 trim2 inj_en pulse samp tgate pulsegen
+* DEVICE UNDER TEST
+X1 vdd_pg 0 refclk trim0 trim1 trim2 strim0 strim1 strim2 strim3 strim4 nsel0 nsel1
++ inj_en pulse samp tgate pulsegen
 
 * LOADS
-Cpulse pulse 0 15f $ injection switch gate
-Csamp samp 0 24f $ two sampler clocks, 12 fF each
-Ctgate tgate 0 10f $ tracking pump gate
+* The injection switch gate, both samplers' clocks and the pump's gate inputs, with the top's wire estimates.
+XMinj ring_p pulse ring_n 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vring_p ring_p 0 0.9
+Vring_n ring_n 0 0.9
+Cw_pulse pulse 0 4f
+Vin_p in_p 0 0.91
+Vin_n in_n 0 0.89
+Xbb vdd_bb 0 in_p in_n samp bb bbpd
+Xbbpol vdd_bb 0 in_n in_p samp bbpol bbpd
+Cw_samp samp 0 10f
+Cbb bb 0 5f
+Cbbpol bbpol 0 5f
+Ctgate tgate 0 10f $ pump steering gates
+Cw_tgate tgate 0 6f
 
 .control
 set num_threads=1
+option method=trap reltol=1e-5
+tran 10p 436n 0 50p
+meas tran vsup find v(vdd) at=0.5n
+let half = vsup/2
 
-* every code, second reference edge
-foreach c 0 1 2 3 4 5 6 7
-  alterparam code=$c
-  reset
-  tran 2p 22n
-  meas tran t_clk when v(refclk)=0.9 rise=2
-  meas tran t_pr when v(pulse)=0.9 rise=2
-  meas tran t_pf when v(pulse)=0.9 fall=2
-  meas tran t_sr when v(samp)=0.9 rise=2
-  meas tran t_sf when v(samp)=0.9 fall=2
-  meas tran t_tr when v(tgate)=0.9 rise=2
-  meas tran t_tf when v(tgate)=0.9 fall=2
-  meas tran pulse_rise trig v(pulse) val=0.18 rise=2 targ v(pulse) val=1.62 rise=2
-  meas tran samp_rise trig v(samp) val=0.18 rise=2 targ v(samp) val=1.62 rise=2
-  meas tran i_pg avg i(Vdd_pg) from=10.5n to=20.5n
-  let width_ps = (t_pf - t_pr) * 1e12
-  let centre_ps = ((t_pr + t_pf) / 2 - t_clk) * 1e12
-  let offset_ps = (t_sr - (t_pr + t_pf) / 2) * 1e12
-  let tgate_ps = (t_tf - t_tr) * 1e12
-  let samp_ns = (t_sf - t_sr) * 1e9
-  let power_uw = -i_pg * 1.8e6
-  let pulse_rise_ps = pulse_rise * 1e12
-  let samp_rise_ps = samp_rise * 1e12
-  echo "code $c width_ps $&width_ps centre_ps $&centre_ps samp_offset_ps $&offset_ps tgate_ps $&tgate_ps samp_high_ns $&samp_ns power_uw $&power_uw pulse_rise_ps $&pulse_rise_ps samp_rise_ps $&samp_rise_ps"
+* SAMP DELAY PER CODE
+let delay = unitvec(32)
+let k = 0
+while k < 32
+  let t0 = 6n + k*10n
+  meas tran dsamp trig v(refclk) val=$&half rise=1 td=$&t0 targ v(samp) val=$&half rise=1 td=$&t0
+  let delay[k] = dsamp*1e12
+  let k = k + 1
 end
+let k = 0
+let step_min = 1e3
+let step_max = -1e3
+while k < 31
+  let step = delay[k+1] - delay[k]
+  if step < step_min
+    let step_min = step
+  end
+  if step > step_max
+    let step_max = step
+  end
+  let k = k + 1
+end
+let k = 0
+while k < 32
+  let value = delay[k]
+  echo "samp_delay_ps_$&k = $&value"
+  let k = k + 1
+end
+let samp_range = delay[31] - delay[0]
+let monotonic = step_min gt 0
 
-* refbuf figures at code 7
-meas tran refbuf_rise_delay trig v(ref_in) val=0.9 rise=2 targ v(refclk) val=0.9 rise=2
-meas tran refclk_rise_10_90 trig v(refclk) val=0.18 rise=2 targ v(refclk) val=1.62 rise=2
-meas tran tgate_start trig v(refclk) val=0.9 rise=2 targ v(tgate) val=0.9 rise=2
+* PULSE AND TGATE PER WIDTH CODE
+let width = unitvec(8)
+let centre = unitvec(8)
+let k = 0
+while k < 8
+  let t0 = 6n + (34 + k)*10n
+  meas tran dup trig v(samp) val=$&half rise=1 td=$&t0 targ v(pulse) val=$&half rise=1 td=$&t0
+  meas tran ddown trig v(samp) val=$&half rise=1 td=$&t0 targ v(pulse) val=$&half fall=1 td=$&t0
+  meas tran dgate trig v(tgate) val=$&half rise=1 td=$&t0 targ v(tgate) val=$&half fall=1 td=$&t0
+  let width[k] = (ddown - dup)*1e12
+  let centre[k] = (ddown + dup)/2*1e12
+  let value = width[k]
+  echo "pulse_width_ps_$&k = $&value"
+  let value = centre[k]
+  echo "centre_after_samp_ps_$&k = $&value"
+  let value = dgate*1e12
+  echo "tgate_ps_$&k = $&value"
+  let k = k + 1
+end
+let centre_drift = maximum(centre) - minimum(centre)
 
-* fifth edge against second, code 7
-reset
-tran 2p 52n
-meas tran p2r when v(pulse)=0.9 rise=2
-meas tran p2f when v(pulse)=0.9 fall=2
-meas tran p5r when v(pulse)=0.9 rise=5
-meas tran p5f when v(pulse)=0.9 fall=5
-meas tran s2r when v(samp)=0.9 rise=2
-meas tran s5r when v(samp)=0.9 rise=5
-let width_drift_ps = ((p5f - p5r) - (p2f - p2r)) * 1e12
-let offset_drift_ps = ((s5r - (p5r + p5f) / 2) - (s2r - (p2r + p2f) / 2)) * 1e12
-echo "code 7 edge 5 against edge 2: width_drift_ps $&width_drift_ps offset_drift_ps $&offset_drift_ps"
+* N STEP
+let t0 = 6n + 16*10n
+meas tran d8 trig v(refclk) val=$&half rise=1 td=$&t0 targ v(samp) val=$&half rise=1 td=$&t0
+let t0 = 6n + 32*10n
+meas tran d7 trig v(refclk) val=$&half rise=1 td=$&t0 targ v(samp) val=$&half rise=1 td=$&t0
+let t0 = 6n + 33*10n
+meas tran d6 trig v(refclk) val=$&half rise=1 td=$&t0 targ v(samp) val=$&half rise=1 td=$&t0
+let step_8_7 = (d8 - d7)*1e12
+let step_8_6 = (d8 - d6)*1e12
 
-* refclk high for only 1.5 ns, code 3
-alterparam code=3
-alterparam high=1.2n
-reset
-tran 2p 22n
-meas tran t_clk when v(refclk)=0.9 rise=2
-meas tran t_clkf when v(refclk)=0.9 fall=2
-meas tran t_sr when v(samp)=0.9 rise=2
-meas tran t_sf when v(samp)=0.9 fall=2
-meas tran t_pr when v(pulse)=0.9 rise=2
-meas tran t_pf when v(pulse)=0.9 fall=2
-meas tran samp_count_max max v(samp) from=14n to=20n
-let refclk_high_ns = (t_clkf - t_clk) * 1e9
-let samp_ns = (t_sf - t_sr) * 1e9
-let width_ps = (t_pf - t_pr) * 1e12
-echo "short refclk: refclk_high_ns $&refclk_high_ns samp_high_ns $&samp_ns width_ps $&width_ps samp_max_late_v $&samp_count_max"
+* EDGES, INJECTION OFF AND POWER AT CODE 16
+let t0 = 6n + 16*10n
+meas tran dstart trig v(refclk) val=$&half rise=1 td=$&t0 targ v(pulse) val=$&half rise=1 td=$&t0
+meas tran pulse_10_90 trig v(pulse) val=0.18 rise=1 td=$&t0 targ v(pulse) val=1.62 rise=1 td=$&t0
+meas tran samp_10_90 trig v(samp) val=0.18 rise=1 td=$&t0 targ v(samp) val=1.62 rise=1 td=$&t0
+let t1 = t0 + 10n
+meas tran ipg avg i(Vdd_pg) from=$&t0 to=$&t1
+let t0 = 6n + 42*10n
+let t1 = t0 + 10n
+meas tran pulse_off_max max v(pulse) from=$&t0 to=$&t1
+let early_ps = dstart*1e12
+let pulse_edge_ps = pulse_10_90*1e12
+let samp_edge_ps = samp_10_90*1e12
+let power_uw = -ipg*vsup*1e6
+let pulse_off_v = pulse_off_max
 
-* injection off, code 7
-alterparam high=4.7n
-alterparam inj=0
-alterparam code=7
-reset
-tran 2p 22n
-meas tran pulse_max_off max v(pulse) from=10n to=22n
-meas tran samp_max_off max v(samp) from=10n to=22n
+echo "samp_step_min_ps = $&step_min"
+echo "samp_step_max_ps = $&step_max"
+echo "samp_range_ps = $&samp_range"
+echo "samp_monotonic = $&monotonic"
+echo "samp_step_n8_n7_ps = $&step_8_7"
+echo "samp_step_n8_n6_ps = $&step_8_6"
+echo "centre_drift_ps = $&centre_drift"
+echo "pulse_start_ps = $&early_ps"
+echo "pulse_edge_ps = $&pulse_edge_ps"
+echo "samp_edge_ps = $&samp_edge_ps"
+echo "pulse_off_v = $&pulse_off_v"
+echo "power_uw = $&power_uw"
 .endc
 .end

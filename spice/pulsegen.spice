@@ -1,10 +1,23 @@
-* Every trim ramp times on its rising edge, so an off plate only swings upward
-* from vss and never forward-biases its switch.
-.subckt pulsegen vdd vss refclk trim0 trim1 trim2 inj_en pulse samp tgate
+.subckt pulsegen vdd vss refclk trim0 trim1 trim2 strim0 strim1 strim2 strim3 strim4 nsel0 nsel1
++ inj_en pulse samp tgate
 
-* INPUT
-XMin clkb refclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light on refclk
-XMip clkb refclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light on refclk
+* INPUT AND COMMON DELAY
+XMi1n c1 refclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light on refclk
+XMi1p c1 refclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light on refclk
+XMi2n launch c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, common delay
+XMi2p launch c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long, common delay
+XMi3n launchb launch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four branch drivers
+XMi3p launchb launch vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four branch drivers
+Cw_launchb launchb vss 3f $ runs to every branch
+
+* PULSE RAMP DELAY
+* The ring locks about 220 ps after the pulse ends, whatever the width, so samp is
+* timed against the pulse end. This gate delay and the poly ramps below share the
+* lead between them in the mix that spreads least against the ring over corners.
+XMd1n pre1 launchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulse-only delay
+XMd1p pre1 launchb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulse-only delay
+XMd2n launchd pre1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the pulse ramps
+XMd2p launchd pre1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the pulse ramps
 
 * TRIM COMPLEMENTS
 XMt0n trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static, minimum
@@ -14,88 +27,95 @@ XMt1p trim1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 XMt2n trim2b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static, minimum
 XMt2p trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static, minimum
 
-* BULK DELAY
-* The reset runs through a resistor so that launchb stays low about 1.5 ns after
-* refclk falls; samp then ends on its own hold even when refclk falls early.
-XMbp bulk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ timed edge with Cbulk
-XMbn bulkr clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset edge only
-XRb bulk bulkr vss sky130_fd_pr__res_high_po w=0.35 l=80 $ slow reset, about 75 kOhm
-XCbulk bulk vss sky130_fd_pr__cap_mim_m3_1 w=2.04 l=2.04 $ tgate width and common delay
-XMkn launchb bulk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the bulk ramp
-XMkp launchb bulk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives three ramps, tgate and hold
-Cw_launchb launchb vss 2f $ runs to every branch
+* SAMPLE RAMP
+* Every edge is timed by a poly resistor charging pfet gates. A trim unit is a
+* minimum pfet gate behind a minimum nfet switch on its gate side, so an unselected
+* gate floats with no junction to forward-bias.
+XMsdn sd launchb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only
+XMsdp sd launchb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a tenth of the ramp resistor
+XRs sd sr vss sky130_fd_pr__res_high_po_0p35 l=1.8 $ about 3 kOhm, 3.2 ps per trim unit
+XMs0 sr strim0 sg0 vss sky130_fd_pr__nfet_01v8 w=0.43 l=0.15 ad=0.125 as=0.125 pd=1.44 ps=1.44 $ one unit, wider to match the upper bits
+XCs0 vdd sg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.43 l=0.15 ad=0.125 as=0.125 pd=1.44 ps=1.44 $ one unit, wider to match the upper bits
+XMs1 sr strim1 sg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 $ two units
+XCs1 vdd sg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 $ two units
+XMs2 sr strim2 sg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 $ four units
+XCs2 vdd sg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 $ four units
+XMs3 sr strim3 sg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 $ eight units
+XCs3 vdd sg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 $ eight units
+XMs4 sr strim4 sg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 $ sixteen units
+XCs4 vdd sg4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15 $ one short, the last switch makes up most of it
 
-* EARLY EDGE
-XMep early launchb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the centre ramp, 6.5 ps per fF
-XMen early launchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset edge only
-XCef early vss sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 $ widest pulse position
-XCe0 early e0 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 $ one step, 21 ps
-XMe0 e0 trim0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
-XCe1 early e1 sky130_fd_pr__cap_mim_m3_1 w=1.68 l=1.68 $ two steps
-XMe1 e1 trim1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice bit 0, same time constant
-XCe2 early e2 sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44 $ four steps
-XMe2 e2 trim2b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ four times bit 0, same time constant
-XMeap earlyb early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the early ramp
-XMebp earlyb inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds earlyb high without injection
-XMean earlyb early ea vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the early ramp
-XMebn ea inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ injection enable
-XMfn earlyd earlyb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ drives one pulse gate input
-XMfp earlyd earlyb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ drives one pulse gate input
-
-* LATE EDGE
-* The late ramp starts at the early edge, so its ramp is the pulse width and its
-* bank carries twice the early steps.
-XMlp late earlyb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the early ramp
-XMln late earlyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset edge only
-XClf late vss sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72 $ narrowest pulse
-XCl0 late l0 sky130_fd_pr__cap_mim_m3_1 w=1.69 l=1.69 $ two early steps, 43 ps of width
-XMl0 l0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same time constant as XMe0
-XCl1 late l1 sky130_fd_pr__cap_mim_m3_1 w=2.46 l=2.46 $ four early steps
-XMl1 l1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ same time constant as XMe1
-XCl2 late l2 sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54 $ eight early steps
-XMl2 l2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ same time constant as XMe2
-XMlan lateb late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ squares the late ramp
-XMlap lateb late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the late ramp
-
-* PULSE
-XMpap pulseb earlyd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the output stage
-XMpbp pulseb lateb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the output stage
-XMpan pulseb earlyd pa vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stacked pair, drives the output stage
-XMpbn pa lateb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stacked pair, drives the output stage
-XMon pulse pulseb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 15 fF switch gate, 75 ps edges
-XMop pulse pulseb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF switch gate, 75 ps edges
-
-* CENTRE
-XMcp centre launchb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the early ramp
-XMcn centre launchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset edge only
-* samp leads the pulse centre by about 72 ps at tt, where the samplers balance in
-* the closed loop: the locked stage-0 crossing sits about 25 ps ahead of the
-* centre and a sampler decides about 49 ps after its clock edge. samp moves about
-* 6 ps later per fF added on this node.
-XCc centre vss sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 $ samp 72 ps ahead of the pulse centre
-XCoffset centre vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ offset knob at its smallest
+* N STEP
+* Two switches in parallel select the first group for N = 7 and 8, and the second
+* is added for N = 8. The steps follow the ring's lock point, about 33 and 70 ps
+* later at N = 7 and 6, a little more than T_out/8 alone.
+XMna0 sr nsel0 sga vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=9 $ N = 7
+XMna1 sr nsel1 sga vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=9 $ N = 8
+XCna vdd sga vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=9 $ N = 7 against N = 6
+XMnb sr nsel1 sgb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=10 $ N = 8
+XCnb vdd sgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=10 $ N = 8 against N = 7
+Cw_sr sr vss 2f $ strap along the trim bank
+XCsf vdd sr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ places the balance mid-range at tt
 
 * SAMPLE CLOCK
-* The hold reset is weaker than the centre reset, so holdb rises only after the
-* centre ramp has fallen and samp cannot fire twice.
-XMhp holdd launchb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light, the resistor sets the time
-XRh holdd hold vss sky130_fd_pr__res_high_po w=0.35 l=92 $ samp high time with Chold
-XChold hold vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 $ samp high time
-XMhn hold launchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, slow rearm
-XMin3 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ squares the hold ramp
-XMip3 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the hold ramp
-XMsap sampb centre vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ squares the centre ramp
-XMsbp sampb holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ ends samp
-XMsan sampb centre sa vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ stacked pair, fast samp rise
-XMsbn sa holdb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ stacked pair, ends samp
-XMtn samp sampb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sampler clocks, 95 ps edges
-XMtp samp sampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two sampler clocks, 95 ps edges
+XMsqn sampb sr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ squares the ramp, light on it
+XMsqp sampb sr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the ramp, light on it
+XMson samp sampb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sampler clocks and wire
+XMsop samp sampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two sampler clocks and wire
+
+* EARLY RAMP
+* The early edge moves earlier as the width code rises, so its units follow the complements.
+XMedn ed launchd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset only
+XMedp ed launchd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a tenth of the ramp resistor
+XRe ed er vss sky130_fd_pr__res_high_po_0p35 l=7.7 $ about 8 kOhm, 21 ps per two units
+XCef vdd er vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ earliest early edge
+XMe0 er trim0b eg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 $ two units, half a width step
+XCe0 vdd eg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 $ two units, half a width step
+XMe1 er trim1b eg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 $ four units
+XCe1 vdd eg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 $ four units
+XMe2 er trim2b eg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 $ eight units
+XCe2 vdd eg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 $ eight units
+XMeqn eb er vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ squares the ramp, light on it
+XMeqp eb er vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the ramp, light on it
+XMeon early eb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one gate input
+XMeop early eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ one gate input
+
+* LATE RAMP
+XMldn ld launchd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset only
+XMldp ld launchd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as the early driver
+XRl ld lr vss sky130_fd_pr__res_high_po_0p35 l=7.7 $ same as the early ramp
+XClf vdd lr vdd vdd sky130_fd_pr__pfet_01v8 w=2.38 l=2.38 ad=0.69 as=0.69 pd=5.34 ps=5.34 $ narrowest pulse
+XMl0 lr trim0 lg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 $ same as the early bit
+XCl0 vdd lg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 $ same as the early bit
+XMl1 lr trim1 lg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 $ same as the early bit
+XCl1 vdd lg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 $ same as the early bit
+XMl2 lr trim2 lg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 $ same as the early bit
+XCl2 vdd lg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 $ same as the early bit
+XMlqn lateb lr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ squares the ramp, light on it
+XMlqp lateb lr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the ramp, light on it
+
+* PULSE
+* The early ramp empties first when refclk falls, so the gate never opens a second time.
+XMpan pulseb early pa vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series
+XMpbn pa lateb pc vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series
+XMpcn pc inj_en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ injection enable
+XMpap pulseb early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the output stage
+XMpbp pulseb lateb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the output stage
+XMpcp pulseb inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the output stage
+XMon pulse pulseb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 15 fF switch gate
+XMop pulse pulseb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 fF switch gate
 
 * TRACKING GATE
-XMgap tgateb refclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light on refclk
-XMgbp tgateb launchb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ends tgate at the bulk tap
-XMgan tgateb refclk ga vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked pair, light on refclk
-XMgbn ga launchb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked pair, ends tgate
+XMtdn td launchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset only
+XMtdp td launchb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as the early driver
+XRt td tr vss sky130_fd_pr__res_high_po_0p35 l=7.7 $ same as the early ramp
+XCt vdd tr vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ 250 ps gate
+XMtqn trb tr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ squares the ramp, light on it
+XMtqp trb tr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the ramp, light on it
+XMgap tgateb launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ opens at refclk
+XMgbp tgateb trb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ closes at the ramp
+XMgan tgateb launch ga vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked pair
+XMgbn ga trb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked pair
 XMun tgate tgateb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ 10 fF pump gate
 XMup tgate tgateb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 10 fF pump gate
 .ends pulsegen

@@ -1,0 +1,377 @@
+track_offset deck: the samplers' uncalibrated offset at N times the reference, injection on
+.include header.spice
+.include cells.spice
+
+* n: divide ratio; band: -1 looks the band up; lockpoint: 0 rising, 1 falling crossing of stage 0
+.param n=8 band=-1 width=4 lockpoint=0 lockdelay=250p tfirst=4n vc=0.85 strim_start=16 inj=0
+.param step=10p tmax=20p
+.include params.spice
+.csparam n_ratio={n}
+.csparam band_start={band}
+.csparam lock_falling={lockpoint}
+.csparam lock_delay={lockdelay}
+.csparam tfirst_guess={tfirst}
+.csparam step_time={step}
+.csparam tmax_time={tmax}
+
+* SUPPLIES
+Vring vdd_ring 0 {vdd}
+Vvtoi vdd_vtoi 0 {vdd}
+Vpg vdd_pg 0 {vdd}
+Vbb vdd_bb 0 {vdd}
+Vload vdd_load 0 {vdd}
+Vref vdd_ref 0 {vdd}
+
+* REFERENCE
+* The pad edges repeat every 10 ns from tfirst, with 300 ps edges and 5 ns high.
+Vpad pad 0 pulse(0 {vdd} {tfirst} 300p 300p 4.7n 10n)
+Rpad pad ref_in 100
+Xrefbuf vdd_ref 0 ref_in refclk refbuf
+Crefclk refclk 0 16f $ pfd and logic clock pins with the top's wire estimate
+
+* STATIC CODES FROM THE LOGIC
+.param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
+.param w0={width - 2*floor(width/2)} w1={floor(width/2) - 2*floor(width/4)} w2={floor(width/4)}
+.param s0={n == 6 ? 0 : (n == 7 ? 1 : 0)} s1={n == 8 ? 1 : 0}
+Vband0 band0_s 0 {vdd*b0}
+Vband1 band1_s 0 {vdd*b1}
+Vband2 band2_s 0 {vdd*b2}
+Vtrim0 trim0_s 0 {vdd*w0}
+Vtrim1 trim1_s 0 {vdd*w1}
+Vtrim2 trim2_s 0 {vdd*w2}
+Vnsel0 nsel0_s 0 {vdd*s0}
+Vnsel1 nsel1_s 0 {vdd*s1}
+Vinj inj_s 0 {vdd*inj}
+Rband0 band0_s band0 1k
+Rband1 band1_s band1 1k
+Rband2 band2_s band2 1k
+Rtrim0 trim0_s trim0 1k
+Rtrim1 trim1_s trim1 1k
+Rtrim2 trim2_s trim2 1k
+Rnsel0 nsel0_s nsel0 1k
+Rnsel1 nsel1_s nsel1 1k
+Rinj inj_s inj_en 1k
+Cinj inj_en 0 5f
+Vkick kick 0 0
+
+* CONTROL VOLTAGE AND BIAS
+Vctrl vctrl 0 {vc}
+Iref iref 0 10u $ sunk by the bias block
+
+* DEVICES UNDER TEST
+Xvtoi vdd_vtoi 0 vctrl iref pbias nbias vtoi
+Xring vdd_ring 0 pbias nbias band0 band1 band2 pulse kick p0 p1 p2 p3 n0 n1 n2 n3 ringcore
+Xpulsegen vdd_pg 0 refclk trim0 trim1 trim2 strim0 strim1 strim2 strim3 strim4 nsel0 nsel1
++ inj_en pulse samp tgate pulsegen
+Xbb vdd_bb 0 p3 n3 samp bb bbpd
+Xbbpol vdd_bb 0 n1 p1 samp bbpol bbpd
+Cw_pulse pulse 0 4f
+Cw_samp samp 0 10f
+Cw_bb bb 0 8f $ wire and logic input
+Cw_bbpol bbpol 0 8f $ wire and logic input
+Ctgate tgate 0 16f $ pump gate and wire
+
+* RING LOADS
+.subckt divider_input vdd vss clk
+XMinn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMinp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMshn clki clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMshp clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cclki clki vss 10f $ wire and the clock gates of both prescaler flops
+.ends divider_input
+Xout0 vdd_load 0 p0 ph0 outbuf
+Xout90 vdd_load 0 p2 ph90 outbuf
+Xout180 vdd_load 0 n0 ph180 outbuf
+Xout270 vdd_load 0 n2 ph270 outbuf
+Cspine0 ph0 0 100f
+Cspine90 ph90 0 100f
+Cspine180 ph180 0 100f
+Cspine270 ph270 0 100f
+Xdivin vdd_load 0 p1 divider_input
+
+* SEARCH OF SAMP_TRIM
+* A bench copy of the logic's binary search, one decision per reference cycle. The
+* token waits one cycle for the lock to settle, then tries bits 4 to 0. An error
+* (bb xor bbpol) of 1 means samp is late, so the bit under trial is cleared.
+Aadc [bb bbpol refclk] [bb_d bbpol_d refclk_d] search_adc
+Axor [bb_d bbpol_d] err_d search_xor
+Anerr err_d nerr_d search_inv
+Aclk refclk_d sclk_d search_inv
+Await0 zero_d sclk_d null null wait0_d null search_one
+Atry4 wait0_d sclk_d null null try4_d ntry4_d search_zero
+Atry3 try4_d sclk_d null null try3_d ntry3_d search_zero
+Atry2 try3_d sclk_d null null try2_d ntry2_d search_zero
+Atry1 try2_d sclk_d null null try1_d ntry1_d search_zero
+Atry0 try1_d sclk_d null null try0_d ntry0_d search_zero
+Azero zero_d search_low
+Akeep4 [try4_d nerr_d] keep4_d search_and
+Ahold4 [ntry4_d q4_d] hold4_d search_and
+Anext4 [keep4_d hold4_d] d4_d search_or
+Akeep3 [try3_d nerr_d] keep3_d search_and
+Ahold3 [ntry3_d ntry4_d q3_d] hold3_d search_and
+Anext3 [try4_d keep3_d hold3_d] d3_d search_or
+Akeep2 [try2_d nerr_d] keep2_d search_and
+Ahold2 [ntry2_d ntry3_d q2_d] hold2_d search_and
+Anext2 [try3_d keep2_d hold2_d] d2_d search_or
+Akeep1 [try1_d nerr_d] keep1_d search_and
+Ahold1 [ntry1_d ntry2_d q1_d] hold1_d search_and
+Anext1 [try2_d keep1_d hold1_d] d1_d search_or
+Akeep0 [try0_d nerr_d] keep0_d search_and
+Ahold0 [ntry0_d ntry1_d q0_d] hold0_d search_and
+Anext0 [try1_d keep0_d hold0_d] d0_d search_or
+Aq4 d4_d sclk_d null null q4_d null search_q4
+Aq3 d3_d sclk_d null null q3_d null search_q3
+Aq2 d2_d sclk_d null null q2_d null search_q2
+Aq1 d1_d sclk_d null null q1_d null search_q1
+Aq0 d0_d sclk_d null null q0_d null search_q0
+Adac [q0_d q1_d q2_d q3_d q4_d] [strim0_s strim1_s strim2_s strim3_s strim4_s] search_dac
+Rstrim0 strim0_s strim0 1k
+Rstrim1 strim1_s strim1 1k
+Rstrim2 strim2_s strim2 1k
+Rstrim3 strim3_s strim3 1k
+Rstrim4 strim4_s strim4 1k
+.param q4i={floor(strim_start/16) - 2*floor(strim_start/32)} q3i={floor(strim_start/8) - 2*floor(strim_start/16)}
+.param q2i={floor(strim_start/4) - 2*floor(strim_start/8)} q1i={floor(strim_start/2) - 2*floor(strim_start/4)}
+.param q0i={strim_start - 2*floor(strim_start/2)}
+.model search_adc adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
+.model search_dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model search_xor d_xor(rise_delay=1p fall_delay=1p)
+.model search_inv d_inverter(rise_delay=1p fall_delay=1p)
+.model search_and d_and(rise_delay=1p fall_delay=1p)
+.model search_or d_or(rise_delay=1p fall_delay=1p)
+.model search_low d_pulldown(load=0)
+.model search_one d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)
+.model search_zero d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model search_q4 d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic={q4i} rise_delay=1p fall_delay=1p)
+.model search_q3 d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic={q3i} rise_delay=1p fall_delay=1p)
+.model search_q2 d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic={q2i} rise_delay=1p fall_delay=1p)
+.model search_q1 d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic={q1i} rise_delay=1p fall_delay=1p)
+.model search_q0 d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic={q0i} rise_delay=1p fall_delay=1p)
+
+* A snapshot of the running ring, stage 3 in mid transition.
+.ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)={vdd/2} v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd/2}
+
+.control
+set num_threads=1
+option method=trap reltol=1e-4
+* Values that must outlive a run are kept in the const plot, and each run's
+* results are carried across as strings.
+setplot const
+let target = n_ratio*100e6
+let period = 1/target
+let tfirst = tfirst_guess
+let tstep = step_time
+let tmax = tmax_time
+
+* BAND LOOK-UP
+* One count at band 3 gives the band nearest the target at the middle of the
+* window; that band and its neighbours are then counted.
+let band = band_start
+if band < 0
+  let fband = vector(8)*0
+  let b = 3
+  let k = 0
+  while k < 4
+    if fband[b] = 0
+      alterparam band = $&b
+      reset
+      tran $&tstep 8n 0 $&tmax
+      let diff = v(p0) - v(n0)
+      meas tran ta when diff=0 rise=1 td=2n
+      meas tran tb when diff=0 rise=3 td=2n
+      let f = 2/(tb - ta)
+      set counted = "$&f"
+      setplot const
+      let fband[b] = $counted
+    end
+    if k = 0
+      let guess = 3 + floor(ln(fband[3]/target)/ln(1.12) + 0.5)
+      let guess = guess*(guess ge 1) + (guess lt 1)
+      let guess = guess*(guess le 6) + 6*(guess gt 6)
+    end
+    let b = guess - 1 + k
+    let k = k + 1
+  end
+  let best = 3
+  let k = 0
+  while k < 8
+    if fband[k] > 0
+      if abs(fband[k] - target) < abs(fband[best] - target)
+        let best = k
+      end
+    end
+    let k = k + 1
+  end
+  let band = best
+end
+alterparam band = $&band
+
+* BALANCE LOOK-UP
+* Each count spans one whole reference period, so the samplers' kickback is in it
+* once, as it is in the locked loop.
+let vlist = vector(8)*0
+let flist = vector(8)*0
+let slist = vector(8)*0
+let vlist[0] = 0.75
+let vlist[1] = 0.95
+let found = 0
+let kfound = 0
+let k = 0
+while k < 8
+  let v = vlist[k]
+  let tstop = tfirst + 11n + 2*period
+  set tfirst_s = "$&tfirst"
+  set period_s = "$&period"
+  set lockdelay_s = "$&lock_delay"
+  alterparam vc = $&v
+  reset
+  tran $&tstep $&tstop 0 $&tmax
+  let diff = v(p0) - v(n0)
+  let t1 = $tfirst_s + 1n
+  meas tran ta when diff=0 rise=1 td=$&t1
+  meas tran tp when diff=0 rise=2 td=$&t1
+  let periods = floor(10n/(tp - ta) + 0.5)
+  let count = periods + 1
+  meas tran tb when diff=0 rise=$&count td=$&t1
+  let f = periods/(tb - ta)
+  let t1 = $tfirst_s - 0.5n
+  meas tran tsamp when v(samp)=0.9 rise=1 td=$&t1
+  let aim = tsamp + $lockdelay_s - 0.5*$period_s
+  if lock_falling = 1
+    meas tran tcross when diff=0 fall=1 td=$&aim
+  else
+    meas tran tcross when diff=0 rise=1 td=$&aim
+  end
+  let shift = tcross - tsamp - $lockdelay_s
+  set counted = "$&f"
+  set shift_s = "$&shift"
+  setplot const
+  let flist[k] = $counted
+  let slist[k] = $shift_s
+  if k >= 1
+    let error_ppm = (flist[k]/target - 1)*1e6
+    if abs(error_ppm) < 20
+      let found = 1
+      let kfound = k
+      break
+    end
+    if k < 7
+      let slope = (flist[k] - flist[k-1])/(vlist[k] - vlist[k-1])
+      let vlist[k+1] = vlist[k] + (target - flist[k])/slope
+    end
+  end
+  let k = k + 1
+end
+if found = 0
+  echo "Error: the balance was not found within 20 ppm"
+  quit
+end
+let vbalance = vlist[kfound]
+let fbalance = flist[kfound]
+
+* LOCK POINT
+* The reference edges are moved so that the first pulse centre lands on the chosen
+* crossing of stage 0; the count at the balance gave the shift.
+let tfirst = tfirst + slist[kfound]
+alterparam tfirst = $&tfirst
+alterparam vc = $&vbalance
+alterparam inj = 1
+
+* INJECTED RUN
+let cycles = 7
+let tstop = tfirst + cycles*10n + 1n
+set tfirst_s = "$&tfirst"
+set period_s = "$&period"
+reset
+tran $&tstep $&tstop 0 $&tmax
+let diff3 = v(p3) - v(n3)
+let code = vector(7)*0
+let error = vector(7)*0
+let lead = vector(7)*0
+let aperture = vector(7)*0
+let trail = vector(7)*0
+let j = 0
+while j < 7
+  let t0 = $tfirst_s + j*10n
+  let tread = t0 + 4n
+  meas tran vs0 find v(strim0) at=$&t0
+  meas tran vs1 find v(strim1) at=$&t0
+  meas tran vs2 find v(strim2) at=$&t0
+  meas tran vs3 find v(strim3) at=$&t0
+  meas tran vs4 find v(strim4) at=$&t0
+  let code[j] = (vs0 gt 0.9) + 2*(vs1 gt 0.9) + 4*(vs2 gt 0.9) + 8*(vs3 gt 0.9) + 16*(vs4 gt 0.9)
+  meas tran vbb find v(bb) at=$&tread
+  meas tran vbbpol find v(bbpol) at=$&tread
+  let error[j] = (vbb gt 0.9) ne (vbbpol gt 0.9)
+  meas tran dup trig v(samp) val=0.9 rise=1 td=$&t0 targ v(pulse) val=0.9 rise=1 td=$&t0
+  meas tran ddown trig v(samp) val=0.9 rise=1 td=$&t0 targ v(pulse) val=0.9 fall=1 td=$&t0
+  let lead[j] = (dup + ddown)/2
+  meas tran ts when v(samp)=0.9 rise=1 td=$&t0
+  let tlook = ts - 0.5*$period_s
+  if lock_falling = 1
+    meas tran dx trig v(samp) val=0.9 rise=1 td=$&t0 targ diff3 val=0 fall=1 td=$&tlook
+  else
+    meas tran dx trig v(samp) val=0.9 rise=1 td=$&t0 targ diff3 val=0 rise=1 td=$&tlook
+  end
+  let aperture[j] = dx
+  let tlook = ts - 0.5*$period_s
+  if lock_falling = 1
+    meas tran dtrail trig diff3 val=0 fall=1 td=$&tlook targ v(pulse) val=0.9 fall=1 td=$&t0
+  else
+    meas tran dtrail trig diff3 val=0 rise=1 td=$&tlook targ v(pulse) val=0.9 fall=1 td=$&t0
+  end
+  let trail[j] = dtrail
+  let j = j + 1
+end
+
+* BALANCE CODE
+* The search's decisions after the settling cycle bracket the balance.
+let low = -1
+let high = 32
+let jlow = 0
+let jhigh = 0
+let j = 1
+while j < 7
+  if error[j] = 0
+    if code[j] > low
+      let low = code[j]
+      let jlow = j
+    end
+  else
+    if code[j] < high
+      let high = code[j]
+      let jhigh = j
+    end
+  end
+  let j = j + 1
+end
+let j = 0
+while j < 7
+  let c = code[j]
+  let e = error[j]
+  let l = lead[j]*1e12
+  let a = aperture[j]*1e12
+  let r = trail[j]*1e12
+  echo "cycle $&j code $&c error $&e, samp $&l ps ahead of the pulse centre, sampled crossing $&a ps after samp and $&r ps ahead of the pulse end"
+  let j = j + 1
+end
+let in_range = (low ge 0)*(high le 31)
+echo "band = $&const.band"
+echo "vctrl_v = $&const.vbalance"
+let residual_ppm = (const.fbalance/const.target - 1)*1e6
+echo "residual_ppm = $&residual_ppm"
+echo "offset_in_range = $&in_range"
+if in_range
+  let offset_code = low + 0.5
+  let offset_lead_ps = (lead[jlow] + lead[jhigh])/2*1e12
+  let aperture_ps = (aperture[jlow] + aperture[jhigh])/2*1e12
+  echo "offset_code = $&offset_code"
+  echo "offset_lead_ps = $&offset_lead_ps"
+  let trail_ps = (trail[jlow] + trail[jhigh])/2*1e12
+  echo "aperture_ps = $&aperture_ps"
+  echo "crossing_to_pulse_end_ps = $&trail_ps"
+else
+  echo "offset_code_bound = $&low"
+end
+.endc
+.end
