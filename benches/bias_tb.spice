@@ -1,8 +1,9 @@
-bias bench: supply ramp start-up, mirror currents, vmid, power
+bias: start-up from a supply ramp, restart after a disable, mirror currents, vmid and power
 .include header.spice
-.include ../spice/bias.spice
+.include cells.spice
 
 .param tramp=1u
+.include params.spice
 
 * SUPPLY AND ENABLE
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -11,48 +12,69 @@ Ven en 0 pwl(0 0 {tramp} {vdd} 8u {vdd} 8.01u 0 8.5u 0 8.51u {vdd})
 X1 vdd 0 en iref_cp iref_vtoi vmid bias
 
 * LOADS
+* Each reference sinks from a copy of the diode that the pump and vtoi hang on it, and vmid charges
+* the filter through the preset switch.
 Vm_cp load_cp iref_cp 0
 Vm_vtoi load_vtoi iref_vtoi 0
-XPcp load_cp load_cp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XPvtoi load_vtoi load_vtoi vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XPcp load_cp load_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPvtoi load_vtoi load_vtoi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Rpreset vmid vc1 2k
 C1 vc1 0 51p
 
 .control
 set num_threads=1
+option method=trap
+
+* START-UP AND RESTART
+* A start counts when the pump reference reaches 90% of its settled value.
 foreach tr 1u 10n
   alterparam tramp=$tr
   reset
   tran 2n 10u
-  meas tran t_up when i(Vm_cp)=9u rise=1
-  meas tran t_restart when i(Vm_cp)=9u rise=2
-  meas tran icp_ua avg i(Vm_cp) from=7.5u to=8u
-  meas tran ivtoi_ua avg i(Vm_vtoi) from=7.5u to=8u
-  meas tran ioff_na avg i(Vm_cp) from=8.3u to=8.5u
-  meas tran vmid_v avg v(vmid) from=7.5u to=8u
-  meas tran t_vc1 when v(vc1)=0.8 rise=1
+  meas tran icp_a avg i(Vm_cp) from=7.5u to=8u
+  let level = 0.9*icp_a
+  meas tran t_up when i(Vm_cp)=$&level rise=1
+  meas tran t_restart when i(Vm_cp)=$&level rise=2
+  meas tran ivtoi_a avg i(Vm_vtoi) from=7.5u to=8u
+  meas tran ioff_a avg i(Vm_cp) from=8.3u to=8.5u
+  meas tran vmid_a avg v(vmid) from=7.5u to=8u
   meas tran isup avg i(Vdd) from=7.5u to=8u
-  meas tran t_supply when v(vdd)=1.71 rise=1
-  let start_us = (t_up - t_supply) * 1e6
-  let restart_us = (t_restart - 8.51u) * 1e6
-  let vc1_us = t_vc1 * 1e6
-  let power_uw = -isup * 1.8e6
-  let icp = icp_ua * 1e6
-  let ivtoi = ivtoi_ua * 1e6
-  let ioff = ioff_na * 1e9
-  echo "ramp $tr"
-  print start_us restart_us icp ivtoi ioff vmid_v vc1_us power_uw
+  meas tran vdd_end find v(vdd) at=8u
+  let vlow = 0.95*vdd_end
+  meas tran t_supply when v(vdd)=$&vlow rise=1
+  let start_us = (t_up - t_supply)*1e6
+  let restart_us = (t_restart - 8.51u)*1e6
+  let power_uw = -isup*vdd_end*1e6
+  let icp_ua = icp_a*1e6
+  let ivtoi_ua = ivtoi_a*1e6
+  let ioff_na = ioff_a*1e9
+  echo "start_us_ramp_$tr = $&start_us"
+  echo "restart_us_ramp_$tr = $&restart_us"
+  echo "icp_ua_ramp_$tr = $&icp_ua"
+  echo "ivtoi_ua_ramp_$tr = $&ivtoi_ua"
+  echo "ioff_na_ramp_$tr = $&ioff_na"
+  echo "vmid_v_ramp_$tr = $&vmid_a"
+  echo "power_uw_ramp_$tr = $&power_uw"
 end
 
-* currents at the supply limits
-foreach v 1.71 1.89
-  alter Vdd dc=$v
-  alter Ven dc=$v
-  op
-  let icp = i(Vm_cp) * 1e6
-  let ivtoi = i(Vm_vtoi) * 1e6
-  echo "vdd $v"
-  print icp ivtoi v(vmid)
-end
+* SUPPLY LIMITS
+alter Vdd dc=1.71
+alter Ven dc=1.71
+op
+let icp_ua = i(Vm_cp)*1e6
+let ivtoi_ua = i(Vm_vtoi)*1e6
+let vm = v(vmid)
+echo "icp_ua_vdd_low = $&icp_ua"
+echo "ivtoi_ua_vdd_low = $&ivtoi_ua"
+echo "vmid_v_vdd_low = $&vm"
+alter Vdd dc=1.89
+alter Ven dc=1.89
+op
+let icp_ua = i(Vm_cp)*1e6
+let ivtoi_ua = i(Vm_vtoi)*1e6
+let vm = v(vmid)
+echo "icp_ua_vdd_high = $&icp_ua"
+echo "ivtoi_ua_vdd_high = $&ivtoi_ua"
+echo "vmid_v_vdd_high = $&vm"
 .endc
 .end
