@@ -1,18 +1,18 @@
 .subckt cp vdd vss up upb dn dnb trk_up trk_dn tgate lowcur iref_cp vctrl vc1
 
 * REFERENCE
-* Every mirror device is the same unit (pfet 1/4, nfet 0.5/8), so the ratios hold across the kit's
+* Every mirror device is the same unit (pfet 2/4, nfet 0.5/8), so the ratios hold across the kit's
 * width bins. iref_cp only biases the amplifier and the follower.
-XMiref iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 units of 0.5 uA
-XMfix_feed fix_nbias iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA into the fixed diode
+XMiref iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 units of 0.5 uA
+XMfix_feed fix_nbias iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA into the fixed diode
 XMfix_ndiode fix_nbias fix_nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 units, 2 uA
 
 * VOLTAGE TO CURRENT
 * The pump current follows vctrl over Rref, a string of the filter resistor's own segment, so
 * Icp R KVCO / N holds whatever the corner: KVCO is close to f / vctrl at the balance and R
 * tracks Rref. The amplifier copies vtoi's, with a native pair for the window at 1.71 V.
-XMamp_fold_a amp_fold_a iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 uA
-XMamp_fold_b amp_fold_b iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 uA
+XMamp_fold_a amp_fold_a iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 uA
+XMamp_fold_b amp_fold_b iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 uA
 XMamp_tail amp_tail fix_nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 uA
 XRamp_cas vdd amp_cas_top vss sky130_fd_pr__res_high_po_0p69 l=200 $ 100 kOhm, 0.2 V at 2 uA
 XMamp_cas_replica amp_cas amp_cas amp_cas_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the cascodes
@@ -23,7 +23,7 @@ XMamp_cas_a amp_mirror amp_cas amp_fold_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 
 XMamp_cas_b pref amp_cas amp_fold_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 to 3 uA
 XMamp_mirror_a amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
 XMamp_mirror_b pref amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
-XMref ref_sense pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 24 units, 10.6 uA at vctrl 0.85 V
+XMref ref_sense pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 units, 10.6 uA at vctrl 0.85 V
 XRref_0 ref_sense ref_1 vss sky130_fd_pr__res_high_po_1p41 l=20.5 $ Rref, 16 filter segments, 80 kOhm
 XRref_1 ref_1 ref_2 vss sky130_fd_pr__res_high_po_1p41 l=20.5
 XRref_2 ref_2 ref_3 vss sky130_fd_pr__res_high_po_1p41 l=20.5
@@ -43,9 +43,9 @@ XRref_15 ref_15 vss vss sky130_fd_pr__res_high_po_1p41 l=20.5
 XCpref pref vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds pref through the switches' kicks
 
 * PUMP MIRRORS
-XMpll_feed pll_nbias pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of Icp into the down diode
+XMpll_feed pll_nbias pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of Icp into the down diode
 XMpll_ndiode pll_nbias pll_nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 12 units
-XMtrk_feed trk_nbias pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Icp/6 into the tracking diode
+XMtrk_feed trk_nbias pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Icp/6 into the tracking diode
 XMtrk_ndiode trk_nbias trk_nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 units
 
 * PLL PARKING
@@ -58,7 +58,7 @@ XMmode_p pll_on lowcur vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as
 
 * PLL UP BRANCH
 * The switches take the PFD outputs directly; the PFD aligns up and upb.
-XMup_source up_source_d pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 24 units, Icp
+XMup_source up_source_d pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 units, Icp
 XMup_out vctrl upb up_tail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop at 16 uA, small gate charge
 XMup_dump dump up up_tail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of output switch
 
@@ -89,7 +89,7 @@ XMtdb_gn tdb vdd td_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 XMtdb_gp tdb vss td_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pass gate, delay matched to inverter
 
 * TRACKING UP BRANCH
-XMtu_source tu_tail pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 units, Icp/8
+XMtu_source tu_tail pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 units, Icp/8
 XMtu_out vc1 tub tu_tail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, 2 uA needs no more
 XMtu_dump dump tu tu_tail vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of output switch
 
@@ -105,8 +105,8 @@ XMtd_dump dump tdb td_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 * the reference amplifier, because a plain or lvt pair stops following near either end of the
 * window at 1.71 V. It holds the dump node only while up and dn roughly balance. During a
 * one-sided pulse train the node drifts on Cdump, by 75 mV in 5 ns at 15 uA.
-XMfol_fold_a fol_fold_a iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 uA
-XMfol_fold_b fol_fold_b iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 uA
+XMfol_fold_a fol_fold_a iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 uA
+XMfol_fold_b fol_fold_b iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 uA
 XMfol_tail fol_tail fix_nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 uA, on in both modes
 XMfol_in_ctrl fol_fold_a vctrl fol_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the reference amplifier
 XMfol_in_dump fol_fold_b dump fol_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the reference amplifier
