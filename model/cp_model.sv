@@ -1,0 +1,75 @@
+// Charge pump: full current into vctrl in PLL mode, tracking current into vc1 during tgate.
+`timescale 1ns / 1fs
+module cp_model (
+  input  logic ready,
+  input  logic up,
+  input  logic dn,
+  input  logic trk_up,
+  input  logic trk_dn,
+  input  logic tgate,
+  input  logic lowcur,
+  input  int   segment,
+  input  real  seg_time,
+  input  real  seg_vc1,
+  input  real  seg_vctrl,
+  input  real  seg_i_c1,
+  input  real  seg_i_ctrl,
+  output real  i_ctrl,
+  output real  i_c1
+);
+  import realock_model_pkg::*;
+
+  localparam real REFRESH = 1.0;  // ns
+
+  bit   pumping;
+  event refresh;
+
+  initial begin
+    i_ctrl  = 0.0;
+    i_c1    = 0.0;
+    pumping = 1'b0;
+  end
+
+  // COMPLIANCE
+  // Each side keeps its current inside the window and loses it linearly over the roll-off.
+  function automatic real source_share(input real v);
+    real share;
+    share = (cp_vmax_v + cp_rolloff_v - v) / cp_rolloff_v;
+    return (share > 1.0) ? 1.0 : (share < 0.0) ? 0.0 : share;
+  endfunction
+
+  function automatic real sink_share(input real v);
+    real share;
+    share = (v - cp_vmin_v + cp_rolloff_v) / cp_rolloff_v;
+    return (share > 1.0) ? 1.0 : (share < 0.0) ? 0.0 : share;
+  endfunction
+
+  always @(up or dn or trk_up or trk_dn or tgate or lowcur or ready or refresh) begin
+    real dt;
+    real vctrl;
+    real vc1;
+    dt    = $realtime * NS - seg_time;
+    vctrl = filter_vctrl(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, dt);
+    vc1   = filter_vc1(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, dt);
+    i_ctrl = 0.0;
+    i_c1   = 0.0;
+    if (ready && lowcur && tgate)
+      i_c1 = (trk_up ? itrk_up_ua * source_share(vc1) : 0.0)
+             - (trk_dn ? itrk_dn_ua * sink_share(vc1) : 0.0);
+    else if (ready && !lowcur)
+      i_ctrl = (up ? icp_up_ua * source_share(vctrl) : 0.0)
+               - (dn ? icp_dn_ua * sink_share(vctrl) : 0.0);
+    i_ctrl  = i_ctrl * US;
+    i_c1    = i_c1 * US;
+    pumping = (i_ctrl != 0.0) || (i_c1 != 0.0);
+  end
+
+  // A long pump pulse is cut into steps, so the compliance follows vctrl.
+  always begin
+    wait (pumping);
+    #(REFRESH);
+    if (pumping)
+      -> refresh;
+  end
+
+endmodule
