@@ -20,7 +20,9 @@ module realock_ctrl (
   output logic       kick,
   output logic       lock,
   output logic       cal_fail,
-  output logic [7:0] rdata
+  output logic [7:0] rdata,
+  output logic [4:0] samp_trim,
+  output logic       samp_cal_fail
 );
 
   localparam int COUNT_WIDTH = 10;
@@ -29,7 +31,11 @@ module realock_ctrl (
   logic [1:0]             mode;
   logic                   override_en;
   logic [2:0]             override_band;
-  logic                   restart;
+  logic                   restart_search;
+  logic                   restart_mode;
+  logic                   samp_override_en;
+  logic [4:0]             samp_override_code;
+  logic [4:0]             samp_code;
   logic [3:0]             state_code;
   logic                   pll_mode;
   logic [7:0]             loss_count;
@@ -39,25 +45,30 @@ module realock_ctrl (
   logic                   error_early;
 
   realock_regs registers (
-    .clk           (refclk),
-    .rst_n         (rst_n),
-    .wr_en         (wr_en),
-    .addr          (addr),
-    .wdata         (wdata),
-    .state         (state_code),
-    .band          (band),
-    .lock          (lock),
-    .cal_fail      (cal_fail),
-    .pll_mode      (pll_mode),
-    .loss_count    (loss_count),
-    .enable        (enable),
-    .mode          (mode),
-    .override_en   (override_en),
-    .override_band (override_band),
-    .nsel          (nsel),
-    .trim          (trim),
-    .restart       (restart),
-    .rdata         (rdata)
+    .clk                (refclk),
+    .rst_n              (rst_n),
+    .wr_en              (wr_en),
+    .addr               (addr),
+    .wdata              (wdata),
+    .state              (state_code),
+    .band               (band),
+    .lock               (lock),
+    .cal_fail           (cal_fail),
+    .pll_mode           (pll_mode),
+    .loss_count         (loss_count),
+    .samp_code          (samp_code),
+    .samp_cal_fail      (samp_cal_fail),
+    .enable             (enable),
+    .mode               (mode),
+    .override_en        (override_en),
+    .override_band      (override_band),
+    .nsel               (nsel),
+    .trim               (trim),
+    .samp_override_en   (samp_override_en),
+    .samp_override_code (samp_override_code),
+    .restart_search     (restart_search),
+    .restart_mode       (restart_mode),
+    .rdata              (rdata)
   );
 
   realock_div_counter #(.WIDTH(COUNT_WIDTH)) div_counter (
@@ -85,27 +96,33 @@ module realock_ctrl (
   );
 
   realock_sequencer #(.COUNT_WIDTH(COUNT_WIDTH)) sequencer (
-    .clk           (refclk),
-    .rst_n         (rst_n),
-    .enable        (enable),
-    .mode          (mode),
-    .override_en   (override_en),
-    .override_band (override_band),
-    .restart       (restart),
-    .div_count     (div_count),
-    .error_early   (error_early),
-    .state_code    (state_code),
-    .band          (band),
-    .inj_en        (inj_en),
-    .pfd_en        (pfd_en),
-    .lowcur        (lowcur),
-    .preset        (preset),
-    .kick          (kick),
-    .track_on      (track_on),
-    .lock          (lock),
-    .cal_fail      (cal_fail),
-    .pll_mode      (pll_mode),
-    .loss_count    (loss_count)
+    .clk                (refclk),
+    .rst_n              (rst_n),
+    .enable             (enable),
+    .mode               (mode),
+    .override_en        (override_en),
+    .override_band      (override_band),
+    .restart_search     (restart_search),
+    .restart_mode       (restart_mode),
+    .samp_override_en   (samp_override_en),
+    .samp_override_code (samp_override_code),
+    .div_count          (div_count),
+    .error_early        (error_early),
+    .state_code         (state_code),
+    .band               (band),
+    .inj_en             (inj_en),
+    .pfd_en             (pfd_en),
+    .lowcur             (lowcur),
+    .preset             (preset),
+    .kick               (kick),
+    .track_on           (track_on),
+    .lock               (lock),
+    .cal_fail           (cal_fail),
+    .pll_mode           (pll_mode),
+    .loss_count         (loss_count),
+    .samp_code          (samp_code),
+    .samp_cal_fail      (samp_cal_fail),
+    .samp_trim          (samp_trim)
   );
 
 endmodule

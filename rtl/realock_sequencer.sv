@@ -1,9 +1,11 @@
-// Start-up sequencer, band search and lock detector of the clock multiplier.
+// Start-up sequencer, band search, samp calibration and lock detector of the clock multiplier.
 module realock_sequencer #(
   parameter int COUNT_WIDTH     = 10,
   parameter int BIAS_CYCLES     = 100,
   parameter int PRESET_CYCLES   = 255,
   parameter int SETTLE_CYCLES   = 16,
+  parameter int HOLD_CYCLES     = 300,
+  parameter int CAL_STEP_CYCLES = 2,   // drops the sign decided on the old code, one cycle spare
   parameter int MAX_WINDOWS     = 8,
   parameter int BALANCE_LIMIT   = 32,
   parameter int ONE_SIDED_LIMIT = 4096,
@@ -15,7 +17,10 @@ module realock_sequencer #(
   input  logic [1:0]             mode,
   input  logic                   override_en,
   input  logic [2:0]             override_band,
-  input  logic                   restart,
+  input  logic                   restart_search,
+  input  logic                   restart_mode,
+  input  logic                   samp_override_en,
+  input  logic [4:0]             samp_override_code,
   input  logic [COUNT_WIDTH-1:0] div_count,
   input  logic                   error_early,
   output logic [3:0]             state_code,
@@ -29,7 +34,10 @@ module realock_sequencer #(
   output logic                   lock,
   output logic                   cal_fail,
   output logic                   pll_mode,
-  output logic [7:0]             loss_count
+  output logic [7:0]             loss_count,
+  output logic [4:0]             samp_code,
+  output logic                   samp_cal_fail,
+  output logic [4:0]             samp_trim
 );
 
   typedef enum logic [3:0] {
@@ -41,7 +49,8 @@ module realock_sequencer #(
     INJ_ON      = 4'd5,
     LOCKED      = 4'd6,
     PLL_LOCKED  = 4'd7,
-    CAL_FAIL    = 4'd8
+    CAL_FAIL    = 4'd8,
+    SAMP_CAL    = 4'd9
   } state_t;
 
   localparam logic [1:0] MODE_AUTO = 2'd0;
@@ -51,16 +60,20 @@ module realock_sequencer #(
   // One divided edge per reference cycle over a 64-cycle window
   localparam logic [COUNT_WIDTH-1:0] TARGET = COUNT_WIDTH'(64);
 
-  localparam int RUN_WIDTH = $clog2(ONE_SIDED_LIMIT + 2);
+  localparam int TIMER_WIDTH = 9;
+  localparam int RUN_WIDTH   = $clog2(ONE_SIDED_LIMIT + 2);
 
-  localparam logic signed [7:0] BALANCE_MAX = 8'(BALANCE_LIMIT);
+  localparam logic [TIMER_WIDTH-1:0] TIMER_MAX   = '1;
+  localparam logic signed [7:0]      BALANCE_MAX = 8'(BALANCE_LIMIT);
+  localparam logic signed [7:0]      ALL_SIGNS   = 8'sd64;
+  localparam logic [4:0]             SAMP_MID    = 5'b10000;
+  localparam logic [4:0]             SAMP_TOP    = 5'b11111;
 
   state_t                 state;
   state_t                 state_next;
   logic [1:0]             mode_now;
-  logic [1:0]             mode_active;
-  logic [7:0]             timer;
-  logic [7:0]             settle_limit;
+  logic [TIMER_WIDTH-1:0] timer;
+  logic [TIMER_WIDTH-1:0] settle_limit;
 
   logic [5:0]             window_cycle;
   logic [COUNT_WIDTH-1:0] window_base;
@@ -71,9 +84,15 @@ module realock_sequencer #(
   logic [2:0]             windows_seen;
   logic                   good_seen;
 
+  logic                   holding;
+  logic                   holding_next;
+  logic                   hold_start;
+
   logic signed [7:0]      balance;
   logic signed [7:0]      balance_now;
   logic                   balanced;
+  logic                   signs_early;
+  logic                   signs_one_sided;
   logic [RUN_WIDTH-1:0]   run_length;
   logic                   last_error;
   logic                   one_sided;
@@ -101,16 +120,25 @@ module realock_sequencer #(
   logic                   neighbour_nearer;
   logic                   search_miss;
 
+  logic [4:0]             samp_code_next;
+  logic [4:0]             samp_bit;
+  logic [4:0]             samp_bit_next;
+  logic [4:0]             samp_kept;
+  logic                   samp_last;
+  logic                   samp_cal_fail_next;
+
   logic [1:0]             inj_failures;
   logic [1:0]             inj_failures_next;
   logic                   give_up;
   logic                   give_up_next;
+  logic                   attempt_failed;
   logic                   cal_fail_next;
   logic [7:0]             loss_next;
 
   logic                   restart_taken;
   logic                   search_retry;
   logic                   search_start;
+  logic                   samp_start;
   logic                   settle_done;
   logic                   step_done;
   logic                   enter;
@@ -123,9 +151,11 @@ module realock_sequencer #(
   assign window_good  = (window_count == TARGET);
 
   // ERROR SIGN STATISTICS
-  assign balance_now = balance + (error_early ? 8'sd1 : -8'sd1);
-  assign balanced    = (balance_now <= BALANCE_MAX) && (balance_now >= -BALANCE_MAX);
-  assign one_sided   = (run_length > RUN_WIDTH'(ONE_SIDED_LIMIT));
+  assign balance_now     = balance + (error_early ? 8'sd1 : -8'sd1);
+  assign balanced        = (balance_now <= BALANCE_MAX) && (balance_now >= -BALANCE_MAX);
+  assign signs_early     = (balance_now > 8'sd0);
+  assign signs_one_sided = (balance_now == ALL_SIGNS) || (balance_now == -ALL_SIGNS);
+  assign one_sided       = (run_length > RUN_WIDTH'(ONE_SIDED_LIMIT));
 
   // BAND SEARCH ARITHMETIC
   assign count_high       = (window_count >= TARGET);
@@ -136,7 +166,18 @@ module realock_sequencer #(
   assign neighbour_nearer = (error_now < error_t3);
   assign nearest_error    = neighbour_nearer ? error_now : error_t3;
   assign search_miss      = ({nearest_error, 1'b0} > {1'b0, step_size});
-  assign settle_limit     = (search_step == 2'd0) ? 8'(PRESET_CYCLES) : 8'(SETTLE_CYCLES);
+
+  // SAMP SEARCH ARITHMETIC
+  // A later samp gives more early signs, so an early majority clears the bit on trial.
+  assign samp_kept = signs_early ? (samp_code & ~samp_bit) : samp_code;
+  assign samp_last = samp_bit[0];
+
+  always_comb begin
+    if (state == SAMP_CAL)
+      settle_limit = (samp_bit == SAMP_MID) ? TIMER_WIDTH'(SETTLE_CYCLES) : TIMER_WIDTH'(CAL_STEP_CYCLES);
+    else
+      settle_limit = (search_step == 2'd0) ? TIMER_WIDTH'(PRESET_CYCLES) : TIMER_WIDTH'(SETTLE_CYCLES);
+  end
 
   // NEXT STATE
   always_comb begin
@@ -145,6 +186,9 @@ module realock_sequencer #(
     search_retry       = 1'b0;
     settle_done        = 1'b0;
     step_done          = 1'b0;
+    hold_start         = 1'b0;
+    holding_next       = holding;
+    attempt_failed     = 1'b0;
     search_step_next   = search_step;
     settling_next      = settling;
     band_trial_next    = band_trial;
@@ -152,6 +196,9 @@ module realock_sequencer #(
     count_t3_next      = count_t3;
     band_result_next   = band_result;
     search_failed_next = search_failed;
+    samp_code_next     = samp_code;
+    samp_bit_next      = samp_bit;
+    samp_cal_fail_next = samp_cal_fail;
     inj_failures_next  = inj_failures;
     give_up_next       = give_up;
     cal_fail_next      = cal_fail;
@@ -165,29 +212,35 @@ module realock_sequencer #(
         MODE_INJ: state_next = INJ_ON;
         default:  state_next = RESET;
       endcase
-    end else if (mode_now != mode_active) begin
-      state_next = IDLE;
-    end else if (restart && !(mode_now == MODE_AUTO && (state == RESET || state == BIAS_WAIT))) begin
+    end else if (restart_search && !(mode_now == MODE_AUTO && (state == RESET || state == BIAS_WAIT))) begin
       restart_taken = 1'b1;
       case (mode_now)
         MODE_PLL: state_next = PLL_ACQ;
         MODE_INJ: state_next = INJ_ON;
         default:  state_next = BAND_SEARCH;
       endcase
+    end else if (restart_mode && !(mode_now == MODE_AUTO &&
+                                   (state == RESET || state == BIAS_WAIT || state == BAND_SEARCH))) begin
+      // An automatic start still on its way to a band finishes its search first
+      restart_taken = 1'b1;
+      if (mode_now == MODE_INJ)
+        state_next = INJ_ON;
+      else
+        state_next = PLL_ACQ;
     end else begin
       case (state)
         RESET: state_next = BIAS_WAIT;
 
         BIAS_WAIT:
-          if (timer == 8'(BIAS_CYCLES - 1))
+          if (timer == TIMER_WIDTH'(BIAS_CYCLES - 1))
             state_next = BAND_SEARCH;
 
         BAND_SEARCH: begin
           if (override_en) begin
-            if (timer == 8'(PRESET_CYCLES - 1))
+            if (timer == TIMER_WIDTH'(PRESET_CYCLES - 1))
               state_next = PLL_ACQ;
           end else if (settling) begin
-            if (timer == settle_limit - 8'd1) begin
+            if (timer == settle_limit - 1'b1) begin
               settling_next = 1'b0;
               settle_done   = 1'b1;
             end
@@ -241,15 +294,55 @@ module realock_sequencer #(
           end
         end
 
+        // Two good windows start the hold, and a wrong window during the hold
+        // cancels it and counts towards the window limit like any other.
         PLL_ACQ:
-          if (window_end) begin
-            if (window_good && good_seen) begin
-              if (mode_now == MODE_PLL || give_up)
-                state_next = PLL_LOCKED;
-              else
-                state_next = INJ_ON;
-            end else if (windows_seen == 3'(MAX_WINDOWS - 1) && mode_now == MODE_AUTO)
+          if (window_end && !(window_good && (good_seen || holding))) begin
+            holding_next = 1'b0;
+            if (windows_seen == 3'(MAX_WINDOWS - 1) && mode_now == MODE_AUTO)
               state_next = BAND_SEARCH;
+          end else if (!holding) begin
+            if (window_end) begin
+              holding_next = 1'b1;
+              hold_start   = 1'b1;
+            end
+          end else if (timer == TIMER_WIDTH'(HOLD_CYCLES - 1)) begin
+            if (mode_now == MODE_PLL || give_up)
+              state_next = PLL_LOCKED;
+            else if (mode_now == MODE_INJ || samp_override_en)
+              state_next = INJ_ON;
+            else
+              state_next = SAMP_CAL;
+          end
+
+        SAMP_CAL:
+          if (samp_override_en) begin
+            state_next = INJ_ON;
+          end else if (settling) begin
+            if (timer == settle_limit - 1'b1) begin
+              settling_next = 1'b0;
+              settle_done   = 1'b1;
+            end
+          end else if (window_end) begin
+            if (!window_good) begin
+              state_next     = PLL_ACQ;
+              attempt_failed = 1'b1;
+            end else if (samp_last) begin
+              samp_code_next = samp_kept;
+              if (samp_kept == 5'd0 || samp_kept == SAMP_TOP || signs_one_sided) begin
+                state_next         = PLL_ACQ;
+                attempt_failed     = 1'b1;
+                samp_cal_fail_next = 1'b1;
+              end else begin
+                state_next         = INJ_ON;
+                samp_cal_fail_next = 1'b0;
+              end
+            end else begin
+              step_done      = 1'b1;
+              settling_next  = 1'b1;
+              samp_code_next = samp_kept | (samp_bit >> 1);
+              samp_bit_next  = samp_bit >> 1;
+            end
           end
 
         INJ_ON:
@@ -258,11 +351,8 @@ module realock_sequencer #(
               state_next        = LOCKED;
               inj_failures_next = 2'd0;
             end else if (windows_seen == 3'(MAX_WINDOWS - 1) && mode_now == MODE_AUTO) begin
-              state_next = PLL_ACQ;
-              if (inj_failures == 2'(INJ_ATTEMPTS - 1))
-                give_up_next = 1'b1;
-              else
-                inj_failures_next = inj_failures + 2'd1;
+              state_next     = PLL_ACQ;
+              attempt_failed = 1'b1;
             end
           end
 
@@ -287,13 +377,25 @@ module realock_sequencer #(
       endcase
     end
 
+    // Third failed injection attempt
+    if (attempt_failed) begin
+      if (inj_failures == 2'(INJ_ATTEMPTS - 1))
+        give_up_next = 1'b1;
+      else
+        inj_failures_next = inj_failures + 2'd1;
+    end
+
     // Fresh start clears the failure history
     if (state_next == IDLE || restart_taken) begin
       search_failed_next = 1'b0;
       inj_failures_next  = 2'd0;
       give_up_next       = 1'b0;
       cal_fail_next      = 1'b0;
+      samp_cal_fail_next = 1'b0;
     end
+
+    if (state_next != state || restart_taken)
+      holding_next = 1'b0;
 
     search_start = (state_next == BAND_SEARCH) &&
                    (state != BAND_SEARCH || restart_taken || search_retry);
@@ -301,6 +403,13 @@ module realock_sequencer #(
       search_step_next = 2'd0;
       band_trial_next  = 3'b100;
       settling_next    = 1'b1;
+    end
+
+    samp_start = (state_next == SAMP_CAL) && (state != SAMP_CAL);
+    if (samp_start) begin
+      samp_code_next = SAMP_MID;
+      samp_bit_next  = SAMP_MID;
+      settling_next  = 1'b1;
     end
   end
 
@@ -311,12 +420,12 @@ module realock_sequencer #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= IDLE;
-      mode_active   <= MODE_AUTO;
       timer         <= '0;
       window_cycle  <= '0;
       window_base   <= '0;
       windows_seen  <= '0;
       good_seen     <= 1'b0;
+      holding       <= 1'b0;
       balance       <= '0;
       run_length    <= '0;
       last_error    <= 1'b0;
@@ -327,13 +436,16 @@ module realock_sequencer #(
       count_t3      <= '0;
       band_result   <= '0;
       search_failed <= 1'b0;
+      samp_code     <= SAMP_MID;
+      samp_bit      <= SAMP_MID;
+      samp_cal_fail <= 1'b0;
       inj_failures  <= '0;
       give_up       <= 1'b0;
       cal_fail      <= 1'b0;
       loss_count    <= '0;
     end else begin
       state         <= state_next;
-      mode_active   <= mode_now;
+      holding       <= holding_next;
       search_step   <= search_step_next;
       settling      <= settling_next;
       band_trial    <= band_trial_next;
@@ -341,15 +453,18 @@ module realock_sequencer #(
       count_t3      <= count_t3_next;
       band_result   <= band_result_next;
       search_failed <= search_failed_next;
+      samp_code     <= samp_code_next;
+      samp_bit      <= samp_bit_next;
+      samp_cal_fail <= samp_cal_fail_next;
       inj_failures  <= inj_failures_next;
       give_up       <= give_up_next;
       cal_fail      <= cal_fail_next;
       loss_count    <= loss_next;
 
-      if (enter || step_done || search_retry)
+      if (enter || step_done || search_retry || hold_start)
         timer <= '0;
-      else if (timer != 8'hFF)
-        timer <= timer + 8'd1;
+      else if (timer != TIMER_MAX)
+        timer <= timer + 1'b1;
 
       if (window_restart) begin
         window_cycle <= '0;
@@ -360,12 +475,14 @@ module realock_sequencer #(
           window_base <= div_count;
       end
 
+      // Windows during the hold are not counted unless they are wrong
       if (enter) begin
         windows_seen <= '0;
         good_seen    <= 1'b0;
       end else if (window_end) begin
-        windows_seen <= windows_seen + 3'd1;
-        good_seen    <= window_good;
+        if (!(holding && window_good) && windows_seen != 3'd7)
+          windows_seen <= windows_seen + 3'd1;
+        good_seen <= window_good;
       end
 
       if (window_restart || window_end)
@@ -409,12 +526,21 @@ module realock_sequencer #(
                   (state_next == BAND_SEARCH) || (state_next == CAL_FAIL);
       kick     <= (state_next == BIAS_WAIT);
       pfd_en   <= (state_next == PLL_ACQ) || (state_next == PLL_LOCKED);
-      inj_en   <= (state_next == INJ_ON) || (state_next == LOCKED);
-      lowcur   <= (state_next == INJ_ON) || (state_next == LOCKED);
+      inj_en   <= (state_next == SAMP_CAL) || (state_next == INJ_ON) || (state_next == LOCKED);
+      lowcur   <= (state_next == SAMP_CAL) || (state_next == INJ_ON) || (state_next == LOCKED);
       track_on <= (state_next == INJ_ON) || (state_next == LOCKED);
       lock     <= (state_next == LOCKED) || (state_next == PLL_LOCKED);
       pll_mode <= (state_next == PLL_LOCKED);
     end
+  end
+
+  // The samp trim moves on the falling edge, so a new code never lands while the
+  // pulse generator is timing samp from the rising edge.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      samp_trim <= SAMP_MID;
+    else
+      samp_trim <= samp_override_en ? samp_override_code : samp_code;
   end
 
   assign state_code = state;

@@ -1,7 +1,7 @@
 .subckt logic vdd vss refclk div bb bbpol rst_n wr_en addr0 addr1 addr2 addr3
 + wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7
-+ band0 band1 band2 trim0 trim1 trim2 nsel0 nsel1 inj_en pfd_en lowcur trk_up trk_dn
-+ preset kick lock
++ band0 band1 band2 trim0 trim1 trim2 strim0 strim1 strim2 strim3 strim4
++ nsel0 nsel1 inj_en pfd_en lowcur trk_up trk_dn preset kick lock
 
 * INPUT LOADS
 Cw_refclk refclk vss 4f  $ flop clock pins and wire
@@ -24,15 +24,15 @@ aadc [refclk div bb bbpol rst_n wr_en addr0 addr1 addr2 addr3
 * wrapper's vector. The library is placed in the run folder by the bench.
 acosim [refclk_d div_d bb_d bbpol_d rst_n_d wr_en_d addr0_d addr1_d addr2_d addr3_d
 + wdata0_d wdata1_d wdata2_d wdata3_d wdata4_d wdata5_d wdata6_d wdata7_d]
-+ [band0_d band1_d band2_d trim0_d trim1_d trim2_d nsel0_d nsel1_d inj_en_d pfd_en_d
-+ lowcur_d trk_up_d trk_dn_d preset_d kick_d lock_d] logic_cosim
++ [band0_d band1_d band2_d trim0_d trim1_d trim2_d strim0_d strim1_d strim2_d strim3_d strim4_d
++ nsel0_d nsel1_d inj_en_d pfd_en_d lowcur_d trk_up_d trk_dn_d preset_d kick_d lock_d] logic_cosim
 .model logic_cosim d_cosim simulation="./realock_cosim.so" delay=1e-12
 
 * OUTPUT BRIDGES
-adac [band0_d band1_d band2_d trim0_d trim1_d trim2_d nsel0_d nsel1_d inj_en_d pfd_en_d
-+ lowcur_d trk_up_d trk_dn_d preset_d kick_d lock_d]
-+ [band0_a band1_a band2_a trim0_a trim1_a trim2_a nsel0_a nsel1_a inj_en_a pfd_en_a
-+ lowcur_a trk_up_a trk_dn_a preset_a kick_a lock] logic_dac
+adac [band0_d band1_d band2_d trim0_d trim1_d trim2_d strim0_d strim1_d strim2_d strim3_d strim4_d
++ nsel0_d nsel1_d inj_en_d pfd_en_d lowcur_d trk_up_d trk_dn_d preset_d kick_d lock_d]
++ [band0_a band1_a band2_a trim0_a trim1_a trim2_a strim0_a strim1_a strim2_a strim3_a strim4_a
++ nsel0_a nsel1_a inj_en_a pfd_en_a lowcur_a trk_up_a trk_dn_a preset_a kick_a lock] logic_dac
 .model logic_dac dac_bridge out_low=0 out_high=1.8 out_undef=0 input_load=1e-15
 + t_rise=50e-12 t_fall=50e-12
 
@@ -45,6 +45,11 @@ Xbuf_band2  band2_a  vss vss vdd vdd band2  sky130_fd_sc_hd__buf_1  $ drive 1, b
 Xbuf_trim0  trim0_a  vss vss vdd vdd trim0  sky130_fd_sc_hd__buf_1  $ drive 1, pulsegen tap select
 Xbuf_trim1  trim1_a  vss vss vdd vdd trim1  sky130_fd_sc_hd__buf_1  $ drive 1, pulsegen tap select
 Xbuf_trim2  trim2_a  vss vss vdd vdd trim2  sky130_fd_sc_hd__buf_1  $ drive 1, pulsegen tap select
+Xbuf_strim0 strim0_a vss vss vdd vdd strim0 sky130_fd_sc_hd__buf_1  $ drive 1, samp delay trim switches
+Xbuf_strim1 strim1_a vss vss vdd vdd strim1 sky130_fd_sc_hd__buf_1  $ drive 1, samp delay trim switches
+Xbuf_strim2 strim2_a vss vss vdd vdd strim2 sky130_fd_sc_hd__buf_1  $ drive 1, samp delay trim switches
+Xbuf_strim3 strim3_a vss vss vdd vdd strim3 sky130_fd_sc_hd__buf_1  $ drive 1, samp delay trim switches
+Xbuf_strim4 strim4_a vss vss vdd vdd strim4 sky130_fd_sc_hd__buf_1  $ drive 1, samp delay trim switches
 Xbuf_nsel0  nsel0_a  vss vss vdd vdd nsel0  sky130_fd_sc_hd__buf_1  $ drive 1, divider select gates
 Xbuf_nsel1  nsel1_a  vss vss vdd vdd nsel1  sky130_fd_sc_hd__buf_1  $ drive 1, divider select gates
 Xbuf_inj_en inj_en_a vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_1  $ drive 1, pulsegen enable
