@@ -145,7 +145,7 @@ module realock_ctrl_tb;
   int         last_hold = 0;
   int         samp_cal_runs = 0;
   int         tracking_in_cal = 0;
-  int         pfd_in_cal = 0;
+  int         cal_output_errors = 0;
 
   always @(posedge refclk) begin
     #0.5;
@@ -162,7 +162,7 @@ module realock_ctrl_tb;
     if (state === ST_SAMP_CAL && (trk_up || trk_dn))
       tracking_in_cal++;
     if (state === ST_SAMP_CAL && (pfd_en || !inj_en || !lowcur || preset || lock))
-      pfd_in_cal++;
+      cal_output_errors++;
     last_state = state;
   end
 
@@ -270,6 +270,7 @@ module realock_ctrl_tb;
     outcome = state;
   endtask
 
+  // The balance lies between the code and the next, with a quarter code for noise
   function automatic bit code_near(input logic [4:0] code, input real balance);
     return balance >= real'(code) - 0.25 && balance <= real'(code) + 1.25;
   endfunction
@@ -458,7 +459,7 @@ module realock_ctrl_tb;
     #0.5;
     check(taken >= 0 && inj_en && lowcur && !pfd_en && trim == 3'd7, "INJ_ON outputs and trim");
     check(samp_trim == 5'd12 && !samp_cal_fail, $sformatf("calibrated to code 12 (%0d)", samp_trim));
-    check(tracking_in_cal == 0 && pfd_in_cal == 0, "tracking and PFD held off in SAMP_CAL");
+    check(tracking_in_cal == 0 && cal_output_errors == 0, "SAMP_CAL outputs hold, tracking off");
     wait_state(ST_LOCKED, 200, taken);
     check(taken >= 0 && lock, "balanced signs lock");
     $display("INJ_ON: %0d cycles", left_state_cycles);
