@@ -51,9 +51,10 @@ def nominal_parameters():
         "tgate_delay_ps": 40.0,
         "tgate_width_ps": 250.0,
         "samp_delay_ps": [120 + 3.0 * code for code in range(32)],
-        "bb_offset_n6_ps": -34.0,
-        "bb_offset_n7_ps": -5.0,
-        "bb_offset_n8_ps": 18.0,
+        # One common delay of 173 ps less the T_out/8 lead of the sampled crossing
+        "bb_offset_n6_ps": -35.3,
+        "bb_offset_n7_ps": -5.6,
+        "bb_offset_n8_ps": 16.8,
         "bb_noise_ps": 1.0,
         "pfd_reset_ps": 200.0,
         "icp_up_ua": 28.0,
@@ -74,6 +75,24 @@ def nominal_parameters():
         "div_delay_ps": 380.0,
         "outbuf_delay_ps": 90.0,
     }
+
+
+def band_frequency(values, band, vctrl=None):
+    """Free-running frequency in Hz of a band at vctrl (vmid by default), from the table."""
+    vctrl = values["vmid_v"] if vctrl is None else vctrl
+    points = _list(values, "tune_v", int(values["tune_points"]))
+    table = _list(values, f"tune_f_mhz_{band}", int(values["tune_points"]))
+    piece = next((i for i in range(len(points) - 2) if vctrl < points[i + 1]), len(points) - 2)
+    slope = (table[piece + 1] - table[piece]) / (points[piece + 1] - points[piece])
+    return (table[piece] + slope * (vctrl - points[piece])) * 1e6
+
+
+def _list(values, name, count):
+    if name in values and isinstance(values[name], (list, tuple)):
+        return list(values[name])
+    if name.startswith("tune_f_mhz_") and "tune_f_mhz" in values:
+        return list(values["tune_f_mhz"][int(name.rsplit("_", 1)[1])])
+    return [values[f"{name}_{i}"] for i in range(count)]
 
 
 def _number(name, value):

@@ -44,6 +44,7 @@ module realock_model (
   logic [2:0] band;
   logic [2:0] trim;
   logic [4:0] samp_trim;
+  logic       samp_cal_fail;
   logic [1:0] nsel;
   logic       inj_en;
   logic       pfd_en;
@@ -91,30 +92,30 @@ module realock_model (
 
   // LOGIC
   realock_ctrl logic_core (
-    .refclk   (refclk),
-    .rst_n    (rst_n),
-    .div      (div),
-    .bb       (bb),
-    .bbpol    (bbpol),
-    .wr_en    (wr_en),
-    .addr     (addr),
-    .wdata    (wdata),
-    .band     (band),
-    .trim     (trim),
-    .nsel     (nsel),
-    .inj_en   (inj_en),
-    .pfd_en   (pfd_en),
-    .lowcur   (lowcur),
-    .trk_up   (trk_up),
-    .trk_dn   (trk_dn),
-    .preset   (preset),
-    .kick     (kick),
-    .lock     (lock),
-    .cal_fail (cal_fail),
-    .rdata    (rdata)
+    .refclk        (refclk),
+    .rst_n         (rst_n),
+    .div           (div),
+    .bb            (bb),
+    .bbpol         (bbpol),
+    .wr_en         (wr_en),
+    .addr          (addr),
+    .wdata         (wdata),
+    .band          (band),
+    .trim          (trim),
+    .nsel          (nsel),
+    .inj_en        (inj_en),
+    .pfd_en        (pfd_en),
+    .lowcur        (lowcur),
+    .trk_up        (trk_up),
+    .trk_dn        (trk_dn),
+    .preset        (preset),
+    .kick          (kick),
+    .lock          (lock),
+    .cal_fail      (cal_fail),
+    .rdata         (rdata),
+    .samp_trim     (samp_trim),
+    .samp_cal_fail (samp_cal_fail)
   );
-
-  initial samp_trim = 5'd16;
 
   // ANALOG BLOCKS
   bias_model bias (.en, .ready, .vmid);
@@ -197,7 +198,8 @@ module realock_model (
       ST_RESET:       return to == ST_BIAS_WAIT;
       ST_BIAS_WAIT:   return to == ST_BAND_SEARCH;
       ST_BAND_SEARCH: return to == ST_PLL_ACQ || to == ST_CAL_FAIL;
-      ST_PLL_ACQ:     return to == ST_SAMP_CAL || to == ST_PLL_LOCKED || to == ST_BAND_SEARCH;
+      ST_PLL_ACQ:     return to == ST_SAMP_CAL || to == ST_PLL_LOCKED || to == ST_BAND_SEARCH
+                             || (to == ST_INJ_ON && (logic_core.samp_override_en || logic_core.mode == 2'd2));
       ST_SAMP_CAL:    return to == ST_INJ_ON || to == ST_PLL_ACQ;
       ST_INJ_ON:      return to == ST_LOCKED || to == ST_PLL_ACQ;
       ST_LOCKED:      return to == ST_PLL_ACQ || to == ST_INJ_ON;
@@ -259,7 +261,7 @@ module realock_model (
       check_band();
     if (state_now == ST_PLL_ACQ && to != ST_BAND_SEARCH && to != ST_IDLE)
       check_window();
-    if (state_now == ST_SAMP_CAL && to == ST_INJ_ON)
+    if (state_now == ST_SAMP_CAL && to == ST_INJ_ON && !logic_core.samp_override_en)
       check_calibration();
     if (state_now == ST_IDLE && to == ST_RESET) begin
       start_time = $realtime * NS;

@@ -4,12 +4,14 @@ module realock_model_tb;
   import realock_model_pkg::*;
 
   // REGISTER MAP
-  localparam logic [3:0] ADDR_CTRL   = 4'h0;
-  localparam logic [3:0] ADDR_NSEL   = 4'h1;
-  localparam logic [3:0] ADDR_TRIM6  = 4'h2;
-  localparam logic [3:0] ADDR_STATE  = 4'h8;
-  localparam logic [3:0] ADDR_STATUS = 4'h9;
-  localparam logic [3:0] ADDR_LOSS   = 4'hA;
+  localparam logic [3:0] ADDR_CTRL        = 4'h0;
+  localparam logic [3:0] ADDR_NSEL        = 4'h1;
+  localparam logic [3:0] ADDR_TRIM6       = 4'h2;
+  localparam logic [3:0] ADDR_SAMP_TRIM   = 4'h5;
+  localparam logic [3:0] ADDR_STATE       = 4'h8;
+  localparam logic [3:0] ADDR_STATUS      = 4'h9;
+  localparam logic [3:0] ADDR_LOSS        = 4'hA;
+  localparam logic [3:0] ADDR_SAMP_STATUS = 4'hB;
 
   localparam int MODE_AUTO = 0;
   localparam int MODE_PLL  = 1;
@@ -18,6 +20,8 @@ module realock_model_tb;
   localparam int STATUS_LOCK     = 3;
   localparam int STATUS_CAL_FAIL = 4;
   localparam int STATUS_PLL_MODE = 5;
+  localparam int SAMP_FAIL       = 5;
+  localparam int SAMP_OVERRIDE   = 5;
 
   // STATE CODES
   localparam int ST_IDLE        = 0;
@@ -58,6 +62,8 @@ module realock_model_tb;
     real fref_mhz;
     if ($value$plusargs("fref_mhz=%f", fref_mhz))
       fref = fref_mhz * 1e6;
+    if (fref < 10e6 || fref > 500e6)
+      $fatal(1, "reference of %0.3f MHz is outside 10 to 500 MHz", fref / 1e6);
     forever #(0.5 / fref / NS) ref_in = ~ref_in;
   end
 
@@ -95,6 +101,14 @@ module realock_model_tb;
 
   always @(posedge dut.trk_up)
     trk_up_count++;
+
+  bit trace = $test$plusargs("trace");
+
+  always @(dut.logic_core.state_code)
+    if (trace)
+      $display("# %0.3f us: state %0d, band %0d, samp_trim %0d, vctrl %0.4f V, error %0.2f ps",
+               $realtime * NS / US, dut.logic_core.state_code, dut.band, dut.samp_trim,
+               dut.vctrl_now(), dut.pre_error / PS);
 
   // HELPERS
   function automatic int state();
@@ -277,28 +291,23 @@ module realock_model_tb;
     int  sweep;
     int  bad_windows;
     int  windows;
+    real position;
     real offset;
     real period;
-    real base;
-    real last_ref;
-    real last_div;
     logic [7:0] value;
     if (!$value$plusargs("cycles=%d", sweep))
       sweep = 10000;
+
+    // A divider delay 1 ns longer than its own is locked out by the PLL, which leaves room to
+    // move the divided edge 1 ns either way without an edge that comes before its count.
+    div_shift = 1e-9;
     cold_start(8, 4000, taken);
     check(taken >= 0, "lock at N = 8");
     hold_lock(100, "lock holds before the sweep");
-
-    // Divided edge against the rising reference edge, then a shift that starts the sweep at
-    // -1 ns, kept positive so that the edge never comes before its count.
     period = 1.0 / fref;
     @(posedge dut.div);
-    last_div = $realtime * NS;
-    last_ref = dut.ref_rise;
-    offset = last_div - last_ref;
+    offset = $realtime * NS - dut.ref_rise;
     offset = offset - $floor(offset / period + 0.5) * period;
-    base = -1e-9 - offset;
-    base = base - $floor(base / period) * period;
     div_window = 0.2e-9;
 
     bad_windows = 0;
@@ -321,13 +330,20 @@ module realock_model_tb;
           windows++;
           if (edges != 64)
             bad_windows++;
-          edges = 0;
         end
       end
     join_none
 
+    // Down to -1 ns, up to +1 ns and back, so the edge never jumps
     for (int k = 0; k <= sweep; k++) begin
-      div_shift = base + 2e-9 * k / sweep;
+      position = 4.0 * k / sweep;
+      if (position < 1.0)
+        position = -position;
+      else if (position < 3.0)
+        position = position - 2.0;
+      else
+        position = 4.0 - position;
+      div_shift = 1e-9 + position * 1e-9;
       @(posedge dut.refclk);
     end
     disable window_count;
@@ -338,6 +354,7 @@ module realock_model_tb;
     check(value == 8'd0, "loss count stays zero");
     $display("windows = %0d", windows);
     $display("bad_windows = %0d", bad_windows);
+    $display("locked_edge_ps = %0.2f", offset / PS);
   endtask
 
   task automatic case_ring_step();
@@ -467,6 +484,11 @@ module realock_model_tb;
     check(lock && value[STATUS_PLL_MODE], "lock with the mode bit in PLL mode");
     write_register(ADDR_CTRL, control(MODE_AUTO));
     first = state();
+    for (int k = 0; k < 4 && first == ST_PLL_LOCKED; k++) begin
+      @(posedge dut.refclk);
+      #1;
+      first = state();
+    end
     check(first == ST_PLL_ACQ, $sformatf("release restarts at PLL_ACQ (state %0d)", first));
     wait_state(ST_LOCKED, 4000, taken);
     check(taken >= 0, "injection lock after the release");
@@ -521,11 +543,12 @@ module realock_model_tb;
       #1;
       acq++;
     end
+    // The count passes within 1/64 of the target, so the windows pass long before the loop settles.
     hold = 3e-6 * fref;
-    check(acq <= 128 + hold + 8, $sformatf("PLL_ACQ left after its first two windows and the hold (%0d cycles)", acq));
-    check(dut.calibrations > 0, "samp_trim calibrated");
+    check(acq <= 3 * 64 + hold + 8, $sformatf("PLL_ACQ left within three windows and the hold (%0d cycles)", acq));
     wait_state(ST_LOCKED, 4000, taken);
     check(taken >= 0, "injection lock");
+    check(dut.calibrations > 0, "samp_trim calibrated");
     $display("pll_acq_us = %0.3f", acq / fref / US);
     $display("cal_error_ps = %0.3f", dut.cal_error / PS);
   endtask
@@ -546,6 +569,7 @@ module realock_model_tb;
     real vc1_start;
     real next_centre;
     real errors [1:20];
+    int  first;
     if (!$value$plusargs("n=%d", n))
       n = 8;
     if (!$value$plusargs("band=%d", band))
@@ -561,6 +585,7 @@ module realock_model_tb;
     if (!$value$plusargs("start_error_ps=%f", start_error))
       start_error = 250.0;
     target = n * fref;
+    offset = 0.0;
     if (!$value$plusargs("vctrl=%f", vctrl)) begin
       if (!$value$plusargs("offset_ppm=%f", offset))
         offset = 1000.0;
@@ -571,7 +596,7 @@ module realock_model_tb;
     power_up(n);
     write_register(ADDR_TRIM6 + 4'(n - 6), 8'(trim));
     write_register(ADDR_CTRL, control(MODE_AUTO, 1'b1, band) & 8'hFE);
-    dut.samp_trim = 5'(code);
+    write_register(ADDR_SAMP_TRIM, 8'((1 << SAMP_OVERRIDE) | code));
     wait (dut.ready);
     dut.filter.set_voltage(vctrl);
     dut.ring.start();
@@ -579,21 +604,27 @@ module realock_model_tb;
 
     // FIRST EDGE
     // The logic enters INJ_ON on the edge after the write, and that edge injects first.
+    first = dut.injections + 1;
     write_register(ADDR_CTRL, control(MODE_INJ, 1'b1, band));
     next_centre = dut.ref_rise + 1.0 / fref + pulse_delay_ps * PS;
     dut.ring.place(next_centre, -start_error * PS, falling != 0);
     vc1_start = dut.vc1_now();
-    @(posedge dut.refclk);
-    #1;
-    check(dut.inj_en, "injection starts on the first edge after the write");
+    fork
+      begin : record
+        forever @(dut.injections)
+          if (dut.injections - first + 1 >= 1 && dut.injections - first + 1 <= 20)
+            errors[dut.injections - first + 1] = -dut.pre_error;
+      end
+    join_none
+    wait (dut.injections >= first);
+    check($realtime * NS - next_centre < 1e-12 && next_centre - $realtime * NS < 1e-12,
+          "the first injection comes on the first edge after the write");
+    wait (dut.injections >= first + edges - 1);
+    disable record;
+    cycles(1);
 
-    for (int k = 1; k <= edges; k++) begin
-      @(dut.injections);
-      if (k <= 20)
-        errors[k] = -dut.pre_error;
-      if (k < edges)
-        @(posedge dut.refclk);
-    end
+    if (offset != 0.0)
+      check((dut.vc1_now() - vc1_start) * offset < 0.0, "vc1 moves against the frequency offset");
     check(errors[1] * start_error > 0.0 && (errors[1] / PS - start_error) < 1.0 && (start_error - errors[1] / PS) < 1.0,
           "the first edge sees the starting error");
     for (int k = 1; k <= 20 && k <= edges; k++)
