@@ -186,8 +186,11 @@ def build(folder):
         if not source.is_file():
             raise ModelError(f"missing source {source}")
     compiled = folder / "realock_model.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "realock_model_tb", "-o", str(compiled)]
-                            + [str(s) for s in sources], capture_output=True, text=True)
+    try:
+        result = subprocess.run(["iverilog", "-g2012", "-s", "realock_model_tb", "-o", str(compiled)]
+                                + [str(s) for s in sources], capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise ModelError(f"iverilog can't run: {error}") from None
     (folder / "build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not compiled.is_file():
         raise ModelError(f"iverilog failed, see {folder / 'build.log'}:\n{result.stderr[-2000:]}")
@@ -212,7 +215,12 @@ def run_case(compiled, parameters, folder, case, options=None, seed=1, expected=
     command = ["vvp", "-n", str(Path(compiled).resolve()), f"+params={params.name}", f"+case={case}",
                f"+seed={seed}"]
     command += [f"+{name}={value}" for name, value in (options or {}).items()]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if not Path(compiled).is_file():
+        raise ModelError(f"no compiled model at {compiled}")
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise ModelError(f"vvp can't run: {error}") from None
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"case {case} exited with {result.returncode}, see {folder / 'run.log'}")
