@@ -46,19 +46,19 @@ module cp_model (
 
   always @(up or dn or trk_up or trk_dn or tgate or lowcur or ready or refresh) begin
     real dt;
-    real vctrl;
-    real vc1;
-    dt    = $realtime * NS - seg_time;
-    vctrl = filter_vctrl(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, dt);
-    vc1   = filter_vc1(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, dt);
+    real decay;
+    real v;
+    dt     = $realtime * NS - seg_time;
+    decay  = filter_decay(dt);
     i_ctrl = 0.0;
     i_c1   = 0.0;
-    if (ready && lowcur && tgate)
-      i_c1 = (trk_up ? itrk_up_ua * source_share(vc1) : 0.0)
-             - (trk_dn ? itrk_dn_ua * sink_share(vc1) : 0.0);
-    else if (ready && !lowcur)
-      i_ctrl = (up ? icp_up_ua * source_share(vctrl) : 0.0)
-               - (dn ? icp_dn_ua * sink_share(vctrl) : 0.0);
+    if (ready && lowcur && tgate && (trk_up || trk_dn)) begin
+      v    = filter_vc1(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, dt, decay);
+      i_c1 = (trk_up ? itrk_up_ua * source_share(v) : 0.0) - (trk_dn ? itrk_dn_ua * sink_share(v) : 0.0);
+    end else if (ready && !lowcur && (up || dn)) begin
+      v      = filter_vctrl(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, dt, decay);
+      i_ctrl = (up ? icp_up_ua * source_share(v) : 0.0) - (dn ? icp_dn_ua * sink_share(v) : 0.0);
+    end
     i_ctrl  = i_ctrl * US;
     i_c1    = i_c1 * US;
     pumping = (i_ctrl != 0.0) || (i_c1 != 0.0);

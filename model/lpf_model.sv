@@ -25,6 +25,7 @@ module lpf_model (
 
   always @(i_ctrl or i_c1 or preset or vmid) begin
     real now;
+    real decay;
     real vc1;
     real vctrl;
     now = $realtime * NS;
@@ -32,8 +33,9 @@ module lpf_model (
       vc1   = vmid;
       vctrl = vmid;
     end else begin
-      vc1   = filter_vc1(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, now - seg_time);
-      vctrl = filter_vctrl(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, now - seg_time);
+      decay = filter_decay(now - seg_time);
+      vc1   = filter_vc1(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, now - seg_time, decay);
+      vctrl = filter_vctrl(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, now - seg_time, decay);
     end
     seg_time   = now;
     seg_vc1    = vc1;

@@ -152,11 +152,15 @@ module realock_model (
 
   // PRESENT VALUES
   function automatic real vctrl_now();
-    return filter_vctrl(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, $realtime * NS - seg_time);
+    real dt;
+    dt = $realtime * NS - seg_time;
+    return filter_vctrl(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, dt, filter_decay(dt));
   endfunction
 
   function automatic real vc1_now();
-    return filter_vc1(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, $realtime * NS - seg_time);
+    real dt;
+    dt = $realtime * NS - seg_time;
+    return filter_vc1(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, dt, filter_decay(dt));
   endfunction
 
   real ref_period = 0.0;

@@ -239,41 +239,46 @@ package realock_model_pkg;
 
   // FILTER
   // R from vctrl (on C2) to vc1 (on C1), with constant currents into each node. The total
-  // charge grows linearly and the difference relaxes with tau = R C1 C2 / (C1 + C2). The
-  // functions are written out in full because each call costs as much as the arithmetic.
+  // charge grows linearly and the difference relaxes with tau = R C1 C2 / (C1 + C2). Each
+  // function takes the decay exp(-dt/tau) from its caller, which can then share it, because a
+  // call to $exp costs more in Icarus than the rest of the arithmetic.
+  function automatic real filter_decay(input real dt);
+    return $exp(-dt / tau);
+  endfunction
+
+  function automatic real filter_settled(input real i_c1, input real i_ctrl);
+    return tau * (i_ctrl / c2 - i_c1 / c1);
+  endfunction
 
   function automatic real filter_vc1(input real vc1, input real vctrl, input real i_c1,
-                                     input real i_ctrl, input real dt);
+                                     input real i_ctrl, input real dt, input real decay);
     real settled;
-    real difference;
-    settled    = tau * (i_ctrl / c2 - i_c1 / c1);
-    difference = settled + (vctrl - vc1 - settled) * $exp(-dt / tau);
-    return (c1 * vc1 + c2 * vctrl + (i_c1 + i_ctrl) * dt - c2 * difference) / (c1 + c2);
+    settled = filter_settled(i_c1, i_ctrl);
+    return (c1 * vc1 + c2 * vctrl + (i_c1 + i_ctrl) * dt
+            - c2 * (settled + (vctrl - vc1 - settled) * decay)) / (c1 + c2);
   endfunction
 
   function automatic real filter_vctrl(input real vc1, input real vctrl, input real i_c1,
-                                       input real i_ctrl, input real dt);
+                                       input real i_ctrl, input real dt, input real decay);
     real settled;
-    real difference;
-    settled    = tau * (i_ctrl / c2 - i_c1 / c1);
-    difference = settled + (vctrl - vc1 - settled) * $exp(-dt / tau);
-    return (c1 * vc1 + c2 * vctrl + (i_c1 + i_ctrl) * dt + c1 * difference) / (c1 + c2);
+    settled = filter_settled(i_c1, i_ctrl);
+    return (c1 * vc1 + c2 * vctrl + (i_c1 + i_ctrl) * dt
+            + c1 * (settled + (vctrl - vc1 - settled) * decay)) / (c1 + c2);
   endfunction
 
-  // Integral of vctrl from dt_start to dt_stop into the segment, in V s
+  // Integral of vctrl between two times of the segment, in V s
   function automatic real filter_vctrl_area(input real vc1, input real vctrl, input real i_c1,
                                             input real i_ctrl, input real dt_start,
-                                            input real dt_stop);
+                                            input real dt_stop, input real decay_start,
+                                            input real decay_stop);
     real settled;
-    real span;
     real charge_area;
     real difference_area;
-    settled         = tau * (i_ctrl / c2 - i_c1 / c1);
-    span            = dt_stop - dt_start;
-    charge_area     = (c1 * vc1 + c2 * vctrl) * span
+    settled         = filter_settled(i_c1, i_ctrl);
+    charge_area     = (c1 * vc1 + c2 * vctrl) * (dt_stop - dt_start)
                       + (i_c1 + i_ctrl) * (dt_stop * dt_stop - dt_start * dt_start) / 2.0;
-    difference_area = settled * span
-                      + (vctrl - vc1 - settled) * tau * ($exp(-dt_start / tau) - $exp(-dt_stop / tau));
+    difference_area = settled * (dt_stop - dt_start)
+                      + (vctrl - vc1 - settled) * tau * (decay_start - decay_stop);
     return (charge_area + c1 * difference_area) / (c1 + c2);
   endfunction
 

@@ -49,6 +49,7 @@ module ringcore_model (
   real  held_freq;
   real  held_gain;
   real  held_detune;
+  real  held_decay;
 
   initial begin
     running        = 1'b0;
@@ -62,7 +63,16 @@ module ringcore_model (
     t_last         = 0.0;
     tap_at         = 0.0;
     inject_pending = 1'b0;
-    hold_inputs();
+    held_seg_time  = 0.0;
+    held_vc1       = 0.0;
+    held_vctrl     = 0.0;
+    held_i_c1      = 0.0;
+    held_i_ctrl    = 0.0;
+    held_point     = 0.0;
+    held_freq      = 0.0;
+    held_gain      = 0.0;
+    held_detune    = 1.0;
+    held_decay     = 1.0;
   end
 
   function automatic void hold_inputs();
@@ -75,31 +85,29 @@ module ringcore_model (
     held_freq     = tune_freq;
     held_gain     = tune_gain;
     held_detune   = 1.0 + detune;
-  endfunction
-
-  function automatic real instant_frequency(input real t);
-    real v;
-    real f;
-    v = filter_vctrl(held_vc1, held_vctrl, held_i_c1, held_i_ctrl, t - held_seg_time);
-    f = (held_freq + held_gain * (v - held_point)) * held_detune;
-    return (f > F_MIN) ? f : F_MIN;
+    held_decay    = (t_last == held_seg_time) ? 1.0 : filter_decay(t_last - held_seg_time);
   endfunction
 
   // PHASE
   // The tuning line is exact over a segment, so the phase is the integral of a line in vctrl.
+  // The frequency at t is kept in f_now.
   function automatic void advance(input real t);
+    real decay;
     real area;
     real cycles;
+    real f;
+    decay = (t == t_last) ? held_decay : filter_decay(t - held_seg_time);
     if (running && t > t_last) begin
       area = filter_vctrl_area(held_vc1, held_vctrl, held_i_c1, held_i_ctrl, t_last - held_seg_time,
-                               t - held_seg_time);
+                               t - held_seg_time, held_decay, decay);
       cycles = ((held_freq - held_gain * held_point) * (t - t_last) + held_gain * area) * held_detune;
-      if (cycles > F_MIN * (t - t_last))
-        theta = theta + cycles;
-      else
-        theta = theta + F_MIN * (t - t_last);
+      theta  = theta + ((cycles > F_MIN * (t - t_last)) ? cycles : F_MIN * (t - t_last));
     end
-    t_last = t;
+    f = (held_freq + held_gain * (filter_vctrl(held_vc1, held_vctrl, held_i_c1, held_i_ctrl,
+                                               t - held_seg_time, decay) - held_point)) * held_detune;
+    f_now      = (f > F_MIN) ? f : F_MIN;
+    held_decay = decay;
+    t_last     = t;
   endfunction
 
   function automatic void publish();
@@ -125,7 +133,6 @@ module ringcore_model (
     real at_t;
     real wanted;
     advance($realtime * NS);
-    f_now  = instant_frequency(t_last);
     at_t   = theta + f_now * (t - t_last);
     wanted = $floor(at_t) + (falling ? 0.5 : 0.0) + error * f_now;
     tap_at = tap_at + (wanted - at_t);
@@ -169,7 +176,7 @@ module ringcore_model (
       now = $realtime * NS;
       advance(now);
       hold_inputs();
-      f_now = instant_frequency(now);
+      advance(now);
       if (inject_pending && now >= inject_at - RESOLUTION) begin
         inject();
         inject_pending = 1'b0;

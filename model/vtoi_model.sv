@@ -25,8 +25,11 @@ module vtoi_model (
 
   always @(segment or band or temperature) begin
     real vctrl;
+    real dt;
     if (loaded) begin
-      vctrl = filter_vctrl(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, $realtime * NS - seg_time);
+      dt    = $realtime * NS - seg_time;
+      vctrl = (dt > 0.0) ? filter_vctrl(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, dt, filter_decay(dt))
+                         : seg_vctrl;
       tune_point = vctrl;
       tune_freq  = tune_frequency(band, vctrl, temperature);
       tune_gain  = tune_slope(band, vctrl, temperature);

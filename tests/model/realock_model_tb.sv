@@ -102,6 +102,16 @@ module realock_model_tb;
   always @(posedge dut.trk_up)
     trk_up_count++;
 
+  // First injection after the hand-over
+  real handover_error = 0.0;
+  int  handover_point = -1;
+
+  always @(dut.injections)
+    if (handover_point < 0) begin
+      handover_error = dut.pre_error;
+      handover_point = dut.bbpol;
+    end
+
   bit trace = $test$plusargs("trace");
 
   always @(dut.logic_core.state_code)
@@ -183,6 +193,21 @@ module realock_model_tb;
     check(lock && lock_drops == drops, name);
   endtask
 
+  // Printed only after a lock, so that a caller finds no figure for a run that never locked
+  task automatic report_lock_time();
+    if (dut.lock_time >= 0.0)
+      $display("lock_time_us = %0.3f", dut.lock_time / US);
+    else
+      $display("# no injection lock after the cold start");
+  endtask
+
+  task automatic report_calibration();
+    if (dut.calibrations > 0)
+      $display("cal_error_ps = %0.3f", dut.cal_error / PS);
+    else
+      $display("# no calibration completed");
+  endtask
+
   function automatic real band_vmid(input int band, input real temp_c);
     return tune_frequency(band, vmid_v, temp_c);
   endfunction
@@ -198,7 +223,9 @@ module realock_model_tb;
     check(taken >= 0, $sformatf("cold start at N = %0d reaches LOCKED", n));
     hold_lock(300, "lock holds for 300 cycles");
     check(dut.pre_error < 10 * PS && dut.pre_error > -10 * PS, "error before the pulse settles within 10 ps");
-    $display("lock_time_us = %0.3f", dut.lock_time / US);
+    report_lock_time();
+    $display("handover_error_ps = %0.3f", handover_error / PS);
+    $display("handover_point = %0d", handover_point);
     $display("lock_point = %0d", dut.bbpol);
     $display("band = %0d", dut.band);
     $display("pre_error_ps = %0.3f", dut.pre_error / PS);
@@ -214,7 +241,7 @@ module realock_model_tb;
     hold_lock(200, "lock holds for 200 cycles");
     $display("band = %0d", dut.band);
     $display("vctrl_v = %0.4f", dut.vctrl_now());
-    $display("lock_time_us = %0.3f", dut.lock_time / US);
+    report_lock_time();
   endtask
 
   task automatic case_n_write();
@@ -518,7 +545,7 @@ module realock_model_tb;
     check(state() != ST_LOCKED || dut.calibrations > 0, "injection lock only after a calibration");
     $display("failed_attempts = %0d", failed_attempts);
     $display("samp_trim = %0d", dut.samp_trim);
-    $display("cal_error_ps = %0.3f", dut.cal_error / PS);
+    report_calibration();
   endtask
 
   task automatic case_earliest_exit();
@@ -550,7 +577,7 @@ module realock_model_tb;
     check(taken >= 0, "injection lock");
     check(dut.calibrations > 0, "samp_trim calibrated");
     $display("pll_acq_us = %0.3f", acq / fref / US);
-    $display("cal_error_ps = %0.3f", dut.cal_error / PS);
+    report_calibration();
   endtask
 
   // Started like the loop bench's transistor run: preset codes and vctrl, the ring placed at a
