@@ -1,4 +1,3 @@
-MODEL_MK := $(lastword $(MAKEFILE_LIST))
 
 .PHONY: logic-bench model-nominal model-test
 

@@ -6,7 +6,7 @@ The logic bench on the model, with the nominal parameter set (samp step 3 ps, de
 last step of the binary search always counts an odd code, so it lands up to one step (3 ps) from
 the samplers' balance. At 1.5 ps or more from the balance, with 1 ps of noise, the 64 signs are
 nearly all one way, and the rule that a one-sided last count fails the attempt rejects a search
-that had found the right code. A search at N = 8 with the balance at code 21.6 read 58 of 64
+that had found the right code. A search at N = 8 with the balance at code 21.6 read 60 of 64
 early at code 22 and 0 of 64 at code 21, and failed three attempts in a row, so that case parked
 in PLL_LOCKED. Each failed attempt costs about 8 us, and one is enough to take the cold start past
 the specification's 20 us.
