@@ -65,7 +65,6 @@ module realock_sequencer #(
 
   localparam logic [TIMER_WIDTH-1:0] TIMER_MAX   = '1;
   localparam logic signed [7:0]      BALANCE_MAX = 8'(BALANCE_LIMIT);
-  localparam logic signed [7:0]      ALL_SIGNS   = 8'sd64;
   localparam logic [4:0]             SAMP_MID    = 5'b10000;
   localparam logic [4:0]             SAMP_TOP    = 5'b11111;
 
@@ -92,7 +91,6 @@ module realock_sequencer #(
   logic signed [7:0]      balance_now;
   logic                   balanced;
   logic                   signs_early;
-  logic                   signs_one_sided;
   logic [RUN_WIDTH-1:0]   run_length;
   logic                   last_error;
   logic                   one_sided;
@@ -154,7 +152,6 @@ module realock_sequencer #(
   assign balance_now     = balance + (error_early ? 8'sd1 : -8'sd1);
   assign balanced        = (balance_now <= BALANCE_MAX) && (balance_now >= -BALANCE_MAX);
   assign signs_early     = (balance_now > 8'sd0);
-  assign signs_one_sided = (balance_now == ALL_SIGNS) || (balance_now == -ALL_SIGNS);
   assign one_sided       = (run_length > RUN_WIDTH'(ONE_SIDED_LIMIT));
 
   // BAND SEARCH ARITHMETIC
@@ -329,7 +326,7 @@ module realock_sequencer #(
               attempt_failed = 1'b1;
             end else if (samp_last) begin
               samp_code_next = samp_kept;
-              if (samp_kept == 5'd0 || samp_kept == SAMP_TOP || signs_one_sided) begin
+              if (samp_kept == 5'd0 || samp_kept == SAMP_TOP) begin
                 state_next         = PLL_ACQ;
                 attempt_failed     = 1'b1;
                 samp_cal_fail_next = 1'b1;

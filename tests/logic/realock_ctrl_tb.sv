@@ -502,16 +502,14 @@ module realock_ctrl_tb;
     read_register(4'hB, value);
     check(outcome == ST_PLL_ACQ && samp_cal_fail && value == 8'h3F, "balance 31.2 ends on code 31, a failed attempt");
 
-    // A quiet sampler 0.8 code below the last trial gives a one-sided last count
+    // A quiet sampler leaves a one-sided last count, which is no failure away from the end codes
     calibrate(10.2, 0.0, 1'b0, outcome);
     read_register(4'hB, value);
-    check(outcome == ST_PLL_ACQ && samp_cal_fail && value == 8'h2A,
-          $sformatf("one-sided last count on code 10 is a failed attempt (0x%02h)", value));
+    check(outcome == ST_INJ_ON && !samp_cal_fail && value == 8'h0A,
+          $sformatf("quiet sampler calibrates to code 10 (0x%02h)", value));
     sampler_noise = 0.6;
-    wait_state(ST_INJ_ON, 1000, taken);
-    read_register(4'hB, value);
-    check(taken >= 0 && !samp_cal_fail && value == 8'h0A, "next attempt with decision noise clears the bit");
     wait_state(ST_LOCKED, 200, taken);
+    check(taken >= 0, "quiet sampler locks");
 
     // Wrong divided count during the search
     runs_before = samp_cal_runs;
