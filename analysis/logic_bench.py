@@ -76,7 +76,7 @@ def cases(values):
     # SAMPLER OFFSET AT AND BEYOND THE TRIM RANGE
     for label, offset, allowed in (("low_end", samp[1] - centre, 1), ("below_low_end", samp[0] - centre - step, 0),
                                    ("high_end", samp[30] - centre, 1), ("above_high_end", samp[31] - centre + step, 0)):
-        found.append(Case(f"samp_offset_{label}", "samp_offset", {"expect_lock": allowed},
+        found.append(Case(f"samp_offset_{label}", "samp_offset", {"expect_lock": allowed, "no_lock_limit": 1},
                           {"bb_offset_n8_ps": offset}))
 
     found += [

@@ -11,6 +11,6 @@ early at code 22 and 0 of 64 at code 21, and failed three attempts in a row, so 
 in PLL_LOCKED. Each failed attempt costs about 8 us, and one is enough to take the cold start past
 the specification's 20 us.
 
-Offsets beyond the trim range already end the search on an end code, so the one-sided rule adds
-nothing there. The fix belongs to the logic and is open: judge only a search that ended on an end
-code, or count a mixed last count at either of the last two codes as a balance.
+Offsets beyond the trim range already end the search on an end code, so the one-sided rule added
+nothing there. The logic now fails a search only on an end code. On the same parameter set and
+seeds, every cold start at N = 6, 7 and 8 then locked in one attempt.

@@ -539,11 +539,16 @@ module realock_model_tb;
       taken++;
     end
     cycles(2);
-    if (expect_lock == 0)
+    read_register(ADDR_SAMP_STATUS, value);
+    if (expect_lock == 0) begin
       check(locked_entries == 0, "no injection lock with the offset beyond the range");
+      check(value[SAMP_FAIL], "failed calibration shown in the samp status");
+    end
     check(state() == ST_LOCKED || state() == ST_PLL_LOCKED, "the sequence settles in LOCKED or PLL_LOCKED");
     check(state() != ST_LOCKED || dut.calibrations > 0, "injection lock only after a calibration");
+    check(state() == ST_LOCKED || value[SAMP_FAIL], "a calibration that gives up shows its status bit");
     $display("failed_attempts = %0d", failed_attempts);
+    $display("samp_cal_fail = %0d", value[SAMP_FAIL]);
     $display("samp_trim = %0d", dut.samp_trim);
     report_calibration();
   endtask
