@@ -25,7 +25,6 @@ module realock_model_tb;
 
   // STATE CODES
   localparam int ST_IDLE        = 0;
-  localparam int ST_RESET       = 1;
   localparam int ST_BAND_SEARCH = 3;
   localparam int ST_PLL_ACQ     = 4;
   localparam int ST_INJ_ON      = 5;
@@ -602,6 +601,7 @@ module realock_model_tb;
     real next_centre;
     real errors [1:20];
     int  first;
+    int  ph0_edges;
     if (!$value$plusargs("n=%d", n))
       n = 8;
     if (!$value$plusargs("band=%d", band))
@@ -625,6 +625,7 @@ module realock_model_tb;
     end
 
     // PRESET
+    phases_on = 1'b1;
     power_up(n);
     write_register(ADDR_TRIM6 + 4'(n - 6), 8'(trim));
     write_register(ADDR_CTRL, control(MODE_AUTO, 1'b1, band) & 8'hFE);
@@ -651,9 +652,18 @@ module realock_model_tb;
     wait (dut.injections >= first);
     check($realtime * NS - next_centre < 1e-12 && next_centre - $realtime * NS < 1e-12,
           "the first injection comes on the first edge after the write");
+    wait (dut.injections >= first + edges - 11);
+    ph0_edges = 0;
+    fork
+      begin : count_ph0
+        forever @(posedge ph0) ph0_edges++;
+      end
+    join_none
     wait (dut.injections >= first + edges - 1);
+    disable count_ph0;
     disable record;
     cycles(1);
+    check(ph0_edges == 10 * n, $sformatf("%0d ph0 edges over the last 10 reference periods", ph0_edges));
 
     if (offset != 0.0)
       check((dut.vc1_now() - vc1_start) * offset < 0.0, "vc1 moves against the frequency offset");
