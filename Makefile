@@ -5,15 +5,19 @@ N ?= 8
 LOOP_RUN ?= build/loop/$(CORNER)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop test plots clean
+.PHONY: all loop logic test plots clean
 
 all: logic-cosim
 
 include mk/logic.mk
+include mk/model.mk
 
 # CLOSED LOOP
 loop: logic-cosim
 	$(PYTHON) -m analysis.loop --corner $(CORNER) --mode $(MODE) --n $(N)
+
+# LOGIC ON THE MODEL
+logic: logic-bench
 
 # PLOTS
 plots:
