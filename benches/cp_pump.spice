@@ -1,7 +1,13 @@
 charge pump: up and down currents over vctrl, their mismatch, charge at lock and per tracking step
 .include header.spice
 .include cells.spice
+
+* points=5 measures at vctrl 0.45 0.65 0.85 1.05 1.25, points=3 at 0.45 0.85 1.25.
+.param points=5
 .include params.spice
+
+* SETTINGS
+Vset_points set_points 0 {points}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -64,11 +70,7 @@ option method=trap klu
 
 * VECTORS
 let grid = 0*vector(5)
-let grid[0] = 0.45
-let grid[1] = 0.65
-let grid[2] = 0.85
-let grid[3] = 1.05
-let grid[4] = 1.25
+let npoints = 0
 let k = 0
 let vk = 0
 let worst = 0
@@ -89,7 +91,17 @@ let vdd_v = 0
 * SWEEP
 op
 let vdd_v = v(vdd)
-while k < 5
+let npoints = floor(v(set_points) + 0.5)
+let grid[0] = 0.45
+let grid[1] = 0.85
+let grid[2] = 1.25
+if npoints eq 5
+  let grid[1] = 0.65
+  let grid[2] = 0.85
+  let grid[3] = 1.05
+  let grid[4] = 1.25
+end
+while k < npoints
   set kk = $&k
   let vk = grid[k]
   alter Vctrl_up dc = $&vk

@@ -132,8 +132,8 @@ let pvtoi = 0
 
 * OPERATING POINT
 op
-let points = v(set_points)
-let balance = v(set_balance)
+let points = floor(v(set_points) + 0.5)
+let balance = floor(v(set_balance) + 0.5)
 let vdd_v = v(vdd_ring)
 let vmid_v = v(vmid)
 echo "vdd_v = $&vdd_v"

@@ -24,7 +24,7 @@ XMamp_cas_b pref amp_cas amp_fold_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.2
 XMamp_mirror_a amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
 XMamp_mirror_b pref amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
 XMref ref_sense pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 units, 10.6 uA at vctrl 0.85 V
-XRref_0 ref_sense ref_1 vss sky130_fd_pr__res_high_po_1p41 l=20.5 $ Rref, 16 filter segments, 80 kOhm
+XRref_0 ref_sense ref_1 vss sky130_fd_pr__res_high_po_1p41 l=20.5 $ 16 of the filter's 5 kOhm segments
 XRref_1 ref_1 ref_2 vss sky130_fd_pr__res_high_po_1p41 l=20.5
 XRref_2 ref_2 ref_3 vss sky130_fd_pr__res_high_po_1p41 l=20.5
 XRref_3 ref_3 ref_4 vss sky130_fd_pr__res_high_po_1p41 l=20.5

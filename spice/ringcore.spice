@@ -1,9 +1,10 @@
 .subckt ringcore_stage vdd vss pbias nbias inp inn outp outn
 * STARVING PAIR, SHARED BY BOTH HALVES
-XMPS railp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ 16.8 um2 for flicker; wide so that fully on it barely adds to the inverter
+XMPS railp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.3 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ 16.8 um2 for flicker, and wide so that it adds little to the inverter when fully on
 XMNS railn nbias vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.3 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ 8.4 um2 for flicker, half the pfet width
 
 * DELAY INVERTERS
+* Minimum length, because twice the length costs the ceiling at ss with res and cap low.
 XMPP outp inp railp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 2.3x the nfet for balanced edges
 XMNP outp inp railn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ceiling 1.3x the target at ss with res and cap low
 XMPN outn inn railp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 2.3x the nfet for balanced edges
@@ -17,7 +18,7 @@ XMNLN outn outp railn vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=
 .ends ringcore_stage
 
 .subckt ringcore_band vss node band0 band1 band2
-XC0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ 8.4 fF unit; band 7 over band 0 is 2.1 in frequency
+XC0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ 8.4 fF unit, band 7 runs at about half of band 0
 XMS0 bottom0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1x unit, switch RC well under a stage delay
 XC1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.73 l=2.73 $ 2x unit
 XMS1 bottom1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x unit, switch RC well under a stage delay
@@ -71,13 +72,13 @@ XMKP_n3 n3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 * BUFFER INPUT COPIES
 XMBP_n1 dummy_n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the buffer first stage
 XMBN_n1 dummy_n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the buffer first stage
-Cdummy_n1 dummy_n1 vss 5f $ light next stage; 35 fF would cost 18% of ring power and move a spacing by 0.8 ps
+Cdummy_n1 dummy_n1 vss 5f $ light next stage, because 35 fF costs 18% of ring power for 0.8 ps of spacing
 XMBP_p3 dummy_p3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the buffer first stage
 XMBN_p3 dummy_p3 p3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the buffer first stage
-Cdummy_p3 dummy_p3 vss 5f $ light next stage; 35 fF would cost 18% of ring power and move a spacing by 0.8 ps
+Cdummy_p3 dummy_p3 vss 5f $ light next stage, because 35 fF costs 18% of ring power for 0.8 ps of spacing
 XMBP_n3 dummy_n3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the buffer first stage
 XMBN_n3 dummy_n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the buffer first stage
-Cdummy_n3 dummy_n3 vss 5f $ light next stage; 35 fF would cost 18% of ring power and move a spacing by 0.8 ps
+Cdummy_n3 dummy_n3 vss 5f $ light next stage, because 35 fF costs 18% of ring power for 0.8 ps of spacing
 
 * SAMPLER INPUT COPIES
 XMSD_p0 vss p0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the sampler input device

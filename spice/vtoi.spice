@@ -11,7 +11,7 @@ XMtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.
 * CASCODE BIAS
 * The replica sets the fold nodes one resistor drop below vdd, so the fold sources stay saturated
 * at 1.71 V while the native pair sees vctrl up to 1.25 V.
-XRcas vdd cas_top vss sky130_fd_pr__res_high_po_0p69 l=100 $ 50 kOhm, 0.2 V at 4 uA
+XRcas vdd cas_top vss sky130_fd_pr__res_high_po_0p69 l=100 $ 48 kOhm, 0.2 V at 4 uA
 XMcas_replica cas_bias cas_bias cas_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the cascodes
 XMcas_sink cas_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA
 
@@ -31,11 +31,11 @@ XMmirror_b amp mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.
 * The amplifier holds sense at vctrl, so the ring current is vctrl over Rconv with no threshold
 * in it. Mconv copies the ring's starving pfet at one eighth.
 XMconv sense amp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.3 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 1:8 of the starving pfet, 2.1 um2 for flicker
-XRconv sense vss vss sky130_fd_pr__res_high_po_1p41 l=75 $ 17 kOhm, 50 uA at vctrl 0.85 V
+XRconv sense vss vss sky130_fd_pr__res_high_po_1p41 l=75 $ 17.6 kOhm, 48 uA at vctrl 0.85 V
 
 * RING SIDE
 * Riso keeps most of the starving pfets' kickback off the loop. With the ring gates behind it the
-* loop needs no compensation capacitor, about 100 MHz and 90 degrees at tt.
+* loop needs no compensation capacitor, 80 to 110 MHz and over 90 degrees at tt.
 XRiso amp pbias vss sky130_fd_pr__res_high_po_1p41 l=8 $ 2 kOhm
 
 * NBIAS
