@@ -8,9 +8,9 @@ XMfix_feed fix_nbias iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 ad=0.58
 XMfix_ndiode fix_nbias fix_nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 units, 2 uA
 
 * VOLTAGE TO CURRENT
-* The pump current follows vctrl over Rref, a string of the filter resistor's own segment, so
-* Icp R KVCO / N holds whatever the corner: KVCO is close to f / vctrl at the balance and R
-* tracks Rref. The amplifier copies vtoi's, with a native pair for the window at 1.71 V.
+* The pump current follows vctrl over Rref, a string of the filter resistor's own segment. KVCO
+* is close to f / vctrl at the balance and R tracks Rref, so Icp R KVCO / N holds at every corner.
+* The amplifier copies vtoi's, with a native pair for the window at 1.71 V.
 XMamp_fold_a amp_fold_a iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 uA
 XMamp_fold_b amp_fold_b iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 uA
 XMamp_tail amp_tail fix_nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 uA
