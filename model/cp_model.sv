@@ -1,4 +1,4 @@
-// Charge pump: full current into vctrl in PLL mode, tracking current into vc1 during tgate.
+// Charge pump: currents that follow vctrl, full into vctrl in PLL mode, an eighth into vc1 during tgate.
 `timescale 1ns / 1fs
 module cp_model (
   input  logic ready,
@@ -44,27 +44,34 @@ module cp_model (
     return (share > 1.0) ? 1.0 : (share < 0.0) ? 0.0 : share;
   endfunction
 
+  // CURRENT LAW
+  // The circuit's amplifier forces vctrl across its reference resistor, so both pumps scale with
+  // vctrl, the tracking pump too while it drives vc1. The output node sets the compliance.
   always @(up or dn or trk_up or trk_dn or tgate or lowcur or ready or refresh) begin
     real dt;
     real decay;
+    real sense;
     real v;
     dt     = $realtime * NS - seg_time;
     decay  = filter_decay(dt);
+    sense  = filter_vctrl(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, dt, decay);
+    sense  = (sense > 0.0) ? sense : 0.0;
     i_ctrl = 0.0;
     i_c1   = 0.0;
     if (ready && lowcur && tgate && (trk_up || trk_dn)) begin
       v    = filter_vc1(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, dt, decay);
-      i_c1 = (trk_up ? itrk_up_ua * source_share(v) : 0.0) - (trk_dn ? itrk_dn_ua * sink_share(v) : 0.0);
+      i_c1 = sense * ((trk_up ? itrk_up_ua_per_v * source_share(v) : 0.0)
+                      - (trk_dn ? itrk_dn_ua_per_v * sink_share(v) : 0.0));
     end else if (ready && !lowcur && (up || dn)) begin
-      v      = filter_vctrl(seg_vc1, seg_vctrl, seg_i_c1, seg_i_ctrl, dt, decay);
-      i_ctrl = (up ? icp_up_ua * source_share(v) : 0.0) - (dn ? icp_dn_ua * sink_share(v) : 0.0);
+      i_ctrl = sense * ((up ? icp_up_ua_per_v * source_share(sense) : 0.0)
+                        - (dn ? icp_dn_ua_per_v * sink_share(sense) : 0.0));
     end
     i_ctrl  = i_ctrl * US;
     i_c1    = i_c1 * US;
     pumping = (i_ctrl != 0.0) || (i_c1 != 0.0);
   end
 
-  // A long pump pulse is cut into steps, so the compliance follows vctrl.
+  // A long pump pulse is cut into steps, so the current and the compliance follow vctrl.
   always begin
     wait (pumping);
     #(REFRESH);

@@ -5,6 +5,7 @@ module lpf_model (
   input  real  i_c1,
   input  logic preset,
   input  real  vmid,
+  input  real  extra_leakage,  // A, into vc1 on top of leak_vc1_na
   output int   segment,     // counts each change of the currents or the preset
   output real  seg_time,    // s, start of the present segment
   output real  seg_vc1,
@@ -23,7 +24,8 @@ module lpf_model (
     seg_i_ctrl = 0.0;
   end
 
-  always @(i_ctrl or i_c1 or preset or vmid) begin
+  // Leakage counts as a constant current into vc1, like the tracking pump's.
+  always @(i_ctrl or i_c1 or preset or vmid or extra_leakage) begin
     real now;
     real decay;
     real vc1;
@@ -40,7 +42,7 @@ module lpf_model (
     seg_time   = now;
     seg_vc1    = vc1;
     seg_vctrl  = vctrl;
-    seg_i_c1   = preset ? 0.0 : i_c1;
+    seg_i_c1   = preset ? 0.0 : i_c1 + leak_vc1 + extra_leakage;
     seg_i_ctrl = preset ? 0.0 : i_ctrl;
     segment    = segment + 1;
   end
@@ -50,7 +52,7 @@ module lpf_model (
     seg_time   = $realtime * NS;
     seg_vc1    = v;
     seg_vctrl  = v;
-    seg_i_c1   = 0.0;
+    seg_i_c1   = preset ? 0.0 : leak_vc1 + extra_leakage;
     seg_i_ctrl = 0.0;
     segment    = segment + 1;
   endtask

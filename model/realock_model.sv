@@ -12,6 +12,7 @@ module realock_model (
   input  real        detune,      // relative step of the ring frequency
   input  real        div_shift,   // s
   input  real        div_window,  // s
+  input  real        extra_leakage, // A, into vc1 on top of leak_vc1_na
   output logic       ph0,
   output logic       ph90,
   output logic       ph180,
@@ -132,8 +133,8 @@ module realock_model (
   cp_model pump (.ready, .up, .dn, .trk_up, .trk_dn, .tgate, .lowcur, .segment, .seg_time, .seg_vc1,
                  .seg_vctrl, .seg_i_c1, .seg_i_ctrl, .i_ctrl, .i_c1);
 
-  lpf_model filter (.i_ctrl, .i_c1, .preset, .vmid, .segment, .seg_time, .seg_vc1, .seg_vctrl,
-                    .seg_i_c1, .seg_i_ctrl);
+  lpf_model filter (.i_ctrl, .i_c1, .preset, .vmid, .extra_leakage, .segment, .seg_time, .seg_vc1,
+                    .seg_vctrl, .seg_i_c1, .seg_i_ctrl);
 
   vtoi_model tuning (.band, .temperature, .segment, .seg_time, .seg_vc1, .seg_vctrl, .seg_i_c1,
                      .seg_i_ctrl, .tune_point, .tune_freq, .tune_gain, .tune_update);
@@ -271,8 +272,15 @@ module realock_model (
       check_band();
     if (state_now == ST_PLL_ACQ && to != ST_BAND_SEARCH && to != ST_IDLE)
       check_window();
+    // samp_trim is registered from the search's code, so it shows the kept code one reference
+    // cycle after SAMP_CAL ends.
     if (state_now == ST_SAMP_CAL && to == ST_INJ_ON && !logic_core.samp_override_en)
-      check_calibration();
+      fork
+        begin
+          repeat (2) @(negedge refclk);
+          check_calibration();
+        end
+      join_none
     if (state_now == ST_IDLE && to == ST_RESET) begin
       start_time = $realtime * NS;
       lock_time  = -1.0;

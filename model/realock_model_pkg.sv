@@ -29,17 +29,19 @@ package realock_model_pkg;
   real bb_noise_ps;
 
   // PFD, PUMP AND FILTER
+  // Both pumps take their current from vctrl over a resistor, so each side is given per volt.
   real pfd_reset_ps;
-  real icp_up_ua;
-  real icp_dn_ua;
-  real itrk_up_ua;
-  real itrk_dn_ua;
+  real icp_up_ua_per_v;
+  real icp_dn_ua_per_v;
+  real itrk_up_ua_per_v;
+  real itrk_dn_ua_per_v;
   real cp_vmin_v;
   real cp_vmax_v;
   real cp_rolloff_v;
   real r_kohm;
   real c1_pf;
   real c2_pf;
+  real leak_vc1_na;     // net, into vc1
 
   // RING, DIVIDER AND BUFFERS
   real beta [WIDTH_CODES];
@@ -51,16 +53,18 @@ package realock_model_pkg;
   real div_delay_ps;
   real outbuf_delay_ps;
 
-  // Filter in SI units, set on loading
+  // Filter in SI units and the tuning curves' second derivatives, set on loading
   real c1;
   real c2;
   real tau;
+  real leak_vc1;
+  real tune_curve [BANDS][MAX_POINTS];  // MHz/V^2
 
   bit  loaded = 1'b0;
 
   // PARAMETER FILE
   // Each name owns a slot, so a repeated or missing line is caught.
-  localparam int SCALARS     = 25;
+  localparam int SCALARS     = 26;
   localparam int SLOT_WIDTH  = SCALARS;
   localparam int SLOT_BETA   = SLOT_WIDTH + WIDTH_CODES;
   localparam int SLOT_SAMP   = SLOT_BETA + WIDTH_CODES;
@@ -72,39 +76,40 @@ package realock_model_pkg;
   string scalar_names [SCALARS] = '{
     "bias_start_us", "vmid_v", "refbuf_delay_ps", "pulse_delay_ps", "tgate_delay_ps",
     "tgate_width_ps", "bb_offset_n6_ps", "bb_offset_n7_ps", "bb_offset_n8_ps", "bb_noise_ps",
-    "pfd_reset_ps", "icp_up_ua", "icp_dn_ua", "itrk_up_ua", "itrk_dn_ua", "cp_vmin_v",
-    "cp_vmax_v", "cp_rolloff_v", "r_kohm", "c1_pf", "c2_pf", "tune_points", "tune_temp_c",
-    "div_delay_ps", "outbuf_delay_ps"};
+    "pfd_reset_ps", "icp_up_ua_per_v", "icp_dn_ua_per_v", "itrk_up_ua_per_v", "itrk_dn_ua_per_v",
+    "cp_vmin_v", "cp_vmax_v", "cp_rolloff_v", "r_kohm", "c1_pf", "c2_pf", "tune_points",
+    "tune_temp_c", "div_delay_ps", "outbuf_delay_ps", "leak_vc1_na"};
 
   bit given [SLOTS];
 
   function automatic void set_scalar(input int k, input real value);
     case (k)
-      0:  bias_start_us   = value;
-      1:  vmid_v          = value;
-      2:  refbuf_delay_ps = value;
-      3:  pulse_delay_ps  = value;
-      4:  tgate_delay_ps  = value;
-      5:  tgate_width_ps  = value;
-      6:  bb_offset_ps[6] = value;
-      7:  bb_offset_ps[7] = value;
-      8:  bb_offset_ps[8] = value;
-      9:  bb_noise_ps     = value;
-      10: pfd_reset_ps    = value;
-      11: icp_up_ua       = value;
-      12: icp_dn_ua       = value;
-      13: itrk_up_ua      = value;
-      14: itrk_dn_ua      = value;
-      15: cp_vmin_v       = value;
-      16: cp_vmax_v       = value;
-      17: cp_rolloff_v    = value;
-      18: r_kohm          = value;
-      19: c1_pf           = value;
-      20: c2_pf           = value;
-      21: tune_points     = int'(value);
-      22: tune_temp_c     = value;
-      23: div_delay_ps    = value;
-      24: outbuf_delay_ps = value;
+      0:  bias_start_us    = value;
+      1:  vmid_v           = value;
+      2:  refbuf_delay_ps  = value;
+      3:  pulse_delay_ps   = value;
+      4:  tgate_delay_ps   = value;
+      5:  tgate_width_ps   = value;
+      6:  bb_offset_ps[6]  = value;
+      7:  bb_offset_ps[7]  = value;
+      8:  bb_offset_ps[8]  = value;
+      9:  bb_noise_ps      = value;
+      10: pfd_reset_ps     = value;
+      11: icp_up_ua_per_v  = value;
+      12: icp_dn_ua_per_v  = value;
+      13: itrk_up_ua_per_v = value;
+      14: itrk_dn_ua_per_v = value;
+      15: cp_vmin_v        = value;
+      16: cp_vmax_v        = value;
+      17: cp_rolloff_v     = value;
+      18: r_kohm           = value;
+      19: c1_pf            = value;
+      20: c2_pf            = value;
+      21: tune_points      = int'(value);
+      22: tune_temp_c      = value;
+      23: div_delay_ps     = value;
+      24: outbuf_delay_ps  = value;
+      25: leak_vc1_na      = value;
       default: ;
     endcase
   endfunction
@@ -186,6 +191,83 @@ package realock_model_pkg;
     return (slot - SLOT_TUNE_F) % MAX_POINTS < tune_points;
   endfunction
 
+  // TUNING CURVES
+  // Each band is a not-a-knot cubic spline through its table points, which is the parabola
+  // through three points and the line through two. Straight pieces between the ring deck's three
+  // points would put KVCO at the 800 MHz balance about 11% above the slope of the curve there.
+  function automatic void fit_curve(input int band);
+    real h [MAX_POINTS];
+    real d [MAX_POINTS];
+    real a [MAX_POINTS * MAX_POINTS];
+    real r [MAX_POINTS];
+    real pivot;
+    real factor;
+    real swap;
+    int  n;
+    int  best;
+    n = tune_points;
+    for (int i = 0; i < n - 1; i++) begin
+      h[i] = tune_v[i + 1] - tune_v[i];
+      d[i] = (tune_f_mhz[band][i + 1] - tune_f_mhz[band][i]) / h[i];
+    end
+    for (int i = 0; i < MAX_POINTS; i++)
+      tune_curve[band][i] = 0.0;
+    if (n == 3)
+      for (int i = 0; i < 3; i++)
+        tune_curve[band][i] = 2.0 * (d[1] - d[0]) / (h[0] + h[1]);
+    if (n < 4)
+      return;
+
+    // Not-a-knot rows at the ends, continuity of the slope inside
+    for (int i = 0; i < n * n; i++)
+      a[i] = 0.0;
+    a[0] = h[1];
+    a[1] = -(h[0] + h[1]);
+    a[2] = h[0];
+    r[0] = 0.0;
+    for (int i = 1; i < n - 1; i++) begin
+      a[i * n + i - 1] = h[i - 1];
+      a[i * n + i]     = 2.0 * (h[i - 1] + h[i]);
+      a[i * n + i + 1] = h[i];
+      r[i]             = 6.0 * (d[i] - d[i - 1]);
+    end
+    a[(n - 1) * n + n - 3] = h[n - 2];
+    a[(n - 1) * n + n - 2] = -(h[n - 3] + h[n - 2]);
+    a[(n - 1) * n + n - 1] = h[n - 3];
+    r[n - 1] = 0.0;
+
+    // Gaussian elimination with partial pivoting
+    for (int k = 0; k < n; k++) begin
+      best = k;
+      for (int i = k + 1; i < n; i++)
+        if ($abs(a[i * n + k]) > $abs(a[best * n + k]))
+          best = i;
+      if (best != k) begin
+        for (int j = 0; j < n; j++) begin
+          swap             = a[k * n + j];
+          a[k * n + j]     = a[best * n + j];
+          a[best * n + j]  = swap;
+        end
+        swap    = r[k];
+        r[k]    = r[best];
+        r[best] = swap;
+      end
+      pivot = a[k * n + k];
+      for (int i = k + 1; i < n; i++) begin
+        factor = a[i * n + k] / pivot;
+        for (int j = k; j < n; j++)
+          a[i * n + j] = a[i * n + j] - factor * a[k * n + j];
+        r[i] = r[i] - factor * r[k];
+      end
+    end
+    for (int k = n - 1; k >= 0; k--) begin
+      factor = r[k];
+      for (int j = k + 1; j < n; j++)
+        factor = factor - a[k * n + j] * tune_curve[band][j];
+      tune_curve[band][k] = factor / a[k * n + k];
+    end
+  endfunction
+
   task automatic load_parameters(input string file);
     int    fd;
     int    fields;
@@ -231,9 +313,14 @@ package realock_model_pkg;
     for (int i = 1; i < SAMP_CODES; i++)
       if (samp_delay_ps[i] < samp_delay_ps[i - 1])
         $fatal(1, "%s: samp_delay_ps must not fall with the code", file);
-    c1     = c1_pf * PS;
-    c2     = c2_pf * PS;
-    tau    = r_kohm * 1e3 * c1 * c2 / (c1 + c2);
+    if (icp_up_ua_per_v < 0.0 || icp_dn_ua_per_v < 0.0 || itrk_up_ua_per_v < 0.0 || itrk_dn_ua_per_v < 0.0)
+      $fatal(1, "%s: a pump current per volt is negative", file);
+    c1       = c1_pf * PS;
+    c2       = c2_pf * PS;
+    tau      = r_kohm * 1e3 * c1 * c2 / (c1 + c2);
+    leak_vc1 = leak_vc1_na * 1e-9;
+    for (int b = 0; b < BANDS; b++)
+      fit_curve(b);
     loaded = 1'b1;
   endtask
 
@@ -283,7 +370,7 @@ package realock_model_pkg;
   endfunction
 
   // TUNING TABLE
-  // Piecewise linear in vctrl, the end pieces extended, scaled by the band's drift.
+  // The spline between the end points, extended along its end slopes, scaled by the band's drift.
   function automatic int tune_piece(input real v);
     int i;
     for (i = 0; i < tune_points - 2; i++)
@@ -296,19 +383,48 @@ package realock_model_pkg;
     return 1.0 + drift_ppm_c[band] * 1e-6 * (temp_c - tune_temp_c);
   endfunction
 
+  // Slope in MHz/V and frequency in MHz at the table's temperature
+  function automatic real curve_slope(input int band, input real v);
+    int  i;
+    real x;
+    real h;
+    x = (v < tune_v[0]) ? tune_v[0] : (v > tune_v[tune_points - 1]) ? tune_v[tune_points - 1] : v;
+    i = tune_piece(x);
+    h = tune_v[i + 1] - tune_v[i];
+    return (tune_curve[band][i + 1] * (x - tune_v[i]) ** 2 - tune_curve[band][i] * (tune_v[i + 1] - x) ** 2)
+           / (2.0 * h)
+           + (tune_f_mhz[band][i + 1] - tune_f_mhz[band][i]) / h
+           - (tune_curve[band][i + 1] - tune_curve[band][i]) * h / 6.0;
+  endfunction
+
+  function automatic real curve_frequency(input int band, input real v);
+    int  i;
+    real x;
+    real h;
+    real above;
+    real below;
+    real m0;
+    real m1;
+    x     = (v < tune_v[0]) ? tune_v[0] : (v > tune_v[tune_points - 1]) ? tune_v[tune_points - 1] : v;
+    i     = tune_piece(x);
+    h     = tune_v[i + 1] - tune_v[i];
+    above = tune_v[i + 1] - x;
+    below = x - tune_v[i];
+    m0    = tune_curve[band][i];
+    m1    = tune_curve[band][i + 1];
+    return (m0 * above * above * above + m1 * below * below * below) / (6.0 * h)
+           + (tune_f_mhz[band][i] - m0 * h * h / 6.0) * above / h
+           + (tune_f_mhz[band][i + 1] - m1 * h * h / 6.0) * below / h
+           + ((v == x) ? 0.0 : curve_slope(band, x) * (v - x));
+  endfunction
+
   function automatic real tune_slope(input int band, input real v, input real temp_c);
-    int i;
-    i = tune_piece(v);
-    return (tune_f_mhz[band][i + 1] - tune_f_mhz[band][i]) * 1e6 / (tune_v[i + 1] - tune_v[i])
-           * drift_factor(band, temp_c);
+    return curve_slope(band, v) * 1e6 * drift_factor(band, temp_c);
   endfunction
 
   function automatic real tune_frequency(input int band, input real v, input real temp_c);
-    int  i;
     real f;
-    i = tune_piece(v);
-    f = tune_f_mhz[band][i] * 1e6 * drift_factor(band, temp_c)
-        + tune_slope(band, v, temp_c) * (v - tune_v[i]);
+    f = curve_frequency(band, v) * 1e6 * drift_factor(band, temp_c);
     return (f > F_MIN) ? f : F_MIN;
   endfunction
 

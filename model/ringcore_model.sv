@@ -89,8 +89,8 @@ module ringcore_model (
   endfunction
 
   // PHASE
-  // The tuning line is exact over a segment, so the phase is the integral of a line in vctrl.
-  // The frequency at t is kept in f_now.
+  // The tuning curve is drawn as its tangent at the start of each filter segment, and the phase
+  // is the integral of that line in vctrl. The frequency at t is kept in f_now.
   function automatic void advance(input real t);
     real decay;
     real area;
