@@ -51,12 +51,89 @@ def test_reader_rejects_repeated_and_garbled_lines(tmp_path):
         model.read_parameters(path)
 
 
-def test_band_frequency_interpolates_between_points():
+# TUNING CURVE
+
+def test_three_points_give_the_parabola():
+    # f = 800 + 375 (v - 0.85) - 312.5 (v - 0.85)^2 passes through the three points
     values = {"vmid_v": 0.85, "tune_points": 3, "tune_v": [0.45, 0.85, 1.25],
               "tune_f_mhz": [[600.0, 800.0, 900.0]]}
     assert model.band_frequency(values, 0) == pytest.approx(800e6)
+    assert model.band_frequency(values, 0, 0.65) == pytest.approx(712.5e6)
+    assert model.band_frequency(values, 0, 1.05) == pytest.approx(862.5e6)
+    assert model.band_gain(values, 0, 1.05) == pytest.approx(250e6)
+    assert model.band_vctrl(values, 0, 712.5e6) == pytest.approx(0.65)
+
+
+def test_two_points_give_the_line():
+    values = {"vmid_v": 0.85, "tune_points": 2, "tune_v": [0.45, 1.25], "tune_f_mhz": [[600.0, 1000.0]]}
     assert model.band_frequency(values, 0, 0.65) == pytest.approx(700e6)
-    assert model.band_frequency(values, 0, 1.05) == pytest.approx(850e6)
+    assert model.band_gain(values, 0, 0.65) == pytest.approx(500e6)
+
+
+def test_five_points_give_back_a_cubic():
+    def cubic(v):
+        return 100 + 900 * v - 200 * v ** 2 + 50 * v ** 3
+
+    points = [0.4, 0.6, 0.85, 1.0, 1.25]
+    values = {"vmid_v": 0.85, "tune_points": 5, "tune_v": points, "tune_f_mhz": [[cubic(v) for v in points]]}
+    for v in (0.45, 0.7, 0.93, 1.2):
+        assert model.band_frequency(values, 0, v) == pytest.approx(cubic(v) * 1e6)
+        assert model.band_gain(values, 0, v) == pytest.approx((900 - 400 * v + 150 * v ** 2) * 1e6)
+
+
+def test_curve_extends_along_its_end_slopes():
+    values = {"vmid_v": 0.85, "tune_points": 3, "tune_v": [0.45, 0.85, 1.25],
+              "tune_f_mhz": [[600.0, 800.0, 900.0]]}
+    # end slopes 625 and 125 MHz/V
+    assert model.band_frequency(values, 0, 0.25) == pytest.approx(475e6)
+    assert model.band_frequency(values, 0, 1.45) == pytest.approx(925e6)
+
+
+def test_curve_rejects_falling_points():
+    values = {"vmid_v": 0.85, "tune_points": 3, "tune_v": [0.45, 0.45, 1.25],
+              "tune_f_mhz": [[600.0, 800.0, 900.0]]}
+    with pytest.raises(model.ModelError, match="rise"):
+        model.band_frequency(values, 0)
+
+
+def test_model_and_tools_draw_the_same_curve(tmp_path):
+    points = [0.4, 0.6, 0.85, 1.0, 1.25]
+    values = model.nominal_parameters()
+    values.update(tune_points=5, tune_v=points,
+                  tune_f_mhz=[[300 + 700 * v - 150 * v * v + 40 * (band + 1) * v ** 3 for v in points]
+                              for band in range(8)])
+    compiled = model.build(tmp_path)
+    for band, vctrl in ((0, 0.3), (3, 0.7), (7, 1.1), (5, 1.4)):
+        figures = model.run_case(compiled, values, tmp_path / f"b{band}", "tuning", {"band": band, "vctrl": vctrl},
+                                 expected=("frequency_mhz", "gain_mhz_per_v"))
+        assert figures["frequency_mhz"] == pytest.approx(model.band_frequency(values, band, vctrl) / 1e6, rel=1e-6)
+        assert figures["gain_mhz_per_v"] == pytest.approx(model.band_gain(values, band, vctrl) / 1e6, rel=1e-6)
+
+
+# NOMINAL SET
+
+def test_pump_law_through_the_origin():
+    assert model.per_volt({0.5: 5.0, 1.0: 10.0}) == pytest.approx(10.0)
+    assert model.per_volt({1.0: 9.0, 2.0: 22.0}) == pytest.approx(53.0 / 5.0)
+
+
+def test_nominal_pump_and_tracking_currents():
+    values = model.nominal_parameters()
+    # 10.6 uA at 0.85 V on the schematic at tt, tracking an eighth of it
+    assert values["icp_up_ua_per_v"] * 0.85 == pytest.approx(10.6, rel=0.01)
+    assert values["icp_dn_ua_per_v"] * 0.85 == pytest.approx(10.6, rel=0.01)
+    for side in ("up", "dn"):
+        assert values[f"icp_{side}_ua_per_v"] / values[f"itrk_{side}_ua_per_v"] == pytest.approx(8, rel=0.05)
+    assert values["leak_vc1_na"] == 0
+
+
+def test_nominal_loop_gain_at_the_800_mhz_balance():
+    values = model.nominal_parameters()
+    band = min(range(8), key=lambda b: abs(model.band_frequency(values, b) - 800e6))
+    vctrl = model.band_vctrl(values, band, 800e6)
+    icp = (values["icp_up_ua_per_v"] + values["icp_dn_ua_per_v"]) / 2 * vctrl * 1e-6
+    assert band == 1
+    assert icp * model.band_gain(values, band, vctrl) / 8 == pytest.approx(980, rel=0.02)
 
 
 # RESULT PARSER
