@@ -12,6 +12,7 @@ from analysis import model
 
 FREF = 100e6
 WORKERS = 2
+LEAK_SHARE = 0.8
 RESET_TEST = model.ROOT / "tests" / "logic" / "run.sh"
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.M)
 
@@ -26,6 +27,19 @@ class Case:
 
 def fref_mhz(frequency, n=8):
     return f"{frequency / n / 1e6:.6f}"
+
+
+def nearest_band(values, target):
+    return min(range(8), key=lambda b: abs(model.band_frequency(values, b) - target))
+
+
+def tracking_capacity(values, n=8):
+    """Leakage in nA that tracking cancels with every step one way, at the balance of N:
+    into vc1 (all steps down) and out of vc1 (all steps up)."""
+    target = n * FREF
+    vctrl = model.band_vctrl(values, nearest_band(values, target), target)
+    gate = values["tgate_width_ps"] * 1e-12 * FREF * 1e3
+    return values["itrk_dn_ua_per_v"] * vctrl * gate, values["itrk_up_ua_per_v"] * vctrl * gate
 
 
 def cases(values):
@@ -79,11 +93,38 @@ def cases(values):
         found.append(Case(f"samp_offset_{label}", "samp_offset", {"expect_lock": allowed, "no_lock_limit": 1},
                           {"bb_offset_n8_ps": offset}))
 
+    # The run starts on the band and samp_trim that the loop bench's look-ups would give.
+    samp_trim = min(31, max(0, round(16 + values["bb_offset_n8_ps"] / step)))
     found += [
         Case("earliest_pll_exit_1p4pct", "earliest_exit", {"band": 2, "start_pct": 1.4}),
         Case("injection_run_from_presets", "injection_run",
-             {"band": 2, "samp_trim": 22, "trim": 4, "start_error_ps": 250, "offset_ppm": 1000, "edges": 50}),
+             {"band": nearest_band(values, 8 * FREF), "samp_trim": samp_trim, "trim": 4, "start_error_ps": 250,
+              "offset_ppm": 1000, "edges": 50}),
     ]
+
+    # LEAKAGE WHILE LOCKED
+    # The leakage rises after lock, as when the die warms. Tracking must hold lock at 80% of the
+    # leakage that it cancels with every step one way, where about one step in ten still goes the
+    # other way, so the error sign is never one-sided for the 4096 cycles that end LOCKED.
+    into, out_of = tracking_capacity(values)
+    found += [
+        Case("leakage_into_vc1_80pct", "leakage", {"leak_na": f"{LEAK_SHARE * into:.4f}", "ramp_cycles": 1000,
+                                                   "hold_cycles": 6000}),
+        Case("leakage_out_of_vc1_80pct", "leakage", {"leak_na": f"{-LEAK_SHARE * out_of:.4f}", "ramp_cycles": 1000,
+                                                     "hold_cycles": 6000}),
+    ]
+    return found
+
+
+def sweeps(values):
+    """Leakage sweeps, which measure and judge nothing: the leakage stepped up while locked in one
+    run, and cold starts with the leakage there from power-up."""
+    into, _ = tracking_capacity(values)
+    start = 2 * round(LEAK_SHARE * into / 2)
+    found = [Case("leakage_sweep_locked", "leakage_sweep",
+                  {"leak_start_na": start, "leak_step_na": 2, "levels": 6, "hold_cycles": 6000})]
+    for level in range(4, start + 1, 4):
+        found.append(Case(f"leakage_cold_start_{level}na", "cold_start", {"n": 8}, {"leak_vc1_na": level}))
     return found
 
 
@@ -134,16 +175,19 @@ def main(argv=None):
         print(f"# {error}")
         return 1
     chosen = cases(values)
+    measured = sweeps(values)
     if args.only:
         names = set(args.only.split(","))
         chosen = [item for item in chosen if item.name in names]
+        measured = [item for item in measured if item.name in names]
 
-    # CASES
+    # CASES AND SWEEPS
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda pair: run_one(compiled, values, folder, *pair), enumerate(chosen)))
+        results = list(pool.map(lambda pair: run_one(compiled, values, folder, *pair),
+                                enumerate(chosen + measured)))
     broken = 0
     failures = 0
-    for item, figures, error in results:
+    for item, figures, error in results[:len(chosen)]:
         if error:
             broken += 1
             print(f"ERROR {item.name}: {error}")
@@ -152,6 +196,25 @@ def main(argv=None):
             print(f"fail  {item.name}: {'; '.join(failed_checks(folder / item.name))}")
         else:
             print(f"pass  {item.name}")
+    # The cold starts run from the lowest level up, and the figure is the last level before the
+    # first one that did not hold.
+    leakage = {}
+    cold_start_lost = False
+    for item, figures, error in results[len(chosen):]:
+        if error:
+            broken += 1
+            print(f"ERROR {item.name}: {error}")
+        elif item.case == "leakage_sweep":
+            leakage["leak_locked_held_na"] = figures.get("leak_held_na", 0.0)
+            print(f"sweep {item.name}: {figures['levels_held']:.0f} of {item.options['levels']} levels held")
+        else:
+            held = figures.get("locked_held", 0) == 1
+            calibration = (f", samp_trim {figures['cal_error_ps']:.1f} ps from the samplers' balance"
+                           if "cal_error_ps" in figures else "")
+            print(f"sweep {item.name}: LOCKED {'held' if held else 'not held'}{calibration}")
+            cold_start_lost = cold_start_lost or not held
+            if not cold_start_lost:
+                leakage["leak_cold_start_held_na"] = item.overrides["leak_vc1_na"]
 
     # RESET TEST
     try:
@@ -161,8 +224,14 @@ def main(argv=None):
         return 1
 
     print(f"failures = {failures}")
-    print(f"cases = {len(results)}")
+    print(f"cases = {len(chosen)}")
     print(f"unknown_outputs = {unknown}")
+    if measured:
+        into, out_of = tracking_capacity(values)
+        print(f"# tracking cancels {into:.2f} nA into vc1 and {out_of:.2f} nA out of it with every step one way")
+        for name in ("leak_locked_held_na", "leak_cold_start_held_na"):
+            if name in leakage:
+                print(f"{name} = {leakage[name]:g}")
     if status != 0:
         print("# the reset test's own checks failed, see reset_test.log")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -44,6 +44,7 @@ module realock_model_tb;
   real        detune      = 0.0;
   real        div_shift   = 0.0;
   real        div_window  = 0.0;
+  real        extra_leakage = 0.0;
   logic       ph0;
   logic       ph90;
   logic       ph180;
@@ -221,8 +222,10 @@ module realock_model_tb;
     cold_start(n, 4000, taken);
     check(taken >= 0, $sformatf("cold start at N = %0d reaches LOCKED", n));
     hold_lock(300, "lock holds for 300 cycles");
+    $display("locked_held = %0d", taken >= 0 && lock_drops == 0 && state() == ST_LOCKED);
     check(dut.pre_error < 10 * PS && dut.pre_error > -10 * PS, "error before the pulse settles within 10 ps");
     report_lock_time();
+    report_calibration();
     $display("handover_error_ps = %0.3f", handover_error / PS);
     $display("handover_point = %0d", handover_point);
     $display("lock_point = %0d", dut.bbpol);
@@ -455,7 +458,11 @@ module realock_model_tb;
 
     cold_start(n, 6000, taken);
     check(taken >= 0, "lock at the starting temperature");
-    check(dut.band == band, $sformatf("band %0d chosen (band %0d)", band, dut.band));
+
+    // Near half a step both bands lie within one count of the target, and either leaves it
+    // half a step from its own f(vmid).
+    check(dut.band == band || dut.band == band - ((half > 0) ? 1 : -1),
+          $sformatf("band %0d or its neighbour towards the target chosen (band %0d)", band, dut.band));
     hold_lock(200, "lock holds before the ramp");
     vmin = dut.vctrl_now();
     vmax = vmin;
@@ -473,6 +480,7 @@ module realock_model_tb;
     check(lock_drops == 0, "no loss of lock during the ramp");
     read_register(ADDR_LOSS, value);
     check(value == 8'd0, "no loss of lock counted");
+    $display("band = %0d", dut.band);
     $display("target_mhz = %0.3f", target / 1e6);
     $display("vctrl_min_v = %0.4f", vmin);
     $display("vctrl_max_v = %0.4f", vmax);
@@ -575,13 +583,113 @@ module realock_model_tb;
       acq++;
     end
     // The count passes within 1/64 of the target, so the windows pass long before the loop settles.
-    hold = 3e-6 * fref;
+    // The hold is counted in reference cycles, and this case moves the reference.
+    hold = dut.logic_core.sequencer.HOLD_CYCLES;
     check(acq <= 3 * 64 + hold + 8, $sformatf("PLL_ACQ left within three windows and the hold (%0d cycles)", acq));
     wait_state(ST_LOCKED, 4000, taken);
     check(taken >= 0, "injection lock");
     check(dut.calibrations > 0, "samp_trim calibrated");
     $display("pll_acq_us = %0.3f", acq / fref / US);
     report_calibration();
+  endtask
+
+  // The model's tuning curve at a given band and vctrl, for comparison with the parameter tools
+  task automatic case_tuning();
+    int  band;
+    real v;
+    if (!$value$plusargs("band=%d", band))
+      band = 0;
+    if (!$value$plusargs("vctrl=%f", v))
+      v = vmid_v;
+    $display("frequency_mhz = %0.9f", tune_frequency(band, v, tune_temp_c) / 1e6);
+    $display("gain_mhz_per_v = %0.9f", tune_slope(band, v, tune_temp_c) / 1e6);
+  endtask
+
+  // Leakage into vc1 that rises while locked, as when the die warms, then held
+  task automatic case_leakage();
+    int  taken;
+    int  ramp;
+    int  hold;
+    int  ups;
+    int  downs;
+    real leak;
+    real vc1_before;
+    logic [7:0] value;
+    if (!$value$plusargs("leak_na=%f", leak))
+      leak = 20.0;
+    if (!$value$plusargs("ramp_cycles=%d", ramp))
+      ramp = 1000;
+    if (!$value$plusargs("hold_cycles=%d", hold))
+      hold = 6000;
+    cold_start(8, 4000, taken);
+    check(taken >= 0, "lock at N = 8");
+    hold_lock(200, "lock holds before the leakage");
+    vc1_before = dut.vc1_now();
+    for (int k = 1; k <= ramp; k++) begin
+      extra_leakage = leak * 1e-9 * k / ramp;
+      @(posedge dut.refclk);
+    end
+    ups   = 0;
+    downs = 0;
+    fork
+      begin : steps
+        forever @(posedge dut.tgate) begin
+          if (dut.trk_up)
+            ups++;
+          if (dut.trk_dn)
+            downs++;
+        end
+      end
+    join_none
+    hold_lock(hold, $sformatf("lock holds with %0.2f nA into vc1", leak));
+    disable steps;
+    check(lock_drops == 0 && state() == ST_LOCKED, "LOCKED through the ramp and the hold");
+    read_register(ADDR_LOSS, value);
+    check(value == 8'd0, "no loss of lock counted");
+    $display("leak_na = %0.3f", leak);
+    $display("up_share = %0.4f", real'(ups) / (ups + downs));
+    $display("vc1_shift_mv = %0.4f", (dut.vc1_now() - vc1_before) * 1e3);
+    $display("pre_error_ps = %0.3f", dut.pre_error / PS);
+  endtask
+
+  // Leakage stepped up while locked until LOCKED is lost; the largest level held is printed
+  task automatic case_leakage_sweep();
+    int  taken;
+    int  levels;
+    int  hold;
+    int  held;
+    bit  lost;
+    real start;
+    real step;
+    real level;
+    if (!$value$plusargs("leak_start_na=%f", start))
+      start = 20.0;
+    if (!$value$plusargs("leak_step_na=%f", step))
+      step = 2.0;
+    if (!$value$plusargs("levels=%d", levels))
+      levels = 6;
+    if (!$value$plusargs("hold_cycles=%d", hold))
+      hold = 6000;
+    cold_start(8, 4000, taken);
+    check(taken >= 0, "lock at N = 8");
+    hold_lock(200, "lock holds before the sweep");
+    held = 0;
+    lost = 1'b0;
+    for (int k = 0; k < levels && !lost; k++) begin
+      level = start + k * step;
+      extra_leakage = level * 1e-9;
+      cycles(hold);
+      lost = !lock || lock_drops > 0 || state() != ST_LOCKED;
+      if (lost)
+        $display("# LOCKED lost at %0.3f nA", level);
+      else
+        held++;
+    end
+    if (held > 0)
+      $display("leak_held_na = %0.3f", start + (held - 1) * step);
+    else
+      $display("# LOCKED lost at the first level");
+    $display("levels_held = %0d", held);
   endtask
 
   // Started like the loop bench's transistor run: preset codes and vctrl, the ring placed at a
@@ -696,6 +804,9 @@ module realock_model_tb;
     else if (name == "samp_offset")     case_samp_offset();
     else if (name == "earliest_exit")   case_earliest_exit();
     else if (name == "injection_run")   case_injection_run();
+    else if (name == "leakage")         case_leakage();
+    else if (name == "tuning")          case_tuning();
+    else if (name == "leakage_sweep")   case_leakage_sweep();
     else
       $fatal(1, "unknown case %s", name);
     $display("assertions = %0d", dut.assertion_failures);
