@@ -30,12 +30,13 @@ Xrefbuf vdd_ref 0 ref_in refclk refbuf
 Crefclk refclk 0 16f $ pfd and logic clock pins with the top's wire estimate
 
 * STATIC CODES FROM THE LOGIC
-.param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)} b2={floor(band/4)}
 .param w0={width - 2*floor(width/2)} w1={floor(width/2) - 2*floor(width/4)} w2={floor(width/4)}
 .param s0={n == 6 ? 0 : (n == 7 ? 1 : 0)} s1={n == 8 ? 1 : 0}
-Vband0 band0_s 0 {vdd*b0}
-Vband1 band1_s 0 {vdd*b1}
-Vband2 band2_s 0 {vdd*b2}
+* With band below zero the bands step every 4 ns from 1 ns, for the band look-up.
+.func band_now() {band < 0 ? min(floor(max(time - 1n, 0)/4n), 7) : band}
+Bband0 band0_s 0 V={vdd}*(band_now() - 2*floor(band_now()/2))
+Bband1 band1_s 0 V={vdd}*(floor(band_now()/2) - 2*floor(band_now()/4))
+Bband2 band2_s 0 V={vdd}*floor(band_now()/4)
 Vtrim0 trim0_s 0 {vdd*w0}
 Vtrim1 trim1_s 0 {vdd*w1}
 Vtrim2 trim2_s 0 {vdd*w2}
@@ -164,45 +165,31 @@ let tstep = step_time
 let tmax = tmax_time
 
 * BAND LOOK-UP
-* One count at band 3 gives the band nearest the target at the middle of the
-* window; that band and its neighbours are then counted.
+* One run steps through the bands at the middle of the window and keeps the one
+* nearest the target, as the logic's search does.
 let band = band_start
 if band < 0
-  let fband = vector(8)*0
-  let b = 3
-  let k = 0
-  while k < 4
-    if fband[b] = 0
-      alterparam band = $&b
-      reset
-      tran $&tstep 8n 0 $&tmax
-      let diff = v(p0) - v(n0)
-      meas tran ta when diff=0 rise=1 td=2n
-      meas tran tb when diff=0 rise=3 td=2n
-      let f = 2/(tb - ta)
-      set counted = "$&f"
-      setplot const
-      let fband[b] = $counted
-    end
-    if k = 0
-      let guess = 3 + floor(ln(fband[3]/target)/ln(1.12) + 0.5)
-      let guess = guess*(guess ge 1) + (guess lt 1)
-      let guess = guess*(guess le 6) + 6*(guess gt 6)
-    end
-    let b = guess - 1 + k
-    let k = k + 1
-  end
-  let best = 3
+  alterparam vc = 0.85
+  reset
+  tran $&tstep 36n 0 $&tmax
+  let diff = v(p0) - v(n0)
+  let best = 0
+  let error_best = 1e12
   let k = 0
   while k < 8
-    if fband[k] > 0
-      if abs(fband[k] - target) < abs(fband[best] - target)
-        let best = k
-      end
+    let t1 = 1n + 4n*k + 1.5n
+    meas tran ta when diff=0 rise=1 td=$&t1
+    meas tran tb when diff=0 rise=2 td=$&t1
+    let error_now = abs(1/(tb - ta) - n_ratio*100e6)
+    if error_now < error_best
+      let error_best = error_now
+      let best = k
     end
     let k = k + 1
   end
-  let band = best
+  set best_s = "$&best"
+  setplot const
+  let band = $best_s
 end
 alterparam band = $&band
 

@@ -14,8 +14,8 @@ Cw_launchb launchb vss 3f $ runs to every branch
 * The ring locks about 220 ps after the pulse ends, whatever the width, so samp is
 * timed against the pulse end. This gate delay and the poly ramps below share the
 * lead between them in the mix that spreads least against the ring over corners.
-XMd1n pre1 launchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulse-only delay
-XMd1p pre1 launchb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulse-only delay
+XMd1n pre1 launchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulse-only delay
+XMd1p pre1 launchb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.16 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulse-only delay
 XMd2n launchd pre1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the pulse ramps
 XMd2p launchd pre1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the pulse ramps
 
@@ -49,19 +49,25 @@ XCs4 vdd sg4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * Two switches in parallel select the first group for N = 7 and 8, and the second
 * is added for N = 8. The steps follow the ring's lock point, about 33 and 70 ps
 * later at N = 7 and 6, a little more than T_out/8 alone.
-XMna0 sr nsel0 sga vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=9 $ N = 7
-XMna1 sr nsel1 sga vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=9 $ N = 8
-XCna vdd sga vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=9 $ N = 7 against N = 6
-XMnb sr nsel1 sgb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=10 $ N = 8
-XCnb vdd sgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=10 $ N = 8 against N = 7
+XMna0 sr nsel0 sga vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=11 $ N = 7
+XMna1 sr nsel1 sga vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=11 $ N = 8
+XCna vdd sga vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=11 $ N = 7 against N = 6
+XMnb sr nsel1 sgb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=9 $ N = 8
+XCnb vdd sgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=9 $ N = 8 against N = 7
 Cw_sr sr vss 2f $ strap along the trim bank
-XCsf vdd sr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ places the balance mid-range at tt
+XCsf vdd sr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ places the balance mid-range at tt
 
 * SAMPLE CLOCK
-XMsqn sampb sr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ squares the ramp, light on it
-XMsqp sampb sr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the ramp, light on it
-XMson samp sampb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sampler clocks and wire
-XMsop samp sampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two sampler clocks and wire
+* Four stages, one more than from the late ramp to the pulse end, so that the gate
+* delays left in the lead spread with corners like the ring's lock point does.
+XMsqn sampb sr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ squares the ramp, same as the late squarer
+XMsqp sampb sr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the ramp, same as the late squarer
+XMs2n samp1 sampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMs2p samp1 sampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+XMs3n sampb2 samp1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ taper to the output
+XMs3p sampb2 samp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ taper to the output
+XMson samp sampb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sampler clocks and wire
+XMsop samp sampb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two sampler clocks and wire
 
 * EARLY RAMP
 * The early edge moves earlier as the width code rises, so its units follow the complements.
@@ -75,8 +81,8 @@ XMe1 er trim1b eg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XCe1 vdd eg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 $ four units
 XMe2 er trim2b eg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 $ eight units
 XCe2 vdd eg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 $ eight units
-XMeqn eb er vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ squares the ramp, light on it
-XMeqp eb er vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the ramp, light on it
+XMeqn eb er vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the slow ramp with gain to spare
+XMeqp eb er vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the slow ramp with gain to spare
 XMeon early eb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one gate input
 XMeop early eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ one gate input
 
@@ -84,15 +90,15 @@ XMeop early eb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 p
 XMldn ld launchd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset only
 XMldp ld launchd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as the early driver
 XRl ld lr vss sky130_fd_pr__res_high_po_0p35 l=7.7 $ same as the early ramp
-XClf vdd lr vdd vdd sky130_fd_pr__pfet_01v8 w=2.38 l=2.38 ad=0.69 as=0.69 pd=5.34 ps=5.34 $ narrowest pulse
+XClf vdd lr vdd vdd sky130_fd_pr__pfet_01v8 w=2.43 l=2.43 ad=0.705 as=0.705 pd=5.44 ps=5.44 $ narrowest pulse
 XMl0 lr trim0 lg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 $ same as the early bit
 XCl0 vdd lg0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 $ same as the early bit
 XMl1 lr trim1 lg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 $ same as the early bit
 XCl1 vdd lg1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 $ same as the early bit
 XMl2 lr trim2 lg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 $ same as the early bit
 XCl2 vdd lg2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 $ same as the early bit
-XMlqn lateb lr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ squares the ramp, light on it
-XMlqp lateb lr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the ramp, light on it
+XMlqn lateb lr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the slow ramp with gain to spare
+XMlqp lateb lr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the slow ramp with gain to spare
 
 * PULSE
 * The early ramp empties first when refclk falls, so the gate never opens a second time.

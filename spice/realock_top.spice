@@ -23,7 +23,7 @@ Xdivider vdd_divider vss p1 nsel0 nsel1 div divider
 
 * SAMPLERS
 Xbb vdd_bbpd vss p3 n3 samp bb bbpd
-Xbbpol vdd_bbpd vss p1 n1 samp bbpol bbpd
+Xbbpol vdd_bbpd vss n1 p1 samp bbpol bbpd
 
 * OUTPUT BUFFERS
 Xout0 vdd_outbuf vss p0 ph0 outbuf
