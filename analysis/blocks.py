@@ -1,0 +1,772 @@
+import argparse
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from analysis import measure, model, pll_linear, rawfile, spicerun
+from analysis.netlist import KIT_CELLS, ROOT, kit_cells, referenced_cells, standalone_netlist, subckt_blocks
+
+FREF = 100e6
+RATIOS = (6, 7, 8)
+BANDS = 8
+WINDOW = (0.45, 1.25)  # V, the tuning window of vctrl
+SUPPLIES = (1.71, 1.89)
+COLD = -40.0
+HOT = 125.0
+MISMATCH_BUDGET_PCT = 5.0
+WORKERS = 3
+BENCHES = ROOT / "benches"
+KIT_LEF = KIT_CELLS.parents[1] / "lef" / "sky130_fd_sc_hd.lef"
+
+# Layout factors on the summed device areas: spacing, wells, taps and routing of hand-drawn
+# devices, plate spacing of the MIM arrays, and kit cells placed at two thirds density.
+DEVICE_LAYOUT_FACTOR = 4.0
+CAPACITOR_LAYOUT_FACTOR = 1.2
+CELL_LAYOUT_FACTOR = 1.5
+
+
+# TUNING TABLES
+
+@dataclass
+class Tuning:
+    vctrl: np.ndarray  # V, rising
+    freq: np.ndarray  # Hz, one row per band
+    vmid: float  # V
+
+    def __post_init__(self):
+        self.vctrl = np.asarray(self.vctrl, dtype=float)
+        self.freq = np.asarray(self.freq, dtype=float)
+        if self.vctrl.ndim != 1 or self.vctrl.size < 1:
+            raise ValueError("vctrl must be a list of points")
+        if self.freq.ndim != 2 or self.freq.shape[1] != self.vctrl.size:
+            raise ValueError(f"freq must have one row per band of {self.vctrl.size} points")
+        if not (np.all(np.isfinite(self.vctrl)) and np.all(np.isfinite(self.freq))):
+            raise ValueError("the tuning table holds a non-finite value")
+        if np.any(np.diff(self.vctrl) <= 0):
+            raise ValueError("vctrl points must rise")
+        if np.any(self.freq <= 0):
+            raise ValueError("a tuning frequency is not positive")
+        if not self.vctrl[0] <= self.vmid <= self.vctrl[-1]:
+            raise ValueError(f"vmid {self.vmid} V lies outside the table")
+
+    @property
+    def bands(self):
+        return self.freq.shape[0]
+
+
+def frequency_at(tuning, band, vctrl):
+    """A band's frequency at vctrl, linear between table points."""
+    if not tuning.vctrl[0] - 1e-9 <= vctrl <= tuning.vctrl[-1] + 1e-9:
+        raise ValueError(f"vctrl {vctrl} V is outside the table")
+    return float(np.interp(vctrl, tuning.vctrl, tuning.freq[band]))
+
+
+def vctrl_for(tuning, band, target):
+    """vctrl at which a band runs at target, and the slope there in Hz/V.
+
+    The end pieces are extended, so a target outside the band gives the vctrl that it would need.
+    """
+    freq = tuning.freq[band]
+    if tuning.vctrl.size < 2:
+        raise ValueError("a balance needs at least two table points")
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError(f"band {band} does not rise with vctrl")
+    piece = int(np.clip(np.searchsorted(freq, target) - 1, 0, freq.size - 2))
+    slope = (freq[piece + 1] - freq[piece]) / (tuning.vctrl[piece + 1] - tuning.vctrl[piece])
+    return float(tuning.vctrl[piece] + (target - freq[piece]) / slope), float(slope)
+
+
+def band_span(tuning, band, low, high):
+    """Lowest and highest frequency of a band over vctrl from low to high."""
+    inside = tuning.vctrl[(tuning.vctrl > low) & (tuning.vctrl < high)]
+    values = [frequency_at(tuning, band, v) for v in (low, *inside, high)]
+    return min(values), max(values)
+
+
+def select_band(tuning, target):
+    """The band whose frequency at vmid is nearest the target, as the band search keeps it."""
+    at_mid = [frequency_at(tuning, b, tuning.vmid) for b in range(tuning.bands)]
+    return int(np.argmin([abs(f - target) for f in at_mid]))
+
+
+def frequency_range(tuning, low=WINDOW[0], high=WINDOW[1]):
+    spans = [band_span(tuning, b, low, high) for b in range(tuning.bands)]
+    return min(s[0] for s in spans), max(s[1] for s in spans)
+
+
+def band_overlaps(tuning, low, high):
+    """Overlap of each pair of adjacent bands in percent of the faster band's lower edge."""
+    overlaps = []
+    for b in range(tuning.bands - 1):
+        fast, slow = b, b + 1
+        if frequency_at(tuning, slow, tuning.vmid) > frequency_at(tuning, fast, tuning.vmid):
+            fast, slow = slow, fast
+        fast_low = band_span(tuning, fast, low, high)[0]
+        slow_high = band_span(tuning, slow, low, high)[1]
+        overlaps.append(100 * (slow_high - fast_low) / fast_low)
+    return overlaps
+
+
+# DRIFT AND MARGINS
+
+def drift(cold, hot, band, vctrl):
+    """Relative change of a band's frequency from the cold to the hot table at fixed vctrl."""
+    return frequency_at(hot, band, vctrl) / frequency_at(cold, band, vctrl) - 1
+
+
+def band_spacing(tuning, band):
+    """Relative distance at vmid to the nearest band above and below.
+
+    An end band takes the spacing of its one neighbour on both sides.
+    """
+    own = frequency_at(tuning, band, tuning.vmid)
+    above, below = [], []
+    for other in (band - 1, band + 1):
+        if 0 <= other < tuning.bands:
+            f = frequency_at(tuning, other, tuning.vmid)
+            if f > own:
+                above.append(f / own - 1)
+            elif f < own:
+                below.append(1 - f / own)
+    if not above and not below:
+        raise ValueError(f"band {band} has the same frequency as its neighbours")
+    up = min(above) if above else min(below)
+    down = min(below) if below else min(above)
+    return up, down
+
+
+def side_margins(tuning, band, d):
+    """Tuning from f(vmid) to each end of the window, less half the band spacing plus d.
+
+    Returns the margins above and below as fractions of f(vmid).
+    """
+    own = frequency_at(tuning, band, tuning.vmid)
+    up_spacing, down_spacing = band_spacing(tuning, band)
+    reach_up = frequency_at(tuning, band, WINDOW[1]) / own - 1
+    reach_down = 1 - frequency_at(tuning, band, WINDOW[0]) / own
+    return reach_up - (up_spacing / 2 + d), reach_down - (down_spacing / 2 + d)
+
+
+def band_margin(cold, hot, band):
+    """A band's drift between the tables at the cold table's vmid, and its worst side margin.
+
+    The margin is the smallest of both sides on both tables, each side less half the band
+    spacing plus the size of the drift.
+    """
+    change = drift(cold, hot, band, cold.vmid)
+    margins = [m for table in (cold, hot) for m in side_margins(table, band, abs(change))]
+    return change, min(margins)
+
+
+def holds_target(select, other, target):
+    """Band selected on one table and the vctrl it needs for target on the other."""
+    band = select_band(select, target)
+    vctrl, _ = vctrl_for(other, band, target)
+    return band, vctrl, WINDOW[0] <= vctrl <= WINDOW[1]
+
+
+# PUMP
+
+def mismatch_window(vctrl, mismatch_pct, centre, budget=MISMATCH_BUDGET_PCT):
+    """Widest vctrl range about centre over which the pump's mismatch stays within budget.
+
+    Linear between points; an empty window collapses to the centre.
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    excess = np.abs(np.asarray(mismatch_pct, dtype=float)) - budget
+    if vctrl.ndim != 1 or vctrl.size < 2 or excess.shape != vctrl.shape:
+        raise ValueError("the pump table needs matching vctrl and mismatch lists")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(excess))):
+        raise ValueError("the pump table holds a non-finite value")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("pump vctrl points must rise")
+    if not vctrl[0] <= centre <= vctrl[-1]:
+        raise ValueError(f"centre {centre} V lies outside the pump table")
+    if np.interp(centre, vctrl, excess) > 0:
+        return centre, centre
+
+    def edge(points):
+        previous_v, previous_e = centre, float(np.interp(centre, vctrl, excess))
+        for v, e in points:
+            if e > 0:
+                return previous_v + (v - previous_v) * (0 - previous_e) / (e - previous_e)
+            previous_v, previous_e = v, e
+        return previous_v
+
+    above = [(v, e) for v, e in zip(vctrl, excess) if v > centre]
+    below = [(v, e) for v, e in zip(vctrl[::-1], excess[::-1]) if v < centre]
+    return edge(below), edge(above)
+
+
+# DIVIDER
+
+def divider_limit(time, phase, div, level, n, settle=2):
+    """Highest input frequency up to which every divided period spans exactly n input cycles.
+
+    phase is the input's count of cycles over time. Returns the frequency and where the sweep
+    ended: 'miscount', 'end' (no miscount up to the last divided edge) or 'start' (the first
+    judged period is already wrong, so the limit lies below the sweep).
+    """
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    edges = measure.crossings(time, div, level, "rise")
+    if edges.size < settle + 3:
+        raise ValueError(f"{edges.size} divided edges, the divider hardly runs")
+    if phase.shape != time.shape or np.any(np.diff(phase) < 0):
+        raise ValueError("phase must rise with time")
+    counts = np.rint(np.diff(np.interp(edges, time, phase))).astype(int)[settle:]
+    frequency = np.gradient(phase, time)
+    wrong = np.flatnonzero(counts != n)
+    if wrong.size == 0:
+        return float(np.interp(edges[-1], time, frequency)), "end"
+    if wrong[0] == 0:
+        return float(np.interp(edges[settle], time, frequency)), "start"
+    return float(np.interp(edges[settle + wrong[0]], time, frequency)), "miscount"
+
+
+def divider_delay(time, clk, div, level, first=2, count=4):
+    """Median delay from a rising input edge to the divided edge it launches."""
+    clk_edges = measure.crossings(time, clk, level, "rise")
+    div_edges = measure.crossings(time, div, level, "rise")[first:first + count]
+    if div_edges.size < count:
+        raise ValueError("too few divided edges for the delay")
+    index = np.searchsorted(clk_edges, div_edges) - 1
+    if np.any(index < 1):
+        raise ValueError("a divided edge has no input edge before it")
+    delays = div_edges - clk_edges[index]
+    if np.any(delays > 0.8 * (clk_edges[index] - clk_edges[index - 1])):
+        raise ValueError("the divider delay is close to an input period, the launching edge is unclear")
+    return float(np.median(delays))
+
+
+# AREA
+
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$")
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+         "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text.lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped, lower case."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise ValueError("continuation line with nothing to continue")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def instances(body):
+    """Subcircuit instances of a definition as (name, cell, parameters)."""
+    found = []
+    for line in logical_lines(body):
+        if not line.startswith("x"):
+            continue
+        tokens = line.replace(" = ", "=").split()
+        positional = [t for t in tokens if "=" not in t]
+        parameters = dict(t.split("=", 1) for t in tokens if "=" in t)
+        if len(positional) < 2:
+            raise ValueError(f"instance without a cell: {line!r}")
+        found.append((positional[0], positional[-1], parameters))
+    return found
+
+
+def cell_sizes(lef_text):
+    """Placed area of each kit cell in um2, from its LEF size."""
+    sizes = {}
+    for name, width, height in re.findall(r"^MACRO (\S+).*?^\s*SIZE ([\d.]+) BY ([\d.]+)", lef_text,
+                                          re.M | re.S):
+        sizes[name.lower()] = float(width) * float(height)
+    return sizes
+
+
+def device_area(cell, parameters, cells):
+    """Drawn area in um2 of one kit device or cell and its layout factor, or None for a subcircuit."""
+
+    def value(key):
+        if key not in parameters:
+            raise ValueError(f"{cell} has no {key}")
+        return spice_number(parameters[key])
+
+    multiplier = spice_number(parameters.get("m", "1"))
+    if re.match(r"sky130_fd_pr__[np]fet_", cell):
+        drawn = value("w") * value("l") + value("ad") + value("as")
+        return multiplier * drawn * DEVICE_LAYOUT_FACTOR
+    if cell.startswith("sky130_fd_pr__res_"):
+        width = re.search(r"_(\d+)p(\d+)$", cell)
+        w = float(f"{width.group(1)}.{width.group(2)}") if width else value("w")
+        return multiplier * w * value("l") * DEVICE_LAYOUT_FACTOR
+    if cell.startswith("sky130_fd_pr__cap_mim_"):
+        return multiplier * value("w") * value("l") * CAPACITOR_LAYOUT_FACTOR
+    if cell.startswith("sky130_fd_sc_"):
+        if cell not in cells:
+            raise ValueError(f"kit cell {cell} has no size in the LEF")
+        return multiplier * cells[cell] * CELL_LAYOUT_FACTOR
+    if cell.startswith("sky130_"):
+        raise ValueError(f"no area rule for {cell}")
+    return None
+
+
+def active_area(netlist_text, top_text, top, cells, skip=()):
+    """Estimated area in um2 of top's blocks: device areas times their layout factors."""
+    definitions = subckt_blocks(netlist_text + "\n" + top_text)
+    areas = {}
+
+    def area(name, trail):
+        if name in trail:
+            raise ValueError(f"subcircuit {name} contains itself")
+        if name not in definitions:
+            raise ValueError(f"subcircuit {name} is not defined")
+        if name not in areas:
+            total = 0.0
+            for _, cell, parameters in instances(definitions[name]):
+                if cell in skip:
+                    continue
+                own = device_area(cell, parameters, cells)
+                if own is None:
+                    own = spice_number(parameters.get("m", "1")) * area(cell, trail + (name,))
+                total += own
+            areas[name] = total
+        return areas[name]
+
+    return area(top, ())
+
+
+# LINEAR LOOP AND LOOP GAIN
+
+def loop_gain_spread(icp, kvco):
+    """Icp KVCO / N for each N (A Hz/V) and their spread, max over min."""
+    gains = {n: icp[n] * kvco[n] / n for n in icp}
+    values = list(gains.values())
+    if min(values) <= 0:
+        raise ValueError("a loop gain is not positive")
+    return gains, max(values) / min(values)
+
+
+# DECK RUNS
+
+RING_TUNE = BENCHES / "ring_tune.spice"
+RING_START = BENCHES / "ring_start.spice"
+PUMP = BENCHES / "cp_pump.spice"
+SAMP = BENCHES / "pulsegen_trim.spice"
+BETA = BENCHES / "inj_beta.spice"
+OFFSET = BENCHES / "track_offset.spice"
+DIVIDER = BENCHES / "divider_tb.spice"
+FILTER = BENCHES / "blocks_lpf.spice"
+
+
+@dataclass
+class Job:
+    deck: Path
+    params: dict = field(default_factory=dict)
+    temp: float | None = None
+    vdd: float | None = None
+
+
+class Bench:
+    """Deck runs of one corner, three at a time, each in a folder of its own."""
+
+    def __init__(self, folder, header_text, netlist_text, workers=WORKERS):
+        self.folder = Path(folder)
+        self.header_text = header_text
+        self.netlist_text = netlist_text
+        self.pool = ThreadPoolExecutor(max_workers=workers)
+        self.futures = {}
+        self.failures = []
+
+    def submit(self, name, job):
+        if not job.deck.is_file():
+            self.failures.append(f"{name}: deck {job.deck.relative_to(ROOT)} is missing")
+            return
+        netlist = self.netlist_text + kit_cells(referenced_cells(job.deck.read_text()),
+                                                set(subckt_blocks(self.netlist_text)))
+        self.futures[name] = self.pool.submit(
+            spicerun.run_deck, job.deck, self.folder / name, self.header_text, netlist, job.params,
+            spicerun.conditions(job.temp, job.vdd))
+
+    def result(self, name):
+        """The run's figures, or None after recording why there are none."""
+        if name not in self.futures:
+            return None
+        try:
+            return self.futures[name].result()
+        except (RuntimeError, OSError, ValueError) as error:
+            self.failures.append(f"{name}: {error}")
+            self.futures.pop(name)
+            return None
+
+    def close(self):
+        self.pool.shutdown(wait=True)
+
+
+# DECK FIGURES
+
+def figure(figures, name, deck):
+    if name not in figures:
+        raise ValueError(f"{deck} printed no {name}")
+    return figures[name]
+
+
+def tuning_from(result):
+    """The ring deck's table: each band at 0.45 V, vmid and 1.25 V."""
+    figures = result.figures
+    vmid = figure(figures, "vmid_v", result.name)
+    rows = [[figure(figures, f"f_{point}_mhz_b{b}", result.name) * 1e6 for point in ("low", "mid", "high")]
+            for b in range(BANDS)]
+    return Tuning([WINDOW[0], vmid, WINDOW[1]], rows, vmid)
+
+
+def pump_from(result):
+    """vctrl points and, at each, the static up and down currents (A) and the worse mismatch (%)."""
+    figures = result.figures
+    count = len([name for name in figures if re.fullmatch(r"vctrl_\d+", name)])
+    if count < 2:
+        raise ValueError(f"{result.name} printed {count} vctrl points")
+    table = {key: [] for key in ("vctrl", "up", "dn", "mismatch", "track_up", "track_dn", "gate")}
+    for k in range(count):
+        table["vctrl"].append(figure(figures, f"vctrl_{k}", result.name))
+        table["up"].append(figure(figures, f"static_up_ua_{k}", result.name) * 1e-6)
+        table["dn"].append(figure(figures, f"static_dn_ua_{k}", result.name) * 1e-6)
+        table["mismatch"].append(max(abs(figure(figures, f"mismatch_pct_{k}", result.name)),
+                                     abs(figure(figures, f"static_mismatch_pct_{k}", result.name))))
+        table["track_up"].append(figure(figures, f"track_up_fc_{k}", result.name) * 1e-15)
+        table["track_dn"].append(figure(figures, f"track_dn_fc_{k}", result.name) * 1e-15)
+        table["gate"].append(figure(figures, f"tgate_ps_{k}", result.name) * 1e-12)
+    return {key: np.array(values) for key, values in table.items()}
+
+
+def samp_from(result):
+    figures = result.figures
+    delays = np.array([figure(figures, f"samp_delay_ps_{code}", result.name) for code in range(32)])
+    widths = [figure(figures, f"pulse_width_ps_{code}", result.name) for code in range(8)]
+    extra = {name: figures[name] for name in ("pulse_delay_ps", "tgate_delay_ps", "tgate_width_ps")
+             if name in figures}
+    return delays, widths, extra
+
+
+def samp_trim_figures(delays):
+    steps = np.diff(delays)
+    return {"samp_step_min_ps": float(steps.min()), "samp_step_max_ps": float(steps.max()),
+            "samp_range_ps": float(delays[-1] - delays[0]),
+            "samp_monotonic": int(bool(np.all(steps > 0)))}
+
+
+# RUN
+
+def conditions_from_environment():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return corner, folder, header_text, netlist_text, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block decks, linear loop and model cold starts at one corner.")
+    parser.add_argument("--corner", default="tt", choices=sorted(spicerun.CORNERS))
+    parser.add_argument("--folder", type=Path, default=None)
+    args = parser.parse_args(argv)
+
+    if "SIGNOFF_DIR" in os.environ:
+        corner, folder, header_text, netlist_text, vdd, temp = conditions_from_environment()
+    else:
+        corner = args.corner
+        folder = args.folder or ROOT / "build" / "blocks" / corner
+        header_text = spicerun.header(corner)
+        netlist_text = standalone_netlist()
+        vdd, temp = spicerun.CORNERS[corner].vdd, float(spicerun.CORNERS[corner].temp)
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"# blocks at {corner}: {vdd:g} V, {temp:g} C, schematic")
+
+    bench = Bench(folder, header_text, netlist_text)
+    failures = bench.failures
+
+    def attempt(section, action):
+        try:
+            return action()
+        except (ValueError, KeyError, ZeroDivisionError, model.ModelError) as error:
+            failures.append(f"{section}: {error}")
+            return None
+
+    # DECKS
+    # The corner's own table goes first, because the divider's sweep is set from it.
+    bench.submit("ring_corner", Job(RING_TUNE, {"points": 3, "balance": 1}))
+    extremes = {}
+    for supply in SUPPLIES:
+        for extreme in (COLD, HOT):
+            name = f"ring_{'cold' if extreme == COLD else 'hot'}_{supply:.2f}".replace(".", "v")
+            if abs(supply - vdd) < 1e-6 and abs(extreme - temp) < 1e-6:
+                extremes[supply, extreme] = "ring_corner"
+            else:
+                extremes[supply, extreme] = name
+                bench.submit(name, Job(RING_TUNE, {"points": 3, "balance": 0}, extreme, supply))
+    bench.submit("pump", Job(PUMP))
+    bench.submit("filter", Job(FILTER))
+    bench.submit("start", Job(RING_START))
+    bench.submit("samp", Job(SAMP))
+    bench.submit("beta", Job(BETA))
+    for n in RATIOS:
+        bench.submit(f"offset_n{n}", Job(OFFSET, {"n": n}))
+
+    ring = bench.result("ring_corner")
+    corner_table = attempt("ring_corner", lambda: tuning_from(ring)) if ring else None
+    if corner_table is not None:
+        f_fast = frequency_range(corner_table)[1]
+        start, stop = f_fast, 1.5 * f_fast
+        # About 3 % of frequency per divided period at N = 8
+        sweep = 8 * np.log(stop / start) ** 2 / 0.03 / (stop - start)
+        bench.submit("divider", Job(DIVIDER, {"f_start": f"{start:.6g}", "f_stop": f"{stop:.6g}",
+                                              "sweep": f"{sweep:.6g}", "tmax": f"{1 / (30 * stop):.4g}"}))
+    results = {name: bench.result(name) for name in list(bench.futures)}
+    bench.close()
+    return measure_corner(results, extremes, corner_table, folder, netlist_text, vdd, temp, failures, attempt)
+
+
+def measure_corner(results, extremes, corner_table, folder, netlist_text, vdd, temp, failures, attempt):
+    def got(name):
+        return results.get(name) is not None
+
+    measured = {}
+
+    # RANGE AND OVERLAP
+    pump = attempt("pump", lambda: pump_from(results["pump"])) if got("pump") else None
+    window = None
+    if corner_table is not None:
+        low, high = frequency_range(corner_table)
+        show("f_low_mhz", low / 1e6)
+        show("f_high_mhz", high / 1e6)
+        measured["vmid_v"] = corner_table.vmid
+        measured["tune_v"] = list(corner_table.vctrl)
+        measured["tune_f_mhz"] = [list(row / 1e6) for row in corner_table.freq]
+    if pump is not None and corner_table is not None:
+        window = mismatch_window(pump["vctrl"], pump["mismatch"], corner_table.vmid)
+        print(f"# pump mismatch within {MISMATCH_BUDGET_PCT:g} % from {window[0]:.3f} to {window[1]:.3f} V")
+        overlaps = band_overlaps(corner_table, *window)
+        for b, overlap in enumerate(overlaps):
+            print(f"# bands {b} and {b + 1} overlap by {overlap:.2f} %")
+        show("band_overlap_pct", min(overlaps))
+        measured["cp_vmin_v"], measured["cp_vmax_v"] = window
+
+    # DIVIDER
+    if got("divider") and corner_table is not None:
+        def divider():
+            data = rawfile.read(results["divider"].folder / "divider.raw")
+            level = vdd / 2
+            limits = {}
+            for n in RATIOS:
+                limits[n], where = divider_limit(data["time"], data["v(phase)"], data[f"v(div{n})"], level, n)
+                if where != "miscount":
+                    print(f"# N = {n}: no miscount inside the sweep, the limit lies "
+                          f"{'below' if where == 'start' else 'above'} it")
+            delay = divider_delay(data["time"], data["v(xn8.clk)"], data["v(div8)"], level)
+            return limits, delay
+
+        found = attempt("divider", divider)
+        if found:
+            limits, delay = found
+            fastest = frequency_range(corner_table)[1]
+            for n in RATIOS:
+                show(f"divider_fmax_mhz_n{n}", limits[n] / 1e6)
+            show("divider_fmax_mhz", min(limits.values()) / 1e6)
+            show("divider_fastest_band_mhz", fastest / 1e6)
+            show("divider_ratio", min(limits.values()) / fastest)
+            measured["div_delay_ps"] = delay * 1e12
+
+    # LOOP GAIN
+    ring = results.get("ring_corner")
+    filter_values = None
+    if got("filter"):
+        filter_values = attempt("filter", lambda: {name: figure(results["filter"].figures, name, "filter")
+                                                   for name in ("r_kohm", "c1_pf", "c2_pf")})
+    if filter_values:
+        measured.update(filter_values)
+    kvco, icp = {}, {}
+    if ring is not None and pump is not None:
+        def gains():
+            for n in RATIOS:
+                balance = figure(ring.figures, f"balance_v_n{n}", ring.name)
+                kvco[n] = figure(ring.figures, f"kvco_mhz_per_v_n{n}", ring.name) * 1e6
+                icp[n] = float(np.interp(balance, pump["vctrl"], (pump["up"] + pump["dn"]) / 2))
+                print(f"# N = {n}: band {figure(ring.figures, f'band_n{n}', ring.name):g}, "
+                      f"balance {balance:.4f} V")
+                show(f"kvco_mhz_per_v_n{n}", kvco[n] / 1e6)
+                show(f"icp_ua_n{n}", icp[n] * 1e6)
+            products, spread = loop_gain_spread(icp, kvco)
+            for n in RATIOS:
+                show(f"loop_gain_n{n}", products[n])
+            show("loop_gain_spread", spread)
+
+        attempt("loop gain", gains)
+    if pump is not None and corner_table is not None:
+        def pump_parameters():
+            vmid = corner_table.vmid
+            at = {key: float(np.interp(vmid, pump["vctrl"], pump[key])) for key in pump}
+            measured["icp_up_ua"] = at["up"] * 1e6
+            measured["icp_dn_ua"] = at["dn"] * 1e6
+            measured["itrk_up_ua"] = at["track_up"] / at["gate"] * 1e6
+            measured["itrk_dn_ua"] = at["track_dn"] / at["gate"] * 1e6
+
+        attempt("pump", pump_parameters)
+
+    # SAMPLERS AND INJECTION
+    delays = None
+    if got("samp"):
+        found = attempt("samp", lambda: samp_from(results["samp"]))
+        if found:
+            delays, widths, extra = found
+            for name, value in samp_trim_figures(delays).items():
+                show(name, value)
+            measured["samp_delay_ps"] = list(delays)
+            measured["pulse_width_ps"] = widths
+            measured.update(extra)
+    if got("beta"):
+        betas = attempt("beta", lambda: [figure(results["beta"].figures, f"beta_{code}", "beta")
+                                         for code in range(8)])
+        if betas:
+            for code, beta in enumerate(betas):
+                show(f"beta_{code}", beta)
+            measured["beta"] = betas
+    offsets = {}
+    for n in RATIOS:
+        if got(f"offset_n{n}") and delays is not None:
+            def offset(n=n):
+                code = figure(results[f"offset_n{n}"].figures, "offset_code", f"offset_n{n}")
+                return float(np.interp(code, np.arange(32), delays) - delays[16])
+
+            offsets[n] = attempt(f"offset_n{n}", offset)
+            if offsets[n] is not None:
+                show(f"samp_offset_ps_n{n}", offsets[n])
+                measured[f"bb_offset_n{n}_ps"] = offsets[n]
+    if len([v for v in offsets.values() if v is not None]) == len(RATIOS):
+        show("samp_offset_spread_ps", max(offsets.values()) - min(offsets.values()))
+
+    # DRIFT AND MARGINS
+    tables = {}
+    for key, name in extremes.items():
+        if got(name):
+            tables[key] = attempt(name, lambda name=name: tuning_from(results[name]))
+    drifts = {supply: [] for supply in SUPPLIES}
+    for supply in SUPPLIES:
+        cold, hot = tables.get((supply, COLD)), tables.get((supply, HOT))
+        if cold is None or hot is None:
+            failures.append(f"drift at {supply:g} V: a temperature table is missing")
+            continue
+        tag = f"{supply:.2f}".replace(".", "v")
+        margins = []
+        for b in range(BANDS):
+            change, margin = band_margin(cold, hot, b)
+            drifts[supply].append(change)
+            margins.append(margin)
+            show(f"drift_pct_b{b}_{tag}", 100 * change)
+            show(f"side_margin_pct_b{b}_{tag}", 100 * margin)
+        show(f"side_margin_min_pct_{tag}", 100 * min(margins))
+        for n in RATIOS:
+            for label, select, other in (("cold_to_hot", cold, hot), ("hot_to_cold", hot, cold)):
+                band, vctrl, ok = holds_target(select, other, n * FREF)
+                show(f"hold_{label}_n{n}_{tag}", int(ok))
+                show(f"hold_vctrl_{label}_n{n}_{tag}", vctrl)
+    if all(drifts.values()):
+        # The model's drift at the corner's supply is the mean of the two supply extremes.
+        measured["drift_ppm_c"] = [1e6 * (drifts[SUPPLIES[0]][b] + drifts[SUPPLIES[1]][b]) / 2 / (HOT - COLD)
+                                   for b in range(BANDS)]
+
+    # RING START
+    if got("start"):
+        started = attempt("start", lambda: figure(results["start"].figures, "ring_starts", "start"))
+        if started is not None:
+            show("ring_starts", started)
+
+    # LINEAR LOOP
+    if filter_values and len(kvco) == len(RATIOS) and len(icp) == len(RATIOS):
+        for n in RATIOS:
+            figures = attempt(f"linear loop N = {n}", lambda n=n: pll_linear.loop_figures(
+                icp[n], kvco[n], n, filter_values["r_kohm"] * 1e3, filter_values["c1_pf"] * 1e-12,
+                filter_values["c2_pf"] * 1e-12))
+            if figures:
+                print(f"# linear loop, N = {n}")
+                show("pll_bw_mhz", figures[0] / 1e6)
+                show("pll_pm_deg", figures[1])
+
+    # MODEL
+    attempt("model", lambda: cold_starts(measured, temp, folder))
+
+    # AREA
+    area = attempt("area", lambda: active_area(
+        netlist_text, (ROOT / "spice" / "realock_top.spice").read_text(), "realock_top",
+        cell_sizes(KIT_LEF.read_text()), skip=("logic",)))
+    if area is not None:
+        show("active_area_um2", area)
+
+    # CPU
+    for name, result in results.items():
+        if result is not None:
+            show(f"cpu_{name}_s", result.cpu_s)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    show("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+
+    for failure in failures:
+        print(f"# failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+# MODEL
+
+def model_parameters(measured, temp):
+    """The model's parameter set: measured values, the plan's first-cut figures for the rest."""
+    values = model.nominal_parameters()
+    unknown = set(measured) - set(values)
+    if unknown:
+        raise ValueError(f"the model has no parameter {', '.join(sorted(unknown))}")
+    if ("tune_v" in measured) != ("tune_f_mhz" in measured):
+        raise ValueError("the tuning table's points and frequencies come from one deck run")
+    values.update(measured)
+    values["tune_points"] = len(values["tune_v"])
+    values["tune_temp_c"] = temp
+    stand_ins = [name for name in values if name not in measured and name not in ("tune_points", "tune_temp_c")]
+    return values, stand_ins
+
+
+def cold_starts(measured, temp, folder):
+    values, stand_ins = model_parameters(measured, temp)
+    note = ("Written by python3 -m analysis.blocks from the block decks of this run.\n"
+            f"Not measured, first-cut figures of the plan: {', '.join(stand_ins) or 'none'}.")
+    path = model.write_parameters(folder / "model_parameters.txt", values, note)
+    print(f"# model parameters in {path.name}; stand-ins: {', '.join(stand_ins) or 'none'}")
+    compiled = model.build(folder / "model")
+    for n in RATIOS:
+        figures = model.run_case(compiled, path, folder / "model" / f"cold_start_n{n}", "cold_start", {"n": n})
+        print(f"# model cold start, N = {n}")
+        if "lock_time_us" in figures and figures["failures"] == 0:
+            show("lock_time_us", figures["lock_time_us"])
+        else:
+            # A cold start without a lasting lock prints a time that fails the row.
+            print(f"# no lasting injection lock: {figures['failures']:g} of {figures['checks']:g} checks failed")
+            show("lock_time_us", 1000)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
