@@ -327,7 +327,8 @@ def device_area(cell, parameters, cells):
 
 
 def active_area(netlist_text, top_text, top, cells, skip=()):
-    """Estimated area in um2 of top's blocks: device areas times their layout factors."""
+    """Estimated area in um2 of top's blocks, device areas times their layout factors, and the
+    share of each block that top instantiates."""
     definitions = subckt_blocks(netlist_text + "\n" + top_text)
     areas = {}
 
@@ -348,7 +349,12 @@ def active_area(netlist_text, top_text, top, cells, skip=()):
             areas[name] = total
         return areas[name]
 
-    return area(top, ())
+    total = area(top, ())
+    shares = {}
+    for _, cell, parameters in instances(definitions[top]):
+        if cell not in skip and cell in areas:
+            shares[cell] = shares.get(cell, 0.0) + spice_number(parameters.get("m", "1")) * areas[cell]
+    return total, shares
 
 
 # LINEAR LOOP AND LOOP GAIN
@@ -372,6 +378,7 @@ BETA = BENCHES / "inj_beta.spice"
 OFFSET = BENCHES / "track_offset.spice"
 DIVIDER = BENCHES / "divider_tb.spice"
 FILTER = BENCHES / "blocks_lpf.spice"
+DELAYS = BENCHES / "blocks_delays.spice"
 
 
 @dataclass
@@ -525,6 +532,7 @@ def main(argv=None):
                 bench.submit(name, Job(RING_TUNE, {"points": 3, "balance": 0}, extreme, supply))
     bench.submit("pump", Job(PUMP))
     bench.submit("filter", Job(FILTER))
+    bench.submit("timing", Job(DELAYS))
     bench.submit("start", Job(RING_START))
     bench.submit("samp", Job(SAMP))
     bench.submit("beta", Job(BETA))
@@ -603,6 +611,11 @@ def measure_corner(results, extremes, corner_table, folder, netlist_text, vdd, t
                                                    for name in ("r_kohm", "c1_pf", "c2_pf")})
     if filter_values:
         measured.update(filter_values)
+    if got("timing"):
+        timing = attempt("timing", lambda: {name: figure(results["timing"].figures, name, "timing")
+                                            for name in ("refbuf_delay_ps", "pfd_reset_ps", "outbuf_delay_ps")})
+        if timing:
+            measured.update(timing)
     kvco, icp = {}, {}
     if ring is not None and pump is not None:
         def gains():
@@ -632,14 +645,14 @@ def measure_corner(results, extremes, corner_table, folder, netlist_text, vdd, t
         attempt("pump", pump_parameters)
 
     # SAMPLERS AND INJECTION
-    delays = None
+    samp_delays = None
     if got("samp"):
         found = attempt("samp", lambda: samp_from(results["samp"]))
         if found:
-            delays, widths, extra = found
-            for name, value in samp_trim_figures(delays).items():
+            samp_delays, widths, extra = found
+            for name, value in samp_trim_figures(samp_delays).items():
                 show(name, value)
-            measured["samp_delay_ps"] = list(delays)
+            measured["samp_delay_ps"] = list(samp_delays)
             measured["pulse_width_ps"] = widths
             measured.update(extra)
     if got("beta"):
@@ -651,10 +664,10 @@ def measure_corner(results, extremes, corner_table, folder, netlist_text, vdd, t
             measured["beta"] = betas
     offsets = {}
     for n in RATIOS:
-        if got(f"offset_n{n}") and delays is not None:
+        if got(f"offset_n{n}") and samp_delays is not None:
             def offset(n=n):
                 code = figure(results[f"offset_n{n}"].figures, "offset_code", f"offset_n{n}")
-                return float(np.interp(code, np.arange(32), delays) - delays[16])
+                return float(np.interp(code, np.arange(32), samp_delays) - samp_delays[16])
 
             offsets[n] = attempt(f"offset_n{n}", offset)
             if offsets[n] is not None:
@@ -718,7 +731,9 @@ def measure_corner(results, extremes, corner_table, folder, netlist_text, vdd, t
         netlist_text, (ROOT / "spice" / "realock_top.spice").read_text(), "realock_top",
         cell_sizes(KIT_LEF.read_text()), skip=("logic",)))
     if area is not None:
-        show("active_area_um2", area)
+        total, shares = area
+        print("# area by block (um2): " + ", ".join(f"{cell} {value:.0f}" for cell, value in shares.items()))
+        show("active_area_um2", total)
 
     # CPU
     for name, result in results.items():

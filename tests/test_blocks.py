@@ -303,13 +303,14 @@ LEAF = (2.16 + 4 * 0.5 + 2.32 + 0.69 * 10) * blocks.DEVICE_LAYOUT_FACTOR + 50 * 
 
 
 def test_area_known_answer():
-    area = blocks.active_area(NETLIST, "", "pair", CELLS, skip=("logic",))
+    area, shares = blocks.active_area(NETLIST, "", "pair", CELLS, skip=("logic",))
     assert area == pytest.approx(2 * LEAF + 3.75 * blocks.CELL_LAYOUT_FACTOR)
+    assert shares == pytest.approx({"leaf": 2 * LEAF})
 
 
 def test_area_counts_kit_multiplier():
     text = NETLIST.replace("w=10 l=5", "w=10 l=5 m=3")
-    area = blocks.active_area(text, "", "leaf", CELLS)
+    area, _ = blocks.active_area(text, "", "leaf", CELLS)
     assert area == pytest.approx(LEAF + 100 * blocks.CAPACITOR_LAYOUT_FACTOR)
 
 
