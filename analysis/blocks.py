@@ -373,7 +373,8 @@ def loop_gain_spread(icp, kvco):
 RING_TUNE = BENCHES / "ring_tune.spice"
 RING_START = BENCHES / "ring_start.spice"
 PUMP = BENCHES / "cp_pump.spice"
-SAMP = BENCHES / "pulsegen_trim.spice"
+BIAS = BENCHES / "bias_tb.spice"
+SAMP = BENCHES / "pulsegen_tb.spice"
 BETA = BENCHES / "inj_beta.spice"
 OFFSET = BENCHES / "track_offset.spice"
 DIVIDER = BENCHES / "divider_tb.spice"
@@ -462,12 +463,14 @@ def pump_from(result):
 
 
 def samp_from(result):
+    """samp delay from refclk for each samp_trim code, pulse width for each width code, and the
+    pulse centre and tgate width, both averaged over the width codes."""
     figures = result.figures
     delays = np.array([figure(figures, f"samp_delay_ps_{code}", result.name) for code in range(32)])
     widths = [figure(figures, f"pulse_width_ps_{code}", result.name) for code in range(8)]
-    extra = {name: figures[name] for name in ("pulse_delay_ps", "tgate_delay_ps", "tgate_width_ps")
-             if name in figures}
-    return delays, widths, extra
+    centre = np.mean([figure(figures, f"centre_after_samp_ps_{code}", result.name) for code in range(8)])
+    gate = np.mean([figure(figures, f"tgate_ps_{code}", result.name) for code in range(8)])
+    return delays, widths, {"pulse_delay_ps": float(delays[16] + centre), "tgate_width_ps": float(gate)}
 
 
 def samp_trim_figures(delays):
@@ -479,16 +482,262 @@ def samp_trim_figures(delays):
 
 # RUN
 
-def conditions_from_environment():
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    return corner, folder, header_text, netlist_text, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-
-
 def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def table_name(supply, temp):
+    return f"ring_{'cold' if temp == COLD else 'hot'}_{supply:.2f}".replace(".", "v")
+
+
+class Corner:
+    """One corner's deck runs and the figures drawn from them."""
+
+    def __init__(self, folder, header_text, netlist_text, vdd, temp):
+        self.folder = Path(folder)
+        self.netlist_text = netlist_text
+        self.vdd = vdd
+        self.temp = temp
+        self.bench = Bench(folder, header_text, netlist_text)
+        self.failures = self.bench.failures
+        self.results = {}
+        self.measured = {}
+        self.table = None
+        self.pump = None
+        self.filter = None
+        self.kvco = {}
+        self.icp = {}
+
+    def attempt(self, section, action):
+        try:
+            return action()
+        except (ValueError, KeyError, ZeroDivisionError, model.ModelError) as error:
+            self.failures.append(f"{section}: {error}")
+            return None
+
+    def got(self, name):
+        return self.results.get(name) is not None
+
+    def figures(self, run, *names):
+        return [figure(self.results[run].figures, name, run) for name in names]
+
+    # DECKS
+
+    def extreme(self, supply, temp):
+        """The run that holds the tuning table at a supply and temperature extreme."""
+        if abs(supply - self.vdd) < 1e-6 and abs(temp - self.temp) < 1e-6:
+            return "ring_corner"
+        return table_name(supply, temp)
+
+    def run_decks(self):
+        # The corner's own table goes first, because the divider's sweep is set from it.
+        bench = self.bench
+        bench.submit("ring_corner", Job(RING_TUNE, {"points": 3, "balance": 1}))
+        for supply in SUPPLIES:
+            for temp in (COLD, HOT):
+                if self.extreme(supply, temp) != "ring_corner":
+                    bench.submit(table_name(supply, temp), Job(RING_TUNE, {"points": 3, "balance": 0}, temp, supply))
+        bench.submit("pump", Job(PUMP))
+        bench.submit("filter", Job(FILTER))
+        bench.submit("timing", Job(DELAYS))
+        bench.submit("start", Job(RING_START))
+        bench.submit("bias", Job(BIAS))
+        bench.submit("samp", Job(SAMP))
+        bench.submit("beta", Job(BETA))
+        for n in RATIOS:
+            bench.submit(f"offset_n{n}", Job(OFFSET, {"n": n}))
+
+        self.results["ring_corner"] = bench.result("ring_corner")
+        if self.got("ring_corner"):
+            self.table = self.attempt("ring_corner", lambda: tuning_from(self.results["ring_corner"]))
+        if self.table is not None:
+            start = frequency_range(self.table)[1]
+            stop = 1.5 * start
+            # About 3 % of frequency per divided period at N = 8
+            sweep = 8 * np.log(stop / start) ** 2 / 0.03 / (stop - start)
+            bench.submit("divider", Job(DIVIDER, {"f_start": f"{start:.6g}", "f_stop": f"{stop:.6g}",
+                                                  "sweep": f"{sweep:.6g}", "tmax": f"{1 / (20 * stop):.4g}"}))
+        self.results.update({name: bench.result(name) for name in list(bench.futures)})
+        bench.close()
+
+    # FIGURES
+
+    def tuning_range(self):
+        if self.got("pump"):
+            self.pump = self.attempt("pump", lambda: pump_from(self.results["pump"]))
+        if self.table is None:
+            return
+        low, high = frequency_range(self.table)
+        show("f_low_mhz", low / 1e6)
+        show("f_high_mhz", high / 1e6)
+        self.measured["vmid_v"] = self.table.vmid
+        self.measured["tune_v"] = list(self.table.vctrl)
+        self.measured["tune_f_mhz"] = [list(row / 1e6) for row in self.table.freq]
+        if self.pump is None:
+            return
+        window = mismatch_window(self.pump["vctrl"], self.pump["mismatch"], self.table.vmid)
+        print(f"# pump mismatch within {MISMATCH_BUDGET_PCT:g} % from {window[0]:.3f} to {window[1]:.3f} V")
+        overlaps = band_overlaps(self.table, *window)
+        for b, overlap in enumerate(overlaps):
+            print(f"# bands {b} and {b + 1} overlap by {overlap:.2f} %")
+        show("band_overlap_pct", min(overlaps))
+        self.measured["cp_vmin_v"], self.measured["cp_vmax_v"] = window
+
+    def divider(self):
+        if not self.got("divider") or self.table is None:
+            return
+        data = rawfile.read(self.results["divider"].folder / "divider.raw")
+        level = self.vdd / 2
+        limits = {}
+        for n in RATIOS:
+            limits[n], where = divider_limit(data["time"], data["v(phase)"], data[f"v(div{n})"], level, n)
+            if where != "miscount":
+                print(f"# N = {n}: no miscount inside the sweep, the limit lies "
+                      f"{'below' if where == 'start' else 'above'} it")
+            show(f"divider_fmax_mhz_n{n}", limits[n] / 1e6)
+        fastest = frequency_range(self.table)[1]
+        show("divider_fmax_mhz", min(limits.values()) / 1e6)
+        show("divider_fastest_band_mhz", fastest / 1e6)
+        show("divider_ratio", min(limits.values()) / fastest)
+        delay = divider_delay(data["time"], data["v(xn8.clk)"], data["v(div8)"], level)
+        self.measured["div_delay_ps"] = delay * 1e12
+
+    def filter_values(self):
+        if self.got("filter"):
+            values = self.figures("filter", "r_kohm", "c1_pf", "c2_pf")
+            self.filter = dict(zip(("r_kohm", "c1_pf", "c2_pf"), values))
+            self.measured.update(self.filter)
+
+    def delays(self):
+        if self.got("timing"):
+            names = ("refbuf_delay_ps", "pfd_reset_ps", "outbuf_delay_ps")
+            self.measured.update(zip(names, self.figures("timing", *names)))
+
+    def bias(self):
+        if self.got("bias"):
+            self.measured["bias_start_us"] = max(self.figures("bias", "start_us_ramp_1u", "start_us_ramp_10n"))
+
+    def ring_start(self):
+        if self.got("start"):
+            show("ring_starts", self.figures("start", "start")[0])
+
+    def loop_gain(self):
+        if not self.got("ring_corner") or self.pump is None:
+            return
+        pump = self.pump
+        for n in RATIOS:
+            band, balance, kvco = self.figures("ring_corner", f"band_n{n}", f"balance_v_n{n}",
+                                               f"kvco_mhz_per_v_n{n}")
+            self.kvco[n] = kvco * 1e6
+            self.icp[n] = float(np.interp(balance, pump["vctrl"], (pump["up"] + pump["dn"]) / 2))
+            print(f"# N = {n}: balance {balance:.4f} V")
+            show(f"band_n{n}", band)
+            show(f"kvco_mhz_per_v_n{n}", kvco)
+            show(f"icp_ua_n{n}", self.icp[n] * 1e6)
+        products, spread = loop_gain_spread(self.icp, self.kvco)
+        for n in RATIOS:
+            show(f"loop_gain_n{n}", products[n])
+        show("loop_gain_spread", spread)
+
+        at = {key: float(np.interp(self.table.vmid, pump["vctrl"], pump[key])) for key in pump}
+        self.measured["icp_up_ua"] = at["up"] * 1e6
+        self.measured["icp_dn_ua"] = at["dn"] * 1e6
+        self.measured["itrk_up_ua"] = at["track_up"] / at["gate"] * 1e6
+        self.measured["itrk_dn_ua"] = at["track_dn"] / at["gate"] * 1e6
+
+    def samplers(self):
+        if not self.got("samp"):
+            return
+        delays, widths, extra = samp_from(self.results["samp"])
+        for name, value in samp_trim_figures(delays).items():
+            show(name, value)
+        self.measured["samp_delay_ps"] = list(delays)
+        self.measured["pulse_width_ps"] = widths
+        self.measured.update(extra)
+        offsets = {}
+        for n in RATIOS:
+            if self.got(f"offset_n{n}"):
+                code = self.figures(f"offset_n{n}", "offset_code")[0]
+                offsets[n] = float(np.interp(code, np.arange(32), delays) - delays[16])
+                show(f"samp_offset_code_n{n}", code)
+                show(f"samp_offset_ps_n{n}", offsets[n])
+                self.measured[f"bb_offset_n{n}_ps"] = offsets[n]
+        if len(offsets) == len(RATIOS):
+            show("samp_offset_spread_ps", max(offsets.values()) - min(offsets.values()))
+
+    def injection(self):
+        if self.got("beta"):
+            betas = self.figures("beta", *(f"beta_{code}" for code in range(8)))
+            for code, beta in enumerate(betas):
+                show(f"beta_{code}", beta)
+            self.measured["beta"] = betas
+
+    def drift_and_margins(self):
+        drifts = {}
+        for supply in SUPPLIES:
+            names = [self.extreme(supply, temp) for temp in (COLD, HOT)]
+            if not all(self.got(name) for name in names):
+                self.failures.append(f"drift at {supply:g} V: a temperature table is missing")
+                continue
+            cold, hot = (tuning_from(self.results[name]) for name in names)
+            tag = f"{supply:.2f}".replace(".", "v")
+            margins = []
+            drifts[supply] = []
+            for b in range(BANDS):
+                change, margin = band_margin(cold, hot, b)
+                drifts[supply].append(change)
+                margins.append(margin)
+                show(f"drift_pct_b{b}_{tag}", 100 * change)
+                show(f"side_margin_pct_b{b}_{tag}", 100 * margin)
+            show(f"side_margin_min_pct_{tag}", 100 * min(margins))
+            for n in RATIOS:
+                for label, select, other in (("cold_to_hot", cold, hot), ("hot_to_cold", hot, cold)):
+                    _, vctrl, ok = holds_target(select, other, n * FREF)
+                    show(f"hold_{label}_n{n}_{tag}", int(ok))
+                    show(f"hold_vctrl_{label}_n{n}_{tag}", vctrl)
+        if len(drifts) == len(SUPPLIES):
+            # The model's drift at the corner's own supply is the mean of the two supply extremes.
+            self.measured["drift_ppm_c"] = [1e6 * (drifts[SUPPLIES[0]][b] + drifts[SUPPLIES[1]][b]) / 2
+                                            / (HOT - COLD) for b in range(BANDS)]
+
+    def linear_loop(self):
+        if self.filter is None or len(self.kvco) != len(RATIOS):
+            return
+        r = self.filter["r_kohm"] * 1e3
+        c1 = self.filter["c1_pf"] * 1e-12
+        c2 = self.filter["c2_pf"] * 1e-12
+        for n in RATIOS:
+            bandwidth, margin = pll_linear.loop_figures(self.icp[n], self.kvco[n], n, r, c1, c2)
+            print(f"# linear loop, N = {n}")
+            show("pll_bw_mhz", bandwidth / 1e6)
+            show("pll_pm_deg", margin)
+
+    def area(self):
+        total, shares = active_area(self.netlist_text, (ROOT / "spice" / "realock_top.spice").read_text(),
+                                    "realock_top", cell_sizes(KIT_LEF.read_text()), skip=("logic",))
+        print("# area by block (um2): " + ", ".join(f"{cell} {value:.0f}" for cell, value in shares.items()))
+        show("active_area_um2", total)
+
+    def cpu(self):
+        for name, result in self.results.items():
+            if result is not None:
+                show(f"cpu_{name}_s", result.cpu_s)
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        show("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+
+    def measure(self):
+        sections = [("range", self.tuning_range), ("divider", self.divider), ("filter", self.filter_values),
+                    ("delays", self.delays), ("bias", self.bias), ("ring start", self.ring_start),
+                    ("loop gain", self.loop_gain), ("samplers", self.samplers), ("injection", self.injection),
+                    ("drift", self.drift_and_margins), ("linear loop", self.linear_loop),
+                    ("model", lambda: cold_starts(self.measured, self.temp, self.folder)),
+                    ("area", self.area), ("cpu", self.cpu)]
+        for section, action in sections:
+            self.attempt(section, action)
+        for failure in self.failures:
+            print(f"# failed: {failure}", file=sys.stderr)
+        return 1 if self.failures else 0
 
 
 def main(argv=None):
@@ -498,7 +747,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if "SIGNOFF_DIR" in os.environ:
-        corner, folder, header_text, netlist_text, vdd, temp = conditions_from_environment()
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     else:
         corner = args.corner
         folder = args.folder or ROOT / "build" / "blocks" / corner
@@ -508,222 +761,12 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     print(f"# blocks at {corner}: {vdd:g} V, {temp:g} C, schematic")
 
-    bench = Bench(folder, header_text, netlist_text)
-    failures = bench.failures
-
-    def attempt(section, action):
-        try:
-            return action()
-        except (ValueError, KeyError, ZeroDivisionError, model.ModelError) as error:
-            failures.append(f"{section}: {error}")
-            return None
-
-    # DECKS
-    # The corner's own table goes first, because the divider's sweep is set from it.
-    bench.submit("ring_corner", Job(RING_TUNE, {"points": 3, "balance": 1}))
-    extremes = {}
-    for supply in SUPPLIES:
-        for extreme in (COLD, HOT):
-            name = f"ring_{'cold' if extreme == COLD else 'hot'}_{supply:.2f}".replace(".", "v")
-            if abs(supply - vdd) < 1e-6 and abs(extreme - temp) < 1e-6:
-                extremes[supply, extreme] = "ring_corner"
-            else:
-                extremes[supply, extreme] = name
-                bench.submit(name, Job(RING_TUNE, {"points": 3, "balance": 0}, extreme, supply))
-    bench.submit("pump", Job(PUMP))
-    bench.submit("filter", Job(FILTER))
-    bench.submit("timing", Job(DELAYS))
-    bench.submit("start", Job(RING_START))
-    bench.submit("samp", Job(SAMP))
-    bench.submit("beta", Job(BETA))
-    for n in RATIOS:
-        bench.submit(f"offset_n{n}", Job(OFFSET, {"n": n}))
-
-    ring = bench.result("ring_corner")
-    corner_table = attempt("ring_corner", lambda: tuning_from(ring)) if ring else None
-    if corner_table is not None:
-        f_fast = frequency_range(corner_table)[1]
-        start, stop = f_fast, 1.5 * f_fast
-        # About 3 % of frequency per divided period at N = 8
-        sweep = 8 * np.log(stop / start) ** 2 / 0.03 / (stop - start)
-        bench.submit("divider", Job(DIVIDER, {"f_start": f"{start:.6g}", "f_stop": f"{stop:.6g}",
-                                              "sweep": f"{sweep:.6g}", "tmax": f"{1 / (30 * stop):.4g}"}))
-    results = {name: bench.result(name) for name in list(bench.futures)}
-    bench.close()
-    return measure_corner(results, extremes, corner_table, folder, netlist_text, vdd, temp, failures, attempt)
+    run = Corner(folder, header_text, netlist_text, vdd, temp)
+    run.run_decks()
+    return run.measure()
 
 
-def measure_corner(results, extremes, corner_table, folder, netlist_text, vdd, temp, failures, attempt):
-    def got(name):
-        return results.get(name) is not None
-
-    measured = {}
-
-    # RANGE AND OVERLAP
-    pump = attempt("pump", lambda: pump_from(results["pump"])) if got("pump") else None
-    window = None
-    if corner_table is not None:
-        low, high = frequency_range(corner_table)
-        show("f_low_mhz", low / 1e6)
-        show("f_high_mhz", high / 1e6)
-        measured["vmid_v"] = corner_table.vmid
-        measured["tune_v"] = list(corner_table.vctrl)
-        measured["tune_f_mhz"] = [list(row / 1e6) for row in corner_table.freq]
-    if pump is not None and corner_table is not None:
-        window = mismatch_window(pump["vctrl"], pump["mismatch"], corner_table.vmid)
-        print(f"# pump mismatch within {MISMATCH_BUDGET_PCT:g} % from {window[0]:.3f} to {window[1]:.3f} V")
-        overlaps = band_overlaps(corner_table, *window)
-        for b, overlap in enumerate(overlaps):
-            print(f"# bands {b} and {b + 1} overlap by {overlap:.2f} %")
-        show("band_overlap_pct", min(overlaps))
-        measured["cp_vmin_v"], measured["cp_vmax_v"] = window
-
-    # DIVIDER
-    if got("divider") and corner_table is not None:
-        def divider():
-            data = rawfile.read(results["divider"].folder / "divider.raw")
-            level = vdd / 2
-            limits = {}
-            for n in RATIOS:
-                limits[n], where = divider_limit(data["time"], data["v(phase)"], data[f"v(div{n})"], level, n)
-                if where != "miscount":
-                    print(f"# N = {n}: no miscount inside the sweep, the limit lies "
-                          f"{'below' if where == 'start' else 'above'} it")
-            delay = divider_delay(data["time"], data["v(xn8.clk)"], data["v(div8)"], level)
-            return limits, delay
-
-        found = attempt("divider", divider)
-        if found:
-            limits, delay = found
-            fastest = frequency_range(corner_table)[1]
-            for n in RATIOS:
-                show(f"divider_fmax_mhz_n{n}", limits[n] / 1e6)
-            show("divider_fmax_mhz", min(limits.values()) / 1e6)
-            show("divider_fastest_band_mhz", fastest / 1e6)
-            show("divider_ratio", min(limits.values()) / fastest)
-            measured["div_delay_ps"] = delay * 1e12
-
-    # LOOP GAIN
-    ring = results.get("ring_corner")
-    filter_values = None
-    if got("filter"):
-        filter_values = attempt("filter", lambda: {name: figure(results["filter"].figures, name, "filter")
-                                                   for name in ("r_kohm", "c1_pf", "c2_pf")})
-    if filter_values:
-        measured.update(filter_values)
-    if got("timing"):
-        timing = attempt("timing", lambda: {name: figure(results["timing"].figures, name, "timing")
-                                            for name in ("refbuf_delay_ps", "pfd_reset_ps", "outbuf_delay_ps")})
-        if timing:
-            measured.update(timing)
-    kvco, icp = {}, {}
-    if ring is not None and pump is not None:
-        def gains():
-            for n in RATIOS:
-                balance = figure(ring.figures, f"balance_v_n{n}", ring.name)
-                kvco[n] = figure(ring.figures, f"kvco_mhz_per_v_n{n}", ring.name) * 1e6
-                icp[n] = float(np.interp(balance, pump["vctrl"], (pump["up"] + pump["dn"]) / 2))
-                print(f"# N = {n}: band {figure(ring.figures, f'band_n{n}', ring.name):g}, "
-                      f"balance {balance:.4f} V")
-                show(f"kvco_mhz_per_v_n{n}", kvco[n] / 1e6)
-                show(f"icp_ua_n{n}", icp[n] * 1e6)
-            products, spread = loop_gain_spread(icp, kvco)
-            for n in RATIOS:
-                show(f"loop_gain_n{n}", products[n])
-            show("loop_gain_spread", spread)
-
-        attempt("loop gain", gains)
-    if pump is not None and corner_table is not None:
-        def pump_parameters():
-            vmid = corner_table.vmid
-            at = {key: float(np.interp(vmid, pump["vctrl"], pump[key])) for key in pump}
-            measured["icp_up_ua"] = at["up"] * 1e6
-            measured["icp_dn_ua"] = at["dn"] * 1e6
-            measured["itrk_up_ua"] = at["track_up"] / at["gate"] * 1e6
-            measured["itrk_dn_ua"] = at["track_dn"] / at["gate"] * 1e6
-
-        attempt("pump", pump_parameters)
-
-    # SAMPLERS AND INJECTION
-    samp_delays = None
-    if got("samp"):
-        found = attempt("samp", lambda: samp_from(results["samp"]))
-        if found:
-            samp_delays, widths, extra = found
-            for name, value in samp_trim_figures(samp_delays).items():
-                show(name, value)
-            measured["samp_delay_ps"] = list(samp_delays)
-            measured["pulse_width_ps"] = widths
-            measured.update(extra)
-    if got("beta"):
-        betas = attempt("beta", lambda: [figure(results["beta"].figures, f"beta_{code}", "beta")
-                                         for code in range(8)])
-        if betas:
-            for code, beta in enumerate(betas):
-                show(f"beta_{code}", beta)
-            measured["beta"] = betas
-    offsets = {}
-    for n in RATIOS:
-        if got(f"offset_n{n}") and samp_delays is not None:
-            def offset(n=n):
-                code = figure(results[f"offset_n{n}"].figures, "offset_code", f"offset_n{n}")
-                return float(np.interp(code, np.arange(32), samp_delays) - samp_delays[16])
-
-            offsets[n] = attempt(f"offset_n{n}", offset)
-            if offsets[n] is not None:
-                show(f"samp_offset_ps_n{n}", offsets[n])
-                measured[f"bb_offset_n{n}_ps"] = offsets[n]
-    if len([v for v in offsets.values() if v is not None]) == len(RATIOS):
-        show("samp_offset_spread_ps", max(offsets.values()) - min(offsets.values()))
-
-    # DRIFT AND MARGINS
-    tables = {}
-    for key, name in extremes.items():
-        if got(name):
-            tables[key] = attempt(name, lambda name=name: tuning_from(results[name]))
-    drifts = {supply: [] for supply in SUPPLIES}
-    for supply in SUPPLIES:
-        cold, hot = tables.get((supply, COLD)), tables.get((supply, HOT))
-        if cold is None or hot is None:
-            failures.append(f"drift at {supply:g} V: a temperature table is missing")
-            continue
-        tag = f"{supply:.2f}".replace(".", "v")
-        margins = []
-        for b in range(BANDS):
-            change, margin = band_margin(cold, hot, b)
-            drifts[supply].append(change)
-            margins.append(margin)
-            show(f"drift_pct_b{b}_{tag}", 100 * change)
-            show(f"side_margin_pct_b{b}_{tag}", 100 * margin)
-        show(f"side_margin_min_pct_{tag}", 100 * min(margins))
-        for n in RATIOS:
-            for label, select, other in (("cold_to_hot", cold, hot), ("hot_to_cold", hot, cold)):
-                band, vctrl, ok = holds_target(select, other, n * FREF)
-                show(f"hold_{label}_n{n}_{tag}", int(ok))
-                show(f"hold_vctrl_{label}_n{n}_{tag}", vctrl)
-    if all(drifts.values()):
-        # The model's drift at the corner's supply is the mean of the two supply extremes.
-        measured["drift_ppm_c"] = [1e6 * (drifts[SUPPLIES[0]][b] + drifts[SUPPLIES[1]][b]) / 2 / (HOT - COLD)
-                                   for b in range(BANDS)]
-
-    # RING START
-    if got("start"):
-        started = attempt("start", lambda: figure(results["start"].figures, "ring_starts", "start"))
-        if started is not None:
-            show("ring_starts", started)
-
-    # LINEAR LOOP
-    if filter_values and len(kvco) == len(RATIOS) and len(icp) == len(RATIOS):
-        for n in RATIOS:
-            figures = attempt(f"linear loop N = {n}", lambda n=n: pll_linear.loop_figures(
-                icp[n], kvco[n], n, filter_values["r_kohm"] * 1e3, filter_values["c1_pf"] * 1e-12,
-                filter_values["c2_pf"] * 1e-12))
-            if figures:
-                print(f"# linear loop, N = {n}")
-                show("pll_bw_mhz", figures[0] / 1e6)
-                show("pll_pm_deg", figures[1])
-
-    # MODEL
+# MODEL
     attempt("model", lambda: cold_starts(measured, temp, folder))
 
     # AREA
