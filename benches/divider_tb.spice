@@ -1,4 +1,4 @@
-divider counts at N = 6, 7, 8 under a rising input frequency, loaded by the PFD
+divider counts at N = 6, 7, 8 under a rising input frequency, and its delay into the PFD
 .include header.spice
 .include cells.spice
 
@@ -23,7 +23,6 @@ Rsource source drive_in 200
 Xsquare drive_in 0 0 vdd vdd drive_b sky130_fd_sc_hd__inv_1
 Xdrive drive_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 Xdivider vdd 0 clk nsel0 nsel1 div divider
-Xpfd vdd 0 0 div 0 up upb dn dnb pfd
 Cw_div div 0 11f $ top route and logic input
 .ends divider_slice
 
@@ -32,6 +31,10 @@ Rhigh high vdd 1k
 Xn6 vdd drive_in low low div6 divider_slice
 Xn7 vdd drive_in high low div7 divider_slice
 Xn8 vdd drive_in low high div8 divider_slice
+
+* The PFD loads only the N = 8 slice, whose delay is measured. div lies outside the counting
+* loop, so its load does not move the other slices' limits.
+Xpfd vdd 0 0 div8 0 up upb dn dnb pfd
 
 .tran {tmax} {sweep} 0 {tmax}
 .options method=trap
