@@ -808,6 +808,16 @@ def model_parameters(measured, temp):
     return values, stand_ins
 
 
+def lasting_lock(figures):
+    """Lock time of a cold start in us, or None when it never locked or lost its lock.
+
+    The case counts every failed assertion together as one failed check; an assertion alone
+    does not void the lock.
+    """
+    own = figures["failures"] - (figures.get("assertions", 0) > 0)
+    return figures["lock_time_us"] if "lock_time_us" in figures and own == 0 else None
+
+
 def cold_starts(measured, temp, folder):
     values, stand_ins = model_parameters(measured, temp)
     note = ("Written by python3 -m analysis.blocks from the block decks of this run.\n"
@@ -817,12 +827,14 @@ def cold_starts(measured, temp, folder):
     compiled = model.build(folder / "model")
     for n in RATIOS:
         figures = model.run_case(compiled, path, folder / "model" / f"cold_start_n{n}", "cold_start", {"n": n})
-        print(f"# model cold start, N = {n}")
-        if "lock_time_us" in figures and figures["failures"] == 0:
-            show("lock_time_us", figures["lock_time_us"])
+        print(f"# model cold start, N = {n}: {figures['failures']:g} of {figures['checks']:g} checks failed")
+        show(f"model_assertions_n{n}", figures.get("assertions", 0))
+        locked = lasting_lock(figures)
+        if locked is not None:
+            show("lock_time_us", locked)
         else:
-            # A cold start without a lasting lock prints a time that fails the row.
-            print(f"# no lasting injection lock: {figures['failures']:g} of {figures['checks']:g} checks failed")
+            # A cold start that never locks, or loses its lock, prints a time that fails the row.
+            print("# no lasting injection lock")
             show("lock_time_us", 1000)
 
 

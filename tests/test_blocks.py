@@ -374,3 +374,14 @@ def test_samp_trim_figures():
     assert figures["samp_monotonic"] == 1
     delays[20] = delays[19] - 0.5
     assert blocks.samp_trim_figures(delays)["samp_monotonic"] == 0
+
+
+@pytest.mark.parametrize("figures,expected", [
+    ({"checks": 4, "failures": 0, "assertions": 0, "lock_time_us": 15.6}, 15.6),
+    ({"checks": 4, "failures": 1, "assertions": 2, "lock_time_us": 28.2}, 28.2),
+    ({"checks": 4, "failures": 1, "assertions": 0, "lock_time_us": 15.6}, None),
+    ({"checks": 4, "failures": 2, "assertions": 1, "lock_time_us": 15.6}, None),
+    ({"checks": 4, "failures": 2, "assertions": 0}, None),
+])
+def test_lasting_lock(figures, expected):
+    assert blocks.lasting_lock(figures) == expected
