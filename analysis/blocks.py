@@ -537,7 +537,7 @@ class Corner:
             for temp in (COLD, HOT):
                 if self.extreme(supply, temp) != "ring_corner":
                     bench.submit(table_name(supply, temp), Job(RING_TUNE, {"points": 3, "balance": 0}, temp, supply))
-        bench.submit("pump", Job(PUMP))
+        bench.submit("pump", Job(PUMP, {"points": 3}))
         bench.submit("filter", Job(FILTER))
         bench.submit("timing", Job(DELAYS))
         bench.submit("start", Job(RING_START))
