@@ -380,6 +380,8 @@ OFFSET = BENCHES / "track_offset.spice"
 DIVIDER = BENCHES / "divider_tb.spice"
 FILTER = BENCHES / "blocks_lpf.spice"
 DELAYS = BENCHES / "blocks_delays.spice"
+LEAKAGE = BENCHES / "cp_leak.spice"
+LEAK_VCTRL = (0.45, 0.85, 1.25)  # V, the leakage deck's points
 
 
 @dataclass
@@ -540,6 +542,8 @@ class Corner:
         bench.submit("pump", Job(PUMP, {"points": 3}))
         bench.submit("filter", Job(FILTER))
         bench.submit("timing", Job(DELAYS))
+        # At lowcur, as through calibration and tracking, where nothing else drives the filter
+        bench.submit("leakage", Job(LEAKAGE, {"lowc": 1}))
         bench.submit("start", Job(RING_START))
         bench.submit("bias", Job(BIAS))
         bench.submit("samp", Job(SAMP))
@@ -639,11 +643,18 @@ class Corner:
             show(f"loop_gain_n{n}", products[n])
         show("loop_gain_spread", spread)
 
-        at = {key: float(np.interp(self.table.vmid, pump["vctrl"], pump[key])) for key in pump}
-        self.measured["icp_up_ua"] = at["up"] * 1e6
-        self.measured["icp_dn_ua"] = at["dn"] * 1e6
-        self.measured["itrk_up_ua"] = at["track_up"] / at["gate"] * 1e6
-        self.measured["itrk_dn_ua"] = at["track_dn"] / at["gate"] * 1e6
+    def pump_law(self):
+        if self.pump is None:
+            return
+        pump = self.pump
+        for side in ("up", "dn"):
+            self.measured[f"icp_{side}_ua_per_v"] = model.per_volt(dict(zip(pump["vctrl"], pump[side] * 1e6)))
+            tracking = pump[f"track_{side}"] / pump["gate"] * 1e6
+            self.measured[f"itrk_{side}_ua_per_v"] = model.per_volt(dict(zip(pump["vctrl"], tracking)))
+        if self.got("leakage") and self.table is not None:
+            leaks = self.figures("leakage", "leak_na_0", "leak_na_1", "leak_na_2")
+            # The deck prints the current that vc1's source supplies, which is the leakage out of vc1.
+            self.measured["leak_vc1_na"] = -float(np.interp(self.table.vmid, LEAK_VCTRL, leaks))
 
     def samplers(self):
         if not self.got("samp"):
@@ -729,7 +740,7 @@ class Corner:
     def measure(self):
         sections = [("range", self.tuning_range), ("divider", self.divider), ("filter", self.filter_values),
                     ("delays", self.delays), ("bias", self.bias), ("ring start", self.ring_start),
-                    ("loop gain", self.loop_gain), ("samplers", self.samplers), ("injection", self.injection),
+                    ("loop gain", self.loop_gain), ("pump law", self.pump_law), ("samplers", self.samplers), ("injection", self.injection),
                     ("drift", self.drift_and_margins), ("linear loop", self.linear_loop),
                     ("model", lambda: cold_starts(self.measured, self.temp, self.folder)),
                     ("area", self.area), ("cpu", self.cpu)]
@@ -794,7 +805,7 @@ def main(argv=None):
 # MODEL
 
 def model_parameters(measured, temp):
-    """The model's parameter set: measured values, the plan's first-cut figures for the rest."""
+    """The model's parameter set: measured values, its nominal values for the rest."""
     values = model.nominal_parameters()
     unknown = set(measured) - set(values)
     if unknown:
@@ -821,7 +832,7 @@ def lasting_lock(figures):
 def cold_starts(measured, temp, folder):
     values, stand_ins = model_parameters(measured, temp)
     note = ("Written by python3 -m analysis.blocks from the block decks of this run.\n"
-            f"Not measured, first-cut figures of the plan: {', '.join(stand_ins) or 'none'}.")
+            f"Not measured here, the model's nominal values stand in: {', '.join(stand_ins) or 'none'}.")
     path = model.write_parameters(folder / "model_parameters.txt", values, note)
     print(f"# model parameters in {path.name}; stand-ins: {', '.join(stand_ins) or 'none'}")
     compiled = model.build(folder / "model")
