@@ -34,7 +34,7 @@ Xring_drive ring_in 0 0 vdd vdd p0 sky130_fd_sc_hd__inv_1
 Xout vdd 0 p0 ph0 outbuf
 Cspine ph0 0 100f
 
-.tran 5p 12n 0 5p
+.tran 5p 14n 0 5p
 .options method=trap
 
 .control
