@@ -532,28 +532,24 @@ class Corner:
         return table_name(supply, temp)
 
     def run_decks(self):
-        # The corner's own table goes first, because the divider's sweep is set from it.
+        # The corner's own table goes first, because the offset runs take their bands from it and
+        # the divider its sweep. The longest runs follow it, so that the three workers end together.
         bench = self.bench
         bench.submit("ring_corner", Job(RING_TUNE, {"points": 3, "balance": 1}))
-        for supply in SUPPLIES:
-            for temp in (COLD, HOT):
-                if self.extreme(supply, temp) != "ring_corner":
-                    bench.submit(table_name(supply, temp), Job(RING_TUNE, {"points": 3, "balance": 0}, temp, supply))
-        bench.submit("pump", Job(PUMP, {"points": 3}))
-        bench.submit("filter", Job(FILTER))
-        bench.submit("timing", Job(DELAYS))
-        # At lowcur, as through calibration and tracking, where nothing else drives the filter
-        bench.submit("leakage", Job(LEAKAGE, {"lowc": 1}))
-        bench.submit("start", Job(RING_START))
-        bench.submit("bias", Job(BIAS))
         bench.submit("samp", Job(SAMP))
-        bench.submit("beta", Job(BETA))
-        for n in RATIOS:
-            bench.submit(f"offset_n{n}", Job(OFFSET, {"n": n}))
+        bench.submit("pump", Job(PUMP, {"points": 3}))
 
         self.results["ring_corner"] = bench.result("ring_corner")
+        bands = {n: -1 for n in RATIOS}
         if self.got("ring_corner"):
             self.table = self.attempt("ring_corner", lambda: tuning_from(self.results["ring_corner"]))
+            for n in RATIOS:
+                band = self.attempt("ring_corner", lambda n=n: self.figures("ring_corner", f"band_n{n}")[0])
+                if band is not None:
+                    bands[n] = int(band)
+        # An offset run looks its band up itself only when the corner's table failed.
+        for n in RATIOS:
+            bench.submit(f"offset_n{n}", Job(OFFSET, {"n": n, "band": bands[n]}))
         if self.table is not None:
             start = frequency_range(self.table)[1]
             stop = 1.5 * start
@@ -561,6 +557,17 @@ class Corner:
             sweep = 8 * np.log(stop / start) ** 2 / 0.03 / (stop - start)
             bench.submit("divider", Job(DIVIDER, {"f_start": f"{start:.6g}", "f_stop": f"{stop:.6g}",
                                                   "sweep": f"{sweep:.6g}", "tmax": f"{1 / (20 * stop):.4g}"}))
+        for supply in SUPPLIES:
+            for temp in (COLD, HOT):
+                if self.extreme(supply, temp) != "ring_corner":
+                    bench.submit(table_name(supply, temp), Job(RING_TUNE, {"points": 3, "balance": 0}, temp, supply))
+        bench.submit("beta", Job(BETA))
+        bench.submit("start", Job(RING_START))
+        bench.submit("filter", Job(FILTER))
+        bench.submit("timing", Job(DELAYS))
+        # At lowcur, as through calibration and tracking, where nothing else drives the filter
+        bench.submit("leakage", Job(LEAKAGE, {"lowc": 1}))
+        bench.submit("bias", Job(BIAS))
         self.results.update({name: bench.result(name) for name in list(bench.futures)})
         bench.close()
 
