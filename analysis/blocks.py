@@ -475,6 +475,34 @@ def samp_from(result):
     return delays, widths, {"pulse_delay_ps": float(delays[16] + centre), "tgate_width_ps": float(gate)}
 
 
+def offset_code(result):
+    """The samp_trim code at which the samplers balance, and whether it lies inside the trim.
+
+    An offset beyond the trim is placed half a code past the end that the search reached.
+    """
+    figures = result.figures
+    if "offset_code" in figures:
+        return figures["offset_code"], True
+    bound = figure(figures, "offset_code_bound", result.name)
+    return (-0.5 if bound < 0 else 31.5), False
+
+
+def samp_shift(delays, code):
+    """samp's shift at a fractional code from its delay at the centre code 16, in ps.
+
+    Codes beyond the ends follow the end step.
+    """
+    delays = np.asarray(delays, dtype=float)
+    codes = np.arange(delays.size)
+    if code < 0:
+        value = delays[0] + code * (delays[1] - delays[0])
+    elif code > codes[-1]:
+        value = delays[-1] + (code - codes[-1]) * (delays[-1] - delays[-2])
+    else:
+        value = np.interp(code, codes, delays)
+    return float(value - delays[16])
+
+
 def samp_trim_figures(delays):
     steps = np.diff(delays)
     return {"samp_step_min_ps": float(steps.min()), "samp_step_max_ps": float(steps.max()),
@@ -675,8 +703,9 @@ class Corner:
         offsets = {}
         for n in RATIOS:
             if self.got(f"offset_n{n}"):
-                code = self.figures(f"offset_n{n}", "offset_code")[0]
-                offsets[n] = float(np.interp(code, np.arange(32), delays) - delays[16])
+                code, inside = offset_code(self.results[f"offset_n{n}"])
+                offsets[n] = samp_shift(delays, code)
+                show(f"samp_offset_in_range_n{n}", int(inside))
                 show(f"samp_offset_code_n{n}", code)
                 show(f"samp_offset_ps_n{n}", offsets[n])
                 self.measured[f"bb_offset_n{n}_ps"] = offsets[n]

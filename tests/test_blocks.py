@@ -385,3 +385,28 @@ def test_samp_trim_figures():
 ])
 def test_lasting_lock(figures, expected):
     assert blocks.lasting_lock(figures) == expected
+
+
+# SAMPLER OFFSET
+
+def test_samp_shift_inside_and_beyond_the_trim():
+    delays = 100 + 3.0 * np.arange(32)
+    delays[:8] -= 0.5 * (8 - np.arange(8))
+    assert blocks.samp_shift(delays, 16) == pytest.approx(0)
+    assert blocks.samp_shift(delays, 12.5) == pytest.approx(-10.5)
+    assert blocks.samp_shift(delays, 31.5) == pytest.approx(46.5)
+    assert blocks.samp_shift(delays, -0.5) == pytest.approx(delays[0] - 1.75 - delays[16])
+
+
+@pytest.mark.parametrize("figures,expected", [
+    ({"offset_code": 12.5}, (12.5, True)),
+    ({"offset_code_bound": -1}, (-0.5, False)),
+    ({"offset_code_bound": 31}, (31.5, False)),
+])
+def test_offset_code(figures, expected):
+    assert blocks.offset_code(blocks.spicerun.Result("offset", None, figures, 1.0)) == expected
+
+
+def test_offset_code_missing_fails():
+    with pytest.raises(ValueError):
+        blocks.offset_code(blocks.spicerun.Result("offset", None, {"band": 3}, 1.0))
