@@ -15,7 +15,7 @@ Vhold hold 0 0.85
 Vpad pad 0 pulse(0 {vdd} 1n {edge} {edge} 4.7n 10n)
 Rpad pad ref_in 100
 Xrefbuf vdd 0 ref_in refclk refbuf
-Cw_refclk refclk 0 16f $ top route, pulse generator and logic clock pins
+Cw_refclk refclk 0 18f $ top route, logic clock pins and the pulse generator's minimum input inverter
 Vdiv_src div_src 0 pulse({vdd} 0 1.25n 50p 50p 4.9n 10n)
 Xdiv_drive div_src 0 0 vdd vdd div sky130_fd_sc_hd__inv_1
 Cw_div div 0 11f $ top route and logic input
