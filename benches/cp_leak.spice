@@ -15,6 +15,7 @@ Vlowcur lowcur 0 {lowc*vdd}
 
 * PUMP, FILTER AND VTOI
 * Any current into vctrl reaches vc1 through the zero resistor, so Vhold reads the net leakage.
+* A negative figure is leakage into vc1.
 Xbias vdd 0 en iref_cp iref_vtoi vmid bias
 Xcp vdd 0 low high low high low low low lowcur iref_cp vctrl vc1 cp
 Xlpf vdd 0 vctrl vc1 vmid low lpf

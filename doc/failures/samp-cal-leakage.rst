@@ -17,7 +17,7 @@ lock, close to the 29.8 nA that it cancels with every step one way.
 
 The calibration, not tracking, therefore sets the leakage that the loop tolerates, at a few nA.
 The pump and filter leakage deck (vc1 held by the bench with the pump idle, in PLL mode and at
-lowcur) read at most 0.056 nA, out of vc1, at ss and at ff at 125 C and 1.71 V, and under 0.004 nA
+lowcur) read at most 0.056 nA, into vc1, at ss and at ff at 125 C and 1.71 V, and under 0.004 nA
 at tt and at ss at -40 C, on the schematic. That is about seventy times below the first leakage
 that moved the calibration, so the logic and pump stay as they are, and the blocks bench gives the
 model the leakage measured at each corner.
