@@ -78,7 +78,7 @@ Cw_tgate tgate 0 6f
 
 .control
 set num_threads=1
-option method=trap reltol=1e-4
+option method=trap reltol=1e-5
 tran 10p 436n 0 50p
 meas tran vsup find v(vdd) at=0.5n
 let half = vsup/2
