@@ -18,48 +18,48 @@ Cother samp vss 9f $ clock input of the second sampler
 .ends samp_driver
 
 * STATIC INPUT, SIGN FLIPS EACH CYCLE
-.subckt static_case vdd vss samp_in out cm=0.9 dv=1m
+.subckt static_case vdd vclk vss samp_in out cm=0.9 dv=1m
 Vp sp vss pwl(0 {cm+dv/2} 9.9n {cm+dv/2} 10n {cm-dv/2} 19.9n {cm-dv/2} 20n {cm+dv/2} 29.9n {cm+dv/2} 30n {cm-dv/2})
 Vn sn vss pwl(0 {cm-dv/2} 9.9n {cm-dv/2} 10n {cm+dv/2} 19.9n {cm+dv/2} 20n {cm-dv/2} 29.9n {cm-dv/2} 30n {cm+dv/2})
 Rp sp inp 2k $ ring node output resistance
 Rn sn inn 2k
 Cp inp vss 40f $ ring node with its band bank
 Cn inn vss 40f
-Xclk vdd vss samp_in samp samp_driver
+Xclk vclk vss samp_in samp samp_driver
 Xdut vdd vss inp inn samp out bbpd
 Cl out vss 8f $ logic input and wire
 .ends static_case
-Xs1 vdd 0 samp_in o1 static_case cm=0.6 dv=2m
-Xs2 vdd 0 samp_in o2 static_case cm=0.6 dv=20m
-Xs3 vdd 0 samp_in o3 static_case cm=0.9 dv=2m
-Xs4 vdd_power 0 samp_in o4 static_case cm=0.9 dv=20m
-Xs5 vdd 0 samp_in o5 static_case cm=1.2 dv=2m
-Xs6 vdd 0 samp_in o6 static_case cm=1.2 dv=20m
+Xs1 vdd vdd 0 samp_in o1 static_case cm=0.6 dv=2m
+Xs2 vdd vdd 0 samp_in o2 static_case cm=0.6 dv=20m
+Xs3 vdd vdd 0 samp_in o3 static_case cm=0.9 dv=2m
+Xs4 vdd_power vdd 0 samp_in o4 static_case cm=0.9 dv=20m
+Xs5 vdd vdd 0 samp_in o5 static_case cm=1.2 dv=2m
+Xs6 vdd vdd 0 samp_in o6 static_case cm=1.2 dv=20m
 
 * RING-LIKE CROSSING
 * Complementary edges of 330 ps (20 to 80%) cross at tc after 5.03 ns, as p3 and n3 do at 800 MHz.
-.subckt crossing_case vdd vss samp_in out tc=40p
+.subckt crossing_case vdd vclk vss samp_in out tc=40p
 Bp sp vss V={vdd}/2*(1 + tanh((time - 5.03n - {tc})/120p))
 Bn sn vss V={vdd}/2*(1 - tanh((time - 5.03n - {tc})/120p))
 Rp sp inp 2k
 Rn sn inn 2k
 Cp inp vss 40f
 Cn inn vss 40f
-Xclk vdd vss samp_in samp samp_driver
+Xclk vclk vss samp_in samp samp_driver
 Xdut vdd vss inp inn samp out bbpd
 Cl out vss 8f
 .ends crossing_case
-Xc1 vdd 0 samp_in x1 crossing_case tc=-30p
-Xc2 vdd 0 samp_in x2 crossing_case tc=-20p
-Xc3 vdd 0 samp_in x3 crossing_case tc=-10p
-Xc4 vdd 0 samp_in x4 crossing_case tc=0p
-Xc5 vdd 0 samp_in x5 crossing_case tc=10p
-Xc6 vdd 0 samp_in x6 crossing_case tc=20p
-Xc7 vdd 0 samp_in x7 crossing_case tc=30p
-Xc8 vdd 0 samp_in x8 crossing_case tc=40p
-Xc9 vdd 0 samp_in x9 crossing_case tc=50p
-Xc10 vdd 0 samp_in x10 crossing_case tc=60p
-Xc11 vdd 0 samp_in x11 crossing_case tc=70p
+Xc1 vdd vdd 0 samp_in x1 crossing_case tc=-30p
+Xc2 vdd vdd 0 samp_in x2 crossing_case tc=-20p
+Xc3 vdd vdd 0 samp_in x3 crossing_case tc=-10p
+Xc4 vdd vdd 0 samp_in x4 crossing_case tc=0p
+Xc5 vdd vdd 0 samp_in x5 crossing_case tc=10p
+Xc6 vdd vdd 0 samp_in x6 crossing_case tc=20p
+Xc7 vdd vdd 0 samp_in x7 crossing_case tc=30p
+Xc8 vdd vdd 0 samp_in x8 crossing_case tc=40p
+Xc9 vdd vdd 0 samp_in x9 crossing_case tc=50p
+Xc10 vdd vdd 0 samp_in x10 crossing_case tc=60p
+Xc11 vdd vdd 0 samp_in x11 crossing_case tc=70p
 
 * KICKBACK ON A RING NODE
 Vkp kps 0 0.901

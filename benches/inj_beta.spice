@@ -2,8 +2,10 @@ inj_beta deck: injection strength beta for every width code at N times the refer
 .include header.spice
 .include cells.spice
 
-* n: divide ratio; band: -1 looks the band up; lockpoint: 0 rising, 1 falling crossing of stage 0
-.param n=8 band=-1 lockpoint=0 lockdelay=250p tfirst=4n vc=0.85 strim=16 inj=0 shift=60p
+* band -1 looks the band up
+* lockpoint 1 locks on the falling crossing of stage 0, 0 on the rising one
+* lockdelay 0 aims the chosen crossing 50 ps plus T_out/8 after the first samp edge
+.param n=8 band=-1 lockpoint=0 lockdelay=0 tfirst=4n vc=0.85 strim=16 inj=0 shift=60p
 .param step=10p tmax=20p
 .include params.spice
 .csparam n_ratio={n}
@@ -23,11 +25,11 @@ Vload vdd_load 0 {vdd}
 Vref vdd_ref 0 {vdd}
 
 * REFERENCE
-* Edges every 10 ns from tfirst, 300 ps edges and 5 ns high. From the first cycle on,
+* Edges every 10 ns from tfirst, 300 ps edges and 5 ns high. From the third cycle on,
 * every third edge comes shift late, so each width code sees one pulse on a phase
 * error and two after it.
 Bcycle cycle 0 V=floor((time - {tfirst} + 2n)/10n)
-Blate late_ps 0 V=(v(cycle) >= 1 && v(cycle) - 3*floor((v(cycle) - 1)/3) == 1) ? {shift/1p} : 0
+Blate late_ps 0 V=(v(cycle) >= 2 && v(cycle) - 3*floor((v(cycle) - 2)/3) == 2) ? {shift/1p} : 0
 Bphase phase_ns 0 V=(time - {tfirst} - 10n*v(cycle) - v(late_ps)*1p)*1e9
 Bpad pad 0 V={vdd}*max(0, min(1, min(v(phase_ns)/0.3, (5.3 - v(phase_ns))/0.3)))
 Rpad pad ref_in 100
@@ -35,11 +37,11 @@ Xrefbuf vdd_ref 0 ref_in refclk refbuf
 Crefclk refclk 0 16f $ pfd and logic clock pins with the top's wire estimate
 
 * STATIC CODES FROM THE LOGIC
-* The width code is 0 in the settling cycle, then steps every three cycles from 0 to 7.
-Bwidth width 0 V={inj} > 0 ? max(floor((v(cycle) - 1)/3), 0) : 0
+* The width code is 0 in the two settling cycles, then steps every three cycles from 0 to 7.
+Bwidth width 0 V={inj} > 0 ? max(floor((v(cycle) - 2)/3), 0) : 0
 .param s0={n == 6 ? 0 : (n == 7 ? 1 : 0)} s1={n == 8 ? 1 : 0}
-* With band below zero the bands step every 4 ns from 1 ns, for the band look-up.
-.func band_now() {band < 0 ? min(floor(max(time - 1n, 0)/4n), 7) : band}
+* With band below zero the bands step every 5 ns from 1 ns, for the band look-up.
+.func band_now() {band < 0 ? min(floor(max(time - 1n, 0)/5n), 7) : band}
 Bband0 band0_s 0 V={vdd}*(band_now() - 2*floor(band_now()/2))
 Bband1 band1_s 0 V={vdd}*(floor(band_now()/2) - 2*floor(band_now()/4))
 Bband2 band2_s 0 V={vdd}*floor(band_now()/4)
@@ -130,13 +132,13 @@ let band = band_start
 if band < 0
   alterparam vc = 0.85
   reset
-  tran $&tstep 36n 0 $&tmax
+  tran $&tstep 43n 0 $&tmax
   let diff = v(p0) - v(n0)
   let best = 0
   let error_best = 1e12
   let k = 0
   while k < 8
-    let t1 = 1n + 4n*k + 1.5n
+    let t1 = 1n + 5n*k + 1.5n
     meas tran ta when diff=0 rise=1 td=$&t1
     meas tran tb when diff=0 rise=2 td=$&t1
     let error_now = abs(1/(tb - ta) - n_ratio*100e6)
@@ -168,7 +170,8 @@ while k < 8
   let tstop = tfirst + 11n + 2*period
   set tfirst_s = "$&tfirst"
   set period_s = "$&period"
-  set lockdelay_s = "$&lock_delay"
+  let aimdelay = lock_delay + (lock_delay eq 0)*(50p + period/8)
+  set lockdelay_s = "$&aimdelay"
   alterparam vc = $&v
   reset
   tran $&tstep $&tstop 0 $&tmax
@@ -216,26 +219,26 @@ let vbalance = vlist[kfound]
 let fbalance = flist[kfound]
 
 * LOCK POINT
-* The reference edges are moved so that the first pulse centre lands on the chosen
-* crossing of stage 0; the count at the balance gave the shift.
+* The reference edges are moved so that the chosen crossing of stage 0 falls near
+* where it will lock, as found in the count at the balance.
 let tfirst = tfirst + slist[kfound]
 alterparam tfirst = $&tfirst
 alterparam vc = $&vbalance
 alterparam inj = 1
 
 * INJECTED RUN
-let cycles = 25
+let cycles = 26
 let tstop = tfirst + cycles*10n + 1n
 set tfirst_s = "$&tfirst"
 set period_s = "$&period"
 reset
 tran $&tstep $&tstop 0 $&tmax
 let diff0 = v(p0) - v(n0)
-let x = vector(25)*0
-let tend = vector(25)*0
-let tcentre = vector(25)*0
+let x = vector(26)*0
+let tend = vector(26)*0
+let tcentre = vector(26)*0
 let j = 0
-while j < 25
+while j < 26
   let t0 = $tfirst_s + j*10n - 1n
   meas tran tup when v(pulse)=0.9 rise=1 td=$&t0
   meas tran tdown when v(pulse)=0.9 fall=1 td=$&t0
@@ -256,7 +259,7 @@ end
 * Two pulses after the late edge give it without knowing the lock point.
 let code = 0
 while code < 8
-  let a = 1 + 3*code
+  let a = 2 + 3*code
   let ua = tend[a+1] - tend[a] - 10n
   let ub = tend[a+2] - tend[a+1] - 10n
   let yb = x[a+1] + ua

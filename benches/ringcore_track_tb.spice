@@ -4,15 +4,18 @@ ringcore_track_tb: tracking error sign against free-running offsets with the cal
 
 * n: divide ratio; band: -1 looks the band up; lockpoint: 0 rising, 1 falling crossing of stage 0
 * strim: calibrated code, or -1 to search it first; signs: 0 skips the sign runs;
-* spur: 1 adds the spur runs, from the offset with index spur_first
-.param n=8 band=-1 width=4 lockpoint=0 lockdelay=250p tfirst=4n vc=0.85 strim=-1 inj=0 search=1 spur=0 signs=1 spur_first=0
+* short: 1 runs only -1000 and +1000 ppm;
+* spur: 1 adds the spur runs, for the offsets with index spur_first to spur_last
+.param n=8 band=-1 width=4 lockpoint=0 lockdelay=0 tfirst=4n vc=0.85 strim=-1 inj=0 search=1 spur=0 signs=1 spur_first=0 spur_last=3 short=0
 .param step=10p tmax=20p
 .include params.spice
 .csparam n_ratio={n}
 .csparam strim_given={strim}
 .csparam with_spur={spur}
 .csparam with_signs={signs}
+.csparam short_form={short}
 .csparam spur_first_offset={spur_first}
+.csparam spur_last_offset={spur_last}
 .csparam band_start={band}
 .csparam lock_falling={lockpoint}
 .csparam lock_delay={lockdelay}
@@ -38,8 +41,8 @@ Crefclk refclk 0 16f $ pfd and logic clock pins with the top's wire estimate
 * STATIC CODES FROM THE LOGIC
 .param w0={width - 2*floor(width/2)} w1={floor(width/2) - 2*floor(width/4)} w2={floor(width/4)}
 .param s0={n == 6 ? 0 : (n == 7 ? 1 : 0)} s1={n == 8 ? 1 : 0}
-* With band below zero the bands step every 4 ns from 1 ns, for the band look-up.
-.func band_now() {band < 0 ? min(floor(max(time - 1n, 0)/4n), 7) : band}
+* With band below zero the bands step every 5 ns from 1 ns, for the band look-up.
+.func band_now() {band < 0 ? min(floor(max(time - 1n, 0)/5n), 7) : band}
 Bband0 band0_s 0 V={vdd}*(band_now() - 2*floor(band_now()/2))
 Bband1 band1_s 0 V={vdd}*(floor(band_now()/2) - 2*floor(band_now()/4))
 Bband2 band2_s 0 V={vdd}*floor(band_now()/4)
@@ -98,14 +101,15 @@ Xdivin vdd_load 0 p1 divider_input
 
 * SEARCH OF SAMP_TRIM
 * With search at 0 the code holds its start value. A bench copy of the logic's binary search, one decision per reference cycle. The
-* token waits one cycle for the lock to settle, then tries bits 4 to 0. An error
+* token waits two cycles for the lock to settle, then tries bits 4 to 0. An error
 * (bb xor bbpol) of 1 means samp is late, so the bit under trial is cleared.
 Aadc [bb bbpol refclk] [bb_d bbpol_d refclk_d] search_adc
 Axor [bb_d bbpol_d] err_d search_xor
 Anerr err_d nerr_d search_inv
 Aclk refclk_d sclk_d search_inv
 Await0 zero_d sclk_d null null wait0_d null search_start
-Atry4 wait0_d sclk_d null null try4_d ntry4_d search_zero
+Await1 wait0_d sclk_d null null wait1_d null search_zero
+Atry4 wait1_d sclk_d null null try4_d ntry4_d search_zero
 Atry3 try4_d sclk_d null null try3_d ntry3_d search_zero
 Atry2 try3_d sclk_d null null try2_d ntry2_d search_zero
 Atry1 try2_d sclk_d null null try1_d ntry1_d search_zero
@@ -178,13 +182,13 @@ let band = band_start
 if band < 0
   alterparam vc = 0.85
   reset
-  tran $&tstep 36n 0 $&tmax
+  tran $&tstep 43n 0 $&tmax
   let diff = v(p0) - v(n0)
   let best = 0
   let error_best = 1e12
   let k = 0
   while k < 8
-    let t1 = 1n + 4n*k + 1.5n
+    let t1 = 1n + 5n*k + 1.5n
     meas tran ta when diff=0 rise=1 td=$&t1
     meas tran tb when diff=0 rise=2 td=$&t1
     let error_now = abs(1/(tb - ta) - n_ratio*100e6)
@@ -216,7 +220,8 @@ while k < 8
   let tstop = tfirst + 11n + 2*period
   set tfirst_s = "$&tfirst"
   set period_s = "$&period"
-  set lockdelay_s = "$&lock_delay"
+  let aimdelay = lock_delay + (lock_delay eq 0)*(50p + period/8)
+  set lockdelay_s = "$&aimdelay"
   alterparam vc = $&v
   reset
   tran $&tstep $&tstop 0 $&tmax
@@ -276,11 +281,11 @@ alterparam inj = 1
 * The search of the logic runs at the balance; its last code is the calibrated one.
 let code = strim_given
 if code < 0
-  let tstop = tfirst + 7*10n + 1n
+  let tstop = tfirst + 8*10n + 1n
   set tfirst_s = "$&tfirst"
   reset
   tran $&tstep $&tstop 0 $&tmax
-  let t0 = $tfirst_s + 60n
+  let t0 = $tfirst_s + 70n
   meas tran vs0 find v(strim0) at=$&t0
   meas tran vs1 find v(strim1) at=$&t0
   meas tran vs2 find v(strim2) at=$&t0
@@ -310,6 +315,17 @@ if with_signs = 0
   let k = 6
 end
 while k < 6
+  if short_form = 1
+    if k = 0
+      let k = 1
+    end
+    if k = 2
+      let k = 4
+    end
+    if k = 5
+      break
+    end
+  end
   let ppm = offsets[k]
   let v = vbalance + ppm*1e-6*target/kvco
   let tstop = tfirst + 6*10n + 1n
@@ -352,7 +368,7 @@ if with_spur = 1
   let spur_offsets[2] = 1000
   let spur_offsets[3] = 2000
   let k = spur_first_offset
-  while k < 4
+  while k le spur_last_offset
     let ppm = spur_offsets[k]
     let v = vbalance + ppm*1e-6*target/kvco
     let tstop = tfirst + 24*10n + 1n

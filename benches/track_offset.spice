@@ -2,8 +2,10 @@ track_offset deck: the samplers' uncalibrated offset at N times the reference, i
 .include header.spice
 .include cells.spice
 
-* n: divide ratio; band: -1 looks the band up; lockpoint: 0 rising, 1 falling crossing of stage 0
-.param n=8 band=-1 width=4 lockpoint=0 lockdelay=250p tfirst=4n vc=0.85 strim_start=16 inj=0
+* band -1 looks the band up
+* lockpoint 1 locks on the falling crossing of stage 0, 0 on the rising one
+* lockdelay 0 aims the chosen crossing 50 ps plus T_out/8 after the first samp edge
+.param n=8 band=-1 width=4 lockpoint=0 lockdelay=0 tfirst=4n vc=0.85 strim_start=16 inj=0
 .param step=10p tmax=20p
 .include params.spice
 .csparam n_ratio={n}
@@ -32,8 +34,8 @@ Crefclk refclk 0 16f $ pfd and logic clock pins with the top's wire estimate
 * STATIC CODES FROM THE LOGIC
 .param w0={width - 2*floor(width/2)} w1={floor(width/2) - 2*floor(width/4)} w2={floor(width/4)}
 .param s0={n == 6 ? 0 : (n == 7 ? 1 : 0)} s1={n == 8 ? 1 : 0}
-* With band below zero the bands step every 4 ns from 1 ns, for the band look-up.
-.func band_now() {band < 0 ? min(floor(max(time - 1n, 0)/4n), 7) : band}
+* With band below zero the bands step every 5 ns from 1 ns, for the band look-up.
+.func band_now() {band < 0 ? min(floor(max(time - 1n, 0)/5n), 7) : band}
 Bband0 band0_s 0 V={vdd}*(band_now() - 2*floor(band_now()/2))
 Bband1 band1_s 0 V={vdd}*(floor(band_now()/2) - 2*floor(band_now()/4))
 Bband2 band2_s 0 V={vdd}*floor(band_now()/4)
@@ -92,14 +94,15 @@ Xdivin vdd_load 0 p1 divider_input
 
 * SEARCH OF SAMP_TRIM
 * A bench copy of the logic's binary search, one decision per reference cycle. The
-* token waits one cycle for the lock to settle, then tries bits 4 to 0. An error
+* token waits two cycles for the lock to settle, then tries bits 4 to 0. An error
 * (bb xor bbpol) of 1 means samp is late, so the bit under trial is cleared.
 Aadc [bb bbpol refclk] [bb_d bbpol_d refclk_d] search_adc
 Axor [bb_d bbpol_d] err_d search_xor
 Anerr err_d nerr_d search_inv
 Aclk refclk_d sclk_d search_inv
 Await0 zero_d sclk_d null null wait0_d null search_one
-Atry4 wait0_d sclk_d null null try4_d ntry4_d search_zero
+Await1 wait0_d sclk_d null null wait1_d null search_zero
+Atry4 wait1_d sclk_d null null try4_d ntry4_d search_zero
 Atry3 try4_d sclk_d null null try3_d ntry3_d search_zero
 Atry2 try3_d sclk_d null null try2_d ntry2_d search_zero
 Atry1 try2_d sclk_d null null try1_d ntry1_d search_zero
@@ -171,13 +174,13 @@ let band = band_start
 if band < 0
   alterparam vc = 0.85
   reset
-  tran $&tstep 36n 0 $&tmax
+  tran $&tstep 43n 0 $&tmax
   let diff = v(p0) - v(n0)
   let best = 0
   let error_best = 1e12
   let k = 0
   while k < 8
-    let t1 = 1n + 4n*k + 1.5n
+    let t1 = 1n + 5n*k + 1.5n
     meas tran ta when diff=0 rise=1 td=$&t1
     meas tran tb when diff=0 rise=2 td=$&t1
     let error_now = abs(1/(tb - ta) - n_ratio*100e6)
@@ -209,7 +212,8 @@ while k < 8
   let tstop = tfirst + 11n + 2*period
   set tfirst_s = "$&tfirst"
   set period_s = "$&period"
-  set lockdelay_s = "$&lock_delay"
+  let aimdelay = lock_delay + (lock_delay eq 0)*(50p + period/8)
+  set lockdelay_s = "$&aimdelay"
   alterparam vc = $&v
   reset
   tran $&tstep $&tstop 0 $&tmax
@@ -257,28 +261,28 @@ let vbalance = vlist[kfound]
 let fbalance = flist[kfound]
 
 * LOCK POINT
-* The reference edges are moved so that the first pulse centre lands on the chosen
-* crossing of stage 0; the count at the balance gave the shift.
+* The reference edges are moved so that the chosen crossing of stage 0 falls near
+* where it will lock, as found in the count at the balance.
 let tfirst = tfirst + slist[kfound]
 alterparam tfirst = $&tfirst
 alterparam vc = $&vbalance
 alterparam inj = 1
 
 * INJECTED RUN
-let cycles = 7
+let cycles = 8
 let tstop = tfirst + cycles*10n + 1n
 set tfirst_s = "$&tfirst"
 set period_s = "$&period"
 reset
 tran $&tstep $&tstop 0 $&tmax
 let diff3 = v(p3) - v(n3)
-let code = vector(7)*0
-let error = vector(7)*0
-let lead = vector(7)*0
-let aperture = vector(7)*0
-let trail = vector(7)*0
+let code = vector(8)*0
+let error = vector(8)*0
+let lead = vector(8)*0
+let aperture = vector(8)*0
+let trail = vector(8)*0
 let j = 0
-while j < 7
+while j < 8
   let t0 = $tfirst_s + j*10n
   let tread = t0 + 4n
   meas tran vs0 find v(strim0) at=$&t0
@@ -312,13 +316,13 @@ while j < 7
 end
 
 * BALANCE CODE
-* The search's decisions after the settling cycle bracket the balance.
+* The search's decisions after the two settling cycles bracket the balance.
 let low = -1
 let high = 32
 let jlow = 0
 let jhigh = 0
-let j = 1
-while j < 7
+let j = 2
+while j < 8
   if error[j] = 0
     if code[j] > low
       let low = code[j]
@@ -333,7 +337,7 @@ while j < 7
   let j = j + 1
 end
 let j = 0
-while j < 7
+while j < 8
   let c = code[j]
   let e = error[j]
   let l = lead[j]*1e12

@@ -11,9 +11,9 @@ XMi3p launchb launch vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 Cw_launchb launchb vss 3f $ runs to every branch
 
 * PULSE RAMP DELAY
-* The ring locks about 220 ps after the pulse ends, whatever the width, so samp is
+* The ring's lock point follows the end of the pulse, not its centre, so samp is
 * timed against the pulse end. This gate delay and the poly ramps below share the
-* lead between them in the mix that spreads least against the ring over corners.
+* lead in the mix that spreads least against the ring over corners.
 XMd1n pre1 launchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulse-only delay
 XMd1p pre1 launchb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.16 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulse-only delay
 XMd2n launchd pre1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the pulse ramps

@@ -13,5 +13,8 @@ of the pulse centre with trim code 2 (247 ps), inside a window about 6 ps wide. 
 that setting still read 'late' at +1000 ppm and drove vc1 away from the balance, because the
 locked crossing sat 85 ps after samp there, about 40 ps later than in the ring deck. A replay of
 the loop's own stage-0 waveform into one sampler, with samp shifted in 0.5 ps steps, put the
-decision 49 ps after samp, so samp now leads the pulse centre by 72 ps. The lasting fix is open
-(design review T1).
+decision 49 ps after samp, so samp then led the pulse centre by 72 ps.
+
+The samplers now read stage 3 (bb) and stage 1 (bbpol) before the pulse acts, where the error
+built up over the reference period is whole, and samp_trim is calibrated by the logic. The ring
+tracking deck gives the right sign at -500 and +500 ppm and beyond (design review T1).
