@@ -1,201 +1,328 @@
-"""Closed-loop bench: free-running look-ups, then the injection and PLL runs of the whole deck."""
-
 import argparse
 import json
 import os
 import shutil
 import subprocess
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
-from analysis import measure, rawfile
-from analysis.netlist import (BLOCKS, ROOT, kit_cells, referenced_cells, standalone_header,
-                              standalone_netlist, strip_blocks, subckt_blocks)
+from analysis import measure, rawfile, spicerun
+from analysis.netlist import (BLOCKS, ROOT, derive, kit_cells, parse_subckt, referenced_cells,
+                              standalone_netlist, strip_blocks, subckt_blocks, subckt_text)
 
 FREF = 100e6
+T_REF = 1 / FREF
 COSIM = ROOT / "build" / "logic" / "realock_cosim.so"
 STANDINS = ROOT / "benches" / "standins.spice"
+TOP = ROOT / "spice" / "realock_top.spice"
+LOGIC = ROOT / "spice" / "logic.spice"
 
-# Register map of the logic
+# REGISTER MAP
 CTRL = 0x0
 NSEL = 0x1
-TRIM = 0x2  # trim for N = 6; N = 7 and 8 follow
+TRIM = {6: 0x2, 7: 0x3, 8: 0x4}
+SAMP = 0x5
 MODE_PLL = 1
 MODE_ILCM = 2
 
-# Pulse width codes at which the pulse generator's samp was aligned with the samplers' balance at tt
-TRIM_CODE = {8: 2}
+# Pulse width code for each N
+TRIM_CODE = {6: 2, 7: 2, 8: 2}
 
-SAVED = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.samp)", "v(xtop.p0)", "v(xtop.n0)",
-         "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(xtop.div)", "v(xtop.vctrl)",
-         "v(xtop.vc1)", "i(vdd)"]
+# INSTANCES LEFT OUT
+SETTLE_REMOVED = ["Xring", "Xdivider", "Xbb", "Xbbpol", "Xout0", "Xout90", "Xout180", "Xout270"]
+RING_REMOVED = ["Xrefbuf", "Xpulsegen", "Xpfd", "Xcp", "Xlpf", "Xlogic"]
 
-
-@dataclass
-class Setup:
-    """What a deck needs: the corner's files, the band and filter preset, and the reference edges."""
-    header: str
-    netlist: str
-    vdd: float
-    n: int
-    band: int
-    vctrl: float
-    stop: float
-    trim: int | None = None
-    mode: int = 0
-    enable: int = 0
-    config_edges: list = field(default_factory=list)
-    loop_edges: list = field(default_factory=list)
-    step: float = 10e-12
+# TIMING
+CONFIG_START = 2e-9
+CONFIG_SPACING = 3.5e-9
+CONFIG_HIGH = 1.5e-9
+TRAIN_HIGH = 4.7e-9
+PAD_EDGE = 300e-12
+HALF_EDGE = PAD_EDGE / 2  # ref_in is at half swing halfway up its edge
 
 
 def control_word(enable, mode, band):
     return enable | (mode << 1) | (1 << 3) | (band << 4)
 
 
-def writes(n, enable, mode, band, trim=None):
-    """Register writes, one at each configuration edge.
+def samp_word(code):
+    return (1 << 5) | code
 
-    The band override is written first with the logic idle, so the band is in place one edge
-    later in every run. The mode is written last, and the sequencer acts on it at the first
-    loop edge, so the free-running look-ups and the loop runs are alike up to that edge.
+
+# TIMELINE
+
+
+@dataclass
+class Timeline:
+    edges: list  # start of each rising edge of the pad reference, s
+    highs: list  # time the pad stays high after each edge, s
+    writes: dict  # edge index -> (address, data)
+    loop: int  # index of the edge at which the sequencer acts
+    stop: float
+
+
+def make_timeline(n, mode, band, trim, samp_trim, loop_edges, gap=T_REF, enable=1, stop=None):
+    """Register writes on closely spaced edges, the enable write, then the loop's 100 MHz edges.
+
+    The band override goes first, so the band settles early. The sequencer acts at the first
+    loop edge, gap after the enable write, and a run is placed by its gap alone: up to that
+    edge it is alike the look-up of its mode.
     """
-    out = []
+    config = [(CTRL, control_word(0, mode, band))]
     if n != 8:
-        out.append((NSEL, n - 6))
+        config.append((NSEL, n - 6))
     if trim is not None:
-        out.append((TRIM + n - 6, trim))
-    return out + [(CTRL, control_word(0, mode, band)), (CTRL, control_word(enable, mode, band))]
+        config.append((TRIM[n], trim))
+    if samp_trim is not None:
+        config.append((SAMP, samp_word(samp_trim)))
+    edges = [CONFIG_START + CONFIG_SPACING * k for k in range(len(config))]
+    highs = [CONFIG_HIGH] * len(edges)
+    writes = dict(enumerate(config))
+
+    enable_edge = max(10e-9, edges[-1] + 5e-9)
+    writes[len(edges)] = (CTRL, control_word(enable, mode, band))
+    edges.append(enable_edge)
+    edges += [enable_edge + gap + k * T_REF for k in range(loop_edges)]
+    highs += [TRAIN_HIGH] * (1 + loop_edges)
+    return Timeline(edges, highs, writes, len(config) + 1, stop or edges[-1] + 2.5e-9)
 
 
 def pwl(points):
-    return "PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+    body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return "PWL(" + "\n+ ".join(textwrap.wrap(body, 96)) + ")"
 
 
-def reference_source(setup, edge=300e-12, high=1.5e-9):
-    """Pad reference: a trapezoid with 300 ps edges, first the configuration edges, then the loop's."""
+def reference_source(timeline, vdd):
     points = [(0.0, 0.0)]
-    widths = [(t, high) for t in setup.config_edges] + [(t, 5e-9) for t in setup.loop_edges]
-    for start, width in widths:
+    for start, high in zip(timeline.edges, timeline.highs):
         if start < points[-1][0]:
             raise ValueError(f"reference edge at {start:.3e} s overlaps the previous one")
-        points += [(start, 0.0), (start + edge, setup.vdd), (start + edge + width, setup.vdd),
-                   (start + 2 * edge + width, 0.0)]
+        points += [(start, 0.0), (start + PAD_EDGE, vdd), (start + PAD_EDGE + high, vdd),
+                   (start + 2 * PAD_EDGE + high, 0.0)]
     return pwl(points)
 
 
-def bus_sources(setup):
-    """Write enable, address and data as seen by the logic, changing between configuration edges."""
-    items = writes(setup.n, setup.enable, setup.mode, setup.band, setup.trim)
-    if len(items) != len(setup.config_edges):
-        raise ValueError(f"{len(items)} writes need as many configuration edges")
-    settle = 1e-9
-    lines = []
-    vdd = setup.vdd
+def bus_sources(timeline, vdd):
+    """Address, data and write enable, set up 1.2 ns ahead of each write edge and held 1 ns after it."""
+    order = sorted(timeline.writes)
+    times = [timeline.edges[k] for k in order]
+    values = [timeline.writes[k] for k in order]
 
-    def bit_wave(values):
-        points = [(0.0, values[0] * vdd)]
-        for k in range(1, len(values)):
-            t = setup.config_edges[k] - settle
-            points += [(t, values[k - 1] * vdd), (t + 50e-12, values[k] * vdd)]
+    def bit_wave(bits):
+        points = [(0.0, bits[0] * vdd)]
+        for k in range(1, len(bits)):
+            t = times[k] - 1.2e-9
+            points += [(t, bits[k - 1] * vdd), (t + 50e-12, bits[k] * vdd)]
         return pwl(points)
 
+    lines = []
     for bit in range(4):
-        lines.append(f"Vaddr{bit} addr{bit} 0 {bit_wave([(a >> bit) & 1 for a, _ in items])}")
+        lines.append(f"Vaddr{bit} addr{bit} 0 {bit_wave([(a >> bit) & 1 for a, _ in values])}")
     for bit in range(8):
-        lines.append(f"Vwdata{bit} wdata{bit} 0 {bit_wave([(d >> bit) & 1 for _, d in items])}")
-    release = setup.config_edges[-1] + 1e-9
-    lines.append(f"Vwr wr_en 0 {pwl([(0, 0), (0.3e-9, 0), (0.35e-9, vdd), (release, vdd), (release + 50e-12, 0)])}")
+        lines.append(f"Vwdata{bit} wdata{bit} 0 {bit_wave([(d >> bit) & 1 for _, d in values])}")
+    enable = [(0.0, 0.0)]
+    for t in times:
+        enable += [(t - 1.2e-9, 0.0), (t - 1.15e-9, vdd), (t + 1e-9, vdd), (t + 1.05e-9, 0.0)]
+    lines.append(f"Vwr wr_en 0 {pwl(enable)}")
     return "\n".join(lines)
 
 
-def ring_ic(vdd):
-    """A snapshot of the running ring, stage 3 in mid transition, so it oscillates from the start."""
-    high = {"p0": 1, "p1": 0, "p2": 1, "p3": 1, "n0": 0, "n1": 1, "n2": 0, "n3": 0}
-    return " ".join(f"v(xtop.{node})={level * vdd:g}" for node, level in high.items())
+def ring_ic(vdd, prefix="xtop."):
+    """A snapshot of the running ring, p3 halfway through its fall, so it oscillates from the start.
+
+    With p3 held at a rail instead, the operating point failed to converge at some vctrl and band
+    values, and ngspice's transient operating point that followed did not finish.
+    """
+    high = {"p0": 1, "p1": 0, "p2": 1, "p3": 0.5, "n0": 0, "n1": 1, "n2": 0, "n3": 0}
+    return " ".join(f"v({prefix}{node})={level * vdd:g}" for node, level in high.items())
 
 
-def deck(setup, raw="out.raw"):
-    spine = "\n".join(f"Cspine{p} {p} 0 100f" for p in ("ph0", "ph90", "ph180", "ph270"))
-    return f"""realock closed loop
-.include {setup.header}
-.include {setup.netlist}
-.include {ROOT / 'spice' / 'logic.spice'}
-.include {ROOT / 'spice' / 'realock_top.spice'}
+# DECKS
+
+
+@dataclass
+class Setup:
+    kind: str  # whole, settle or ring
+    vctrl: float
+    timeline: Timeline | None = None
+    step: float = 10e-12
+    saved: list = field(default_factory=list)
+    lines: list = field(default_factory=list)
+    control: list = field(default_factory=list)
+    ic: str = ""
+
+
+@dataclass
+class Bench:
+    folder: Path
+    header: Path
+    cells: Path
+    vdd: float
+    n: int
+    band: int = 0
+    workers: int = 2
+    tops: dict = field(default_factory=dict)
+
+    @property
+    def target(self):
+        return self.n * FREF
+
+    def node(self, kind, name):
+        top = self.tops[kind]
+        return f"v({name})" if name in top.ports else f"v(xtop.{name})"
+
+    def supplies(self, kind):
+        return [port[4:] for port in self.tops[kind].ports if port.startswith("vdd_")]
+
+    def deck(self, setup):
+        top = self.tops[setup.kind]
+        vdd = self.vdd
+        nodes = {port: port for port in top.ports}
+        nodes["vss"] = "0"
+        instance = "\n+ ".join(textwrap.wrap("Xtop " + " ".join(nodes[p] for p in top.ports)
+                                             + f" {top.name}", 96))
+        supplies = "\n".join(f"Vsupply_{block} vdd vdd_{block} 0" for block in self.supplies(setup.kind))
+        spine = "\n".join(f"Cspine_{p} {p} 0 100f" for p in ("ph0", "ph90", "ph180", "ph270")
+                          if p in top.ports)
+        sources = ""
+        if setup.timeline is not None:
+            sources = f"""Vrst rst_n 0 {pwl([(0, 0), (0.2e-9, 0), (0.25e-9, vdd)])}
+{bus_sources(setup.timeline, vdd)}
+Vref ref_source 0 {reference_source(setup.timeline, vdd)}
+Rref ref_source ref_in 100
+"""
+        saved = " ".join(setup.saved)
+        control = "\n".join(setup.control) or (
+            f"tran {setup.step:.3e} {setup.timeline.stop:.4e} 0 {setup.step:.3e}\nwrite out.raw {saved}")
+        ic = setup.ic or (f".ic {ring_ic(vdd)} {self.node(setup.kind, 'vctrl')}={setup.vctrl:.6f} "
+                          f"{self.node(setup.kind, 'vc1')}={setup.vctrl:.6f}")
+        extra = "\n".join(setup.lines)
+        return f"""realock loop {setup.kind}
+.include {self.header}
+.include {self.cells}
+.include {self.folder / 'tops.spice'}
 
 * SUPPLY AND PINS
-Vdd vdd 0 {setup.vdd}
-Ven en_source 0 {setup.vdd}
+Vdd vdd 0 {vdd}
+{supplies}
+Ven en_source 0 {vdd}
 Ren en_source en 1k
-Vrst rst_n 0 {pwl([(0, 0), (0.2e-9, 0), (0.25e-9, setup.vdd)])}
-{bus_sources(setup)}
-Vref ref_source 0 {reference_source(setup)}
-Rref ref_source ref_in 100
+{sources}
+{instance}
 
-Xtop vdd 0 en ref_in rst_n wr_en addr0 addr1 addr2 addr3
-+ wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7
-+ ph0 ph90 ph180 ph270 lock realock_top
-
-* SPINE
+* LOADS AND STAND-INS
 {spine}
+{extra}
 
-.ic {ring_ic(setup.vdd)} v(xtop.vctrl)={setup.vctrl:.6f} v(xtop.vc1)={setup.vctrl:.6f}
+{ic}
 .options method=trap klu
-.save {' '.join(SAVED)}
+.save {saved}
 
 .control
 set num_threads=1
 set filetype=ascii
-tran {setup.step:.3e} {setup.stop:.4e} 0 {setup.step:.3e}
-write {raw} {' '.join(SAVED)}
+{control}
 .endc
 .end
 """
+
+    def run(self, name, setup):
+        return simulate(name, self.deck(setup), self.folder, cosim=setup.kind != "ring")
+
+    def run_all(self, jobs):
+        with ThreadPoolExecutor(max_workers=min(self.workers, len(jobs))) as pool:
+            futures = {name: pool.submit(self.run, name, setup) for name, setup in jobs.items()}
+            return {name: future.result() for name, future in futures.items()}
 
 
 @dataclass
 class Run:
     name: str
     data: dict
+    figures: dict
     cpu_s: float
+    folder: Path | None = None
 
 
-def simulate(name, setup, folder):
-    """One ngspice run in a folder of its own; fails loudly on any simulator error."""
+def simulate(name, text, folder, cosim=True):
+    """One ngspice run in a folder of its own; any simulator error fails it."""
     run_dir = folder / name
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    if not COSIM.exists():
-        raise RuntimeError(f"{COSIM} is missing: build the logic first (make logic-cosim)")
-    os.symlink(COSIM, run_dir / "realock_cosim.so")
-    (run_dir / "loop.spice").write_text(deck(setup))
+    if cosim:
+        if not COSIM.exists():
+            raise RuntimeError(f"{COSIM} is missing: build the logic first (make logic-cosim)")
+        os.symlink(COSIM, run_dir / "realock_cosim.so")
+    (run_dir / "loop.spice").write_text(text)
     with open(run_dir / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "loop.spice"], cwd=run_dir, stdout=log,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
-    text = (run_dir / "ngspice.log").read_text(errors="replace")
-    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
-        if marker in text:
+    log_text = (run_dir / "ngspice.log").read_text(errors="replace")
+    for marker in spicerun.SIMULATOR_ERRORS:
+        if marker in log_text:
             raise RuntimeError(f"run {name}: ngspice reported '{marker}', see {run_dir / 'ngspice.log'}")
     if code != 0:
         raise RuntimeError(f"run {name}: ngspice exited with {code}, see {run_dir / 'ngspice.log'}")
-    data = rawfile.read(run_dir / "out.raw")
-    return Run(name, data, usage.ru_utime + usage.ru_stime)
+    figures = {}
+    for line in log_text.splitlines():
+        match = spicerun.FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    data = rawfile.read(run_dir / "out.raw") if (run_dir / "out.raw").exists() else {}
+    return Run(name, data, figures, usage.ru_utime + usage.ru_stime, run_dir)
 
 
-def run_all(jobs, folder):
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(simulate, name, setup, folder) for name, setup in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
+# NETLIST
+
+
+def prepare(args, folder):
+    """Header, cells and the derived tops in the run folder; returns the bench."""
+    if "SIGNOFF_DIR" in os.environ:
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        header_text = spicerun.header(args.corner)
+        netlist_text = standalone_netlist(skip=args.standins)
+        vdd = spicerun.CORNERS[args.corner].vdd
+
+    if args.standins:
+        if "SIGNOFF_DIR" in os.environ:
+            netlist_text = strip_blocks(netlist_text, args.standins)
+        netlist_text += "\n".join(block for name, block in subckt_blocks(STANDINS.read_text()).items()
+                                  if name in args.standins)
+        netlist_text = ".param sb_slope=25\n" + netlist_text
+        print(f"# bring-up: stand-ins for {', '.join(args.standins)}")
+
+    top = parse_subckt(TOP.read_text())
+    tops = {"whole": top,
+            "settle": derive(top, SETTLE_REMOVED, "realock_settle"),
+            "ring": derive(top, RING_REMOVED, "realock_ring")}
+    tops_text = TOP.read_text() + "\n" + LOGIC.read_text() + "\n"
+    tops_text += subckt_text(tops["settle"], ["Xstandin vctrl div bb bbpol vss ring_standin"])
+    tops_text += subckt_text(tops["ring"])
+    defined = set(subckt_blocks(netlist_text + tops_text))
+    netlist_text += kit_cells(referenced_cells(tops_text + netlist_text), defined)
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(netlist_text)
+    (folder / "tops.spice").write_text(tops_text)
+    return Bench(folder, folder / "header.spice", folder / "cells.spice", vdd, args.n, tops=tops,
+                 workers=args.jobs)
 
 
 # WAVEFORM HELPERS
+
 
 def wave(run, name):
     key = name.lower()
@@ -209,62 +336,285 @@ def rising(run, name, vdd):
     return measure.crossings(t, v, vdd / 2, "rise")
 
 
-def stage0_rising(run):
+def falling(run, name, vdd):
+    t, v = wave(run, name)
+    return measure.crossings(t, v, vdd / 2, "fall")
+
+
+def stage0(run, edge):
+    """Crossings of stage 0, rising or falling, as the difference p0 - n0 passes zero."""
     t, p0 = wave(run, "v(xtop.p0)")
     _, n0 = wave(run, "v(xtop.n0)")
-    return measure.crossings(t, p0 - n0, 0.0, "rise")
+    return measure.crossings(t, p0 - n0, 0.0, edge)
 
 
-def ring_frequency(run, vdd, start):
-    edges = rising(run, "v(ph0)", vdd)
-    edges = edges[edges > start]
-    if edges.size < 5:
-        raise ValueError(f"run {run.name}: {edges.size} ph0 edges after {start:.1e} s, the ring is not running")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+# LOOK-UPS
+
+
+def ring_points(bench, points, tstop, vmid=False):
+    """Free-running frequency of the ring with its own loads at (band, vctrl) points.
+
+    A vctrl of None takes vmid from the bias. Returns the frequencies and vmid.
+    """
+    vdd = bench.vdd
+    lines = [".param vc=0.9 b0=0 b1=0 b2=0",
+             "Vctrl vctrl 0 {vc}"]
+    drives = {"band0": "{b0*vdd}", "band1": "{b1*vdd}", "band2": "{b2*vdd}",
+              "nsel0": f"{((bench.n - 6) & 1) * vdd:g}", "nsel1": f"{((bench.n - 6) >> 1) * vdd:g}",
+              "kick": "0", "pulse": "0", "samp": "0"}
+    # The band steps in just after the start, so every point starts from the whole deck's
+    # operating point with band 0.
+    for net, level in drives.items():
+        if net.startswith("band"):
+            level = f"PWL(0 0 100p 0 150p {level})"
+        lines += [f"V{net}_in {net}_in 0 {level}",
+                  f"Xbuf_{net} {net}_in 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_1"]
+    control = ["op", "let vm = v(vmid)", 'echo "vmid = $&vm"', 'set vmid_value = "$&vm"']
+    for k, (band, vctrl) in enumerate(points):
+        control += [f"alterparam b0 = {band & 1}", f"alterparam b1 = {(band >> 1) & 1}",
+                    f"alterparam b2 = {band >> 2}",
+                    "alterparam vc = " + ("$vmid_value" if vctrl is None else f"{vctrl:.5f}"),
+                    "reset", f"tran 25p {tstop:.3e} 0 25p", f"write point{k}.raw v(ph0)"]
+    setup = Setup("ring", 0.9, lines=lines, control=control, ic=f".ic {ring_ic(vdd)}")
+    run = bench.run(f"ring_{len(list(bench.folder.glob('ring_*')))}", setup)
+    frequencies = []
+    for k in range(len(points)):
+        data = rawfile.read(run.folder / f"point{k}.raw")
+        edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, "rise")
+        edges = edges[edges > 1.5e-9]
+        if edges.size < 3:
+            raise RuntimeError(f"ring look-up point {points[k]}: the ring is not running")
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return np.array(frequencies), run.figures["vmid"], run.cpu_s
+
+
+@dataclass
+class Tuning:
+    band: int
+    vmid: float
+    bands: dict  # band -> frequency at vmid
+    vctrl: np.ndarray
+    frequency: np.ndarray
+    cpu_s: float
+
+    def curve(self):
+        if np.any(np.diff(self.frequency) <= 0):
+            raise RuntimeError(f"band {self.band}: frequency does not rise with vctrl "
+                               f"({np.round(self.frequency / 1e6, 1).tolist()} MHz)")
+        return PchipInterpolator(self.vctrl, self.frequency, extrapolate=False)
+
+    def solve(self, target):
+        """vctrl at which the ring look-up runs at target, inside the tuning window."""
+        if not self.frequency[0] <= target <= self.frequency[-1]:
+            raise RuntimeError(f"band {self.band}: {target / 1e6:.1f} MHz is outside "
+                               f"{self.frequency[0] / 1e6:.1f} to {self.frequency[-1] / 1e6:.1f} MHz "
+                               f"over vctrl {self.vctrl[0]} to {self.vctrl[-1]} V")
+        curve = self.curve()
+        grid = np.linspace(self.vctrl[0], self.vctrl[-1], 801)
+        return float(np.interp(target, curve(grid), grid))
+
+
+TUNING_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
+
+
+def band_lookup(bench, band=None):
+    """The band nearest N times the reference at vmid, as the band search keeps it, and its tuning."""
+    target = bench.target
+    cpu = 0.0
+    bands = {}
+    if band is None:
+        first = (1, 3, 5)
+        frequency, vmid, cpu_s = ring_points(bench, [(b, None) for b in first], 10e-9)
+        cpu += cpu_s
+        bands.update(zip(first, frequency))
+        slope, intercept = np.polyfit(first, np.log(frequency), 1)
+        guess = int(np.clip(np.round((np.log(target) - intercept) / slope), 0, 7))
+        more = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 7 and b not in bands]
+    else:
+        guess, more = band, []
+
+    while True:
+        points = [(b, None) for b in more] + [(guess, v) for v in TUNING_POINTS]
+        frequency, vmid, cpu_s = ring_points(bench, points, 8e-9)
+        cpu += cpu_s
+        bands.update(zip(more, frequency[:len(more)]))
+        tuning = frequency[len(more):]
+        nearest = guess if band is not None else min(bands, key=lambda b: abs(bands[b] - target))
+        if nearest == guess:
+            return Tuning(guess, vmid, bands, np.array(TUNING_POINTS), tuning, cpu)
+        guess, more = nearest, []
+
+
+def free_setups(bench, v_bal, v_ilcm, trim, samp_trim):
+    """The PLL look-up never enables the logic and runs on until the ten-cycle run's first compared
+    edge at the latest. The injection look-up acts at its first loop edge, which shows the pulse."""
+    saved = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.p0)", "v(xtop.n0)", "v(xtop.p1)", "v(ph0)",
+             "v(xtop.div)", "v(xtop.pulse)", "v(xtop.samp)"]
+    n, band = bench.n, bench.band
+    pll = make_timeline(n, MODE_PLL, band, trim, samp_trim, 0, enable=0)
+    pll.stop = pll.edges[-1] + 25e-9
+    return {"free_pll": Setup("whole", v_bal, pll, saved=saved),
+            "free_ilcm": Setup("whole", v_ilcm, make_timeline(n, MODE_ILCM, band, trim, samp_trim, 1),
+                               saved=saved)}
+
+
+@dataclass
+class Free:
+    run: Run
+    vctrl: float
+    frequency: float  # average over one reference period with samp firing, Hz
+    period: float  # ring period away from samp, s
+    lag: float  # ring delay that one samp event adds, s
+    enable: float  # ref_in crossing of the enable write's edge
+    refclk_delay: float
+
+
+def free_look(bench, run, setup):
+    """Free-running frequency over one reference period, around the enable write's edge.
+
+    The samplers load the ring while samp is high, which slows it by about 2000 ppm on average,
+    so the average is taken over a whole reference period with quiet ends. The period away from
+    samp and the delay that one samp event adds come from the same edges.
+    """
+    vdd = bench.vdd
+    enable = setup.timeline.edges[setup.timeline.loop - 1] + HALF_EDGE
+    ph0 = rising(run, "v(ph0)", vdd)
+    frequency = measure.frequency_between(ph0, enable - 2e-9, enable + 8e-9)
+    quiet = ph0[(ph0 > enable + 3e-9) & (ph0 < enable + 9.5e-9)]
+    period = (quiet[-1] - quiet[0]) / (quiet.size - 1)
+    first, last = np.searchsorted(ph0, [enable - 2e-9, enable + 8e-9])
+    lag = (ph0[last] - ph0[first]) - (last - first) * period
+    refclk = rising(run, "v(xtop.refclk)", vdd)
+    delay = refclk[refclk > enable][0] - enable
+    return Free(run, setup.vctrl, frequency, period, lag, enable, delay)
+
+
+# PLACEMENT
+
+
+def pulses(run, vdd):
+    """Rising and falling crossings of the injection pulse, paired."""
+    rise = rising(run, "v(xtop.pulse)", vdd)
+    fall = falling(run, "v(xtop.pulse)", vdd)
+    fall = fall[fall > rise[0]]
+    count = min(rise.size, fall.size)
+    return rise[:count], fall[:count]
+
+
+def ilcm_gap(bench, free, epsilon, aim, lock_offset, edge, fast):
+    """Gap from the enable write to the first loop edge that puts stage 0 aim from its lock point.
+
+    A fast ring starts early. The look-up's crossings before its own loop edge are carried on at
+    their period, and moved by the relative frequency change epsilon from the look-up to the run
+    over the time since the start. Returns the gap and the delay from ref_in to the pulse centre.
+    """
+    vdd = bench.vdd
+    start, end = pulses(free.run, vdd)
+    loop = free.enable + T_REF
+    pulse_delay = (start[0] + end[0]) / 2 - loop
+    crossings = stage0(free.run, edge)
+    prior = crossings[crossings < loop + 0.2e-9][-4:]
+    period = (prior[-1] - prior[0]) / (prior.size - 1) / (1 + epsilon)
+    last = prior[-1] * (1 - epsilon)
+    target = loop + pulse_delay + lock_offset + (-aim if fast else aim)
+    return T_REF + float((last - target) % period), pulse_delay
+
+
+def pll_gap(bench, free, epsilon, aim):
+    """Gap from the enable write to the first loop edge that puts the first compared divided edge
+    aim before refclk.
+
+    The compared divided edge is the look-up's, carried past the samp event of the first loop
+    edge, which the look-up lacks, and moved by epsilon. It comes about 10 ns after the PFD is
+    enabled, when the PFD's input has settled. Returns the gap and the compared edge.
+    """
+    vdd = bench.vdd
+    div = rising(free.run, "v(xtop.div)", vdd)
+    for edge in div:
+        compared = edge + free.lag - epsilon * edge
+        loop = compared + aim - free.refclk_delay - T_REF
+        if loop >= free.enable + 5e-9:
+            return loop - free.enable, compared
+    raise RuntimeError("the PLL look-up holds no divided edge late enough to place the ten-cycle run")
+
+
+def divider_delay(bench, free):
+    """Delay from the ring's stage 1 to the divided edge, modulo one ring period."""
+    vdd = bench.vdd
+    div = rising(free.run, "v(xtop.div)", vdd)
+    p1 = rising(free.run, "v(xtop.p1)", vdd)
+    div = div[div > p1[0]]
+    delays = [edge - p1[p1 < edge][-1] for edge in div]
+    return float(np.median(delays))
+
+
+# STAND-IN FOR THE RING, DIVIDER AND BUFFERS
+
+EDGE_STANDIN = 70e-12  # the divider's output edge
+
+
+def accumulator(bench, tuning, v_bal, kvco, delay, first_edge):
+    """Ring, divider and buffers as one controlled oscillator at the divided frequency.
+
+    Its frequency follows the ring look-up's tuning curve, moved so that it runs at exactly N
+    times the reference at the balance with the slope that the whole deck showed there. The
+    oscillator's events fall at exact times, which a sampled analog edge would not give at this
+    step. Its first rising edge at div comes at first_edge. The divider's delay is a buffer
+    after the oscillator, because d_osc does not apply its own output delays.
+    """
+    curve = tuning.curve()
+    local = curve.derivative()(v_bal)
+    grid = np.linspace(tuning.vctrl[0], tuning.vctrl[-1], 41)
+    frequency = (bench.target + (curve(grid) - curve(v_bal)) * kvco / local) / bench.n
+    if np.any(frequency <= 0):
+        raise RuntimeError("the stand-in's tuning curve falls to zero")
+    event = first_edge - delay - EDGE_STANDIN / 2
+    phase = (0.5 - event * bench.target / bench.n) % 1.0
+    controls = " ".join(f"{v:.4f}" for v in grid)
+    frequencies = " ".join(f"{f:.6e}" for f in frequency)
+    return f""".subckt ring_standin vctrl div bb bbpol vss
+Aoscillator vctrl divided ring_oscillator
+.model ring_oscillator d_osc(cntl_array=[{controls}]
++ freq_array=[{frequencies}]
++ duty_cycle=0.5 init_phase={phase * 360:.6f} rise_delay=1e-12 fall_delay=1e-12)
+Adelay divided delayed ring_delay
+.model ring_delay d_buffer(rise_delay={delay - 1e-12:.4e} fall_delay={delay - 1e-12:.4e})
+Abridge [delayed] [div_drive] ring_bridge
+.model ring_bridge dac_bridge(out_low=0 out_high={bench.vdd:g} out_undef=0 input_load=1e-15
++ t_rise={EDGE_STANDIN:g} t_fall={EDGE_STANDIN:g})
+Rdiv div_drive div 300
+Rbb bb vss 10k
+Rbbpol bbpol vss 10k
+.ends ring_standin
+"""
 
 
 # FIGURES
 
-def injection_errors(run, vdd, start, period):
-    """samp edges after start and the ring's phase error at each; the first is the free-running
-    error extrapolated to the first instant, before the pulse has moved the ring."""
-    samp = rising(run, "v(xtop.samp)", vdd)
-    samp = samp[samp > start]
-    crossings = stage0_rising(run)
-    magnitude, signed = measure.start_error_ps(samp[0], crossings, count=4)
-    errors = measure.phase_errors(samp, crossings, period)
-    errors[0] = signed * 1e-12
-    return samp, errors, magnitude
+
+def pll_errors(bench, run, after, div="v(xtop.div)"):
+    """refclk edges after the given time and the divided edge's error at each, positive when late."""
+    refclk = rising(run, "v(xtop.refclk)", bench.vdd)
+    refclk = refclk[refclk > after]
+    return refclk, measure.phase_errors(refclk, rising(run, div, bench.vdd), T_REF)
 
 
-def pll_errors(run, vdd, start):
-    """refclk edges after start and the divided edge's error at each."""
-    refclk = rising(run, "v(xtop.refclk)", vdd)
-    refclk = refclk[refclk > start]
-    div = rising(run, "v(xtop.div)", vdd)
-    return refclk, measure.phase_errors(refclk, div, 1 / FREF)
-
-
-def lock_figures(run, vdd, n, errors, track=None, balance=None):
-    ref = rising(run, "v(ref_in)", vdd)
-    ph0 = rising(run, "v(ph0)", vdd)
+def count_and_drift(bench, run, ref, last=10):
+    ph0 = rising(run, "v(ph0)", bench.vdd)
 
     # Count between boundaries half an output period away from the ph0 edges, so that
     # a ph0 edge sitting on a reference edge is not counted in both periods.
-    delay = np.median(measure.delays_to_next(ref[-11:-1], ph0))
-    boundaries = ref + delay - 0.5 / (n * FREF)
-    return {
-        "lock_drift_ps": measure.lock_drift_ps(ref, ph0, last=10),
-        "count_error": measure.count_error(boundaries, ph0, n, last=10),
-        "correction_sign": measure.correction_sign(errors, first=5, track=track, balance=balance),
-    }
+    delay = np.median(measure.delays_to_next(ref[-last - 1:-1], ph0))
+    boundaries = ref + delay - 0.5 / bench.target
+    return (measure.count_error(boundaries, ph0, bench.n, last=last),
+            measure.lock_drift_ps(ref, ph0, last=last))
 
 
-def phase_spacing_deg(run, vdd, t_start, t_stop):
+def phase_spacing_deg(bench, run, t_start, t_stop):
     """Worst deviation from 90 degrees among the adjacent rising edges of the four phases."""
     edges = []
     for phase in ("v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"):
-        times = rising(run, phase, vdd)
+        times = rising(run, phase, bench.vdd)
         edges.append(times[(times >= t_start) & (times < t_stop)])
     merged = np.sort(np.concatenate(edges))
     period = np.median(np.diff(edges[0]))
@@ -274,185 +624,230 @@ def phase_spacing_deg(run, vdd, t_start, t_stop):
     return float(np.max(np.abs(spacing - 90.0)))
 
 
+@dataclass
+class Injection:
+    ref: np.ndarray  # ref_in crossings of the loop edges
+    centres: np.ndarray
+    errors: np.ndarray  # ring just before each pulse against the lock point, s
+    track: np.ndarray  # vc1 at each loop edge
+    beta: float
+    lock_offset: float  # lock point after the pulse centre at zero offset, s
+
+
+def injection_errors(bench, run, start, edge, kvco, balance):
+    """Errors before each pulse, against the lock point that the run settles to.
+
+    The settled error carries the residual offset of the ring, which is taken out with vc1's
+    distance from the balance and the injection's beta.
+    """
+    vdd = bench.vdd
+    ref = rising(run, "v(ref_in)", vdd)
+    ref = ref[ref > start - 1e-9]
+    rise, fall = pulses(run, vdd)
+    keep = rise > start - 1e-9
+    rise, fall = rise[keep], fall[keep]
+    centres = (rise + fall) / 2
+    raw = measure.pre_pulse_errors(centres, rise, stage0(run, edge))
+    beta = measure.injection_beta(raw)
+    t, vc1 = wave(run, "v(xtop.vc1)")
+    track = np.interp(ref, t, vc1)
+    residual = kvco * (track[-1] - balance) / bench.target
+    lock_offset = raw[-10:].mean() + T_REF * residual / beta
+    return Injection(ref, centres, raw - lock_offset, track, beta, lock_offset)
+
+
+# BENCH
+
+
+def look_ups(bench, args, tuning, samp_trim):
+    """Whole-deck free-running runs at the balance and offset that the ring look-up predicts,
+    then the balance between them. Returns both runs' looks, the balance, the injection run's
+    vctrl and the ring's gain there."""
+    target = bench.target
+    curve = tuning.curve()
+    v_bal = tuning.solve(target)
+    kvco = float(curve.derivative()(v_bal))
+    v_ilcm = v_bal + args.offset_ppm * 1e-6 * target / kvco
+    cpu = 0.0
+    for attempt in range(2):
+        setups = free_setups(bench, v_bal, v_ilcm, args.trim, samp_trim)
+        runs = bench.run_all(setups)
+        cpu += sum(run.cpu_s for run in runs.values())
+        looks = {name: free_look(bench, runs[name], setups[name]) for name in runs}
+        low, high = looks["free_pll"], looks["free_ilcm"]
+        kvco = (high.frequency - low.frequency) / (high.vctrl - low.vctrl)
+        if kvco <= 0:
+            raise RuntimeError("frequency does not rise with vctrl near the balance")
+        v_bal = low.vctrl + (target - low.frequency) / kvco
+        v_ilcm = v_bal + args.offset_ppm * 1e-6 * target / kvco
+        epsilon = {"free_pll": kvco * (v_bal - low.vctrl) / low.frequency,
+                   "free_ilcm": kvco * (v_ilcm - high.vctrl) / high.frequency}
+        print(f"# free-running whole deck: {low.frequency / 1e6:.4f} MHz at {low.vctrl:.5f} V, "
+              f"{high.frequency / 1e6:.4f} MHz at {high.vctrl:.5f} V")
+        if max(abs(e) for e in epsilon.values()) < args.agree_ppm * 1e-6:
+            break
+    return looks, v_bal, v_ilcm, kvco, epsilon, cpu
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Closed-loop bench: look-ups, the injection run and the two PLL runs.")
     parser.add_argument("--mode", choices=["both", "ilcm", "pll"], default="both")
     parser.add_argument("--n", type=int, default=8, choices=[6, 7, 8])
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--band", type=int, default=None, help="skip the band look-up")
-    parser.add_argument("--trim", type=int, default=None, help="pulse width code for N (default: TRIM_CODE)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(spicerun.CORNERS))
+    parser.add_argument("--band", type=int, default=None, help="skip the band search of the ring look-up")
+    parser.add_argument("--trim", type=int, default=None, help="pulse width code (default: TRIM_CODE for N)")
+    parser.add_argument("--samp-trim", type=int, default=None, help="samp_trim code, skipping its look-up")
+    parser.add_argument("--lock-edge", choices=["rise", "fall"], default=None,
+                        help="stage 0 crossing the injection run locks to (default: fall at ss, else rise)")
     parser.add_argument("--standins", default="", help="blocks replaced by behavioural stand-ins, for bring-up only")
     parser.add_argument("--ilcm-cycles", type=int, default=50)
-    parser.add_argument("--pll-cycles", type=int, default=150)
+    parser.add_argument("--settle-cycles", type=int, default=200)
     parser.add_argument("--offset-ppm", type=float, default=1000.0, help="free-running offset of the injection run")
-    parser.add_argument("--start-ps", type=float, default=250.0, help="starting error of the injection run")
-    # Enabling the PFD loads div and delays its first compared edge by about 20 ps, so the
-    # step is aimed above the 200 ps that the run must start from.
-    parser.add_argument("--step-ps", type=float, default=230.0, help="reference phase step of the PLL run")
+    parser.add_argument("--start-ps", type=float, default=300.0, help="starting error of the injection run")
+    parser.add_argument("--step-ps", type=float, default=265.0, help="reference phase step of the PLL runs")
+    parser.add_argument("--agree-ppm", type=float, default=1000.0,
+                        help="largest frequency change from a look-up to its run before the look-up is repeated")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
     parser.add_argument("--folder", type=Path, default=None, help="run folder outside the sign-off tool")
     args = parser.parse_args(argv)
 
-    corners = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 125), "ff": ("ff", 1.89, -40)}
-    if "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "loop"
-        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        if args.corner not in corners:
-            raise SystemExit(f"unknown corner {args.corner}")
-        process, vdd, temp = corners[args.corner]
-        folder = args.folder or ROOT / "build" / "loop" / args.corner
-        header_text = standalone_header(args.corner, process, vdd, temp)
-        netlist_text = standalone_netlist(skip=args.standins.split(","))
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # NETLIST
-    standins = [name for name in args.standins.split(",") if name]
-    for name in standins:
+    args.standins = [name for name in args.standins.split(",") if name]
+    for name in args.standins:
         if name not in BLOCKS:
             raise SystemExit(f"{name} is not a block")
-    if standins:
-        if "SIGNOFF_DIR" in os.environ:
-            netlist_text = strip_blocks(netlist_text, standins)
-        netlist_text += "\n".join(block for name, block in subckt_blocks(STANDINS.read_text()).items()
-                                  if name in standins)
-        netlist_text = ".param sb_slope=25\n" + netlist_text
-        print(f"# bring-up: stand-ins for {', '.join(standins)}")
-    defined = set(subckt_blocks(netlist_text))
-    top_text = (ROOT / "spice" / "realock_top.spice").read_text() + (ROOT / "spice" / "logic.spice").read_text()
-    netlist_text += kit_cells(referenced_cells(top_text + netlist_text), defined)
-    header = folder / "header.spice"
-    netlist = folder / "cells.spice"
-    header.write_text(header_text)
-    netlist.write_text(netlist_text)
-
-    n = args.n
     if args.trim is None:
-        args.trim = TRIM_CODE.get(n)
-    target = n * FREF
-    config = [2e-9 + 10e-9 * k for k in range(len(writes(n, 0, 0, 0, args.trim)))]
-    base = dict(header=str(header), netlist=str(netlist), vdd=vdd, n=n, config_edges=config, trim=args.trim)
-    look_stop = config[-1] + 28e-9
-    settle = config[-1] + 6e-9
-
-    # BAND LOOK-UP
-    # Every second band first, then the neighbours of the nearest, all at the middle of the window.
-    if args.band is None:
-        frequency = {}
-
-        def look(bands):
-            runs = run_all({f"band{b}": Setup(band=b, vctrl=0.85, stop=look_stop, **base) for b in bands}, folder)
-            frequency.update({b: ring_frequency(runs[f"band{b}"], vdd, settle) for b in bands})
-
-        look([1, 3, 5])
-        nearest = min(frequency, key=lambda b: abs(frequency[b] - target))
-        look([b for b in (nearest - 1, nearest + 1) if 0 <= b <= 7 and b not in frequency])
-        band = min(frequency, key=lambda b: abs(frequency[b] - target))
-        for b in sorted(frequency):
-            print(f"# band {b} at vctrl 0.85 V: {frequency[b] / 1e6:.2f} MHz")
+        args.trim = TRIM_CODE[args.n]
+    edge = args.lock_edge or ("fall" if spicerun.CORNERS[args.corner].process == "ss" else "rise")
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "loop"
     else:
-        band = args.band
+        folder = args.folder or ROOT / "build" / "loop" / args.corner
+    bench = prepare(args, folder)
+    target = bench.target
+    vdd = bench.vdd
+    cpu = {}
 
-    # BALANCE
-    points = [0.75, 0.95]
-    looks = run_all({f"tune{k}": Setup(band=band, vctrl=v, stop=look_stop, **base) for k, v in enumerate(points)}, folder)
-    tuned = [ring_frequency(looks[f"tune{k}"], vdd, settle) for k in range(len(points))]
-    kvco = (tuned[1] - tuned[0]) / (points[1] - points[0])
-    if kvco <= 0:
-        raise RuntimeError(f"band {band}: frequency does not rise with vctrl ({tuned})")
-    balance = points[0] + (target - tuned[0]) / kvco
-    if not 0.45 <= balance <= 1.25:
-        raise RuntimeError(f"band {band}: {target / 1e6:.0f} MHz needs vctrl {balance:.3f} V, outside 0.45 to 1.25 V")
-    vctrl_ilcm = balance + args.offset_ppm * 1e-6 * target / kvco
-    print(f"# band {band}: {tuned[0] / 1e6:.2f} and {tuned[1] / 1e6:.2f} MHz at {points[0]} and {points[1]} V, "
-          f"KVCO {kvco / 1e6:.1f} MHz/V")
+    # RING LOOK-UP
+    tuning = band_lookup(bench, args.band)
+    bench.band = tuning.band
+    cpu["lookup_ring"] = tuning.cpu_s
+    print(f"# ring look-up, vmid {tuning.vmid:.4f} V: "
+          + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in sorted(tuning.bands.items())))
+    print(f"# band {tuning.band}: " + ", ".join(f"{f / 1e6:.1f} MHz at {v} V"
+                                               for v, f in zip(tuning.vctrl, tuning.frequency)))
 
-    # TIMING LOOK-UP
-    # The tuning curve bends, so the balance from the two points is refined on the
-    # free-running runs that also give the edge times.
-    base.update(band=band)
-    for attempt in range(4):
-        looks = run_all({"free_pll": Setup(vctrl=balance, stop=look_stop, **base),
-                         "free_ilcm": Setup(vctrl=vctrl_ilcm, stop=look_stop, **base)}, folder)
-        free_pll, free_ilcm = looks["free_pll"], looks["free_ilcm"]
-        at_balance = ring_frequency(free_pll, vdd, settle)
-        at_offset = ring_frequency(free_ilcm, vdd, settle)
-        print(f"# vctrl {balance:.5f} V: {at_balance / 1e6:.4f} MHz, {vctrl_ilcm:.5f} V: {at_offset / 1e6:.4f} MHz")
-        error_ppm = (at_balance / target - 1) * 1e6
-        offset_ppm = (at_offset / at_balance - 1) * 1e6
-        if abs(error_ppm) < 30 and abs(offset_ppm - args.offset_ppm) < 0.1 * args.offset_ppm:
-            break
-        kvco = (at_offset - at_balance) / (vctrl_ilcm - balance)
-        if kvco <= 0:
-            raise RuntimeError("frequency does not rise with vctrl near the balance")
-        balance -= (at_balance - target) / kvco
-        vctrl_ilcm = balance + args.offset_ppm * 1e-6 * target / kvco
-    else:
-        raise RuntimeError(f"balance not found to 30 ppm: {error_ppm:.0f} ppm at {balance:.5f} V")
-    print(f"# balance {balance:.5f} V, injection run at {vctrl_ilcm:.5f} V ({offset_ppm:.0f} ppm)")
+    # SAMP TRIM LOOK-UP
+    samp_trim = args.samp_trim
+    if samp_trim is None:
+        raise SystemExit("no samp_trim look-up deck yet: give --samp-trim")
 
-    ref_cfg = rising(free_pll, "v(ref_in)", vdd)[-1]
-    refclk_delay = rising(free_pll, "v(xtop.refclk)", vdd)[-1] - ref_cfg
-    samp_delay = rising(free_ilcm, "v(xtop.samp)", vdd)[-1] - rising(free_ilcm, "v(ref_in)", vdd)[-1]
-    earliest = config[-1] + 12e-9  # the band is in place and the ring settled for about ten cycles
-    edge_offset = 150e-12  # ref_in is at half swing halfway up its 300 ps edge
-    print(f"# ref_in to refclk {refclk_delay * 1e12:.0f} ps, to samp {samp_delay * 1e12:.0f} ps")
+    # WHOLE-DECK LOOK-UPS
+    looks, balance, v_ilcm, kvco, epsilon, cpu["lookup_free"] = look_ups(bench, args, tuning, samp_trim)
+    free_pll, free_ilcm = looks["free_pll"], looks["free_ilcm"]
+    delay = divider_delay(bench, free_pll)
+    print(f"# balance {balance:.5f} V, KVCO {kvco / 1e6:.1f} MHz/V, injection run at {v_ilcm:.5f} V "
+          f"({args.offset_ppm:.0f} ppm)")
+    print(f"# runs start {epsilon['free_pll'] * 1e6:.0f} and {epsilon['free_ilcm'] * 1e6:.0f} ppm "
+          f"from their look-ups; ref_in to refclk {free_pll.refclk_delay * 1e12:.0f} ps, "
+          f"divider delay {delay * 1e12:.0f} ps")
+    print(f"band = {tuning.band}")
+    print(f"balance_v = {balance:.5f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"samp_trim = {samp_trim}")
 
-    # The injection run injects from the first loop edge on. The PLL run enables its PFD just
-    # after the first loop edge, so its first compared edges are the second reference edge and
-    # the divided edge before it.
+    # RUNS
     jobs = {}
     starts = {}
     if args.mode in ("both", "ilcm"):
-        crossings = stage0_rising(free_ilcm)
-        crossings = crossings[crossings > earliest + samp_delay + args.start_ps * 1e-12]
-        first = crossings[0] - args.start_ps * 1e-12 - samp_delay - edge_offset
-        edges = [first + k * 1e-8 for k in range(args.ilcm_cycles + 1)]
-        starts["ilcm"] = first
-        jobs["ilcm"] = Setup(vctrl=vctrl_ilcm, mode=MODE_ILCM, enable=1, loop_edges=edges,
-                             stop=edges[-1] + 2e-9, **base)
+        gap, pulse_delay = ilcm_gap(bench, free_ilcm, epsilon["free_ilcm"], args.start_ps * 1e-12,
+                                    0.0, edge, args.offset_ppm > 0)
+        timeline = make_timeline(bench.n, MODE_ILCM, bench.band, args.trim, samp_trim,
+                                 args.ilcm_cycles, gap)
+        starts["ilcm"] = timeline.edges[timeline.loop] + HALF_EDGE
+        print(f"# ref_in to the pulse centre {pulse_delay * 1e12:.0f} ps")
+        saved = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.pulse)", "v(xtop.samp)", "v(xtop.p0)",
+                 "v(xtop.n0)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(xtop.vctrl)",
+                 "v(xtop.vc1)", "v(xtop.bb)", "v(xtop.bbpol)", "i(vdd)"]
+        saved += [f"i(vsupply_{block})" for block in bench.supplies("whole")]
+        jobs["ilcm"] = Setup("whole", v_ilcm, timeline, saved=saved)
     if args.mode in ("both", "pll"):
-        div = rising(free_pll, "v(xtop.div)", vdd)
-        div = div[div > config[-1] + 15e-9]
-        second = div[0] + args.step_ps * 1e-12 - refclk_delay - edge_offset
-        edges = [second + (k - 1) * 1e-8 for k in range(args.pll_cycles + 2)]
-        starts["pll"] = second
-        jobs["pll"] = Setup(vctrl=balance, mode=MODE_PLL, enable=1, loop_edges=edges,
-                            stop=edges[-1] + 2e-9, **base)
+        gap, compared = pll_gap(bench, free_pll, epsilon["free_pll"], args.step_ps * 1e-12)
+        timeline = make_timeline(bench.n, MODE_PLL, bench.band, args.trim, samp_trim, 11, gap)
+        starts["pll"] = timeline.edges[timeline.loop + 1] + HALF_EDGE
+        saved = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.div)", "v(ph0)", "v(xtop.vctrl)", "v(xtop.vc1)"]
+        jobs["pll"] = Setup("whole", balance, timeline, saved=saved)
 
-    # CLOSED LOOP
+        timeline = make_timeline(bench.n, MODE_PLL, bench.band, args.trim, samp_trim, args.settle_cycles)
+        compared = timeline.edges[timeline.loop + 1] + HALF_EDGE + free_pll.refclk_delay
+        standin = accumulator(bench, tuning, balance, kvco, delay, compared - args.step_ps * 1e-12)
+        starts["settle"] = timeline.edges[timeline.loop + 1] + HALF_EDGE
+        saved = ["v(ref_in)", "v(xtop.refclk)", "v(div)", "v(xtop.vctrl)", "v(xtop.vc1)"]
+        ic = f".ic v(xtop.vctrl)={balance:.6f} v(xtop.vc1)={balance:.6f}"
+        jobs["settle"] = Setup("settle", balance, timeline, step=50e-12, saved=saved, lines=[standin], ic=ic)
     (folder / "starts.json").write_text(json.dumps(starts))
-    runs = run_all(jobs, folder)
+    runs = bench.run_all(jobs)
+
     if "ilcm" in runs:
         run = runs["ilcm"]
-        samp, errors, magnitude = injection_errors(run, vdd, starts["ilcm"], 1 / target)
-        t, vc1 = wave(run, "v(xtop.vc1)")
-        track = np.interp(samp, t, vc1)
-        figures = lock_figures(run, vdd, n, errors, track=track, balance=balance)
-        ref = rising(run, "v(ref_in)", vdd)
-        _, supply = wave(run, "i(vdd)")
+        inj = injection_errors(bench, run, starts["ilcm"], edge, kvco, balance)
+        t, supply = wave(run, "i(vdd)")
+        ref = inj.ref
         t_stop = ref[-1]
-        print(f"# ilcm: phase error at the first 8 edges (ps): {np.round(errors[:8] * 1e12, 1).tolist()}")
-        print(f"# ilcm: vc1 {track[0]:.5f} V to {track[-1]:.5f} V, balance {balance:.5f} V")
-        print(f"lock_drift_ps = {figures['lock_drift_ps']:.3f}")
-        print(f"start_error_ps = {magnitude:.2f}")
-        print(f"count_error = {figures['count_error']}")
-        print(f"correction_sign = {figures['correction_sign']}")
+        count, drift = count_and_drift(bench, run, ref)
+        print(f"# injection run (N = {bench.n}, whole transistor deck, logic through d_cosim), "
+              f"locking on the {'rising' if edge == 'rise' else 'falling'} crossing of stage 0")
+        print(f"# ilcm: error before the pulse at edges 1 to 8 (ps): {np.round(inj.errors[:8] * 1e12, 1).tolist()}")
+        print(f"# ilcm: lock point {inj.lock_offset * 1e12:.1f} ps after the pulse centre, beta {inj.beta:.3f}, "
+              f"vc1 {inj.track[0]:.5f} V to {inj.track[-1]:.5f} V, balance {balance:.5f} V")
+        print(f"lock_drift_ps = {drift:.3f}")
+        print(f"start_error_ps = {abs(inj.errors[0]) * 1e12:.2f}")
+        print(f"count_error = {count}")
+        sign = measure.correction_sign(inj.errors, first=5, track=inj.track, balance=balance)
+        print(f"correction_sign = {sign}")
         print(f"spur_dbc = {measure.spur_dbc(t, wave(run, 'v(ph0)')[1], target, FREF, ref[-21], t_stop):.2f}")
-        print(f"power_mw = {measure.power_mw(t, np.full_like(t, vdd), -supply, ref[-11], t_stop):.3f}")
-        print(f"phase_spacing_deg = {phase_spacing_deg(run, vdd, ref[-2], t_stop):.2f}")
-        print(f"cpu_ilcm_s = {run.cpu_s:.1f}")
+        window = (ref[-11], t_stop)
+        total = measure.power_mw(t, np.full_like(t, vdd), -supply, *window)
+        print(f"power_mw = {total:.3f}")
+        blocks = {block: measure.mean_power_mw(t, np.full_like(t, vdd), wave(run, f"i(vsupply_{block})")[1], *window)
+                  for block in bench.supplies("whole")}
+        if abs(sum(blocks.values()) - total) > 0.01 * total:
+            raise RuntimeError(f"block powers add up to {sum(blocks.values()):.3f} mW, the supply gives {total:.3f} mW")
+        for block, power in blocks.items():
+            print(f"power_{block}_mw = {power:.4f}")
+        print(f"phase_spacing_deg = {phase_spacing_deg(bench, run, ref[-2], t_stop):.2f}")
+        cpu["ilcm"] = run.cpu_s
+
+    if "settle" in runs:
+        run = runs["settle"]
+        refclk, errors = pll_errors(bench, run, starts["settle"] - 1e-9, div="v(div)")
+        ref = rising(run, "v(ref_in)", vdd)
+        drift = measure.lock_drift_ps(ref, rising(run, "v(div)", vdd), last=10)
+        t, vc1 = wave(run, "v(xtop.vc1)")
+        print(f"# PLL settling run (PFD, pump, filter, vtoi, bias, refbuf, pulse generator and logic "
+              f"on transistors; ring, divider and buffers one phase accumulator fitted to the look-ups); "
+              f"lock_drift_ps here is from ref_in to the divided edge")
+        print(f"# settle: error at the first 8 compared edges (ps): {np.round(errors[:8] * 1e12, 1).tolist()}")
+        print(f"# settle: vc1 ends at {vc1[-1]:.5f} V, balance {balance:.5f} V")
+        print(f"lock_drift_ps = {drift:.3f}")
+        print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
+        cpu["settle"] = run.cpu_s
+
     if "pll" in runs:
         run = runs["pll"]
-        _, errors = pll_errors(run, vdd, starts["pll"])
-        figures = lock_figures(run, vdd, n, errors)
-        print(f"# pll: phase error at the first 8 edges (ps): {np.round(errors[:8] * 1e12, 1).tolist()}")
-        print(f"lock_drift_ps = {figures['lock_drift_ps']:.3f}")
+        _, errors = pll_errors(bench, run, starts["pll"] - 1e-9)
+        ref = rising(run, "v(ref_in)", vdd)
+        ref = ref[ref > starts["pll"] - T_REF - 1e-9]
+        count, _ = count_and_drift(bench, run, ref)
+        print("# PLL ten-cycle run (whole transistor deck started in lock, logic through d_cosim)")
+        print(f"# pll: error at the first 8 compared edges (ps): {np.round(errors[:8] * 1e12, 1).tolist()}")
         print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
-        print(f"count_error = {figures['count_error']}")
-        print(f"correction_sign = {figures['correction_sign']}")
-        print(f"cpu_pll_s = {run.cpu_s:.1f}")
+        print(f"count_error = {count}")
+        print(f"correction_sign = {measure.correction_sign(errors, first=5)}")
+        cpu["pll"] = run.cpu_s
+
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(cpu.values()):.1f}")
     return 0
 
 

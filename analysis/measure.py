@@ -126,6 +126,25 @@ def frequency(t, v, level: float) -> float:
     return 1.0 / period_stats(t, v, level).mean
 
 
+def frequency_between(edges, t_start: float, t_stop: float) -> float:
+    """Mean frequency in Hz between the first edges at or after t_start and t_stop.
+
+    With t_stop one or more reference periods after t_start and both in quiet parts of the
+    reference cycle, disturbances that repeat every reference period average out.
+    """
+    edges = _edges("edges", edges, 2)
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    if t_stop <= t_start:
+        raise ValueError("t_stop must be after t_start")
+    first, last = np.searchsorted(edges, [t_start, t_stop], side="left")
+    if last >= edges.size:
+        raise ValueError(f"no edge after {t_stop:g} s")
+    if last == first:
+        raise ValueError("no whole cycle between t_start and t_stop")
+    return float((last - first) / (edges[last] - edges[first]))
+
+
 def delays_to_next(ref_edges, edges) -> np.ndarray:
     """For each reference edge, the time to the first edge at or after it."""
     ref_edges = _edges("ref_edges", ref_edges)
@@ -199,6 +218,42 @@ def start_error_ps(inj_time: float, crossing_times, count: int = 8) -> tuple[flo
     return abs(signed), signed
 
 
+def pre_pulse_errors(lock_times, pulse_starts, crossing_times, count: int = 4) -> np.ndarray:
+    """Signed error in s of the ring just before each injection pulse, wrapped to half its period.
+
+    The crossings after the previous pulse and before this one set the ring's period and phase,
+    which are extrapolated to the lock time. Positive means the ring is late.
+    """
+    lock_times = _vector("lock_times", lock_times)
+    pulse_starts = _edges("pulse_starts", pulse_starts)
+    crossing_times = _edges("crossing_times", crossing_times)
+    count = _count("count", count, 2)
+    if lock_times.size != pulse_starts.size:
+        raise ValueError(f"{lock_times.size} lock times for {pulse_starts.size} pulses")
+
+    errors = np.empty(lock_times.size)
+    for k, (lock, start) in enumerate(zip(lock_times, pulse_starts)):
+        after = pulse_starts[k - 1] if k else -np.inf
+        free_running = crossing_times[(crossing_times > after) & (crossing_times < start)][-count:]
+        if free_running.size < 2:
+            raise ValueError(f"fewer than two crossings before pulse {k}")
+        period = (free_running[-1] - free_running[0]) / (free_running.size - 1)
+        errors[k] = _wrap(free_running[-1] - lock, period)
+    return errors
+
+
+def injection_beta(errors, settled: int = 10) -> float:
+    """Fraction of the first pulse's error, taken from the settled error, that the pulse removes."""
+    errors = _vector("errors", errors)
+    settled = _count("settled", settled, 1)
+    if errors.size < settled + 2:
+        raise ValueError(f"{errors.size} errors, need {settled + 2}")
+    steady = errors[-settled:].mean()
+    if np.isclose(errors[0], steady, rtol=1e-9, atol=0):
+        raise ValueError("first error equals the settled error, no step to judge")
+    return float(1 - (errors[1] - steady) / (errors[0] - steady))
+
+
 def count_error(ref_edges, ring_rising, n: int, last: int = 10) -> int:
     """Largest |rising ring edges in [ref_k, ref_k+1) minus n| over the last complete reference periods."""
     n = _count("n", n, 1)
@@ -219,9 +274,10 @@ def correction_sign(errors, first: int = 5, track=None, balance: float | None = 
     holds when each of errors[1..first], taken in the starting sign and as a
     fraction of the starting magnitude, lies in (-overshoot, 1): every one is
     smaller than the start on its side, and none has crossed zero by more than
-    the overshoot fraction. With track (vc1 at the reference edges) and
-    balance (vc1 where the free-running ring runs at N times the reference),
-    vc1 must also end closer to balance than it started.
+    the overshoot fraction. With track (vc1 at each reference edge, the first
+    loop edge first) and balance (vc1 where the free-running ring runs at N
+    times the reference), every step of vc1 from edge number first on must
+    also move towards the balance.
     """
     first = _count("first", first, 1)
     errors = _vector("errors", errors)
@@ -241,9 +297,11 @@ def correction_sign(errors, first: int = 5, track=None, balance: float | None = 
     if track is not None:
         track = _vector("track", track)
         balance = _scalar("balance", balance)
-        if track.size < 2:
-            raise ValueError("track needs at least two samples")
-        holds = holds and abs(track[-1] - balance) < abs(track[0] - balance)
+        if track.size < first + 1:
+            raise ValueError(f"track has {track.size} samples, needs {first + 1}")
+        later = track[first - 1:]
+        towards = np.sign(balance - later[:-1]) * np.diff(later)
+        holds = holds and bool(np.all(towards > 0))
 
     return 1 if holds else -1
 
@@ -251,7 +309,7 @@ def correction_sign(errors, first: int = 5, track=None, balance: float | None = 
 # POWER AND SPUR
 
 
-def power_mw(t, v, i, t_start: float, t_stop: float) -> float:
+def mean_power_mw(t, v, i, t_start: float, t_stop: float) -> float:
     """Mean of v*i in mW over the window, trapezoidal on the simulator's own time grid."""
     t, v = _waveform(t, v)
     i = _vector("i", i)
@@ -263,10 +321,15 @@ def power_mw(t, v, i, t_start: float, t_stop: float) -> float:
     grid = np.concatenate(([t_start], t[inside], [t_stop]))
     voltage = np.interp(grid, t, v)
     current = np.interp(grid, t, i)
-    power = np.trapezoid(voltage * current, grid) / (t_stop - t_start)
+    return float(np.trapezoid(voltage * current, grid) / (t_stop - t_start) * 1e3)
+
+
+def power_mw(t, v, i, t_start: float, t_stop: float) -> float:
+    """Mean supply power in mW over the window, which must be positive."""
+    power = mean_power_mw(t, v, i, t_start, t_stop)
     if power <= 0:
-        raise ValueError(f"mean power {power:g} W is not positive, check the current sign")
-    return float(power * 1e3)
+        raise ValueError(f"mean power {power:g} mW is not positive, check the current sign")
+    return power
 
 
 def spur_dbc(t, v, f_carrier: float, f_offset: float, t_start: float, t_stop: float,

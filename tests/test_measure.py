@@ -80,6 +80,33 @@ def test_frequency_needs_two_edges():
         measure.frequency(t, v, 0.9)
 
 
+def loaded_ring(periods=6, slow=20 * PS, start=1 * NS):
+    """Ring edges at 800 MHz on average, 20 ps slower in the two cycles after each reference edge."""
+    edges = [start]
+    for cycle in range(periods * 8):
+        extra = slow / 2 if cycle % 8 in (0, 1) else -slow / 6
+        edges.append(edges[-1] + T_OUT + extra)
+    return np.array(edges)
+
+
+def test_frequency_between_whole_reference_periods():
+    edges = loaded_ring()
+    quiet = edges[5] - 10 * PS
+    assert measure.frequency_between(edges, quiet, quiet + T_REF) == pytest.approx(800e6, rel=1e-9)
+    assert measure.frequency_between(edges, quiet, quiet + 3 * T_REF) == pytest.approx(800e6, rel=1e-9)
+    assert measure.frequency_between(edges, quiet, quiet + 0.2 * T_REF) > 801e6
+
+
+def test_frequency_between_bad_window():
+    edges = loaded_ring(periods=2)
+    with pytest.raises(ValueError):
+        measure.frequency_between(edges, 5 * NS, 4 * NS)
+    with pytest.raises(ValueError):
+        measure.frequency_between(edges, 5 * NS, 5.1 * NS)
+    with pytest.raises(ValueError):
+        measure.frequency_between(edges, 5 * NS, 50 * NS)
+
+
 def test_delays_to_next():
     delays = measure.delays_to_next([0.0, 10.0, 20.0], [3.0, 10.0, 25.0, 27.0])
     np.testing.assert_allclose(delays, [3.0, 0.0, 5.0])
@@ -170,6 +197,61 @@ def test_start_error_needs_free_running_crossings():
         measure.start_error_ps(1.5 * NS, np.array([1.0, 2.3]) * NS)
 
 
+# ERRORS BEFORE THE PULSE
+
+
+def injected_ring(errors, period=T_OUT, lock_after=0.8 * NS):
+    """Crossings that reach each lock point with the given error, and the pulses' start times."""
+    locks = np.arange(len(errors)) * T_REF + 20 * NS + lock_after
+    starts = locks - 150 * PS
+    crossings = []
+    for lock, error in zip(locks, errors):
+        crossings += [lock + error - j * period for j in range(6, -1, -1)]
+    crossings = np.array(crossings)
+    return locks, starts, crossings
+
+
+@pytest.mark.parametrize("errors", [[-300 * PS, -40 * PS, -15 * PS], [50 * PS, 12 * PS, -8 * PS]])
+def test_pre_pulse_errors_known(errors):
+    locks, starts, crossings = injected_ring(errors)
+    np.testing.assert_allclose(measure.pre_pulse_errors(locks, starts, crossings), errors, atol=1e-6 * PS)
+
+
+def test_pre_pulse_errors_follow_the_ring_period():
+    locks, starts, crossings = injected_ring([-200 * PS, 30 * PS], period=1.3 * NS)
+    np.testing.assert_allclose(measure.pre_pulse_errors(locks, starts, crossings), [-200 * PS, 30 * PS],
+                               atol=1e-6 * PS)
+
+
+def test_pre_pulse_errors_wrap_at_half_period():
+    locks, starts, crossings = injected_ring([-700 * PS])
+    np.testing.assert_allclose(measure.pre_pulse_errors(locks, starts, crossings), [T_OUT - 700 * PS],
+                               atol=1e-6 * PS)
+
+
+def test_pre_pulse_errors_bad_input():
+    locks, starts, crossings = injected_ring([-300 * PS, -40 * PS])
+    with pytest.raises(ValueError):
+        measure.pre_pulse_errors(locks[:1], starts, crossings)
+    with pytest.raises(ValueError):
+        measure.pre_pulse_errors(locks, starts, crossings[crossings > starts[0]])
+    with pytest.raises(ValueError):
+        measure.pre_pulse_errors(locks, starts[::-1], crossings)
+
+
+@pytest.mark.parametrize("beta, steady", [(0.9, -11 * PS), (0.6, 9 * PS)])
+def test_injection_beta_known(beta, steady):
+    errors = steady + (1 - beta) ** np.arange(30) * (-300 * PS - steady)
+    assert measure.injection_beta(errors) == pytest.approx(beta, rel=1e-6)
+
+
+def test_injection_beta_bad_input():
+    with pytest.raises(ValueError):
+        measure.injection_beta(np.full(20, 5 * PS))
+    with pytest.raises(ValueError):
+        measure.injection_beta([-300 * PS, -30 * PS, -12 * PS])
+
+
 # COUNT ERROR
 
 
@@ -248,18 +330,30 @@ def test_correction_late_growth_caught():
 
 
 @pytest.mark.parametrize("track, balance, expected", [
-    ([0.90, 0.88, 0.85], 0.80, 1),
-    ([0.70, 0.73, 0.75], 0.80, 1),
-    ([0.90, 0.93, 0.95], 0.80, -1),
-    ([0.70, 0.68, 0.65], 0.80, -1),
+    ([0.95, 0.96, 0.94, 0.97, 0.930, 0.925, 0.920], 0.80, 1),
+    ([0.65, 0.63, 0.66, 0.62, 0.670, 0.675, 0.680], 0.80, 1),
+    ([0.95, 0.94, 0.93, 0.92, 0.910, 0.915, 0.905], 0.80, -1),
+    ([0.65, 0.66, 0.67, 0.68, 0.690, 0.690, 0.695], 0.80, -1),
+    ([0.95, 0.94, 0.93, 0.92, 0.910, 0.905, 0.906], 0.80, -1),
 ])
 def test_correction_with_tracking(track, balance, expected):
     assert measure.correction_sign(SHRINKING, track=track, balance=balance) == expected
 
 
+def test_correction_tracking_from_fifth_edge():
+    track = [0.95, 0.96, 0.97, 0.98, 0.97, 0.96, 0.95]
+    assert measure.correction_sign(SHRINKING, track=track, balance=0.8) == 1
+    assert measure.correction_sign(SHRINKING, track=track, balance=0.8, first=3) == -1
+
+
+def test_correction_tracking_past_the_balance():
+    assert measure.correction_sign(SHRINKING, track=[0.9, 0.9, 0.9, 0.9, 0.81, 0.79, 0.80], balance=0.8) == 1
+    assert measure.correction_sign(SHRINKING, track=[0.9, 0.9, 0.9, 0.9, 0.81, 0.79, 0.78], balance=0.8) == -1
+
+
 def test_correction_tracking_cannot_rescue_phase():
     errors = [200.0, 260.0, 320.0, 380.0, 440.0, 500.0]
-    assert measure.correction_sign(errors, track=[0.9, 0.85], balance=0.8) == -1
+    assert measure.correction_sign(errors, track=[0.9, 0.89, 0.88, 0.87, 0.86, 0.85], balance=0.8) == -1
 
 
 def test_correction_bad_input():
@@ -270,7 +364,7 @@ def test_correction_bad_input():
     with pytest.raises(ValueError):
         measure.correction_sign(SHRINKING, track=[0.9, 0.85])
     with pytest.raises(ValueError):
-        measure.correction_sign(SHRINKING, track=[0.9], balance=0.8)
+        measure.correction_sign(SHRINKING, track=[0.9, 0.85, 0.84, 0.83, 0.82], balance=0.8)
 
 
 # POWER
@@ -288,6 +382,12 @@ def test_power_ramp_on_uneven_grid():
     assert measure.power_mw(t, np.full(t.size, 1.8), current, 0.5 * NS, 1.5 * NS) == pytest.approx(2.7, rel=1e-9)
     assert measure.power_mw(t, np.full(t.size, 1.8), current, 0.0, 2.0 * NS) == pytest.approx(2.7, rel=1e-9)
     assert measure.power_mw(t, np.full(t.size, 1.8), current, 0.0, 1.0 * NS) == pytest.approx(2.25, rel=1e-9)
+
+
+def test_mean_power_keeps_sign():
+    t = np.linspace(0, 10, 11) * NS
+    assert measure.mean_power_mw(t, np.full(11, 1.8), np.full(11, -2e-3), 0.0, 10 * NS) == pytest.approx(-3.6)
+    assert measure.mean_power_mw(t, np.full(11, 1.8), np.zeros(11), 0.0, 10 * NS) == 0.0
 
 
 def test_power_wrong_sign_or_window():
