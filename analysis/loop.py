@@ -37,6 +37,7 @@ TRIM_CODE = {6: 2, 7: 2, 8: 2}
 # INSTANCES LEFT OUT
 SETTLE_REMOVED = ["Xring", "Xdivider", "Xbb", "Xbbpol", "Xout0", "Xout90", "Xout180", "Xout270"]
 RING_REMOVED = ["Xrefbuf", "Xpulsegen", "Xpfd", "Xcp", "Xlpf", "Xlogic"]
+PULSE_KEPT = ["Xrefbuf", "Xpulsegen"]
 
 # TIMING
 CONFIG_START = 2e-9
@@ -233,7 +234,7 @@ set filetype=ascii
 """
 
     def run(self, name, setup):
-        return simulate(name, self.deck(setup), self.folder, cosim=setup.kind != "ring")
+        return simulate(name, self.deck(setup), self.folder, cosim=setup.kind in ("whole", "settle"))
 
     def run_all(self, jobs):
         with ThreadPoolExecutor(max_workers=min(self.workers, len(jobs))) as pool:
@@ -306,10 +307,12 @@ def prepare(args, folder):
     top = parse_subckt(TOP.read_text())
     tops = {"whole": top,
             "settle": derive(top, SETTLE_REMOVED, "realock_settle"),
-            "ring": derive(top, RING_REMOVED, "realock_ring")}
+            "ring": derive(top, RING_REMOVED, "realock_ring"),
+            "pulse": derive(top, [line.split()[0] for line in top.elements
+                                  if line[0] in "xX" and line.split()[0] not in PULSE_KEPT], "realock_pulse")}
     tops_text = TOP.read_text() + "\n" + LOGIC.read_text() + "\n"
     tops_text += subckt_text(tops["settle"], ["Xstandin vctrl div bb bbpol vss ring_standin"])
-    tops_text += subckt_text(tops["ring"])
+    tops_text += subckt_text(tops["ring"]) + subckt_text(tops["pulse"])
     defined = set(subckt_blocks(netlist_text + tops_text))
     netlist_text += kit_cells(referenced_cells(tops_text + netlist_text), defined)
 
@@ -445,17 +448,8 @@ def band_lookup(bench, band=None):
         guess, more = nearest, []
 
 
-def free_setups(bench, v_bal, v_ilcm, trim, samp_trim):
-    """The PLL look-up never enables the logic and runs on until the ten-cycle run's first compared
-    edge at the latest. The injection look-up acts at its first loop edge, which shows the pulse."""
-    saved = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.p0)", "v(xtop.n0)", "v(xtop.p1)", "v(ph0)",
-             "v(xtop.div)", "v(xtop.pulse)", "v(xtop.samp)"]
-    n, band = bench.n, bench.band
-    pll = make_timeline(n, MODE_PLL, band, trim, samp_trim, 0, enable=0)
-    pll.stop = pll.edges[-1] + 25e-9
-    return {"free_pll": Setup("whole", v_bal, pll, saved=saved),
-            "free_ilcm": Setup("whole", v_ilcm, make_timeline(n, MODE_ILCM, band, trim, samp_trim, 1),
-                               saved=saved)}
+FREE_SAVED = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.p0)", "v(xtop.n0)", "v(xtop.p1)", "v(ph0)",
+              "v(xtop.div)", "v(xtop.pulse)", "v(xtop.samp)"]
 
 
 @dataclass
@@ -466,6 +460,7 @@ class Free:
     period: float  # ring period away from samp, s
     lag: float  # ring delay that one samp event adds, s
     enable: float  # ref_in crossing of the enable write's edge
+    loop: float  # ref_in crossing of the first loop edge
     refclk_delay: float
 
 
@@ -477,25 +472,73 @@ def free_look(bench, run, setup):
     samp and the delay that one samp event adds come from the same edges.
     """
     vdd = bench.vdd
-    enable = setup.timeline.edges[setup.timeline.loop - 1] + HALF_EDGE
+    timeline = setup.timeline
+    enable = timeline.edges[timeline.loop - 1] + HALF_EDGE
+    loop = timeline.edges[timeline.loop] + HALF_EDGE if len(timeline.edges) > timeline.loop else np.inf
     ph0 = rising(run, "v(ph0)", vdd)
     frequency = measure.frequency_between(ph0, enable - 2e-9, enable + 8e-9)
-    quiet = ph0[(ph0 > enable + 3e-9) & (ph0 < enable + 9.5e-9)]
+    quiet = ph0[(ph0 > enable + 3e-9) & (ph0 < min(enable + 9.5e-9, loop))]
     period = (quiet[-1] - quiet[0]) / (quiet.size - 1)
     first, last = np.searchsorted(ph0, [enable - 2e-9, enable + 8e-9])
     lag = (ph0[last] - ph0[first]) - (last - first) * period
     refclk = rising(run, "v(xtop.refclk)", vdd)
     delay = refclk[refclk > enable][0] - enable
-    return Free(run, setup.vctrl, frequency, period, lag, enable, delay)
+    return Free(run, setup.vctrl, frequency, period, lag, enable, loop, delay)
+
+
+def pulse_lookup(bench, trim, samp_trim):
+    """Delay from ref_in to the centre of the first injection pulse, on the reference buffer and
+    pulse generator with their next stages as capacitors, sequenced like the injection run."""
+    vdd = bench.vdd
+    timeline = make_timeline(bench.n, MODE_ILCM, bench.band, trim, samp_trim, 2)
+    loop = timeline.edges[timeline.loop] + HALF_EDGE
+    levels = {"nsel0": (bench.n - 6) & 1, "nsel1": (bench.n - 6) >> 1}
+    levels.update({f"trim{bit}": (trim >> bit) & 1 for bit in range(3)})
+    levels.update({f"strim{bit}": (samp_trim >> bit) & 1 for bit in range(5)})
+    lines = []
+    for net, level in levels.items():
+        lines += [f"V{net}_in {net}_in 0 {level * vdd:g}",
+                  f"Xbuf_{net} {net}_in 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_1"]
+
+    # The logic raises inj_en about 0.4 ns after the loop edge's ref_in.
+    lines += [f"Vinj_en_in inj_en_in 0 {pwl([(0, 0), (loop + 0.3e-9, 0), (loop + 0.35e-9, vdd)])}",
+              "Xbuf_inj_en inj_en_in 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_1",
+              "Cload_refclk refclk 0 7f",
+              "Cload_pulse pulse 0 6f",
+              "Cload_samp samp 0 22f",
+              "Cload_tgate tgate 0 4f"]
+    setup = Setup("pulse", 0.0, timeline, step=10e-12, saved=["v(ref_in)", "v(pulse)", "v(samp)"],
+                  lines=lines, ic=" ")
+    run = bench.run("pulse", setup)
+    start, end = pulses(run, vdd, "v(pulse)")
+    first = np.searchsorted(start, loop)
+    return (start[first] + end[first]) / 2 - loop, end[first] - start[first], run.cpu_s
+
+
+def injected_lock_point(bench, free, edge, offset):
+    """Lock point after the pulse centre at zero frequency offset, from the look-up's injected cycles.
+
+    The look-up starts close to lock, so its last error before the pulse is settled but for the
+    build-up of its own frequency offset, T_ref times offset over beta, which is taken out with the
+    small-signal beta of its last steps.
+    """
+    start, end = pulses(free.run, bench.vdd)
+    keep = start > free.loop - 1e-9
+    start, end = start[keep], end[keep]
+    raw = measure.pre_pulse_errors((start + end) / 2, start, stage0(free.run, edge))
+    steps = np.diff(raw)
+    beta = 1 - steps[-1] / steps[-2] if abs(steps[-2]) > 1e-12 else 0.9
+    beta = float(np.clip(beta, 0.5, 1.0))
+    return float(raw[-1] + T_REF * offset / beta), raw
 
 
 # PLACEMENT
 
 
-def pulses(run, vdd):
+def pulses(run, vdd, name="v(xtop.pulse)"):
     """Rising and falling crossings of the injection pulse, paired."""
-    rise = rising(run, "v(xtop.pulse)", vdd)
-    fall = falling(run, "v(xtop.pulse)", vdd)
+    rise = rising(run, name, vdd)
+    fall = falling(run, name, vdd)
     fall = fall[fall > rise[0]]
     count = min(rise.size, fall.size)
     return rise[:count], fall[:count]
@@ -508,16 +551,15 @@ def ilcm_gap(bench, free, epsilon, aim, lock_offset, edge, fast):
     their period, and moved by the relative frequency change epsilon from the look-up to the run
     over the time since the start. Returns the gap and the delay from ref_in to the pulse centre.
     """
-    vdd = bench.vdd
-    start, end = pulses(free.run, vdd)
-    loop = free.enable + T_REF
-    pulse_delay = (start[0] + end[0]) / 2 - loop
+    start, end = pulses(free.run, bench.vdd)
+    first = np.searchsorted(start, free.loop)
+    pulse_delay = (start[first] + end[first]) / 2 - free.loop
     crossings = stage0(free.run, edge)
-    prior = crossings[crossings < loop + 0.2e-9][-4:]
+    prior = crossings[crossings < free.loop + 0.2e-9][-4:]
     period = (prior[-1] - prior[0]) / (prior.size - 1) / (1 + epsilon)
     last = prior[-1] * (1 - epsilon)
-    target = loop + pulse_delay + lock_offset + (-aim if fast else aim)
-    return T_REF + float((last - target) % period), pulse_delay
+    target = free.loop + pulse_delay + lock_offset + (-aim if fast else aim)
+    return free.loop - free.enable + float((last - target) % period), pulse_delay
 
 
 def pll_gap(bench, free, epsilon, aim):
@@ -592,11 +634,11 @@ Rbbpol bbpol vss 10k
 # FIGURES
 
 
-def pll_errors(bench, run, after, div="v(xtop.div)"):
+def pll_errors(run, vdd, after, div="v(xtop.div)"):
     """refclk edges after the given time and the divided edge's error at each, positive when late."""
-    refclk = rising(run, "v(xtop.refclk)", bench.vdd)
+    refclk = rising(run, "v(xtop.refclk)", vdd)
     refclk = refclk[refclk > after]
-    return refclk, measure.phase_errors(refclk, rising(run, div, bench.vdd), T_REF)
+    return refclk, measure.phase_errors(refclk, rising(run, div, vdd), T_REF)
 
 
 def count_and_drift(bench, run, ref, last=10):
@@ -629,18 +671,14 @@ class Injection:
     ref: np.ndarray  # ref_in crossings of the loop edges
     centres: np.ndarray
     errors: np.ndarray  # ring just before each pulse against the lock point, s
+    raw: np.ndarray  # the same against the pulse centre, s
     track: np.ndarray  # vc1 at each loop edge
     beta: float
-    lock_offset: float  # lock point after the pulse centre at zero offset, s
 
 
-def injection_errors(bench, run, start, edge, kvco, balance):
-    """Errors before each pulse, against the lock point that the run settles to.
-
-    The settled error carries the residual offset of the ring, which is taken out with vc1's
-    distance from the balance and the injection's beta.
-    """
-    vdd = bench.vdd
+def injection_errors(run, vdd, start, edge, lock_offset):
+    """Errors before each pulse against the lock point of the injection look-up, and vc1 at each
+    reference edge."""
     ref = rising(run, "v(ref_in)", vdd)
     ref = ref[ref > start - 1e-9]
     rise, fall = pulses(run, vdd)
@@ -648,45 +686,81 @@ def injection_errors(bench, run, start, edge, kvco, balance):
     rise, fall = rise[keep], fall[keep]
     centres = (rise + fall) / 2
     raw = measure.pre_pulse_errors(centres, rise, stage0(run, edge))
-    beta = measure.injection_beta(raw)
     t, vc1 = wave(run, "v(xtop.vc1)")
     track = np.interp(ref, t, vc1)
-    residual = kvco * (track[-1] - balance) / bench.target
-    lock_offset = raw[-10:].mean() + T_REF * residual / beta
-    return Injection(ref, centres, raw - lock_offset, track, beta, lock_offset)
+    return Injection(ref, centres, raw - lock_offset, raw, track, measure.injection_beta(raw))
 
 
 # BENCH
 
 
-def look_ups(bench, args, tuning, samp_trim):
-    """Whole-deck free-running runs at the balance and offset that the ring look-up predicts,
-    then the balance between them. Returns both runs' looks, the balance, the injection run's
-    vctrl and the ring's gain there."""
+@dataclass
+class Looks:
+    pll: Free
+    ilcm: Free
+    balance: float
+    ilcm_vctrl: float
+    kvco: float  # Hz/V at the balance
+    epsilon: dict  # relative frequency change from each look-up to its run
+    lock_offset: float  # lock point after the pulse centre, s
+    pulse_delay: float
+    pulse_width: float
+    cpu_s: float
+
+
+def look_ups(bench, args, tuning, samp_trim, edge):
+    """Whole-deck look-ups at the balance and offset that the ring look-up predicts.
+
+    The PLL look-up runs free to the latest first compared edge of the ten-cycle run. The
+    injection look-up is placed from it with the pulse delay of the pulse look-up so that stage 0
+    starts close to lock, and injects for four reference cycles, which gives the lock point. The
+    balance lies between the two look-ups' frequencies.
+    """
     target = bench.target
     curve = tuning.curve()
     v_bal = tuning.solve(target)
     kvco = float(curve.derivative()(v_bal))
     v_ilcm = v_bal + args.offset_ppm * 1e-6 * target / kvco
-    cpu = 0.0
-    for attempt in range(2):
-        setups = free_setups(bench, v_bal, v_ilcm, args.trim, samp_trim)
-        runs = bench.run_all(setups)
-        cpu += sum(run.cpu_s for run in runs.values())
-        looks = {name: free_look(bench, runs[name], setups[name]) for name in runs}
-        low, high = looks["free_pll"], looks["free_ilcm"]
-        kvco = (high.frequency - low.frequency) / (high.vctrl - low.vctrl)
-        if kvco <= 0:
-            raise RuntimeError("frequency does not rise with vctrl near the balance")
-        v_bal = low.vctrl + (target - low.frequency) / kvco
-        v_ilcm = v_bal + args.offset_ppm * 1e-6 * target / kvco
-        epsilon = {"free_pll": kvco * (v_bal - low.vctrl) / low.frequency,
-                   "free_ilcm": kvco * (v_ilcm - high.vctrl) / high.frequency}
-        print(f"# free-running whole deck: {low.frequency / 1e6:.4f} MHz at {low.vctrl:.5f} V, "
-              f"{high.frequency / 1e6:.4f} MHz at {high.vctrl:.5f} V")
-        if max(abs(e) for e in epsilon.values()) < args.agree_ppm * 1e-6:
-            break
-    return looks, v_bal, v_ilcm, kvco, epsilon, cpu
+    n, band, trim = bench.n, bench.band, args.trim
+
+    timeline = make_timeline(n, MODE_PLL, band, trim, samp_trim, 0, enable=0)
+    timeline.stop = timeline.edges[-1] + 25e-9
+    setup = Setup("whole", v_bal, timeline, saved=FREE_SAVED)
+    jobs = {"free_pll": (bench.run, "free_pll", setup),
+            "pulse": (pulse_lookup, bench, trim, samp_trim)}
+    with ThreadPoolExecutor(max_workers=min(bench.workers, 2)) as pool:
+        futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs.items()}
+        run = futures["free_pll"].result()
+        pulse_delay, pulse_width, cpu = futures["pulse"].result()
+    pll = free_look(bench, run, setup)
+    cpu += run.cpu_s
+
+    predicted = pll.frequency + kvco * (v_ilcm - v_bal)
+    epsilon = predicted / pll.frequency - 1
+    crossings = stage0(run, edge)
+    crossings = crossings[crossings > pll.enable + 3e-9] * (1 - epsilon)
+    nominal = pll.enable + T_REF
+    shift = (crossings[-1] - nominal - pulse_delay) % (pll.period / (1 + epsilon))
+    timeline = make_timeline(n, MODE_ILCM, band, trim, samp_trim, 4, T_REF + shift)
+    setup = Setup("whole", v_ilcm, timeline, saved=FREE_SAVED)
+    run = bench.run("free_ilcm", setup)
+    ilcm = free_look(bench, run, setup)
+    cpu += run.cpu_s
+
+    kvco = (ilcm.frequency - pll.frequency) / (ilcm.vctrl - pll.vctrl)
+    if kvco <= 0:
+        raise RuntimeError("frequency does not rise with vctrl near the balance")
+    v_bal = pll.vctrl + (target - pll.frequency) / kvco
+    v_ilcm = v_bal + args.offset_ppm * 1e-6 * target / kvco
+    epsilon = {"pll": kvco * (v_bal - pll.vctrl) / pll.frequency,
+               "ilcm": kvco * (v_ilcm - ilcm.vctrl) / ilcm.frequency}
+    lock_offset, raw = injected_lock_point(bench, ilcm, edge, ilcm.frequency / target - 1)
+    print(f"# free-running whole deck: {pll.frequency / 1e6:.4f} MHz at {pll.vctrl:.5f} V, "
+          f"{ilcm.frequency / 1e6:.4f} MHz at {ilcm.vctrl:.5f} V; one samp event delays the ring "
+          f"{pll.lag * 1e12:.1f} ps")
+    print(f"# injection look-up: error before the pulse against its centre "
+          f"{np.round(raw * 1e12, 1).tolist()} ps")
+    return Looks(pll, ilcm, v_bal, v_ilcm, kvco, epsilon, lock_offset, pulse_delay, pulse_width, cpu)
 
 
 def main(argv=None):
@@ -703,10 +777,8 @@ def main(argv=None):
     parser.add_argument("--ilcm-cycles", type=int, default=50)
     parser.add_argument("--settle-cycles", type=int, default=200)
     parser.add_argument("--offset-ppm", type=float, default=1000.0, help="free-running offset of the injection run")
-    parser.add_argument("--start-ps", type=float, default=300.0, help="starting error of the injection run")
+    parser.add_argument("--start-ps", type=float, default=250.0, help="starting error of the injection run")
     parser.add_argument("--step-ps", type=float, default=265.0, help="reference phase step of the PLL runs")
-    parser.add_argument("--agree-ppm", type=float, default=1000.0,
-                        help="largest frequency change from a look-up to its run before the look-up is repeated")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
     parser.add_argument("--folder", type=Path, default=None, help="run folder outside the sign-off tool")
     args = parser.parse_args(argv)
@@ -742,14 +814,17 @@ def main(argv=None):
         raise SystemExit("no samp_trim look-up deck yet: give --samp-trim")
 
     # WHOLE-DECK LOOK-UPS
-    looks, balance, v_ilcm, kvco, epsilon, cpu["lookup_free"] = look_ups(bench, args, tuning, samp_trim)
-    free_pll, free_ilcm = looks["free_pll"], looks["free_ilcm"]
-    delay = divider_delay(bench, free_pll)
+    looks = look_ups(bench, args, tuning, samp_trim, edge)
+    cpu["lookup_free"] = looks.cpu_s
+    balance, v_ilcm, kvco = looks.balance, looks.ilcm_vctrl, looks.kvco
+    delay = divider_delay(bench, looks.pll)
     print(f"# balance {balance:.5f} V, KVCO {kvco / 1e6:.1f} MHz/V, injection run at {v_ilcm:.5f} V "
           f"({args.offset_ppm:.0f} ppm)")
-    print(f"# runs start {epsilon['free_pll'] * 1e6:.0f} and {epsilon['free_ilcm'] * 1e6:.0f} ppm "
-          f"from their look-ups; ref_in to refclk {free_pll.refclk_delay * 1e12:.0f} ps, "
+    print(f"# the runs start {looks.epsilon['pll'] * 1e6:.0f} and {looks.epsilon['ilcm'] * 1e6:.0f} ppm "
+          f"from their look-ups' frequencies; ref_in to refclk {looks.pll.refclk_delay * 1e12:.0f} ps, "
+          f"to the pulse centre {looks.pulse_delay * 1e12:.0f} ps (pulse {looks.pulse_width * 1e12:.0f} ps); "
           f"divider delay {delay * 1e12:.0f} ps")
+    print(f"# lock point {looks.lock_offset * 1e12:.1f} ps after the pulse centre")
     print(f"band = {tuning.band}")
     print(f"balance_v = {balance:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
@@ -759,37 +834,38 @@ def main(argv=None):
     jobs = {}
     starts = {}
     if args.mode in ("both", "ilcm"):
-        gap, pulse_delay = ilcm_gap(bench, free_ilcm, epsilon["free_ilcm"], args.start_ps * 1e-12,
-                                    0.0, edge, args.offset_ppm > 0)
+        gap, _ = ilcm_gap(bench, looks.ilcm, looks.epsilon["ilcm"], args.start_ps * 1e-12,
+                          looks.lock_offset, edge, args.offset_ppm > 0)
         timeline = make_timeline(bench.n, MODE_ILCM, bench.band, args.trim, samp_trim,
                                  args.ilcm_cycles, gap)
         starts["ilcm"] = timeline.edges[timeline.loop] + HALF_EDGE
-        print(f"# ref_in to the pulse centre {pulse_delay * 1e12:.0f} ps")
         saved = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.pulse)", "v(xtop.samp)", "v(xtop.p0)",
                  "v(xtop.n0)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(xtop.vctrl)",
                  "v(xtop.vc1)", "v(xtop.bb)", "v(xtop.bbpol)", "i(vdd)"]
         saved += [f"i(vsupply_{block})" for block in bench.supplies("whole")]
         jobs["ilcm"] = Setup("whole", v_ilcm, timeline, saved=saved)
     if args.mode in ("both", "pll"):
-        gap, compared = pll_gap(bench, free_pll, epsilon["free_pll"], args.step_ps * 1e-12)
+        gap, _ = pll_gap(bench, looks.pll, looks.epsilon["pll"], args.step_ps * 1e-12)
         timeline = make_timeline(bench.n, MODE_PLL, bench.band, args.trim, samp_trim, 11, gap)
         starts["pll"] = timeline.edges[timeline.loop + 1] + HALF_EDGE
         saved = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.div)", "v(ph0)", "v(xtop.vctrl)", "v(xtop.vc1)"]
         jobs["pll"] = Setup("whole", balance, timeline, saved=saved)
 
         timeline = make_timeline(bench.n, MODE_PLL, bench.band, args.trim, samp_trim, args.settle_cycles)
-        compared = timeline.edges[timeline.loop + 1] + HALF_EDGE + free_pll.refclk_delay
+        compared = timeline.edges[timeline.loop + 1] + HALF_EDGE + looks.pll.refclk_delay
         standin = accumulator(bench, tuning, balance, kvco, delay, compared - args.step_ps * 1e-12)
         starts["settle"] = timeline.edges[timeline.loop + 1] + HALF_EDGE
         saved = ["v(ref_in)", "v(xtop.refclk)", "v(div)", "v(xtop.vctrl)", "v(xtop.vc1)"]
         ic = f".ic v(xtop.vctrl)={balance:.6f} v(xtop.vc1)={balance:.6f}"
         jobs["settle"] = Setup("settle", balance, timeline, step=50e-12, saved=saved, lines=[standin], ic=ic)
-    (folder / "starts.json").write_text(json.dumps(starts))
+    record = {"starts": starts, "vdd": vdd, "n": bench.n, "edge": edge, "balance": balance, "kvco": kvco,
+              "lock_offset": looks.lock_offset}
+    (folder / "run.json").write_text(json.dumps(record))
     runs = bench.run_all(jobs)
 
     if "ilcm" in runs:
         run = runs["ilcm"]
-        inj = injection_errors(bench, run, starts["ilcm"], edge, kvco, balance)
+        inj = injection_errors(run, vdd, starts["ilcm"], edge, looks.lock_offset)
         t, supply = wave(run, "i(vdd)")
         ref = inj.ref
         t_stop = ref[-1]
@@ -797,7 +873,11 @@ def main(argv=None):
         print(f"# injection run (N = {bench.n}, whole transistor deck, logic through d_cosim), "
               f"locking on the {'rising' if edge == 'rise' else 'falling'} crossing of stage 0")
         print(f"# ilcm: error before the pulse at edges 1 to 8 (ps): {np.round(inj.errors[:8] * 1e12, 1).tolist()}")
-        print(f"# ilcm: lock point {inj.lock_offset * 1e12:.1f} ps after the pulse centre, beta {inj.beta:.3f}, "
+        settled = inj.raw[-10:].mean()
+        period = 1 / target
+        locked = abs((settled - looks.lock_offset + period / 2) % period - period / 2) < period / 4
+        print(f"# ilcm: settled {settled * 1e12:.1f} ps after the pulse centre, "
+              f"{'on' if locked else 'NOT on'} the lock point of the look-up; first-pulse beta {inj.beta:.3f}; "
               f"vc1 {inj.track[0]:.5f} V to {inj.track[-1]:.5f} V, balance {balance:.5f} V")
         print(f"lock_drift_ps = {drift:.3f}")
         print(f"start_error_ps = {abs(inj.errors[0]) * 1e12:.2f}")
@@ -819,7 +899,7 @@ def main(argv=None):
 
     if "settle" in runs:
         run = runs["settle"]
-        refclk, errors = pll_errors(bench, run, starts["settle"] - 1e-9, div="v(div)")
+        refclk, errors = pll_errors(run, vdd, starts["settle"] - 1e-9, div="v(div)")
         ref = rising(run, "v(ref_in)", vdd)
         drift = measure.lock_drift_ps(ref, rising(run, "v(div)", vdd), last=10)
         t, vc1 = wave(run, "v(xtop.vc1)")
@@ -834,7 +914,7 @@ def main(argv=None):
 
     if "pll" in runs:
         run = runs["pll"]
-        _, errors = pll_errors(bench, run, starts["pll"] - 1e-9)
+        _, errors = pll_errors(run, vdd, starts["pll"] - 1e-9)
         ref = rising(run, "v(ref_in)", vdd)
         ref = ref[ref > starts["pll"] - T_REF - 1e-9]
         count, _ = count_and_drift(bench, run, ref)

@@ -242,16 +242,24 @@ def pre_pulse_errors(lock_times, pulse_starts, crossing_times, count: int = 4) -
     return errors
 
 
-def injection_beta(errors, settled: int = 10) -> float:
-    """Fraction of the first pulse's error, taken from the settled error, that the pulse removes."""
+def injection_beta(errors, settled: int = 10, smallest: float = 3e-12, largest: float = 60e-12) -> float:
+    """Small-signal fraction of an error, taken from the settled error, that one pulse removes.
+
+    It is the median over the edges whose distance from the settled error lies between smallest
+    and largest, in s. Larger errors are caught more slowly, and the smallest are lost in the
+    settled error's own wander.
+    """
     errors = _vector("errors", errors)
     settled = _count("settled", settled, 1)
+    smallest = _positive("smallest", smallest)
+    largest = _positive("largest", largest)
     if errors.size < settled + 2:
         raise ValueError(f"{errors.size} errors, need {settled + 2}")
-    steady = errors[-settled:].mean()
-    if np.isclose(errors[0], steady, rtol=1e-9, atol=0):
-        raise ValueError("first error equals the settled error, no step to judge")
-    return float(1 - (errors[1] - steady) / (errors[0] - steady))
+    distance = errors - errors[-settled:].mean()
+    usable = (np.abs(distance[:-1]) >= smallest) & (np.abs(distance[:-1]) <= largest)
+    if not np.any(usable):
+        raise ValueError("no error within the small-signal range, no beta to judge")
+    return float(np.median(1 - distance[1:][usable] / distance[:-1][usable]))
 
 
 def count_error(ref_edges, ring_rising, n: int, last: int = 10) -> int:
@@ -304,6 +312,32 @@ def correction_sign(errors, first: int = 5, track=None, balance: float | None = 
         holds = holds and bool(np.all(towards > 0))
 
     return 1 if holds else -1
+
+
+def step_agreement_pct(model_errors, errors, steady: float, model_beta: float, beta: float,
+                       model_change: float, change: float) -> float:
+    """Worst disagreement in % of a model with the transistors on the injection run's step.
+
+    The error before the pulse at each edge is judged against the larger of the transistors'
+    error there and their steady error, beta against the transistors' beta, and the change of
+    vc1 over the run against the transistors' change.
+    """
+    model_errors = _vector("model_errors", model_errors)
+    errors = _vector("errors", errors)
+    if model_errors.size != errors.size:
+        raise ValueError(f"{model_errors.size} model errors for {errors.size} transistor errors")
+    steady = _positive("steady", abs(_scalar("steady", steady)))
+    beta = _positive("beta", beta)
+    model_beta = _scalar("model_beta", model_beta)
+    change = _scalar("change", change)
+    model_change = _scalar("model_change", model_change)
+    if change == 0:
+        raise ValueError("vc1 did not move in the transistor run, no change to judge")
+
+    scale = np.maximum(np.abs(errors), steady)
+    parts = [np.max(np.abs(model_errors - errors) / scale), abs(model_beta - beta) / beta,
+             abs(model_change - change) / abs(change)]
+    return float(100 * max(parts))
 
 
 # POWER AND SPUR

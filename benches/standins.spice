@@ -20,8 +20,9 @@ Cout refclk vss 50f
 .ends refbuf
 
 * PULSEGEN
-* Fixed width of the mid code (about 320 ps); the trim is not modelled.
-.subckt pulsegen vdd vss refclk trim0 trim1 trim2 inj_en pulse samp tgate
+* Fixed width of the mid code (about 320 ps); neither trim is modelled.
+.subckt pulsegen vdd vss refclk trim0 trim1 trim2 strim0 strim1 strim2 strim3 strim4 nsel0 nsel1
++ inj_en pulse samp tgate
 Blead lead_in vss V=v(refclk,vss)
 Rlead_in lead_in lead_line 1k
 Tlead lead_line vss lead vss Z0=1k TD=240p

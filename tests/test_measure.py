@@ -241,8 +241,16 @@ def test_pre_pulse_errors_bad_input():
 
 @pytest.mark.parametrize("beta, steady", [(0.9, -11 * PS), (0.6, 9 * PS)])
 def test_injection_beta_known(beta, steady):
-    errors = steady + (1 - beta) ** np.arange(30) * (-300 * PS - steady)
+    errors = steady + (1 - beta) ** np.arange(30) * (-50 * PS)
     assert measure.injection_beta(errors) == pytest.approx(beta, rel=1e-6)
+
+
+def test_injection_beta_skips_the_large_first_steps():
+    # Caught slowly from 250 ps, then 0.9 of the error per pulse near lock
+    distance = [250.0, 215.0, 120.0, 40.0, 4.0, 0.4, 0.04] + [0.0] * 12
+    errors = (-10 + np.array(distance)) * PS
+    assert measure.injection_beta(errors) == pytest.approx(0.9, rel=1e-6)
+    assert measure.injection_beta(errors, largest=300 * PS) < 0.8
 
 
 def test_injection_beta_bad_input():
@@ -250,6 +258,45 @@ def test_injection_beta_bad_input():
         measure.injection_beta(np.full(20, 5 * PS))
     with pytest.raises(ValueError):
         measure.injection_beta([-300 * PS, -30 * PS, -12 * PS])
+
+
+# MODEL AGREEMENT
+
+
+AGREE = dict(steady=10 * PS, model_beta=0.9, beta=0.9, model_change=-500e-6, change=-500e-6)
+
+
+def test_agreement_identical_is_zero():
+    errors = np.array([250.0, 30.0, 12.0, 10.0]) * PS
+    assert measure.step_agreement_pct(errors, errors, **AGREE) == 0.0
+
+
+def test_agreement_errors_against_larger_scale():
+    errors = np.array([250.0, 30.0, 5.0, 10.0]) * PS
+    model = np.array([240.0, 33.0, 8.0, 10.0]) * PS
+    # 10/250, 3/30 and 3/max(5, 10)
+    assert measure.step_agreement_pct(model, errors, **AGREE) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("beta_off, change_off", [(0.3, 0.1), (0.1, 0.3)])
+def test_agreement_takes_the_worst_part(beta_off, change_off):
+    errors = np.array([250.0, 30.0]) * PS
+    model = np.array([250.0, 36.0]) * PS
+    parts = dict(AGREE, model_beta=0.9 * (1 - beta_off), model_change=-500e-6 * (1 + change_off))
+    assert measure.step_agreement_pct(model, errors, **parts) == pytest.approx(30.0)
+    assert measure.step_agreement_pct(model, errors, **AGREE) == pytest.approx(20.0)
+
+
+def test_agreement_bad_input():
+    errors = np.array([250.0, 30.0]) * PS
+    with pytest.raises(ValueError):
+        measure.step_agreement_pct(errors[:1], errors, **AGREE)
+    with pytest.raises(ValueError):
+        measure.step_agreement_pct(errors, errors, **dict(AGREE, change=0.0))
+    with pytest.raises(ValueError):
+        measure.step_agreement_pct(errors, errors, **dict(AGREE, beta=None))
+    with pytest.raises(ValueError):
+        measure.step_agreement_pct([250e-12, float("nan")], errors, **AGREE)
 
 
 # COUNT ERROR
