@@ -6,13 +6,13 @@ import subprocess
 import sys
 import textwrap
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from analysis import measure, rawfile, spicerun
+from analysis import measure, model, rawfile, spicerun
 from analysis.netlist import (BLOCKS, ROOT, derive, kit_cells, parse_subckt, referenced_cells,
                               standalone_netlist, strip_blocks, subckt_blocks, subckt_text)
 
@@ -30,6 +30,10 @@ TRIM = {6: 0x2, 7: 0x3, 8: 0x4}
 SAMP = 0x5
 MODE_PLL = 1
 MODE_ILCM = 2
+
+# Filter capacitors as designed
+C1 = 51e-12
+C2 = 2.55e-12
 
 # Pulse width code for each N
 TRIM_CODE = {6: 2, 7: 2, 8: 2}
@@ -149,7 +153,7 @@ def ring_ic(vdd, prefix="xtop."):
 
 @dataclass
 class Setup:
-    kind: str  # whole, settle or ring
+    kind: str  # whole, settle, ring or pulse
     vctrl: float
     timeline: Timeline | None = None
     step: float = 10e-12
@@ -449,7 +453,7 @@ def band_lookup(bench, band=None):
 
 
 FREE_SAVED = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.p0)", "v(xtop.n0)", "v(xtop.p1)", "v(ph0)",
-              "v(xtop.div)", "v(xtop.pulse)", "v(xtop.samp)"]
+              "v(xtop.div)", "v(xtop.pulse)", "v(xtop.samp)", "v(xtop.vctrl)", "v(xtop.vc1)"]
 
 
 @dataclass
@@ -486,9 +490,18 @@ def free_look(bench, run, setup):
     return Free(run, setup.vctrl, frequency, period, lag, enable, loop, delay)
 
 
+@dataclass
+class Pulse:
+    delay: float  # ref_in to the pulse centre, s
+    width: float
+    gate_delay: float  # ref_in to tgate rising, s
+    gate_width: float
+    cpu_s: float
+
+
 def pulse_lookup(bench, trim, samp_trim):
-    """Delay from ref_in to the centre of the first injection pulse, on the reference buffer and
-    pulse generator with their next stages as capacitors, sequenced like the injection run."""
+    """The first injection pulse and tracking gate, on the reference buffer and pulse generator with
+    their next stages as capacitors, sequenced like the injection run."""
     vdd = bench.vdd
     timeline = make_timeline(bench.n, MODE_ILCM, bench.band, trim, samp_trim, 2)
     loop = timeline.edges[timeline.loop] + HALF_EDGE
@@ -507,29 +520,44 @@ def pulse_lookup(bench, trim, samp_trim):
               "Cload_pulse pulse 0 6f",
               "Cload_samp samp 0 22f",
               "Cload_tgate tgate 0 4f"]
-    setup = Setup("pulse", 0.0, timeline, step=10e-12, saved=["v(ref_in)", "v(pulse)", "v(samp)"],
+    setup = Setup("pulse", 0.0, timeline, step=10e-12, saved=["v(ref_in)", "v(pulse)", "v(samp)", "v(tgate)"],
                   lines=lines, ic=" ")
     run = bench.run("pulse", setup)
     start, end = pulses(run, vdd, "v(pulse)")
     first = np.searchsorted(start, loop)
-    return (start[first] + end[first]) / 2 - loop, end[first] - start[first], run.cpu_s
+    gate_start, gate_end = pulses(run, vdd, "v(tgate)")
+    gate = np.searchsorted(gate_start, loop)
+    return Pulse((start[first] + end[first]) / 2 - loop, end[first] - start[first],
+                 gate_start[gate] - loop, gate_end[gate] - gate_start[gate], run.cpu_s)
 
 
 def injected_lock_point(bench, free, edge, offset):
     """Lock point after the pulse centre at zero frequency offset, from the look-up's injected cycles.
 
     The look-up starts close to lock, so its last error before the pulse is settled but for the
-    build-up of its own frequency offset, T_ref times offset over beta, which is taken out with the
-    small-signal beta of its last steps.
+    build-up of its own frequency offset, T_ref times offset over beta, which is taken out. Beta is
+    the fraction of the first pulse's distance from the settled error that the pulse removes.
+    Returns the lock point, beta (None without a first step to judge) and the errors.
     """
     start, end = pulses(free.run, bench.vdd)
     keep = start > free.loop - 1e-9
     start, end = start[keep], end[keep]
     raw = measure.pre_pulse_errors((start + end) / 2, start, stage0(free.run, edge))
-    steps = np.diff(raw)
-    beta = 1 - steps[-1] / steps[-2] if abs(steps[-2]) > 1e-12 else 0.9
-    beta = float(np.clip(beta, 0.5, 1.0))
-    return float(raw[-1] + T_REF * offset / beta), raw
+    beta = None
+    if abs(raw[0] - raw[-1]) > 3e-12:
+        beta = float(1 - (raw[1] - raw[-1]) / (raw[0] - raw[-1]))
+    return float(raw[-1] + T_REF * offset / (beta or 1.0)), beta, raw
+
+
+def tracking_charge(bench, free):
+    """Charge of each tracking step of the injection look-up, from vc1 and vctrl 1 ns ahead of its
+    reference edges. The first decision is taken at the first loop edge and steers the pump at
+    the next one."""
+    ref = rising(free.run, "v(ref_in)", bench.vdd)
+    quiet = ref[ref > free.loop + 0.5 * T_REF] - 1e-9
+    t, vc1 = wave(free.run, "v(xtop.vc1)")
+    _, vctrl = wave(free.run, "v(xtop.vctrl)")
+    return C1 * np.diff(np.interp(quiet, t, vc1)) + C2 * np.diff(np.interp(quiet, t, vctrl))
 
 
 # PLACEMENT
@@ -575,7 +603,7 @@ def pll_gap(bench, free, epsilon, aim):
     for edge in div:
         compared = edge + free.lag - epsilon * edge
         loop = compared + aim - free.refclk_delay - T_REF
-        if loop >= free.enable + 5e-9:
+        if loop >= free.enable + 6e-9:
             return loop - free.enable, compared
     raise RuntimeError("the PLL look-up holds no divided edge late enough to place the ten-cycle run")
 
@@ -691,6 +719,68 @@ def injection_errors(run, vdd, start, edge, lock_offset):
     return Injection(ref, centres, raw - lock_offset, raw, track, measure.injection_beta(raw))
 
 
+# MODEL AGREEMENT
+
+
+def model_values(bench, tuning, looks, delay, trim, samp_trim):
+    """The model's parameters from this corner's look-ups; what they do not give stays nominal.
+
+    The band's tuning is the ring look-up's curve moved onto the whole deck's balance and gain,
+    the samplers balance at the samp_trim code in use, and the tracking current is the charge of
+    the injection look-up's steps over the tracking gate.
+    """
+    values = model.nominal_parameters()
+    refclk = looks.pll.refclk_delay
+    values["vmid_v"] = tuning.vmid
+    values["refbuf_delay_ps"] = refclk * 1e12
+    values["pulse_delay_ps"] = (looks.pulse.delay - refclk) * 1e12
+    values["tgate_delay_ps"] = (looks.pulse.gate_delay - refclk) * 1e12
+    values["tgate_width_ps"] = looks.pulse.gate_width * 1e12
+    values["pulse_width_ps"][trim] = looks.pulse.width * 1e12
+    if looks.beta is not None:
+        values["beta"][trim] = looks.beta
+    values["div_delay_ps"] = delay * 1e12
+    values[f"bb_offset_n{bench.n}_ps"] = values["samp_delay_ps"][samp_trim] - values["samp_delay_ps"][16]
+    values["bb_noise_ps"] = 0.0
+
+    charge = tracking_charge(bench, looks.ilcm)
+    up, down = charge[charge > 0], -charge[charge < 0]
+    if up.size or down.size:
+        up_ua = (up if up.size else down).mean() / looks.pulse.gate_width * 1e6
+        down_ua = (down if down.size else up).mean() / looks.pulse.gate_width * 1e6
+        values["itrk_up_ua"], values["itrk_dn_ua"] = up_ua, down_ua
+
+    curve = tuning.curve()
+    points = np.array(TUNING_POINTS)
+    own = bench.target + (curve(points) - curve(looks.balance)) * looks.kvco / curve.derivative()(looks.balance)
+    table = []
+    for band in range(8):
+        ratio = tuning.bands.get(band, tuning.bands[tuning.band] * 1.12 ** (tuning.band - band))
+        table.append((own * ratio / tuning.bands[tuning.band] / 1e6).tolist())
+    values["tune_points"] = len(points)
+    values["tune_v"] = points.tolist()
+    values["tune_f_mhz"] = table
+    return values
+
+
+def model_agreement(bench, folder, values, injection, args, samp_trim, edge):
+    """The model's injection run started like the transistors' one, and the agreement figure."""
+    start = os.times()
+    compiled = model.build(folder / "model")
+    figures = model.injection_run(compiled, values, folder / "model" / "injection_run", band=bench.band,
+                                  samp_trim=samp_trim, trim=args.trim,
+                                  start_error_ps=injection.errors[0] * 1e12, offset_ppm=args.offset_ppm,
+                                  falling=edge == "fall", n=bench.n, edges=args.ilcm_cycles)
+    end = os.times()
+    cpu = (end.children_user - start.children_user) + (end.children_system - start.children_system)
+    errors = np.array(figures["errors_ps"]) * 1e-12
+    count = errors.size
+    agreement = measure.step_agreement_pct(errors, injection.errors[:count], injection.errors[-10:].mean(),
+                                           figures["beta"], injection.beta, figures["vc1_change_uv"] * 1e-6,
+                                           injection.track[-1] - injection.track[0])
+    return figures, agreement, cpu
+
+
 # BENCH
 
 
@@ -703,8 +793,8 @@ class Looks:
     kvco: float  # Hz/V at the balance
     epsilon: dict  # relative frequency change from each look-up to its run
     lock_offset: float  # lock point after the pulse centre, s
-    pulse_delay: float
-    pulse_width: float
+    beta: float | None  # small-signal, from the injection look-up
+    pulse: Pulse
     cpu_s: float
 
 
@@ -731,16 +821,16 @@ def look_ups(bench, args, tuning, samp_trim, edge):
     with ThreadPoolExecutor(max_workers=min(bench.workers, 2)) as pool:
         futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs.items()}
         run = futures["free_pll"].result()
-        pulse_delay, pulse_width, cpu = futures["pulse"].result()
+        pulse = futures["pulse"].result()
     pll = free_look(bench, run, setup)
-    cpu += run.cpu_s
+    cpu = run.cpu_s + pulse.cpu_s
 
     predicted = pll.frequency + kvco * (v_ilcm - v_bal)
     epsilon = predicted / pll.frequency - 1
     crossings = stage0(run, edge)
     crossings = crossings[crossings > pll.enable + 3e-9] * (1 - epsilon)
     nominal = pll.enable + T_REF
-    shift = (crossings[-1] - nominal - pulse_delay) % (pll.period / (1 + epsilon))
+    shift = (crossings[-1] - nominal - pulse.delay) % (pll.period / (1 + epsilon))
     timeline = make_timeline(n, MODE_ILCM, band, trim, samp_trim, 4, T_REF + shift)
     setup = Setup("whole", v_ilcm, timeline, saved=FREE_SAVED)
     run = bench.run("free_ilcm", setup)
@@ -754,13 +844,13 @@ def look_ups(bench, args, tuning, samp_trim, edge):
     v_ilcm = v_bal + args.offset_ppm * 1e-6 * target / kvco
     epsilon = {"pll": kvco * (v_bal - pll.vctrl) / pll.frequency,
                "ilcm": kvco * (v_ilcm - ilcm.vctrl) / ilcm.frequency}
-    lock_offset, raw = injected_lock_point(bench, ilcm, edge, ilcm.frequency / target - 1)
+    lock_offset, beta, raw = injected_lock_point(bench, ilcm, edge, ilcm.frequency / target - 1)
     print(f"# free-running whole deck: {pll.frequency / 1e6:.4f} MHz at {pll.vctrl:.5f} V, "
           f"{ilcm.frequency / 1e6:.4f} MHz at {ilcm.vctrl:.5f} V; one samp event delays the ring "
           f"{pll.lag * 1e12:.1f} ps")
     print(f"# injection look-up: error before the pulse against its centre "
           f"{np.round(raw * 1e12, 1).tolist()} ps")
-    return Looks(pll, ilcm, v_bal, v_ilcm, kvco, epsilon, lock_offset, pulse_delay, pulse_width, cpu)
+    return Looks(pll, ilcm, v_bal, v_ilcm, kvco, epsilon, lock_offset, beta, pulse, cpu)
 
 
 def main(argv=None):
@@ -822,7 +912,7 @@ def main(argv=None):
           f"({args.offset_ppm:.0f} ppm)")
     print(f"# the runs start {looks.epsilon['pll'] * 1e6:.0f} and {looks.epsilon['ilcm'] * 1e6:.0f} ppm "
           f"from their look-ups' frequencies; ref_in to refclk {looks.pll.refclk_delay * 1e12:.0f} ps, "
-          f"to the pulse centre {looks.pulse_delay * 1e12:.0f} ps (pulse {looks.pulse_width * 1e12:.0f} ps); "
+          f"to the pulse centre {looks.pulse.delay * 1e12:.0f} ps (pulse {looks.pulse.width * 1e12:.0f} ps); "
           f"divider delay {delay * 1e12:.0f} ps")
     print(f"# lock point {looks.lock_offset * 1e12:.1f} ps after the pulse centre")
     print(f"band = {tuning.band}")
@@ -877,7 +967,7 @@ def main(argv=None):
         period = 1 / target
         locked = abs((settled - looks.lock_offset + period / 2) % period - period / 2) < period / 4
         print(f"# ilcm: settled {settled * 1e12:.1f} ps after the pulse centre, "
-              f"{'on' if locked else 'NOT on'} the lock point of the look-up; first-pulse beta {inj.beta:.3f}; "
+              f"{'on' if locked else 'NOT on'} the lock point of the look-up; small-signal beta {inj.beta:.3f}; "
               f"vc1 {inj.track[0]:.5f} V to {inj.track[-1]:.5f} V, balance {balance:.5f} V")
         print(f"lock_drift_ps = {drift:.3f}")
         print(f"start_error_ps = {abs(inj.errors[0]) * 1e12:.2f}")
@@ -896,6 +986,14 @@ def main(argv=None):
             print(f"power_{block}_mw = {power:.4f}")
         print(f"phase_spacing_deg = {phase_spacing_deg(bench, run, ref[-2], t_stop):.2f}")
         cpu["ilcm"] = run.cpu_s
+
+        values = model_values(bench, tuning, looks, delay, args.trim, samp_trim)
+        figures, agreement, cpu["model"] = model_agreement(bench, folder, values, inj, args, samp_trim, edge)
+        print("# model (real-number SystemVerilog, parameters from this corner's look-ups) against the injection run")
+        print(f"# model: error before the pulse at edges 1 to 8 (ps): {np.round(figures['errors_ps'][:8], 1).tolist()}, "
+              f"beta {figures['beta']:.3f} against {inj.beta:.3f}, vc1 change {figures['vc1_change_uv']:.0f} uV "
+              f"against {(inj.track[-1] - inj.track[0]) * 1e6:.0f} uV; its own checks failed {figures['failures']:.0f}")
+        print(f"step_agreement_pct = {agreement:.1f}")
 
     if "settle" in runs:
         run = runs["settle"]

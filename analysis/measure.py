@@ -242,24 +242,23 @@ def pre_pulse_errors(lock_times, pulse_starts, crossing_times, count: int = 4) -
     return errors
 
 
-def injection_beta(errors, settled: int = 10, smallest: float = 3e-12, largest: float = 60e-12) -> float:
-    """Small-signal fraction of an error, taken from the settled error, that one pulse removes.
+def injection_beta(errors, smallest: float = 3e-12, largest: float = 60e-12) -> float:
+    """Small-signal fraction of an error, taken from its fixed point, that one pulse removes.
 
-    It is the median over the edges whose distance from the settled error lies between smallest
-    and largest, in s. Larger errors are caught more slowly, and the smallest are lost in the
-    settled error's own wander.
+    Each pulse scales the distance from the fixed point by 1 - beta, and so the step from one
+    edge to the next. Beta is the median over the steps between smallest and largest, in s,
+    which keeps out the slow capture of large errors and the wander of the fixed point itself.
     """
     errors = _vector("errors", errors)
-    settled = _count("settled", settled, 1)
     smallest = _positive("smallest", smallest)
     largest = _positive("largest", largest)
-    if errors.size < settled + 2:
-        raise ValueError(f"{errors.size} errors, need {settled + 2}")
-    distance = errors - errors[-settled:].mean()
-    usable = (np.abs(distance[:-1]) >= smallest) & (np.abs(distance[:-1]) <= largest)
+    if errors.size < 3:
+        raise ValueError(f"{errors.size} errors, need 3")
+    steps = np.diff(errors)
+    usable = (np.abs(steps[:-1]) >= smallest) & (np.abs(steps[:-1]) <= largest)
     if not np.any(usable):
-        raise ValueError("no error within the small-signal range, no beta to judge")
-    return float(np.median(1 - distance[1:][usable] / distance[:-1][usable]))
+        raise ValueError("no step within the small-signal range, no beta to judge")
+    return float(np.median(1 - steps[1:][usable] / steps[:-1][usable]))
 
 
 def count_error(ref_edges, ring_rising, n: int, last: int = 10) -> int:

@@ -253,11 +253,19 @@ def test_injection_beta_skips_the_large_first_steps():
     assert measure.injection_beta(errors, largest=300 * PS) < 0.8
 
 
+def test_injection_beta_ignores_a_drifting_fixed_point():
+    distance = 40 * 0.1 ** np.arange(20)
+    errors = (-10 - 0.1 * np.arange(20) + distance) * PS
+    assert measure.injection_beta(errors) == pytest.approx(0.9, abs=0.02)
+
+
 def test_injection_beta_bad_input():
     with pytest.raises(ValueError):
         measure.injection_beta(np.full(20, 5 * PS))
     with pytest.raises(ValueError):
-        measure.injection_beta([-300 * PS, -30 * PS, -12 * PS])
+        measure.injection_beta([-300 * PS, -30 * PS])
+    with pytest.raises(ValueError):
+        measure.injection_beta([-300 * PS, 200 * PS, -100 * PS, 90 * PS])
 
 
 # MODEL AGREEMENT
