@@ -139,13 +139,15 @@ def bus_sources(timeline, vdd):
 
 
 def ring_ic(vdd, prefix="xtop."):
-    """A snapshot of the running ring, p3 halfway through its fall, so it oscillates from the start.
+    """A snapshot of the running ring with every node partly switched.
 
-    With p3 held at a rail instead, the operating point failed to converge at some vctrl and band
-    values, and ngspice's transient operating point that followed did not finish.
+    The starving devices then start near their running current. From a full-swing snapshot their
+    gate charge kicks pbias, vtoi needs about 15 ns to recover, and the operating point failed to
+    converge at some vctrl and band values.
     """
-    high = {"p0": 1, "p1": 0, "p2": 1, "p3": 0.5, "n0": 0, "n1": 1, "n2": 0, "n3": 0}
-    return " ".join(f"v({prefix}{node})={level * vdd:g}" for node, level in high.items())
+    levels = {"p0": 0.672, "n0": 0.328, "p1": 0.584, "n1": 0.416, "p2": 0.447, "n2": 0.553,
+              "p3": 0.341, "n3": 0.659}
+    return " ".join(f"v({prefix}{node})={level * vdd:.4g}" for node, level in levels.items())
 
 
 # DECKS
@@ -161,6 +163,7 @@ class Setup:
     lines: list = field(default_factory=list)
     control: list = field(default_factory=list)
     ic: str = ""
+    options: str = ""
 
 
 @dataclass
@@ -226,7 +229,7 @@ Ren en_source en 1k
 {extra}
 
 {ic}
-.options method=trap klu
+.options method=trap klu {setup.options}
 .save {saved}
 
 .control
@@ -358,41 +361,64 @@ def stage0(run, edge):
 # LOOK-UPS
 
 
-def ring_points(bench, points, tstop, vmid=False):
-    """Free-running frequency of the ring with its own loads at (band, vctrl) points.
+RING_LEAD = 15e-9  # kick, start and vtoi's recovery
 
-    A vctrl of None takes vmid from the bias. Returns the frequencies and vmid.
+
+def ring_points(bench, points, vmid=None, segment=10e-9, settle=3e-9):
+    """Free-running frequency of the ring with its own loads at (band, vctrl) points, one segment
+    each in one transient after the ring's start.
+
+    A vctrl of None is vmid. Without a vmid value, vctrl is tied to the bias's vmid, and every
+    point must be at vmid, which comes from an operating point first. The ring starts from its
+    equal-node operating point by a kick just after the start: with a snapshot of the running ring
+    or the kick held as an initial condition, the operating point of this deck failed to converge
+    at some vctrl, and ngspice's transient operating point that followed did not finish. Returns
+    the frequencies, vmid and the CPU time.
     """
     vdd = bench.vdd
-    lines = [".param vc=0.9 b0=0 b1=0 b2=0",
-             "Vctrl vctrl 0 {vc}"]
-    drives = {"band0": "{b0*vdd}", "band1": "{b1*vdd}", "band2": "{b2*vdd}",
-              "nsel0": f"{((bench.n - 6) & 1) * vdd:g}", "nsel1": f"{((bench.n - 6) >> 1) * vdd:g}",
-              "kick": "0", "pulse": "0", "samp": "0"}
-    # The band steps in just after the start, so every point starts from the whole deck's
-    # operating point with band 0.
-    for net, level in drives.items():
-        if net.startswith("band"):
-            level = f"PWL(0 0 100p 0 150p {level})"
-        lines += [f"V{net}_in {net}_in 0 {level}",
+    starts = [RING_LEAD + k * segment for k in range(len(points))]
+    levels = {"nsel0": (bench.n - 6) & 1, "nsel1": (bench.n - 6) >> 1, "pulse": 0, "samp": 0}
+    lines = []
+    for net, level in levels.items():
+        lines += [f"V{net}_in {net}_in 0 {level * vdd:g}",
                   f"Xbuf_{net} {net}_in 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_1"]
-    control = ["op", "let vm = v(vmid)", 'echo "vmid = $&vm"', 'set vmid_value = "$&vm"']
-    for k, (band, vctrl) in enumerate(points):
-        control += [f"alterparam b0 = {band & 1}", f"alterparam b1 = {(band >> 1) & 1}",
-                    f"alterparam b2 = {band >> 2}",
-                    "alterparam vc = " + ("$vmid_value" if vctrl is None else f"{vctrl:.5f}"),
-                    "reset", f"tran 25p {tstop:.3e} 0 25p", f"write point{k}.raw v(ph0)"]
-    setup = Setup("ring", 0.9, lines=lines, control=control, ic=f".ic {ring_ic(vdd)}")
+    lines += [f"Vkick_in kick_in 0 {pwl([(0, 0), (0.1e-9, 0), (0.15e-9, vdd), (1.1e-9, vdd), (1.15e-9, 0)])}",
+              "Xbuf_kick kick_in 0 0 vdd vdd kick sky130_fd_sc_hd__buf_1"]
+
+    # The band steps in just after the start, so that the off band capacitors' floating plates
+    # start from the whole deck's operating point, with band 0. Started in band 1, the ring took
+    # about 97 Newton iterations a time point.
+    for bit in range(3):
+        wave_points = [(0.0, 0.0), (0.1e-9, 0.0), (0.15e-9, ((points[0][0] >> bit) & 1) * vdd)]
+        for k in range(1, len(points)):
+            wave_points += [(starts[k], wave_points[-1][1]), (starts[k] + 50e-12, ((points[k][0] >> bit) & 1) * vdd)]
+        lines += [f"Vband{bit}_in band{bit}_in 0 {pwl(wave_points)}",
+                  f"Xbuf_band{bit} band{bit}_in 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_1"]
+    control = []
+    if vmid is None:
+        if any(vctrl is not None for _, vctrl in points):
+            raise ValueError("points away from vmid need its value")
+        lines.append("Vctrl vctrl 0 0.9")
+        control = ["op", "let vmid_now = v(vmid)", "alter vctrl dc = $&vmid_now"]
+    else:
+        values = [vmid if vctrl is None else vctrl for _, vctrl in points]
+        wave_points = [(0.0, values[0])]
+        for k in range(1, len(values)):
+            wave_points += [(starts[k], values[k - 1]), (starts[k] + 0.5e-9, values[k])]
+        lines.append(f"Vctrl vctrl 0 {pwl(wave_points)}")
+    stop = starts[-1] + segment
+    control += [f"tran 25p {stop:.4e} 0 25p", "write out.raw v(ph0) v(vmid)"]
+    setup = Setup("ring", 0.0, lines=lines, control=control, ic=" ")
     run = bench.run(f"ring_{len(list(bench.folder.glob('ring_*')))}", setup)
+    edges = rising(run, "v(ph0)", vdd)
     frequencies = []
-    for k in range(len(points)):
-        data = rawfile.read(run.folder / f"point{k}.raw")
-        edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, "rise")
-        edges = edges[edges > 1.5e-9]
-        if edges.size < 3:
-            raise RuntimeError(f"ring look-up point {points[k]}: the ring is not running")
-        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
-    return np.array(frequencies), run.figures["vmid"], run.cpu_s
+    for k, point in enumerate(points):
+        inside = edges[(edges > starts[k] + settle) & (edges < starts[k] + segment)]
+        if inside.size < 2:
+            raise RuntimeError(f"ring look-up point {point}: the ring is not running")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    t, v = wave(run, "v(vmid)")
+    return np.array(frequencies), float(np.interp(RING_LEAD, t, v)), run.cpu_s
 
 
 @dataclass
@@ -421,35 +447,20 @@ class Tuning:
         return float(np.interp(target, curve(grid), grid))
 
 
-TUNING_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
+TUNING_OFFSETS = (-0.2, -0.1, 0.0, 0.1, 0.2)  # V from vmid, where the balance lies half a band step away
 
 
 def band_lookup(bench, band=None):
-    """The band nearest N times the reference at vmid, as the band search keeps it, and its tuning."""
+    """The band nearest N times the reference at vmid, as the band search keeps it, and its
+    tuning about vmid. Every band is timed in the first run, so the second always serves."""
     target = bench.target
-    cpu = 0.0
-    bands = {}
+    frequency, vmid, cpu = ring_points(bench, [(b, None) for b in range(8)])
+    bands = dict(enumerate(frequency))
     if band is None:
-        first = (1, 3, 5)
-        frequency, vmid, cpu_s = ring_points(bench, [(b, None) for b in first], 10e-9)
-        cpu += cpu_s
-        bands.update(zip(first, frequency))
-        slope, intercept = np.polyfit(first, np.log(frequency), 1)
-        guess = int(np.clip(np.round((np.log(target) - intercept) / slope), 0, 7))
-        more = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 7 and b not in bands]
-    else:
-        guess, more = band, []
-
-    while True:
-        points = [(b, None) for b in more] + [(guess, v) for v in TUNING_POINTS]
-        frequency, vmid, cpu_s = ring_points(bench, points, 8e-9)
-        cpu += cpu_s
-        bands.update(zip(more, frequency[:len(more)]))
-        tuning = frequency[len(more):]
-        nearest = guess if band is not None else min(bands, key=lambda b: abs(bands[b] - target))
-        if nearest == guess:
-            return Tuning(guess, vmid, bands, np.array(TUNING_POINTS), tuning, cpu)
-        guess, more = nearest, []
+        band = min(bands, key=lambda b: abs(bands[b] - target))
+    vctrl = np.array([vmid + offset for offset in TUNING_OFFSETS])
+    tuning, _, cpu_s = ring_points(bench, [(band, v) for v in vctrl], vmid)
+    return Tuning(band, vmid, bands, vctrl, tuning, cpu + cpu_s)
 
 
 FREE_SAVED = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.p0)", "v(xtop.n0)", "v(xtop.p1)", "v(ph0)",
@@ -751,7 +762,7 @@ def model_values(bench, tuning, looks, delay, trim, samp_trim):
         values["itrk_up_ua"], values["itrk_dn_ua"] = up_ua, down_ua
 
     curve = tuning.curve()
-    points = np.array(TUNING_POINTS)
+    points = tuning.vctrl
     own = bench.target + (curve(points) - curve(looks.balance)) * looks.kvco / curve.derivative()(looks.balance)
     table = []
     for band in range(8):
