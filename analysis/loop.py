@@ -20,6 +20,7 @@ FREF = 100e6
 T_REF = 1 / FREF
 COSIM = ROOT / "build" / "logic" / "realock_cosim.so"
 STANDINS = ROOT / "benches" / "standins.spice"
+SAMP_DECK = ROOT / "benches" / "track_offset.spice"
 TOP = ROOT / "spice" / "realock_top.spice"
 LOGIC = ROOT / "spice" / "logic.spice"
 
@@ -364,7 +365,7 @@ def stage0(run, edge):
 RING_LEAD = 15e-9  # kick, start and vtoi's recovery
 
 
-def ring_points(bench, points, vmid=None, segment=10e-9, settle=3e-9):
+def ring_points(bench, points, vmid=None, segment=7e-9, settle=3e-9):
     """Free-running frequency of the ring with its own loads at (band, vctrl) points, one segment
     each in one transient after the ring's start.
 
@@ -437,17 +438,23 @@ class Tuning:
         return PchipInterpolator(self.vctrl, self.frequency, extrapolate=False)
 
     def solve(self, target):
-        """vctrl at which the ring look-up runs at target, inside the tuning window."""
-        if not self.frequency[0] <= target <= self.frequency[-1]:
-            raise RuntimeError(f"band {self.band}: {target / 1e6:.1f} MHz is outside "
-                               f"{self.frequency[0] / 1e6:.1f} to {self.frequency[-1] / 1e6:.1f} MHz "
-                               f"over vctrl {self.vctrl[0]} to {self.vctrl[-1]} V")
+        """vctrl at which the ring look-up runs at target, carried on at the end slopes beyond the
+        points, inside the pump's window."""
         curve = self.curve()
         grid = np.linspace(self.vctrl[0], self.vctrl[-1], 801)
-        return float(np.interp(target, curve(grid), grid))
+        if target < self.frequency[0]:
+            vctrl = self.vctrl[0] + (target - self.frequency[0]) / float(curve.derivative()(self.vctrl[0]))
+        elif target > self.frequency[-1]:
+            vctrl = self.vctrl[-1] + (target - self.frequency[-1]) / float(curve.derivative()(self.vctrl[-1]))
+        else:
+            vctrl = float(np.interp(target, curve(grid), grid))
+        if not 0.45 <= vctrl <= 1.25:
+            raise RuntimeError(f"band {self.band}: {target / 1e6:.1f} MHz needs vctrl {vctrl:.3f} V, "
+                               f"outside 0.45 to 1.25 V")
+        return vctrl
 
 
-TUNING_OFFSETS = (-0.2, -0.1, 0.0, 0.1, 0.2)  # V from vmid, where the balance lies half a band step away
+TUNING_OFFSETS = (-0.1, 0.0, 0.1)  # V from vmid, where the balance lies within half a band step
 
 
 def band_lookup(bench, band=None):
@@ -540,6 +547,21 @@ def pulse_lookup(bench, trim, samp_trim):
     gate = np.searchsorted(gate_start, loop)
     return Pulse((start[first] + end[first]) / 2 - loop, end[first] - start[first],
                  gate_start[gate] - loop, gate_end[gate] - gate_start[gate], run.cpu_s)
+
+
+def samp_trim_lookup(bench, trim, edge):
+    """The samp_trim code at which the samplers balance with injection on at the balance and
+    tracking held off, from the sampler offset deck on this corner's cells; returns the code and
+    the CPU time."""
+    if not SAMP_DECK.exists():
+        raise RuntimeError(f"{SAMP_DECK.relative_to(ROOT)} is missing: give --samp-trim")
+    params = {"n": bench.n, "band": bench.band, "width": trim, "lockpoint": int(edge == "fall")}
+    result = spicerun.run_deck(SAMP_DECK, bench.folder / "samp_trim", bench.header.read_text(),
+                               bench.cells.read_text(), params)
+    figures = result.figures
+    if figures.get("offset_in_range") != 1 or "offset_code" not in figures:
+        raise RuntimeError(f"the samplers do not balance inside the samp_trim range: {figures}")
+    return int(figures["offset_code"] - 0.5), result.cpu_s
 
 
 def injected_lock_point(bench, free, edge, offset):
@@ -809,24 +831,30 @@ class Looks:
     cpu_s: float
 
 
+AGREE_PPM = 1000  # largest gap from the PLL look-up's frequency to N times the reference
+
+
 def look_ups(bench, args, tuning, samp_trim, edge):
     """Whole-deck look-ups at the balance and offset that the ring look-up predicts.
 
-    The PLL look-up runs free to the latest first compared edge of the ten-cycle run. The
-    injection look-up is placed from it with the pulse delay of the pulse look-up so that stage 0
-    starts close to lock, and injects for four reference cycles, which gives the lock point. The
-    balance lies between the two look-ups' frequencies.
+    The PLL look-up runs free to the latest first compared edge of the ten-cycle run. Where it
+    lands more than AGREE_PPM from N times the reference, it is run once more at the balance that
+    it and the ring look-up's gain give. The injection look-up is placed from it with the pulse
+    delay of the pulse look-up so that stage 0 starts close to lock, and injects for four
+    reference cycles, which gives the lock point. The balance lies between the last two look-ups.
     """
     target = bench.target
     curve = tuning.curve()
     v_bal = tuning.solve(target)
-    kvco = float(curve.derivative()(v_bal))
-    v_ilcm = v_bal + args.offset_ppm * 1e-6 * target / kvco
+    slope = float(curve.derivative()(min(max(v_bal, tuning.vctrl[0]), tuning.vctrl[-1])))
     n, band, trim = bench.n, bench.band, args.trim
 
-    timeline = make_timeline(n, MODE_PLL, band, trim, samp_trim, 0, enable=0)
-    timeline.stop = timeline.edges[-1] + 25e-9
-    setup = Setup("whole", v_bal, timeline, saved=FREE_SAVED)
+    def pll_setup(vctrl):
+        timeline = make_timeline(n, MODE_PLL, band, trim, samp_trim, 0, enable=0)
+        timeline.stop = timeline.edges[-1] + 25e-9
+        return Setup("whole", vctrl, timeline, saved=FREE_SAVED)
+
+    setup = pll_setup(v_bal)
     jobs = {"free_pll": (bench.run, "free_pll", setup),
             "pulse": (pulse_lookup, bench, trim, samp_trim)}
     with ThreadPoolExecutor(max_workers=min(bench.workers, 2)) as pool:
@@ -835,9 +863,19 @@ def look_ups(bench, args, tuning, samp_trim, edge):
         pulse = futures["pulse"].result()
     pll = free_look(bench, run, setup)
     cpu = run.cpu_s + pulse.cpu_s
+    looks = [pll]
+    if abs(pll.frequency / target - 1) > AGREE_PPM * 1e-6:
+        slope *= pll.frequency / target
+        setup = pll_setup(v_bal + (target - pll.frequency) / slope)
+        run = bench.run("free_pll_again", setup)
+        pll = free_look(bench, run, setup)
+        cpu += run.cpu_s
+        looks.append(pll)
+        slope = (pll.frequency - looks[0].frequency) / (pll.vctrl - looks[0].vctrl)
+    v_bal = pll.vctrl + (target - pll.frequency) / slope
+    v_ilcm = v_bal + args.offset_ppm * 1e-6 * target / slope
 
-    predicted = pll.frequency + kvco * (v_ilcm - v_bal)
-    epsilon = predicted / pll.frequency - 1
+    epsilon = slope * (v_ilcm - pll.vctrl) / pll.frequency
     crossings = stage0(run, edge)
     crossings = crossings[crossings > pll.enable + 3e-9] * (1 - epsilon)
     nominal = pll.enable + T_REF
@@ -856,9 +894,9 @@ def look_ups(bench, args, tuning, samp_trim, edge):
     epsilon = {"pll": kvco * (v_bal - pll.vctrl) / pll.frequency,
                "ilcm": kvco * (v_ilcm - ilcm.vctrl) / ilcm.frequency}
     lock_offset, beta, raw = injected_lock_point(bench, ilcm, edge, ilcm.frequency / target - 1)
-    print(f"# free-running whole deck: {pll.frequency / 1e6:.4f} MHz at {pll.vctrl:.5f} V, "
-          f"{ilcm.frequency / 1e6:.4f} MHz at {ilcm.vctrl:.5f} V; one samp event delays the ring "
-          f"{pll.lag * 1e12:.1f} ps")
+    for look in looks + [ilcm]:
+        print(f"# free-running whole deck: {look.frequency / 1e6:.4f} MHz at {look.vctrl:.5f} V")
+    print(f"# one samp event delays the ring {pll.lag * 1e12:.1f} ps")
     print(f"# injection look-up: error before the pulse against its centre "
           f"{np.round(raw * 1e12, 1).tolist()} ps")
     return Looks(pll, ilcm, v_bal, v_ilcm, kvco, epsilon, lock_offset, beta, pulse, cpu)
@@ -906,13 +944,14 @@ def main(argv=None):
     cpu["lookup_ring"] = tuning.cpu_s
     print(f"# ring look-up, vmid {tuning.vmid:.4f} V: "
           + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in sorted(tuning.bands.items())))
-    print(f"# band {tuning.band}: " + ", ".join(f"{f / 1e6:.1f} MHz at {v} V"
+    print(f"# band {tuning.band}: " + ", ".join(f"{f / 1e6:.1f} MHz at {v:.3f} V"
                                                for v, f in zip(tuning.vctrl, tuning.frequency)))
 
     # SAMP TRIM LOOK-UP
     samp_trim = args.samp_trim
     if samp_trim is None:
-        raise SystemExit("no samp_trim look-up deck yet: give --samp-trim")
+        samp_trim, cpu["lookup_samp"] = samp_trim_lookup(bench, args.trim, edge)
+        print(f"# samp_trim look-up: the samplers balance at code {samp_trim}")
 
     # WHOLE-DECK LOOK-UPS
     looks = look_ups(bench, args, tuning, samp_trim, edge)
