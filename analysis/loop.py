@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import textwrap
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -270,12 +271,26 @@ def simulate(name, text, folder, cosim=True):
             raise RuntimeError(f"{COSIM} is missing: build the logic first (make logic-cosim)")
         os.symlink(COSIM, run_dir / "realock_cosim.so")
     (run_dir / "loop.spice").write_text(text)
-    with open(run_dir / "ngspice.log", "w") as log:
+
+    # When Newton, gmin and source stepping all fail, ngspice falls back to a transient
+    # operating point, which on this ring did not finish. The run is stopped there instead.
+    log_path = run_dir / "ngspice.log"
+    stuck = False
+    with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "loop.spice"], cwd=run_dir, stdout=log,
                                    stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if not stuck and "Transient op started" in log_path.read_text(errors="replace"):
+                stuck = True
+                process.kill()
+            time.sleep(1)
+    if stuck:
+        raise RuntimeError(f"run {name}: no operating point, see {log_path}")
     code = os.waitstatus_to_exitcode(status)
-    log_text = (run_dir / "ngspice.log").read_text(errors="replace")
+    log_text = log_path.read_text(errors="replace")
     for marker in spicerun.SIMULATOR_ERRORS:
         if marker in log_text:
             raise RuntimeError(f"run {name}: ngspice reported '{marker}', see {run_dir / 'ngspice.log'}")
@@ -365,16 +380,15 @@ def stage0(run, edge):
 RING_LEAD = 15e-9  # kick, start and vtoi's recovery
 
 
-def ring_points(bench, points, vmid=None, segment=7e-9, settle=3e-9):
-    """Free-running frequency of the ring with its own loads at (band, vctrl) points, one segment
-    each in one transient after the ring's start.
+def ring_points(bench, points, segment=7e-9, settle=3e-9):
+    """Free-running frequency of the ring with its own loads at (band, offset) points, one segment
+    each in one transient after the ring's start, with vctrl at vmid plus the offset.
 
-    A vctrl of None is vmid. Without a vmid value, vctrl is tied to the bias's vmid, and every
-    point must be at vmid, which comes from an operating point first. The ring starts from its
-    equal-node operating point by a kick just after the start: with a snapshot of the running ring
-    or the kick held as an initial condition, the operating point of this deck failed to converge
-    at some vctrl, and ngspice's transient operating point that followed did not finish. Returns
-    the frequencies, vmid and the CPU time.
+    vctrl is vmid through a source that adds the offsets after the start. The ring starts from its
+    equal-node operating point by a kick just after the start. With vctrl set apart from vmid, with
+    a snapshot of the running ring or with the kick held as an initial condition, the operating
+    point of this deck failed to converge at some vctrl. Returns the frequencies, vmid and the CPU
+    time.
     """
     vdd = bench.vdd
     starts = [RING_LEAD + k * segment for k in range(len(points))]
@@ -395,20 +409,14 @@ def ring_points(bench, points, vmid=None, segment=7e-9, settle=3e-9):
             wave_points += [(starts[k], wave_points[-1][1]), (starts[k] + 50e-12, ((points[k][0] >> bit) & 1) * vdd)]
         lines += [f"Vband{bit}_in band{bit}_in 0 {pwl(wave_points)}",
                   f"Xbuf_band{bit} band{bit}_in 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_1"]
-    control = []
-    if vmid is None:
-        if any(vctrl is not None for _, vctrl in points):
-            raise ValueError("points away from vmid need its value")
-        lines.append("Vctrl vctrl 0 0.9")
-        control = ["op", "let vmid_now = v(vmid)", "alter vctrl dc = $&vmid_now"]
-    else:
-        values = [vmid if vctrl is None else vctrl for _, vctrl in points]
-        wave_points = [(0.0, values[0])]
-        for k in range(1, len(values)):
-            wave_points += [(starts[k], values[k - 1]), (starts[k] + 0.5e-9, values[k])]
-        lines.append(f"Vctrl vctrl 0 {pwl(wave_points)}")
+    offsets = [offset for _, offset in points]
+    wave_points = [(0.0, 0.0), (5e-9, 0.0), (5.5e-9, offsets[0])]
+    for k in range(1, len(points)):
+        wave_points += [(starts[k], offsets[k - 1]), (starts[k] + 0.5e-9, offsets[k])]
+    lines.append(f"Vctrl vctrl vmid {pwl(wave_points)}")
+
     stop = starts[-1] + segment
-    control += [f"tran 25p {stop:.4e} 0 25p", "write out.raw v(ph0) v(vmid)"]
+    control = [f"tran 25p {stop:.4e} 0 25p", "write out.raw v(ph0) v(vmid)"]
     setup = Setup("ring", 0.0, lines=lines, control=control, ic=" ")
     run = bench.run(f"ring_{len(list(bench.folder.glob('ring_*')))}", setup)
     edges = rising(run, "v(ph0)", vdd)
@@ -419,7 +427,7 @@ def ring_points(bench, points, vmid=None, segment=7e-9, settle=3e-9):
             raise RuntimeError(f"ring look-up point {point}: the ring is not running")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
     t, v = wave(run, "v(vmid)")
-    return np.array(frequencies), float(np.interp(RING_LEAD, t, v)), run.cpu_s
+    return np.array(frequencies), float(np.interp(2e-9, t, v)), run.cpu_s
 
 
 @dataclass
@@ -454,20 +462,22 @@ class Tuning:
         return vctrl
 
 
-TUNING_OFFSETS = (-0.1, 0.0, 0.1)  # V from vmid, where the balance lies within half a band step
+TUNING_OFFSETS = (-0.1, 0.1)  # V from vmid, where the balance lies within half a band step
+TUNING_BAND = 3
 
 
 def band_lookup(bench, band=None):
-    """The band nearest N times the reference at vmid, as the band search keeps it, and its
-    tuning about vmid. Every band is timed in the first run, so the second always serves."""
+    """The band nearest N times the reference at vmid, as the band search keeps it, and its tuning
+    about vmid, taken as the shape of one band's tuning scaled to its own frequency at vmid."""
     target = bench.target
-    frequency, vmid, cpu = ring_points(bench, [(b, None) for b in range(8)])
-    bands = dict(enumerate(frequency))
+    points = [(b, 0.0) for b in range(8)] + [(TUNING_BAND, offset) for offset in TUNING_OFFSETS]
+    frequency, vmid, cpu = ring_points(bench, points)
+    bands = dict(enumerate(frequency[:8]))
     if band is None:
         band = min(bands, key=lambda b: abs(bands[b] - target))
-    vctrl = np.array([vmid + offset for offset in TUNING_OFFSETS])
-    tuning, _, cpu_s = ring_points(bench, [(band, v) for v in vctrl], vmid)
-    return Tuning(band, vmid, bands, vctrl, tuning, cpu + cpu_s)
+    shape = np.array([frequency[8], bands[TUNING_BAND], frequency[9]]) / bands[TUNING_BAND]
+    vctrl = vmid + np.array([TUNING_OFFSETS[0], 0.0, TUNING_OFFSETS[1]])
+    return Tuning(band, vmid, bands, vctrl, bands[band] * shape, cpu)
 
 
 FREE_SAVED = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.p0)", "v(xtop.n0)", "v(xtop.p1)", "v(ph0)",
