@@ -850,8 +850,9 @@ def look_ups(bench, args, tuning, samp_trim, edge):
     The PLL look-up runs free to the latest first compared edge of the ten-cycle run. Where it
     lands more than AGREE_PPM from N times the reference, it is run once more at the balance that
     it and the ring look-up's gain give. The injection look-up is placed from it with the pulse
-    delay of the pulse look-up so that stage 0 starts close to lock, and injects for four
-    reference cycles, which gives the lock point. The balance lies between the last two look-ups.
+    delay of the pulse look-up so that stage 0 starts close to lock, and injects for six
+    reference cycles, which gives the lock point. The balance and the gain come from a line
+    through the look-ups.
     """
     target = bench.target
     curve = tuning.curve()
@@ -861,7 +862,7 @@ def look_ups(bench, args, tuning, samp_trim, edge):
 
     def pll_setup(vctrl):
         timeline = make_timeline(n, MODE_PLL, band, trim, samp_trim, 0, enable=0)
-        timeline.stop = timeline.edges[-1] + 25e-9
+        timeline.stop = timeline.edges[-1] + 27e-9
         return Setup("whole", vctrl, timeline, saved=FREE_SAVED)
 
     setup = pll_setup(v_bal)
@@ -890,16 +891,17 @@ def look_ups(bench, args, tuning, samp_trim, edge):
     crossings = crossings[crossings > pll.enable + 3e-9] * (1 - epsilon)
     nominal = pll.enable + T_REF
     shift = (crossings[-1] - nominal - pulse.delay) % (pll.period / (1 + epsilon))
-    timeline = make_timeline(n, MODE_ILCM, band, trim, samp_trim, 4, T_REF + shift)
+    timeline = make_timeline(n, MODE_ILCM, band, trim, samp_trim, 6, T_REF + shift)
     setup = Setup("whole", v_ilcm, timeline, saved=FREE_SAVED)
     run = bench.run("free_ilcm", setup)
     ilcm = free_look(bench, run, setup)
     cpu += run.cpu_s
 
-    kvco = (ilcm.frequency - pll.frequency) / (ilcm.vctrl - pll.vctrl)
+    every = looks + [ilcm]
+    kvco, offset = np.polyfit([look.vctrl for look in every], [look.frequency for look in every], 1)
     if kvco <= 0:
         raise RuntimeError("frequency does not rise with vctrl near the balance")
-    v_bal = pll.vctrl + (target - pll.frequency) / kvco
+    v_bal = (target - offset) / kvco
     v_ilcm = v_bal + args.offset_ppm * 1e-6 * target / kvco
     epsilon = {"pll": kvco * (v_bal - pll.vctrl) / pll.frequency,
                "ilcm": kvco * (v_ilcm - ilcm.vctrl) / ilcm.frequency}
