@@ -37,8 +37,8 @@ MODE_ILCM = 2
 C1 = 51e-12
 C2 = 2.55e-12
 
-# Pulse width code for each N
-TRIM_CODE = {6: 2, 7: 2, 8: 2}
+# Pulse width code for each N, the logic's reset value
+TRIM_CODE = {6: 4, 7: 4, 8: 4}
 
 # INSTANCES LEFT OUT
 SETTLE_REMOVED = ["Xring", "Xdivider", "Xbb", "Xbbpol", "Xout0", "Xout90", "Xout180", "Xout270"]
@@ -380,7 +380,7 @@ def stage0(run, edge):
 RING_LEAD = 15e-9  # kick, start and vtoi's recovery
 
 
-def ring_points(bench, points, segment=7e-9, settle=3e-9):
+def ring_points(bench, points, segment=8e-9, settle=4e-9):
     """Free-running frequency of the ring with its own loads at (band, offset) points, one segment
     each in one transient after the ring's start, with vctrl at vmid plus the offset.
 
@@ -577,19 +577,23 @@ def samp_trim_lookup(bench, trim, edge):
 def injected_lock_point(bench, free, edge, offset):
     """Lock point after the pulse centre at zero frequency offset, from the look-up's injected cycles.
 
-    The look-up starts close to lock, so its last error before the pulse is settled but for the
-    build-up of its own frequency offset, T_ref times offset over beta, which is taken out. Beta is
-    the fraction of the first pulse's distance from the settled error that the pulse removes.
-    Returns the lock point, beta (None without a first step to judge) and the errors.
+    The look-up starts close to lock. Its errors before the pulse approach their settled value
+    geometrically, by the ratio of its last steps, which also gives the small-signal beta. The
+    settled value carries the build-up of the look-up's own frequency offset, T_ref times offset
+    over beta, which is taken out. Returns the lock point, beta (None when the steps do not shrink
+    steadily) and the errors.
     """
     start, end = pulses(free.run, bench.vdd)
     keep = start > free.loop - 1e-9
     start, end = start[keep], end[keep]
     raw = measure.pre_pulse_errors((start + end) / 2, start, stage0(free.run, edge))
-    beta = None
-    if abs(raw[0] - raw[-1]) > 3e-12:
-        beta = float(1 - (raw[1] - raw[-1]) / (raw[0] - raw[-1]))
-    return float(raw[-1] + T_REF * offset / (beta or 1.0)), beta, raw
+    steps = np.diff(raw)
+    ratio = float(np.median(steps[-3:] / steps[-4:-1])) if np.all(np.abs(steps[-4:-1]) > 0.2e-12) else 0.0
+    if 0 < ratio < 0.95:
+        settled, beta = raw[-1] + steps[-1] * ratio / (1 - ratio), 1 - ratio
+    else:
+        settled, beta = raw[-1], None
+    return float(settled + T_REF * offset / (beta or 1.0)), beta, raw
 
 
 def tracking_charge(bench, free):
@@ -766,11 +770,12 @@ def injection_errors(run, vdd, start, edge, lock_offset):
 
 
 def model_values(bench, tuning, looks, delay, trim, samp_trim):
-    """The model's parameters from this corner's look-ups; what they do not give stays nominal.
+    """The model's parameters from this corner's look-ups.
 
     The band's tuning is the ring look-up's curve moved onto the whole deck's balance and gain,
     the samplers balance at the samp_trim code in use, and the tracking current is the charge of
-    the injection look-up's steps over the tracking gate.
+    the injection look-up's steps over the tracking gate. What the look-ups do not give (the
+    PLL pump, the filter, the codes not in use) stays at the model's nominal set.
     """
     values = model.nominal_parameters()
     refclk = looks.pll.refclk_delay
@@ -786,12 +791,13 @@ def model_values(bench, tuning, looks, delay, trim, samp_trim):
     values[f"bb_offset_n{bench.n}_ps"] = values["samp_delay_ps"][samp_trim] - values["samp_delay_ps"][16]
     values["bb_noise_ps"] = 0.0
 
+    # The tracking pump's current follows vctrl, so the model takes it per volt.
     charge = tracking_charge(bench, looks.ilcm)
     up, down = charge[charge > 0], -charge[charge < 0]
     if up.size or down.size:
-        up_ua = (up if up.size else down).mean() / looks.pulse.gate_width * 1e6
-        down_ua = (down if down.size else up).mean() / looks.pulse.gate_width * 1e6
-        values["itrk_up_ua"], values["itrk_dn_ua"] = up_ua, down_ua
+        per_volt = 1e6 / looks.pulse.gate_width / looks.ilcm.vctrl
+        values["itrk_up_ua_per_v"] = (up if up.size else down).mean() * per_volt
+        values["itrk_dn_ua_per_v"] = (down if down.size else up).mean() * per_volt
 
     curve = tuning.curve()
     points = tuning.vctrl
