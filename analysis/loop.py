@@ -380,7 +380,7 @@ def stage0(run, edge):
 RING_LEAD = 15e-9  # kick, start and vtoi's recovery
 
 
-def ring_points(bench, points, segment=8e-9, settle=4e-9):
+def ring_points(bench, points, segment=10e-9):
     """Free-running frequency of the ring with its own loads at (band, offset) points, one segment
     each in one transient after the ring's start, with vctrl at vmid plus the offset.
 
@@ -422,6 +422,8 @@ def ring_points(bench, points, segment=8e-9, settle=4e-9):
     edges = rising(run, "v(ph0)", vdd)
     frequencies = []
     for k, point in enumerate(points):
+        # vtoi needs longer after a step of vctrl than the ring after a band change.
+        settle = 5e-9 if k and point[1] != points[k - 1][1] else 3e-9
         inside = edges[(edges > starts[k] + settle) & (edges < starts[k] + segment)]
         if inside.size < 2:
             raise RuntimeError(f"ring look-up point {point}: the ring is not running")
