@@ -501,9 +501,10 @@ class Free:
 def free_look(bench, run, setup):
     """Free-running frequency over one reference period, around the enable write's edge.
 
-    The samplers load the ring while samp is high, which slows it by about 2000 ppm on average,
-    so the average is taken over a whole reference period with quiet ends. The period away from
-    samp and the delay that one samp event adds come from the same edges.
+    The samplers load the ring while samp is high and for a few ring cycles after, which slows it
+    by 2000 to 6000 ppm on average, so the average is taken over a whole reference period with
+    quiet ends. The period after the samp event and the delay that the event adds come from the
+    same edges.
     """
     vdd = bench.vdd
     timeline = setup.timeline
@@ -511,7 +512,9 @@ def free_look(bench, run, setup):
     loop = timeline.edges[timeline.loop] + HALF_EDGE if len(timeline.edges) > timeline.loop else np.inf
     ph0 = rising(run, "v(ph0)", vdd)
     frequency = measure.frequency_between(ph0, enable - 2e-9, enable + 8e-9)
-    quiet = ph0[(ph0 > enable + 3e-9) & (ph0 < min(enable + 9.5e-9, loop))]
+    quiet = ph0[(ph0 > enable + 8e-9) & (ph0 < min(enable + 14e-9, loop))]
+    if quiet.size < 3:
+        quiet = ph0[(ph0 > enable + 8e-9) & (ph0 < loop)]
     period = (quiet[-1] - quiet[0]) / (quiet.size - 1)
     first, last = np.searchsorted(ph0, [enable - 2e-9, enable + 8e-9])
     lag = (ph0[last] - ph0[first]) - (last - first) * period
