@@ -1056,17 +1056,9 @@ def main(argv=None):
         if abs(sum(blocks.values()) - total) > 0.01 * total:
             raise RuntimeError(f"block powers add up to {sum(blocks.values()):.3f} mW, the supply gives {total:.3f} mW")
         for block, power in blocks.items():
-            print(f"power_{block}_mw = {power:.4f}")
+            print(f"power_{block}_mw = {round(power, 4) + 0.0:.4f}")
         print(f"phase_spacing_deg = {phase_spacing_deg(bench, run, ref[-2], t_stop):.2f}")
         cpu["ilcm"] = run.cpu_s
-
-        values = model_values(bench, tuning, looks, delay, args.trim, samp_trim)
-        figures, agreement, cpu["model"] = model_agreement(bench, folder, values, inj, args, samp_trim, edge)
-        print("# model (real-number SystemVerilog, parameters from this corner's look-ups) against the injection run")
-        print(f"# model: error before the pulse at edges 1 to 8 (ps): {np.round(figures['errors_ps'][:8], 1).tolist()}, "
-              f"beta {figures['beta']:.3f} against {inj.beta:.3f}, vc1 change {figures['vc1_change_uv']:.0f} uV "
-              f"against {(inj.track[-1] - inj.track[0]) * 1e6:.0f} uV; its own checks failed {figures['failures']:.0f}")
-        print(f"step_agreement_pct = {agreement:.1f}")
 
     if "settle" in runs:
         run = runs["settle"]
@@ -1095,6 +1087,15 @@ def main(argv=None):
         print(f"count_error = {count}")
         print(f"correction_sign = {measure.correction_sign(errors, first=5)}")
         cpu["pll"] = run.cpu_s
+
+    if "ilcm" in runs:
+        values = model_values(bench, tuning, looks, delay, args.trim, samp_trim)
+        figures, agreement, cpu["model"] = model_agreement(bench, folder, values, inj, args, samp_trim, edge)
+        print("# model (real-number SystemVerilog, parameters from this corner's look-ups) against the injection run")
+        print(f"# model: error before the pulse at edges 1 to 8 (ps): {np.round(figures['errors_ps'][:8], 1).tolist()}, "
+              f"beta {figures['beta']:.3f} against {inj.beta:.3f}, vc1 change {figures['vc1_change_uv']:.0f} uV "
+              f"against {(inj.track[-1] - inj.track[0]) * 1e6:.0f} uV; its own checks failed {figures['failures']:.0f}")
+        print(f"step_agreement_pct = {agreement:.1f}")
 
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
