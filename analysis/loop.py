@@ -768,7 +768,13 @@ def injection_errors(run, vdd, start, edge, lock_offset):
     raw = measure.pre_pulse_errors(centres, rise, stage0(run, edge))
     t, vc1 = wave(run, "v(xtop.vc1)")
     track = np.interp(ref, t, vc1)
-    return Injection(ref, centres, raw - lock_offset, raw, track, measure.injection_beta(raw))
+    # A pulse that removes nearly all of the first error leaves no small steps to judge, and
+    # then the first pulse's share stands for beta.
+    try:
+        beta = measure.injection_beta(raw)
+    except ValueError:
+        beta = 1 - (raw[1] - raw[-1]) / (raw[0] - raw[-1])
+    return Injection(ref, centres, raw - lock_offset, raw, track, float(beta))
 
 
 # MODEL AGREEMENT
