@@ -7,7 +7,7 @@ import sys
 import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -243,12 +243,25 @@ set filetype=ascii
 """
 
     def run(self, name, setup):
-        return simulate(name, self.deck(setup), self.folder, cosim=setup.kind in ("whole", "settle"))
+        """One run, repeated once with every node shunted by 100 GOhm to ground when it finds no
+        operating point. The shunt leaks about 9 pA from vc1, a sixth of one tracking step a
+        cycle, so a run that needed it says so."""
+        cosim = setup.kind in ("whole", "settle")
+        try:
+            return simulate(name, self.deck(setup), self.folder, cosim=cosim)
+        except OperatingPointError:
+            shunted = replace(setup, options=f"{setup.options} rshunt=1e11")
+            print(f"# run {name}: no operating point, repeated with rshunt=1e11")
+            return simulate(name, self.deck(shunted), self.folder, cosim=cosim)
 
     def run_all(self, jobs):
         with ThreadPoolExecutor(max_workers=min(self.workers, len(jobs))) as pool:
             futures = {name: pool.submit(self.run, name, setup) for name, setup in jobs.items()}
             return {name: future.result() for name, future in futures.items()}
+
+
+class OperatingPointError(RuntimeError):
+    pass
 
 
 @dataclass
@@ -288,7 +301,7 @@ def simulate(name, text, folder, cosim=True):
                 process.kill()
             time.sleep(1)
     if stuck:
-        raise RuntimeError(f"run {name}: no operating point, see {log_path}")
+        raise OperatingPointError(f"run {name}: no operating point, see {log_path}")
     code = os.waitstatus_to_exitcode(status)
     log_text = log_path.read_text(errors="replace")
     for marker in spicerun.SIMULATOR_ERRORS:
