@@ -12,4 +12,5 @@ the reworked pulse generator and ring the event lasts about five ring cycles and
 
 The look-ups now average the ring over one whole reference period whose ends lie where samp has
 no effect left, and the runs start from the balance on a line through such look-ups. The PLL
-settling run at tt, whose stand-in follows that balance, ended with vc1 within 0.01 mV of it.
+ten-cycle runs, placed from them, started 270.9 ps (tt) and 267.1 ps (ff) from lock against an aim
+of 265 ps.
