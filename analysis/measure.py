@@ -126,6 +126,25 @@ def frequency(t, v, level: float) -> float:
     return 1.0 / period_stats(t, v, level).mean
 
 
+def frequency_between(edges, t_start: float, t_stop: float) -> float:
+    """Mean frequency in Hz between the first edges at or after t_start and t_stop.
+
+    With t_stop one or more reference periods after t_start and both in quiet parts of the
+    reference cycle, disturbances that repeat every reference period average out.
+    """
+    edges = _edges("edges", edges, 2)
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    if t_stop <= t_start:
+        raise ValueError("t_stop must be after t_start")
+    first, last = np.searchsorted(edges, [t_start, t_stop], side="left")
+    if last >= edges.size:
+        raise ValueError(f"no edge after {t_stop:g} s")
+    if last == first:
+        raise ValueError("no whole cycle between t_start and t_stop")
+    return float((last - first) / (edges[last] - edges[first]))
+
+
 def delays_to_next(ref_edges, edges) -> np.ndarray:
     """For each reference edge, the time to the first edge at or after it."""
     ref_edges = _edges("ref_edges", ref_edges)
@@ -199,6 +218,49 @@ def start_error_ps(inj_time: float, crossing_times, count: int = 8) -> tuple[flo
     return abs(signed), signed
 
 
+def pre_pulse_errors(lock_times, pulse_starts, crossing_times, count: int = 4) -> np.ndarray:
+    """Signed error in s of the ring just before each injection pulse, wrapped to half its period.
+
+    The crossings after the previous pulse and before this one set the ring's period and phase,
+    which are extrapolated to the lock time. Positive means the ring is late.
+    """
+    lock_times = _vector("lock_times", lock_times)
+    pulse_starts = _edges("pulse_starts", pulse_starts)
+    crossing_times = _edges("crossing_times", crossing_times)
+    count = _count("count", count, 2)
+    if lock_times.size != pulse_starts.size:
+        raise ValueError(f"{lock_times.size} lock times for {pulse_starts.size} pulses")
+
+    errors = np.empty(lock_times.size)
+    for k, (lock, start) in enumerate(zip(lock_times, pulse_starts)):
+        after = pulse_starts[k - 1] if k else -np.inf
+        free_running = crossing_times[(crossing_times > after) & (crossing_times < start)][-count:]
+        if free_running.size < 2:
+            raise ValueError(f"fewer than two crossings before pulse {k}")
+        period = (free_running[-1] - free_running[0]) / (free_running.size - 1)
+        errors[k] = _wrap(free_running[-1] - lock, period)
+    return errors
+
+
+def injection_beta(errors, smallest: float = 3e-12, largest: float = 60e-12) -> float:
+    """Small-signal fraction of an error, taken from its fixed point, that one pulse removes.
+
+    Each pulse scales the distance from the fixed point by 1 - beta, and so the step from one
+    edge to the next. Beta is the median over the steps between smallest and largest, in s,
+    which keeps out the slow capture of large errors and the wander of the fixed point itself.
+    """
+    errors = _vector("errors", errors)
+    smallest = _positive("smallest", smallest)
+    largest = _positive("largest", largest)
+    if errors.size < 3:
+        raise ValueError(f"{errors.size} errors, need 3")
+    steps = np.diff(errors)
+    usable = (np.abs(steps[:-1]) >= smallest) & (np.abs(steps[:-1]) <= largest)
+    if not np.any(usable):
+        raise ValueError("no step within the small-signal range, no beta to judge")
+    return float(np.median(1 - steps[1:][usable] / steps[:-1][usable]))
+
+
 def count_error(ref_edges, ring_rising, n: int, last: int = 10) -> int:
     """Largest |rising ring edges in [ref_k, ref_k+1) minus n| over the last complete reference periods."""
     n = _count("n", n, 1)
@@ -219,9 +281,10 @@ def correction_sign(errors, first: int = 5, track=None, balance: float | None = 
     holds when each of errors[1..first], taken in the starting sign and as a
     fraction of the starting magnitude, lies in (-overshoot, 1): every one is
     smaller than the start on its side, and none has crossed zero by more than
-    the overshoot fraction. With track (vc1 at the reference edges) and
-    balance (vc1 where the free-running ring runs at N times the reference),
-    vc1 must also end closer to balance than it started.
+    the overshoot fraction. With track (vc1 at each reference edge, the first
+    loop edge first) and balance (vc1 where the free-running ring runs at N
+    times the reference), every step of vc1 from edge number first on must
+    also move towards the balance.
     """
     first = _count("first", first, 1)
     errors = _vector("errors", errors)
@@ -241,17 +304,45 @@ def correction_sign(errors, first: int = 5, track=None, balance: float | None = 
     if track is not None:
         track = _vector("track", track)
         balance = _scalar("balance", balance)
-        if track.size < 2:
-            raise ValueError("track needs at least two samples")
-        holds = holds and abs(track[-1] - balance) < abs(track[0] - balance)
+        if track.size < first + 1:
+            raise ValueError(f"track has {track.size} samples, needs {first + 1}")
+        later = track[first - 1:]
+        towards = np.sign(balance - later[:-1]) * np.diff(later)
+        holds = holds and bool(np.all(towards > 0))
 
     return 1 if holds else -1
+
+
+def step_agreement_pct(model_errors, errors, steady: float, model_beta: float, beta: float,
+                       model_change: float, change: float) -> float:
+    """Worst disagreement in % of a model with the transistors on the injection run's step.
+
+    The error before the pulse at each edge is judged against the larger of the transistors'
+    error there and their steady error, beta against the transistors' beta, and the change of
+    vc1 over the run against the transistors' change.
+    """
+    model_errors = _vector("model_errors", model_errors)
+    errors = _vector("errors", errors)
+    if model_errors.size != errors.size:
+        raise ValueError(f"{model_errors.size} model errors for {errors.size} transistor errors")
+    steady = _positive("steady", abs(_scalar("steady", steady)))
+    beta = _positive("beta", beta)
+    model_beta = _scalar("model_beta", model_beta)
+    change = _scalar("change", change)
+    model_change = _scalar("model_change", model_change)
+    if change == 0:
+        raise ValueError("vc1 did not move in the transistor run, no change to judge")
+
+    scale = np.maximum(np.abs(errors), steady)
+    parts = [np.max(np.abs(model_errors - errors) / scale), abs(model_beta - beta) / beta,
+             abs(model_change - change) / abs(change)]
+    return float(100 * max(parts))
 
 
 # POWER AND SPUR
 
 
-def power_mw(t, v, i, t_start: float, t_stop: float) -> float:
+def mean_power_mw(t, v, i, t_start: float, t_stop: float) -> float:
     """Mean of v*i in mW over the window, trapezoidal on the simulator's own time grid."""
     t, v = _waveform(t, v)
     i = _vector("i", i)
@@ -263,10 +354,15 @@ def power_mw(t, v, i, t_start: float, t_stop: float) -> float:
     grid = np.concatenate(([t_start], t[inside], [t_stop]))
     voltage = np.interp(grid, t, v)
     current = np.interp(grid, t, i)
-    power = np.trapezoid(voltage * current, grid) / (t_stop - t_start)
+    return float(np.trapezoid(voltage * current, grid) / (t_stop - t_start) * 1e3)
+
+
+def power_mw(t, v, i, t_start: float, t_stop: float) -> float:
+    """Mean supply power in mW over the window, which must be positive."""
+    power = mean_power_mw(t, v, i, t_start, t_stop)
     if power <= 0:
-        raise ValueError(f"mean power {power:g} W is not positive, check the current sign")
-    return float(power * 1e3)
+        raise ValueError(f"mean power {power:g} mW is not positive, check the current sign")
+    return power
 
 
 def spur_dbc(t, v, f_carrier: float, f_offset: float, t_start: float, t_stop: float,
