@@ -20,7 +20,7 @@ SUPPLIES = (1.71, 1.89)
 COLD = -40.0
 HOT = 125.0
 MISMATCH_BUDGET_PCT = 5.0
-WORKERS = 3
+WORKERS = 2
 BENCHES = ROOT / "benches"
 KIT_LEF = KIT_CELLS.parents[1] / "lef" / "sky130_fd_sc_hd.lef"
 
@@ -393,7 +393,7 @@ class Job:
 
 
 class Bench:
-    """Deck runs of one corner, three at a time, each in a folder of its own."""
+    """Deck runs of one corner, two at a time, each in a folder of its own."""
 
     def __init__(self, folder, header_text, netlist_text, workers=WORKERS):
         self.folder = Path(folder)
@@ -561,7 +561,7 @@ class Corner:
 
     def run_decks(self):
         # The corner's own table goes first, because the offset runs take their bands from it and
-        # the divider its sweep. The longest runs follow it, so that the three workers end together.
+        # the divider its sweep. The longest runs follow it, so that the two workers end together.
         bench = self.bench
         bench.submit("ring_corner", Job(RING_TUNE, {"points": 3, "balance": 1}))
         bench.submit("samp", Job(SAMP))
@@ -575,7 +575,7 @@ class Corner:
                 band = self.attempt("ring_corner", lambda n=n: self.figures("ring_corner", f"band_n{n}")[0])
                 if band is not None:
                     bands[n] = int(band)
-        # An offset run looks its band up itself only when the corner's table failed.
+        # An offset or beta run looks its band up itself only when the corner's table failed.
         for n in RATIOS:
             bench.submit(f"offset_n{n}", Job(OFFSET, {"n": n, "band": bands[n]}))
         if self.table is not None:
@@ -589,7 +589,7 @@ class Corner:
             for temp in (COLD, HOT):
                 if self.extreme(supply, temp) != "ring_corner":
                     bench.submit(table_name(supply, temp), Job(RING_TUNE, {"points": 3, "balance": 0}, temp, supply))
-        bench.submit("beta", Job(BETA))
+        bench.submit("beta", Job(BETA, {"n": 8, "band": bands[8]}))
         bench.submit("start", Job(RING_START))
         bench.submit("filter", Job(FILTER))
         bench.submit("timing", Job(DELAYS))
@@ -811,31 +811,6 @@ def main(argv=None):
     run = Corner(folder, header_text, netlist_text, vdd, temp)
     run.run_decks()
     return run.measure()
-
-
-# MODEL
-    attempt("model", lambda: cold_starts(measured, temp, folder))
-
-    # AREA
-    area = attempt("area", lambda: active_area(
-        netlist_text, (ROOT / "spice" / "realock_top.spice").read_text(), "realock_top",
-        cell_sizes(KIT_LEF.read_text()), skip=("logic",)))
-    if area is not None:
-        total, shares = area
-        print("# area by block (um2): " + ", ".join(f"{cell} {value:.0f}" for cell, value in shares.items()))
-        show("active_area_um2", total)
-
-    # CPU
-    for name, result in results.items():
-        if result is not None:
-            show(f"cpu_{name}_s", result.cpu_s)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    show("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
-
-    for failure in failures:
-        print(f"# failed: {failure}", file=sys.stderr)
-    return 1 if failures else 0
 
 
 # MODEL
