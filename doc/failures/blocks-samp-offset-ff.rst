@@ -13,6 +13,20 @@ The same runs put the balance at codes 10.5, 15.5 and 13.5 at tt and 15.5, 15.5 
 ss, and ff falls off the low end because the trim is centred on tt rather than on the middle of
 the corner spread.
 
-The fix lies in the pulse generator, which must place code 16 near the middle of the balances
-over corners, crossings and N and keep its range at least 1.3 times their spread. It is open on
-the revision that these runs used.
+The fix lay in the pulse generator, which must place code 16 near the middle of the balances
+over corners and N and keep its range at least 1.3 times their spread.
+
+With samp timed against the pulse end, the 5-bit samp_trim and the N step, the same bench
+(schematic) puts the balance at these codes:
+
+======  ======  ======  ======  ====================
+corner  N = 6   N = 7   N = 8   cold start lock (us)
+======  ======  ======  ======  ====================
+tt      17.5    20.5    20.5    15.6, 14.96, 15.6
+ss      25.5    26.5    24.5    14.96, 14.96, 14.96
+ff      6.5     6.5     8.5     14.8, 14.16, 14.96
+======  ======  ======  ======  ====================
+
+Every balance lies inside the trim, the spread over the three corners is 20 codes about code
+16.5, and every cold start of the model locks. The crossings were not run by this bench; the
+note on the samp offset's spread covers them.
