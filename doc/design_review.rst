@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed by reading before any circuit existed, and fixed. A second reading of the plan
-and the specification added five cases (S1 to S5), and the first closed-loop simulations added one
-more (T1). Every case below held for the plan as it then stood. The last column says which run
-covers it today and which run is still to come.
+and the specification added five cases (S1 to S5), and the first closed-loop simulations added
+three more (T1 to T3). The plan's second revision was read once more against the first cut's
+figures, which gave U1 to U5. Three changes that the design then needed (C1 to C3 below) were read
+against the specification and the plan before work on them began, which gave V1 to V5. Every case
+held for the plan as it then stood. The last column says which run covers it today and which run
+is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -21,15 +24,15 @@ covers it today and which run is still to come.
        hand-over point spreads by more than half a period over corners and N.
      - high
      - A second sampler on stage 2 (bbpol). The tracking error is bb XOR bbpol.
-     - Now: the loop bench's injection run on transistors at tt (correction_sign). Later: model
-       cold starts with the hand-over swept over one period, and the injection run at the falling
-       crossing at ss.
+     - Now: the loop bench's injection run at tt, ss (falling crossing) and ff
+       (correction_sign), the ring tracking deck at both lock points, and the logic bench's cold
+       starts with the hand-over swept over one output period.
    * - R2
      - Bands covering 430 to 1100 MHz at tt reach only 770 MHz at ss after a 30% shift.
      - high
      - Bands from 430 to 1200 MHz at tt, centres about 12% apart, 25% tuning each.
-     - Now: the ring's tuning deck at tt (477 to 1210 MHz). Later: rows range_high at ss and
-       range_low at ff in the blocks bench.
+     - Now: rows range_low, range_high and band_overlap in the blocks bench at tt, ss and ff,
+       and the tuning deck at the crossings.
    * - R3
      - A three-step binary search returns the bracketing band, not the nearest, and PLL_ACQ had
        no exit, so the loop can wait for ever. A reference beyond the extreme band raises no
@@ -37,35 +40,35 @@ covers it today and which run is still to come.
      - high
      - One more count on the neighbouring band, 64-cycle counts, exits from PLL_ACQ and INJ_ON
        after 8 windows, restart on a write of N or band, cal_fail after two failed searches.
-     - Now: the logic's Icarus test (band search, cal_fail beyond the fastest band). Later: the
-       model bench's targets between every band pair and its writes of N while locked.
+     - Now: the logic's Icarus test, and the logic bench's targets between every band pair, its
+       writes of N while locked and its references outside every band.
    * - R4
      - About 450 to 600 transistors at 3 to 5 ps steps put the loop bench past its run limit.
      - high
      - The PLL run starts in lock and lasts 1.5 us, the injection run lasts 0.5 us, both run side
        by side, and each prints its CPU time.
-     - Now: cpu_ilcm_s and cpu_pll_s of the loop bench.
+     - Now: the CPU time of every loop bench run (see T3).
    * - R5
      - The crossover frequency was budgeted as the bandwidth, but the closed-loop -3 dB frequency
        is 1.47 times higher and leaves 4 MHz at the gain spread.
      - medium
      - pll_bw_mhz is the closed-loop -3 dB bandwidth, with Icp 28 uA, C1 51 pF, C2 2.55 pF and
        R 10 kOhm.
-     - Later: row pll_bandwidth in the blocks bench.
+     - Now: row pll_bandwidth in the blocks bench at tt, ss and ff, for each N.
    * - R6
      - In lock the divided edge sits on the rising edge of refclk, so a rising-edge snapshot of the
        Gray count reads 63, 64 or 65 at random.
      - high
      - The snapshot is taken on the falling edge of refclk.
-     - Now: the Icarus test, 2000 cycles with div edges jittered by 0.1 ns about refclk and no loss
-       of lock. Later: the logic bench over 1 ns and 10^4 cycles.
+     - Now: the Icarus test, and the logic bench's divided edge swept over +-1 ns of refclk for
+       10^4 cycles.
    * - R7
      - A delay-and-AND pulse moves only its trailing edge with the trim, so the injection instant
        moves while samp stays fixed.
      - high
      - Both pulse edges move symmetrically about a fixed centre tap, and samp comes from that tap.
-     - Now: the pulse generator deck at tt. Later: samp_offset_ps for every code in the blocks
-       bench, and row spur at every corner.
+     - Now: the pulse generator deck at every corner and crossing (centre drift under 18 ps over
+       the width codes), the blocks bench's samp step and range, and row spur in the loop bench.
    * - R8
      - Each injection step lands on one spacing, and a bench without tracking lets the sample's
        free-running offset set the step.
@@ -84,8 +87,7 @@ covers it today and which run is still to come.
        integral step.
      - medium
      - The tracking pump drives vc1, below R, for a fixed 250 ps gate.
-     - Now: the pump deck (charge per tracking step). Later: a pump, filter and vtoi bench at
-       every corner, and row lock at ss.
+     - Now: the pump tracking deck at every corner and crossing, and row lock at tt, ss and ff.
    * - R11
      - The injection-mode ring share of the jitter did not follow from the PLL-mode share.
      - medium
@@ -96,50 +98,169 @@ covers it today and which run is still to come.
        cycles to recentre, but a one-sided sign for 64 cycles dropped lock.
      - high
      - A one-sided sign ends lock only after 4096 cycles. The count check stays.
-     - Now: the Icarus test (4000 one-sided cycles tolerated, 4097 not). Later: a 0.3% ring step
-       while locked in the model bench.
+     - Now: the Icarus test (4000 one-sided cycles tolerated, 4097 not), and the logic bench's
+       0.3% ring step while locked.
    * - S2
      - With tracking reversed at the pump, a 50-cycle injection run still shows a correction of
        the right sign, because injection alone removes the starting error.
      - high
      - The injection run starts 0.1% in frequency from the balance, and correction_sign is 1 only
        if vc1 also moves towards the balance.
-     - Now: the loop bench's injection run at tt.
+     - Now: the loop bench's injection run at tt, ss and ff.
    * - S3
      - With p equal to n on every node the four inversions agree round the common-mode loop, and
        only the latches oppose it, so the ring can hold a static state.
      - high
      - A kick input forces stage 0 differential while the bias settles (BIAS_WAIT), and is
        released by the sequencer.
-     - Now: the ring deck showed the equal-node state holding at tt and ss without the kick, and
-       oscillation after it. Later: a start from the equal-node state at every corner in the
-       blocks bench.
+     - Now: ring_starts in the blocks bench at tt, ss and ff, and the start deck at the crossings.
    * - S4
      - A band chosen at -40 C leaves 6.5% of tuning for the drift to 125 C, about 390 ppm/C,
        less than the bias current's drift.
      - high
-     - To be sized: select the band at each temperature extreme and require the target within the
-       vctrl window at the other.
-     - Later: the blocks bench. Not built yet.
+     - The band is selected at each temperature extreme and the target must lie inside the vctrl
+       window at the other (see U3 for the per-side rule).
+     - Now: the blocks bench's band held from one temperature extreme to the other, and the logic
+       bench's temperature ramps while locked.
    * - S5
      - With the mode forced to PLL, lock rises only in LOCKED, which is reached only through
        INJ_ON. Repeated injection failure cycles for ever between PLL_ACQ and INJ_ON.
      - medium
      - A PLL_LOCKED state with lock high and a PLL-mode status bit, entered by the override or
        after three failed injection attempts, and left on a wrong count.
-     - Now: the Icarus test of the forced-PLL entry. Later: the model bench's repeated-failure
-       case.
+     - Now: the Icarus test of the forced-PLL entry, and the logic bench's injection that never
+       holds.
    * - T1
      - With a shorting switch the injection sets stage 0's phase almost alone (beta 0.9 to 0.99 at
        every pulse width tried), so on the loaded ring the stage-0 crossing moves only 0.24 ps per
        100 ppm of free-running offset. With samp on the pulse centre both samplers gave the same
        decision at -1000, 0 and +1000 ppm, and tracking had no sign.
      - high
-     - At tt the N = 8 code is 2 (247 ps) and samp leads the pulse centre by 72 ps, where a
-       replay of the closed loop's own stage-0 waveform puts the samplers' balance near the
-       free-running 800 MHz point. The window in which the decision still flips between 0 and
-       +1000 ppm is about 2.4 ps wide, and it will not hold over corners. Stage 2's falling crossing before the
-       pulse carries the whole error, about 10 ps per 1000 ppm whatever beta is, and is the
-       candidate for a reviewed change of the plan.
+     - The samplers read stage 3 (bb) and stage 1 (bbpol) just before the pulse acts, where the
+       error of the whole reference period is still there, and the logic calibrates samp_trim at
+       each hand-over (SAMP_CAL).
      - Now: the ring tracking deck at tt, and the loop bench's injection run (correction_sign with
-       vc1 moving towards the balance). Later: the same at ss and ff.
+       vc1 moving towards the balance). Now also: the ring tracking deck at tt, ss, ff and ss_cold at N = 6, 7 and 8 and both lock
+       points, and the loop bench at tt, ss and ff.
+   * - T2
+     - The ring's gain at the 800 MHz balance spread from 120 to 713 MHz/V over the corners, so no
+       single pump current gave 1 to 4 MHz of bandwidth everywhere.
+     - high
+     - vtoi makes the ring current nearly proportional to vctrl (vctrl over 17.6 kOhm), and the
+       pump current follows vctrl, so Icp R KVCO/N varies little with band, N and corner.
+     - Now: KVCO, Icp and their product for each N in the blocks bench at tt, ss and ff, and rows
+       pll_bandwidth and pll_phase_margin. The crossings were run once outside CI: the product
+       stays within 0.73 to 1.32 of the budget, a spread of 1.81 (Ring, vtoi, pump and bias at the
+       crossings).
+   * - T3
+     - The PLL-mode transistor run took 31 to 34 CPU minutes a corner, which would take CI past
+       120 minutes on two cores once the other benches run.
+     - high
+     - PLL mode runs in two parts: a settling run with a behavioural phase accumulator in place of
+       ring, divider and buffers, and ten reference cycles of the whole deck started in lock.
+     - Now: the loop bench's settle and ten-cycle runs, each printing its CPU time, and the CPU
+       time of every bench in CI.
+   * - U1
+     - The sampled crossing leads stage 0's lock point by T_out/8, which moves 52 ps between N = 8
+       and N = 6, and a 4-bit samp trim could not cover that and the corner spread.
+     - high
+     - samp_trim of 5 bits with steps of 1.8 to 3.8 ps, and a coarse step chosen by N. A search
+       that ends on an end code is a failed attempt with its own status bit (see C1).
+     - Now: the pulse generator deck and the sampler offset deck at every corner and crossing
+       (Tracking detector over corners and crossings), the blocks bench's offset for each N, and
+       the logic bench's cases at and beyond both ends of the range. Unmet: the range is 0.95
+       times the offset spread where 1.3 is wanted (failure note on the samp spread).
+   * - U2
+     - A ring started fast and late reads late first, so a correct design failed "vc1 moves towards
+       the balance from the first cycle", and the old agreement figure passed a wrong model.
+     - high
+     - The injection run starts with the phase error on the side to which the frequency offset
+       drives it. correction_sign and step_agreement_pct follow the plan's new definitions.
+     - Now: the loop bench's injection run at tt, ss and ff, and the logic bench's injection run
+       from presets.
+   * - U3
+     - A band that met the total tuning rule fell 2.2% short above vmid with 6.5% drift, so
+       tracking pinned vc1 in ordinary temperature drift.
+     - high
+     - The rule holds per side, from f(vmid) with vmid as built, at both supply extremes.
+     - Now: the blocks bench's per-side margins at 1.71 and 1.89 V and its band held from one
+       temperature extreme to the other, and the logic bench's two temperature ramps at targets
+       half a band step from f(vmid).
+   * - U4
+     - The PLL passes both count windows 1.28 us after release with vc1 still 210 to 460 ppm from
+       its final value, and SAMP_CAL would calibrate that error in.
+     - medium
+     - PLL_ACQ holds 3 us after its two good windows.
+     - Now: the logic bench's earliest exit from a 1.4% start, and lock_time for each N in the
+       blocks bench.
+   * - U5
+     - A settling run that keeps the output buffers is still timed by 800 MHz edges and would
+       cost 20 to 24 CPU minutes a corner.
+     - medium
+     - The settling run replaces ring, divider and buffers by one phase accumulator fitted to the
+       look-ups.
+     - Now: cpu_settle_s of the loop bench at each corner.
+   * - U6
+     - A write to the mode override while locked did nothing, so a part put into PLL mode stayed
+       there after the override was cleared.
+     - medium
+     - A write to the mode override restarts at PLL_ACQ.
+     - Now: the Icarus test and the logic bench's case that forces PLL mode and releases it.
+
+Changes read before design
+--------------------------
+
+Three changes of the plan were read against the specification and the plan before design work on
+them began.
+
+- C1. A samp_trim search fails only when it ends on an end code. A one-sided last count no longer
+  fails it, because the last trial code lies within one code of the balance and its count is
+  one-sided in most correct searches (failure note on the last count).
+- C2. A coarse samp step chosen by N ahead of the 5-bit trim, so that the trim only has to span the
+  corner spread.
+- C3. vtoi makes the ring current nearly proportional to vctrl, and the pump current drops in
+  proportion, so that Icp KVCO/N keeps the budgeted value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - V1
+     - With Icp from the beta multiplier, the pump current falls with temperature while KVCO rises
+       with it, so the loop gain would spread with temperature again.
+     - high
+     - The pump current follows vctrl through the same conversion as the ring current.
+     - Now: Icp and the gain product for each N in the blocks bench and at the crossings.
+   * - V2
+     - With the smaller pump current, the tracking step is about 1 uA for 250 ps, and leakage into
+       vc1 at 125 C could outrun it.
+     - medium
+     - None needed: the leakage deck measured at most 0.056 nA into vc1 at 125 C, far below what
+       tracking cancels.
+     - Now: the leakage deck at ss, and the logic bench's leakage cases and sweeps, which print
+       the leakage that lock still holds.
+   * - V3
+     - The coarse step must move samp the way the lock point moves with N. With the sign reversed
+       the N step doubles the spread instead of removing it.
+     - high
+     - The N step moves samp later for smaller N, with the lock point.
+     - Now: the pulse generator deck's N steps against the sampler offset deck's balance for each
+       N at every corner.
+   * - V4
+     - A range judged by its end codes leaves half a step at each end, and a residual of one step
+       with 1 ps of drift takes the offset to about +-12 ps, a spur of about -34 dBc.
+     - medium
+     - The range is judged inside codes 1 to 30, and the spur is measured with the calibrated
+       code.
+     - Now: the blocks bench's samp range and the ring tracking deck's spur against offset.
+   * - V5
+     - A vtoi whose current is vctrl over a resistor needs its amplifier to work with an input
+       down to 0.45 V, below an nfet pair's range at ss and -40 C.
+     - medium
+     - A native-device input pair (failure note on the vtoi input range).
+     - Now: the ring's tuning deck from 0.45 V at every corner and crossing.

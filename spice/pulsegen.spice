@@ -55,7 +55,7 @@ XCna vdd sga vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XMnb sr nsel1 sgb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=9 $ N = 8
 XCnb vdd sgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=9 $ N = 8 against N = 7
 Cw_sr sr vss 2f $ strap along the trim bank
-XCsf vdd sr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ places the balance mid-range at tt
+XCsf vdd sr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ places the balance mid-range over corners and N
 
 * SAMPLE CLOCK
 * Four stages, one more than from the late ramp to the pulse end, so that the gate
@@ -66,8 +66,22 @@ XMs2n samp1 sampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XMs2p samp1 sampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
 XMs3n sampb2 samp1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ taper to the output
 XMs3p sampb2 samp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ taper to the output
-XMson samp sampb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sampler clocks and wire
-XMsop samp sampb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two sampler clocks and wire
+
+* SAMPLE WINDOW
+* samp falls again about 1 ns after it rises. While samp is high the samplers' input
+* pairs conduct and load the ring nodes, and a samp held for half the reference
+* period delayed the ring by about 58 ps every cycle, a reference spur of -27 dBc.
+XMw1n sw1 sampb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, sets the window
+XMw1p sw1 sampb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fast reset of the window
+XCw1 vss sw1 vss vss sky130_fd_pr__nfet_01v8 w=7 l=2.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ window capacitor
+XMw2n sw2 sw1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ squares the window ramp
+XMw2p sw2 sw1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the window ramp
+XMw3n swe sw2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMw3p swe sw2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+XMson1 samp sampb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sampler clocks and wire
+XMson2 samp swe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends the window
+XMsop1 samp sampb2 sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the inverter's pfet
+XMsop2 sp swe vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the inverter's pfet
 
 * EARLY RAMP
 * The early edge moves earlier as the width code rises, so its units follow the complements.
