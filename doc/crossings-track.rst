@@ -13,12 +13,17 @@ gates. samp_trim (strim4..strim0, a larger code is later) and the N step (nsel1,
 pfet gates onto the samp ramp. The ring locks about 220 to 270 ps after the sampled crossing,
 counted to the end of the pulse rather than its centre, so samp is timed against the pulse end.
 A two-inverter delay ahead of the pulse ramps and one extra stage in the samp path share the lead
-between gate delay and poly ramp in the mix that spreads least against the ring.
+between gate delay and poly ramp in the mix that spreads least against the ring. samp is a window
+of about 0.9 ns (0.72 ns at ff, 1.3 ns at ss and -40 C), because the samplers load the ring while
+it is high (failure note on the spur).
 
 Every figure below comes from the schematic (junction areas and estimated wire loads, nothing
 drawn), from the decks named in each section, run one corner at a time with
-``python3 -m analysis.spicerun benches/DECK.spice --corner CORNER [--param NAME=VALUE]`` on this
-revision after merging main. The ring decks look up their band (nearest N times the reference at
+``python3 -m analysis.spicerun benches/DECK.spice --corner CORNER [--param NAME=VALUE]``. Two
+revisions of the pulse generator were run. The first held samp high until refclk fell; the
+second, the one in the repository, has the samp window and a samp ramp with one fixed capacitor
+less. Each section says which one it ran on. The window does not move the samp edge or the pulse,
+so the pulse, beta and sampler tables of the first revision stand for the second. The ring decks look up their band (nearest N times the reference at
 0.85 V) and the vctrl that puts the free-running ring within 20 ppm of N times the reference, with
 its real loads: four output buffers with 100 fF of spine each on p0, n0, p2 and n2, the divider's
 input stages on p1, and both samplers.
@@ -28,7 +33,8 @@ samp_trim
 
 From ``pulsegen_tb``: the samp edge after refclk at five codes (N = 8), the smallest and largest
 step between adjacent codes, the range from code 0 to 31, and the N steps (samp at N = 8 against
-N = 7 and N = 6, all at code 16).
+N = 7 and N = 6, all at code 16). The rows tt, ss and ff ran on the second revision, the crossings
+on the first, whose samp ramp had one fixed capacitor more (about 12 ps later at tt).
 
 .. list-table::
    :header-rows: 1
@@ -44,35 +50,35 @@ N = 7 and N = 6, all at code 16).
      - Range (ps)
      - N = 7 / N = 6 step (ps)
    * - tt
-     - 768.2
-     - 793.0
-     - 817.1
-     - 842.1
-     - 864.0
-     - 2.26 / 3.20
+     - 779.1
+     - 803.9
+     - 828.1
+     - 853.1
+     - 875.0
+     - 2.37 / 3.23
      - yes
-     - 95.8
-     - 28.7 / 71.1
+     - 95.9
+     - 28.9 / 71.3
    * - ss
-     - 982.8
-     - 1011.8
-     - 1039.8
-     - 1069.0
-     - 1094.5
-     - 2.72 / 3.76
+     - 995.1
+     - 1024.0
+     - 1052.2
+     - 1081.2
+     - 1106.7
+     - 2.73 / 3.78
      - yes
-     - 111.8
-     - 33.3 / 83.6
+     - 111.6
+     - 33.5 / 83.7
    * - ff
-     - 592.6
-     - 613.5
-     - 633.5
-     - 654.4
-     - 672.8
-     - 1.78 / 2.69
+     - 600.0
+     - 621.0
+     - 641.1
+     - 662.0
+     - 680.4
+     - 1.80 / 2.72
      - yes
-     - 80.2
-     - 23.9 / 58.9
+     - 80.3
+     - 24.1 / 59.1
    * - ss_cold
      - 977.7
      - 1001.6
@@ -114,7 +120,7 @@ N = 7 and N = 6, all at code 16).
      - 101.7
      - 30.3 / 74.7
 
-Every step is at most 3.76 ps. The smallest step of each corner is the carry into bit 4. The
+Every step is at most 3.78 ps. The smallest step of each corner is the carry into bit 4. The
 deck runs at reltol 1e-5, where a step reads within about 0.15 ps of a 1 ps fixed-step run.
 
 Pulse
@@ -169,7 +175,9 @@ generator with both samplers' clocks, the switch gate and the pump gate as loads
      - 217
      - 110.6
 
-With inj_en low the pulse stays below 3.5 mV at every corner. The widest pulse starts about
+The power above is from the first revision. The samp window raised it to 150 uW at tt, 132 uW at
+ss and 163 uW at ff (second revision), most of it in the output stage's series pfets and the
+window's slow ramp. With inj_en low the pulse stays below 3.5 mV at every corner. The widest pulse starts about
 700 ps after refclk at tt and 540 ps at ff, behind inj_en, which the logic sets about 0.4 ns
 after ref_in.
 
@@ -284,10 +292,11 @@ about 4 ps, one or two samp_trim steps, which the calibration takes out part by 
 Uncalibrated offset
 -------------------
 
-From ``track_offset`` at N times the reference with injection on (width code 4): a bench copy of
-the logic's binary search finds the samp_trim code at which the decisions balance. The time is the
-samp shift from code 0 to that point, from the same corner's samp_trim table. The deck also prints
-the sampler's in-ring aperture and the sampled crossing's lead on the pulse end.
+From ``track_offset`` at N times the reference with injection on (width code 4), on the second
+revision: a bench copy of the logic's binary search finds the samp_trim code at which the
+decisions balance. The time is the samp shift from code 0 to that point, from the same corner's
+samp_trim table. The crossings ran once each, for the N that gave the largest or smallest code on
+the first revision.
 
 .. list-table::
    :header-rows: 1
@@ -299,49 +308,51 @@ the sampler's in-ring aperture and the sampled crossing's lead on the pulse end.
      - Range (ps)
    * - tt
      - 1 / 2 / 4
-     - 20.5 / 20.5 / 17.5
-     - 63.0 / 63.0 / 53.6
-     - 95.8
+     - 16.5 / 17.5 / 13.5
+     - 50.6 / 53.7 / 42.0
+     - 95.9
    * - ss
      - 0 / 1 / 2
-     - 24.5 / 26.5 / 25.5
-     - 88.1 / 95.4 / 91.7
-     - 111.8
+     - 18.5 / 20.5 / 20.5
+     - 66.1 / 73.4 / 73.4
+     - 111.6
    * - ff
      - 3 / 5 / 6
-     - 8.5 / 6.5 / 6.5
-     - 22.2 / 16.9 / 16.9
-     - 80.2
+     - 5.5 / 4.5 / 3.5
+     - 14.4 / 11.8 / 9.2
+     - 80.3
    * - ss_cold
-     - 0 / 1 / 2
-     - 20.5 / 20.5 / 20.5
-     - 60.6 / 60.6 / 60.6
-     - 92.3
+     - 0 / - / -
+     - 10.5 / - / -
+     -
+     -
    * - ff_hot
-     - 3 / 4 / 6
-     - 18.5 / 22.5 / 20.5
-     - 55.3 / 67.4 / 61.4
-     - 93.5
+     - - / 4 / -
+     - - / 19.5 / -
+     -
+     -
    * - ss_rc
      - 2 / 3 / 5
-     - 5.5 / 10.5 / 10.5
-     - 15.8 / 30.2 / 30.2
-     - 88.7
+     - below 0 / 2.5 / 2.5
+     -
+     -
    * - ff_rc
      - 1 / 2 / 3
-     - 26.5 / 30.5 / 29.5
-     - 86.8 / 100.1 / 96.8
-     - 101.7
+     - 25.5 / 28.5 / 28.5
+     -
+     -
 
-Over the corners, crossings and N the balance lies between codes 5.5 and 30.5, a spread of 25
-codes, or 15.8 to 100.1 ps, a spread of 84.3 ps. The smallest range, 80.2 ps at ff, is 0.95 times
-that spread, and the 31 codes are 1.24 times the spread in codes. The specification's trim rule of
-at least 1.3 is therefore not met; the cause is in the failure note on the offset spread. Every
-balance lies inside the trim, and ff_rc at N = 7 is half a code from its end.
+Over tt, ss and ff and every N the balance lies between codes 3.5 and 20.5, 9.2 to 73.4 ps, a
+spread of 64 ps that the smallest range (80.3 ps at ff) covers 1.25 times. With the crossings the
+balance runs from below code 0 (ss_rc, N = 8) to 28.5 (ff_rc), more than the 31 codes, so the
+specification's rule of a range at least 1.3 times the spread is not met, and at ss_rc and N = 8
+the search ends on code 0 and the logic falls back to PLL mode (failure note on the samp spread).
+On the first revision the spread was 25 codes (5.5 to 30.5); the samp window moved the balance
+by 3 to 8 codes, least at ff_rc and most at ss_rc, because the samplers' load no longer slows the
+ring between samp and the pulse.
 
 The search decides once per reference cycle, and the lock point still drifts by 1 to 2 ps a
-cycle after its two settling cycles, so a code is good to about one step. The balance also moves
-with the band: at tt and N = 8 it is 20.5 in band 1 and 16.5 in band 2.
+cycle after its two settling cycles, so a code is good to about one step.
 
 Tracking sign
 -------------
@@ -350,7 +361,8 @@ From ``ringcore_track_tb``: the search first calibrates samp_trim at N times the
 each free-running offset runs six reference cycles, and the sign is right when all three
 decisions of the last three cycles say early for a fast ring and late for a slow one.
 
-Each cell gives the decisions that said early out of the last three, for the offsets -2000,
+The table ran on the first revision. Each cell gives the decisions that said early out of the
+last three, for the offsets -2000,
 -1000, -500, +500, +1000 and +2000 ppm; a fast ring (positive offset) must say early (3) and a
 slow one late (0). Rising is the lock point on the rising crossing of stage 0, falling the other.
 
@@ -388,77 +400,60 @@ early two times in three there, so the tracking pump still moves vc1 the right w
 its rate. The runs at ff_hot stopped after the first two offsets (both right) when the session
 that ran them ended, and ss_rc and ff_rc did not run; those crossings are not shown by this deck.
 
+On the second revision six runs were repeated: tt N = 8 rising and N = 6 falling, ss N = 8
+falling and N = 6 rising, ff N = 8 rising and N = 7 falling. Their calibrated codes were 16, 13,
+18, 20, 5 and 3. The signs were as on the first revision, with the same single miss at +500 ppm at ss on the falling
+lock point.
 
 Reference spur
 --------------
 
-From ``ringcore_track_tb`` with ``--param spur=1`` (N = 8, rising lock point, width code 4): the
-larger sideband at fout +- 100 MHz of ph0 at the spine over 20 settled reference cycles.
+From ``ringcore_track_tb`` with ``--param spur=1`` (N = 8, width code 4, the calibrated code): the
+larger sideband at fout +- 100 MHz of ph0 at the spine over 20 settled reference cycles, on the
+second revision.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Band
+     - Lock point
      - Code
      - 0 ppm (dBc)
      - 500
      - 1000
      - 2000
    * - tt
-     - 1
-     - 20
-     - -27.7
-     - -27.9
-     - -28.1
-     - -27.8
+     - rising
+     - 16
+     - -36.3
+     - -36.9
+     - -35.9
+     - -32.8
    * - ss
-     - 0
-     - 26
-     - -27.0
-     - -27.1
-     - -27.2
-     - -27.1
-   * - ff
-     - 3
-     - 9
-     - -28.1
-     - -28.2
-     - -28.3
-     - -27.9
-   * - ff_hot
-     - 3
+     - falling
      - 18
-     - -26.1
-     - -26.5
-     - -26.9
-     - -27.4
-   * - ss_rc
-     - 2
-     - 8
-     - -29.7
-     - -29.9
-     - -29.9
-     - -29.3
-   * - ff_rc
-     - 1
-     - 27
-     - -26.7
-     - -27.0
-     - -27.2
-     - -27.2
+     - -43.3
+     - -41.9
+     - -40.1
+     - -36.5
+   * - ff
+     - rising
+     - 5
+     - -35.1
+     - -34.9
+     - -33.9
+     - -31.7
 
-The ss_cold run stopped on an ngspice error in its band look-up and gave no figure.
-
-
-The spur hardly moves with the offset, so almost all of it comes from the pulse itself and not
-from the sawtooth of the residual offset, which alone would give about -42 dBc at 10 ps. It is
-above the specification's -30 dBc at every corner that ran, at width code 4 (failure note on the spur).
+On the first revision the same deck gave -26.1 to -29.7 dBc at every corner and crossing, almost
+independent of the offset, because the samplers' load held for half the reference period delayed
+the ring once per period (failure note on the spur). With the window the spur grows with the
+offset as the sawtooth does, and stays under the specification's -30 dBc up to 2000 ppm.
 
 CPU time
 --------
 
 CPU seconds of each run as the runner printed them, three runs side by side on this machine.
+The window did not change them much: the offset deck took 60 to 148 s on the second revision.
 
 .. list-table::
    :header-rows: 1
@@ -475,6 +470,6 @@ CPU seconds of each run as the runner printed them, three runs side by side on t
      - 61 to 131
    * - ringcore_track_tb, signs (one N, one lock point)
      - 198 to 370
-   * - ringcore_track_tb, spur (four offsets)
-     - 449 to 826
+   * - ringcore_track_tb, signs and spur (four offsets)
+     - 531 to 702
 

@@ -20,3 +20,9 @@ delays after the ramps match, and a two-inverter delay ahead of the pulse ramps 
 of the lead that the fit gave to gate delay. That took the spread from 100 to 84 ps. Not fixed:
 a range of 1.3 times the spread at steps of at most 4 ps needs steps that vary less than 16% over
 the corners, or a sixth bit.
+
+With the samp window (failure note on the spur) the balance moved by 3 to 8 codes, because the
+samplers no longer slow the ring between samp and the pulse, and one fixed capacitor came off the
+samp ramp to re-centre it. The offset deck then gave codes 3.5 to 20.5 over tt, ss and ff and
+every N (a range 1.25 times the spread), but below code 0 at ss_rc and N = 8 and 28.5 at ff_rc,
+so with the crossings the spread is still wider than the trim.
