@@ -16,17 +16,19 @@ the corner spread.
 The fix lay in the pulse generator, which must place code 16 near the middle of the balances
 over corners and N and keep its range at least 1.3 times their spread.
 
-With samp timed against the pulse end, the 5-bit samp_trim and the N step, the same bench
-(schematic) puts the balance at these codes:
+With samp timed against the pulse end, the 5-bit samp_trim, the N step and the samp window of
+about 1 ns, the blocks bench run through signoff (schematic, one run per corner) puts the
+balance at these codes:
 
 ======  ======  ======  ======  ====================
 corner  N = 6   N = 7   N = 8   cold start lock (us)
 ======  ======  ======  ======  ====================
-tt      17.5    20.5    20.5    15.6, 14.96, 15.6
-ss      25.5    26.5    24.5    14.96, 14.96, 14.96
-ff      6.5     6.5     8.5     14.8, 14.16, 14.96
+tt      13.5    17.5    16.5    15.6, 14.96, 15.6
+ss      20.5    20.5    18.5    14.96, 14.96, 14.96
+ff      1.5     3.5     3.5     14.8, 14.16, 14.96
 ======  ======  ======  ======  ====================
 
-Every balance lies inside the trim, the spread over the three corners is 20 codes about code
-16.5, and every cold start of the model locks. The crossings were not run by this bench; the
-note on the samp offset's spread covers them.
+Every balance lies inside the trim and every cold start of the model locks. The spread over the
+three corners is 19 codes, but its middle sits near code 11 rather than 16, so ff at N = 6 keeps
+only 1.5 codes (about 4 ps) from the low end. The crossings were not run by this bench; the note
+on the samp offset's spread covers them.
