@@ -5,12 +5,16 @@ N ?= 8
 LOOP_RUN ?= build/loop/$(CORNER)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop logic test plots clean
+.PHONY: all blocks loop logic test plots clean
 
 all: logic-cosim
 
 include mk/logic.mk
 include mk/model.mk
+
+# BLOCK DECKS, LINEAR LOOP AND COLD STARTS
+blocks:
+	$(PYTHON) -m analysis.blocks --corner $(CORNER)
 
 # CLOSED LOOP
 loop: logic-cosim
