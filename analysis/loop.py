@@ -22,6 +22,7 @@ T_REF = 1 / FREF
 COSIM = ROOT / "build" / "logic" / "realock_cosim.so"
 STANDINS = ROOT / "benches" / "standins.spice"
 SAMP_DECK = ROOT / "benches" / "track_offset.spice"
+PLATE_DECK = ROOT / "benches" / "loop_plate.spice"
 TOP = ROOT / "spice" / "realock_top.spice"
 LOGIC = ROOT / "spice" / "logic.spice"
 
@@ -140,6 +141,10 @@ def bus_sources(timeline, vdd):
     return "\n".join(lines)
 
 
+RING_LEVELS = {"p0": 0.672, "n0": 0.328, "p1": 0.584, "n1": 0.416, "p2": 0.447, "n2": 0.553,
+               "p3": 0.341, "n3": 0.659}
+
+
 def ring_ic(vdd, prefix="xtop."):
     """A snapshot of the running ring with every node partly switched.
 
@@ -147,9 +152,20 @@ def ring_ic(vdd, prefix="xtop."):
     gate charge kicks pbias, vtoi needs about 15 ns to recover, and the operating point failed to
     converge at some vctrl and band values.
     """
-    levels = {"p0": 0.672, "n0": 0.328, "p1": 0.584, "n1": 0.416, "p2": 0.447, "n2": 0.553,
-              "p3": 0.341, "n3": 0.659}
-    return " ".join(f"v({prefix}{node})={level * vdd:.4g}" for node, level in levels.items())
+    return " ".join(f"v({prefix}{node})={level * vdd:.4g}" for node, level in RING_LEVELS.items())
+
+
+def plate_ic(vdd, follow, levels, prefix="xtop.xring."):
+    """Band capacitor plates at the share of their node's voltage that they follow while the ring
+    runs, so that their lowest point sits at ground.
+
+    From the operating point a switched-off plate sits at ground under a node at 0.3 to 0.7 of the
+    supply, so it dips far below ground on every cycle and is pumped up through its switch for
+    hundreds of ns, which speeds the ring up by 2000 ppm and more. A plate whose switch turns on
+    after the start is discharged by it.
+    """
+    return " ".join(f"v({prefix}xband_{node}.bottom{bit})={share * level * vdd:.4g}"
+                    for node, level in levels.items() for bit, share in enumerate(follow))
 
 
 # DECKS
@@ -178,6 +194,7 @@ class Bench:
     band: int = 0
     workers: int = 2
     tops: dict = field(default_factory=dict)
+    plate_follow: list | None = None
 
     @property
     def target(self):
@@ -212,6 +229,8 @@ Rref ref_source ref_in 100
             f"tran {setup.step:.3e} {setup.timeline.stop:.4e} 0 {setup.step:.3e}\nwrite out.raw {saved}")
         ic = setup.ic or (f".ic {ring_ic(vdd)} {self.node(setup.kind, 'vctrl')}={setup.vctrl:.6f} "
                           f"{self.node(setup.kind, 'vc1')}={setup.vctrl:.6f}")
+        if setup.kind == "whole" and self.plate_follow:
+            ic += "\n.ic " + plate_ic(vdd, self.plate_follow, RING_LEVELS)
         extra = "\n".join(setup.lines)
         return f"""realock loop {setup.kind}
 .include {self.header}
@@ -577,6 +596,21 @@ def pulse_lookup(bench, trim, samp_trim):
                  gate_start[gate] - loop, gate_end[gate] - gate_start[gate], run.cpu_s)
 
 
+# The sampler offset deck's own snapshot of the ring
+SAMP_DECK_LEVELS = {"p0": 1.0, "p1": 0.0, "p2": 1.0, "p3": 0.5, "n0": 0.0, "n1": 1.0, "n2": 0.0, "n3": 0.5}
+
+
+def plate_lookup(bench):
+    """Share of its node's swing that each band capacitor's floating plate follows; returns the
+    shares and the CPU time."""
+    result = spicerun.run_deck(PLATE_DECK, bench.folder / "plate", bench.header.read_text(),
+                               bench.cells.read_text(), {"period": f"{1 / bench.target:.4e}"})
+    follow = [result.figures.get(f"plate_follow_{bit}") for bit in range(3)]
+    if any(share is None or not 0.5 < share < 1 for share in follow):
+        raise RuntimeError(f"band plates follow their node by {follow}")
+    return follow, result.cpu_s
+
+
 def samp_trim_lookup(bench, trim, edge):
     """The samp_trim code at which the samplers balance with injection on at the balance and
     tracking held off, from the sampler offset deck on this corner's cells; returns the code and
@@ -584,8 +618,11 @@ def samp_trim_lookup(bench, trim, edge):
     if not SAMP_DECK.exists():
         raise RuntimeError(f"{SAMP_DECK.relative_to(ROOT)} is missing: give --samp-trim")
     params = {"n": bench.n, "band": bench.band, "width": trim, "lockpoint": int(edge == "fall")}
+    extra = []
+    if bench.plate_follow:
+        extra.append(".ic " + plate_ic(bench.vdd, bench.plate_follow, SAMP_DECK_LEVELS, prefix="xring."))
     result = spicerun.run_deck(SAMP_DECK, bench.folder / "samp_trim", bench.header.read_text(),
-                               bench.cells.read_text(), params)
+                               bench.cells.read_text(), params, extra)
     figures = result.figures
     if figures.get("offset_in_range") != 1 or "offset_code" not in figures:
         raise RuntimeError(f"the samplers do not balance inside the samp_trim range: {figures}")
@@ -612,17 +649,6 @@ def injected_lock_point(bench, free, edge, offset):
     else:
         settled, beta = raw[-1], None
     return float(settled + T_REF * offset / (beta or 1.0)), beta, raw
-
-
-def tracking_charge(bench, free):
-    """Charge of each tracking step of the injection look-up, from vc1 and vctrl 1 ns ahead of its
-    reference edges. The first decision is taken at the first loop edge and steers the pump at
-    the next one."""
-    ref = rising(free.run, "v(ref_in)", bench.vdd)
-    quiet = ref[ref > free.loop + 0.5 * T_REF] - 1e-9
-    t, vc1 = wave(free.run, "v(xtop.vc1)")
-    _, vctrl = wave(free.run, "v(xtop.vctrl)")
-    return C1 * np.diff(np.interp(quiet, t, vc1)) + C2 * np.diff(np.interp(quiet, t, vctrl))
 
 
 # PLACEMENT
@@ -759,6 +785,9 @@ def phase_spacing_deg(bench, run, t_start, t_stop):
     return float(np.max(np.abs(spacing - 90.0)))
 
 
+AGREE_EDGES = 20  # edges of the injection run that the model is held to
+
+
 @dataclass
 class Injection:
     ref: np.ndarray  # ref_in crossings of the loop edges
@@ -766,12 +795,14 @@ class Injection:
     errors: np.ndarray  # ring just before each pulse against the lock point, s
     raw: np.ndarray  # the same against the pulse centre, s
     track: np.ndarray  # vc1 at each loop edge
+    charge: np.ndarray  # tracking charge of each reference cycle, C
     beta: float
+    steady: float  # fixed point of the errors over the compared edges, s
 
 
 def injection_errors(run, vdd, start, edge, lock_offset):
-    """Errors before each pulse against the lock point of the injection look-up, and vc1 at each
-    reference edge."""
+    """Errors before each pulse against the lock point of the injection look-up, vc1 at each
+    reference edge, and beta and the fixed point over the edges that the model is held to."""
     ref = rising(run, "v(ref_in)", vdd)
     ref = ref[ref > start - 1e-9]
     rise, fall = pulses(run, vdd)
@@ -780,25 +811,26 @@ def injection_errors(run, vdd, start, edge, lock_offset):
     centres = (rise + fall) / 2
     raw = measure.pre_pulse_errors(centres, rise, stage0(run, edge))
     t, vc1 = wave(run, "v(xtop.vc1)")
+    _, vctrl = wave(run, "v(xtop.vctrl)")
     track = np.interp(ref, t, vc1)
-    # A pulse that removes nearly all of the first error leaves no small steps to judge, and
-    # then the first pulse's share stands for beta.
-    try:
-        beta = measure.injection_beta(raw)
-    except ValueError:
-        beta = 1 - (raw[1] - raw[-1]) / (raw[0] - raw[-1])
-    return Injection(ref, centres, raw - lock_offset, raw, track, float(beta))
+
+    # Steps are read 1 ns ahead of each reference edge, when the last one has settled into C1.
+    quiet = ref[1:] - 1e-9
+    charge = C1 * np.diff(np.interp(quiet, t, vc1)) + C2 * np.diff(np.interp(quiet, t, vctrl))
+    errors = raw - lock_offset
+    fit = measure.injection_fit(errors, AGREE_EDGES)
+    return Injection(ref, centres, errors, raw, track, charge, fit.beta, fit.steady)
 
 
 # MODEL AGREEMENT
 
 
-def model_values(bench, tuning, looks, delay, trim, samp_trim):
-    """The model's parameters from this corner's look-ups.
+def model_values(bench, tuning, looks, delay, trim, samp_trim, injection):
+    """The model's parameters from this corner's look-ups and injection run.
 
     The band's tuning is the ring look-up's curve moved onto the whole deck's balance and gain,
-    the samplers balance at the samp_trim code in use, and the tracking current is the charge of
-    the injection look-up's steps over the tracking gate. What the look-ups do not give (the
+    the samplers balance at the samp_trim code in use, beta is the run's, and the tracking current
+    is the run's mean charge per cycle over the tracking gate. What the look-ups do not give (the
     PLL pump, the filter, the codes not in use) stays at the model's nominal set.
     """
     values = model.nominal_parameters()
@@ -809,19 +841,20 @@ def model_values(bench, tuning, looks, delay, trim, samp_trim):
     values["tgate_delay_ps"] = (looks.pulse.gate_delay - refclk) * 1e12
     values["tgate_width_ps"] = looks.pulse.gate_width * 1e12
     values["pulse_width_ps"][trim] = looks.pulse.width * 1e12
-    if looks.beta is not None:
-        values["beta"][trim] = looks.beta
+    values["beta"][trim] = injection.beta
     values["div_delay_ps"] = delay * 1e12
     values[f"bb_offset_n{bench.n}_ps"] = values["samp_delay_ps"][samp_trim] - values["samp_delay_ps"][16]
     values["bb_noise_ps"] = 0.0
 
-    # The tracking pump's current follows vctrl, so the model takes it per volt.
-    charge = tracking_charge(bench, looks.ilcm)
+    # The tracking pump's current follows vctrl, so the model takes it per volt. A side that the
+    # run never steps takes the other side's current.
+    charge = injection.charge
     up, down = charge[charge > 0], -charge[charge < 0]
-    if up.size or down.size:
-        per_volt = 1e6 / looks.pulse.gate_width / looks.ilcm.vctrl
-        values["itrk_up_ua_per_v"] = (up if up.size else down).mean() * per_volt
-        values["itrk_dn_ua_per_v"] = (down if down.size else up).mean() * per_volt
+    if not (up.size or down.size):
+        raise RuntimeError("vc1 never stepped in the injection run")
+    per_volt = 1e6 / looks.pulse.gate_width / looks.ilcm_vctrl
+    values["itrk_up_ua_per_v"] = (up if up.size else down).mean() * per_volt
+    values["itrk_dn_ua_per_v"] = (down if down.size else up).mean() * per_volt
 
     curve = tuning.curve()
     points = tuning.vctrl
@@ -837,12 +870,21 @@ def model_values(bench, tuning, looks, delay, trim, samp_trim):
 
 
 def model_agreement(bench, folder, values, injection, args, samp_trim, edge):
-    """The model's injection run started like the transistors' one, and the agreement figure."""
+    """The model's injection run started like the transistors' one, and the agreement figure.
+
+    The model's ring is set off N times the reference by the offset that gives the run's fixed
+    point at the run's beta, so that it settles where the transistors did. Returns the model's
+    figures, the agreement and the CPU time.
+    """
     start = os.times()
     compiled = model.build(folder / "model")
+    offset_ppm = -injection.steady * injection.beta / T_REF * 1e6
+    print(f"# model: beta {injection.beta:.3f}, fixed point {injection.steady * 1e12:.1f} ps "
+          f"({offset_ppm:.0f} ppm), tracking step {np.abs(injection.charge).mean() * 1e15:.3f} fC "
+          f"from the injection run")
     figures = model.injection_run(compiled, values, folder / "model" / "injection_run", band=bench.band,
                                   samp_trim=samp_trim, trim=args.trim,
-                                  start_error_ps=injection.errors[0] * 1e12, offset_ppm=args.offset_ppm,
+                                  start_error_ps=injection.errors[0] * 1e12, offset_ppm=offset_ppm,
                                   falling=edge == "fall", n=bench.n, edges=args.ilcm_cycles)
     end = os.times()
     cpu = (end.children_user - start.children_user) + (end.children_system - start.children_system)
@@ -989,6 +1031,10 @@ def main(argv=None):
     print(f"# band {tuning.band}: " + ", ".join(f"{f / 1e6:.1f} MHz at {v:.3f} V"
                                                for v, f in zip(tuning.vctrl, tuning.frequency)))
 
+    # PLATE LOOK-UP
+    bench.plate_follow, cpu["lookup_plate"] = plate_lookup(bench)
+    print("# band plates follow their node by " + ", ".join(f"{share:.3f}" for share in bench.plate_follow))
+
     # SAMP TRIM LOOK-UP
     samp_trim = args.samp_trim
     if samp_trim is None:
@@ -1006,7 +1052,8 @@ def main(argv=None):
           f"from their look-ups' frequencies; ref_in to refclk {looks.pll.refclk_delay * 1e12:.0f} ps, "
           f"to the pulse centre {looks.pulse.delay * 1e12:.0f} ps (pulse {looks.pulse.width * 1e12:.0f} ps); "
           f"divider delay {delay * 1e12:.0f} ps")
-    print(f"# lock point {looks.lock_offset * 1e12:.1f} ps after the pulse centre")
+    print(f"# lock point {looks.lock_offset * 1e12:.1f} ps after the pulse centre, look-up beta "
+          + (f"{looks.beta:.3f}" if looks.beta is not None else "not settled"))
     print(f"band = {tuning.band}")
     print(f"balance_v = {balance:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
@@ -1059,7 +1106,7 @@ def main(argv=None):
         period = 1 / target
         locked = abs((settled - looks.lock_offset + period / 2) % period - period / 2) < period / 4
         print(f"# ilcm: settled {settled * 1e12:.1f} ps after the pulse centre, "
-              f"{'on' if locked else 'NOT on'} the lock point of the look-up; small-signal beta {inj.beta:.3f}; "
+              f"{'on' if locked else 'NOT on'} the lock point of the look-up; beta {inj.beta:.3f} over edges 1 to {AGREE_EDGES}; "
               f"vc1 {inj.track[0]:.5f} V to {inj.track[-1]:.5f} V, balance {balance:.5f} V")
         print(f"lock_drift_ps = {drift:.3f}")
         print(f"start_error_ps = {abs(inj.errors[0]) * 1e12:.2f}")
@@ -1108,7 +1155,7 @@ def main(argv=None):
         cpu["pll"] = run.cpu_s
 
     if "ilcm" in runs:
-        values = model_values(bench, tuning, looks, delay, args.trim, samp_trim)
+        values = model_values(bench, tuning, looks, delay, args.trim, samp_trim, inj)
         figures, agreement, cpu["model"] = model_agreement(bench, folder, values, inj, args, samp_trim, edge)
         print("# model (real-number SystemVerilog, parameters from this corner's look-ups) against the injection run")
         print(f"# model: error before the pulse at edges 1 to 8 (ps): {np.round(figures['errors_ps'][:8], 1).tolist()}, "

@@ -261,6 +261,34 @@ def injection_beta(errors, smallest: float = 3e-12, largest: float = 60e-12) -> 
     return float(np.median(1 - steps[1:][usable] / steps[:-1][usable]))
 
 
+class InjectionFit(NamedTuple):
+    beta: float  # share of the error that one pulse removes
+    steady: float  # fixed point of the errors, s
+
+
+def injection_fit(errors, count: int = 20) -> InjectionFit:
+    """Beta and fixed point of a run's errors before the pulse, by least squares over its first
+    count edges.
+
+    Each pulse is taken to leave 1 - beta of the distance to the fixed point, so every error is a
+    line in the one before it. All steps count, the large first one too, so beta is the share that
+    describes the whole approach rather than its last few ps.
+    """
+    errors = _vector("errors", errors)
+    count = _count("count", count, 3)
+    if errors.size < 3:
+        raise ValueError(f"{errors.size} errors, need 3")
+    used = errors[:count]
+    before, after = used[:-1], used[1:]
+    if np.ptp(before) <= 1e-3 * np.max(np.abs(before)):
+        raise ValueError("the errors do not move, no beta to judge")
+    slope, offset = np.polyfit(before, after, 1)
+    beta = 1 - slope
+    if not 0 < beta < 2:
+        raise ValueError(f"errors grow from pulse to pulse (beta {beta:.3f})")
+    return InjectionFit(float(beta), float(offset / beta))
+
+
 def count_error(ref_edges, ring_rising, n: int, last: int = 10) -> int:
     """Largest |rising ring edges in [ref_k, ref_k+1) minus n| over the last complete reference periods."""
     n = _count("n", n, 1)

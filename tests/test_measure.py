@@ -268,6 +268,32 @@ def test_injection_beta_bad_input():
         measure.injection_beta([-300 * PS, 200 * PS, -100 * PS, 90 * PS])
 
 
+@pytest.mark.parametrize("beta, steady", [(0.9, -11 * PS), (0.6, 9 * PS), (1.05, -13 * PS)])
+def test_injection_fit_known(beta, steady):
+    errors = steady + (1 - beta) ** np.arange(20) * (-250 * PS)
+    fit = measure.injection_fit(errors)
+    assert fit.beta == pytest.approx(beta, rel=1e-6)
+    assert fit.steady == pytest.approx(steady, rel=1e-6)
+
+
+def test_injection_fit_first_count_edges():
+    # Beta 0.9 over the first 20 edges, then a fixed point that moves away
+    errors = np.concatenate([-10 * PS + 0.1 ** np.arange(20) * (-250 * PS), np.full(30, -40 * PS)])
+    assert measure.injection_fit(errors).beta == pytest.approx(0.9, rel=1e-6)
+    assert measure.injection_fit(errors, count=50).beta < 0.85
+
+
+def test_injection_fit_bad_input():
+    with pytest.raises(ValueError):
+        measure.injection_fit(np.full(20, 5 * PS))
+    with pytest.raises(ValueError):
+        measure.injection_fit([-300 * PS, -30 * PS])
+    with pytest.raises(ValueError):
+        measure.injection_fit(-1.5 ** np.arange(10) * PS)
+    with pytest.raises(ValueError):
+        measure.injection_fit([-300 * PS, float("nan"), -10 * PS])
+
+
 # MODEL AGREEMENT
 
 
