@@ -613,8 +613,13 @@ def plate_lookup(bench):
 
 def samp_trim_lookup(bench, trim, edge):
     """The samp_trim code at which the samplers balance with injection on at the balance and
-    tracking held off, from the sampler offset deck on this corner's cells; returns the code and
-    the CPU time."""
+    tracking held off, from the sampler offset deck on this corner's cells.
+
+    Where the balance lies beyond the range, the logic's search would end on the end code and
+    count a failed attempt. The runs then go on at that end code, so that the corner still prints
+    what the loop does there. Returns the code, whether the balance was inside the range and the
+    CPU time.
+    """
     if not SAMP_DECK.exists():
         raise RuntimeError(f"{SAMP_DECK.relative_to(ROOT)} is missing: give --samp-trim")
     params = {"n": bench.n, "band": bench.band, "width": trim, "lockpoint": int(edge == "fall")}
@@ -624,9 +629,11 @@ def samp_trim_lookup(bench, trim, edge):
     result = spicerun.run_deck(SAMP_DECK, bench.folder / "samp_trim", bench.header.read_text(),
                                bench.cells.read_text(), params, extra)
     figures = result.figures
-    if figures.get("offset_in_range") != 1 or "offset_code" not in figures:
-        raise RuntimeError(f"the samplers do not balance inside the samp_trim range: {figures}")
-    return int(figures["offset_code"] - 0.5), result.cpu_s
+    if figures.get("offset_in_range") == 1 and "offset_code" in figures:
+        return int(figures["offset_code"] - 0.5), True, result.cpu_s
+    if "offset_code_bound" not in figures:
+        raise RuntimeError(f"the sampler offset deck printed no balance: {figures}")
+    return int(min(max(figures["offset_code_bound"], 0), 31)), False, result.cpu_s
 
 
 def injected_lock_point(bench, free, edge, offset):
@@ -764,9 +771,12 @@ def count_and_drift(bench, run, ref, last=10):
     ph0 = rising(run, "v(ph0)", bench.vdd)
 
     # Count between boundaries half an output period away from the ph0 edges, so that
-    # a ph0 edge sitting on a reference edge is not counted in both periods.
-    delay = np.median(measure.delays_to_next(ref[-last - 1:-1], ph0))
-    boundaries = ref + delay - 0.5 / bench.target
+    # a ph0 edge sitting on a reference edge is not counted in both periods. The delays are
+    # averaged as phases, because they wrap at one period when ph0 sits on the reference edge.
+    period = 1 / bench.target
+    delays = measure.delays_to_next(ref[-last - 1:-1], ph0)
+    delay = measure.circular_mean(delays, period)
+    boundaries = ref + delay - 0.5 * period
     return (measure.count_error(boundaries, ph0, bench.n, last=last),
             measure.lock_drift_ps(ref, ph0, last=last))
 
@@ -1038,8 +1048,13 @@ def main(argv=None):
     # SAMP TRIM LOOK-UP
     samp_trim = args.samp_trim
     if samp_trim is None:
-        samp_trim, cpu["lookup_samp"] = samp_trim_lookup(bench, args.trim, edge)
-        print(f"# samp_trim look-up: the samplers balance at code {samp_trim}")
+        samp_trim, inside, cpu["lookup_samp"] = samp_trim_lookup(bench, args.trim, edge)
+        if inside:
+            print(f"# samp_trim look-up: the samplers balance at code {samp_trim}")
+        else:
+            print(f"# samp_trim look-up: the samplers' balance lies beyond the range, the runs use "
+                  f"the end code {samp_trim}, where the logic's search would fail")
+        print(f"samp_trim_in_range = {int(inside)}")
 
     # WHOLE-DECK LOOK-UPS
     looks = look_ups(bench, args, tuning, samp_trim, edge)

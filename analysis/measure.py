@@ -155,6 +155,17 @@ def delays_to_next(ref_edges, edges) -> np.ndarray:
     return edges[index] - ref_edges
 
 
+def circular_mean(values, period: float) -> float:
+    """Mean of values taken as phases of period, in [-period/2, period/2), so that values on
+    both sides of the wrap average to the wrap rather than to half a period away."""
+    values = _vector("values", values)
+    period = _positive("period", period)
+    vector = np.exp(2j * np.pi * values / period).mean()
+    if abs(vector) < 1e-6:
+        raise ValueError("the values spread evenly over the period, no mean phase")
+    return float(np.angle(vector) / (2 * np.pi) * period)
+
+
 # LOCK FIGURES
 
 

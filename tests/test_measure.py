@@ -114,6 +114,28 @@ def test_delays_to_next():
         measure.delays_to_next([0.0, 30.0], [3.0, 10.0])
 
 
+# PHASE MEAN
+
+
+@pytest.mark.parametrize("values", [[1240.0, 1245.0, 5.0, 10.0], [10.0, 5.0, 1245.0, 1240.0]])
+def test_circular_mean_across_the_wrap(values):
+    assert measure.circular_mean(np.array(values) * PS, 1250 * PS) == pytest.approx(0.0, abs=1e-3 * PS)
+
+
+def test_circular_mean_away_from_the_wrap():
+    assert measure.circular_mean([300 * PS, 320 * PS], 1250 * PS) == pytest.approx(310 * PS, rel=1e-3)
+    assert measure.circular_mean([900 * PS, 1000 * PS], 1250 * PS) == pytest.approx(-300 * PS, rel=1e-3)
+
+
+def test_circular_mean_bad_input():
+    with pytest.raises(ValueError):
+        measure.circular_mean([0.0, 625 * PS], 1250 * PS)
+    with pytest.raises(ValueError):
+        measure.circular_mean([], 1250 * PS)
+    with pytest.raises(ValueError):
+        measure.circular_mean([1.0], 0.0)
+
+
 # LOCK DRIFT
 
 
