@@ -1,0 +1,20 @@
+One beta cannot follow the transistors' capture
+===============================================
+
+The model removes the same share beta of the error at every pulse. On transistors the share
+falls as the error shrinks. In the injection runs of the loop bench (N = 8, plates preset,
+schematic) the first pulse removed 0.91 (tt) and 0.89 (ss) of the 230 ps distance to the fixed
+point, while later pulses left 0.25 to 0.30 (tt) and about 0.5 (ss) of what remained. The
+injection look-ups, which start within 60 ps of lock, give the same small-signal beta: 0.72 at tt
+and 0.53 at ss.
+
+The model now takes beta, the fixed point and the tracking charge per cycle from the injection run
+itself, beta by least squares over edges 1 to 20. That took step_agreement_pct at tt from 42.1 to
+22.3%. The worst edge is the third, where the model has already closed in on the fixed point and
+the transistors are still 6 ps away. No single beta does better than about 20% at tt (0.90) and
+25% at ss (0.85), because a beta that follows the first pulse overshoots the later ones and one
+that follows the later pulses leaves the first error far too large.
+
+Not fixed in the model. The ring model's injection needs a share that depends on the error, for
+example the small-signal beta near lock and the first pulse's share for errors of a few hundred
+ps, both of which the loop bench measures at its corner.
