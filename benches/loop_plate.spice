@@ -12,8 +12,8 @@ Vnode drive 0 pulse(0 {vdd} 0.1n {edge} {edge} {period/2 - edge} {period})
 Rnode drive node 500
 Xband 0 node 0 0 0 ringcore_band
 
-* The plates start where the loop's runs start them: at the share of their node's voltage that
-* they follow, so that their lowest point sits at ground.
+* The plates start at ground with their node, so their lowest point sits at ground from the
+* first cycle and they do not pump up.
 .ic v(xband.bottom0)=0 v(xband.bottom1)=0 v(xband.bottom2)=0
 .options method=trap
 
