@@ -22,7 +22,7 @@ level, falling by about 3 mV per us on its switch's leakage.
 The loop bench now runs that plate deck at the corner and starts every plate of the whole deck,
 and of the sampler offset deck, at that share of its node's starting voltage. In the PLL look-up
 at tt the period away from samp then held at 1227.9 ps from 23 to 40 ns, against a fall from
-1237.8 to 1237.3 ps before. This moved the figures as follows (schematic, loop bench, N = 8):
+1237.8 to 1237.3 ps before. This moved the figures as follows (schematic, loop bench, N = 8, before the samp window):
 
 - At tt the errors of the injection run settled at -13 ps, where they had drifted from -8 to
   -27 ps over the run, and spur_dbc went from -26.8 to -29.2 dBc.
