@@ -18,7 +18,7 @@ search still ends on code 31, where samp leads the pulse centre by 90 ps and the
 the part would fall back to PLL mode at N = 8.
 
 The loop bench runs its ss corner at the end code and prints samp_trim_in_range = 0. Its
-injection run started 1000 ppm fast and settled about 19 ps early before each pulse, where the
+injection run started 1000 ppm fast and settled about 20 ps early before each pulse, where the
 decisions still read 'fast', so tracking moved vc1 towards the balance. Tracking can only come to
 rest where the decisions balance at code 31, with the ring early by about as much.
 
