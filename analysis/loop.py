@@ -195,6 +195,7 @@ class Bench:
     workers: int = 2
     tops: dict = field(default_factory=dict)
     plate_follow: list | None = None
+    shunt: bool = False  # whole-deck runs start with rshunt
 
     @property
     def target(self):
@@ -264,13 +265,23 @@ set filetype=ascii
     def run(self, name, setup):
         """One run, repeated once with every node shunted by 100 GOhm to ground when it finds no
         operating point. The shunt leaks about 9 pA from vc1, a sixth of one tracking step a
-        cycle, so a run that needed it says so."""
+        cycle, so a run that needed it says so.
+
+        Once a whole-deck run has needed the shunt, every later one gets it from the start. The
+        divider's flip-flops take their state from the operating point, and a look-up and a run
+        that found different ones placed the divided edge whole ring periods apart.
+        """
         cosim = setup.kind in ("whole", "settle")
+        shunted = replace(setup, options=f"{setup.options} rshunt=1e11")
+        if setup.kind == "whole" and self.shunt:
+            print(f"# run {name}: rshunt=1e11 from the start, as an earlier whole-deck run needed it")
+            return simulate(name, self.deck(shunted), self.folder, cosim=cosim)
         try:
             return simulate(name, self.deck(setup), self.folder, cosim=cosim)
         except OperatingPointError:
-            shunted = replace(setup, options=f"{setup.options} rshunt=1e11")
             print(f"# run {name}: no operating point, repeated with rshunt=1e11")
+            if setup.kind == "whole":
+                self.shunt = True
             return simulate(name, self.deck(shunted), self.folder, cosim=cosim)
 
     def run_all(self, jobs):
