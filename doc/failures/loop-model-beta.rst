@@ -8,12 +8,16 @@ point, while later pulses left 0.25 to 0.30 (tt) and about 0.5 (ss) of what rema
 injection look-ups, which start within 60 ps of lock, give the same small-signal beta: 0.72 at tt
 and 0.53 at ss.
 
+At ff the order is the other way round: the first pulse removed 0.70 of the distance and the
+next about 0.93.
+
 The model now takes beta, the fixed point and the tracking charge per cycle from the injection run
 itself, beta by least squares over edges 1 to 20. That took step_agreement_pct at tt from 42.1 to
-22.3%. The worst edge is the third, where the model has already closed in on the fixed point and
-the transistors are still 6 ps away. No single beta does better than about 20% at tt (0.90) and
-25% at ss (0.85), because a beta that follows the first pulse overshoots the later ones and one
-that follows the later pulses leaves the first error far too large.
+22.3% (before the samp window), and with the samp window it reads 21.2% at tt, 26.9% at ss and
+52.2% at ff, against 7.6% at N = 6 and 7 at tt, where the transistors close in within two pulses.
+The worst edge is the third. No single beta does better than about 20% at tt (0.90) and 25% at
+ss and ff (runs before the samp window), because a beta that follows the first pulse misses the
+later ones and one that follows the later pulses misses the first.
 
 Not fixed in the model. The ring model's injection needs a share that depends on the error, for
 example the small-signal beta near lock and the first pulse's share for errors of a few hundred
