@@ -83,8 +83,8 @@ FIRST_CUT = {
     "outbuf_delay_ps": 90.0,
 }
 
-# A pulse meets at most a quarter cycle of error, 250000 ps at the model's 1 MHz frequency floor,
-# so no error reaches this capture and every pulse removes beta of the error.
+# Half a cycle at the model's 1 MHz frequency floor is 500000 ps, so no error reaches this capture
+# and every pulse removes beta of the error.
 NO_CAPTURE_PS = 1e6
 
 

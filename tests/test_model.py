@@ -140,8 +140,8 @@ def test_capture_must_be_positive(tmp_path):
 
 
 def test_nominal_capture_clips_nothing():
-    # a quarter cycle at the model's 1 MHz floor
-    assert model.nominal_parameters()["capture_ps"] > 0.25 / 1e6 * 1e12
+    # half a cycle at the model's 1 MHz floor
+    assert model.nominal_parameters()["capture_ps"] > 0.5 / 1e6 * 1e12
 
 
 # NOMINAL SET
