@@ -83,10 +83,6 @@ FIRST_CUT = {
     "outbuf_delay_ps": 90.0,
 }
 
-# Half a cycle at the model's 1 MHz frequency floor is 500000 ps, so no error reaches this capture
-# and every pulse removes beta of the error.
-NO_CAPTURE_PS = 1e6
-
 
 def per_volt(points):
     """Slope through the origin, by least squares, of currents given as {vctrl: current}."""
@@ -95,7 +91,7 @@ def per_volt(points):
 
 def nominal_parameters():
     """The nominal parameter set: tt schematic figures where the block decks have given them,
-    the plan's first-cut figures for the rest, and a capture that clips no error.
+    the plan's first-cut figures for the rest.
 
     ================  ==========  ======================================================
     Name              Unit        Meaning
@@ -106,7 +102,6 @@ def nominal_parameters():
     pulse_delay_ps    ps          refclk to the centre of the injection pulse
     pulse_width_ps    ps          pulse width for trim codes 0 to 7 (8 values)
     beta              1           share of the error that one pulse removes, codes 0 to 7
-    capture_ps        ps          largest error a pulse scales by beta, larger ones are cut to it
     tgate_delay_ps    ps          refclk to the tracking gate
     tgate_width_ps    ps          tracking gate width
     samp_delay_ps     ps          refclk to samp for samp_trim codes 0 to 31 (32 values)
@@ -153,7 +148,7 @@ def nominal_parameters():
         "tune_f_mhz": [list(row) for row in RING_TT_MHZ],
         "drift_ppm_c": [1e4 * d / DRIFT_SPAN_C for d in RING_TT_DRIFT_PCT],
     }
-    return {**copy.deepcopy(FIRST_CUT), **schematic, "capture_ps": NO_CAPTURE_PS}
+    return {**copy.deepcopy(FIRST_CUT), **schematic}
 
 
 # TUNING CURVES
@@ -415,8 +410,7 @@ def main(argv=None):
                          + textwrap.wrap("Schematic at tt: ring tuning table and vmid, band drift, pump and "
                                          "tracking currents per volt, filter values, no leakage.", 96)
                          + textwrap.wrap("First cut of the plan, with nothing newer: "
-                                         + ", ".join(FIRST_CUT) + ".", 96)
-                         + ["No capture: capture_ps is above every error the model can meet."])
+                                         + ", ".join(FIRST_CUT) + ".", 96))
         write_parameters(NOMINAL, nominal_parameters(), note=note)
         return 0
     compiled = build(args.folder)

@@ -45,7 +45,6 @@ package realock_model_pkg;
 
   // RING, DIVIDER AND BUFFERS
   real beta [WIDTH_CODES];
-  real capture_ps;      // largest error that a pulse still scales by beta
   int  tune_points;
   real tune_temp_c;
   real tune_v [MAX_POINTS];
@@ -65,7 +64,7 @@ package realock_model_pkg;
 
   // PARAMETER FILE
   // Each name owns a slot, so a repeated or missing line is caught.
-  localparam int SCALARS     = 27;
+  localparam int SCALARS     = 26;
   localparam int SLOT_WIDTH  = SCALARS;
   localparam int SLOT_BETA   = SLOT_WIDTH + WIDTH_CODES;
   localparam int SLOT_SAMP   = SLOT_BETA + WIDTH_CODES;
@@ -79,7 +78,7 @@ package realock_model_pkg;
     "tgate_width_ps", "bb_offset_n6_ps", "bb_offset_n7_ps", "bb_offset_n8_ps", "bb_noise_ps",
     "pfd_reset_ps", "icp_up_ua_per_v", "icp_dn_ua_per_v", "itrk_up_ua_per_v", "itrk_dn_ua_per_v",
     "cp_vmin_v", "cp_vmax_v", "cp_rolloff_v", "r_kohm", "c1_pf", "c2_pf", "tune_points",
-    "tune_temp_c", "div_delay_ps", "outbuf_delay_ps", "leak_vc1_na", "capture_ps"};
+    "tune_temp_c", "div_delay_ps", "outbuf_delay_ps", "leak_vc1_na"};
 
   bit given [SLOTS];
 
@@ -111,7 +110,6 @@ package realock_model_pkg;
       23: div_delay_ps     = value;
       24: outbuf_delay_ps  = value;
       25: leak_vc1_na      = value;
-      26: capture_ps       = value;
       default: ;
     endcase
   endfunction
@@ -317,8 +315,6 @@ package realock_model_pkg;
         $fatal(1, "%s: samp_delay_ps must not fall with the code", file);
     if (icp_up_ua_per_v < 0.0 || icp_dn_ua_per_v < 0.0 || itrk_up_ua_per_v < 0.0 || itrk_dn_ua_per_v < 0.0)
       $fatal(1, "%s: a pump current per volt is negative", file);
-    if (capture_ps <= 0.0)
-      $fatal(1, "%s: capture_ps must be positive", file);
     c1       = c1_pf * PS;
     c2       = c2_pf * PS;
     tau      = r_kohm * 1e3 * c1 * c2 / (c1 + c2);

@@ -117,19 +117,14 @@ module ringcore_model (
   endfunction
 
   // INJECTION
-  // The pulse pulls stage 0 towards the nearer of its two crossings by beta of the error, and
-  // first cuts an error beyond capture_ps down to capture_ps.
-  function automatic real clip(input real value, input real limit);
-    return (value > limit) ? limit : (value < -limit) ? -limit : value;
-  endfunction
-
+  // The pulse pulls stage 0 towards the nearer of its two crossings by beta of the error.
   function automatic void inject();
     real nearest;
     real error;
     nearest    = $floor(2.0 * theta + 0.5) / 2.0;
     error      = theta - nearest;
     pre_error  = error / f_now;
-    theta      = nearest + (1.0 - beta[trim]) * clip(error, capture_ps * PS * f_now);
+    theta      = theta - beta[trim] * error;
     injections = injections + 1;
   endfunction
 

@@ -110,40 +110,6 @@ def test_model_and_tools_draw_the_same_curve(tmp_path):
         assert figures["gain_mhz_per_v"] == pytest.approx(model.band_gain(values, band, vctrl) / 1e6, rel=1e-6)
 
 
-# INJECTION CAPTURE
-
-@pytest.mark.parametrize("capture_ps, start_error_ps, second_ps", [
-    (50.0, 230.0, 5.0),
-    (50.0, -230.0, -5.0),
-    (50.0, 30.0, 3.0),
-    (1e6, 230.0, 23.0),
-])
-def test_capture_known_answer(tmp_path, capture_ps, start_error_ps, second_ps):
-    # beta 0.9 at trim 4 and no frequency offset, so the second edge sees 0.1 of the clipped error
-    values = model.nominal_parameters()
-    values["capture_ps"] = capture_ps
-    compiled = model.build(tmp_path)
-    figures = model.injection_run(compiled, values, tmp_path / "run", band=2, samp_trim=16, trim=4,
-                                  start_error_ps=start_error_ps, offset_ppm=0.0, edges=20)
-    assert figures["beta"] == pytest.approx(0.9)
-    assert figures["errors_ps"][0] == pytest.approx(start_error_ps, abs=0.01)
-    assert figures["errors_ps"][1] == pytest.approx(second_ps, abs=0.05)
-
-
-def test_capture_must_be_positive(tmp_path):
-    values = model.nominal_parameters()
-    values["capture_ps"] = 0.0
-    compiled = model.build(tmp_path)
-    with pytest.raises(model.ModelError):
-        model.run_case(compiled, values, tmp_path / "run", "tuning", {"band": 0, "vctrl": 0.85})
-    assert "capture_ps must be positive" in (tmp_path / "run" / "run.log").read_text()
-
-
-def test_nominal_capture_clips_nothing():
-    # half a cycle at the model's 1 MHz floor
-    assert model.nominal_parameters()["capture_ps"] > 0.5 / 1e6 * 1e12
-
-
 # NOMINAL SET
 
 def test_pump_law_through_the_origin():
