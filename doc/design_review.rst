@@ -168,8 +168,10 @@ is still to come.
        that ends on an end code is a failed attempt with its own status bit (see C1).
      - Now: the pulse generator deck and the sampler offset deck at every corner and crossing
        (Tracking detector over corners and crossings), the blocks bench's offset for each N, and
-       the logic bench's cases at and beyond both ends of the range. Unmet: the range is 0.95
-       times the offset spread where 1.3 is wanted (failure note on the samp spread).
+       the logic bench's cases at and beyond both ends of the range. Unmet: the range does not
+       reach the balance at ss on the falling lock point with N = 8 (loop bench look-up) or at
+       ss_rc with N = 8 (offset deck), where SAMP_CAL fails and the part falls back to PLL mode
+       (failure notes on the samp spread and on the samp range at ss).
    * - U2
      - A ring started fast and late reads late first, so a correct design failed "vc1 moves towards
        the balance from the first cycle", and the old agreement figure passed a wrong model.

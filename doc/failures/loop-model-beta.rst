@@ -22,3 +22,8 @@ later ones and one that follows the later pulses misses the first.
 Not fixed in the model. The ring model's injection needs a share that depends on the error, for
 example the small-signal beta near lock and the first pulse's share for errors of a few hundred
 ps, both of which the loop bench measures at its corner.
+
+A capture depth was written into the model's injection and tested on the model alone: the pulse
+first cuts a large error to a bounded residue and then removes beta of it. It can describe tt and
+ss, where the first pulse removes more than later ones, but not ff, where the first pulse removes
+0.70 and the later ones about 0.93. It was not fitted to the loop runs and was taken out again.
