@@ -4,10 +4,12 @@ realock is an injection-locked clock multiplier for the PHY of a wide stacked-me
 SKY130. It takes a 100 MHz reference and delivers four quadrature phases at 600, 700 or 800 MHz
 (N = 6, 7 or 8) from one 1.8 V supply. A four-stage ring oscillator is first locked by a plain
 charge-pump PLL of about 2 MHz bandwidth. A short pulse at each reference edge then shorts the
-first ring stage, so every reference edge realigns the ring, and two samplers read the ring at the
-injection instant so that the sign of its timing error steers the pump at one eighth of its
-current into the filter's large capacitor. This keeps the ring's free-running frequency on N times
-the reference. The PLL is also the fallback mode.
+first ring stage, so every reference edge realigns the ring. Two samplers read the ring just before
+the pulse acts, on stages whose crossings still carry the error of the whole reference period, and
+the sign of that error steers the pump at one eighth of its current into the filter's large
+capacitor. This keeps the ring's free-running frequency on N times the reference. The samplers'
+timing is calibrated by the logic at every hand-over from the PLL. The PLL is also the fallback
+mode.
 
 ## Block diagram
 
@@ -15,67 +17,133 @@ the reference. The PLL is also the fallback mode.
  ref_in ─► refbuf ─┬─► refclk ──────────────────────┬──────────► logic (SystemVerilog, clocked by refclk)
                    │                                ▼              ▲ div ▲ bb ▲ bbpol   │ codes, enables
                    └─► pulsegen ─┬─ pulse ─────┐   pfd ─ up/dn ─► cp ─┬─► lpf: vctrl ─► vtoi ─► ringcore ─► outbuf ×4 ─► ph0 ph90 ph180 ph270
-                      (trim)     ├─ samp ──┐   │                     └─► lpf: vc1 (tracking, below R)   (band bank, injection switch)
-                                 └─ tgate ─┼───┼──► cp                       │
+                  (width trim,   ├─ samp ──┐   │                     └─► lpf: vc1 (tracking, below R)   (band bank, injection switch)
+                   samp_trim, N) └─ tgate ─┼───┼──► cp                       │
                                            ▼   └──────────── injection switch (stage 0) ◄─┘
-                              bbpd ×2: stage 0 gives bb, stage 2 gives bbpol
+                     bbpd ×2 before the pulse: stage 3 gives bb, stage 1 gives bbpol
                                                      div ◄─ divider ◄─ ring stage 1
  bias (beta multiplier, start-up) ─► reference currents and vmid to every block
 ```
 
+## Operation
+
+After reset the logic holds the ring's kick while the bias settles, searches the band whose
+frequency at vmid is nearest N times the reference, and locks the PLL. Two good 64-cycle count
+windows and a 3 us hold later, SAMP_CAL turns injection on with tracking held off and searches
+samp_trim for the code at which the samplers' error sign balances. INJ_ON then enables tracking,
+and LOCKED follows once a count window is good and the error signs balance. A calibration that
+ends on an end code, or injection that does not lock within eight windows, is a failed attempt
+and returns to PLL_ACQ. After three failed attempts the part stays in PLL mode (PLL_LOCKED), which
+the mode override also enters and leaves. A wrong count, or an error sign that stays one-sided for
+4096 cycles, ends LOCKED and restarts at PLL_ACQ.
+
+| State | Code | Lock output |
+|---|---|---|
+| IDLE | 0 | low |
+| RESET | 1 | low |
+| BIAS_WAIT | 2 | low |
+| BAND_SEARCH | 3 | low |
+| PLL_ACQ | 4 | low |
+| INJ_ON | 5 | low |
+| LOCKED | 6 | high |
+| PLL_LOCKED | 7 | high |
+| CAL_FAIL | 8 | low |
+| SAMP_CAL | 9 | low |
+
+## Registers
+
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0x0 | CTRL | [0] enable, [2:1] mode (0 automatic, 1 PLL only, 2 injection only), [3] band override, [6:4] override band | 0x00 |
+| 0x1 | NSEL | [1:0] divide ratio: 0 for N = 6, 1 for N = 7, 2 or 3 for N = 8 | 0x02 |
+| 0x2, 0x3, 0x4 | TRIM6, TRIM7, TRIM8 | [2:0] pulse width code for N = 6, 7, 8 | 0x04 |
+| 0x5 | SAMP_TRIM | [4:0] samp_trim code, [5] use this code instead of the calibrated one | 0x10 |
+| 0x8 | STATE | [3:0] state (read only) | |
+| 0x9 | STATUS | [2:0] band, [3] lock, [4] cal_fail, [5] PLL mode (read only) | |
+| 0xA | LOSS | losses of lock, saturating (read only) | |
+| 0xB | SAMP_STATUS | [4:0] calibrated samp_trim, [5] samp_cal_fail (read only) | |
+
+A write to NSEL or to the band override restarts the band search, and a write to CTRL that keeps
+the part enabled restarts at PLL_ACQ, so PLL mode can be forced and released.
+
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with junction areas and estimated
-wire loads; no block is drawn yet), from the loop bench of `signoff/realock.toml`, as run by
-`signoff run` in CI at the corner given. The loop bench first runs the free-running deck to find the
-band and the vctrl at which the ring runs at exactly N times the reference, then runs the whole
-transistor deck twice side by side. The injection run (N = 8, tracking on) starts with the ring
-1000 ppm fast and about 250 ps from its lock point and lasts 50 reference cycles. The PLL run
-(N = 8) starts in lock with a reference phase step aimed at 230 ps and lasts 150 cycles. Both run
-the logic through d_cosim. The figures are from the CI run of `signoff run` on this revision, at
-tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C), all on the schematic.
+wire loads, nothing drawn) or from the model, as the table says. The loop and blocks figures are
+from runs of the two benches at each corner on this revision's circuits, made outside CI with the
+same commands that `signoff run` uses. CI repeats them and prints its own figures.
+Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
+-40 C, low).
+
+The loop bench looks the band, the balance vctrl, the lock point and the samp_trim code up on
+transistors at that corner, then runs the whole transistor deck (logic through d_cosim). The
+injection run (N = 8, tracking on) starts with the ring 1000 ppm fast and about 250 ps early,
+on the falling crossing of stage 0 at ss and the rising one at tt and ff, and lasts 50 reference
+cycles. The PLL runs in two parts: a settling run with the PFD, pump, filter and vtoi on
+transistors and one phase accumulator for ring, divider and buffers, fitted to the look-ups, and
+ten cycles of the whole deck started in lock, both after a reference phase step of about 260 ps.
+Every run starts from the balance that the look-ups found, with the band capacitors' plates
+preset to their running level.
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| lock_drift_ps | injection | 0.005 | 1.94 | 0.35 | at most 10 |
-| lock_drift_ps | PLL | 0.98 | 2.05 | 0.42 | at most 10 |
-| start_error_ps | injection | 249.8 | 248.1 | 249.2 | at least 200 |
-| start_error_ps | PLL | 211.1 | 195.9 | 218.5 | at least 200 |
-| count_error | both | 0 | 0 | 0 | 0 |
-| correction_sign | injection | 1 | -1 | 1 | 1 |
-| correction_sign | PLL | 1 | 1 | 1 | 1 |
-| spur_dbc | injection | -36.0 | -33.5 | -40.3 | at most -30 |
-| power_mw | injection | 3.37 | 2.96 | 3.92 | at most 6 at tt (stretch 4) |
-| phase_spacing_deg | injection, last reference period | 3.55 | 1.74 | 3.84 | no row (quadrature is judged by the ring bench) |
-| CPU time (s) | injection | 846 | 746 | 971 | 1800 |
-| CPU time (s) | PLL | 1864 | 1689 | 2051 | 1800 |
+| lock_drift_ps | injection | 0.82 | 1.04 | 0.98 | at most 10 |
+| start_error_ps | injection / settling / ten-cycle | 249 / 261 / 265 | 249 / 261 / 266 | 250 / 263 / 268 | at least 200 |
+| count_error | injection / ten-cycle | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| correction_sign | injection / ten-cycle | 1 / 1 | 1 / 1 | 1 / 1 | 1 |
+| spur_dbc | injection | -35.0 | -38.3 | -33.6 | at most -30 |
+| power_mw | injection | 3.78 | 3.13 | 4.41 | at most 6 at tt (stretch 4) |
+| step_agreement_pct | model against injection | 21.2 | 26.9 | 52.2 | at most 20 |
+| samp_trim | look-up | 14 | 31, beyond the range | 5 | inside 1 to 30 |
+| CPU time (s) | whole bench | 1090 | 894 | 1227 | |
 
-The look-ups found band 3 at 0.856 V (tt), band 2 at 1.010 V (ss) and band 6 at 0.836 V (ff). The
-ring's gain at the balance spreads from 120 to 713 MHz/V over the corners.
+At tt the injection run at N = 6 and N = 7 gave spur_dbc -32.6 and -33.0 and step_agreement_pct
+7.6. The power at tt divides as ring 1.48 mW, output buffers 1.57, vtoi 0.27, pulse generator
+0.15, divider 0.11, pump 0.09, bias 0.07, samplers 0.02 and reference buffer 0.02.
 
-At tt the injection run's vc1 first rises for about 28 reference cycles, while the locked crossing
-settles from 65 to 49 ps after samp, then falls, and ends slightly closer to the balance than it
-started. The samplers' balance sits within a few picoseconds of samp timing, so correction_sign
-is met only narrowly at tt, and at ss it is not. The plot is the tt run.
+The blocks bench runs the block decks at the corner, the linear loop (python-control) and the
+model's cold starts (`make blocks CORNER=`).
 
-![Lock transient at tt](doc/lock_transient.png)
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| f_low_mhz (schematic) | 250.0 | 202.0 | 317.8 | at most 600 |
+| f_high_mhz (schematic) | 1296.7 | 1029.6 | 1619.7 | at least 800 |
+| band_overlap_pct (schematic) | 85.7 | 67.8 | 102.6 | at least 5 |
+| pll_bw_mhz, N = 6 to 8 (linear loop on schematic figures) | 2.18 to 2.22 | 1.84 to 1.93 | 2.32 to 2.40 | 1 to 4 |
+| pll_pm_deg (same) | 65.3 | 64.9 to 65.1 | 64.9 to 65.0 | at least 50 |
+| lock_time_us, N = 6 / 7 / 8 (model) | 15.6 / 14.96 / 15.6 | 14.96 / 14.96 / 14.96 | 14.8 / 14.16 / 14.96 | at most 20 |
+| samplers' balance, N = 6 / 7 / 8 (schematic, code) | 13.5 / 17.5 / 16.5 | 20.5 / 20.5 / 18.5 | 1.5 / 3.5 / 3.5 | inside 0 to 31 |
+| CPU time (s) | 404 | 562 | 593 | |
 
-Random jitter, bandwidth, lock time, range, quadrature and the model's agreement have no figure yet,
-because their benches are not built. They stand in `signoff/pending` with the rest of the
-specification's rows that are not met, and CI prints that list.
+The ring starts from the equal-node state at every corner, and a band selected at either
+temperature extreme holds N times the reference at the other. The logic bench on the model runs
+66 cases with no failure, and the Icarus reset test leaves no output unknown.
+
+The samplers' balance is measured by the offset deck with the band plates at ground, which puts
+it about 40 ps early at ss. With the plates preset, the loop bench finds the balance at ss on the
+falling lock point beyond code 31, where the part would fall back to PLL mode. That, the model's
+agreement and the rows whose benches are not built yet stand in `signoff/pending`, which CI
+prints. The runs at the crossings are recorded in the notes "Ring, vtoi, pump and bias at the
+crossings" and "Tracking detector over corners and crossings" in `doc/`.
+
+![Lock transient at tt, loop bench, schematic](doc/lock_transient.png)
+
+Random jitter, quadrature and the logic's flow have no figure yet.
 
 ## Use
 
-Two commands do all the set-up and use:
-
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the logic's cosimulation library and runs the closed loop in ngspice at `CORNER=tt MODE=ilcm N=8` by default (`MODE=pll` or `MODE=both`), printing the lock figures, the spur and the phase spacing |
+| `make blocks CORNER=tt` | The blocks bench at one corner or crossing: every block deck the model needs, the linear loop and the model's cold starts, in `build/blocks/CORNER/` |
+| `make loop CORNER=tt MODE=both N=8` | The loop bench: look-ups, the injection run, and the PLL's settling and ten-cycle runs (`MODE=ilcm` or `MODE=pll` for one of them), with the logic cosimulated, in `build/loop/CORNER/` |
+| `make logic` | The logic's self-checking bench on the real-number model, and its Icarus reset test |
 | `make test` | The test command of CI: the logic's Icarus test, pytest, `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make plots` | Redraws `doc/lock_transient.png` from a loop run (`LOOP_RUN=` names the folder) |
 
-`make loop` writes its runs under `build/loop/CORNER/`. After `make loop MODE=both`, `make plots`
-redraws `doc/lock_transient.png` from them (`LOOP_RUN=` points it at another run folder, such as
-the one that `signoff run` leaves under `build/signoff/`).
+One block deck runs at a corner or crossing with
+`python3 -m analysis.spicerun benches/DECK.spice --corner CORNER [--param NAME=VALUE]`. The
+crossings are ss_cold (ss at -40 C), ff_hot (ff at 125 C and 1.71 V), ss_rc (ss with resistors and
+capacitors low) and ff_rc (ff with them high).
 
 ## Tools
 
@@ -92,8 +160,9 @@ SKY130 kit under `$PDK_ROOT`, and Python with numpy, scipy, control, matplotlib 
 |---|---|
 | `spice/` | One hand-written subcircuit per block, `realock_top.spice` (the wiring) and `logic.spice` (bridges, cosimulated logic and its output buffers) |
 | `rtl/` | The control logic in SystemVerilog, and the one-vector wrapper for d_cosim |
-| `benches/` | Block decks, and the behavioural stand-ins used to bring the loop up |
-| `analysis/` | The loop bench and the measurement code |
+| `benches/` | Block decks, and the behavioural stand-ins of the PLL settling run |
+| `analysis/` | The blocks, loop and logic benches, the deck runner, the linear loop and the measurement code |
+| `model/` | The real-number model of the analog blocks, one module per block, wrapped around the logic |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, the logic's Icarus test, and test inputs |
-| `doc/` | The design review table, notes on design failures, and plots |
+| `doc/` | The design review table, the runs at the crossings, notes on design failures, and plots |
