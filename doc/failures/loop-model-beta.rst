@@ -27,3 +27,11 @@ A capture depth was written into the model's injection and tested on the model a
 first cuts a large error to a bounded residue and then removes beta of it. It can describe tt and
 ss, where the first pulse removes more than later ones, but not ff, where the first pulse removes
 0.70 and the later ones about 0.93. It was not fitted to the loop runs and was taken out again.
+
+The attempts so far, on the loop bench at N = 8 (schematic against the model):
+
+- parameters from the look-ups, with beta from the injection look-up: 42.1% at tt
+- beta, fixed point and tracking charge from the injection run itself: 21.2% at tt, 26.9% at ss
+  and 52.2% at ff outside CI, and 13.3%, 28.3% and 79.3% in the CI run, where the look-ups chose
+  band 1 at tt instead of band 2
+- the capture depth above, which cannot describe ff

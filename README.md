@@ -70,10 +70,10 @@ the part enabled restarts at PLL_ACQ, so PLL mode can be forced and released.
 
 Every figure below comes from the schematic (transistor netlists with junction areas and estimated
 wire loads, nothing drawn) or from the model, as the table says. The loop and blocks figures are
-from runs of the two benches at each corner on this revision's circuits, made outside CI with the
-same commands that `signoff run` uses. CI repeats them and prints its own figures.
-Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
--40 C, low).
+from the CI run of `signoff run signoff/realock.toml` (`.ci/run` on a fresh clone of this
+revision's circuits, benches and model), which ended SIGNOFF OPEN with every failure on the
+pending list. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and
+ff (1.89 V, -40 C, low).
 
 The loop bench looks the band, the balance vctrl, the lock point and the samp_trim code up on
 transistors at that corner, then runs the whole transistor deck (logic through d_cosim). The
@@ -87,19 +87,20 @@ preset to their running level.
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| lock_drift_ps | injection | 0.82 | 1.04 | 0.98 | at most 10 |
-| start_error_ps | injection / settling / ten-cycle | 249 / 261 / 265 | 249 / 261 / 266 | 250 / 263 / 268 | at least 200 |
+| lock_drift_ps | injection | 0.62 | 0.86 | 0.68 | at most 10 |
+| start_error_ps | injection / settling / ten-cycle | 249 / 262 / 266 | 249 / 261 / 266 | 250 / 264 / 265 | at least 200 |
 | count_error | injection / ten-cycle | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | correction_sign | injection / ten-cycle | 1 / 1 | 1 / 1 | 1 / 1 | 1 |
-| spur_dbc | injection | -35.0 | -38.3 | -33.6 | at most -30 |
-| power_mw | injection | 3.78 | 3.13 | 4.41 | at most 6 at tt (stretch 4) |
-| step_agreement_pct | model against injection | 21.2 | 26.9 | 52.2 | at most 20 |
-| samp_trim | look-up | 14 | 31, beyond the range | 5 | inside 1 to 30 |
-| CPU time (s) | whole bench | 1090 | 894 | 1227 | |
+| spur_dbc | injection | -35.3 | -38.4 | -33.7 | at most -30 |
+| power_mw | injection | 3.58 | 3.13 | 4.41 | at most 6 at tt (stretch 4) |
+| step_agreement_pct | model against injection | 13.3 | 28.3 | 79.3 | at most 20 |
+| samp_trim | look-up (band) | 20 (1) | 31, beyond the range (0) | 5 (4) | inside 1 to 30 |
+| CPU time (s) | whole bench | 1373 | 1160 | 1777 | |
 
-At tt the injection run at N = 6 and N = 7 gave spur_dbc -32.6 and -33.0 and step_agreement_pct
-7.6. The power at tt divides as ring 1.48 mW, output buffers 1.57, vtoi 0.27, pulse generator
-0.15, divider 0.11, pump 0.09, bias 0.07, samplers 0.02 and reference buffer 0.02.
+The power at tt divides as output buffers 1.57 mW, ring 1.32, vtoi 0.23, pulse generator 0.15,
+divider 0.11, pump 0.08, bias 0.07, samplers 0.02 and reference buffer 0.02. Outside CI the
+injection run at tt gave spur_dbc -32.6 at N = 6 and -33.0 at N = 7, with step_agreement_pct 7.6
+at both.
 
 The blocks bench runs the block decks at the corner, the linear loop (python-control) and the
 model's cold starts (`make blocks CORNER=`).
@@ -109,24 +110,27 @@ model's cold starts (`make blocks CORNER=`).
 | f_low_mhz (schematic) | 250.0 | 202.0 | 317.8 | at most 600 |
 | f_high_mhz (schematic) | 1296.7 | 1029.6 | 1619.7 | at least 800 |
 | band_overlap_pct (schematic) | 85.7 | 67.8 | 102.6 | at least 5 |
-| pll_bw_mhz, N = 6 to 8 (linear loop on schematic figures) | 2.18 to 2.22 | 1.84 to 1.93 | 2.32 to 2.40 | 1 to 4 |
+| pll_bw_mhz, N = 6 / 7 / 8 (linear loop on schematic figures) | 2.22 / 2.22 / 2.18 | 1.93 / 1.84 / 1.86 | 2.40 / 2.38 / 2.32 | 1 to 4 |
 | pll_pm_deg (same) | 65.3 | 64.9 to 65.1 | 64.9 to 65.0 | at least 50 |
 | lock_time_us, N = 6 / 7 / 8 (model) | 15.6 / 14.96 / 15.6 | 14.96 / 14.96 / 14.96 | 14.8 / 14.16 / 14.96 | at most 20 |
+| loop gain spread over N (schematic) | 1.02 | 1.05 | 1.04 | at most 2.8 with the crossings |
 | samplers' balance, N = 6 / 7 / 8 (schematic, code) | 13.5 / 17.5 / 16.5 | 20.5 / 20.5 / 18.5 | 1.5 / 3.5 / 3.5 | inside 0 to 31 |
-| CPU time (s) | 404 | 562 | 593 | |
+| CPU time (s) | 741 | 646 | 766 | |
 
 The ring starts from the equal-node state at every corner, and a band selected at either
-temperature extreme holds N times the reference at the other. The logic bench on the model runs
-66 cases with no failure, and the Icarus reset test leaves no output unknown.
+temperature extreme holds N times the reference at the other. The logic bench on the model ran
+66 cases with no failure, and the Icarus reset test left no output unknown. The whole CI run took
+24 minutes of wall time on eight cores and 110 CPU minutes.
 
-The samplers' balance is measured by the offset deck with the band plates at ground, which puts
-it about 40 ps early at ss. With the plates preset, the loop bench finds the balance at ss on the
-falling lock point beyond code 31, where the part would fall back to PLL mode. That, the model's
-agreement and the rows whose benches are not built yet stand in `signoff/pending`, which CI
-prints. The runs at the crossings are recorded in the notes "Ring, vtoi, pump and bias at the
-crossings" and "Tracking detector over corners and crossings" in `doc/`.
+The samplers' balance in the blocks bench comes from the offset deck with the band plates at
+ground, which puts it about 40 ps early at ss. With the plates preset, the loop bench finds the
+balance at ss on the falling lock point beyond code 31, where the part would fall back to PLL
+mode. That, the model's agreement at ss and ff, and the rows whose benches are not built yet stand
+in `signoff/pending`, which CI prints. The runs at the crossings are recorded in the notes "Ring,
+vtoi, pump and bias at the crossings" and "Tracking detector over corners and crossings" in
+`doc/`.
 
-![Lock transient at tt, loop bench, schematic](doc/lock_transient.png)
+![Lock transient at tt, loop bench outside CI, schematic](doc/lock_transient.png)
 
 Random jitter, quadrature and the logic's flow have no figure yet.
 
