@@ -71,8 +71,8 @@ XMs3p sampb2 samp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.4
 * samp falls again about 1 ns after it rises. While samp is high the samplers' input
 * pairs conduct and load the ring nodes, and a samp held for half the reference
 * period delayed the ring by about 58 ps every cycle, a reference spur of -27 dBc.
-XMw1n sw1 sampb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, sets the window
-XMw1p sw1 sampb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fast reset of the window
+XMw1n sw1 sampb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ empties the window capacitor while refclk is low
+XMw1p sw1 sampb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ charges the window capacitor, sets the window
 XCw1 vss sw1 vss vss sky130_fd_pr__nfet_01v8 w=7 l=2.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ window capacitor
 XMw2n sw2 sw1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ squares the window ramp
 XMw2p sw2 sw1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the window ramp
