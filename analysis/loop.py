@@ -1183,7 +1183,7 @@ def main(argv=None):
     if "ilcm" in runs:
         values = model_values(bench, tuning, looks, delay, args.trim, samp_trim, inj)
         figures, agreement, cpu["model"] = model_agreement(bench, folder, values, inj, args, samp_trim, edge)
-        print("# model (real-number SystemVerilog, parameters from this corner's look-ups) against the injection run")
+        print("# model (real-number SystemVerilog, parameters from this corner's look-ups and injection run) against it")
         print(f"# model: error before the pulse at edges 1 to 8 (ps): {np.round(figures['errors_ps'][:8], 1).tolist()}, "
               f"beta {figures['beta']:.3f} against {inj.beta:.3f}, vc1 change {figures['vc1_change_uv']:.0f} uV "
               f"against {(inj.track[-1] - inj.track[0]) * 1e6:.0f} uV; its own checks failed {figures['failures']:.0f}")

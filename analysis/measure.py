@@ -253,25 +253,6 @@ def pre_pulse_errors(lock_times, pulse_starts, crossing_times, count: int = 4) -
     return errors
 
 
-def injection_beta(errors, smallest: float = 3e-12, largest: float = 60e-12) -> float:
-    """Small-signal fraction of an error, taken from its fixed point, that one pulse removes.
-
-    Each pulse scales the distance from the fixed point by 1 - beta, and so the step from one
-    edge to the next. Beta is the median over the steps between smallest and largest, in s,
-    which keeps out the slow capture of large errors and the wander of the fixed point itself.
-    """
-    errors = _vector("errors", errors)
-    smallest = _positive("smallest", smallest)
-    largest = _positive("largest", largest)
-    if errors.size < 3:
-        raise ValueError(f"{errors.size} errors, need 3")
-    steps = np.diff(errors)
-    usable = (np.abs(steps[:-1]) >= smallest) & (np.abs(steps[:-1]) <= largest)
-    if not np.any(usable):
-        raise ValueError("no step within the small-signal range, no beta to judge")
-    return float(np.median(1 - steps[1:][usable] / steps[:-1][usable]))
-
-
 class InjectionFit(NamedTuple):
     beta: float  # share of the error that one pulse removes
     steady: float  # fixed point of the errors, s

@@ -261,35 +261,6 @@ def test_pre_pulse_errors_bad_input():
         measure.pre_pulse_errors(locks, starts[::-1], crossings)
 
 
-@pytest.mark.parametrize("beta, steady", [(0.9, -11 * PS), (0.6, 9 * PS)])
-def test_injection_beta_known(beta, steady):
-    errors = steady + (1 - beta) ** np.arange(30) * (-50 * PS)
-    assert measure.injection_beta(errors) == pytest.approx(beta, rel=1e-6)
-
-
-def test_injection_beta_skips_the_large_first_steps():
-    # Caught slowly from 250 ps, then 0.9 of the error per pulse near lock
-    distance = [250.0, 215.0, 120.0, 40.0, 4.0, 0.4, 0.04] + [0.0] * 12
-    errors = (-10 + np.array(distance)) * PS
-    assert measure.injection_beta(errors) == pytest.approx(0.9, rel=1e-6)
-    assert measure.injection_beta(errors, largest=300 * PS) < 0.8
-
-
-def test_injection_beta_ignores_a_drifting_fixed_point():
-    distance = 40 * 0.1 ** np.arange(20)
-    errors = (-10 - 0.1 * np.arange(20) + distance) * PS
-    assert measure.injection_beta(errors) == pytest.approx(0.9, abs=0.02)
-
-
-def test_injection_beta_bad_input():
-    with pytest.raises(ValueError):
-        measure.injection_beta(np.full(20, 5 * PS))
-    with pytest.raises(ValueError):
-        measure.injection_beta([-300 * PS, -30 * PS])
-    with pytest.raises(ValueError):
-        measure.injection_beta([-300 * PS, 200 * PS, -100 * PS, 90 * PS])
-
-
 @pytest.mark.parametrize("beta, steady", [(0.9, -11 * PS), (0.6, 9 * PS), (1.05, -13 * PS)])
 def test_injection_fit_known(beta, steady):
     errors = steady + (1 - beta) ** np.arange(20) * (-250 * PS)
