@@ -1,0 +1,357 @@
+ring_quad deck: quadrature at the spine with injection on at N times the reference, one mismatch sample
+.include header.spice
+.include cells.spice
+
+* band -1 looks the band up
+.param n=8 width=4 band=-1 tstep=20p gain=0.8
+.include params.spice
+.csparam n_ratio={n}
+.csparam band_given={band}
+.csparam step_time={tstep}
+.csparam gain_guess={gain}
+.csparam supply={vdd}
+
+* SUPPLY AND REFERENCE
+* The pad edges repeat every 10 ns from 1 ns, with 300 ps edges and 4.7 ns high.
+Vdd vdd 0 {vdd}
+Ven en_s 0 {vdd}
+Ren en_s en 1k
+Vpad pad 0 pulse(0 {vdd} 1n 300p 300p 4.7n 10n)
+Rpad pad ref_in 100
+
+* CODES
+* Each code is a level through 1 kOhm, in place of the logic's output buffers. The control
+* section rewrites the sources between and during the runs.
+.param w0={width - 2*floor(width/2)} w1={floor(width/2) - 2*floor(width/4)} w2={floor(width/4)}
+.param s0={n == 7 ? 1 : 0} s1={n == 8 ? 1 : 0}
+Vtrim0 trim0_s 0 {vdd*w0}
+Vtrim1 trim1_s 0 {vdd*w1}
+Vtrim2 trim2_s 0 {vdd*w2}
+Vnsel0 nsel0_s 0 {vdd*s0}
+Vnsel1 nsel1_s 0 {vdd*s1}
+Vband0 band0_s 0 pwl(0 0 1n 0)
+Vband1 band1_s 0 pwl(0 0 1n 0)
+Vband2 band2_s 0 pwl(0 0 1n 0)
+Vstrim0 strim0_s 0 pwl(0 0 1n 0)
+Vstrim1 strim1_s 0 pwl(0 0 1n 0)
+Vstrim2 strim2_s 0 pwl(0 0 1n 0)
+Vstrim3 strim3_s 0 pwl(0 0 1n 0)
+Vstrim4 strim4_s 0 pwl(0 0 1n 0)
+Vinj inj_s 0 pwl(0 0 1n 0)
+Vkick kick_s 0 0
+Rtrim0 trim0_s trim0 1k
+Rtrim1 trim1_s trim1 1k
+Rtrim2 trim2_s trim2 1k
+Rnsel0 nsel0_s nsel0 1k
+Rnsel1 nsel1_s nsel1 1k
+Rband0 band0_s band0 1k
+Rband1 band1_s band1 1k
+Rband2 band2_s band2 1k
+Rstrim0 strim0_s strim0 1k
+Rstrim1 strim1_s strim1 1k
+Rstrim2 strim2_s strim2 1k
+Rstrim3 strim3_s strim3 1k
+Rstrim4 strim4_s strim4 1k
+Rinj inj_s inj_en 1k
+Rkick kick_s kick 1k
+
+* CONTROL VOLTAGE
+* vctrl sits on vmid in the band look-up, as the filter's preset holds it. The main run drives
+* it from its own source, because a step of a source stacked on vmid pulled vmid for 15 ns.
+* The filter's ripple capacitor stays on vctrl in both.
+Vpreset preset_s vmid 0
+Rpreset preset_s vctrl 1k
+Vctrl ctrl_s 0 pwl(0 0 1n 0)
+Rctrl ctrl_s vctrl 1e12
+XC2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=35.57 l=35.57 $ 2.55 pF
+
+* DEVICES UNDER TEST
+Xtop vdd vdd vdd vdd vdd vdd vdd 0 en ref_in ph0 ph90 ph180 ph270 iref_cp vmid refclk
++ trim0 trim1 trim2 strim0 strim1 strim2 strim3 strim4 nsel0 nsel1 inj_en tgate vctrl
++ band0 band1 band2 kick p1 bb bbpol realock_ring_bench
+
+* LOADS OF THE BLOCKS LEFT OUT
+.subckt divider_input vdd vss clk
+XMinn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMinp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMshn clki clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMshp clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cclki clki vss 10f $ wire and the clock gates of both prescaler flops
+.ends divider_input
+Xdivider_input vdd 0 p1 divider_input
+XMiref iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's reference diode
+Crefclk refclk 0 7f $ pfd arm and set gates, logic clock pins
+Ctgate tgate 0 4f $ pump gate
+Cbb bb 0 2f $ logic input
+Cbbpol bbpol 0 2f $ logic input
+Cspine0 ph0 0 100f
+Cspine90 ph90 0 100f
+Cspine180 ph180 0 100f
+Cspine270 ph270 0 100f
+
+.save v(ref_in) v(xtop.samp) v(xtop.pulse) v(vctrl) v(vmid) v(ph0) v(ph90) v(ph180) v(ph270)
++ v(xtop.p0) v(xtop.n0) v(p1) v(xtop.n1) v(xtop.p2) v(xtop.n2) v(xtop.p3) v(xtop.n3)
+
+* A snapshot of the running ring with every node partly switched, so that the starving devices
+* start near their running current.
+.ic v(xtop.p0)={0.672*vdd} v(xtop.n0)={0.328*vdd} v(p1)={0.584*vdd} v(xtop.n1)={0.416*vdd}
++ v(xtop.p2)={0.447*vdd} v(xtop.n2)={0.553*vdd} v(xtop.p3)={0.341*vdd} v(xtop.n3)={0.659*vdd}
+.options method=trap noopiter klu
+
+.control
+set num_threads=1
+set filetype=ascii
+let target = n_ratio*100e6
+let vdd = supply
+let half = supply/2
+set target_s = "$&target"
+set vdd_s = "$&vdd"
+set half_s = "$&half"
+set step_s = "$&step_time"
+let sweep_step = 2*step_time
+set sweep_s = "$&sweep_step"
+set gain_s = "$&gain_guess"
+
+* BAND LOOK-UP
+* Band 0 for the first 2.5 ns, then each band for 2 ns, with vctrl at vmid as the band search
+* presets it. The frequency comes from the half periods of stage 0 in the last 1.5 ns of
+* each band, which is close enough to pick the nearest band.
+set pw0 = "0 0"
+set pw1 = "0 0"
+set pw2 = "0 0"
+let b = 1
+while b lt 8
+  let t0 = 0.5n + b*2n
+  let t1 = t0 + 50p
+  let a = b - 1
+  let old0 = vdd*(a - 2*floor(a/2))
+  let old1 = vdd*(floor(a/2) - 2*floor(a/4))
+  let old2 = vdd*floor(a/4)
+  let new0 = vdd*(b - 2*floor(b/2))
+  let new1 = vdd*(floor(b/2) - 2*floor(b/4))
+  let new2 = vdd*floor(b/4)
+  set pw0 = "$pw0 $&t0 $&old0 $&t1 $&new0"
+  set pw1 = "$pw1 $&t0 $&old1 $&t1 $&new1"
+  set pw2 = "$pw2 $&t0 $&old2 $&t1 $&new2"
+  let b = b + 1
+end
+alter @vband0[pwl] = [ $pw0 ]
+alter @vband1[pwl] = [ $pw1 ]
+alter @vband2[pwl] = [ $pw2 ]
+tran $sweep_s 18n 0 $sweep_s
+let diff0 = v(xtop.p0) - v(xtop.n0)
+let bands = vector(8)*0
+let b = 0
+while b lt 8
+  let t1 = 2.5n + b*2n
+  let t0 = t1 - 1.5n
+  meas tran first when diff0=0 cross=1 td=$&t0
+  let count = 1
+  let last = first
+  while count lt 12
+    let next = count + 1
+    meas tran cx when diff0=0 cross=$&next td=$&t0
+    if cx gt t1
+      break
+    end
+    let last = cx
+    let count = next
+  end
+  if count ge 2
+    let bands[b] = (count - 1)/(2*(last - first))
+  end
+  let b = b + 1
+end
+meas tran vmid_v avg v(vmid) from=1n to=16n
+let best = band_given
+if best lt 0
+  let best = 0
+  let b = 1
+  while b lt 8
+    if abs(bands[b] - target) lt abs(bands[best] - target)
+      let best = b
+    end
+    let b = b + 1
+  end
+end
+let f_band = bands[best]
+let f_mhz = f_band/1e6
+echo "band = $&best"
+echo "band_mhz = $&f_mhz"
+echo "vmid_v = $&vmid_v"
+if f_band eq 0
+  echo "Error: band $&best does not oscillate within its look-up window"
+  quit 1
+end
+let offset = (target/f_band - 1)/gain_guess
+let offset = offset + (offset gt 0.3)*(0.3 - offset) + (offset lt -0.3)*(-0.3 - offset)
+let vctrl1 = vmid_v + offset
+let new0 = vdd*(best - 2*floor(best/2))
+let new1 = vdd*(floor(best/2) - 2*floor(best/4))
+let new2 = vdd*floor(best/4)
+set vctrl1_s = "$&vctrl1"
+set band0_s = "$&new0"
+set band1_s = "$&new1"
+set band2_s = "$&new2"
+
+* FREE-RUNNING FREQUENCY
+* Each point is a run of its own from the start, because after a step of vctrl the ring took
+* about 15 ns to settle within 0.1%. The window is exactly one reference period and holds one
+* samp event, as a count in the locked loop does. The cycles are counted by interpolating
+* stage 0's phase at both ends. The band steps in just after the start from band 0, so that the
+* floating plates of the off band capacitors start from band 0's operating point.
+alter @vband0[pwl] = [ 0 0 0.1n 0 0.15n $band0_s ]
+alter @vband1[pwl] = [ 0 0 0.1n 0 0.15n $band1_s ]
+alter @vband2[pwl] = [ 0 0 0.1n 0 0.15n $band2_s ]
+alter rpreset 1e12
+alter rctrl 100
+set vctrl_s = "$vctrl1_s"
+set edge_s = "0"
+set inj_s = "$vdd_s"
+set point = 1
+repeat 2
+  alter @vctrl[pwl] = [ 0 $vctrl_s 1n $vctrl_s ]
+  alter @vinj[pwl] = [ 0 $inj_s 5n $inj_s 5.05n 0 ]
+  alter @vstrim0[pwl] = [ 0 $edge_s 6n $edge_s 6.05n 0 ]
+  alter @vstrim1[pwl] = [ 0 $edge_s 6n $edge_s 6.05n 0 ]
+  alter @vstrim2[pwl] = [ 0 $edge_s 6n $edge_s 6.05n 0 ]
+  alter @vstrim3[pwl] = [ 0 $edge_s 6n $edge_s 6.05n 0 ]
+  alter @vstrim4[pwl] = [ 0 $edge_s 6n $edge_s 6.05n $vdd_s ]
+  tran $step_s 19n 0 $step_s
+  let diff0 = v(xtop.p0) - v(xtop.n0)
+  let ta = 7n
+  let tb = ta + 10n
+  let tx = ta - 2n
+  let count = 0
+  let phase_a = -1
+  let phase_b = -1
+  meas tran previous when diff0=0 rise=1 td=$&tx
+  while count lt 16
+    let next = count + 2
+    meas tran cx when diff0=0 rise=$&next td=$&tx
+    if phase_a lt 0
+      if cx gt ta
+        let phase_a = count + (ta - previous)/(cx - previous)
+      end
+    end
+    if cx gt tb
+      let phase_b = count + (tb - previous)/(cx - previous)
+      break
+    end
+    let previous = cx
+    let count = count + 1
+  end
+  let f = (phase_b - phase_a)/10n
+  meas tran ref1 when v(ref_in)=$half_s rise=1
+  meas tran samp1 when v(xtop.samp)=$half_s rise=1 td=$&ref1
+  let delay = samp1 - ref1
+  set pad_delay_s = "$&ref1"
+  if $point eq 1
+    meas tran pulse_on when v(xtop.pulse)=$half_s rise=1
+    meas tran pulse_off when v(xtop.pulse)=$half_s fall=1 td=$&pulse_on
+    let pulse_delay = (pulse_on + pulse_off)/2 - 1n
+    set pulse_delay_s = "$&pulse_delay"
+    set delay0_s = "$&delay"
+    set edge_s = "$vdd_s"
+    set inj_s = "0"
+    set v1_s = "$vctrl_s"
+    set f1_s = "$&f"
+    let vnext = $vctrl_s + (target/f - 1)/gain_guess
+    set vctrl_s = "$&vnext"
+    set point = 2
+  else
+    set v2_s = "$vctrl_s"
+    set f2_s = "$&f"
+    set delay31_s = "$&delay"
+  end
+end
+let v1 = $v1_s
+let f1 = $f1_s
+let v2 = $v2_s
+let f2 = $f2_s
+let slope = (f2 - f1)/(v2 - v1)
+let balance = v2 + (target - f2)/slope
+let f1 = f1/1e6
+let f2 = f2/1e6
+echo "free_mhz_1 = $&f1"
+echo "free_mhz_2 = $&f2"
+echo "vctrl_v_1 = $&v1"
+echo "vctrl_v_2 = $&v2"
+echo "balance_v = $&balance"
+if slope le 0
+  echo "Error: the free-running frequency does not rise with vctrl"
+  quit 1
+end
+
+* FIRST EDGE
+* The reference edges of the injected run are moved so that samp at code 16 falls on a
+* crossing of stage 3 in the second free-running run, which starts alike. That is the lock point
+* within the samplers' uncalibrated offset, so injection captures the ring at the first edge.
+* From an arbitrary phase it took more than three edges.
+let diff3 = v(xtop.p3) - v(xtop.n3)
+let samp_delay = ($delay0_s + $delay31_s)/2
+let look = 0.5n + samp_delay
+meas tran aligned when diff3=0 cross=1 td=$&look
+let first_edge = aligned - samp_delay - ($pad_delay_s - 1n)
+
+* INJECTED RUN
+* Injection acts from the first reference edge. At ss each edge took only half of the error
+* left, so the final period is the sixth.
+alter @vpad[pulse] = [ 0 $vdd_s $&first_edge 3e-10 3e-10 4.7e-09 1e-08 ]
+alter @vctrl[pwl] = [ 0 $&balance 1n $&balance ]
+alter @vinj[pwl] = [ 0 $vdd_s 1n $vdd_s ]
+alter @vstrim0[pwl] = [ 0 0 1n 0 ]
+alter @vstrim1[pwl] = [ 0 0 1n 0 ]
+alter @vstrim2[pwl] = [ 0 0 1n 0 ]
+alter @vstrim3[pwl] = [ 0 0 1n 0 ]
+alter @vstrim4[pwl] = [ 0 $vdd_s 1n $vdd_s ]
+stop when time = 24.5n
+tran $step_s 58.5n 0 $step_s
+
+* SAMP TRIM
+* In place of the logic's calibration, which searches samp_trim for the code at which the
+* samplers' decisions balance, samp is moved onto the sampled crossing of stage 3 at the third
+* injected edge, from code 16 by the samp step between codes 0 and 31.
+let diff3 = v(xtop.p3) - v(xtop.n3)
+meas tran ref3 when v(ref_in)=$half_s rise=3
+meas tran samp3 when v(xtop.samp)=$half_s rise=1 td=$&ref3
+let look = samp3 - 0.3n
+meas tran cross3 when diff3=0 cross=1 td=$&look
+let samp_step = ($delay31_s - $delay0_s)/31
+if samp_step le 0
+  echo "Error: samp does not move later with samp_trim"
+  quit 1
+end
+let code = 16 + floor((cross3 - samp3)/samp_step + 0.5)
+let in_range = (code ge 0)*(code le 31)
+let code = code + (code lt 0)*(0 - code) + (code gt 31)*(31 - code)
+let lead = (cross3 - samp3)*1e12
+let step_ps = samp_step*1e12
+echo "samp_step_ps = $&step_ps"
+echo "samp_lead_code16_ps = $&lead"
+echo "samp_trim = $&code"
+echo "samp_trim_in_range = $&in_range"
+let bit0 = vdd*(code - 2*floor(code/2))
+let bit1 = vdd*(floor(code/2) - 2*floor(code/4))
+let bit2 = vdd*(floor(code/4) - 2*floor(code/8))
+let bit3 = vdd*(floor(code/8) - 2*floor(code/16))
+let bit4 = vdd*floor(code/16)
+alter @vstrim0[pwl] = [ 0 0 24.5n 0 24.55n $&bit0 ]
+alter @vstrim1[pwl] = [ 0 0 24.5n 0 24.55n $&bit1 ]
+alter @vstrim2[pwl] = [ 0 0 24.5n 0 24.55n $&bit2 ]
+alter @vstrim3[pwl] = [ 0 0 24.5n 0 24.55n $&bit3 ]
+alter @vstrim4[pwl] = [ 0 $vdd_s 24.5n $vdd_s 24.55n $&bit4 ]
+resume
+
+* FINAL PERIOD
+let diff3 = v(xtop.p3) - v(xtop.n3)
+meas tran ref6 when v(ref_in)=$half_s rise=6
+meas tran samp6 when v(xtop.samp)=$half_s rise=1 td=$&ref6
+let look = samp6 - 0.3n
+meas tran cross6 when diff3=0 cross=1 td=$&look
+let lead = (cross6 - samp6)*1e12
+echo "samp_lead_ps = $&lead"
+write out.raw v(ref_in) v(xtop.samp) v(xtop.pulse) v(vctrl) v(ph0) v(ph90) v(ph180) v(ph270)
++ v(xtop.p0) v(xtop.n0) v(p1) v(xtop.n1) v(xtop.p2) v(xtop.n2) v(xtop.p3) v(xtop.n3)
+.endc
+.end
