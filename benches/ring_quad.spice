@@ -3,7 +3,7 @@ ring_quad deck: quadrature at the spine with injection on at N times the referen
 .include cells.spice
 
 * band -1 looks the band up
-.param n=8 width=4 band=-1 tstep=20p gain=0.8
+.param n=8 width=4 band=-1 tstep=15p gain=0.8
 .include params.spice
 .csparam n_ratio={n}
 .csparam band_given={band}
@@ -108,7 +108,7 @@ set target_s = "$&target"
 set vdd_s = "$&vdd"
 set half_s = "$&half"
 set step_s = "$&step_time"
-let sweep_step = 2*step_time
+let sweep_step = 3*step_time
 set sweep_s = "$&sweep_step"
 set gain_s = "$&gain_guess"
 
@@ -195,11 +195,14 @@ set band1_s = "$&new1"
 set band2_s = "$&new2"
 
 * FREE-RUNNING FREQUENCY
-* Each point is a run of its own from the start, because after a step of vctrl the ring took
-* about 15 ns to settle within 0.1%. The window is exactly one reference period and holds one
-* samp event, as a count in the locked loop does. The cycles are counted by interpolating
-* stage 0's phase at both ends. The band steps in just after the start from band 0, so that the
-* floating plates of the off band capacitors start from band 0's operating point.
+* Two runs from the start, the first at vctrl from the band's frequency and a guessed gain, the
+* second a Newton step from it. Each window is exactly one reference period from 15 ns, so it
+* holds one samp event as a count in the locked loop does. vtoi settles for about 10 ns after the
+* start at ss, and the ring for 15 ns after a step of vctrl, so the points are separate runs and
+* the window starts late. The cycles are counted by interpolating stage 0's phase at both ends.
+* The band steps in just after the start from band 0, so that the floating plates of the off band
+* capacitors start from band 0's operating point. samp_trim is 0 at the first reference edge of
+* the first run and 31 at that of the second, which gives this sample's samp step, and 16 after.
 alter @vband0[pwl] = [ 0 0 0.1n 0 0.15n $band0_s ]
 alter @vband1[pwl] = [ 0 0 0.1n 0 0.15n $band1_s ]
 alter @vband2[pwl] = [ 0 0 0.1n 0 0.15n $band2_s ]
@@ -207,19 +210,22 @@ alter rpreset 1e12
 alter rctrl 100
 set vctrl_s = "$vctrl1_s"
 set edge_s = "0"
-set inj_s = "$vdd_s"
 set point = 1
 repeat 2
   alter @vctrl[pwl] = [ 0 $vctrl_s 1n $vctrl_s ]
-  alter @vinj[pwl] = [ 0 $inj_s 5n $inj_s 5.05n 0 ]
   alter @vstrim0[pwl] = [ 0 $edge_s 6n $edge_s 6.05n 0 ]
   alter @vstrim1[pwl] = [ 0 $edge_s 6n $edge_s 6.05n 0 ]
   alter @vstrim2[pwl] = [ 0 $edge_s 6n $edge_s 6.05n 0 ]
   alter @vstrim3[pwl] = [ 0 $edge_s 6n $edge_s 6.05n 0 ]
   alter @vstrim4[pwl] = [ 0 $edge_s 6n $edge_s 6.05n $vdd_s ]
-  tran $step_s 19n 0 $step_s
+  if $point eq 1
+    tran $step_s 27n 0 $step_s
+  else
+    stop when time = 26.5n
+    tran $step_s 89n 0 $step_s
+  end
   let diff0 = v(xtop.p0) - v(xtop.n0)
-  let ta = 7n
+  let ta = 15n
   let tb = ta + 10n
   let tx = ta - 2n
   let count = 0
@@ -245,111 +251,125 @@ repeat 2
   meas tran ref1 when v(ref_in)=$half_s rise=1
   meas tran samp1 when v(xtop.samp)=$half_s rise=1 td=$&ref1
   let delay = samp1 - ref1
-  set pad_delay_s = "$&ref1"
   if $point eq 1
-    meas tran pulse_on when v(xtop.pulse)=$half_s rise=1
-    meas tran pulse_off when v(xtop.pulse)=$half_s fall=1 td=$&pulse_on
-    let pulse_delay = (pulse_on + pulse_off)/2 - 1n
-    set pulse_delay_s = "$&pulse_delay"
     set delay0_s = "$&delay"
     set edge_s = "$vdd_s"
-    set inj_s = "0"
     set v1_s = "$vctrl_s"
     set f1_s = "$&f"
     let vnext = $vctrl_s + (target/f - 1)/gain_guess
     set vctrl_s = "$&vnext"
     set point = 2
-  else
-    set v2_s = "$vctrl_s"
-    set f2_s = "$&f"
-    set delay31_s = "$&delay"
   end
 end
 let v1 = $v1_s
 let f1 = $f1_s
-let v2 = $v2_s
-let f2 = $f2_s
+let v2 = $vctrl_s
+let f2 = f
 let slope = (f2 - f1)/(v2 - v1)
 let balance = v2 + (target - f2)/slope
-let f1 = f1/1e6
-let f2 = f2/1e6
-echo "free_mhz_1 = $&f1"
-echo "free_mhz_2 = $&f2"
+let samp_step = (delay - $delay0_s)/31
+let samp_delay = ($delay0_s + delay)/2
+let pad_delay = ref1 - 1n
+let f1_mhz = f1/1e6
+let f2_mhz = f2/1e6
+let step_ps = samp_step*1e12
+echo "free_mhz_1 = $&f1_mhz"
+echo "free_mhz_2 = $&f2_mhz"
 echo "vctrl_v_1 = $&v1"
 echo "vctrl_v_2 = $&v2"
 echo "balance_v = $&balance"
+echo "samp_step_ps = $&step_ps"
 if slope le 0
   echo "Error: the free-running frequency does not rise with vctrl"
   quit 1
 end
-
-* FIRST EDGE
-* The reference edges of the injected run are moved so that samp at code 16 falls on a
-* crossing of stage 3 in the second free-running run, which starts alike. That is the lock point
-* within the samplers' uncalibrated offset, so injection captures the ring at the first edge.
-* From an arbitrary phase it took more than three edges.
-let diff3 = v(xtop.p3) - v(xtop.n3)
-let samp_delay = ($delay0_s + $delay31_s)/2
-let look = 0.5n + samp_delay
-meas tran aligned when diff3=0 cross=1 td=$&look
-let first_edge = aligned - samp_delay - ($pad_delay_s - 1n)
-
-* INJECTED RUN
-* Injection acts from the first reference edge. At ss each edge took only half of the error
-* left, so the final period is the sixth.
-alter @vpad[pulse] = [ 0 $vdd_s $&first_edge 3e-10 3e-10 4.7e-09 1e-08 ]
-alter @vctrl[pwl] = [ 0 $&balance 1n $&balance ]
-alter @vinj[pwl] = [ 0 $vdd_s 1n $vdd_s ]
-alter @vstrim0[pwl] = [ 0 0 1n 0 ]
-alter @vstrim1[pwl] = [ 0 0 1n 0 ]
-alter @vstrim2[pwl] = [ 0 0 1n 0 ]
-alter @vstrim3[pwl] = [ 0 0 1n 0 ]
-alter @vstrim4[pwl] = [ 0 $vdd_s 1n $vdd_s ]
-stop when time = 24.5n
-tran $step_s 58.5n 0 $step_s
-
-* SAMP TRIM
-* In place of the logic's calibration, which searches samp_trim for the code at which the
-* samplers' decisions balance, samp is moved onto the sampled crossing of stage 3 at the third
-* injected edge, from code 16 by the samp step between codes 0 and 31.
-let diff3 = v(xtop.p3) - v(xtop.n3)
-meas tran ref3 when v(ref_in)=$half_s rise=3
-meas tran samp3 when v(xtop.samp)=$half_s rise=1 td=$&ref3
-let look = samp3 - 0.3n
-meas tran cross3 when diff3=0 cross=1 td=$&look
-let samp_step = ($delay31_s - $delay0_s)/31
 if samp_step le 0
   echo "Error: samp does not move later with samp_trim"
   quit 1
 end
-let code = 16 + floor((cross3 - samp3)/samp_step + 0.5)
+
+* INJECTION ON
+* The second run goes on at the balance with injection on. The reference edges are moved so
+* that samp at code 16 falls on a crossing of stage 3, carried on from the last free-running
+* crossings, which puts the ring within the samplers' uncalibrated offset of its lock point.
+* From an arbitrary phase injection took more than three edges to capture the ring. The first
+* injected edge comes 5 ns after the last free-running one ends, because the pulse generator
+* gave a runt pulse and no samp 1 ns after it.
+let diff3 = v(xtop.p3) - v(xtop.n3)
+meas tran cross_a when diff3=0 cross=1 td=23.5n
+meas tran cross_b when diff3=0 cross=3 td=23.5n
+let half_period = (cross_b - cross_a)/2
+let earliest = 31n + pad_delay + samp_delay
+let aim = cross_a + ceil((earliest - cross_a)/half_period)*half_period
+let first_edge = aim - samp_delay - pad_delay
+alter @vctrl[pwl] = [ 0 $&v2 26.5n $&v2 26.7n $&balance ]
+alter @vinj[pwl] = [ 0 0 26.5n 0 26.55n $vdd_s ]
+alter @vpad[pulse] = [ 0 $vdd_s $&first_edge 3e-10 3e-10 4.7e-09 1e-08 ]
+set first_edge_s = "$&first_edge"
+let stop_lock = first_edge + 33.5n
+stop when time = $&stop_lock
+resume
+
+* SAMP TRIM AND LOCK
+* Injection removed only half of the error left at each edge at ss. The lock point is therefore
+* taken from the sampled crossings of stage 3 at the second to fourth edges, on a geometric
+* approach, and the reference edges are moved by what is left of the error. In place of the
+* logic's calibration, which searches samp_trim for the code at which the samplers' decisions
+* balance, samp is moved onto that lock point from code 16 by the samp step. The samplers'
+* kickback moves with samp, and the figures settle within two edges, so they come from the
+* sixth.
+let diff3 = v(xtop.p3) - v(xtop.n3)
+let lock = vector(3)
+let k = 0
+while k lt 3
+  let rise = 5 + k
+  meas tran ref_k when v(ref_in)=$half_s rise=$&rise
+  meas tran samp_k when v(xtop.samp)=$half_s rise=1 td=$&ref_k
+  let look = samp_k - 0.3n
+  meas tran cross_k when diff3=0 cross=1 td=$&look
+  let lock[k] = cross_k - ref_k
+  let k = k + 1
+end
+let ratio = 0
+if abs(lock[1] - lock[0]) gt 0.3p
+  let ratio = (lock[2] - lock[1])/(lock[1] - lock[0])
+end
+let ratio = ratio + (ratio lt 0)*(0 - ratio) + (ratio gt 0.85)*(0.85 - ratio)
+let point = lock[2] + (lock[2] - lock[1])*ratio/(1 - ratio)
+let shift = ratio*(lock[2] - point)
+let lead = (point - (samp_k - ref_k))*1e12
+let code = 16 + floor(lead*1e-12/samp_step + 0.5)
 let in_range = (code ge 0)*(code le 31)
 let code = code + (code lt 0)*(0 - code) + (code gt 31)*(31 - code)
-let lead = (cross3 - samp3)*1e12
-let step_ps = samp_step*1e12
-echo "samp_step_ps = $&step_ps"
+let shift_ps = shift*1e12
+echo "lock_ratio = $&ratio"
+echo "lock_shift_ps = $&shift_ps"
 echo "samp_lead_code16_ps = $&lead"
 echo "samp_trim = $&code"
 echo "samp_trim_in_range = $&in_range"
-let bit0 = vdd*(code - 2*floor(code/2))
-let bit1 = vdd*(floor(code/2) - 2*floor(code/4))
-let bit2 = vdd*(floor(code/4) - 2*floor(code/8))
-let bit3 = vdd*(floor(code/8) - 2*floor(code/16))
-let bit4 = vdd*floor(code/16)
-alter @vstrim0[pwl] = [ 0 0 24.5n 0 24.55n $&bit0 ]
-alter @vstrim1[pwl] = [ 0 0 24.5n 0 24.55n $&bit1 ]
-alter @vstrim2[pwl] = [ 0 0 24.5n 0 24.55n $&bit2 ]
-alter @vstrim3[pwl] = [ 0 0 24.5n 0 24.55n $&bit3 ]
-alter @vstrim4[pwl] = [ 0 $vdd_s 24.5n $vdd_s 24.55n $&bit4 ]
+let c0 = vdd*(code - 2*floor(code/2))
+let c1 = vdd*(floor(code/2) - 2*floor(code/4))
+let c2 = vdd*(floor(code/4) - 2*floor(code/8))
+let c3 = vdd*(floor(code/8) - 2*floor(code/16))
+let c4 = vdd*floor(code/16)
+let t0 = stop_lock
+let t1 = t0 + 50p
+alter @vstrim0[pwl] = [ 0 $vdd_s 6n $vdd_s 6.05n 0 $&t0 0 $&t1 $&c0 ]
+alter @vstrim1[pwl] = [ 0 $vdd_s 6n $vdd_s 6.05n 0 $&t0 0 $&t1 $&c1 ]
+alter @vstrim2[pwl] = [ 0 $vdd_s 6n $vdd_s 6.05n 0 $&t0 0 $&t1 $&c2 ]
+alter @vstrim3[pwl] = [ 0 $vdd_s 6n $vdd_s 6.05n 0 $&t0 0 $&t1 $&c3 ]
+alter @vstrim4[pwl] = [ 0 $vdd_s $&t0 $vdd_s $&t1 $&c4 ]
+let moved = first_edge + shift
+alter @vpad[pulse] = [ 0 $vdd_s $&moved 3e-10 3e-10 4.7e-09 1e-08 ]
 resume
 
 * FINAL PERIOD
 let diff3 = v(xtop.p3) - v(xtop.n3)
-meas tran ref6 when v(ref_in)=$half_s rise=6
-meas tran samp6 when v(xtop.samp)=$half_s rise=1 td=$&ref6
-let look = samp6 - 0.3n
-meas tran cross6 when diff3=0 cross=1 td=$&look
-let lead = (cross6 - samp6)*1e12
+meas tran ref_final when v(ref_in)=$half_s rise=9
+meas tran samp_final when v(xtop.samp)=$half_s rise=1 td=$&ref_final
+let look = samp_final - 0.3n
+meas tran cross_final when diff3=0 cross=1 td=$&look
+let lead = (cross_final - samp_final)*1e12
 echo "samp_lead_ps = $&lead"
 write out.raw v(ref_in) v(xtop.samp) v(xtop.pulse) v(vctrl) v(ph0) v(ph90) v(ph180) v(ph270)
 + v(xtop.p0) v(xtop.n0) v(p1) v(xtop.n1) v(xtop.p2) v(xtop.n2) v(xtop.p3) v(xtop.n3)

@@ -216,8 +216,8 @@ def test_figures_of_a_clean_run():
     assert figures["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
     assert figures["ring_quad_error_deg"] == pytest.approx(0.0, abs=0.05)
     assert figures["buffer_spread_ps"] == pytest.approx(0.0, abs=0.2)
-    assert figures["lock_step_ps"] == pytest.approx(0.0, abs=0.2)
     assert figures["quiet_quad_error_deg"] == pytest.approx(0.0, abs=0.05)
+    assert figures["lock_step_ps"] == pytest.approx(0.0, abs=0.2)
 
 
 def test_figures_trace_a_slow_buffer():
