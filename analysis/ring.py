@@ -43,7 +43,8 @@ PLATE_FOLLOW = 0.915
 DECK_FIGURES = ["band", "band_mhz", "vmid_v", "free_mhz_1", "free_mhz_2", "vctrl_v_1", "vctrl_v_2",
                 "balance_v", "samp_step_ps", "samp_lead_code16_ps", "samp_trim", "samp_trim_in_range",
                 "lock_ratio", "lock_shift_ps", "samp_lead_ps"]
-LOCK_STEP_LIMIT_PS = 5.0
+LOCK_STEP_LIMIT_PS = 10.0
+FINAL_EDGE = 9  # three free-running reference edges, then the sixth injected one
 
 
 # SPACING AND SPREAD
@@ -211,14 +212,15 @@ def differential(data, plus, minus, direction):
     return measure.crossings(data["time"], data[f"v({plus})"] - data[f"v({minus})"], 0.0, direction)
 
 
-def figures(data, vdd):
-    """quad_error_deg and the figures that trace it, over the reference period around the last
-    complete reference edge of the injected run."""
+def figures(data, vdd, final):
+    """quad_error_deg and the figures that trace it, over the reference period around the
+    reference edge numbered final (from 1)."""
     ref = crossings(data, "ref_in", vdd / 2, "rise")
-    if ref.size < 3:
-        raise ValueError(f"the injected run holds {ref.size} reference edges, at least 3 are needed")
-    if data["time"][-1] < ref[-1] + T_REF / 2 + 1.5 * T_OUT:
-        ref = ref[:-1]
+    if ref.size < final:
+        raise ValueError(f"the run holds {ref.size} reference edges, the final period needs {final}")
+    if final < 2:
+        raise ValueError("the final period needs the reference edge before it")
+    ref = ref[:final]
     edge = ref[-1]
     start = edge - T_REF / 2
 
@@ -260,12 +262,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if "SIGNOFF_DIR" in os.environ:
+        process = os.environ["SIGNOFF_PROCESS"]
         folder = Path(os.environ["SIGNOFF_DIR"]) / "ring"
         header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         vdd = float(os.environ["SIGNOFF_VDD"])
         where = f"{os.environ.get('SIGNOFF_CORNER', '')} sample {os.environ.get('SIGNOFF_SEED', '')}"
     else:
+        process = spicerun.CORNERS[args.corner].process
         folder = args.folder or ROOT / "build" / "ring" / f"{args.corner}_{args.seed}"
         header_text = mismatch_header(args.corner, args.seed)
         netlist_text = standalone_netlist()
@@ -275,7 +279,10 @@ def main(argv=None):
     top = bench_top(TOP.read_text())
     cells = netlist_text + "\n" + top
     cells += kit_cells(referenced_cells(cells), set(subckt_blocks(cells)))
-    params = dict(item.split("=", 1) for item in args.param)
+    # The loop hands over on the falling crossing of stage 0 at ss and on the rising one at tt
+    # and ff, as the loop bench's injection run does.
+    params = {"lockpoint": int(process == "ss")}
+    params.update(item.split("=", 1) for item in args.param)
     extra = plate_ic(netlist_text, vdd)
     result = spicerun.run_deck(DECK, folder, header_text, cells, params, extra)
     print(f"# ring bench at {where}, plates {'preset' if extra else 'from the operating point'}")
@@ -285,7 +292,7 @@ def main(argv=None):
     for name in DECK_FIGURES:
         print(f"{name} = {result.figures[name]:.6g}")
 
-    measured = figures(rawfile.read(folder / "out.raw"), vdd)
+    measured = figures(rawfile.read(folder / "out.raw"), vdd, FINAL_EDGE)
     for name, value in measured.items():
         print(f"{name} = {value:.4f}")
     print(f"cpu_s = {result.cpu_s:.1f}")

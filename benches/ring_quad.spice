@@ -3,10 +3,12 @@ ring_quad deck: quadrature at the spine with injection on at N times the referen
 .include cells.spice
 
 * band -1 looks the band up
-.param n=8 width=4 band=-1 tstep=15p gain=0.8
+* lockpoint 1 locks on the falling crossing of stage 0, 0 on the rising one
+.param n=8 width=4 band=-1 lockpoint=0 tstep=15p gain=0.8
 .include params.spice
 .csparam n_ratio={n}
 .csparam band_given={band}
+.csparam lock_falling={lockpoint}
 .csparam step_time={tstep}
 .csparam gain_guess={gain}
 .csparam supply={vdd}
@@ -104,13 +106,11 @@ set filetype=ascii
 let target = n_ratio*100e6
 let vdd = supply
 let half = supply/2
-set target_s = "$&target"
 set vdd_s = "$&vdd"
 set half_s = "$&half"
 set step_s = "$&step_time"
 let sweep_step = 3*step_time
 set sweep_s = "$&sweep_step"
-set gain_s = "$&gain_guess"
 
 * BAND LOOK-UP
 * Band 0 for the first 2.5 ns, then each band for 2 ns, with vctrl at vmid as the band search
@@ -222,7 +222,7 @@ repeat 2
     tran $step_s 27n 0 $step_s
   else
     stop when time = 26.5n
-    tran $step_s 89n 0 $step_s
+    tran $step_s 90n 0 $step_s
   end
   let diff0 = v(xtop.p0) - v(xtop.n0)
   let ta = 15n
@@ -290,17 +290,23 @@ end
 
 * INJECTION ON
 * The second run goes on at the balance with injection on. The reference edges are moved so
-* that samp at code 16 falls on a crossing of stage 3, carried on from the last free-running
-* crossings, which puts the ring within the samplers' uncalibrated offset of its lock point.
+* that samp at code 16 falls on a crossing of stage 3 in the chosen direction, carried on from
+* the last free-running crossings, which puts the ring within the samplers' uncalibrated offset
+* of that lock point.
 * From an arbitrary phase injection took more than three edges to capture the ring. The first
 * injected edge comes 5 ns after the last free-running one ends, because the pulse generator
 * gave a runt pulse and no samp 1 ns after it.
 let diff3 = v(xtop.p3) - v(xtop.n3)
-meas tran cross_a when diff3=0 cross=1 td=23.5n
-meas tran cross_b when diff3=0 cross=3 td=23.5n
-let half_period = (cross_b - cross_a)/2
+if lock_falling eq 1
+  meas tran cross_a when diff3=0 fall=1 td=23.5n
+  meas tran cross_b when diff3=0 fall=2 td=23.5n
+else
+  meas tran cross_a when diff3=0 rise=1 td=23.5n
+  meas tran cross_b when diff3=0 rise=2 td=23.5n
+end
+let period = cross_b - cross_a
 let earliest = 31n + pad_delay + samp_delay
-let aim = cross_a + ceil((earliest - cross_a)/half_period)*half_period
+let aim = cross_a + ceil((earliest - cross_a)/period)*period
 let first_edge = aim - samp_delay - pad_delay
 alter @vctrl[pwl] = [ 0 $&v2 26.5n $&v2 26.7n $&balance ]
 alter @vinj[pwl] = [ 0 0 26.5n 0 26.55n $vdd_s ]

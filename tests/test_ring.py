@@ -212,7 +212,7 @@ def run_data(vdd=1.8, step=5 * PS, stop=40 * NS, skew=0.0):
 
 
 def test_figures_of_a_clean_run():
-    figures = ring.figures(run_data(), 1.8)
+    figures = ring.figures(run_data(), 1.8, 4)
     assert figures["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
     assert figures["ring_quad_error_deg"] == pytest.approx(0.0, abs=0.05)
     assert figures["buffer_spread_ps"] == pytest.approx(0.0, abs=0.2)
@@ -221,7 +221,7 @@ def test_figures_of_a_clean_run():
 
 
 def test_figures_trace_a_slow_buffer():
-    figures = ring.figures(run_data(skew=8 * PS), 1.8)
+    figures = ring.figures(run_data(skew=8 * PS), 1.8, 4)
     assert figures["quad_error_deg"] == pytest.approx(degrees(8 * PS), abs=0.05)
     assert figures["buffer_spread_ps"] == pytest.approx(8.0, abs=0.2)
     assert figures["ring_quad_error_deg"] == pytest.approx(0.0, abs=0.05)
@@ -231,20 +231,20 @@ def test_figures_need_one_pulse_in_the_final_period():
     data = run_data()
     data["v(xtop.pulse)"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError, match="0 injection pulses"):
-        ring.figures(data, 1.8)
+        ring.figures(data, 1.8, 4)
 
 
 def test_figures_need_every_vector():
     data = run_data()
     del data["v(ph90)"]
     with pytest.raises(ValueError, match="v\\(ph90\\)"):
-        ring.figures(data, 1.8)
+        ring.figures(data, 1.8, 4)
 
 
 def test_figures_need_reference_edges():
     data = run_data(stop=8 * NS)
     with pytest.raises(ValueError, match="reference edges"):
-        ring.figures(data, 1.8)
+        ring.figures(data, 1.8, 4)
 
 
 # NETLIST
