@@ -119,7 +119,7 @@ def quiet_error_deg(edges, start, period, pulse, span, cycles=N):
 def buffer_delays(inputs, outputs, start, stop):
     """Median delay of each buffer from its input's last edge to each of its output's edges in
     the window from start to stop. The median leaves out the injected cycle, in which stage 0's
-    nodes are held near mid-supply and the ph0 and ph180 buffers take 100 ps longer.
+    nodes are held near mid-supply and the ph0 or ph180 buffer takes up to 100 ps longer.
 
     An output edge needs an input edge before it within the input's own period, so a buffer
     whose input is missing, or which was paired with the wrong node, fails.
@@ -149,7 +149,7 @@ def buffer_delays(inputs, outputs, start, stop):
 
 
 def delay_spread(inputs, outputs, start, stop):
-    """Largest minus smallest of the buffers' mean delays."""
+    """Largest minus smallest of the buffers' median delays."""
     delays = buffer_delays(inputs, outputs, start, stop)
     return float(delays.max() - delays.min())
 

@@ -1,0 +1,31 @@
+Ring bench look-ups read a ring that was still settling
+======================================================
+
+The first ring bench found the balance from windows of one reference period that began 7 ns after
+the start, and stepped vctrl within one run from the first free-running point to the second and
+then to the balance. The injected runs then drifted by 2 to 3 ps a reference edge.
+
+Three transients were behind it:
+
+- After the start, vtoi's sense node settles for about 10 ns at ss (0.7606 V at 5 ns, 0.7654 V at
+  15 ns and after, ss sample 2 of the ring bench). The ring ran 799.2 MHz from 5 to 15 ns and
+  800.8 MHz from 15 ns on at one vctrl, so the balance was 2000 ppm off.
+- After a step of 12.5 mV on vctrl the ring's period took about 15 ns to settle within 0.1 % at
+  tt, with a time constant of about 3 ns and a long tail.
+- A vctrl source stacked on vmid pulled vmid with every step, because the bias block's divider
+  feeds vmid through tens of kOhm. vctrl stood 1.3 mV off two ns after a 0.24 V step and settled
+  over 15 ns.
+
+Each free-running point is now a run of its own, its window starts at 15 ns, and the second run
+goes on into the injected part with only the small step from its own vctrl to the balance. vctrl
+comes from its own source through 100 Ohm with the filter's 2.55 pF ripple capacitor. A third run
+at the balance found it within 44, 30 and 15 ppm of 800 MHz at tt, ss and ff (sample 1 of the
+local runner).
+
+Two more findings shaped the injected part. Started at an arbitrary phase, injection took more
+than three reference edges to capture the ring, and at ss each later edge removed only about half
+of the error left (small-signal beta about 0.5). The first injected edge is therefore placed so
+that samp at code 16 falls on the sampled crossing, the lock point is taken from three edges on a
+geometric approach, and the reference edges are moved by what is left. And a reference edge that
+came 1 ns after the last free-running one ended gave a runt pulse and no samp, so the first
+injected edge comes at least 5 ns after it.
