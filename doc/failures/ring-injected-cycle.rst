@@ -15,9 +15,10 @@ of the 325 ps pulse (width code 4), around the crossing that injection holds. Th
 one of them single-ended, and its trip point lies on that plateau. In the injected cycle the
 differential crossing of stage 0 comes 30 to 37 deg early, the buffer on the held node takes 40
 to 90 ps longer than in the other cycles, and what is left at the spine depends on where the
-buffer's trip point sits on the plateau. Without mismatch the held edge came 6.5 deg early at tt
-(sample without mismatch, final period at the sixth injected edge), and with mismatch from 1.3 to
-18.5 deg. The plan's budget for the injected cycle holds only the correction of the error that
+buffer's trip point sits on the plateau. Without mismatch the worst spacing was 5.5, 4.9 and
+9.4 deg at tt, ss and ff with every other spacing within 0.25 deg (local runner, no mismatch), and
+with mismatch it ranged from 1.3 to 19.5 deg. At ff the 20 samples gave a mean of 8.4 deg and a
+mean plus 3 sigma of 23.9 deg. The plan's budget for the injected cycle holds only the correction of the error that
 the ring builds up between pulses (1 deg for beta times delta), and the pulse's own effect at zero
 error was not in it.
 
