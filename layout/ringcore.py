@@ -185,15 +185,15 @@ def stage(c, k):
     yp, yn = 3.08, -3.08
 
     # DELAY INVERTERS AND LATCH
-    pp, gpp = c.mos(x0 + 1.52, yp, 3.5, 0.15, 2, "p", "bottom", [([0, 1], "left")])
-    pn, gpn = c.mos(x0 + 5.08, yp, 3.5, 0.15, 2, "p", "bottom", [([0, 1], "right")])
-    pl, gpl = c.mos(x0 + 3.3, yp, 1.6, 0.15, 2, "p", "bottom", [([0], "left"), ([1], "right")])
-    np_, gnp = c.mos(x0 + 1.52, yn - 1.5, 1.5, 0.15, 2, "n", "top", [([0, 1], "left")])
-    nn, gnn = c.mos(x0 + 5.08, yn - 1.5, 1.5, 0.15, 2, "n", "top", [([0, 1], "right")])
-    nl, gnl = c.mos(x0 + 3.3, yn - 0.7, 0.7, 0.15, 2, "n", "top", [([0], "left"), ([1], "right")])
+    left_p, gate_left_p = c.mos(x0 + 1.52, yp, 3.5, 0.15, 2, "p", "bottom", [([0, 1], "left")])
+    right_p, gate_right_p = c.mos(x0 + 5.08, yp, 3.5, 0.15, 2, "p", "bottom", [([0, 1], "right")])
+    latch_p, gate_latch_p = c.mos(x0 + 3.3, yp, 1.6, 0.15, 2, "p", "bottom", [([0], "left"), ([1], "right")])
+    left_n, gate_left_n = c.mos(x0 + 1.52, yn - 1.5, 1.5, 0.15, 2, "n", "top", [([0, 1], "left")])
+    right_n, gate_right_n = c.mos(x0 + 5.08, yn - 1.5, 1.5, 0.15, 2, "n", "top", [([0, 1], "right")])
+    latch_n, gate_latch_n = c.mos(x0 + 3.3, yn - 0.7, 0.7, 0.15, 2, "n", "top", [([0], "left"), ([1], "right")])
 
     # INJECTION SWITCH
-    inj, _ = c.mos(x0 + 0.2, yn - 3.0, 3.0, 0.15, 1, "nlvt")
+    injection, _ = c.mos(x0 + 0.2, yn - 3.0, 3.0, 0.15, 1, "nlvt")
     pad = (x0 + 0.565, yn - 3.0 - 0.365)
     c.box("poly", x0 + 0.49, pad[1], x0 + 0.64, yn - 3.0)
     c.box("poly", pad[0] - 0.165, pad[1] - 0.165, pad[0] + 0.165, pad[1] + 0.165)
@@ -205,42 +205,42 @@ def stage(c, k):
         c.vwire("met1", pad[0], -10.07, pad[1], 0.26)
 
     # NODE STRAPS
-    strap(c, inj[0], yn - 2.9, GAP, out_p)
-    strap(c, inj[1], yn - 2.9, GAP, out_n)
-    strap(c, gnp[0][0], gnp[0][1], gpp[0][1], in_p)
-    strap(c, pp[1], yn - 1.4, yp + 3.4, out_p)
-    strap(c, gnl[0][0], gnl[0][1], gpl[0][1], out_n)
-    strap(c, pl[0], yn - 0.6, yp + 1.5, out_p)
-    strap(c, pl[2], yn - 0.6, yp + 1.5, out_n)
-    strap(c, gnl[1][0], gnl[1][1], gpl[1][1], out_p)
-    strap(c, pn[1], yn - 1.4, yp + 3.4, out_n)
-    strap(c, gnn[0][0], gnn[0][1], gpn[0][1], in_n)
+    strap(c, injection[0], yn - 2.9, GAP, out_p)
+    strap(c, injection[1], yn - 2.9, GAP, out_n)
+    strap(c, gate_left_n[0][0], gate_left_n[0][1], gate_left_p[0][1], in_p)
+    strap(c, left_p[1], yn - 1.4, yp + 3.4, out_p)
+    strap(c, gate_latch_n[0][0], gate_latch_n[0][1], gate_latch_p[0][1], out_n)
+    strap(c, latch_p[0], yn - 0.6, yp + 1.5, out_p)
+    strap(c, latch_p[2], yn - 0.6, yp + 1.5, out_n)
+    strap(c, gate_latch_n[1][0], gate_latch_n[1][1], gate_latch_p[1][1], out_p)
+    strap(c, right_p[1], yn - 1.4, yp + 3.4, out_n)
+    strap(c, gate_right_n[0][0], gate_right_n[0][1], gate_right_p[0][1], in_n)
 
     # STARVED RAILS
-    for x in (pp[0], pp[2], pn[0], pn[2]):
+    for x in (left_p[0], left_p[2], right_p[0], right_p[2]):
         c.vwire("met1", x, yp + 1.0, 7.2, 0.26)
-    c.vwire("met1", pl[1], yp + 0.5, 7.2, 0.26)
+    c.vwire("met1", latch_p[1], yp + 0.5, 7.2, 0.26)
     c.hwire("met1", x0 + 1.52, x0 + WIDTH - 1.52, 7.05, 0.3)
-    for x in (np_[0], np_[2], nn[0], nn[2]):
+    for x in (left_n[0], left_n[2], right_n[0], right_n[2]):
         c.vwire("met1", x, -5.2, yn - 0.5, 0.26)
-    c.vwire("met1", nl[1], -5.2, yn - 0.3, 0.26)
+    c.vwire("met1", latch_n[1], -5.2, yn - 0.3, 0.26)
     c.hwire("met1", x0 + 1.52, x0 + WIDTH - 1.52, -5.05, 0.3)
 
     # STARVING PAIR
-    ps, gps = c.mos(x0 + 1.38, 7.55, 7.0, 0.3, 8, "p", "top", [(range(8), "left")])
-    ns, gns = c.mos(x0 + 1.38, -9.05, 3.5, 0.3, 8, "n", "bottom", [(range(8), "left")])
-    for index, x in enumerate(ps):
+    starve_p, gate_starve_p = c.mos(x0 + 1.38, 7.55, 7.0, 0.3, 8, "p", "top", [(range(8), "left")])
+    starve_n, gate_starve_n = c.mos(x0 + 1.38, -9.05, 3.5, 0.3, 8, "n", "bottom", [(range(8), "left")])
+    for index, x in enumerate(starve_p):
         if index % 2:
             c.vwire("met1", x, 6.9, 9.0, 0.26)
         else:
             c.vwire("met1", x, 13.0, 15.6, 0.26)
-    for index, x in enumerate(ns):
+    for index, x in enumerate(starve_n):
         if index % 2:
             c.vwire("met1", x, -6.5, -4.9, 0.26)
         else:
             c.vwire("met1", x, -10.1, -8.0, 0.26)
-    c.square("via", *gps[0], 0.15)
-    c.square("via", *gns[0], 0.15)
+    c.square("via", *gate_starve_p[0], 0.15)
+    c.square("via", *gate_starve_n[0], 0.15)
 
     # VSS RAIL AND WELLS
     c.tap(x0 + 0.3, -10.24, x0 + WIDTH - 0.3, -9.9, "p")
@@ -268,64 +268,64 @@ def column(c, node):
     c.box("psdm", 0, 0.68, WIDTH, 3.05)
 
     # KICK DEVICE AND ITS COPY
-    kp, gkp = c.mos(2.5, 0.92, 2.0, 0.15, 2, "p", "top", [([0, 1], "left")])
-    kn, gkn = c.mos(2.5, 4.9, 1.0, 0.15, 2, "n", "bottom", [([0, 1], "left")])
-    c.vwire("met1", kp[0], 0.3, 1.9, 0.26)
-    c.vwire("met1", kp[2], 0.3, 1.9, 0.26)
-    c.vwire("met1", kn[0], 5.4, 6.4, 0.26)
-    c.vwire("met1", kn[2], 5.4, 6.4, 0.26)
-    c.vwire("met1", kp[1], 1.9, 5.4, 0.26)
+    kick_p, gate_kick_p = c.mos(2.5, 0.92, 2.0, 0.15, 2, "p", "top", [([0, 1], "left")])
+    kick_n, gate_kick_n = c.mos(2.5, 4.9, 1.0, 0.15, 2, "n", "bottom", [([0, 1], "left")])
+    c.vwire("met1", kick_p[0], 0.3, 1.9, 0.26)
+    c.vwire("met1", kick_p[2], 0.3, 1.9, 0.26)
+    c.vwire("met1", kick_n[0], 5.4, 6.4, 0.26)
+    c.vwire("met1", kick_n[2], 5.4, 6.4, 0.26)
+    c.vwire("met1", kick_p[1], 1.9, 5.4, 0.26)
     if node != "n0":
-        c.vwire("met1", gkp[0][0], 0.3, gkp[0][1], 0.26)
+        c.vwire("met1", gate_kick_p[0][0], 0.3, gate_kick_p[0][1], 0.26)
     if node != "p0":
-        c.vwire("met1", gkn[0][0], gkn[0][1], 6.4, 0.26)
+        c.vwire("met1", gate_kick_n[0][0], gate_kick_n[0][1], 6.4, 0.26)
     else:
-        c.square("via", *gkn[0], 0.15)
-        c.square("met2", *gkn[0], 0.32)
+        c.square("via", *gate_kick_n[0], 0.15)
+        c.square("met2", *gate_kick_n[0], 0.32)
 
     # NODE LINE
     c.stack(STRAP, MID, "met1", "met4")
-    end = 4.195 if dummy else kp[1]
+    end = 4.195 if dummy else kick_p[1]
     c.hwire("met1", STRAP, end, MID, 0.26)
 
     # INPUT COPIES
     if dummy == "sampler":
-        sd, gsd = c.mos(4.5, 4.9, 1.0, 0.15, 2, "n", "bottom", [([0, 1], "left")])
-        for x in sd:
+        copy, gate_copy = c.mos(4.5, 4.9, 1.0, 0.15, 2, "n", "bottom", [([0, 1], "left")])
+        for x in copy:
             c.vwire("met1", x, 5.4, 6.4, 0.26)
-        c.vwire("met1", gsd[0][0], MID, gsd[0][1], 0.26)
+        c.vwire("met1", gate_copy[0][0], MID, gate_copy[0][1], 0.26)
     elif dummy == "buffer":
-        bp, gbp = c.mos(4.5, 0.92, 2.0, 0.15, 2, "p", "top", [([0, 1], "left")])
-        bn, gbn = c.mos(4.5, 4.9, 1.0, 0.15, 2, "n", "bottom", [([0, 1], "left")])
-        ld, gld = c.mos(6.3, 4.9, 1.0, 0.5, 1, "n", "bottom", [([0], "left")])
-        c.vwire("met1", bp[0], 0.3, 1.9, 0.26)
-        c.vwire("met1", bp[2], 0.3, 1.9, 0.26)
-        c.vwire("met1", bn[0], 5.4, 6.4, 0.26)
-        c.vwire("met1", bn[2], 5.4, 6.4, 0.26)
-        for x in ld:
+        buffer_p, gate_buffer_p = c.mos(4.5, 0.92, 2.0, 0.15, 2, "p", "top", [([0, 1], "left")])
+        buffer_n, gate_buffer_n = c.mos(4.5, 4.9, 1.0, 0.15, 2, "n", "bottom", [([0, 1], "left")])
+        load, gate_load = c.mos(6.3, 4.9, 1.0, 0.5, 1, "n", "bottom", [([0], "left")])
+        c.vwire("met1", buffer_p[0], 0.3, 1.9, 0.26)
+        c.vwire("met1", buffer_p[2], 0.3, 1.9, 0.26)
+        c.vwire("met1", buffer_n[0], 5.4, 6.4, 0.26)
+        c.vwire("met1", buffer_n[2], 5.4, 6.4, 0.26)
+        for x in load:
             c.vwire("met1", x, 5.4, 6.4, 0.26)
-        c.vwire("met1", gbp[0][0], gbp[0][1], gbn[0][1], 0.26)
-        c.vwire("met1", bp[1], 1.9, 5.4, 0.26)
-        c.hwire("met1", bp[1], gld[0][0], gld[0][1], 0.26)
+        c.vwire("met1", gate_buffer_p[0][0], gate_buffer_p[0][1], gate_buffer_n[0][1], 0.26)
+        c.vwire("met1", buffer_p[1], 1.9, 5.4, 0.26)
+        c.hwire("met1", buffer_p[1], gate_load[0][0], gate_load[0][1], 0.26)
 
     # KICK INVERTER
     # kickb runs on met2 over the node line; kick leaves towards the cell's outer edge.
     if node == "n0":
-        ip, gip = c.mos(4.5, 2.92 - 0.84, 0.84, 0.15, 1, "p", "top", [([0], "left")])
-        iN, gin = c.mos(6.3, 4.9, 0.42, 0.15, 1, "n", "bottom", [([0], "right")])
-        c.vwire("met1", ip[0], 0.3, 2.5, 0.26)
-        c.vwire("met1", iN[0], 5.1, 6.4, 0.26)
-        c.vwire("met1", ip[1], 2.3, 4.2, 0.26)
-        c.vwire("met1", iN[1], 4.2, 5.1, 0.26)
-        c.hwire("met1", ip[1], iN[1], 4.2, 0.26)
-        c.stack(ip[1], 4.2, "met1", "met2")
-        c.stack(*gkp[0], "met1", "met2")
-        c.hwire("met2", gkp[0][0], ip[1], 4.2, 0.26)
-        c.vwire("met2", gkp[0][0], gkp[0][1], 4.2, 0.26)
-        c.stack(*gip[0], "met1", "met2")
-        c.stack(*gin[0], "met1", "met2")
-        c.vwire("met2", gin[0][0], gip[0][1], gin[0][1], 0.26)
-        c.hwire("met2", gip[0][0], WIDTH - KICK_X, gip[0][1], 0.26)
+        inverter_p, gate_inverter_p = c.mos(4.5, 2.92 - 0.84, 0.84, 0.15, 1, "p", "top", [([0], "left")])
+        inverter_n, gate_inverter_n = c.mos(6.3, 4.9, 0.42, 0.15, 1, "n", "bottom", [([0], "right")])
+        c.vwire("met1", inverter_p[0], 0.3, 2.5, 0.26)
+        c.vwire("met1", inverter_n[0], 5.1, 6.4, 0.26)
+        c.vwire("met1", inverter_p[1], 2.3, 4.2, 0.26)
+        c.vwire("met1", inverter_n[1], 4.2, 5.1, 0.26)
+        c.hwire("met1", inverter_p[1], inverter_n[1], 4.2, 0.26)
+        c.stack(inverter_p[1], 4.2, "met1", "met2")
+        c.stack(*gate_kick_p[0], "met1", "met2")
+        c.hwire("met2", gate_kick_p[0][0], inverter_p[1], 4.2, 0.26)
+        c.vwire("met2", gate_kick_p[0][0], gate_kick_p[0][1], 4.2, 0.26)
+        c.stack(*gate_inverter_p[0], "met1", "met2")
+        c.stack(*gate_inverter_n[0], "met1", "met2")
+        c.vwire("met2", gate_inverter_n[0][0], gate_inverter_p[0][1], gate_inverter_n[0][1], 0.26)
+        c.hwire("met2", gate_inverter_p[0][0], WIDTH - KICK_X, gate_inverter_p[0][1], 0.26)
 
     # ATTACHMENT WELLS AND VSS RAIL
     c.box("nsdm", 0, 4.77, WIDTH, 6.03)
@@ -343,15 +343,15 @@ def column(c, node):
         rails["vss"].append(y + 0.27)
         c.box("psdm", 0, y - 0.3, WIDTH, y + 0.68)
         c.box("nsdm", 0, y + 0.68, WIDTH, y + 0.92 + half + 0.13)
-        sw, gsw = c.mos(1.0, y + 0.92, half, 0.15, 2, "n", "top", [([0, 1], "left")])
-        c.vwire("met1", sw[0], y + 0.3, y + 0.92 + half / 2, 0.26)
-        c.vwire("met1", sw[2], y + 0.3, y + 0.92 + half / 2, 0.26)
-        c.hwire("met1", 0, WIDTH, gsw[0][1], 0.26)
-        rails[band].append(gsw[0][1])
+        switch, gate_switch = c.mos(1.0, y + 0.92, half, 0.15, 2, "n", "top", [([0, 1], "left")])
+        c.vwire("met1", switch[0], y + 0.3, y + 0.92 + half / 2, 0.26)
+        c.vwire("met1", switch[2], y + 0.3, y + 0.92 + half / 2, 0.26)
+        c.hwire("met1", 0, WIDTH, gate_switch[0][1], 0.26)
+        rails[band].append(gate_switch[0][1])
         drain = y + 0.92 + half / 2
-        c.stack(sw[1], drain, "met1", "met2")
+        c.stack(switch[1], drain, "met1", "met2")
         tx, ty = c.mim(0.64, y + 0.14, side, drain)
-        c.hwire("met2", sw[1], tx, drain, 0.26)
+        c.hwire("met2", switch[1], tx, drain, 0.26)
         top = y + 0.14 + side
         y += side + 0.28 + 1.2
     c.vwire("met4", STRAP, MID, top, 0.3)
