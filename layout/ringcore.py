@@ -23,20 +23,22 @@ def snap(value):
 
 
 class Canvas:
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, trans=None):
         self.cell = cell
+        self.trans = trans or db.DCplxTrans()
         self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((snap(x1), snap(x2)))
         y1, y2 = sorted((snap(y1), snap(y2)))
-        self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
+        self.cell.shapes(self.index[layer]).insert(self.trans * db.DBox(x1, y1, x2, y2))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, x, y, text):
-        self.cell.shapes(self.index[layer + ".label"]).insert(db.DText(text, snap(x), snap(y)))
+        point = self.trans * db.DPoint(snap(x), snap(y))
+        self.cell.shapes(self.index[layer + ".label"]).insert(db.DText(text, point.x, point.y))
 
     # WIRES AND VIAS
 
@@ -66,12 +68,12 @@ class Canvas:
 
     # DEVICES
 
-    def mos(self, x, y, w, l, fingers, kind, bar=None, groups=()):
+    def mos(self, x, y, w, l, fingers, kind, metal=(), poly=(0.13, 0.13)):
         """MOS with vertical gates from the diffusion's lower left corner (x, y).
 
-        bar: 'top' or 'bottom' is the side of the poly bars; groups lists (fingers, 'left' or
-        'right'), one bar each, contacted beyond that end of the diffusion. Returns the contact
-        columns' x and the gate contacts.
+        Every contact column gets li; the columns listed in metal also get first metal. poly
+        gives how far the gates reach below and above the diffusion, or None for no gates.
+        Returns the columns' x and the gates' centres.
         """
         pitch = l + SD
         width = SD * (fingers + 1) + l * fingers
@@ -83,44 +85,28 @@ class Canvas:
             centre = x + k * pitch + SD / 2
             columns.append(centre)
             low, high = self.cuts("licon", centre, y + 0.06, y + w - 0.06, 0.34)
-            mlow, mhigh = self.cuts("mcon", centre, y + 0.02, y + w - 0.02, 0.36)
-            self.box("li", centre - 0.085, min(low, mlow) - 0.08, centre + 0.085, max(high, mhigh) + 0.08)
-            self.box("met1", centre - 0.13, mlow - 0.06, centre + 0.13, mhigh + 0.06)
-        thick = 0.33
-        bar_low = y + w + 0.2 if bar == "top" else y - 0.2 - thick
-        for k in range(fingers):
-            left = x + SD + k * pitch
-            if bar == "top":
-                self.box("poly", left, y - 0.13, left + l, bar_low + thick)
-            elif bar == "bottom":
-                self.box("poly", left, bar_low, left + l, y + w + 0.13)
-            else:
-                self.box("poly", left, y - 0.13, left + l, y + w + 0.13)
-        gates = []
-        for members, side in groups:
-            first = x + SD + min(members) * pitch
-            last = x + SD + max(members) * pitch + l
-            if side == "left":
-                gx = x - 0.305
-                self.box("poly", gx - 0.165, bar_low, last, bar_low + thick)
-            else:
-                gx = x + width + 0.305
-                self.box("poly", first, bar_low, gx + 0.165, bar_low + thick)
-            gy = bar_low + thick / 2
-            self.contact(gx, gy)
-            gates.append((gx, gy))
+            if k in metal:
+                mlow, mhigh = self.cuts("mcon", centre, y + 0.02, y + w - 0.02, 0.36)
+                self.box("met1", centre - 0.13, mlow - 0.06, centre + 0.13, mhigh + 0.06)
+                low, high = min(low, mlow), max(high, mhigh)
+            self.box("li", centre - 0.085, low - 0.08, centre + 0.085, high + 0.08)
+        gates = [x + SD + k * pitch + l / 2 for k in range(fingers)]
+        if poly:
+            for gate in gates:
+                self.box("poly", gate - l / 2, y - poly[0], gate + l / 2, y + w + poly[1])
         return columns, gates
 
-    def contact(self, x, y):
-        """Poly contact up to first metal."""
+    def contact(self, x, y, metal=True):
+        """Poly contact up to li, and up to first metal unless metal is False."""
         self.square("licon", x, y, 0.17)
         self.square("npc", x, y, 0.37)
         self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-        self.square("mcon", x, y, 0.17)
-        self.box("met1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
+        if metal:
+            self.square("mcon", x, y, 0.17)
+            self.box("met1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
 
-    def tap(self, x1, y1, x2, y2, kind):
-        """Tap strip contacted along its length; kind 'n' sits in an nwell."""
+    def tap(self, x1, y1, x2, y2):
+        """Tap strip contacted along its length up to first metal."""
         self.box("tap", x1, y1, x2, y2)
         yc = (y1 + y2) / 2
         start = x1 + 0.12
@@ -132,297 +118,399 @@ class Canvas:
         for k in range(count):
             self.square("mcon", start + 0.085 + k * 0.36, yc, 0.17)
 
-    def mim(self, x, y, side, tab_y):
-        """cap_mim_m3_1 of side x side from the capm corner (x, y), its bottom plate reached
-        through a via2 on a tab at the right. Returns the via2 position."""
-        self.box("capm", x, y, x + side, y + side)
-        self.box("met3", x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
-        count = int((side - 0.28 - 0.2) / 0.4 + 1e-6) + 1
-        start = (side - 0.2 - (count - 1) * 0.4) / 2 + 0.1
-        for i in range(count):
-            for j in range(count):
-                self.square("via3", x + start + i * 0.4, y + start + j * 0.4, 0.2)
-        self.box("met4", x, y, x + side, y + side)
 
-        # Via2 keeps 0.1 um from the capm.
-        tx = x + side + 0.3
-        self.box("met3", x + side, tab_y - 0.245, tx + 0.245, tab_y + 0.245)
-        self.square("via2", tx, tab_y, 0.2)
-        self.square("met2", tx, tab_y, PAD["met2"])
-        return tx, tab_y
+# ARM
+# One stage in its own frame: radial x from the array's centre outwards, inputs entering from
+# below (y < 0) and outputs leaving at the top. The p half takes the inner two fingers of the
+# delay pair and the n half the outer two, so p leaves at P_PORT and n at N_PORT.
+DELAY_X = 0.3
+P_PORT = 0.885
+N_PORT = 1.765
+INPUT_Y = -0.365
+OUTPUT_Y = 10.2
+ARM_BOTTOM = -0.9
+ARM_TOP = 10.55
+NFET_Y, PFET_Y = 0.0, 2.02
+LATCH_P_Y, LATCH_N_Y = 5.99, 8.11
+RAIL_N_Y, RAIL_P_Y = 0.75, 3.77
+STARVE_X = 2.62
+STARVE_END = STARVE_X + 17 * SD + 16 * 0.3
+NSTARVE_X = STARVE_END + 0.95
+NSTARVE_END = NSTARVE_X + 9 * SD + 8 * 0.3
+ARM_END = NSTARVE_END + 0.3
+PBIAS = (STARVE_END + 0.315, PFET_Y + 3.885)
+NBIAS = (NSTARVE_X - 0.315, PFET_Y - 0.365)
+VDD_Y = 7.2
+
+
+def arm(c, first):
+    # DELAY PAIR
+    # The gates run from the input bars through both rows; drains stay on li up to the outputs.
+    c.mos(DELAY_X, NFET_Y, 1.5, 0.15, 4, "n", metal={0, 2, 4}, poly=(0.53, PFET_Y + 3.5 + 0.13 - 1.5))
+    columns, _ = c.mos(DELAY_X, PFET_Y, 3.5, 0.15, 4, "p", metal={0, 2, 4}, poly=None)
+    c.box("poly", 0.59, -0.53, 1.18, -0.2)
+    c.box("poly", 1.47, -0.53, 2.06, -0.2)
+    c.contact(P_PORT, INPUT_Y)
+    c.contact(N_PORT, INPUT_Y)
+    for x in (P_PORT, N_PORT):
+        c.box("li", x - 0.085, -0.02, x + 0.085, OUTPUT_Y)
+        c.stack(x, OUTPUT_Y, "li", "met2")
+    c.box("li", 1.24, PFET_Y - 0.02, 1.41, LATCH_P_Y + 1.62)
+
+    # LATCH
+    # Cross-coupled inverters above the delay pfets; their gates are contacted beyond the
+    # latch nfets, where the g_n jog crosses d_p on poly and its strap crosses d_p on first metal.
+    c.mos(0.74, LATCH_P_Y, 1.6, 0.15, 2, "p", poly=None)
+    c.mos(0.74, LATCH_N_Y, 0.7, 0.15, 2, "n", metal={1}, poly=None)
+    c.box("poly", 1.03, LATCH_P_Y - 0.13, 1.18, 9.245)
+    c.box("poly", 1.47, LATCH_P_Y - 0.13, 1.62, 9.785)
+    c.box("poly", 0.28, 8.915, 1.18, 9.245)
+    c.contact(0.445, 9.08)
+    c.box("met1", 0.315, 8.95, 1.91, 9.21)
+    c.square("mcon", N_PORT, 9.08, 0.17)
+    c.box("poly", 1.16, 9.455, 1.62, 9.785)
+    c.contact(1.325, 9.62, metal=False)
+    c.box("li", 0.8, 9.535, 1.41, 9.705)
+
+    # STARVED RAILS
+    # railn of the latch nfets comes down to the rail on third metal.
+    c.stack(1.325, LATCH_N_Y + 0.35, "met1", "met3")
+    c.vwire("met3", 1.325, RAIL_N_Y, LATCH_N_Y + 0.35, 0.3)
+    c.stack(1.325, RAIL_N_Y, "met2", "met3")
+    for x in columns[::2]:
+        c.square("via", x, RAIL_N_Y, 0.15)
+        c.square("via", x, RAIL_P_Y, 0.15)
+    c.hwire("met2", columns[0] - 0.16, NSTARVE_END + 0.1, RAIL_N_Y, 0.3)
+    c.hwire("met2", columns[0] - 0.16, STARVE_END + 0.1, RAIL_P_Y, 0.3)
+
+    # STARVING PAIR
+    # The pfet shares the delay pfets' band and well; the nfet sits beyond it in the same band,
+    # fed by railn on second metal along the bottom of the arm.
+    pfet, gates_p = c.mos(STARVE_X, PFET_Y, 3.5, 0.3, 16, "p", metal=set(range(17)), poly=(0.13, 0.53))
+    nfet, gates_n = c.mos(NSTARVE_X, PFET_Y, 3.5, 0.3, 8, "n", metal=set(range(9)), poly=(0.53, 0.13))
+    c.box("poly", gates_p[0] - 0.15, PFET_Y + 3.72, STARVE_END + 0.48, PFET_Y + 4.05)
+    c.box("poly", NSTARVE_X - 0.48, PFET_Y - 0.53, gates_n[-1] + 0.15, PFET_Y - 0.2)
+    c.contact(*PBIAS)
+    c.contact(*NBIAS)
+    for index, x in enumerate(pfet):
+        if index % 2:
+            c.vwire("met1", x, PFET_Y + 3.0, 6.47, 0.26)
+        else:
+            c.square("via", x, RAIL_P_Y, 0.15)
+    for index, x in enumerate(nfet):
+        if index % 2:
+            c.vwire("met1", x, PFET_Y + 3.0, 6.47, 0.26)
+        else:
+            c.vwire("met1", x, RAIL_N_Y - 0.2, PFET_Y + 0.5, 0.26)
+            c.square("via", x, RAIL_N_Y, 0.15)
+
+    # TAPS, IMPLANTS AND WELL
+    c.tap(STARVE_X, 6.3, STARVE_END, 6.64)
+    c.hwire("met1", STARVE_X, STARVE_END, 6.47, 0.3)
+    c.tap(NSTARVE_X, 6.3, NSTARVE_END, 6.64)
+    c.hwire("met1", NSTARVE_X, ARM_END, 6.47, 0.3)
+    c.box("nsdm", 0.175, -0.125, 2.475, 1.625)
+    c.box("nsdm", 0.615, LATCH_N_Y - 0.125, 2.035, LATCH_N_Y + 0.825)
+    c.box("nsdm", STARVE_X - 0.125, 6.175, STARVE_END + 0.125, 6.765)
+    c.box("nsdm", NSTARVE_X - 0.125, PFET_Y - 0.125, NSTARVE_END + 0.125, PFET_Y + 3.625)
+    c.box("psdm", 0.175, PFET_Y - 0.125, STARVE_END + 0.125, PFET_Y + 3.625)
+    c.box("psdm", 0.615, PFET_Y + 3.625, 2.035, LATCH_P_Y + 1.725)
+    c.box("psdm", NSTARVE_X - 0.125, 6.175, NSTARVE_END + 0.125, 6.765)
+    c.box("nwell", 0.12, PFET_Y - 0.18, 2.2, LATCH_P_Y + 1.78)
+    c.box("nwell", 0.12, PFET_Y - 0.18, STARVE_END + 0.18, 6.82)
+
+    # SUPPLY AND BIAS LEADS
+    c.stack(STARVE_END - 0.2, 6.47, "met1", "met2")
+    c.vwire("met2", STARVE_END - 0.2, 6.47, VDD_Y, 0.3)
+    c.hwire("met2", STARVE_END - 0.35, ring("vdd") - HALF + 0.25, VDD_Y, 0.3)
+    c.stack(ring("vdd") - HALF, VDD_Y, "met2", "met3")
+    c.stack(*PBIAS, "met1", "met2")
+    c.hwire("met2", PBIAS[0], ring("pbias") - HALF + 0.25, PBIAS[1], 0.3)
+    c.stack(ring("pbias") - HALF, PBIAS[1], "met2", "met3")
+    c.stack(*NBIAS, "met1", "met2")
+    c.hwire("met2", NBIAS[0], ring("nbias") - HALF + 0.25, NBIAS[1], 0.3)
+    c.stack(ring("nbias") - HALF, NBIAS[1], "met2", "met3")
+    c.hwire("met1", NSTARVE_END, ring("vss") - HALF + 0.25, 6.47, 0.3)
+    c.stack(ring("vss") - HALF, 6.47, "met1", "met3")
+
+
+# NODE BLOCK
+# Kick devices, the input copy and the band bank of one node, with its three MIMs on top. The
+# node enters at SPINE on the left, where a via stack takes it up to the MIMs; pfets sit below
+# the spine, nfets above it and the band switches to the right.
+BLOCK_W = 14.1
+BLOCK_H = 5.6
+SPINE = 2.85
+KICK_V = 4.6
+COPY = {"p0": "sampler", "n0": "sampler", "p2": "sampler", "n2": "sampler",
+        "n1": "buffer", "p3": "buffer", "n3": "buffer"}
+BANK = (  # capm corner, side, switch x, fingers, tab x, band line
+    (1.985, 1.88, 3.92, 6.3, 4, 5.7, 4.05),
+    (7.385, 3.07, 2.73, 9.0, 2, 9.585, 3.45),
+    (11.595, 3.9, 1.9, 11.8, 1, 12.385, 2.85),
+)
+
+
+def reach(net):
+    """Block coordinate of the ring of net, which the block's leads run to."""
+    return ring(net) - BLOCK_X + 0.25
+
+
+def land(c, net, v, low="met2"):
+    c.stack(reach(net) - 0.25, v, low, "met3")
+
+
+def mim(c, x, y, side):
+    """cap_mim_m3_1 of side x side from the capm corner (x, y), met4 on top."""
+    c.box("capm", x, y, x + side, y + side)
+    c.box("met3", x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
+    count = int((side - 0.28 - 0.2) / 0.4 + 1e-6) + 1
+    start = (side - 0.2 - (count - 1) * 0.4) / 2 + 0.1
+    for i in range(count):
+        for j in range(count):
+            c.square("via3", x + start + i * 0.4, y + start + j * 0.4, 0.2)
+    c.box("met4", x, y, x + side, y + side)
+
+
+def block(c, node):
+    copy = COPY.get(node)
+    nfet_drain = 1.585
+    spine_end = 2.465
+
+    # RAILS AND WELLS
+    c.tap(0.8, 0.1, 5.6, 0.44)
+    c.box("met1", 0.7, 0.02, 5.7, 0.52)
+    c.tap(6.3, 0.1, BLOCK_W, 0.44)
+    c.box("met1", 6.2, 0.02, reach("vss"), 0.52)
+    c.tap(0.8, 5.08, BLOCK_W, 5.42)
+    c.box("met1", 0.7, 5.0, reach("vss"), 5.5)
+    land(c, "vss", 0.27, "met1")
+    land(c, "vss", 5.25, "met1")
+    c.box("nsdm", 0.675, -0.05, 5.725, 0.68)
+    c.box("psdm", 0.675, 0.68, 5.725, 2.1)
+    c.box("psdm", 6.175, -0.05, BLOCK_W + 0.125, 0.68)
+    c.box("nsdm", 6.175, 0.68, BLOCK_W + 0.125, 2.1)
+    c.box("nsdm", 0.675, 3.6, 5.9, 4.91)
+    c.box("psdm", 0.675, 4.91, BLOCK_W + 0.125, 5.6)
+    c.box("nwell", 0.5, -0.3, 5.8, 2.6)
+
+    # KICK PFET AND ITS COPY
+    # The kick pfet's gate is kickb on n0 and vdd elsewhere; the kick nfet's is kick on p0.
+    pfet, _ = c.mos(1.0, 0.92, 1.0, 0.15, 4, "p", metal=set(range(5)), poly=(0.13, 0.53))
+    c.box("poly", 0.53, 2.12, 2.91, 2.45)
+    c.contact(0.695, 2.285)
+    for x in pfet[1::2]:
+        c.vwire("met1", x, 1.8, SPINE, 0.26)
+    for x in pfet[::2]:
+        c.vwire("met1", x, 0.3, 1.2, 0.26)
+    if node != "n0":
+        c.vwire("met1", 0.695, 0.3, 2.285, 0.26)
+
+    # KICK NFET AND ITS COPY
+    nfet, _ = c.mos(1.0, 3.78, 1.0, 0.15, 2, "n", metal={0, 1, 2}, poly=(0.53, 0.13))
+    c.box("poly", 0.53, 3.25, 1.88, 3.58)
+    c.contact(0.695, 3.415)
+    c.vwire("met1", nfet_drain, SPINE, 4.0, 0.26)
+    for x in nfet[::2]:
+        c.vwire("met1", x, 4.5, 5.25, 0.26)
+    if node == "p0":
+        c.stack(0.695, 3.415, "met1", "met2")
+        c.vwire("met2", 0.695, 3.415, KICK_V, 0.3)
+        c.hwire("met2", 0.545, reach("kick"), KICK_V, 0.3)
+        land(c, "kick", KICK_V)
+    else:
+        c.vwire("met1", 0.695, 3.415, 5.25, 0.26)
+
+    # INPUT COPY
+    # The copy's gate bar faces the spine, so its contact sits on it.
+    if copy:
+        spine_end = 3.915
+        dummy, _ = c.mos(2.44, 3.78, 1.0, 0.15, 2, "n", metal={0, 1, 2}, poly=(0.53, 0.13))
+        c.box("poly", 2.73, 3.25, 4.08, 3.58)
+        c.contact(3.915, 3.415)
+        c.vwire("met1", 3.915, SPINE, 3.415, 0.26)
+        for x in dummy[::2] if copy == "buffer" else dummy:
+            c.vwire("met1", x, 4.5, 5.25, 0.26)
+    if copy == "buffer":
+        # The dummy output crosses the spine on second metal.
+        spine_end = 5.675
+        second, _ = c.mos(3.32, 0.92, 1.0, 0.15, 4, "p", metal=set(range(5)), poly=(0.13, 0.53))
+        c.box("poly", 3.61, 2.12, 5.84, 2.45)
+        c.contact(5.675, 2.285)
+        c.vwire("met1", 5.675, 2.285, SPINE, 0.26)
+        for x in second[::2]:
+            c.vwire("met1", x, 0.3, 1.2, 0.26)
+        for x in second[1::2]:
+            c.stack(x, 1.42, "met1", "met2")
+        load, (gate,) = c.mos(4.4, 3.78, 1.0, 0.5, 1, "n", metal={0, 1}, poly=(0.53, 0.13))
+        for x in load:
+            c.vwire("met1", x, 4.5, 5.25, 0.26)
+        c.box("poly", gate - 0.25, 3.25, gate + 0.25, 3.58)
+        c.contact(gate, 3.415)
+        c.stack(gate, 3.415, "met1", "met2")
+        c.stack(dummy[1], 4.28, "met1", "met2")
+        c.vwire("met2", dummy[1], 1.42, 4.28, 0.3)
+        c.hwire("met2", dummy[1] - 0.15, second[3], 1.42, 0.3)
+        c.hwire("met2", dummy[1] - 0.15, gate, 3.415, 0.3)
+    if node == "n0":
+        # KICK INVERTER
+        second, _ = c.mos(3.32, 0.92, 0.84, 0.15, 1, "p", metal={0, 1}, poly=(0.13, 0.53))
+        c.box("poly", 3.61, 2.12, 4.765, 2.45)
+        third, _ = c.mos(5.0, 3.78, 0.42, 0.15, 1, "n", metal={0, 1}, poly=(0.53, 0.13))
+        c.box("poly", 4.435, 3.25, 5.44, 3.58)
+        for y in (2.285, 3.415):
+            c.contact(4.6, y)
+            c.stack(4.6, y, "met1", "met2")
+        c.vwire("met2", 4.6, 2.285, KICK_V, 0.3)
+        c.hwire("met2", 4.45, reach("kick"), KICK_V, 0.3)
+        land(c, "kick", KICK_V)
+        c.vwire("met1", second[0], 0.3, 1.2, 0.26)
+        c.vwire("met1", third[1], 4.0, 5.25, 0.26)
+        c.stack(second[1], 1.42, "met1", "met2")
+        c.stack(third[0], 4.0, "met1", "met2")
+        c.vwire("met2", third[0], 1.6, 4.0, 0.2)
+        c.hwire("met2", 0.695, third[0], 1.6, 0.2)
+        c.stack(0.695, 2.285, "met1", "met2")
+        c.vwire("met2", 0.695, 1.6, 2.285, 0.3)
+    c.hwire("met1", 0.19, spine_end + 0.13, SPINE, 0.26)
+
+    # BAND SWITCHES AND BANK
+    # Each switch drain reaches its plate through a tab below it; the bank keeps 1.2 um between
+    # plates and from the spine's stack.
+    for (x, y, side, sx, fingers, tab, line), band in zip(BANK, ("band2", "band1", "band0")):
+        switch, gates = c.mos(sx, 0.92, 1.0, 0.15, fingers, "n", metal=set(range(fingers + 1)),
+                              poly=(0.13, 0.53))
+        right = gates[-1] + 0.075
+        c.box("poly", gates[0] - 0.075, 2.12, right + 0.48, 2.45)
+        c.contact(right + 0.315, 2.285)
+        c.stack(right + 0.315, 2.285, "met1", "met2")
+        c.vwire("met2", right + 0.315, 2.285, line, 0.3)
+        c.hwire("met2", right + 0.165, reach(band), line, 0.3)
+        land(c, band, line)
+        drains = switch[1::2]
+        for column in switch[::2]:
+            c.vwire("met1", column, 0.3, 1.2, 0.26)
+        for column in drains:
+            c.stack(column, 1.42, "met1", "met2")
+        c.hwire("met2", min(drains + [tab]), max(drains + [tab]), 1.42, 0.3)
+        c.stack(tab, 1.42, "met2", "met3")
+        c.box("met3", tab - 0.245, 1.175, tab + 0.245, y)
+        mim(c, x, y, side)
+
+    # NODE STACK AND BRIDGES
+    c.stack(0.35, SPINE, "met1", "met4")
+    c.box("met4", 0.105, SPINE - 0.15, 2.1, SPINE + 0.15)
+    c.box("met4", 5.8, 4.5, 7.5, 4.8)
+    c.box("met4", 10.0, 5.0, 11.7, 5.3)
+
+    # VDD LEAD
+    c.stack(5.4, 0.27, "met1", "met2")
+    c.vwire("met2", 5.4, 0.27, 0.8, 0.3)
+    c.hwire("met2", 5.25, reach("vdd"), 0.8, 0.3)
+    land(c, "vdd", 0.8)
 
 
 # FLOOR PLAN
-# Four stages in a row over a gap that carries eight node tracks. Each node's attachments and
-# band bank form a column above its stage (p nodes) or, turned by 180 degrees, below it (n nodes).
-WIDTH = 7.77
-TRACK = {"p1": 2.1, "p3": 1.5, "p0": 0.9, "p2": 0.3, "n1": -0.3, "n3": -0.9, "n0": -1.5, "n2": -2.1}
-SHIELD = 2.7
-GAP = 2.4
-TOP = 15.3
-BOTTOM = -10.8
-STRAP = 1.66
-MID = 3.9
-BANK = 7.0
-BAND = ((3.92, 4.0, "band2"), (2.73, 2.0, "band1"), (1.9, 1.0, "band0"))
-RIGHT = 4 * WIDTH + 0.6
-LEFT = -1.8
-KICK_X = -0.8
-
-DUMMY = {"p0": "sampler", "n0": "sampler", "p2": "sampler", "n2": "sampler",
-         "n1": "buffer", "p3": "buffer", "n3": "buffer"}
+# Four arms turned by 90 degrees from one to the next around an empty centre. Stage k's outputs
+# leave the top of arm k and enter the bottom of arm k + 1 at the corner they share; p and n run
+# on Manhattan trees of equal length to blocks that are mirror images across the diagonal.
+HALF = (ARM_TOP - ARM_BOTTOM) / 2
+SHIFT = -ARM_BOTTOM - HALF
+OUT_P = (HALF + P_PORT, SHIFT + OUTPUT_Y)
+OUT_N = (HALF + N_PORT, SHIFT + OUTPUT_Y)
+IN_P = (-(SHIFT + INPUT_Y), HALF + P_PORT)
+IN_N = (-(SHIFT + INPUT_Y), HALF + N_PORT)
+BLOCK_Y = OUT_N[0] - SPINE
+BLOCK_X = BLOCK_Y + BLOCK_H + 0.6
+ENTRY = BLOCK_X + 0.35
+JOG_X = OUT_N[0] + 0.7
+RINGS = ("vss", "vdd", "pbias", "nbias", "band0", "band1", "band2", "kick", "pulse")
+RING_0 = 26.0
+RING_PITCH = 0.9
 
 
-def strap(c, x, y1, y2, net):
-    c.vwire("met1", x, y1, y2, 0.26)
-    c.square("via", x, TRACK[net], 0.15)
+def ring(net):
+    return RING_0 + RING_PITCH * RINGS.index(net)
 
 
-def stage(c, k):
-    x0 = k * WIDTH
-    out_p, out_n = f"p{k}", f"n{k}"
-    in_p, in_n = (f"p{k - 1}", f"n{k - 1}") if k else ("n3", "p3")
-    yp, yn = 3.08, -3.08
+def arm_trans(k):
+    return db.DCplxTrans(1, 90 * k, False, 0, 0) * db.DCplxTrans(1, 0, False, HALF, SHIFT)
 
-    # DELAY INVERTERS AND LATCH
-    left_p, gate_left_p = c.mos(x0 + 1.52, yp, 3.5, 0.15, 2, "p", "bottom", [([0, 1], "left")])
-    right_p, gate_right_p = c.mos(x0 + 5.08, yp, 3.5, 0.15, 2, "p", "bottom", [([0, 1], "right")])
-    latch_p, gate_latch_p = c.mos(x0 + 3.3, yp, 1.6, 0.15, 2, "p", "bottom", [([0], "left"), ([1], "right")])
-    left_n, gate_left_n = c.mos(x0 + 1.52, yn - 1.5, 1.5, 0.15, 2, "n", "top", [([0, 1], "left")])
-    right_n, gate_right_n = c.mos(x0 + 5.08, yn - 1.5, 1.5, 0.15, 2, "n", "top", [([0, 1], "right")])
-    latch_n, gate_latch_n = c.mos(x0 + 3.3, yn - 0.7, 0.7, 0.15, 2, "n", "top", [([0], "left"), ([1], "right")])
+
+def quadrant(c, k):
+    """Links, injection switch and routing of the pair p_k, n_k in the frame of quadrant 0."""
+    crossed = k == 3
+    xp, yo = OUT_P
+    xn = OUT_N[0]
+    xi = IN_P[0]
+    yp, yn = IN_P[1], IN_N[1]
+
+    # N TREE
+    c.vwire("met2", xn, yo, ENTRY, 0.14)
+    c.hwire("met1", xi, xn, yp if crossed else yn, 0.14)
+    c.stack(xn, yp if crossed else yn, "met1", "met2")
+
+    # P TREE
+    if crossed:
+        c.vwire("met2", xp, yo, yn, 0.14)
+        c.hwire("met1", xi, ENTRY, yn, 0.14)
+        c.stack(xp, yn, "met1", "met2")
+    else:
+        c.vwire("met2", xp, yo, yp, 0.14)
+        c.hwire("met1", xi, JOG_X, yp, 0.14)
+        c.stack(xp, yp, "met1", "met2")
+        c.stack(JOG_X, yp, "met1", "met2")
+        c.vwire("met2", JOG_X, yp, yn, 0.14)
+        c.stack(JOG_X, yn, "met1", "met2")
+        c.hwire("met1", JOG_X, ENTRY, yn, 0.14)
 
     # INJECTION SWITCH
-    injection, _ = c.mos(x0 + 0.2, yn - 3.0, 3.0, 0.15, 1, "nlvt")
-    pad = (x0 + 0.565, yn - 3.0 - 0.365)
-    c.box("poly", x0 + 0.49, pad[1], x0 + 0.64, yn - 3.0)
-    c.box("poly", pad[0] - 0.165, pad[1] - 0.165, pad[0] + 0.165, pad[1] + 0.165)
-    c.contact(*pad)
-    if k == 0:
-        c.stack(*pad, "met1", "met3")
-        c.label("met3", *pad, "pulse")
-    else:
-        c.vwire("met1", pad[0], -10.07, pad[1], 0.26)
-
-    # NODE STRAPS
-    strap(c, injection[0], yn - 2.9, GAP, out_p)
-    strap(c, injection[1], yn - 2.9, GAP, out_n)
-    strap(c, gate_left_n[0][0], gate_left_n[0][1], gate_left_p[0][1], in_p)
-    strap(c, left_p[1], yn - 1.4, yp + 3.4, out_p)
-    strap(c, gate_latch_n[0][0], gate_latch_n[0][1], gate_latch_p[0][1], out_n)
-    strap(c, latch_p[0], yn - 0.6, yp + 1.5, out_p)
-    strap(c, latch_p[2], yn - 0.6, yp + 1.5, out_n)
-    strap(c, gate_latch_n[1][0], gate_latch_n[1][1], gate_latch_p[1][1], out_p)
-    strap(c, right_p[1], yn - 1.4, yp + 3.4, out_n)
-    strap(c, gate_right_n[0][0], gate_right_n[0][1], gate_right_p[0][1], in_n)
-
-    # STARVED RAILS
-    for x in (left_p[0], left_p[2], right_p[0], right_p[2]):
-        c.vwire("met1", x, yp + 1.0, 7.2, 0.26)
-    c.vwire("met1", latch_p[1], yp + 0.5, 7.2, 0.26)
-    c.hwire("met1", x0 + 1.52, x0 + WIDTH - 1.52, 7.05, 0.3)
-    for x in (left_n[0], left_n[2], right_n[0], right_n[2]):
-        c.vwire("met1", x, -5.2, yn - 0.5, 0.26)
-    c.vwire("met1", latch_n[1], -5.2, yn - 0.3, 0.26)
-    c.hwire("met1", x0 + 1.52, x0 + WIDTH - 1.52, -5.05, 0.3)
-
-    # STARVING PAIR
-    starve_p, gate_starve_p = c.mos(x0 + 1.38, 7.55, 7.0, 0.3, 8, "p", "top", [(range(8), "left")])
-    starve_n, gate_starve_n = c.mos(x0 + 1.38, -9.05, 3.5, 0.3, 8, "n", "bottom", [(range(8), "left")])
-    for index, x in enumerate(starve_p):
-        if index % 2:
-            c.vwire("met1", x, 6.9, 9.0, 0.26)
-        else:
-            c.vwire("met1", x, 13.0, 15.6, 0.26)
-    for index, x in enumerate(starve_n):
-        if index % 2:
-            c.vwire("met1", x, -6.5, -4.9, 0.26)
-        else:
-            c.vwire("met1", x, -10.1, -8.0, 0.26)
-    c.square("via", *gate_starve_p[0], 0.15)
-    c.square("via", *gate_starve_n[0], 0.15)
-
-    # VSS RAIL AND WELLS
-    c.tap(x0 + 0.3, -10.24, x0 + WIDTH - 0.3, -9.9, "p")
-    c.box("met1", x0, -10.32, x0 + WIDTH, -9.82)
-    c.box("psdm", x0, -10.77, x0 + WIDTH, -9.2)
-    c.box("nsdm", x0, -9.2, x0 + WIDTH, -2.9)
-    c.box("psdm", x0, 2.95, x0 + WIDTH, 14.7)
-    c.box("nwell", x0 - 0.2, 2.4, x0 + WIDTH + 0.2, 15.5)
-
-    # MIM STRAPS
-    c.stack(x0 + STRAP, TRACK[out_p], "met2", "met4")
-    c.stack(x0 + WIDTH - STRAP, TRACK[out_n], "met2", "met4")
-
-
-def column(c, node):
-    """Attachments and band bank of one node, from its own vdd rail upwards."""
-    dummy = DUMMY.get(node)
-    rails = {"vdd": [0.27], "vss": [6.37], "band0": [], "band1": [], "band2": []}
-
-    # VDD RAIL
-    c.tap(0.3, 0.1, WIDTH - 0.3, 0.44, "n")
-    c.box("nsdm", 0, -0.05, WIDTH, 0.68)
-    c.box("met1", 0, 0.02, WIDTH, 0.52)
-    c.box("nwell", -0.2, -0.3, WIDTH + 0.2, 3.3)
-    c.box("psdm", 0, 0.68, WIDTH, 3.05)
-
-    # KICK DEVICE AND ITS COPY
-    kick_p, gate_kick_p = c.mos(2.5, 0.92, 2.0, 0.15, 2, "p", "top", [([0, 1], "left")])
-    kick_n, gate_kick_n = c.mos(2.5, 4.9, 1.0, 0.15, 2, "n", "bottom", [([0, 1], "left")])
-    c.vwire("met1", kick_p[0], 0.3, 1.9, 0.26)
-    c.vwire("met1", kick_p[2], 0.3, 1.9, 0.26)
-    c.vwire("met1", kick_n[0], 5.4, 6.4, 0.26)
-    c.vwire("met1", kick_n[2], 5.4, 6.4, 0.26)
-    c.vwire("met1", kick_p[1], 1.9, 5.4, 0.26)
-    if node != "n0":
-        c.vwire("met1", gate_kick_p[0][0], 0.3, gate_kick_p[0][1], 0.26)
-    if node != "p0":
-        c.vwire("met1", gate_kick_n[0][0], gate_kick_n[0][1], 6.4, 0.26)
-    else:
-        c.square("via", *gate_kick_n[0], 0.15)
-        c.square("met2", *gate_kick_n[0], 0.32)
-
-    # NODE LINE
-    c.stack(STRAP, MID, "met1", "met4")
-    end = 4.195 if dummy else kick_p[1]
-    c.hwire("met1", STRAP, end, MID, 0.26)
-
-    # INPUT COPIES
-    if dummy == "sampler":
-        copy, gate_copy = c.mos(4.5, 4.9, 1.0, 0.15, 2, "n", "bottom", [([0, 1], "left")])
-        for x in copy:
-            c.vwire("met1", x, 5.4, 6.4, 0.26)
-        c.vwire("met1", gate_copy[0][0], MID, gate_copy[0][1], 0.26)
-    elif dummy == "buffer":
-        buffer_p, gate_buffer_p = c.mos(4.5, 0.92, 2.0, 0.15, 2, "p", "top", [([0, 1], "left")])
-        buffer_n, gate_buffer_n = c.mos(4.5, 4.9, 1.0, 0.15, 2, "n", "bottom", [([0, 1], "left")])
-        load, gate_load = c.mos(6.3, 4.9, 1.0, 0.5, 1, "n", "bottom", [([0], "left")])
-        c.vwire("met1", buffer_p[0], 0.3, 1.9, 0.26)
-        c.vwire("met1", buffer_p[2], 0.3, 1.9, 0.26)
-        c.vwire("met1", buffer_n[0], 5.4, 6.4, 0.26)
-        c.vwire("met1", buffer_n[2], 5.4, 6.4, 0.26)
-        for x in load:
-            c.vwire("met1", x, 5.4, 6.4, 0.26)
-        c.vwire("met1", gate_buffer_p[0][0], gate_buffer_p[0][1], gate_buffer_n[0][1], 0.26)
-        c.vwire("met1", buffer_p[1], 1.9, 5.4, 0.26)
-        c.hwire("met1", buffer_p[1], gate_load[0][0], gate_load[0][1], 0.26)
-
-    # KICK INVERTER
-    # kickb runs on met2 over the node line; kick leaves towards the cell's outer edge.
-    if node == "n0":
-        inverter_p, gate_inverter_p = c.mos(4.5, 2.92 - 0.84, 0.84, 0.15, 1, "p", "top", [([0], "left")])
-        inverter_n, gate_inverter_n = c.mos(6.3, 4.9, 0.42, 0.15, 1, "n", "bottom", [([0], "right")])
-        c.vwire("met1", inverter_p[0], 0.3, 2.5, 0.26)
-        c.vwire("met1", inverter_n[0], 5.1, 6.4, 0.26)
-        c.vwire("met1", inverter_p[1], 2.3, 4.2, 0.26)
-        c.vwire("met1", inverter_n[1], 4.2, 5.1, 0.26)
-        c.hwire("met1", inverter_p[1], inverter_n[1], 4.2, 0.26)
-        c.stack(inverter_p[1], 4.2, "met1", "met2")
-        c.stack(*gate_kick_p[0], "met1", "met2")
-        c.hwire("met2", gate_kick_p[0][0], inverter_p[1], 4.2, 0.26)
-        c.vwire("met2", gate_kick_p[0][0], gate_kick_p[0][1], 4.2, 0.26)
-        c.stack(*gate_inverter_p[0], "met1", "met2")
-        c.stack(*gate_inverter_n[0], "met1", "met2")
-        c.vwire("met2", gate_inverter_n[0][0], gate_inverter_p[0][1], gate_inverter_n[0][1], 0.26)
-        c.hwire("met2", gate_inverter_p[0][0], WIDTH - KICK_X, gate_inverter_p[0][1], 0.26)
-
-    # ATTACHMENT WELLS AND VSS RAIL
-    c.box("nsdm", 0, 4.77, WIDTH, 6.03)
-    c.box("psdm", 0, 6.03, WIDTH, 6.7)
-    c.tap(0.3, 6.2, WIDTH - 0.3, 6.54, "p")
-    c.box("met1", 0, 6.12, WIDTH, 6.62)
-
-    # BAND BANK
-    # Every switch sits under its own plate, reaching the plate through a tab at the right.
-    y = BANK
-    for side, width, band in BAND:
-        half = width / 2
-        c.tap(0.3, y + 0.1, WIDTH - 0.3, y + 0.44, "p")
-        c.box("met1", 0, y + 0.02, WIDTH, y + 0.52)
-        rails["vss"].append(y + 0.27)
-        c.box("psdm", 0, y - 0.3, WIDTH, y + 0.68)
-        c.box("nsdm", 0, y + 0.68, WIDTH, y + 0.92 + half + 0.13)
-        switch, gate_switch = c.mos(1.0, y + 0.92, half, 0.15, 2, "n", "top", [([0, 1], "left")])
-        c.vwire("met1", switch[0], y + 0.3, y + 0.92 + half / 2, 0.26)
-        c.vwire("met1", switch[2], y + 0.3, y + 0.92 + half / 2, 0.26)
-        c.hwire("met1", 0, WIDTH, gate_switch[0][1], 0.26)
-        rails[band].append(gate_switch[0][1])
-        drain = y + 0.92 + half / 2
-        c.stack(switch[1], drain, "met1", "met2")
-        tx, ty = c.mim(0.64, y + 0.14, side, drain)
-        c.hwire("met2", switch[1], tx, drain, 0.26)
-        top = y + 0.14 + side
-        y += side + 0.28 + 1.2
-    c.vwire("met4", STRAP, MID, top, 0.3)
-    return rails, top
+    # Three fingers of 1 um: p on the first and third columns, n on the second and fourth.
+    x0, y0 = xn + 0.45, yn + 0.9
+    columns, gates = c.mos(x0, y0, 1.0, 0.15, 3, "nlvt", metal=set(range(4)), poly=(0.53, 0.13))
+    c.box("poly", gates[0] - 0.075, y0 - 0.53, gates[-1] + 0.965, y0 - 0.2)
+    gate = (gates[-1] + 0.8, y0 - 0.365)
+    c.contact(*gate)
+    c.hwire("met1", columns[0] - 0.13, columns[2] + 0.13, y0 - 0.45, 0.26)
+    for x in columns[::2]:
+        c.vwire("met1", x, y0 - 0.45, y0 + 0.5, 0.26)
+    c.vwire("met1", columns[2], yn, y0 - 0.45, 0.26)
+    c.box("nsdm", x0 - 0.125, y0 - 0.125, columns[-1] + 0.27, y0 + 1.125)
+    for x in columns[1::2]:
+        c.stack(x, y0 + 1.3, "met1", "met2")
+        c.vwire("met1", x, y0 + 0.5, y0 + 1.3, 0.26)
+    c.hwire("met2", xn, columns[3], y0 + 1.3, 0.14)
+    c.stack(*gate, "met1", "met2")
+    c.vwire("met2", gate[0], gate[1], BLOCK_Y + BLOCK_H + 0.3, 0.3)
+    net = "pulse" if k == 0 else "vss"
+    c.hwire("met2", gate[0] - 0.15, ring(net) + 0.25, BLOCK_Y + BLOCK_H + 0.3, 0.3)
+    c.stack(ring(net), BLOCK_Y + BLOCK_H + 0.3, "met2", "met3")
 
 
 def main(path):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("ringcore")
+    for k in range(4):
+        turn = db.DCplxTrans(1, 90 * k, False, 0, 0)
+        arm(Canvas(layout, top, arm_trans(k)), k == 0)
+        quadrant(Canvas(layout, top, turn), k)
+        nodes = (f"p{k}", f"n{k}")
+        block(Canvas(layout, top, turn * db.DCplxTrans(1, 0, False, BLOCK_X, BLOCK_Y)), nodes[0])
+        block(Canvas(layout, top, turn * db.DCplxTrans(1, 90, True, BLOCK_Y, BLOCK_X)), nodes[1])
+        label = Canvas(layout, top, arm_trans(k))
+        label.label("met2", P_PORT, OUTPUT_Y, nodes[0])
+        label.label("met2", N_PORT, OUTPUT_Y, nodes[1])
+
+    # RINGS
     c = Canvas(layout, top)
-    span = 4 * WIDTH
-
-    # STAGES AND GAP
-    for k in range(4):
-        stage(c, k)
-    for net, y in TRACK.items():
-        c.hwire("met2", 0, span, y, 0.26)
-        c.label("met2", span - 0.3, y, net)
-    for y in (SHIELD, -SHIELD):
-        c.hwire("met2", LEFT, span, y, 0.26)
-    c.hwire("met2", 0.7, span, 14.915, 0.26)
-    c.label("met2", span - 0.3, 14.915, "pbias")
-    c.hwire("met2", 0.7, span, -9.415, 0.26)
-    c.label("met2", span - 0.3, -9.415, "nbias")
-
-    # NODE COLUMNS
-    # The n columns are the p columns turned by 180 degrees, so every node sees the same wiring.
-    rails = {"vdd": [], "vss": [db.DPoint(0, -10.07)], "band0": [], "band1": [], "band2": []}
-    for k in range(4):
-        for node in (f"p{k}", f"n{k}"):
-            cell = layout.create_cell(f"column_{node}")
-            local, height = column(Canvas(layout, cell), node)
-            x0 = k * WIDTH
-            if node[0] == "p":
-                trans = db.DCplxTrans(1, 0, False, x0, TOP)
-                c.vwire("met4", x0 + STRAP, -GAP, TOP + MID, 0.3)
-            else:
-                trans = db.DCplxTrans(1, 180, False, x0 + WIDTH, BOTTOM)
-                # Extended past its bank, so that it is as long as a p strap.
-                c.vwire("met4", x0 + WIDTH - STRAP, BOTTOM - height - (TOP + BOTTOM), GAP, 0.3)
-            top.insert(db.DCellInstArray(cell.cell_index(), trans))
-            for name, values in local.items():
-                rails[name] += [trans * db.DPoint(0, y) for y in values]
-    top.flatten(-1, True)
-
-    # SUPPLY AND BAND LINES
-    for point in rails["vss"]:
-        c.hwire("met1", LEFT, 0, point.y, 0.5)
-        c.stack(LEFT, point.y, "met1", "met2")
-    ys = [point.y for point in rails["vss"]]
-    c.vwire("met2", LEFT, min(ys) - 0.3, max(ys) + 0.3, 0.4)
-    c.label("met2", LEFT, 0, "vss")
-    for index, name in enumerate(("vdd", "band0", "band1", "band2")):
-        x = RIGHT + 0.6 * index
-        for point in rails[name]:
-            c.hwire("met1", span, x, point.y, 0.5 if name == "vdd" else 0.26)
-            c.stack(x, point.y, "met1", "met2")
-        ys = [point.y for point in rails[name]]
-        c.vwire("met2", x, min(ys) - 0.2, max(ys) + 0.2, 0.3)
-        c.label("met2", x, (min(ys) + max(ys)) / 2, name)
-
-    # KICK
-    kick_top = TOP + 4.535
-    kick_bottom = BOTTOM - 3.285
-    c.hwire("met2", KICK_X, 2.195, kick_top, 0.26)
-    for y in (kick_top, kick_bottom):
-        c.stack(KICK_X, y, "met2", "met3")
-    c.vwire("met3", KICK_X, kick_bottom, kick_top, 0.3)
-    c.label("met3", KICK_X, 0, "kick")
-
+    for net in RINGS:
+        r = ring(net)
+        c.box("met3", -r - 0.25, -r - 0.25, r + 0.25, -r + 0.25)
+        c.box("met3", -r - 0.25, r - 0.25, r + 0.25, r + 0.25)
+        c.box("met3", -r - 0.25, -r - 0.25, -r + 0.25, r + 0.25)
+        c.box("met3", r - 0.25, -r - 0.25, r + 0.25, r + 0.25)
+        c.label("met3", r, 0, net)
     layout.write(path)
 
 
