@@ -68,11 +68,12 @@ class Canvas:
 
     # DEVICES
 
-    def mos(self, x, y, w, l, fingers, kind, metal=(), poly=(0.13, 0.13)):
+    def mos(self, x, y, w, l, fingers, kind, metal=(), poly=(0.13, 0.13), li=None):
         """MOS with vertical gates from the diffusion's lower left corner (x, y).
 
-        Every contact column gets li; the columns listed in metal also get first metal. poly
-        gives how far the gates reach below and above the diffusion, or None for no gates.
+        Every contact column gets li, stretched to li[k] where given; the columns listed in
+        metal also get first metal. poly gives how far the gates reach below and above the
+        diffusion, or None for no gates.
         Returns the columns' x and the gates' centres.
         """
         pitch = l + SD
@@ -89,12 +90,20 @@ class Canvas:
                 mlow, mhigh = self.cuts("mcon", centre, y + 0.02, y + w - 0.02, 0.36)
                 self.box("met1", centre - 0.13, mlow - 0.06, centre + 0.13, mhigh + 0.06)
                 low, high = min(low, mlow), max(high, mhigh)
-            self.box("li", centre - 0.085, low - 0.08, centre + 0.085, high + 0.08)
+            low, high = low - 0.08, high + 0.08
+            if li and k in li:
+                low, high = min(low, li[k]), max(high, li[k])
+            self.box("li", centre - 0.085, low, centre + 0.085, high)
         gates = [x + SD + k * pitch + l / 2 for k in range(fingers)]
         if poly:
             for gate in gates:
                 self.box("poly", gate - l / 2, y - poly[0], gate + l / 2, y + w + poly[1])
         return columns, gates
+
+    def pad(self, x, y):
+        """mcon with a first-metal landing for one via."""
+        self.square("mcon", x, y, 0.17)
+        self.box("met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
 
     def contact(self, x, y, metal=True):
         """Poly contact up to li, and up to first metal unless metal is False."""
@@ -274,15 +283,15 @@ def mim(c, x, y, side):
 
 def block(c, node):
     copy = COPY.get(node)
-    nfet_drain = 1.585
     spine_end = 2.465
+    top, bottom = 5.335, 0.185  # outer edges of the vss and vdd taps' li
 
     # RAILS AND WELLS
-    c.tap(0.8, 0.1, 5.6, 0.44)
+    c.tap(0.68, 0.1, 5.6, 0.44)
     c.box("met1", 0.7, 0.02, 5.7, 0.52)
     c.tap(6.3, 0.1, BLOCK_W, 0.44)
     c.box("met1", 6.2, 0.02, reach("vss"), 0.52)
-    c.tap(0.8, 5.08, BLOCK_W, 5.42)
+    c.tap(0.68, 5.08, BLOCK_W, 5.42)
     c.box("met1", 0.7, 5.0, reach("vss"), 5.5)
     land(c, "vss", 0.27, "met1")
     land(c, "vss", 5.25, "met1")
@@ -295,56 +304,51 @@ def block(c, node):
     c.box("nwell", 0.5, -0.3, 5.8, 2.6)
 
     # KICK PFET AND ITS COPY
+    # Sources reach the rails on li; drains reach the spine on li and land on it.
     # The kick pfet's gate is kickb on n0 and vdd elsewhere; the kick nfet's is kick on p0.
-    pfet, _ = c.mos(1.0, 0.92, 1.0, 0.15, 4, "p", metal=set(range(5)), poly=(0.13, 0.53))
-    c.box("poly", 0.53, 2.12, 2.91, 2.45)
-    c.contact(0.695, 2.285)
+    pfet, _ = c.mos(1.0, 0.92, 1.0, 0.15, 4, "p", poly=(0.13, 0.53),
+                    li={0: bottom, 1: SPINE + 0.1, 2: bottom, 3: SPINE + 0.1, 4: bottom})
     for x in pfet[1::2]:
-        c.vwire("met1", x, 1.8, SPINE, 0.26)
-    for x in pfet[::2]:
-        c.vwire("met1", x, 0.3, 1.2, 0.26)
+        c.square("mcon", x, SPINE, 0.17)
+    c.box("poly", 0.53, 2.12, 2.91, 2.45)
+    c.contact(0.695, 2.285, metal=node == "n0")
     if node != "n0":
-        c.vwire("met1", 0.695, 0.3, 2.285, 0.26)
+        c.box("li", 0.61, bottom, 0.78, 2.285)
 
     # KICK NFET AND ITS COPY
-    nfet, _ = c.mos(1.0, 3.78, 1.0, 0.15, 2, "n", metal={0, 1, 2}, poly=(0.53, 0.13))
+    nfet, _ = c.mos(1.0, 3.78, 1.0, 0.15, 2, "n", poly=(0.53, 0.13), li={0: top, 1: SPINE - 0.1, 2: top})
+    c.square("mcon", nfet[1], SPINE, 0.17)
     c.box("poly", 0.53, 3.25, 1.88, 3.58)
-    c.contact(0.695, 3.415)
-    c.vwire("met1", nfet_drain, SPINE, 4.0, 0.26)
-    for x in nfet[::2]:
-        c.vwire("met1", x, 4.5, 5.25, 0.26)
+    c.contact(0.695, 3.415, metal=node == "p0")
     if node == "p0":
         c.stack(0.695, 3.415, "met1", "met2")
         c.vwire("met2", 0.695, 3.415, KICK_V, 0.3)
         c.hwire("met2", 0.545, reach("kick"), KICK_V, 0.3)
         land(c, "kick", KICK_V)
     else:
-        c.vwire("met1", 0.695, 3.415, 5.25, 0.26)
+        c.box("li", 0.61, 3.415, 0.78, top)
 
     # INPUT COPY
     # The copy's gate bar faces the spine, so its contact sits on it.
     if copy:
         spine_end = 3.915
-        dummy, _ = c.mos(2.44, 3.78, 1.0, 0.15, 2, "n", metal={0, 1, 2}, poly=(0.53, 0.13))
+        dummy, _ = c.mos(2.44, 3.78, 1.0, 0.15, 2, "n", metal={1} if copy == "buffer" else (),
+                         poly=(0.53, 0.13),
+                         li={0: top, 2: top} if copy == "buffer" else {0: top, 1: top, 2: top})
         c.box("poly", 2.73, 3.25, 4.08, 3.58)
         c.contact(3.915, 3.415)
         c.vwire("met1", 3.915, SPINE, 3.415, 0.26)
-        for x in dummy[::2] if copy == "buffer" else dummy:
-            c.vwire("met1", x, 4.5, 5.25, 0.26)
     if copy == "buffer":
         # The dummy output crosses the spine on second metal.
         spine_end = 5.675
-        second, _ = c.mos(3.32, 0.92, 1.0, 0.15, 4, "p", metal=set(range(5)), poly=(0.13, 0.53))
+        second, _ = c.mos(3.32, 0.92, 1.0, 0.15, 4, "p", metal={1, 3}, poly=(0.13, 0.53),
+                          li={0: bottom, 2: bottom, 4: bottom})
         c.box("poly", 3.61, 2.12, 5.84, 2.45)
         c.contact(5.675, 2.285)
         c.vwire("met1", 5.675, 2.285, SPINE, 0.26)
-        for x in second[::2]:
-            c.vwire("met1", x, 0.3, 1.2, 0.26)
         for x in second[1::2]:
             c.stack(x, 1.42, "met1", "met2")
-        load, (gate,) = c.mos(4.4, 3.78, 1.0, 0.5, 1, "n", metal={0, 1}, poly=(0.53, 0.13))
-        for x in load:
-            c.vwire("met1", x, 4.5, 5.25, 0.26)
+        load, (gate,) = c.mos(4.4, 3.78, 1.0, 0.5, 1, "n", poly=(0.53, 0.13), li={0: top, 1: top})
         c.box("poly", gate - 0.25, 3.25, gate + 0.25, 3.58)
         c.contact(gate, 3.415)
         c.stack(gate, 3.415, "met1", "met2")
@@ -354,9 +358,9 @@ def block(c, node):
         c.hwire("met2", dummy[1] - 0.15, gate, 3.415, 0.3)
     if node == "n0":
         # KICK INVERTER
-        second, _ = c.mos(3.32, 0.92, 0.84, 0.15, 1, "p", metal={0, 1}, poly=(0.13, 0.53))
+        second, _ = c.mos(3.32, 0.92, 0.84, 0.15, 1, "p", metal={1}, poly=(0.13, 0.53), li={0: bottom})
         c.box("poly", 3.61, 2.12, 4.765, 2.45)
-        third, _ = c.mos(5.0, 3.78, 0.42, 0.15, 1, "n", metal={0, 1}, poly=(0.53, 0.13))
+        third, _ = c.mos(5.0, 3.78, 0.42, 0.15, 1, "n", metal={0}, poly=(0.53, 0.13), li={1: top})
         c.box("poly", 4.435, 3.25, 5.44, 3.58)
         for y in (2.285, 3.415):
             c.contact(4.6, y)
@@ -364,22 +368,20 @@ def block(c, node):
         c.vwire("met2", 4.6, 2.285, KICK_V, 0.3)
         c.hwire("met2", 4.45, reach("kick"), KICK_V, 0.3)
         land(c, "kick", KICK_V)
-        c.vwire("met1", second[0], 0.3, 1.2, 0.26)
-        c.vwire("met1", third[1], 4.0, 5.25, 0.26)
         c.stack(second[1], 1.42, "met1", "met2")
         c.stack(third[0], 4.0, "met1", "met2")
         c.vwire("met2", third[0], 1.6, 4.0, 0.2)
         c.hwire("met2", 0.695, third[0], 1.6, 0.2)
         c.stack(0.695, 2.285, "met1", "met2")
         c.vwire("met2", 0.695, 1.6, 2.285, 0.3)
-    c.hwire("met1", 0.19, spine_end + 0.13, SPINE, 0.26)
+    c.hwire("met1", 0.19, spine_end + 0.16, SPINE, 0.26)
 
     # BAND SWITCHES AND BANK
     # Each switch drain reaches its plate through a tab below it; the bank keeps 1.2 um between
     # plates and from the spine's stack.
     for (x, y, side, sx, fingers, tab, line), band in zip(BANK, ("band2", "band1", "band0")):
-        switch, gates = c.mos(sx, 0.92, 1.0, 0.15, fingers, "n", metal=set(range(fingers + 1)),
-                              poly=(0.13, 0.53))
+        switch, gates = c.mos(sx, 0.92, 1.0, 0.15, fingers, "n", metal=set(range(1, fingers + 1, 2)),
+                              poly=(0.13, 0.53), li={k: 0.27 for k in range(0, fingers + 1, 2)})
         right = gates[-1] + 0.075
         c.box("poly", gates[0] - 0.075, 2.12, right + 0.48, 2.45)
         c.contact(right + 0.315, 2.285)
@@ -388,8 +390,6 @@ def block(c, node):
         c.hwire("met2", right + 0.165, reach(band), line, 0.3)
         land(c, band, line)
         drains = switch[1::2]
-        for column in switch[::2]:
-            c.vwire("met1", column, 0.3, 1.2, 0.26)
         for column in drains:
             c.stack(column, 1.42, "met1", "met2")
         c.hwire("met2", min(drains + [tab]), max(drains + [tab]), 1.42, 0.3)
@@ -465,20 +465,22 @@ def quadrant(c, k):
         c.hwire("met1", JOG_X, ENTRY, yn, 0.14)
 
     # INJECTION SWITCH
-    # Three fingers of 1 um: p on the first and third columns, n on the second and fourth.
+    # Three fingers of 1 um: p on the first and third columns, n on the second and fourth. The
+    # columns stay on li and meet their straps beyond opposite ends of the diffusion.
     x0, y0 = xn + 0.45, yn + 0.9
-    columns, gates = c.mos(x0, y0, 1.0, 0.15, 3, "nlvt", metal=set(range(4)), poly=(0.53, 0.13))
+    columns, gates = c.mos(x0, y0, 1.0, 0.15, 3, "nlvt", poly=(0.53, 0.13),
+                           li={0: y0 - 0.85, 1: y0 + 1.4, 2: y0 - 0.85, 3: y0 + 1.4})
     c.box("poly", gates[0] - 0.075, y0 - 0.53, gates[-1] + 0.965, y0 - 0.2)
     gate = (gates[-1] + 0.8, y0 - 0.365)
     c.contact(*gate)
-    c.hwire("met1", columns[0] - 0.13, columns[2] + 0.13, y0 - 0.45, 0.26)
-    for x in columns[::2]:
-        c.vwire("met1", x, y0 - 0.45, y0 + 0.5, 0.26)
-    c.vwire("met1", columns[2], yn, y0 - 0.45, 0.26)
     c.box("nsdm", x0 - 0.125, y0 - 0.125, columns[-1] + 0.27, y0 + 1.125)
+    for x in columns[::2]:
+        c.pad(x, y0 - 0.75)
+    c.hwire("met1", columns[0] - 0.13, columns[2] + 0.13, y0 - 0.75, 0.26)
+    c.vwire("met1", columns[2], yn, y0 - 0.75, 0.26)
     for x in columns[1::2]:
+        c.pad(x, y0 + 1.3)
         c.stack(x, y0 + 1.3, "met1", "met2")
-        c.vwire("met1", x, y0 + 0.5, y0 + 1.3, 0.26)
     c.hwire("met2", xn, columns[3], y0 + 1.3, 0.14)
     c.stack(*gate, "met1", "met2")
     c.vwire("met2", gate[0], gate[1], BLOCK_Y + BLOCK_H + 0.3, 0.3)
