@@ -329,23 +329,23 @@ def block(c, node):
         c.box("li", 0.61, 3.415, 0.78, top)
 
     # INPUT COPY
-    # The copy's gate bar faces the spine, so its contact sits on it.
+    # The copy's gate bars face the spine and are contacted on it, between the fingers.
     if copy:
-        spine_end = 3.915
+        spine_end = 3.025
         dummy, _ = c.mos(2.44, 3.78, 1.0, 0.15, 2, "n", metal={1} if copy == "buffer" else (),
                          poly=(0.53, 0.13),
                          li={0: top, 2: top} if copy == "buffer" else {0: top, 1: top, 2: top})
-        c.box("poly", 2.73, 3.25, 4.08, 3.58)
-        c.contact(3.915, 3.415)
-        c.vwire("met1", 3.915, SPINE, 3.415, 0.26)
+        c.box("poly", 2.73, 3.25, 3.32, 3.58)
+        c.contact(3.025, 3.415)
+        c.vwire("met1", 3.025, SPINE, 3.415, 0.26)
     if copy == "buffer":
-        # The dummy output crosses the spine on second metal.
-        spine_end = 5.675
+        # The dummy output runs clear of the spine's end, down the load's gate.
+        spine_end = 4.345
         second, _ = c.mos(3.32, 0.92, 1.0, 0.15, 4, "p", metal={1, 3}, poly=(0.13, 0.53),
                           li={0: bottom, 2: bottom, 4: bottom})
-        c.box("poly", 3.61, 2.12, 5.84, 2.45)
-        c.contact(5.675, 2.285)
-        c.vwire("met1", 5.675, 2.285, SPINE, 0.26)
+        c.box("poly", 3.61, 2.12, 5.08, 2.45)
+        c.contact(4.345, 2.285)
+        c.vwire("met1", 4.345, 2.285, SPINE, 0.26)
         for x in second[1::2]:
             c.stack(x, 1.42, "met1", "met2")
         load, (gate,) = c.mos(4.4, 3.78, 1.0, 0.5, 1, "n", poly=(0.53, 0.13), li={0: top, 1: top})
@@ -353,11 +353,25 @@ def block(c, node):
         c.contact(gate, 3.415)
         c.stack(gate, 3.415, "met1", "met2")
         c.stack(dummy[1], 4.28, "met1", "met2")
-        c.vwire("met2", dummy[1], 1.42, 4.28, 0.3)
-        c.hwire("met2", dummy[1] - 0.15, second[3], 1.42, 0.3)
-        c.hwire("met2", dummy[1] - 0.15, gate, 3.415, 0.3)
+        c.hwire("met2", dummy[1], gate + 0.07, 4.28, 0.14)
+        c.vwire("met2", gate, 1.42, 4.35, 0.14)
+        c.hwire("met2", second[1], gate + 0.07, 1.42, 0.14)
+    # MATCHING GATE BARS
+    # Nodes without a copy, or with the one-gate sampler copy, get the same gate bars on their
+    # spine as the buffer copy has, so every node carries the same wiring. On n0 the kick
+    # inverter takes that place.
+    if copy != "buffer" and node != "n0":
+        spine_end = 4.345
+        c.box("poly", 3.61, 2.12, 5.08, 2.45)
+        c.contact(4.345, 2.285)
+        c.vwire("met1", 4.345, 2.285, SPINE, 0.26)
+    if not copy:
+        c.box("poly", 2.73, 3.25, 3.32, 3.58)
+        c.contact(3.025, 3.415)
+        c.vwire("met1", 3.025, SPINE, 3.415, 0.26)
     if node == "n0":
         # KICK INVERTER
+        spine_end = 4.345
         second, _ = c.mos(3.32, 0.92, 0.84, 0.15, 1, "p", metal={1}, poly=(0.13, 0.53), li={0: bottom})
         c.box("poly", 3.61, 2.12, 4.765, 2.45)
         third, _ = c.mos(5.0, 3.78, 0.42, 0.15, 1, "n", metal={0}, poly=(0.53, 0.13), li={1: top})
@@ -401,7 +415,7 @@ def block(c, node):
     c.stack(0.35, SPINE, "met1", "met4")
     c.box("met4", 0.105, SPINE - 0.15, 2.1, SPINE + 0.15)
     c.box("met4", 5.8, 4.5, 7.5, 4.8)
-    c.box("met4", 10.0, 5.0, 11.7, 5.3)
+    c.box("met4", 10.0, 4.3, 11.7, 4.6)
 
     # VDD LEAD
     c.stack(5.4, 0.27, "met1", "met2")
