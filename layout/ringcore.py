@@ -152,11 +152,11 @@ NBIAS = (NSTARVE_X - 0.315, PFET_Y - 0.365)
 VDD_Y = 7.2
 
 
-def arm(c, first):
+def arm(c):
     # DELAY PAIR
     # The gates run from the input bars through both rows; drains stay on li up to the outputs.
-    c.mos(DELAY_X, NFET_Y, 1.5, 0.15, 4, "n", metal={0, 2, 4}, poly=(0.53, PFET_Y + 3.5 + 0.13 - 1.5))
-    columns, _ = c.mos(DELAY_X, PFET_Y, 3.5, 0.15, 4, "p", metal={0, 2, 4}, poly=None)
+    c.mos(DELAY_X, NFET_Y, 1.5, 0.15, 4, "n", poly=(0.53, PFET_Y + 3.5 + 0.13 - 1.5))
+    columns, _ = c.mos(DELAY_X, PFET_Y, 3.5, 0.15, 4, "p", poly=None)
     c.box("poly", 0.59, -0.53, 1.18, -0.2)
     c.box("poly", 1.47, -0.53, 2.06, -0.2)
     c.contact(P_PORT, INPUT_Y)
@@ -187,8 +187,9 @@ def arm(c, first):
     c.vwire("met3", 1.325, RAIL_N_Y, LATCH_N_Y + 0.35, 0.3)
     c.stack(1.325, RAIL_N_Y, "met2", "met3")
     for x in columns[::2]:
-        c.square("via", x, RAIL_N_Y, 0.15)
-        c.square("via", x, RAIL_P_Y, 0.15)
+        for y in (RAIL_N_Y, RAIL_P_Y):
+            c.pad(x, y)
+            c.square("via", x, y, 0.15)
     c.hwire("met2", columns[0] - 0.16, NSTARVE_END + 0.1, RAIL_N_Y, 0.3)
     c.hwire("met2", columns[0] - 0.16, STARVE_END + 0.1, RAIL_P_Y, 0.3)
 
@@ -509,7 +510,7 @@ def main(path):
     top = layout.create_cell("ringcore")
     for k in range(4):
         turn = db.DCplxTrans(1, 90 * k, False, 0, 0)
-        arm(Canvas(layout, top, arm_trans(k)), k == 0)
+        arm(Canvas(layout, top, arm_trans(k)))
         quadrant(Canvas(layout, top, turn), k)
         nodes = (f"p{k}", f"n{k}")
         block(Canvas(layout, top, turn * db.DCplxTrans(1, 0, False, BLOCK_X, BLOCK_Y)), nodes[0])
