@@ -246,7 +246,7 @@ def arm(c):
 
 # NODE BLOCK
 # Kick devices, the input copy and the band bank of one node, with its three MIMs on top. The
-# node enters at SPINE on the left, where a via stack takes it up to the MIMs; pfets sit below
+# node enters at SPINE on the left, where a via stack takes it up to the MIMs. Pfets sit below
 # the spine, nfets above it and the band switches to the right.
 BLOCK_W = 14.1
 BLOCK_H = 5.6
@@ -305,8 +305,8 @@ def block(c, node):
     c.box("nwell", 0.5, -0.3, 5.8, 2.6)
 
     # KICK PFET AND ITS COPY
-    # Sources reach the rails on li; drains reach the spine on li and land on it.
-    # The kick pfet's gate is kickb on n0 and vdd elsewhere; the kick nfet's is kick on p0.
+    # Sources and drains stay on li up to the rails and the spine. The kick pfet's gate is
+    # kickb on n0 and vdd elsewhere, and the kick nfet's gate is kick on p0 and vss elsewhere.
     pfet, _ = c.mos(1.0, 0.92, 1.0, 0.15, 4, "p", poly=(0.13, 0.53),
                     li={0: bottom, 1: SPINE + 0.1, 2: bottom, 3: SPINE + 0.1, 4: bottom})
     for x in pfet[1::2]:
@@ -357,6 +357,7 @@ def block(c, node):
         c.hwire("met2", dummy[1], gate + 0.07, 4.28, 0.14)
         c.vwire("met2", gate, 1.42, 4.35, 0.14)
         c.hwire("met2", second[1], gate + 0.07, 1.42, 0.14)
+
     # MATCHING GATE BARS
     # Nodes without a copy, or with the one-gate sampler copy, get the same gate bars on their
     # spine as the buffer copy has, so every node carries the same wiring. On n0 the kick
@@ -392,8 +393,8 @@ def block(c, node):
     c.hwire("met1", 0.19, spine_end + 0.16, SPINE, 0.26)
 
     # BAND SWITCHES AND BANK
-    # Each switch drain reaches its plate through a tab below it; the bank keeps 1.2 um between
-    # plates and from the spine's stack.
+    # Each switch drain reaches its plate through a tab below it. Bottom plates keep 1.2 um from
+    # any other third metal, the spine's stack included.
     for (x, y, side, sx, fingers, tab, line), band in zip(BANK, ("band2", "band1", "band0")):
         switch, gates = c.mos(sx, 0.92, 1.0, 0.15, fingers, "n", metal=set(range(1, fingers + 1, 2)),
                               poly=(0.13, 0.53), li={k: 0.27 for k in range(0, fingers + 1, 2)})
@@ -427,8 +428,9 @@ def block(c, node):
 
 # FLOOR PLAN
 # Four arms turned by 90 degrees from one to the next around an empty centre. Stage k's outputs
-# leave the top of arm k and enter the bottom of arm k + 1 at the corner they share; p and n run
-# on Manhattan trees of equal length to blocks that are mirror images across the diagonal.
+# leave the top of arm k and enter the bottom of arm k + 1 at the corner they share. The p and n
+# blocks of a pair are mirror images across the diagonal, and their entries lie beyond both
+# ports in x and y, so every node's tree has the same length, the crossed pair of link 3 too.
 HALF = (ARM_TOP - ARM_BOTTOM) / 2
 SHIFT = -ARM_BOTTOM - HALF
 OUT_P = (HALF + P_PORT, SHIFT + OUTPUT_Y)

@@ -1,22 +1,21 @@
 Drawn ring core too slow at ss
 ==============================
 
-The first drawn core places the four stages in a row, with eight node tracks on met2 that span
-the whole array in the gap between the pfet and nfet rows. Every node reaches its stage's
-devices and the next stage's gates through full-height met1 straps, and its band bank and copies
-sit in a column above (p nodes) or below (n nodes) on a met4 strap. The extracted layout is
-clean in both DRC decks and matches in LVS, but every ring node carries 25.8 to 27.5 fF of
-wiring, against the 3 fF that the schematic assumed. About 13 fF of that couples to other ring
-nodes (neighbouring tracks at 0.34 um spacing over 31 um, and the p and n straps of a stage),
-7 fF goes to the rails and the vss shields, and about 2.8 fF each goes to the starved rails and
-to the band bank's bottom plates.
+The first drawn core placed the four stages in a row, with eight node tracks on met2 that spanned
+the whole array between the pfet and nfet rows. Each track was four stage pitches long whatever
+its spacing, so every ring node carried 25.8 to 27.5 fF of wiring, about 13 fF of it to other ring
+nodes. The core bench read 649 MHz at ss against its bound of 800 MHz (core.f_high_mhz, extracted
+layout).
 
-A copy of the ring tuning deck cut down to band 0 (not committed) gives at ss 1031 MHz at
-vctrl = 1.25 V for the schematic and 646 MHz for the extracted core, 0.63 of it. The core bench
-(core.f_high_mhz, extracted, ss) reads 649 MHz against its bound of 800 MHz.
+The stages are now four arms around an empty centre, each turned by 90 degrees from the last. A
+stage's outputs leave its arm at the corner where the next arm takes its inputs, so each link is a
+short L and only the last link crosses p and n. The p half takes the inner two fingers of one
+four-finger delay pair and the n half the outer two, with the latch above it. Each node runs to a
+block beside its driving arm that holds the kick devices, the input copy and the band switches
+under the node's three MIMs. The two blocks of a pair are mirror images across the diagonal, and
+their entries lie beyond both ports, so all eight node trees have the same length. Sources stay on
+li, and nodes with a lighter input copy carry the buffer copy's gate bars as dummies.
 
-Not fixed yet. The floor plan must shorten what each node touches rather than the devices: the
-tracks have to go, because their length is four stage pitches whatever the spacing. A 2x2
-placement of the stages, turned by 90 degrees from one to the next, joins each stage's outputs
-to the next stage's inputs at their shared edge and keeps every node's wiring the same by
-rotation. The p and n straps of a stage must also be kept apart.
+In the extracted layout each node now has 10.4 to 11.1 fF of wiring, 1.1 fF of it to its partner
+node and 3.0 fF to its own bottom plates. The core bench reads 879 MHz at ss, 1104 MHz at tt and
+1386 MHz at ff (full sign-off run, extracted layout).
