@@ -4,8 +4,9 @@ MODE ?= ilcm
 N ?= 8
 LOOP_RUN ?= build/loop/$(CORNER)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all blocks loop logic test plots clean
+.PHONY: all blocks loop logic layout test plots clean
 
 all: logic-cosim
 
@@ -20,15 +21,23 @@ blocks:
 loop: logic-cosim
 	$(PYTHON) -m analysis.loop --corner $(CORNER) --mode $(MODE) --n $(N)
 
+# RING CORE LAYOUT
+layout: build/ringcore.gds
+
+build/ringcore.gds: layout/ringcore.py
+	@mkdir -p build
+	$(KLAYOUT_PYTHON) layout/ringcore.py $@
+
 # LOGIC ON THE MODEL
 logic: logic-bench
 
 # PLOTS
-plots:
+plots: layout
 	$(PYTHON) -m analysis.plot_lock $(LOOP_RUN) doc/lock_transient.png
+	$(PYTHON) -m analysis.plot_layout build/ringcore.gds doc/ringcore_layout.png
 
 # TESTS AND SIGN-OFF
-test: logic-cosim
+test: logic-cosim layout
 	@status=0; \
 	$(MAKE) -s logic-test || status=1; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
