@@ -168,16 +168,20 @@ def bench_top(top_text):
 
 def plate_ic(netlist_text, vdd):
     """Band plates at the share of their node's snapshot voltage that they follow while the ring
-    runs, where the netlist names them (the schematic core).
+    runs, under the names of the schematic core or of the extracted one.
 
     From the operating point a switched-off plate sits at ground, dips below it on every cycle
     and is pumped up through its switch, which speeds the ring up by hundreds of ppm over the
-    bench's runs. An extracted core names its plates otherwise and starts them from the
-    operating point.
+    bench's runs. A core that names its plates otherwise starts them from the operating point.
     """
-    if "ringcore_band" not in subckt_blocks(netlist_text):
+    blocks = subckt_blocks(netlist_text)
+    if "ringcore_band" in blocks:
+        name = "xtop.xring.xband_{node}.bottom{bit}"
+    elif "xband_p0_bottom0" in blocks.get("ringcore", ""):
+        name = "xtop.xring.xband_{node}_bottom{bit}"
+    else:
         return []
-    nodes = " ".join(f"v(xtop.xring.xband_{node}.bottom{bit})={PLATE_FOLLOW * level * vdd:.4g}"
+    nodes = " ".join(f"v({name.format(node=node, bit=bit)})={PLATE_FOLLOW * level * vdd:.4g}"
                      for node, level in RING_LEVELS.items() for bit in range(3))
     return [f".ic {nodes}"]
 

@@ -263,3 +263,13 @@ def test_bench_top_refuses_changed_wiring():
     text = ring.TOP.read_text().replace("Xout270 vdd_outbuf vss n2 ph270 outbuf", "Xout270 vdd_outbuf vss n2 ph271 outbuf")
     with pytest.raises(ValueError, match="ports"):
         ring.bench_top(text)
+
+
+def test_plates_preset_under_either_name():
+    schematic = ".subckt ringcore_band vss node band0 band1 band2\n.ends ringcore_band\n"
+    extracted = ".subckt ringcore vdd vss\nX8 p3 xband_p0_bottom0 sky130_fd_pr__cap_mim_m3_1 l=1.9 w=1.9\n.ends\n"
+    other = ".subckt ringcore vdd vss\nX8 p3 a_10_20# sky130_fd_pr__cap_mim_m3_1 l=1.9 w=1.9\n.ends\n"
+    assert "v(xtop.xring.xband_p0.bottom0)=1.107" in ring.plate_ic(schematic, 1.8)[0]
+    assert "v(xtop.xring.xband_n3_bottom2)=1.085" in ring.plate_ic(extracted, 1.8)[0]
+    assert ring.plate_ic(other, 1.8) == []
+
