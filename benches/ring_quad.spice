@@ -14,7 +14,6 @@ ring_quad deck: quadrature at the spine with injection on at N times the referen
 .csparam supply={vdd}
 
 * SUPPLY AND REFERENCE
-* The pad edges repeat every 10 ns from 1 ns, with 300 ps edges and 4.7 ns high.
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
 Ren en_s en 1k
@@ -22,8 +21,7 @@ Vpad pad 0 pulse(0 {vdd} 1n 300p 300p 4.7n 10n)
 Rpad pad ref_in 100
 
 * CODES
-* Each code is a level through 1 kOhm, in place of the logic's output buffers. The control
-* section rewrites the sources between and during the runs.
+* Levels through 1 kOhm stand in for the logic's output buffers. The control section rewrites them.
 .param w0={width - 2*floor(width/2)} w1={floor(width/2) - 2*floor(width/4)} w2={floor(width/4)}
 .param s0={n == 7 ? 1 : 0} s1={n == 8 ? 1 : 0}
 Vtrim0 trim0_s 0 {vdd*w0}
@@ -58,9 +56,8 @@ Rinj inj_s inj_en 1k
 Rkick kick_s kick 1k
 
 * CONTROL VOLTAGE
-* vctrl sits on vmid in the band look-up, as the filter's preset holds it. The main run drives
-* it from its own source, because a step of a source stacked on vmid pulled vmid for 15 ns.
-* The filter's ripple capacitor stays on vctrl in both.
+* vctrl sits on vmid for the band look-up, as the filter's preset holds it. Later runs drive it from
+* a source of its own, because a step of a source stacked on vmid pulled vmid for 15 ns.
 Vpreset preset_s vmid 0
 Rpreset preset_s vctrl 1k
 Vctrl ctrl_s 0 pwl(0 0 1n 0)
@@ -113,9 +110,8 @@ let sweep_step = 3*step_time
 set sweep_s = "$&sweep_step"
 
 * BAND LOOK-UP
-* Band 0 for the first 2.5 ns, then each band for 2 ns, with vctrl at vmid as the band search
-* presets it. The frequency comes from the half periods of stage 0 in the last 1.5 ns of
-* each band, which is close enough to pick the nearest band.
+* Each band runs for 2 ns at vmid and is timed by the half periods of stage 0 in its last 1.5 ns,
+* which is close enough to pick the nearest band.
 set pw0 = "0 0"
 set pw1 = "0 0"
 set pw2 = "0 0"
@@ -195,14 +191,12 @@ set band1_s = "$&new1"
 set band2_s = "$&new2"
 
 * FREE-RUNNING FREQUENCY
-* Two runs from the start, the first at vctrl from the band's frequency and a guessed gain, the
-* second a Newton step from it. Each window is exactly one reference period from 15 ns, so it
-* holds one samp event as a count in the locked loop does. vtoi settles for about 10 ns after the
-* start at ss, and the ring for 15 ns after a step of vctrl, so the points are separate runs and
-* the window starts late. The cycles are counted by interpolating stage 0's phase at both ends.
-* The band steps in just after the start from band 0, so that the floating plates of the off band
-* capacitors start from band 0's operating point. samp_trim is 0 at the first reference edge of
-* the first run and 31 at that of the second, which gives this sample's samp step, and 16 after.
+* Two runs from the start, the second a Newton step from the first. vtoi settles for about 10 ns
+* after the start at ss and the ring for 15 ns after a step of vctrl, so each point is a run of its
+* own, and its window, exactly one reference period with one samp event, starts at 15 ns. The band
+* steps in from band 0 just after the start, so that the off band capacitors' floating plates start
+* from band 0's operating point. samp_trim is 0 at the first reference edge of the first run and
+* 31 at that of the second, which gives the samp step.
 alter @vband0[pwl] = [ 0 0 0.1n 0 0.15n $band0_s ]
 alter @vband1[pwl] = [ 0 0 0.1n 0 0.15n $band1_s ]
 alter @vband2[pwl] = [ 0 0 0.1n 0 0.15n $band2_s ]
@@ -289,13 +283,10 @@ if samp_step le 0
 end
 
 * INJECTION ON
-* The second run goes on at the balance with injection on. The reference edges are moved so
-* that samp at code 16 falls on a crossing of stage 3 in the chosen direction, carried on from
-* the last free-running crossings, which puts the ring within the samplers' uncalibrated offset
-* of that lock point.
-* From an arbitrary phase injection took more than three edges to capture the ring. The first
-* injected edge comes 5 ns after the last free-running one ends, because the pulse generator
-* gave a runt pulse and no samp 1 ns after it.
+* The second run goes on at the balance with injection on. Its reference edges are moved so that
+* samp at code 16 falls on a crossing of stage 3, which captures the ring at the first edge; from an
+* arbitrary phase it took more than three. The first injected edge comes 5 ns after the last
+* free-running one ends, because 1 ns after it the pulse generator gave a runt pulse and no samp.
 let diff3 = v(xtop.p3) - v(xtop.n3)
 if lock_falling eq 1
   meas tran cross_a when diff3=0 fall=1 td=23.5n
@@ -317,13 +308,11 @@ stop when time = $&stop_lock
 resume
 
 * SAMP TRIM AND LOCK
-* Injection removed only half of the error left at each edge at ss. The lock point is therefore
-* taken from the sampled crossings of stage 3 at the second to fourth edges, on a geometric
-* approach, and the reference edges are moved by what is left of the error. In place of the
-* logic's calibration, which searches samp_trim for the code at which the samplers' decisions
-* balance, samp is moved onto that lock point from code 16 by the samp step. The samplers'
-* kickback moves with samp, and the figures settle within two edges, so they come from the
-* sixth.
+* In place of the logic's calibration, which searches samp_trim for the code at which the samplers'
+* decisions balance, samp is moved onto the lock point, taken from the sampled crossings of the
+* second to fourth edges on a geometric approach. At ss each edge removed only half of the error
+* left, so the reference edges are also moved by what is left. The samplers' kickback moves with
+* samp, and the figures settle within two edges, so they come from the sixth.
 let diff3 = v(xtop.p3) - v(xtop.n3)
 let lock = vector(3)
 let k = 0
