@@ -111,7 +111,8 @@ set sweep_s = "$&sweep_step"
 
 * BAND LOOK-UP
 * Each band runs for 2 ns at vmid and is timed by the half periods of stage 0 in its last 1.5 ns,
-* which is close enough to pick the nearest band.
+* which is close enough to pick the nearest band. The run goes on 3.5 ns after the last band, so
+* that the crossing after each window is there even in the slowest band of a drawn core at ss.
 set pw0 = "0 0"
 set pw1 = "0 0"
 set pw2 = "0 0"
@@ -134,7 +135,7 @@ end
 alter @vband0[pwl] = [ $pw0 ]
 alter @vband1[pwl] = [ $pw1 ]
 alter @vband2[pwl] = [ $pw2 ]
-tran $sweep_s 18n 0 $sweep_s
+tran $sweep_s 20n 0 $sweep_s
 let diff0 = v(xtop.p0) - v(xtop.n0)
 let bands = vector(8)*0
 let b = 0
@@ -142,9 +143,15 @@ while b lt 8
   let t1 = 2.5n + b*2n
   let t0 = t1 - 1.5n
   meas tran first when diff0=0 cross=1 td=$&t0
-  let count = 1
+  let count = 0
   let last = first
+  if first lt t1
+    let count = 1
+  end
   while count lt 12
+    if count eq 0
+      break
+    end
     let next = count + 1
     meas tran cx when diff0=0 cross=$&next td=$&t0
     if cx gt t1
