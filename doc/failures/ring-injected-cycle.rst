@@ -2,27 +2,39 @@ Injected cycle moves ph0 or ph180 at the spine
 ==============================================
 
 The ring bench (ring core, pulse generator, both samplers, the four buffers on 100 fF of spine,
-bias and vtoi, schematic) runs injection at 800 MHz with vctrl at the balance and samp_trim on
-the sampled crossing, and takes the worst of the 32 spacings in one reference period. Over 20
-mismatch samples at tt quad_error_deg had a mean of 5.7 deg and a mean plus 3 sigma of 19.4 deg,
-and at ss 5.8 and 18.0 deg, against the specification's 4 deg. In every sample the worst spacing
-lies in the injected cycle, on the ph0 edge when injection holds the rising crossing of stage 0
-and on the ph180 edge when it holds the falling one. Away from the injected cycle the spacings
-stay within 2.5 deg at tt and 3.5 deg at ss (quiet_quad_error_deg).
+bias and vtoi) runs injection at 800 MHz with vctrl at the balance and samp_trim on the sampled
+crossing, and takes the worst of the 32 spacings in one reference period. quad_error_deg over 20
+mismatch samples a corner (`signoff sim signoff/realock.toml ring --samples 20`), in degrees:
+
+=========================  ======  ====  =====  ================  ==========  =========
+Ring core                  Corner  Mean  Sigma  Mean + 3 sigma    Quiet mean  Quiet max
+=========================  ======  ====  =====  ================  ==========  =========
+Schematic                  tt      5.7   4.6    19.4              1.4         2.5
+Schematic                  ss      5.8   4.1    18.0              1.7         3.5
+Schematic                  ff      8.4   5.2    23.9              1.3         2.0
+Extracted                  tt      4.1   1.0    7.1               2.0         4.5
+Extracted                  ss      4.7   1.6    9.6               2.3         5.1
+Extracted                  ff      4.5   1.1    7.7               1.8         4.1
+=========================  ======  ====  =====  ================  ==========  =========
+
+The specification allows 4 deg. The quiet columns give the same figure over the spacings more than
+one output period from the pulse (quiet_quad_error_deg). On the schematic core the worst spacing
+lies in the injected cycle in every sample, on the ph0 edge when injection holds the rising
+crossing of stage 0 (tt, ff) and on the ph180 edge when it holds the falling one (ss). Without
+mismatch it was 5.5, 4.9 and 9.4 deg at tt, ss and ff with every other spacing within 0.25 deg.
 
 During the pulse the injection switch shorts p0 to n0, so both nodes sit near mid-supply for most
-of the 325 ps pulse (width code 4), around the crossing that injection holds. The buffer reads
-one of them single-ended, and its trip point lies on that plateau. In the injected cycle the
-differential crossing of stage 0 comes 30 to 37 deg early, the buffer on the held node takes 40
-to 90 ps longer than in the other cycles, and what is left at the spine depends on where the
-buffer's trip point sits on the plateau. Without mismatch the worst spacing was 5.5, 4.9 and
-9.4 deg at tt, ss and ff with every other spacing within 0.25 deg (local runner, no mismatch), and
-with mismatch it ranged from 1.3 to 19.5 deg. At ff the 20 samples gave a mean of 8.4 deg and a
-mean plus 3 sigma of 23.9 deg. The plan's budget for the injected cycle holds only the correction of the error that
-the ring builds up between pulses (1 deg for beta times delta), and the pulse's own effect at zero
-error was not in it.
+of the 325 ps pulse (width code 4), around the crossing that injection holds. The buffer reads one
+of them single-ended, and its trip point lies on that plateau. In the injected cycle the
+differential crossing of stage 0 comes 29 to 38 deg early on the schematic core (7 to 19 deg on
+the extracted one), the buffer on the held node takes 20 to 90 ps longer than in the other cycles,
+and what is left at the spine depends on where the buffer's trip point sits on the plateau. The
+plan's budget for the injected cycle holds only the correction of the error that the ring builds
+up between pulses (1 deg for beta times delta), and the pulse's own effect at zero error was not
+in it. On the extracted core the quiet spacings also grew, to 5.1 deg in the worst sample against
+3.5 deg on the schematic core.
 
-Not fixed, since it lies in the ring core, the pulse generator and the buffers. A narrower pulse
-at N = 8 shortens the plateau at the cost of beta. Taking ph0 and ph180 from nodes that the pulse
-does not hold, or injecting on a stage that drives no buffer, changes the architecture and needs
-the review of the plan.
+Not fixed, since it lies in the ring core, the pulse generator, the buffers and the layout. A
+narrower pulse at N = 8 shortens the plateau at the cost of beta. Taking ph0 and ph180 from nodes
+that the pulse does not hold, or injecting on a stage that drives no buffer, changes the
+architecture and needs the review of the plan.
