@@ -18,9 +18,7 @@ Three transients were behind it:
 
 Each free-running point is now a run of its own, its window starts at 15 ns, and the second run
 goes on into the injected part with only the small step from its own vctrl to the balance. vctrl
-comes from its own source through 100 Ohm with the filter's 2.55 pF ripple capacitor. A third run
-at the balance found it within 44, 30 and 15 ppm of 800 MHz at tt, ss and ff (sample 1 of the
-local runner).
+comes from its own source through 100 Ohm with the filter's 2.55 pF ripple capacitor.
 
 Two more findings shaped the injected part. Started at an arbitrary phase, injection took more
 than three reference edges to capture the ring, and at ss each later edge removed only about half

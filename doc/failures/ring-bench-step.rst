@@ -23,7 +23,8 @@ the lock moved with them. The bench runs at 15 ps, within 0.2 deg of 10 ps at ev
 
 At 15 ps one sample on the schematic core took 30 to 49 CPU s (20 samples a corner, three runs
 side by side on a shared machine), against the plan's 30 s. On the extracted core, whose netlist
-holds 315 transistors against about 90, a sample took about 80 CPU s. Of the 135 ns that a sample
+holds 315 transistors against about 90, a sample took 58 to 127 CPU s, with means of 81, 82 and
+104 s at tt, ss and ff. Of the 135 ns that a sample
 simulates, 63 ns are the injected part, 53 ns the two free-running runs with their 15 ns of
 settling each, and 18 ns the band look-up at three times the step. A 20 ps step saves about 15 %
 and moved the figure by up to 0.5 deg at ff. Ending on the fifth injected edge saves about 10 %
