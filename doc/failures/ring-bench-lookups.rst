@@ -8,12 +8,12 @@ then to the balance. The injected runs then drifted by 2 to 3 ps a reference edg
 Three transients were behind it:
 
 - After the start, vtoi's sense node settles for about 10 ns at ss (0.7606 V at 5 ns, 0.7654 V at
-  15 ns and after, ss sample 2 of the ring bench). The ring ran 799.2 MHz from 5 to 15 ns and
-  800.8 MHz from 15 ns on at one vctrl, so the balance was 2000 ppm off.
+  15 ns and after, schematic core, ss sample 2 of an earlier run). The ring ran 799.2 MHz from 5
+  to 15 ns and 800.8 MHz from 15 ns on at one vctrl, so the balance was 2000 ppm off.
 - After a step of 12.5 mV on vctrl the ring's period took about 15 ns to settle within 0.1 % at
   tt, with a time constant of about 3 ns and a long tail.
 - A vctrl source stacked on vmid pulled vmid with every step, because the bias block's divider
-  feeds vmid through tens of kOhm. vctrl stood 1.3 mV off two ns after a 0.24 V step and settled
+  feeds vmid through tens of kOhm. vctrl stood 1.4 mV off 2.5 ns after a 0.24 V step and settled
   over 15 ns.
 
 Each free-running point is now a run of its own, its window starts at 15 ns, and the second run
