@@ -24,9 +24,20 @@ def snap(value):
 
 class Canvas:
     def __init__(self, layout, cell, trans=None):
+        self.layout = layout
         self.cell = cell
         self.trans = trans or db.DCplxTrans()
         self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def turned(self, x=0, y=0):
+        """The same cell with x and y exchanged, then moved by (x, y)."""
+        return Canvas(self.layout, self.cell, self.trans * db.DCplxTrans(1, 90, True, x, y))
+
+    def across(self, x, y, w, l, fingers, kind, metal=(), poly=(0.13, 0.13), li=None):
+        """MOS with gates along x from the diffusion's lower left corner (x, y); poly gives how far
+        the gates reach left and right. Returns the rows' y and the gates' y."""
+        rows, gates = self.turned(x, y).mos(0, 0, w, l, fingers, kind, metal, poly, li)
+        return [y + row for row in rows], [y + gate for gate in gates]
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((snap(x1), snap(x2)))
@@ -142,14 +153,11 @@ ARM_TOP = 10.55
 NFET_Y, PFET_Y = 0.0, 2.02
 LATCH_P_Y, LATCH_N_Y = 5.99, 8.11
 RAIL_N_Y, RAIL_P_Y = 0.75, 3.77
-STARVE_X = 2.62
-STARVE_END = STARVE_X + 17 * SD + 16 * 0.3
-NSTARVE_X = STARVE_END + 0.95
-NSTARVE_END = NSTARVE_X + 9 * SD + 8 * 0.3
-ARM_END = NSTARVE_END + 0.3
-PBIAS = (STARVE_END + 0.315, PFET_Y + 3.885)
-NBIAS = (NSTARVE_X - 0.315, PFET_Y - 0.365)
-VDD_Y = 7.2
+STARVE_X, STARVE_END = 3.1, 17.1
+NSTARVE_Y, PSTARVE_Y = 0.9, 2.89
+RAIL_BAR = 2.65
+BIAS_X = STARVE_END + 0.365
+TIE_X = STARVE_END + 0.92
 
 
 def arm(c):
@@ -182,7 +190,8 @@ def arm(c):
     c.box("li", 0.8, 9.535, 1.41, 9.705)
 
     # STARVED RAILS
-    # railn of the latch nfets comes down to the rail on third metal.
+    # The latch's railn comes down to the rail on third metal; both rails meet the starving pair's
+    # drain rows on first metal beyond the delay pair.
     c.stack(1.325, LATCH_N_Y + 0.35, "met1", "met3")
     c.vwire("met3", 1.325, RAIL_N_Y, LATCH_N_Y + 0.35, 0.3)
     c.stack(1.325, RAIL_N_Y, "met2", "met3")
@@ -190,58 +199,53 @@ def arm(c):
         for y in (RAIL_N_Y, RAIL_P_Y):
             c.pad(x, y)
             c.square("via", x, y, 0.15)
-    c.hwire("met2", columns[0] - 0.16, NSTARVE_END + 0.1, RAIL_N_Y, 0.3)
-    c.hwire("met2", columns[0] - 0.16, STARVE_END + 0.1, RAIL_P_Y, 0.3)
+    for y in (RAIL_N_Y, RAIL_P_Y):
+        c.hwire("met2", columns[0] - 0.16, RAIL_BAR + 0.15, y, 0.3)
+        c.stack(RAIL_BAR, y, "met1", "met2")
 
     # STARVING PAIR
-    # The pfet shares the delay pfets' band and well; the nfet sits beyond it in the same band,
-    # fed by railn on second metal along the bottom of the arm.
-    pfet, gates_p = c.mos(STARVE_X, PFET_Y, 3.5, 0.3, 16, "p", metal=set(range(17)), poly=(0.13, 0.53))
-    nfet, gates_n = c.mos(NSTARVE_X, PFET_Y, 3.5, 0.3, 8, "n", metal=set(range(9)), poly=(0.53, 0.13))
-    c.box("poly", gates_p[0] - 0.15, PFET_Y + 3.72, STARVE_END + 0.48, PFET_Y + 4.05)
-    c.box("poly", NSTARVE_X - 0.48, PFET_Y - 0.53, gates_n[-1] + 0.15, PFET_Y - 0.2)
-    c.contact(*PBIAS)
-    c.contact(*NBIAS)
-    for index, x in enumerate(pfet):
-        if index % 2:
-            c.vwire("met1", x, PFET_Y + 3.0, 6.47, 0.26)
-        else:
-            c.square("via", x, RAIL_P_Y, 0.15)
-    for index, x in enumerate(nfet):
-        if index % 2:
-            c.vwire("met1", x, PFET_Y + 3.0, 6.47, 0.26)
-        else:
-            c.vwire("met1", x, RAIL_N_Y - 0.2, PFET_Y + 0.5, 0.26)
-            c.square("via", x, RAIL_N_Y, 0.15)
+    # Gates run along the arm, so both devices keep the schematic's 14 um fingers. Drain rows
+    # leave at the inner end, source rows at the outer end over the tap strips.
+    rows_p, gates_p = c.across(STARVE_X, PSTARVE_Y, 14, 0.3, 4, "p", metal=range(5), poly=(0.13, 0.53))
+    rows_n, gates_n = c.across(STARVE_X, NSTARVE_Y, 14, 0.3, 2, "n", metal=range(3), poly=(0.13, 0.53))
+    pbias = rows_p[-1] + 0.51
+    nbias = rows_n[0] - 0.51
+    c.box("poly", STARVE_END + 0.2, gates_p[0] - 0.075, STARVE_END + 0.53, pbias + 0.165)
+    c.box("poly", STARVE_END + 0.2, nbias - 0.165, STARVE_END + 0.53, gates_n[-1] + 0.075)
+    c.contact(BIAS_X, pbias)
+    c.contact(BIAS_X, nbias)
+    c.vwire("met1", RAIL_BAR, RAIL_N_Y, rows_n[1], 0.26)
+    c.vwire("met1", RAIL_BAR, rows_p[1], rows_p[3], 0.26)
+    for y in (rows_n[1], rows_p[1], rows_p[3]):
+        c.hwire("met1", RAIL_BAR - 0.13, STARVE_X + 0.5, y, 0.26)
+    for y in rows_n[::2] + rows_p[::2]:
+        c.hwire("met1", STARVE_END - 0.5, TIE_X, y, 0.26)
 
     # TAPS, IMPLANTS AND WELL
-    c.tap(STARVE_X, 6.3, STARVE_END, 6.64)
-    c.hwire("met1", STARVE_X, STARVE_END, 6.47, 0.3)
-    c.tap(NSTARVE_X, 6.3, NSTARVE_END, 6.64)
-    c.hwire("met1", NSTARVE_X, ARM_END, 6.47, 0.3)
+    for rows in (rows_p, rows_n):
+        c.turned().tap(rows[0] - 0.145, TIE_X - 0.17, rows[-1] + 0.145, TIE_X + 0.17)
+        c.vwire("met1", TIE_X, rows[0] - 0.145, rows[-1] + 0.145, 0.3)
     c.box("nsdm", 0.175, -0.125, 2.475, 1.625)
     c.box("nsdm", 0.615, LATCH_N_Y - 0.125, 2.035, LATCH_N_Y + 0.825)
-    c.box("nsdm", STARVE_X - 0.125, 6.175, STARVE_END + 0.125, 6.765)
-    c.box("nsdm", NSTARVE_X - 0.125, PFET_Y - 0.125, NSTARVE_END + 0.125, PFET_Y + 3.625)
-    c.box("psdm", 0.175, PFET_Y - 0.125, STARVE_END + 0.125, PFET_Y + 3.625)
+    c.box("nsdm", STARVE_X - 0.125, rows_n[0] - 0.27, STARVE_END + 0.125, rows_n[-1] + 0.27)
+    c.box("nsdm", TIE_X - 0.295, rows_p[0] - 0.27, TIE_X + 0.295, rows_p[-1] + 0.27)
+    c.box("psdm", 0.175, PFET_Y - 0.125, 2.475, PFET_Y + 3.625)
     c.box("psdm", 0.615, PFET_Y + 3.625, 2.035, LATCH_P_Y + 1.725)
-    c.box("psdm", NSTARVE_X - 0.125, 6.175, NSTARVE_END + 0.125, 6.765)
-    c.box("nwell", 0.12, PFET_Y - 0.18, 2.2, LATCH_P_Y + 1.78)
-    c.box("nwell", 0.12, PFET_Y - 0.18, STARVE_END + 0.18, 6.82)
+    c.box("psdm", STARVE_X - 0.125, rows_p[0] - 0.27, STARVE_END + 0.125, rows_p[-1] + 0.27)
+    c.box("psdm", TIE_X - 0.295, rows_n[0] - 0.27, TIE_X + 0.295, rows_n[-1] + 0.27)
+    c.box("nwell", 0.12, PFET_Y - 0.18, 2.53, LATCH_P_Y + 1.78)
+    c.box("nwell", 0.12, rows_p[0] - 0.325, TIE_X + 0.35, rows_p[-1] + 0.325)
 
     # SUPPLY AND BIAS LEADS
-    c.stack(STARVE_END - 0.2, 6.47, "met1", "met2")
-    c.vwire("met2", STARVE_END - 0.2, 6.47, VDD_Y, 0.3)
-    c.hwire("met2", STARVE_END - 0.35, ring("vdd") - HALF + 0.25, VDD_Y, 0.3)
-    c.stack(ring("vdd") - HALF, VDD_Y, "met2", "met3")
-    c.stack(*PBIAS, "met1", "met2")
-    c.hwire("met2", PBIAS[0], ring("pbias") - HALF + 0.25, PBIAS[1], 0.3)
-    c.stack(ring("pbias") - HALF, PBIAS[1], "met2", "met3")
-    c.stack(*NBIAS, "met1", "met2")
-    c.hwire("met2", NBIAS[0], ring("nbias") - HALF + 0.25, NBIAS[1], 0.3)
-    c.stack(ring("nbias") - HALF, NBIAS[1], "met2", "met3")
-    c.hwire("met1", NSTARVE_END, ring("vss") - HALF + 0.25, 6.47, 0.3)
-    c.stack(ring("vss") - HALF, 6.47, "met1", "met3")
+    c.stack(TIE_X, rows_p[2], "met1", "met2")
+    c.hwire("met2", TIE_X, ring("vdd") - HALF + 0.25, rows_p[2], 0.3)
+    c.stack(ring("vdd") - HALF, rows_p[2], "met2", "met3")
+    c.hwire("met1", TIE_X, ring("vss") - HALF + 0.25, rows_n[1], 0.3)
+    c.stack(ring("vss") - HALF, rows_n[1], "met1", "met3")
+    for net, y in (("pbias", pbias), ("nbias", nbias)):
+        c.stack(BIAS_X, y, "met1", "met2")
+        c.hwire("met2", BIAS_X, ring(net) - HALF + 0.25, y, 0.3)
+        c.stack(ring(net) - HALF, y, "met2", "met3")
 
 
 # NODE BLOCK
