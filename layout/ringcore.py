@@ -222,6 +222,13 @@ def arm(c):
         c.hwire("met1", STARVE_END - 0.5, TIE_X, y, 0.26)
 
     # TAPS, IMPLANTS AND WELL
+    # A short well tap at the inner end keeps the delay pair and the latch within reach of one.
+    well_tap = rows_p[-1] + 0.595
+    c.tap(STARVE_X, well_tap - 0.17, STARVE_X + 5, well_tap + 0.17)
+    c.hwire("met1", STARVE_X, STARVE_X + 5, well_tap, 0.3)
+    c.box("met1", STARVE_X, rows_p[-1], STARVE_X + 0.4, well_tap)
+    c.box("nsdm", STARVE_X - 0.125, well_tap - 0.295, STARVE_X + 5.125, well_tap + 0.295)
+    c.box("nwell", 2.0, rows_p[-1], STARVE_X + 5.18, well_tap + 0.35)
     for rows in (rows_p, rows_n):
         c.turned().tap(rows[0] - 0.145, TIE_X - 0.17, rows[-1] + 0.145, TIE_X + 0.17)
         c.vwire("met1", TIE_X, rows[0] - 0.145, rows[-1] + 0.145, 0.3)
