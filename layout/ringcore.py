@@ -257,18 +257,19 @@ def arm(c):
 
 # NODE BLOCK
 # Kick devices, the input copy and the band bank of one node, with its three MIMs on top. The
-# node enters at SPINE on the left, where a via stack takes it up to the MIMs. Pfets sit below
-# the spine, nfets above it and the band switches to the right.
+# node enters at SPINE on the left, where a via stack takes it up to the MIMs. Every device has
+# the schematic's one finger, drawn with its gates along x where it is wider than the row: pfets
+# below the spine, nfets above it and the band switches to the right.
 BLOCK_W = 14.1
 BLOCK_H = 5.6
 SPINE = 2.85
 KICK_V = 4.6
 COPY = {"p0": "sampler", "n0": "sampler", "p2": "sampler", "n2": "sampler",
         "n1": "buffer", "p3": "buffer", "n3": "buffer"}
-BANK = (  # capm corner, side, switch x, fingers, tab x, band line
-    (1.985, 1.88, 3.92, 6.3, 4, 5.7, 4.05),
-    (7.385, 3.07, 2.73, 9.0, 2, 9.585, 3.45),
-    (11.595, 3.9, 1.9, 11.8, 1, 12.385, 2.85),
+BANK = (  # capm corner and side of the 4x, 2x and 1x plates
+    (1.985, 1.88, 3.92),
+    (7.385, 3.07, 2.73),
+    (11.595, 3.9, 1.9),
 )
 
 
@@ -295,7 +296,6 @@ def mim(c, x, y, side):
 
 def block(c, node):
     copy = COPY.get(node)
-    spine_end = 2.465
     top, bottom = 5.335, 0.185  # outer edges of the vss and vdd taps' li
 
     # RAILS AND WELLS
@@ -308,120 +308,123 @@ def block(c, node):
     land(c, "vss", 0.27, "met1")
     land(c, "vss", 5.25, "met1")
     c.box("nsdm", 0.675, -0.05, 5.725, 0.68)
-    c.box("psdm", 0.675, 0.68, 5.725, 2.1)
+    c.box("psdm", 0.675, 0.68, 5.725, 3.12)
     c.box("psdm", 6.175, -0.05, BLOCK_W + 0.125, 0.68)
-    c.box("nsdm", 6.175, 0.68, BLOCK_W + 0.125, 2.1)
-    c.box("nsdm", 0.675, 3.6, 5.9, 4.91)
+    c.box("nsdm", 6.175, 0.68, BLOCK_W + 0.125, 3.05)
+    c.box("nsdm", 0.675, 3.39, 5.725, 4.91)
     c.box("psdm", 0.675, 4.91, BLOCK_W + 0.125, 5.6)
-    c.box("nwell", 0.5, -0.3, 5.8, 2.6)
+    c.box("nwell", 0.5, -0.3, 5.8, 3.175)
 
-    # KICK PFET AND ITS COPY
-    # Sources and drains stay on li up to the rails and the spine. The kick pfet's gate is
-    # kickb on n0 and vdd elsewhere, and the kick nfet's gate is kick on p0 and vss elsewhere.
-    pfet, _ = c.mos(1.0, 0.92, 1.0, 0.15, 4, "p", poly=(0.13, 0.53),
-                    li={0: bottom, 1: SPINE + 0.1, 2: bottom, 3: SPINE + 0.1, 4: bottom})
-    for x in pfet[1::2]:
-        c.square("mcon", x, SPINE, 0.17)
-    c.box("poly", 0.53, 2.12, 2.91, 2.45)
-    c.contact(0.695, 2.285, metal=node == "n0")
+    # KICK PFET AND BUFFER PFET
+    # The kick pfet's drain row lies under the spine. On buffer nodes the buffer pfet shares its
+    # vdd row; the others carry the same gate lead without the device.
+    if copy == "buffer":
+        (dummy, vdd, _), (gate, kick_gate) = c.across(1.0, 1.825, 4, 0.15, 2, "p", metal={1, 2})
+    else:
+        (vdd, _), (kick_gate,) = c.across(1.0, 2.265, 4, 0.15, 1, "p", metal={0, 1})
+        gate = kick_gate - 0.44
+    kickb = kick_gate
+    c.vwire("met1", 1.2, bottom, vdd, 0.26)
+    kick_pad(c, kick_gate)
+    c.box("poly", 5.13 if copy != "buffer" else 5.0, gate - 0.075, 5.53, gate + 0.075)
+    c.box("poly", 5.2, gate - 0.165, 5.53, gate + 0.165)
+    c.contact(0.635, kick_gate, metal=False)
+    c.contact(5.365, gate)
+    c.vwire("met1", 5.365, gate, SPINE, 0.26)
     if node != "n0":
-        c.box("li", 0.61, bottom, 0.78, 2.285)
+        c.box("li", 0.55, bottom, 0.72, kick_gate)
 
-    # KICK NFET AND ITS COPY
-    nfet, _ = c.mos(1.0, 3.78, 1.0, 0.15, 2, "n", poly=(0.53, 0.13), li={0: top, 1: SPINE - 0.1, 2: top})
-    c.square("mcon", nfet[1], SPINE, 0.17)
-    c.box("poly", 0.53, 3.25, 1.88, 3.58)
-    c.contact(0.695, 3.415, metal=node == "p0")
+    # KICK NFET AND INPUT COPY
+    # The copy's gate shares the kick nfet's vss row, and nodes without a copy carry its lead.
+    if copy:
+        (node_row, vss, far), (kick_gate, gate) = c.across(1.0, 3.515, 2, 0.15, 2, "n", metal={1})
+    else:
+        (node_row, vss), (kick_gate,) = c.across(1.0, 3.515, 2, 0.15, 1, "n", metal={1})
+        gate = kick_gate + 0.44
+    c.box("li", 1.915, SPINE, 2.085, node_row)
+    c.vwire("met1", 1.5, vss, top, 0.26)
+    kick_pad(c, kick_gate)
+    c.box("poly", 3.13 if not copy else 3.0, gate - 0.075, 3.53, gate + 0.075)
+    c.box("poly", 3.2, gate - 0.165, 3.53, gate + 0.165)
+    c.contact(0.635, kick_gate, metal=node == "p0")
+    c.contact(3.365, gate)
+    c.vwire("met1", 3.365, SPINE, gate, 0.26)
     if node == "p0":
-        c.stack(0.695, 3.415, "met1", "met2")
-        c.vwire("met2", 0.695, 3.415, KICK_V, 0.3)
-        c.hwire("met2", 0.545, reach("kick"), KICK_V, 0.3)
+        c.stack(0.635, kick_gate, "met1", "met2")
+        c.vwire("met2", 0.635, kick_gate, KICK_V, 0.3)
+        c.hwire("met2", 0.485, reach("kick"), KICK_V, 0.3)
         land(c, "kick", KICK_V)
     else:
-        c.box("li", 0.61, 3.415, 0.78, top)
+        c.box("li", 0.55, kick_gate, 0.72, top)
+    if copy == "sampler":
+        c.box("li", 2.415, far, 2.585, top)
 
-    # INPUT COPY
-    # The copy's gate bars face the spine and are contacted on it, between the fingers.
-    if copy:
-        spine_end = 3.025
-        dummy, _ = c.mos(2.44, 3.78, 1.0, 0.15, 2, "n", metal={1} if copy == "buffer" else (),
-                         poly=(0.53, 0.13),
-                         li={0: top, 2: top} if copy == "buffer" else {0: top, 1: top, 2: top})
-        c.box("poly", 2.73, 3.25, 3.32, 3.58)
-        c.contact(3.025, 3.415)
-        c.vwire("met1", 3.025, SPINE, 3.415, 0.26)
+    # BUFFER LOAD
+    # The dummy output runs on second metal from both rows to the load's gate.
     if copy == "buffer":
-        # The dummy output runs clear of the spine's end, down the load's gate.
-        spine_end = 4.345
-        second, _ = c.mos(3.32, 0.92, 1.0, 0.15, 4, "p", metal={1, 3}, poly=(0.13, 0.53),
-                          li={0: bottom, 2: bottom, 4: bottom})
-        c.box("poly", 3.61, 2.12, 5.08, 2.45)
-        c.contact(4.345, 2.285)
-        c.vwire("met1", 4.345, 2.285, SPINE, 0.26)
-        for x in second[1::2]:
-            c.stack(x, 1.42, "met1", "met2")
-        load, (gate,) = c.mos(4.4, 3.78, 1.0, 0.5, 1, "n", poly=(0.53, 0.13), li={0: top, 1: top})
-        c.box("poly", gate - 0.25, 3.25, gate + 0.25, 3.58)
-        c.contact(gate, 3.415)
-        c.stack(gate, 3.415, "met1", "met2")
-        c.stack(dummy[1], 4.28, "met1", "met2")
-        c.hwire("met2", dummy[1], gate + 0.07, 4.28, 0.14)
-        c.vwire("met2", gate, 1.42, 4.35, 0.14)
-        c.hwire("met2", second[1], gate + 0.07, 1.42, 0.14)
+        (low, high), (load,) = c.across(4.0, 3.6, 1, 0.5, 1, "n", poly=(0.13, 0.53))
+        c.box("li", 4.415, low, 4.585, top)
+        c.box("poly", 5.2, load - 0.165, 5.53, load + 0.165)
+        c.contact(5.365, load)
+        c.stack(5.365, load, "met1", "met2")
+        c.stack(4.6, dummy, "li", "met2")
+        c.stack(2.8, far, "li", "met2")
+        c.vwire("met2", 4.6, dummy, far, 0.3)
+        c.hwire("met2", 2.65, 4.75, far, 0.3)
+        c.hwire("met2", 4.6, 5.365, load, 0.3)
 
-    # MATCHING GATE BARS
-    # Nodes without a copy, or with the one-gate sampler copy, get the same gate bars on their
-    # spine as the buffer copy has, so every node carries the same wiring. On n0 the kick
-    # inverter takes that place.
-    if copy != "buffer" and node != "n0":
-        spine_end = 4.345
-        c.box("poly", 3.61, 2.12, 5.08, 2.45)
-        c.contact(4.345, 2.285)
-        c.vwire("met1", 4.345, 2.285, SPINE, 0.26)
-    if not copy:
-        c.box("poly", 2.73, 3.25, 3.32, 3.58)
-        c.contact(3.025, 3.415)
-        c.vwire("met1", 3.025, SPINE, 3.415, 0.26)
+    # KICK INVERTER
+    # On n0 the kick inverter drives the kick pfet's gate, kickb, on local interconnect and second
+    # metal; kick comes down the right side on second metal.
     if node == "n0":
-        # KICK INVERTER
-        spine_end = 4.345
-        second, _ = c.mos(3.32, 0.92, 0.84, 0.15, 1, "p", metal={1}, poly=(0.13, 0.53), li={0: bottom})
-        c.box("poly", 3.61, 2.12, 4.765, 2.45)
-        third, _ = c.mos(5.0, 3.78, 0.42, 0.15, 1, "n", metal={0}, poly=(0.53, 0.13), li={1: top})
-        c.box("poly", 4.435, 3.25, 5.44, 3.58)
-        for y in (2.285, 3.415):
-            c.contact(4.6, y)
-            c.stack(4.6, y, "met1", "met2")
-        c.vwire("met2", 4.6, 2.285, KICK_V, 0.3)
-        c.hwire("met2", 4.45, reach("kick"), KICK_V, 0.3)
+        (source, drain), (pgate,) = c.across(3.0, 0.805, 0.84, 0.15, 1, "p", poly=(0.13, 0.53))
+        (ndrain, nsource), (ngate,) = c.across(4.0, 3.6, 0.42, 0.15, 1, "n", poly=(0.13, 0.53))
+        c.box("li", 3.335, bottom, 3.505, source)
+        c.box("li", 4.125, nsource, 4.295, top)
+        c.box("li", 0.55, drain - 0.085, 0.72, kickb)
+        c.box("li", 0.55, drain - 0.085, 3.2, drain + 0.085)
+        for x, y in ((4.205, pgate), (4.785, ngate)):
+            c.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+            c.contact(x, y)
+            c.stack(x, y, "met1", "met2")
+        c.vwire("met2", 4.785, pgate - 0.15, KICK_V, 0.3)
+        c.hwire("met2", 4.205, 4.935, pgate, 0.3)
+        c.hwire("met2", 4.635, reach("kick"), KICK_V, 0.3)
         land(c, "kick", KICK_V)
-        c.stack(second[1], 1.42, "met1", "met2")
-        c.stack(third[0], 4.0, "met1", "met2")
-        c.vwire("met2", third[0], 1.6, 4.0, 0.2)
-        c.hwire("met2", 0.695, third[0], 1.6, 0.2)
-        c.stack(0.695, 2.285, "met1", "met2")
-        c.vwire("met2", 0.695, 1.6, 2.285, 0.3)
-    c.hwire("met1", 0.19, spine_end + 0.16, SPINE, 0.26)
+        c.stack(3.55, drain, "li", "met2")
+        c.stack(4.2, ndrain, "li", "met2")
+        c.vwire("met2", 4.2, 1.7, ndrain, 0.3)
+        c.hwire("met2", 3.4, 4.35, 1.7, 0.3)
+        c.vwire("met2", 3.55, drain, 1.7, 0.3)
+    c.hwire("met1", 0.19, 5.495, SPINE, 0.26)
 
     # BAND SWITCHES AND BANK
-    # Each switch drain reaches its plate through a tab below it. Bottom plates keep 1.2 um from
-    # any other third metal, the spine's stack included.
-    for (x, y, side, sx, fingers, tab, line), band in zip(BANK, ("band2", "band1", "band0")):
-        switch, gates = c.mos(sx, 0.92, 1.0, 0.15, fingers, "n", metal=set(range(1, fingers + 1, 2)),
-                              poly=(0.13, 0.53), li={k: 0.27 for k in range(0, fingers + 1, 2)})
-        right = gates[-1] + 0.075
-        c.box("poly", gates[0] - 0.075, 2.12, right + 0.48, 2.45)
-        c.contact(right + 0.315, 2.285)
-        c.stack(right + 0.315, 2.285, "met1", "met2")
-        c.vwire("met2", right + 0.315, 2.285, line, 0.3)
-        c.hwire("met2", right + 0.165, reach(band), line, 0.3)
-        land(c, band, line)
-        drains = switch[1::2]
-        for column in drains:
-            c.stack(column, 1.42, "met1", "met2")
-        c.hwire("met2", min(drains + [tab]), max(drains + [tab]), 1.42, 0.3)
-        c.stack(tab, 1.42, "met2", "met3")
-        c.box("met3", tab - 0.245, 1.175, tab + 0.245, y)
+    # The 4x switch lies along the bottom with its drain row led left to the 4x plate; the 2x and
+    # 1x switches stand under their plates. Bottom plates keep 1.34 um from any other third metal.
+    (source, drain), (gate,) = c.across(6.45, 0.92, 4, 0.15, 1, "n", metal={1}, poly=(0.13, 0.53))
+    c.box("li", 7.0, bottom, 7.17, source)
+    c.box("li", 9.5, bottom, 9.67, source)
+    c.box("poly", 10.65, gate - 0.165, 10.98, gate + 0.165)
+    c.contact(10.815, gate)
+    band_lead(c, "band2", 10.815, gate, 4.05)
+    c.stack(6.6, drain, "met1", "met2")
+    c.hwire("met2", 5.7, 6.6, drain, 0.3)
+    c.stack(5.7, drain, "met2", "met3")
+    c.box("met3", 5.455, drain - 0.245, 5.945, BANK[0][1])
+    for x, w, band, line, plate in ((11.3, 2, "band1", None, 9.75), (12.9, 1, "band0", 2.75, None)):
+        (source, drain), (gate,) = c.mos(x, 0.92, w, 0.15, 1, "n", metal={1}, poly=(0.13, 0.53),
+                                         li={0: bottom})
+        y = 0.92 + w + 0.365
+        c.box("poly", gate - 0.075, y - 0.165, gate + 0.555, y + 0.165)
+        c.contact(gate + 0.39, y)
+        band_lead(c, band, gate + 0.39, y, line or y)
+        c.stack(drain, 1.42, "met1", "met3")
+        if plate:
+            c.box("met3", plate, 1.175, drain + 0.245, 1.665)
+            c.box("met3", plate, 1.175, plate + 0.49, BANK[1][1])
+        else:
+            c.box("met3", drain - 0.245, 1.175, drain + 0.245, BANK[2][1])
+    for x, y, side in BANK:
         mim(c, x, y, side)
 
     # NODE STACK AND BRIDGES
@@ -435,6 +438,20 @@ def block(c, node):
     c.vwire("met2", 5.4, 0.27, 0.8, 0.3)
     c.hwire("met2", 5.25, reach("vdd"), 0.8, 0.3)
     land(c, "vdd", 0.8)
+
+
+def kick_pad(c, y):
+    """Contact pad for a kick gate at y, clear of the other gate's end."""
+    c.box("poly", 0.47, y - 0.165, 0.8, y + 0.165)
+    c.box("poly", 0.6, y - 0.075, 1.0, y + 0.075)
+
+
+def band_lead(c, band, x, y, line):
+    """Gate contact at (x, y) up to its band line, which runs out to the band's ring."""
+    c.stack(x, y, "met1", "met2")
+    c.vwire("met2", x, y, line, 0.37)
+    c.hwire("met2", x - 0.185, reach(band), line, 0.3)
+    land(c, band, line)
 
 
 # FLOOR PLAN
