@@ -510,23 +510,18 @@ def quadrant(c, k):
         c.hwire("met1", JOG_X, ENTRY, yn, 0.14)
 
     # INJECTION SWITCH
-    # Three fingers of 1 um: p on the first and third columns, n on the second and fourth. The
-    # columns stay on li and meet their straps beyond opposite ends of the diffusion.
-    x0, y0 = xn + 0.45, yn + 0.9
-    columns, gates = c.mos(x0, y0, 1.0, 0.15, 3, "nlvt", poly=(0.53, 0.13),
-                           li={0: y0 - 0.85, 1: y0 + 1.4, 2: y0 - 0.85, 3: y0 + 1.4})
-    c.box("poly", gates[0] - 0.075, y0 - 0.53, gates[-1] + 0.965, y0 - 0.2)
-    gate = (gates[-1] + 0.8, y0 - 0.365)
+    # One finger of 3 um with its gate along x: p on the lower row, dropped to the p tree on first
+    # metal, and n on the upper row, led left to the n tree on second metal.
+    x0, y0 = xn - 0.05, yn + 0.9
+    (p_row, n_row), (gate_y,) = c.across(x0, y0, 3, 0.15, 1, "nlvt", poly=(0.13, 0.53))
+    gate = (x0 + 3.365, gate_y)
+    c.box("poly", gate[0] - 0.165, gate_y - 0.165, gate[0] + 0.165, gate_y + 0.165)
     c.contact(*gate)
-    c.box("nsdm", x0 - 0.125, y0 - 0.125, columns[-1] + 0.27, y0 + 1.125)
-    for x in columns[::2]:
-        c.pad(x, y0 - 0.75)
-    c.hwire("met1", columns[0] - 0.13, columns[2] + 0.13, y0 - 0.75, 0.26)
-    c.vwire("met1", columns[2], yn, y0 - 0.75, 0.26)
-    for x in columns[1::2]:
-        c.pad(x, y0 + 1.3)
-        c.stack(x, y0 + 1.3, "met1", "met2")
-    c.hwire("met2", xn, columns[3], y0 + 1.3, 0.14)
+    c.box("nsdm", x0 - 0.125, y0 - 0.125, x0 + 3.125, n_row + 0.27)
+    c.pad(xn + 1.5, p_row)
+    c.vwire("met1", xn + 1.5, yn, p_row, 0.26)
+    c.stack(xn + 0.3, n_row, "li", "met2")
+    c.hwire("met2", xn - 0.07, xn + 0.3, n_row, 0.37)
     c.stack(*gate, "met1", "met2")
     c.vwire("met2", gate[0], gate[1], BLOCK_Y + BLOCK_H + 0.3, 0.3)
     net = "pulse" if k == 0 else "vss"
