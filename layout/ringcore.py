@@ -319,12 +319,13 @@ def block(c, node):
     # The kick pfet's drain row lies under the spine. On buffer nodes the buffer pfet shares its
     # vdd row; the others carry the same gate lead without the device.
     if copy == "buffer":
-        (dummy, vdd, _), (gate, kick_gate) = c.across(1.0, 1.825, 4, 0.15, 2, "p", metal={1, 2})
+        (dummy, vdd, _), (gate, kick_gate) = c.across(1.0, 1.825, 4, 0.15, 2, "p", metal={2})
     else:
-        (vdd, _), (kick_gate,) = c.across(1.0, 2.265, 4, 0.15, 1, "p", metal={0, 1})
+        (vdd, _), (kick_gate,) = c.across(1.0, 2.265, 4, 0.15, 1, "p", metal={1})
         gate = kick_gate - 0.44
     kickb = kick_gate
-    c.vwire("met1", 1.2, bottom, vdd, 0.26)
+    c.pad(1.3, vdd)
+    c.vwire("met1", 1.3, bottom, vdd, 0.26)
     kick_pad(c, kick_gate)
     c.box("poly", 5.13 if copy != "buffer" else 5.0, gate - 0.075, 5.53, gate + 0.075)
     c.box("poly", 5.2, gate - 0.165, 5.53, gate + 0.165)
@@ -337,11 +338,12 @@ def block(c, node):
     # KICK NFET AND INPUT COPY
     # The copy's gate shares the kick nfet's vss row, and nodes without a copy carry its lead.
     if copy:
-        (node_row, vss, far), (kick_gate, gate) = c.across(1.0, 3.515, 2, 0.15, 2, "n", metal={1})
+        (node_row, vss, far), (kick_gate, gate) = c.across(1.0, 3.515, 2, 0.15, 2, "n")
     else:
-        (node_row, vss), (kick_gate,) = c.across(1.0, 3.515, 2, 0.15, 1, "n", metal={1})
+        (node_row, vss), (kick_gate,) = c.across(1.0, 3.515, 2, 0.15, 1, "n")
         gate = kick_gate + 0.44
     c.box("li", 1.915, SPINE, 2.085, node_row)
+    c.pad(1.5, vss)
     c.vwire("met1", 1.5, vss, top, 0.26)
     kick_pad(c, kick_gate)
     c.box("poly", 3.13 if not copy else 3.0, gate - 0.075, 3.53, gate + 0.075)
