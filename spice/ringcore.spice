@@ -5,10 +5,10 @@ XMNS railn nbias vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.3 nf=2 ad=4.06 as=8.12
 
 * DELAY INVERTERS
 * Minimum length, because twice the length costs the ceiling at ss with res and cap low.
-XMPP outp inp railp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 2.3x the nfet for balanced edges
-XMNP outp inp railn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ceiling 1.3x the target at ss with res and cap low
-XMPN outn inn railp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 2.3x the nfet for balanced edges
-XMNN outn inn railn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ceiling 1.3x the target at ss with res and cap low
+XMPP outp inp railp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=1.5225 pd=7.58 ps=11.37 $ 2.3x the nfet for balanced edges, two fingers on one drain as drawn
+XMNP outp inp railn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37 $ ceiling 1.3x the target at ss with res and cap low, two fingers on one drain as drawn
+XMPN outn inn railp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=1.5225 pd=7.58 ps=11.37 $ 2.3x the nfet for balanced edges, two fingers on one drain as drawn
+XMNN outn inn railn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37 $ ceiling 1.3x the target at ss with res and cap low, two fingers on one drain as drawn
 
 * LATCH
 XMPLP outp outn railp vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ quarter of the delay inverter, keeps p and n apart
