@@ -190,7 +190,7 @@ def arm(c):
     c.box("li", 0.8, 9.535, 1.41, 9.705)
 
     # STARVED RAILS
-    # The latch's railn comes down to the rail on third metal; both rails meet the starving pair's
+    # The latch's railn comes down to the rail on third metal. Both rails meet the starving pair's
     # drain rows on first metal beyond the delay pair.
     c.stack(1.325, LATCH_N_Y + 0.35, "met1", "met3")
     c.vwire("met3", 1.325, RAIL_N_Y, LATCH_N_Y + 0.35, 0.3)
@@ -222,7 +222,8 @@ def arm(c):
         c.hwire("met1", STARVE_END - 0.5, TIE_X, y, 0.26)
 
     # TAPS, IMPLANTS AND WELL
-    # A short well tap at the inner end keeps the delay pair and the latch within reach of one.
+    # A short well tap at the inner end keeps the delay pair and the latch within 15 um of a tap
+    # (LU.3), because the taps under the supply bars lie 15 um out.
     well_tap = rows_p[-1] + 0.595
     c.tap(STARVE_X, well_tap - 0.17, STARVE_X + 5, well_tap + 0.17)
     c.hwire("met1", STARVE_X, STARVE_X + 5, well_tap, 0.3)
@@ -323,7 +324,7 @@ def block(c, node):
     else:
         (vdd, _), (kick_gate,) = c.across(1.0, 2.265, 4, 0.15, 1, "p", metal={1})
         gate = kick_gate - 0.44
-    kickb = kick_gate
+    kickb = kick_gate  # the kick pfet's gate, kickb on n0
     c.pad(1.3, vdd)
     c.vwire("met1", 1.3, bottom, vdd, 0.26)
     kick_pad(c, kick_gate)
@@ -376,8 +377,8 @@ def block(c, node):
         c.hwire("met2", 4.6, 5.365, load, 0.3)
 
     # KICK INVERTER
-    # On n0 the kick inverter drives the kick pfet's gate, kickb, on local interconnect and second
-    # metal; kick comes down the right side on second metal.
+    # On n0 the kick inverter drives kickb, the kick pfet's gate, on local interconnect and second
+    # metal. Kick comes down the right side on second metal.
     if node == "n0":
         (source, drain), (pgate,) = c.across(3.0, 0.805, 0.84, 0.15, 1, "p", poly=(0.13, 0.53))
         (ndrain, nsource), (ngate,) = c.across(4.0, 3.6, 0.42, 0.15, 1, "n", poly=(0.13, 0.53))

@@ -16,6 +16,7 @@ under the node's three MIMs. The two blocks of a pair are mirror images across t
 their entries lie beyond both ports, so all eight node trees have the same length. Sources stay on
 li, and nodes with a lighter input copy carry the buffer copy's gate bars as dummies.
 
-In the extracted layout each node now has 10.4 to 11.1 fF of wiring, 1.1 fF of it to its partner
-node and 3.0 fF to its own bottom plates. The core bench reads 879 MHz at ss, 1104 MHz at tt and
-1386 MHz at ff (full sign-off run, extracted layout).
+In the extracted layout each node then had 10.4 to 11.1 fF of wiring, 1.1 fF of it to its partner
+node and 3.0 fF to its own bottom plates. The core bench read 879 MHz at ss, 1104 MHz at tt and
+1386 MHz at ff (full sign-off run, extracted layout, before the devices were redrawn with the
+schematic's fingers).
