@@ -25,11 +25,11 @@ The figures below come from the extracted layout. Devices and wiring per node ar
 `signoff extract`, the core bench figures from the full sign-off runs, and the CPU seconds
 before the change from a `signoff sim` run at ss.
 
-=============================  ========================  ========================
+=============================  ========================  ===========================
 Figure                         Before                    After
-=============================  ========================  ========================
+=============================  ========================  ===========================
 Extracted transistors          291                       131
 Wiring per node                10.4 to 11.1 fF           10.3 to 10.7 fF
 core.f_high_mhz, tt / ss / ff  1103.8 / 878.9 / 1385.8   1070.9 / 850.1 / 1333.0
-Core bench CPU at ss           10.3 s                    7.1 s
-=============================  ========================  ========================
+Core bench CPU at ss           10.3 s                    7.1 and 8.5 s (two runs)
+=============================  ========================  ===========================
