@@ -548,8 +548,12 @@ def main(path):
         label.label("met2", N_PORT, OUTPUT_Y, nodes[1])
 
     # RINGS
+    # pulse ends at its pad, because a ring would load the narrow width codes with 35 fF.
     c = Canvas(layout, top)
-    for net in RINGS:
+    c.box("met3", ring("pulse") - 0.25, BLOCK_Y + BLOCK_H - 0.05, ring("pulse") + 0.45,
+          BLOCK_Y + BLOCK_H + 0.65)
+    c.label("met3", ring("pulse"), BLOCK_Y + BLOCK_H + 0.3, "pulse")
+    for net in RINGS[:-1]:
         r = ring(net)
         c.box("met3", -r - 0.25, -r - 0.25, r + 0.25, -r + 0.25)
         c.box("met3", -r - 0.25, r - 0.25, r + 0.25, r + 0.25)
