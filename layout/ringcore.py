@@ -267,10 +267,10 @@ SPINE = 2.85
 KICK_V = 4.6
 COPY = {"p0": "sampler", "n0": "sampler", "p2": "sampler", "n2": "sampler",
         "n1": "buffer", "p3": "buffer", "n3": "buffer"}
-BANK = (  # capm corner and side of the 4x, 2x and 1x plates
-    (1.985, 1.88, 3.92),
-    (7.385, 3.07, 2.73),
-    (11.595, 3.9, 1.9),
+BANK = (  # capm corner, width and length of the 4x, 2x and 1x plates
+    (1.985, 1.88, 3.92, 4.7),
+    (7.385, 3.07, 2.73, 3.38),
+    (11.595, 3.9, 1.9, 2.43),
 )
 
 
@@ -283,16 +283,18 @@ def land(c, net, v, low="met2"):
     c.stack(reach(net) - 0.25, v, low, "met3")
 
 
-def mim(c, x, y, side):
-    """cap_mim_m3_1 of side x side from the capm corner (x, y), met4 on top."""
-    c.box("capm", x, y, x + side, y + side)
-    c.box("met3", x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
-    count = int((side - 0.28 - 0.2) / 0.4 + 1e-6) + 1
-    start = (side - 0.2 - (count - 1) * 0.4) / 2 + 0.1
-    for i in range(count):
-        for j in range(count):
-            c.square("via3", x + start + i * 0.4, y + start + j * 0.4, 0.2)
-    c.box("met4", x, y, x + side, y + side)
+def mim(c, x, y, width, length):
+    """cap_mim_m3_1 of width x length from the capm corner (x, y), met4 on top."""
+    c.box("capm", x, y, x + width, y + length)
+    c.box("met3", x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
+    columns = int((width - 0.28 - 0.2) / 0.4 + 1e-6) + 1
+    rows = int((length - 0.28 - 0.2) / 0.4 + 1e-6) + 1
+    start_x = (width - 0.2 - (columns - 1) * 0.4) / 2 + 0.1
+    start_y = (length - 0.2 - (rows - 1) * 0.4) / 2 + 0.1
+    for i in range(columns):
+        for j in range(rows):
+            c.square("via3", x + start_x + i * 0.4, y + start_y + j * 0.4, 0.2)
+    c.box("met4", x, y, x + width, y + length)
 
 
 def block(c, node):
@@ -427,8 +429,8 @@ def block(c, node):
             c.box("met3", plate, 1.175, plate + 0.49, BANK[1][1])
         else:
             c.box("met3", drain - 0.245, 1.175, drain + 0.245, BANK[2][1])
-    for x, y, side in BANK:
-        mim(c, x, y, side)
+    for x, y, width, length in BANK:
+        mim(c, x, y, width, length)
 
     # NODE STACK AND BRIDGES
     c.stack(0.35, SPINE, "met1", "met4")

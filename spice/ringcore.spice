@@ -18,11 +18,11 @@ XMNLN outn outp railn vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=
 .ends ringcore_stage
 
 .subckt ringcore_band vss node band0 band1 band2
-XC0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ 8.4 fF unit, band 7 runs at about half of band 0
+XC0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=2.43 $ 10 fF unit, so that band 7 covers 600 MHz at ff with the drawn wiring
 XMS0 bottom0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1x unit, switch RC well under a stage delay
-XC1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.73 l=2.73 $ 2x unit
+XC1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.73 l=3.38 $ 2x unit
 XMS1 bottom1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x unit, switch RC well under a stage delay
-XC2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.92 l=3.92 $ 4x unit
+XC2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.92 l=4.7 $ 4x unit
 XMS2 bottom2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit, switch RC well under a stage delay
 .ends ringcore_band
 
