@@ -155,7 +155,7 @@ def ring_ic(vdd, prefix="xtop."):
     return " ".join(f"v({prefix}{node})={level * vdd:.4g}" for node, level in RING_LEVELS.items())
 
 
-def plate_ic(vdd, follow, levels, prefix="xtop.xring."):
+def plate_ic(vdd, follow, levels, prefix="xtop.xring.", flat=False):
     """Band capacitor plates at the share of their node's voltage that they follow while the ring
     runs, so that their lowest point sits at ground.
 
@@ -164,8 +164,15 @@ def plate_ic(vdd, follow, levels, prefix="xtop.xring."):
     hundreds of ns, which speeds the ring up by 2000 ppm and more. A plate whose switch turns on
     after the start is discharged by it.
     """
-    return " ".join(f"v({prefix}xband_{node}.bottom{bit})={share * level * vdd:.4g}"
+    joint = "_" if flat else "."
+    return " ".join(f"v({prefix}xband_{node}{joint}bottom{bit})={share * level * vdd:.4g}"
                     for node, level in levels.items() for bit, share in enumerate(follow))
+
+
+def flat_core(cells_text):
+    """Whether the ring core in the cells is an extracted one, whose inner nets are named flat
+    (xband_p0_bottom0 for the schematic's xband_p0.bottom0)."""
+    return "ringcore_band" not in subckt_blocks(cells_text)
 
 
 # DECKS
@@ -231,7 +238,8 @@ Rref ref_source ref_in 100
         ic = setup.ic or (f".ic {ring_ic(vdd)} {self.node(setup.kind, 'vctrl')}={setup.vctrl:.6f} "
                           f"{self.node(setup.kind, 'vc1')}={setup.vctrl:.6f}")
         if setup.kind == "whole" and self.plate_follow:
-            ic += "\n.ic " + plate_ic(vdd, self.plate_follow, RING_LEVELS)
+            ic += "\n.ic " + plate_ic(vdd, self.plate_follow, RING_LEVELS,
+                                      flat=flat_core(self.cells.read_text()))
         extra = "\n".join(setup.lines)
         return f"""realock loop {setup.kind}
 .include {self.header}
@@ -614,8 +622,12 @@ SAMP_DECK_LEVELS = {"p0": 1.0, "p1": 0.0, "p2": 1.0, "p3": 0.5, "n0": 0.0, "n1":
 def plate_lookup(bench):
     """Share of its node's swing that each band capacitor's floating plate follows; returns the
     shares and the CPU time."""
+    cells_text = bench.cells.read_text()
+    # The drawn core is extracted flat, so the deck takes its band cell from the schematic.
+    if flat_core(cells_text):
+        cells_text += "\n" + subckt_blocks((ROOT / "spice" / "ringcore.spice").read_text())["ringcore_band"]
     result = spicerun.run_deck(PLATE_DECK, bench.folder / "plate", bench.header.read_text(),
-                               bench.cells.read_text(), {"period": f"{1 / bench.target:.4e}"})
+                               cells_text, {"period": f"{1 / bench.target:.4e}"})
     follow = [result.figures.get(f"plate_follow_{bit}") for bit in range(3)]
     if any(share is None or not 0.5 < share < 1 for share in follow):
         raise RuntimeError(f"band plates follow their node by {follow}")
@@ -636,7 +648,8 @@ def samp_trim_lookup(bench, trim, edge):
     params = {"n": bench.n, "band": bench.band, "width": trim, "lockpoint": int(edge == "fall")}
     extra = []
     if bench.plate_follow:
-        extra.append(".ic " + plate_ic(bench.vdd, bench.plate_follow, SAMP_DECK_LEVELS, prefix="xring."))
+        extra.append(".ic " + plate_ic(bench.vdd, bench.plate_follow, SAMP_DECK_LEVELS, prefix="xring.",
+                                       flat=flat_core(bench.cells.read_text())))
     result = spicerun.run_deck(SAMP_DECK, bench.folder / "samp_trim", bench.header.read_text(),
                                bench.cells.read_text(), params, extra)
     figures = result.figures
