@@ -5,10 +5,10 @@ XMNS railn nbias vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.3 nf=2 ad=4.06 as=8.12
 
 * DELAY INVERTERS
 * Minimum length, because twice the length costs the ceiling at ss with res and cap low.
-XMPP outp inp railp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 2.3x the nfet for balanced edges
-XMNP outp inp railn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ceiling 1.3x the target at ss with res and cap low
-XMPN outn inn railp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 2.3x the nfet for balanced edges
-XMNN outn inn railn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ceiling 1.3x the target at ss with res and cap low
+XMPP outp inp railp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=1.5225 pd=7.58 ps=11.37 $ 2.3x the nfet for balanced edges, two fingers on one drain as drawn
+XMNP outp inp railn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37 $ ceiling 1.3x the target at ss with res and cap low, two fingers on one drain as drawn
+XMPN outn inn railp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=1.5225 pd=7.58 ps=11.37 $ 2.3x the nfet for balanced edges, two fingers on one drain as drawn
+XMNN outn inn railn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37 $ ceiling 1.3x the target at ss with res and cap low, two fingers on one drain as drawn
 
 * LATCH
 XMPLP outp outn railp vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ quarter of the delay inverter, keeps p and n apart
@@ -18,11 +18,11 @@ XMNLN outn outp railn vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=
 .ends ringcore_stage
 
 .subckt ringcore_band vss node band0 band1 band2
-XC0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ 8.4 fF unit, band 7 runs at about half of band 0
+XC0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=2.43 $ 10 fF unit, so that band 7 covers 600 MHz at ff with the drawn wiring
 XMS0 bottom0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1x unit, switch RC well under a stage delay
-XC1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.73 l=2.73 $ 2x unit
+XC1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.73 l=3.38 $ 2x unit
 XMS1 bottom1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x unit, switch RC well under a stage delay
-XC2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.92 l=3.92 $ 4x unit
+XC2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.92 l=4.7 $ 4x unit
 XMS2 bottom2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit, switch RC well under a stage delay
 .ends ringcore_band
 
