@@ -22,9 +22,9 @@ At 25 ps the pulse generator's edges at ff moved by 2 ps from one reference edge
 the lock moved with them. The bench runs at 15 ps, within 0.2 deg of 10 ps at every corner.
 
 At 15 ps one sample on the schematic core took 30 to 49 CPU s (20 samples a corner, three runs
-side by side on a shared machine), against the plan's 30 s. On the extracted core, whose netlist
-holds 315 transistors against about 90, a sample took 58 to 127 CPU s, with means of 81, 82 and
-104 s at tt, ss and ff. Of the 135 ns that a sample
+side by side on a shared machine), against the plan's 30 s. On the extracted core with the
+drawn core's 131 transistors a sample took 33 to 71 CPU s, with means of 46, 42 and 59 s at tt,
+ss and ff. Of the 135 ns that a sample
 simulates, 63 ns are the injected part, 53 ns the two free-running runs with their 15 ns of
 settling each, and 18 ns the band look-up at three times the step. A 20 ps step saves about 15 %
 and moved the figure by up to 0.5 deg at ff. Ending on the fifth injected edge saves about 10 %

@@ -9,30 +9,30 @@ mismatch samples a corner (`signoff sim signoff/realock.toml ring --samples 20`)
 =========================  ======  ====  =====  ================  ==========  =========
 Ring core                  Corner  Mean  Sigma  Mean + 3 sigma    Quiet mean  Quiet max
 =========================  ======  ====  =====  ================  ==========  =========
-Schematic                  tt      5.7   4.6    19.4              1.4         2.5
-Schematic                  ss      5.8   4.1    18.0              1.7         3.5
-Schematic                  ff      8.4   5.2    23.9              1.3         2.0
-Extracted                  tt      4.1   1.0    7.1               2.0         4.5
-Extracted                  ss      4.7   1.6    9.6               2.3         5.1
-Extracted                  ff      4.5   1.1    7.7               1.8         4.1
+Extracted                  tt      8.4   4.6    22.3              2.0         3.1
+Extracted                  ss      9.0   3.9    20.7              2.3         3.7
+Extracted                  ff      9.7   4.7    23.7              1.7         2.6
+Schematic, earlier bank    tt      5.7   4.6    19.4              1.4         2.5
+Schematic, earlier bank    ss      5.8   4.1    18.0              1.7         3.5
+Schematic, earlier bank    ff      8.4   5.2    23.9              1.3         2.0
 =========================  ======  ====  =====  ================  ==========  =========
 
-The specification allows 4 deg. The quiet columns give the same figure over the spacings more than
-one output period from the pulse (quiet_quad_error_deg). On the schematic core the worst spacing
-lies in the injected cycle in every sample, on the ph0 edge when injection holds the rising
+The extracted rows come from the drawn core with the band capacitors a fifth larger, the schematic
+rows from the core before that change. The specification allows 4 deg. The quiet columns give the same figure over the spacings more than
+one output period from the pulse (quiet_quad_error_deg). The worst spacing lies in the injected
+cycle in every sample, on the ph0 edge when injection holds the rising
 crossing of stage 0 (tt, ff) and on the ph180 edge when it holds the falling one (ss). Without
-mismatch it was 5.5, 4.9 and 9.4 deg at tt, ss and ff with every other spacing within 0.25 deg.
+mismatch the schematic core gave 5.5, 4.9 and 9.4 deg at tt, ss and ff with every other spacing
+within 0.25 deg.
 
 During the pulse the injection switch shorts p0 to n0, so both nodes sit near mid-supply for most
 of the 325 ps pulse (width code 4), around the crossing that injection holds. The buffer reads one
 of them single-ended, and its trip point lies on that plateau. In the injected cycle the
-differential crossing of stage 0 comes 29 to 38 deg early on the schematic core (7 to 19 deg on
-the extracted one), the buffer on the held node takes 20 to 90 ps longer than in the other cycles,
+differential crossing of stage 0 comes 25 to 38 deg early, the buffer on the held node takes 20 to 90 ps longer than in the other cycles,
 and what is left at the spine depends on where the buffer's trip point sits on the plateau. The
 plan's budget for the injected cycle holds only the correction of the error that the ring builds
 up between pulses (1 deg for beta times delta), and the pulse's own effect at zero error was not
-in it. On the extracted core the quiet spacings also grew, to 5.1 deg in the worst sample against
-3.5 deg on the schematic core.
+in it.
 
 Not fixed, since it lies in the ring core, the pulse generator, the buffers and the layout. A
 narrower pulse at N = 8 shortens the plateau at the cost of beta. Taking ph0 and ph180 from nodes
