@@ -18,18 +18,19 @@ Schematic, earlier bank    ff      8.4   5.2    23.9              1.3         2.
 =========================  ======  ====  =====  ================  ==========  =========
 
 The extracted rows come from the drawn core with the band capacitors a fifth larger, the schematic
-rows from the core before that change. The specification allows 4 deg. The quiet columns give the same figure over the spacings more than
-one output period from the pulse (quiet_quad_error_deg). The worst spacing lies in the injected
-cycle in every sample, on the ph0 edge when injection holds the rising
-crossing of stage 0 (tt, ff) and on the ph180 edge when it holds the falling one (ss). Without
-mismatch the schematic core gave 5.5, 4.9 and 9.4 deg at tt, ss and ff with every other spacing
-within 0.25 deg.
+rows from the core before that change. The specification allows 4 deg. The quiet columns give the
+same figure over the spacings more than one output period from the pulse (quiet_quad_error_deg).
+The worst spacing lies in the injected cycle in 59 of the 60 extracted samples, on the ph0 edge
+when injection holds the rising crossing of stage 0 (tt, ff) and on the ph180 edge when it holds
+the falling one (ss). Without mismatch the schematic core gave 5.5, 4.9 and 9.4 deg at tt, ss and
+ff with every other spacing within 0.25 deg.
 
 During the pulse the injection switch shorts p0 to n0, so both nodes sit near mid-supply for most
 of the 325 ps pulse (width code 4), around the crossing that injection holds. The buffer reads one
 of them single-ended, and its trip point lies on that plateau. In the injected cycle the
-differential crossing of stage 0 comes 25 to 38 deg early, the buffer on the held node takes 20 to 90 ps longer than in the other cycles,
-and what is left at the spine depends on where the buffer's trip point sits on the plateau. The
+differential crossing of stage 0 comes 25 to 38 deg early, the buffer on the held node takes 20 to
+90 ps longer than in the other cycles, and what is left at the spine depends on where the buffer's
+trip point sits on the plateau. The
 plan's budget for the injected cycle holds only the correction of the error that the ring builds
 up between pulses (1 deg for beta times delta), and the pulse's own effect at zero error was not
 in it.
