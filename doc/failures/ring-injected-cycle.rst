@@ -30,10 +30,9 @@ of the 325 ps pulse (width code 4), around the crossing that injection holds. Th
 of them single-ended, and its trip point lies on that plateau. In the injected cycle the
 differential crossing of stage 0 comes 25 to 38 deg early, the buffer on the held node takes 20 to
 90 ps longer than in the other cycles, and what is left at the spine depends on where the buffer's
-trip point sits on the plateau. The
-plan's budget for the injected cycle holds only the correction of the error that the ring builds
-up between pulses (1 deg for beta times delta), and the pulse's own effect at zero error was not
-in it.
+trip point sits on the plateau. The plan's budget for the injected cycle holds only the correction
+of the error that the ring builds up between pulses (1 deg for beta times delta), and the pulse's
+own effect at zero error was not in it.
 
 Not fixed, since it lies in the ring core, the pulse generator, the buffers and the layout. A
 narrower pulse at N = 8 shortens the plateau at the cost of beta. Taking ph0 and ph180 from nodes
