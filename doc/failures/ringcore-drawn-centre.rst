@@ -12,16 +12,16 @@ vctrl, which put band 0 at 770 MHz at vmid at ss. That left band 7 at 671 MHz at
 fast for N = 6 by more than half a step, and the cold start at ff with N = 6 failed the same way.
 The band capacitors were then drawn a fifth larger (10 fF unit), which widens the span again.
 
-Ring tuning deck on the extracted core, at vmid:
+The figures above come from the ring tuning deck on the extracted core at vmid. With both
+changes the same deck gives:
 
-======  ==========================  ==========================  =====================
-Corner  band 0, 17.6 kOhm / 13.1    band 7, 13.1 kOhm, old /    Search, N = 6 / 7 / 8
-        kOhm (MHz)                  larger caps (MHz)
-======  ==========================  ==========================  =====================
-tt      863 / 969                   not run / 438               4 / 2 / 1
-ss      662 / 761                   not run / 323               1 / 0 / 0
-ff      1248 (13.1 kOhm) / 1232     671 / 599                   7 / 5 / 4
-======  ==========================  ==========================  =====================
+======  ====================  ====================  =====================
+Corner  band 0 at vmid (MHz)  band 7 at vmid (MHz)  Search, N = 6 / 7 / 8
+======  ====================  ====================  =====================
+tt      969                   438                   4 / 2 / 1
+ss      761                   323                   1 / 0 / 0
+ff      1232                  599                   7 / 5 / 4
+======  ====================  ====================  =====================
 
 The blocks bench on the extracted core then met range_low, range_high, band_overlap,
 pll_bandwidth, pll_phase_margin and lock_time at tt, ss and ff, with every cold start locked.
