@@ -448,7 +448,9 @@ def ring_points(bench, points, segment=10e-9):
     for net, level in levels.items():
         lines += [f"V{net}_in {net}_in 0 {level * vdd:g}",
                   f"Xbuf_{net} {net}_in 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_1"]
-    lines += [f"Vkick_in kick_in 0 {pwl([(0, 0), (0.1e-9, 0), (0.15e-9, vdd), (1.1e-9, vdd), (1.15e-9, 0)])}",
+    # The kick is held for 4 ns, because at ss the drawn core needs about 2 ns of it to leave the
+    # equal-node state, and a 1 ns kick left it there.
+    lines += [f"Vkick_in kick_in 0 {pwl([(0, 0), (0.1e-9, 0), (0.15e-9, vdd), (4e-9, vdd), (4.05e-9, 0)])}",
               "Xbuf_kick kick_in 0 0 vdd vdd kick sky130_fd_sc_hd__buf_1"]
 
     # The band steps in just after the start, so that the off band capacitors' floating plates
