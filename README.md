@@ -68,12 +68,11 @@ the part enabled restarts at PLL_ACQ, so PLL mode can be forced and released.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated
-wire loads, nothing drawn) or from the model, as the table says. The loop and blocks figures are
-from the CI run of `signoff run signoff/realock.toml` (`.ci/run` on a fresh clone of this
-revision's circuits, benches and model), which ended SIGNOFF OPEN with every failure on the
-pending list. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and
-ff (1.89 V, -40 C, low).
+The ring core is drawn (below), and every bench simulates its extracted netlist (Magic,
+capacitance only). The other blocks are still schematics with junction areas and estimated wire
+loads. The figures below come from `signoff sim signoff/realock.toml BENCH --corner C` on this
+revision, one bench and corner at a time, outside CI. Corners are tt (1.8 V, 27 C), ss (1.71 V,
+125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
 
 The loop bench looks the band, the balance vctrl, the lock point and the samp_trim code up on
 transistors at that corner, then runs the whole transistor deck (logic through d_cosim). The
@@ -85,54 +84,86 @@ ten cycles of the whole deck started in lock, both after a reference phase step 
 Every run starts from the balance that the look-ups found, with the band capacitors' plates
 preset to their running level.
 
-| Figure | Run | tt | ss | ff | Limit |
+| Figure (drawn core) | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| lock_drift_ps | injection | 0.62 | 0.86 | 0.68 | at most 10 |
-| start_error_ps | injection / settling / ten-cycle | 249 / 262 / 266 | 249 / 261 / 266 | 250 / 264 / 265 | at least 200 |
+| lock_drift_ps | injection | 0.57 | 0.72 | 0.43 | at most 10 |
+| start_error_ps | injection / settling / ten-cycle | 250 to 268 | 249 to 272 | 250 to 274 | at least 200 |
 | count_error | injection / ten-cycle | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | correction_sign | injection / ten-cycle | 1 / 1 | 1 / 1 | 1 / 1 | 1 |
-| spur_dbc | injection | -35.3 | -38.4 | -33.7 | at most -30 |
-| power_mw | injection | 3.58 | 3.13 | 4.41 | at most 6 at tt (stretch 4) |
-| step_agreement_pct | model against injection | 13.3 | 28.3 | 79.3 | at most 20 |
-| samp_trim | look-up (band) | 20 (1) | 31, beyond the range (0) | 5 (4) | inside 1 to 30 |
-| CPU time (s) | whole bench | 1373 | 1160 | 1777 | |
+| spur_dbc | injection | -33.1 | -39.7 | -33.6 | at most -30 |
+| power_mw | injection | 3.89 | 3.39 | 4.87 | at most 6 at tt (stretch 4) |
+| step_agreement_pct | model against injection | 4.5 | 10.4 | 245.1 | at most 20 |
+| phase_spacing_deg | injection | 9.4 | 9.9 | 11.3 | |
+| samp_trim | look-up (band) | 22 (1) | 23 (0) | 5 (4) | inside 1 to 30 |
+| CPU time (s) | whole bench | 1369 | 1116 | 1949 | |
 
-The power at tt divides as output buffers 1.57 mW, ring 1.32, vtoi 0.23, pulse generator 0.15,
-divider 0.11, pump 0.08, bias 0.07, samplers 0.02 and reference buffer 0.02. Outside CI the
-injection run at tt gave spur_dbc -32.6 at N = 6 and -33.0 at N = 7, with step_agreement_pct 7.6
-at both.
+The power at tt divides as ring 1.58 mW, output buffers 1.57, vtoi 0.29, pulse generator 0.15,
+divider 0.11, pump 0.08, bias 0.07, samplers 0.02 and reference buffer 0.02. At ff the model's
+pulse removes one share beta (0.64) of any error, while on transistors the first pulse of the
+250 ps step removes 0.57 and the second 0.90, which is why the agreement fails there.
 
 The blocks bench runs the block decks at the corner, the linear loop (python-control) and the
 model's cold starts (`make blocks CORNER=`).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| f_low_mhz (schematic) | 250.0 | 202.0 | 317.8 | at most 600 |
-| f_high_mhz (schematic) | 1296.7 | 1029.6 | 1619.7 | at least 800 |
-| band_overlap_pct (schematic) | 85.7 | 67.8 | 102.6 | at least 5 |
-| pll_bw_mhz, N = 6 / 7 / 8 (linear loop on schematic figures) | 2.22 / 2.22 / 2.18 | 1.93 / 1.84 / 1.86 | 2.40 / 2.38 / 2.32 | 1 to 4 |
-| pll_pm_deg (same) | 65.3 | 64.9 to 65.1 | 64.9 to 65.0 | at least 50 |
-| lock_time_us, N = 6 / 7 / 8 (model) | 15.6 / 14.96 / 15.6 | 14.96 / 14.96 / 14.96 | 14.8 / 14.16 / 14.96 | at most 20 |
-| loop gain spread over N (schematic) | 1.02 | 1.05 | 1.04 | at most 2.8 with the crossings |
-| samplers' balance, N = 6 / 7 / 8 (schematic, code) | 13.5 / 17.5 / 16.5 | 20.5 / 20.5 / 18.5 | 1.5 / 3.5 / 3.5 | inside 0 to 31 |
-| CPU time (s) | 741 | 646 | 766 | |
+| f_low_mhz (drawn core) | 261.1 | 208.2 | 335.8 | at most 600 |
+| f_high_mhz (drawn core) | 1169.1 | 909.1 | 1487.8 | at least 800 |
+| band_overlap_pct (drawn core) | 64.6 | 48.2 | 80.5 | at least 5 |
+| pll_bw_mhz, lowest to highest over N (linear loop on drawn-core figures) | 1.75 to 1.86 | 1.23 to 1.65 | 1.94 to 2.10 | 1 to 4 |
+| pll_pm_deg (same) | 65.0 to 65.1 | 64.7 to 65.3 | 63.9 to 64.4 | at least 50 |
+| lock_time_us, worst over N (model) | 15.6 | 16.9 | 15.6 | at most 20 |
+| samplers' balance, N = 6 / 7 / 8 (drawn core, code) | 16.5 / 20.5 / 16.5 | 28.5 / 30.5 / 16.5 | 5.5 / 6.5 / 5.5 | inside 0 to 31 |
+| beta at width codes 0 to 3 | 0.90 / 0.95 / 0.92 / 0.86 | 0.83 / 0.87 / 0.84 / 0.75 | 0.88 / 0.94 / 0.93 / 0.90 | |
+| CPU time (s) | 869 | 752 | 895 | |
 
 The ring starts from the equal-node state at every corner, and a band selected at either
 temperature extreme holds N times the reference at the other. The logic bench on the model ran
-66 cases with no failure, and the Icarus reset test left no output unknown. The whole CI run took
-24 minutes of wall time on eight cores and 110 CPU minutes.
+66 cases with no failure, and the Icarus reset test left no output unknown.
 
 The samplers' balance in the blocks bench comes from the offset deck with the band plates at
-ground, which puts it about 40 ps early at ss. With the plates preset, the loop bench finds the
-balance at ss on the falling lock point beyond code 31, where the part would fall back to PLL
-mode. That, the model's agreement at ss and ff, and the rows whose benches are not built yet stand
-in `signoff/pending`, which CI prints. The runs at the crossings are recorded in the notes "Ring,
+ground, which read about 40 ps early at ss on the schematic. With the plates preset the balance
+for N = 6 and 7 at ss lies beyond code 31, where the part would fall back to PLL mode. That, the
+model's agreement at ff, quadrature and the rows whose benches are not built yet stand in
+`signoff/pending`, which CI prints. The runs at the crossings are recorded in the notes "Ring,
 vtoi, pump and bias at the crossings" and "Tracking detector over corners and crossings" in
 `doc/`.
 
-![Lock transient at tt, loop bench outside CI, schematic](doc/lock_transient.png)
+![Lock transient at tt, loop bench outside CI, schematic ring core](doc/lock_transient.png)
 
-Random jitter, quadrature and the logic's flow have no figure yet.
+### Quadrature
+
+The ring bench runs the drawn core with the pulse generator, both samplers, the four output
+buffers and 100 fF of spine each, injection on at 800 MHz, with vctrl at the balance and samp on
+the sampled crossing, one mismatch sample a run. quad_error_deg is the largest deviation from
+90 degrees among the 32 spacings of one reference period at the spine.
+
+| Figure (drawn core, 20 samples) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| quad_error_deg, mean + 3 sigma | 22.3 | 20.7 | 23.7 | at most 4 |
+| same without the injected cycle, mean | 2.0 | 2.3 | 1.7 | |
+| buffer delay spread, mean (ps) | 5.0 | 5.9 | 4.2 | |
+
+The worst spacing lies in the injected cycle, because the injection switch holds p0 and n0
+together at mid-supply for the pulse width and the ph0 and ph180 buffers resolve that plateau by
+their trip-point mismatch. The row is not met.
+
+### Ring core layout
+
+| Figure (extracted layout) | Value |
+|---|---|
+| Area | 66 x 66 um, 4310 um2 |
+| Transistors, MIM capacitors | 131, 24 |
+| Wiring per ring node | 10.9 to 11.3 fF |
+| core.f_high_mhz at tt / ss / ff | 1176 / 915 / 1497 (at least 800) |
+
+`signoff run signoff/ringcore.toml` ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck
+and in Magic, an LVS match in Netgen, and core_f_high met at every corner. Its fault, the 4x
+band capacitor drawn 2.6% narrow, is refused by LVS.
+
+![Ring core layout from build/ringcore.gds](doc/ringcore_layout.png)
+
+Random jitter and the logic's flow have no figure yet.
 
 ## Use
 
@@ -142,7 +173,8 @@ Random jitter, quadrature and the logic's flow have no figure yet.
 | `make loop CORNER=tt MODE=both N=8` | The loop bench: look-ups, the injection run, and the PLL's settling and ten-cycle runs (`MODE=ilcm` or `MODE=pll` for one of them), with the logic cosimulated, in `build/loop/CORNER/` |
 | `make logic` | The logic's self-checking bench on the real-number model, and its Icarus reset test |
 | `make test` | The test command of CI: the logic's Icarus test, pytest, `signoff run` on each configuration in `signoff/`, then the pending list |
-| `make plots` | Redraws `doc/lock_transient.png` from a loop run (`LOOP_RUN=` names the folder) |
+| `make layout` | Draws the ring core into `build/ringcore.gds` (`signoff run signoff/ringcore.toml` checks and extracts it) |
+| `make plots` | Redraws `doc/lock_transient.png` from a loop run (`LOOP_RUN=` names the folder) and `doc/ringcore_layout.png` from the built GDS |
 
 One block deck runs at a corner or crossing with
 `python3 -m analysis.spicerun benches/DECK.spice --corner CORNER [--param NAME=VALUE]`. The
@@ -155,7 +187,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 every figure against the specification's limits, and only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure stands on the list in `signoff/pending`. The benches
 also need ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Icarus Verilog, the
-SKY130 kit under `$PDK_ROOT`, and Python with numpy, scipy, control, matplotlib and pytest.
+SKY130 kit under `$PDK_ROOT`, Magic and Netgen (through `signoff`), Python with the klayout module
+(`$PYTHON_EXE`) for the layout script, and Python with numpy, scipy, control, matplotlib and pytest.
 `.ci/run` installs the Python packages and the build tools.
 
 ## Layout of the sources
@@ -167,6 +200,7 @@ SKY130 kit under `$PDK_ROOT`, and Python with numpy, scipy, control, matplotlib 
 | `benches/` | Block decks, and the behavioural stand-ins of the PLL settling run |
 | `analysis/` | The blocks, loop and logic benches, the deck runner, the linear loop and the measurement code |
 | `model/` | The real-number model of the analog blocks, one module per block, wrapped around the logic |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, the logic's Icarus test, and test inputs |
+| `layout/` | The ring core's layout script (klayout.db) |
+| `signoff/` | The sign-off configurations (the product of kind models, the ring core of kind analog), the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code, the logic's Icarus test, test inputs and the planted faults |
 | `doc/` | The design review table, the runs at the crossings, notes on design failures, and plots |
