@@ -266,3 +266,46 @@ them began.
      - medium
      - A native-device input pair (failure note on the vtoi input range).
      - Now: the ring's tuning deck from 0.45 V at every corner and crossing.
+
+Found on the drawn ring core
+----------------------------
+
+Putting the extracted ring core into every bench gave three more cases. W1 is a fault of the plan
+and is not fixed. Its candidate fix moves the output buffers, which changes the plan and must be
+read against the specification and the plan before design work on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - W1
+     - The quadrature budget held only β·δ for the injected cycle. With no frequency error the
+       injection switch still holds p0 and n0 together at mid-supply for the whole pulse, and the
+       ph0 and ph180 buffers on stage 0 resolve that plateau by their trip-point mismatch. The
+       worst of the 32 spacings reached 20.7 to 23.7 degrees (mean + 3 sigma) against 4.
+     - high
+     - None yet. Outputs taken from stages that the pulse does not hold, or a narrower pulse, are
+       the candidates; their first trials stand in the failure note on the injected cycle.
+     - Now: the ring bench's quad_error_deg with 20 mismatch samples at tt, ss and ff, and its
+       figure without the injected cycle.
+   * - W2
+     - About 11 fF of extracted wiring on every ring node moved the bands and narrowed their span.
+       At ss the fastest band sat 17% below 800 MHz at vmid, more than half a band step, and the
+       cold start at N = 8 ended in cal_fail.
+     - high
+     - vtoi's conversion resistor from 17.6 to 13.1 kOhm and band capacitors a fifth larger
+       (failure note on the bands off centre).
+     - Now: the blocks bench's tuning rows, per-side margins and cold starts at every corner on
+       the drawn core.
+   * - W3
+     - The drawn core at ss needs about 2 ns of kick to leave the equal-node state, and the loop
+       bench's look-up kicked it for 1 ns.
+     - medium
+     - The look-up holds the kick for 4 ns. The logic holds it through BIAS_WAIT (1 us).
+     - Now: the loop bench's ring look-up at ss, and the blocks bench's start from the
+       equal-node state at every corner.
