@@ -129,7 +129,7 @@ model's agreement at ff, quadrature and the rows whose benches are not built yet
 vtoi, pump and bias at the crossings" and "Tracking detector over corners and crossings" in
 `doc/`.
 
-![Lock transient at tt, loop bench outside CI, schematic ring core](doc/lock_transient.png)
+![Lock transient at tt, loop bench outside CI, drawn ring core](doc/lock_transient.png)
 
 ### Quadrature
 
