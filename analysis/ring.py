@@ -46,6 +46,11 @@ DECK_FIGURES = ["band", "band_mhz", "vmid_v", "free_mhz_1", "free_mhz_2", "vctrl
 LOCK_STEP_LIMIT_PS = 10.0
 FINAL_EDGE = 9  # three free-running reference edges, then the sixth injected one
 
+# The final period ends 2.5 ns after its reference edge, past the injected cycle and the one after
+# it. The lock repeats every reference period, so it holds the same spacings as a period centred
+# on the pulse, and the run can stop 2.5 ns earlier.
+PERIOD_LEAD = 7.5e-9
+
 
 # SPACING AND SPREAD
 
@@ -226,7 +231,7 @@ def figures(data, vdd, final):
         raise ValueError("the final period needs the reference edge before it")
     ref = ref[:final]
     edge = ref[-1]
-    start = edge - T_REF / 2
+    start = edge - PERIOD_LEAD
 
     spine = [crossings(data, phase, vdd / 2, "rise") for phase in PHASES]
     ring = [differential(data, *STAGES[phase]) for phase in PHASES]
@@ -289,6 +294,11 @@ def main(argv=None):
     params.update(item.split("=", 1) for item in args.param)
     extra = plate_ic(netlist_text, vdd)
     result = spicerun.run_deck(DECK, folder, header_text, cells, params, extra)
+    # ngspice reports a control-section alter that it could not apply and carries on.
+    refused = [line for line in (folder / "ngspice.log").read_text(errors="replace").splitlines()
+               if line.startswith("alter:")]
+    if refused:
+        raise RuntimeError(f"ngspice refused an alter ({refused[0]}); see {folder / 'ngspice.log'}")
     print(f"# ring bench at {where}, plates {'preset' if extra else 'from the operating point'}")
     missing = [name for name in DECK_FIGURES if name not in result.figures]
     if missing:

@@ -101,9 +101,9 @@ Cspine270 ph270 0 100f
 set num_threads=1
 set filetype=ascii
 let target = n_ratio*100e6
-let vdd = supply
+let rail = supply
 let half = supply/2
-set vdd_s = "$&vdd"
+set vdd_s = "$&rail"
 set half_s = "$&half"
 set step_s = "$&step_time"
 let sweep_step = 3*step_time
@@ -121,12 +121,12 @@ while b lt 8
   let t0 = 0.5n + b*2n
   let t1 = t0 + 50p
   let a = b - 1
-  let old0 = vdd*(a - 2*floor(a/2))
-  let old1 = vdd*(floor(a/2) - 2*floor(a/4))
-  let old2 = vdd*floor(a/4)
-  let new0 = vdd*(b - 2*floor(b/2))
-  let new1 = vdd*(floor(b/2) - 2*floor(b/4))
-  let new2 = vdd*floor(b/4)
+  let old0 = rail*(a - 2*floor(a/2))
+  let old1 = rail*(floor(a/2) - 2*floor(a/4))
+  let old2 = rail*floor(a/4)
+  let new0 = rail*(b - 2*floor(b/2))
+  let new1 = rail*(floor(b/2) - 2*floor(b/4))
+  let new2 = rail*floor(b/4)
   set pw0 = "$pw0 $&t0 $&old0 $&t1 $&new0"
   set pw1 = "$pw1 $&t0 $&old1 $&t1 $&new1"
   set pw2 = "$pw2 $&t0 $&old2 $&t1 $&new2"
@@ -189,9 +189,9 @@ end
 let offset = (target/f_band - 1)/gain_guess
 let offset = offset + (offset gt 0.3)*(0.3 - offset) + (offset lt -0.3)*(-0.3 - offset)
 let vctrl1 = vmid_v + offset
-let new0 = vdd*(best - 2*floor(best/2))
-let new1 = vdd*(floor(best/2) - 2*floor(best/4))
-let new2 = vdd*floor(best/4)
+let new0 = rail*(best - 2*floor(best/2))
+let new1 = rail*(floor(best/2) - 2*floor(best/4))
+let new2 = rail*floor(best/4)
 set vctrl1_s = "$&vctrl1"
 set band0_s = "$&new0"
 set band1_s = "$&new1"
@@ -223,7 +223,7 @@ repeat 2
     tran $step_s 27n 0 $step_s
   else
     stop when time = 26.5n
-    tran $step_s 90n 0 $step_s
+    tran $step_s 100n 0 $step_s
   end
   let diff0 = v(xtop.p0) - v(xtop.n0)
   let ta = 15n
@@ -349,11 +349,11 @@ echo "lock_shift_ps = $&shift_ps"
 echo "samp_lead_code16_ps = $&lead"
 echo "samp_trim = $&code"
 echo "samp_trim_in_range = $&in_range"
-let c0 = vdd*(code - 2*floor(code/2))
-let c1 = vdd*(floor(code/2) - 2*floor(code/4))
-let c2 = vdd*(floor(code/4) - 2*floor(code/8))
-let c3 = vdd*(floor(code/8) - 2*floor(code/16))
-let c4 = vdd*floor(code/16)
+let c0 = rail*(code - 2*floor(code/2))
+let c1 = rail*(floor(code/2) - 2*floor(code/4))
+let c2 = rail*(floor(code/4) - 2*floor(code/8))
+let c3 = rail*(floor(code/8) - 2*floor(code/16))
+let c4 = rail*floor(code/16)
 let t0 = stop_lock
 let t1 = t0 + 50p
 alter @vstrim0[pwl] = [ 0 $vdd_s 6n $vdd_s 6.05n 0 $&t0 0 $&t1 $&c0 ]
@@ -363,6 +363,8 @@ alter @vstrim3[pwl] = [ 0 $vdd_s 6n $vdd_s 6.05n 0 $&t0 0 $&t1 $&c3 ]
 alter @vstrim4[pwl] = [ 0 $vdd_s $&t0 $vdd_s $&t1 $&c4 ]
 let moved = first_edge + shift
 alter @vpad[pulse] = [ 0 $vdd_s $&moved 3e-10 3e-10 4.7e-09 1e-08 ]
+let t_final = moved + 54.5n
+stop when time = $&t_final
 resume
 
 * FINAL PERIOD

@@ -27,3 +27,18 @@ that samp at code 16 falls on the sampled crossing, the lock point is taken from
 geometric approach, and the reference edges are moved by what is left. And a reference edge that
 came 1 ns after the last free-running one ended gave a runt pulse and no samp, so the first
 injected edge comes at least 5 ns after it.
+
+The look-up still carries the curvature of the tuning curve, because the balance is a secant step
+from a point up to 1 % away. A free-running run of 40 ns at the balance found by the bench, with
+the same band, loads and samp events, ran 799.60 MHz at tt sample 1 (500 ppm low), 799.71 MHz at
+ff sample 1 and 800.00 MHz at ss sample 1 (extracted ring core, sign-off seeds). One mV of vctrl
+(about 500 ppm) moved quad_error_deg by 0.4 to 0.9 deg on tt and ff sample 1, so the figure holds
+a look-up error of that size.
+
+A binary search over the bands (three or four probes of 1.5 ns in place of the sweep of all
+eight) was tried to save CPU time and dropped. Each probe follows a different band history, and the
+floating plates of the bands switched off on the way shifted its frequency by several percent (band
+0 at ss sample 1 read 754.5 MHz against 790.0 MHz in the sweep). The search picked other bands at tt
+sample 1 and ff sample 3, and at ss the poorer first guess put the first free-running point 4 %
+from the target, so that the secant step ended 1.6 to 3.2 mV low on all three samples and moved
+quad_error_deg by up to 2.2 deg.

@@ -21,12 +21,40 @@ ff      2.75   2.94   3.26   3.18
 At 25 ps the pulse generator's edges at ff moved by 2 ps from one reference edge to the next, and
 the lock moved with them. The bench runs at 15 ps, within 0.2 deg of 10 ps at every corner.
 
+CPU time
+--------
+
 At 15 ps one sample on the schematic core took 30 to 49 CPU s (20 samples a corner, three runs
-side by side on a shared machine), against the plan's 30 s. On the extracted core with the
-drawn core's 131 transistors a sample took 33 to 71 CPU s, with means of 46, 42 and 59 s at tt,
-ss and ff. Of the 135 ns that a sample
-simulates, 63 ns are the injected part, 53 ns the two free-running runs with their 15 ns of
-settling each, and 18 ns the band look-up at three times the step. A 20 ps step saves about 15 %
-and moved the figure by up to 0.5 deg at ff. Ending on the fifth injected edge saves about 10 %
-and moved it by up to 0.8 deg at tt, because the samplers' kickback moves with samp_trim and the
-figure takes two edges to settle after the code is set.
+side by side on a shared machine). On the extracted core a sample took 33 to 71 CPU s, with means of
+46, 42 and 59 s at tt, ss and ff. With a CPU reading after each analysis (ff sample 1), the band
+sweep and start-up took 9 s, each free-running run 12 s and the injected part of the second run
+23 s. The cost is about 0.45 CPU s per simulated ns at the 15 ps step, and most steps are set by
+the truncation error: the same sample took 42.3 s at 20 ps and 41.9 s with reltol 2e-3, against
+40.9 s at 15 ps in the same batch, so neither was kept.
+
+The second run now stops 4.5 ns after the final reference edge, and the final period starts 7.5 ns
+before that edge, which holds the same 32 spacings (within 0.01 deg and 0.07 ps on 24 runs). That
+saves 3.5 of the 137 ns that a sample simulates. Sign-off runs of samples 1 to 3 (`signoff sim
+signoff/realock.toml ring --corner C --samples 3 -j 3`), in CPU s a sample:
+
+======  ==================  ==================  ================
+Corner  Before              After               quad_error_deg
+======  ==================  ==================  ================
+tt      55.9, 57.6, 55.5    35.6, 35.0, 36.5    unchanged
+ss      50.5, 49.7, 50.4    37.0, 32.4, 33.2    unchanged
+ff      44.5, 48.1, 44.9    42.8, 46.1, 41.9    unchanged
+======  ==================  ==================  ================
+
+The two columns ran an hour apart under different loads. The change saves about 3 % by
+construction, and the rest of the difference is the machine.
+
+The 25 s a sample that CI needs is not reached. The injected part alone is 60 ns (capture, three
+edges for the lock point, two for the samp_trim code), about 27 CPU s at ff. Shorter look-ups did
+not hold the balance. Timing the slope over 3 to 9 ns before the first samp, or moving the
+free-running reference edges so that injection could start 3 ns earlier, each put the balance at
+ss 1.6 to 3.2 mV (1000 to 1900 ppm) low on three samples, against a free-running check that put
+ss sample 1 at 800.00 MHz at the bench's balance. A vctrl step settles to 5 % in 10 ns at ss, so a
+one-run look-up with two levels costs as much as two runs. Ending on the fifth injected edge saves
+about 10 % and moved the figure by up to 0.8 deg at tt. The lock point cannot come from the first
+three injected edges either: at tt sample 1 the lock moved 5.9, 5.6 and 1.8 ps over them, not on a
+geometric approach.

@@ -38,3 +38,59 @@ Not fixed, since it lies in the ring core, the pulse generator, the buffers and 
 narrower pulse at N = 8 shortens the plateau at the cost of beta. Taking ph0 and ph180 from nodes
 that the pulse does not hold, or injecting on a stage that drives no buffer, changes the
 architecture and needs the review of the plan.
+
+Two attempts on the injected cycle
+----------------------------------
+
+Both attempts ran as analysis experiments on throw-away copies of the ring bench, on the extracted
+ring core and the sign-off corner headers and cells, with the same mismatch seeds as `signoff sim`
+(samples 1 to 5 at tt, 1 to 3 at ss and ff). Nothing in the product was changed. The bench as it is
+gave on the same samples:
+
+======  =======  ====  =====  ===============
+Corner  Samples  Mean  Sigma  Mean + 3 sigma
+======  =======  ====  =====  ===============
+tt      5        6.4   4.0    18.3
+ss      3        9.6   4.7    23.8
+ff      3        9.1   2.9    17.7
+======  =======  ====  =====  ===============
+
+Attempt A sets the pulse width code to 0, the narrowest code, with everything else as the bench has
+it. The pulse at the switch was 143 to 168 ps wide at tt, 172 to 199 ps at ss and 125 to 142 ps at
+ff, against 268 to 418 ps at code 4. The beta of 0.83 to 0.95 at codes 0 and 1 comes from the blocks
+bench and was not measured here.
+
+Attempt B moves the four output buffers to stages 1 and 3 (ph0 from p1, ph90 from p3, ph180 from n1,
+ph270 from n3), so that no buffer reads a node that the pulse holds. The samplers stay on stages 3
+and 1 and the divider's buffer copy and the dummies stay where they are. The buffer delay spread and
+the ring figure were taken on stages 1 and 3 for this attempt.
+
+quad_error_deg, in degrees:
+
+=======  ======  ====  =====  ===============  =========  ====================  ===========
+Attempt  Corner  Mean  Sigma  Mean + 3 sigma   Quiet max  Injected cycle worst  Ring figure
+=======  ======  ====  =====  ===============  =========  ====================  ===========
+A        tt      3.4   1.0    6.4              3.1        2.2 to 4.5            3.7 to 7.4
+A        ss      2.9   0.9    5.7              3.2        2.3 to 4.0            2.1 to 7.6
+A        ff      2.8   1.0    5.9              2.8        2.1 to 4.0            4.1 to 7.7
+B        tt      2.4   1.2    5.9              2.8        1.0 to 3.9            1.0 to 2.2
+B        ss      2.6   0.7    4.7              2.9        1.4 to 3.3            1.5 to 2.4
+B        ff      3.0   0.7    5.1              2.4        2.4 to 3.8            1.3 to 1.5
+=======  ======  ====  =====  ===============  =========  ====================  ===========
+
+The injected cycle column is the worst spacing with an edge within one output period of the pulse.
+With 3 to 5 samples the sigma is loose, and neither attempt shows the row met. What each shows:
+
+- A takes the plateau down to the level of the quiet spacings. The worst spacing is still in the
+  injected cycle in most samples, but the quiet spacings (up to 3.2 deg) are now as large. At ff the
+  lock point moved so far ahead that samp_trim ran out at code 0 in samples 1 and 2 (samp 4 and
+  22 ps after the sampled crossing), so the samplers were not on the crossing there. The narrower
+  pulse's beta and lock range at N = 6 and 7 were not run.
+- B removes the plateau from the spine. The injected cycle then looks like the rest, and the
+  ring's own spacing at the buffered stages falls from about 30 deg to 1 to 2.4 deg. It does this
+  with stages 1 and 3 loaded by a buffer and a sampler each and p1 also by the divider copy, while
+  stages 0 and 2 carry only their dummies, and the extracted core still has the buffer routes on
+  p0, n0, p2 and n2. The samplers' kickback now lands on the nodes that the buffers read. samp_trim
+  ran out at 31 at ss, as it does in the bench.
+- In both, the band search picked band 2 at ff sample 2, where the bench picked band 3, so that
+  sample is not like for like.
