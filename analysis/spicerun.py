@@ -42,7 +42,8 @@ CORNERS = {
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-SIMULATOR_ERRORS = ("Error", "error:", "Timestep too small", "singular matrix", "could not find")
+# ngspice reports a refused alter ("alter: too many args.") and goes on with the old value.
+SIMULATOR_ERRORS = ("Error", "error:", "Timestep too small", "singular matrix", "could not find", "alter:")
 
 
 def header(name):
