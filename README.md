@@ -70,9 +70,11 @@ the part enabled restarts at PLL_ACQ, so PLL mode can be forced and released.
 
 The ring core is drawn (below), and every bench simulates its extracted netlist (Magic,
 capacitance only). The other blocks are still schematics with junction areas and estimated wire
-loads. The figures below come from `signoff sim signoff/realock.toml BENCH --corner C` on this
-revision, one bench and corner at a time, outside CI. Corners are tt (1.8 V, 27 C), ss (1.71 V,
-125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
+loads. The figures below come from the CI run of `signoff run signoff/realock.toml` (`.ci/run` on
+a fresh clone of this revision's circuits, benches and model), which ended SIGNOFF OPEN with every
+failure on the pending list, while `signoff run signoff/ringcore.toml` ended SIGNOFF PASS.
+Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
+-40 C, low).
 
 The loop bench looks the band, the balance vctrl, the lock point and the samp_trim code up on
 transistors at that corner, then runs the whole transistor deck (logic through d_cosim). The
@@ -86,16 +88,16 @@ preset to their running level.
 
 | Figure (drawn core) | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| lock_drift_ps | injection | 0.57 | 0.72 | 0.43 | at most 10 |
-| start_error_ps | injection / settling / ten-cycle | 250 to 268 | 249 to 272 | 250 to 274 | at least 200 |
+| lock_drift_ps | injection | 0.59 | 0.72 | 0.47 | at most 10 |
+| start_error_ps | injection / settling / ten-cycle | 249 to 268 | 249 to 272 | 250 to 274 | at least 200 |
 | count_error | injection / ten-cycle | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | correction_sign | injection / ten-cycle | 1 / 1 | 1 / 1 | 1 / 1 | 1 |
 | spur_dbc | injection | -33.1 | -39.7 | -33.6 | at most -30 |
 | power_mw | injection | 3.89 | 3.39 | 4.87 | at most 6 at tt (stretch 4) |
-| step_agreement_pct | model against injection | 4.5 | 10.4 | 245.1 | at most 20 |
+| step_agreement_pct | model against injection | 5.8 | 10.4 | 241.0 | at most 20 |
 | phase_spacing_deg | injection | 9.4 | 9.9 | 11.3 | |
 | samp_trim | look-up (band) | 22 (1) | 23 (0) | 5 (4) | inside 1 to 30 |
-| CPU time (s) | whole bench | 1369 | 1116 | 1949 | |
+| CPU time (s) | whole bench | 1399 | 1147 | 2214 | |
 
 The power at tt divides as ring 1.58 mW, output buffers 1.57, vtoi 0.29, pulse generator 0.15,
 divider 0.11, pump 0.08, bias 0.07, samplers 0.02 and reference buffer 0.02. At ff the model's
@@ -115,11 +117,12 @@ model's cold starts (`make blocks CORNER=`).
 | lock_time_us, worst over N (model) | 15.6 | 16.9 | 15.6 | at most 20 |
 | samplers' balance, N = 6 / 7 / 8 (drawn core, code) | 16.5 / 20.5 / 16.5 | 28.5 / 30.5 / 16.5 | 5.5 / 6.5 / 5.5 | inside 0 to 31 |
 | beta at width codes 0 to 3 | 0.90 / 0.95 / 0.92 / 0.86 | 0.83 / 0.87 / 0.84 / 0.75 | 0.88 / 0.94 / 0.93 / 0.90 | |
-| CPU time (s) | 869 | 752 | 895 | |
+| CPU time (s) | 720 | 620 | 761 | |
 
 The ring starts from the equal-node state at every corner, and a band selected at either
 temperature extreme holds N times the reference at the other. The logic bench on the model ran
-66 cases with no failure, and the Icarus reset test left no output unknown.
+66 cases with no failure, and the Icarus reset test left no output unknown. The whole CI run took
+32 minutes of wall time on eight cores and 166 CPU minutes, over the 150 that CI is allowed.
 
 The samplers' balance in the blocks bench comes from the offset deck with the band plates at
 ground, which read about 40 ps early at ss on the schematic. With the plates preset the balance
@@ -143,6 +146,7 @@ the sampled crossing, one mismatch sample a run. quad_error_deg is the largest d
 | quad_error_deg, mean + 3 sigma | 22.3 | 20.7 | 23.7 | at most 4 |
 | same without the injected cycle, mean | 2.0 | 2.3 | 1.7 | |
 | buffer delay spread, mean (ps) | 5.0 | 5.9 | 4.2 | |
+| CPU time (s), 20 samples | 930 | 839 | 1118 | |
 
 The worst spacing lies in the injected cycle, because the injection switch holds p0 and n0
 together at mid-supply for the pulse width and the ph0 and ph180 buffers resolve that plateau by
