@@ -25,4 +25,4 @@ ff      1232                  599                   7 / 5 / 4
 
 The blocks bench on the extracted core then met range_low, range_high, band_overlap,
 pll_bandwidth, pll_phase_margin and lock_time at tt, ss and ff, with every cold start locked.
-Ring power at the 800 MHz balance rose by about a quarter at tt.
+Ring power at the 800 MHz balance rose by about a fifth at tt (loop bench).
