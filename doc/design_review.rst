@@ -309,3 +309,61 @@ read against the specification and the plan before design work on it.
      - The look-up holds the kick for 4 ns. The logic holds it through BIAS_WAIT (1 us).
      - Now: the loop bench's ring look-up at ss, and the blocks bench's start from the
        equal-node state at every corner.
+
+Change proposed for W1, read before design
+------------------------------------------
+
+- C4. The four output buffers move from stages 0 and 2 to stages 1 and 3 (ph0 from p1, ph90 from
+  p3, ph180 from n1, ph270 from n3). The samplers stay on stages 3 and 1 and the divider on p1,
+  every node gets dummy copies of all three loads, the quadrature budget gains an item for the
+  pulse's effect on stages 1 and 3, and the buffer first stage (4/8 um) and the delay inverters
+  (1.5 times) are widened against mismatch.
+
+The change was read against the specification and the plan alone, and the reading found that the
+samplers' timing (the sampled crossing still leads the pulse by T_out/8) and the phase order
+survive it. It found four faults, so the change is not designed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - X1
+     - The widening is sized from the figure away from the pulse (5.1 degrees). With the buffers
+       on stages 1 and 3 the trial gave up to 5.9 degrees, and widening the first stage twice and
+       the inverters 1.5 times scales that by about 0.8, to 4.7. Three to five samples also leave
+       sigma loose by a factor of 2.4 to 4.4.
+     - high
+     - Size from the worst trial figure, after finding the dominant device group with mismatch on
+       one group at a time (starving devices, delay inverters, latches, buffer first stage).
+       Judge only on 20 samples a corner.
+     - To come: the ring bench with mismatch by device group, then 20 samples a corner.
+   * - X2
+     - The spur budget lets delta reach 10 ps, so beta times delta is 9 to 9.9 ps (2.6 to 2.85
+       degrees) in one spacing, against the 1 degree of the quadrature budget.
+     - high
+     - Keep beta times delta as its own line, sized from the delta that the spur budget allows,
+       and balance the spur and quadrature budgets together. The new pulse item gets a measured
+       number.
+     - To come: the ring bench with samp offset by plus and minus 10 ps.
+   * - X3
+     - With the divider kept on p1, every node carries a widened buffer first stage and a divider
+       copy, three to four times the plan's first-stage gate, which costs the fastest band at ss
+       (core_f_high) and ring power.
+     - high
+     - Take the divider's clock from p2, which carries no buffer after the change, so each node
+       carries one first-stage copy, scale the latch with the inverters, and keep the injection
+       switch's junction copies on every node.
+     - To come: core_f_high and the blocks bench's tuning rows on the redrawn core.
+   * - X4
+     - samp lands on stage 3's crossing, which would now drive ph90 and ph270. The sampler's
+       kickback moves that output edge once every reference period (3.5 ps for 14 mV at the
+       ring's slew), and the pulse no longer removes it.
+     - medium
+     - Measure the ph90 edge with bb forced each way and budget the difference. If it is large,
+       the samplers read stages 1 and 3 through small first-stage copies mirrored on every node.
+     - To come: the ring bench with the sampler's decision forced.
