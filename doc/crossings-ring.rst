@@ -100,3 +100,20 @@ ff_rc     43.2        8.5         28.3     4.0       1.8
 
 ring_tune takes longest at ss_cold, where every operating point needs source stepping to bring the
 bias up.
+
+Drawn core at the crossings
+---------------------------
+
+The core bench (band 0 with vtoi at vctrl 1.25 V, loaded as in the loop) was run once at each
+crossing on the extracted netlist of the drawn core (`signoff extract`), outside CI, with the
+block-deck runner's crossing headers. The fastest band reaches 800 MHz at every crossing. The
+ring tuning, start, pump and bias decks above were not run again on the drawn core.
+
+========  ====================  =================  =====
+Crossing  f_high_mhz (1.25 V)   f_mid_mhz (vmid)   CPU s
+========  ====================  =================  =====
+ss_cold   951.0                 776.2              10.6
+ff_hot    1262.5                1058.4             6.5
+ss_rc     984.0                 859.4              7.0
+ff_rc     1304.3                1030.2             9.4
+========  ====================  =================  =====
