@@ -107,7 +107,8 @@ Drawn core at the crossings
 The core bench (band 0 with vtoi at vctrl 1.25 V, loaded as in the loop) was run once at each
 crossing on the extracted netlist of the drawn core (`signoff extract`), outside CI, with the
 block-deck runner's crossing headers. The fastest band reaches 800 MHz at every crossing. The
-ring tuning, start, pump and bias decks above were not run again on the drawn core.
+start deck (`benches/ring_start.spice`, kick held for 1 us and released) was run on the drawn core
+at the crossings as well. The ring tuning, pump and bias decks above were not run again on it.
 
 ========  ====================  =================  =====
 Crossing  f_high_mhz (1.25 V)   f_mid_mhz (vmid)   CPU s
@@ -117,3 +118,10 @@ ff_hot    1262.5                1058.4             6.5
 ss_rc     984.0                 859.4              7.0
 ff_rc     1304.3                1030.2             9.4
 ========  ====================  =================  =====
+
+The start deck on the drawn core started the ring in both of its cases at ss_cold, ff_hot and
+ff_rc. At ss_rc the ring stayed in a static state after the kick's release with band 0 and vctrl
+at 1.25 V (case 0, swing 0 V), and started with band 7 and vctrl at 0.45 V (case 1). The schematic
+had started in both cases at every crossing. This failure is not mended, and it stands in the
+pending list (ring-start-ss-rc). The runs took 36 to 40 CPU s at the slow crossings and 11 to
+32 s at the fast ones.
