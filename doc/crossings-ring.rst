@@ -120,8 +120,9 @@ ff_rc     1304.3                1030.2             9.4
 ========  ====================  =================  =====
 
 The start deck on the drawn core started the ring in both of its cases at ss_cold, ff_hot and
-ff_rc. At ss_rc the ring stayed in a static state after the kick's release with band 0 and vctrl
-at 1.25 V (case 0, swing 0 V), and started with band 7 and vctrl at 0.45 V (case 1). The schematic
-had started in both cases at every crossing. This failure is not mended, and it stands in the
-pending list (ring-start-ss-rc). The runs took 36 to 40 CPU s at the slow crossings and 11 to
-32 s at the fast ones.
+ff_rc. At ss_rc it read no swing after the kick's release with band 0 and vctrl at 1.25 V (case
+0), and a start with band 7 and vctrl at 0.45 V (case 1). The same case 0 at ss_rc with the
+deck's maximum step cut from 2 ns to 20 ps started the ring (swing 3.49 V, one run), so the miss
+comes from the deck's 2 ns step, which damps the start from the equal-node state, and not from
+the circuit. The deck is not changed yet, and it stands in the pending list (ring-start-step).
+The start runs took 36 to 40 CPU s at the slow crossings and 11 to 32 s at the fast ones.
