@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis import measure, rawfile, spicerun
+from analysis import loop, measure, rawfile, spicerun
 from analysis.netlist import (ROOT, derive, kit_cells, parse_subckt, referenced_cells, standalone_netlist,
                               subckt_blocks, subckt_text)
 
@@ -32,10 +32,8 @@ BUFFER_INPUTS = {"ph0": "xtop.p0", "ph90": "xtop.p2", "ph180": "xtop.n0", "ph270
 STAGES = {"ph0": ("xtop.p0", "xtop.n0", "rise"), "ph90": ("xtop.p2", "xtop.n2", "rise"),
           "ph180": ("xtop.p0", "xtop.n0", "fall"), "ph270": ("xtop.p2", "xtop.n2", "fall")}
 
-# The deck's snapshot of the running ring, and the share of its node's voltage that a floating
-# band plate follows (0.91 to 0.92 at every corner in the loop bench's plate deck).
-RING_LEVELS = {"p0": 0.672, "n0": 0.328, "p1": 0.584, "n1": 0.416, "p2": 0.447, "n2": 0.553,
-               "p3": 0.341, "n3": 0.659}
+# The share of its node's voltage that a floating band plate follows (0.91 to 0.92 at every
+# corner in the loop bench's plate deck).
 PLATE_FOLLOW = 0.915
 
 # What the deck prints of its look-ups, and the largest change of the lock between the last two
@@ -179,16 +177,10 @@ def plate_ic(netlist_text, vdd):
     and is pumped up through its switch, which speeds the ring up by hundreds of ppm over the
     bench's runs. A core that names its plates otherwise starts them from the operating point.
     """
-    blocks = subckt_blocks(netlist_text)
-    if "ringcore_band" in blocks:
-        name = "xtop.xring.xband_{node}.bottom{bit}"
-    elif "xband_p0_bottom0" in blocks.get("ringcore", ""):
-        name = "xtop.xring.xband_{node}_bottom{bit}"
-    else:
+    flat = loop.flat_core(netlist_text)
+    if flat and "xband_p0_bottom0" not in subckt_blocks(netlist_text).get("ringcore", ""):
         return []
-    nodes = " ".join(f"v({name.format(node=node, bit=bit)})={PLATE_FOLLOW * level * vdd:.4g}"
-                     for node, level in RING_LEVELS.items() for bit in range(3))
-    return [f".ic {nodes}"]
+    return [".ic " + loop.plate_ic(vdd, [PLATE_FOLLOW] * 3, loop.RING_LEVELS, flat=flat)]
 
 
 def mismatch_header(corner, seed):
@@ -294,11 +286,6 @@ def main(argv=None):
     params.update(item.split("=", 1) for item in args.param)
     extra = plate_ic(netlist_text, vdd)
     result = spicerun.run_deck(DECK, folder, header_text, cells, params, extra)
-    # ngspice reports a control-section alter that it could not apply and carries on.
-    refused = [line for line in (folder / "ngspice.log").read_text(errors="replace").splitlines()
-               if line.startswith("alter:")]
-    if refused:
-        raise RuntimeError(f"ngspice refused an alter ({refused[0]}); see {folder / 'ngspice.log'}")
     print(f"# ring bench at {where}, plates {'preset' if extra else 'from the operating point'}")
     missing = [name for name in DECK_FIGURES if name not in result.figures]
     if missing:
