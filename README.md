@@ -97,7 +97,7 @@ preset to their running level.
 | step_agreement_pct | model against injection | 5.8 | 10.4 | 241.0 | at most 20 |
 | phase_spacing_deg | injection | 9.4 | 9.9 | 11.3 | |
 | samp_trim | look-up (band) | 22 (1) | 23 (0) | 5 (4) | inside 1 to 30 |
-| CPU time (s) | whole bench | 1399 | 1147 | 2214 | |
+| CPU time (s) | whole bench | 1359 | 1162 | 1989 | |
 
 The power at tt divides as ring 1.58 mW, output buffers 1.57, vtoi 0.29, pulse generator 0.15,
 divider 0.11, pump 0.08, bias 0.07, samplers 0.02 and reference buffer 0.02. At ff the model's
@@ -117,12 +117,12 @@ model's cold starts (`make blocks CORNER=`).
 | lock_time_us, worst over N (model) | 15.6 | 16.9 | 15.6 | at most 20 |
 | samplers' balance, N = 6 / 7 / 8 (drawn core, code) | 16.5 / 20.5 / 16.5 | 28.5 / 30.5 / 16.5 | 5.5 / 6.5 / 5.5 | inside 0 to 31 |
 | beta at width codes 0 to 3 | 0.90 / 0.95 / 0.92 / 0.86 | 0.83 / 0.87 / 0.84 / 0.75 | 0.88 / 0.94 / 0.93 / 0.90 | |
-| CPU time (s) | 720 | 620 | 761 | |
+| CPU time (s) | 757 | 645 | 788 | |
 
 The ring starts from the equal-node state at every corner, and a band selected at either
 temperature extreme holds N times the reference at the other. The logic bench on the model ran
 66 cases with no failure, and the Icarus reset test left no output unknown. The whole CI run took
-32 minutes of wall time on eight cores and 166 CPU minutes, over the 150 that CI is allowed.
+30 minutes of wall time on eight cores and 163 CPU minutes, over the 150 that CI is allowed.
 
 The samplers' balance in the blocks bench comes from the offset deck with the band plates at
 ground, which read about 40 ps early at ss on the schematic. With the plates preset the balance
@@ -146,7 +146,7 @@ the sampled crossing, one mismatch sample a run. quad_error_deg is the largest d
 | quad_error_deg, mean + 3 sigma | 22.3 | 20.7 | 23.7 | at most 4 |
 | same without the injected cycle, mean | 2.0 | 2.3 | 1.7 | |
 | buffer delay spread, mean (ps) | 5.0 | 5.9 | 4.2 | |
-| CPU time (s), 20 samples | 930 | 839 | 1118 | |
+| CPU time (s), 20 samples | 1006 | 715 | 1094 | |
 
 The worst spacing lies in the injected cycle, because the injection switch holds p0 and n0
 together at mid-supply for the pulse width and the ph0 and ph180 buffers resolve that plateau by
