@@ -145,14 +145,22 @@ RING_LEVELS = {"p0": 0.672, "n0": 0.328, "p1": 0.584, "n1": 0.416, "p2": 0.447, 
                "p3": 0.341, "n3": 0.659}
 
 
+# The whole deck's start: stage 0 held partly switched, and the stages after it at the rails
+# where the operating point leaves them.
+START_LEVELS = {"p0": 0.672, "n0": 0.328, "p1": 0.0, "n1": 1.0, "p2": 1.0, "n2": 0.0, "p3": 0.0, "n3": 1.0}
+START_HELD = ("p0", "n0")
+
+
 def ring_ic(vdd, prefix="xtop."):
-    """A snapshot of the running ring with every node partly switched.
+    """Stage 0 of the ring held partly switched at the operating point, so that the ring runs
+    from the first nanosecond.
 
     The starving devices then start near their running current. From a full-swing snapshot their
-    gate charge kicks pbias, vtoi needs about 15 ns to recover, and the operating point failed to
-    converge at some vctrl and band values.
+    gate charge kicks pbias and vtoi needs about 15 ns to recover. With all eight nodes held at
+    partly switched levels the operating point at ff took source stepping, about 130 CPU s for
+    every whole-deck run.
     """
-    return " ".join(f"v({prefix}{node})={level * vdd:.4g}" for node, level in RING_LEVELS.items())
+    return " ".join(f"v({prefix}{node})={START_LEVELS[node] * vdd:.4g}" for node in START_HELD)
 
 
 def plate_ic(vdd, follow, levels, prefix="xtop.xring.", flat=False):
@@ -238,7 +246,7 @@ Rref ref_source ref_in 100
         ic = setup.ic or (f".ic {ring_ic(vdd)} {self.node(setup.kind, 'vctrl')}={setup.vctrl:.6f} "
                           f"{self.node(setup.kind, 'vc1')}={setup.vctrl:.6f}")
         if setup.kind == "whole" and self.plate_follow:
-            ic += "\n.ic " + plate_ic(vdd, self.plate_follow, RING_LEVELS,
+            ic += "\n.ic " + plate_ic(vdd, self.plate_follow, START_LEVELS,
                                       flat=flat_core(self.cells.read_text()))
         extra = "\n".join(setup.lines)
         return f"""realock loop {setup.kind}
@@ -1033,7 +1041,7 @@ def main(argv=None):
     parser.add_argument("--lock-edge", choices=["rise", "fall"], default=None,
                         help="stage 0 crossing the injection run locks to (default: fall at ss, else rise)")
     parser.add_argument("--standins", default="", help="blocks replaced by behavioural stand-ins, for bring-up only")
-    parser.add_argument("--ilcm-cycles", type=int, default=50)
+    parser.add_argument("--ilcm-cycles", type=int, default=35)
     parser.add_argument("--settle-cycles", type=int, default=200)
     parser.add_argument("--offset-ppm", type=float, default=1000.0, help="free-running offset of the injection run")
     parser.add_argument("--start-ps", type=float, default=250.0, help="starting error of the injection run")

@@ -79,7 +79,7 @@ Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) 
 The loop bench looks the band, the balance vctrl, the lock point and the samp_trim code up on
 transistors at that corner, then runs the whole transistor deck (logic through d_cosim). The
 injection run (N = 8, tracking on) starts with the ring 1000 ppm fast and about 250 ps early,
-on the falling crossing of stage 0 at ss and the rising one at tt and ff, and lasts 50 reference
+on the falling crossing of stage 0 at ss and the rising one at tt and ff, and lasts 35 reference
 cycles. The PLL runs in two parts: a settling run with the PFD, pump, filter and vtoi on
 transistors and one phase accumulator for ring, divider and buffers, fitted to the look-ups, and
 ten cycles of the whole deck started in lock, both after a reference phase step of about 260 ps.
