@@ -42,6 +42,10 @@ DECK_FIGURES = ["band", "band_mhz", "vmid_v", "free_mhz_1", "free_mhz_2", "vctrl
                 "balance_v", "samp_step_ps", "samp_lead_code16_ps", "samp_trim", "samp_trim_in_range",
                 "lock_ratio", "lock_shift_ps", "samp_lead_ps"]
 LOCK_STEP_LIMIT_PS = 10.0
+
+# The band that the loop bench's ring look-up finds at each corner for N = 8, where the deck's band
+# search starts. It sets only how many bands the search measures, not which one it keeps.
+FIRST_BAND = {"tt": 1, "ss": 0, "ff": 4}
 FINAL_EDGE = 9  # three free-running reference edges, then the sixth injected one
 
 # The final period ends 2.5 ns after its reference edge, past the injected cycle and the one after
@@ -282,7 +286,7 @@ def main(argv=None):
     cells += kit_cells(referenced_cells(cells), set(subckt_blocks(cells)))
     # The loop hands over on the falling crossing of stage 0 at ss and on the rising one at tt
     # and ff, as the loop bench's injection run does.
-    params = {"lockpoint": int(process == "ss")}
+    params = {"lockpoint": int(process == "ss"), "first_band": FIRST_BAND[process]}
     params.update(item.split("=", 1) for item in args.param)
     extra = plate_ic(netlist_text, vdd)
     result = spicerun.run_deck(DECK, folder, header_text, cells, params, extra)
@@ -290,6 +294,8 @@ def main(argv=None):
     missing = [name for name in DECK_FIGURES if name not in result.figures]
     if missing:
         raise RuntimeError(f"the deck printed no {', '.join(missing)}; see {folder / 'ngspice.log'}")
+    for name in sorted(name for name in result.figures if name.startswith("band_mhz_")):
+        print(f"{name} = {result.figures[name]:.6g}")
     for name in DECK_FIGURES:
         print(f"{name} = {result.figures[name]:.6g}")
 

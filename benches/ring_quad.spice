@@ -2,12 +2,13 @@ ring_quad deck: quadrature at the spine with injection on at N times the referen
 .include header.spice
 .include cells.spice
 
-* band -1 looks the band up
+* band -1 looks the band up, starting from first_band
 * lockpoint 1 locks on the falling crossing of stage 0, 0 on the rising one
-.param n=8 width=4 band=-1 lockpoint=0 tstep=15p gain=0.8
+.param n=8 width=4 band=-1 first_band=0 lockpoint=0 tstep=15p gain=0.8
 .include params.spice
 .csparam n_ratio={n}
 .csparam band_given={band}
+.csparam band_first={first_band}
 .csparam lock_falling={lockpoint}
 .csparam step_time={tstep}
 .csparam gain_guess={gain}
@@ -106,86 +107,93 @@ let half = supply/2
 set vdd_s = "$&rail"
 set half_s = "$&half"
 set step_s = "$&step_time"
-let sweep_step = 3*step_time
-set sweep_s = "$&sweep_step"
 
 * BAND LOOK-UP
-* Each band runs for 2 ns at vmid and is timed by the half periods of stage 0 in its last 1.5 ns,
-* which is close enough to pick the nearest band. The run goes on 3.5 ns after the last band, so
-* that the crossing after each window is there even in the slowest band of a drawn core at ss.
-set pw0 = "0 0"
-set pw1 = "0 0"
-set pw2 = "0 0"
-let b = 1
-while b lt 8
-  let t0 = 0.5n + b*2n
-  let t1 = t0 + 50p
-  let a = b - 1
-  let old0 = rail*(a - 2*floor(a/2))
-  let old1 = rail*(floor(a/2) - 2*floor(a/4))
-  let old2 = rail*floor(a/4)
-  let new0 = rail*(b - 2*floor(b/2))
-  let new1 = rail*(floor(b/2) - 2*floor(b/4))
-  let new2 = rail*floor(b/4)
-  set pw0 = "$pw0 $&t0 $&old0 $&t1 $&new0"
-  set pw1 = "$pw1 $&t0 $&old1 $&t1 $&new1"
-  set pw2 = "$pw2 $&t0 $&old2 $&t1 $&new2"
-  let b = b + 1
+* The band search keeps the band whose frequency at vmid is nearest the target. The bands are
+* measured one at a time in one run at vmid, from first_band towards the target, until two
+* neighbouring bands bracket it or an end band is reached. Each band is timed by whole periods of
+* stage 0 in a window of three target periods, which starts 4 ns after the start for the first
+* band and 2 ns after the switch for each later one. The first band steps in just after the start,
+* as in the later runs. A bit switched off on the way leaves its plates at ground, which moved a
+* band by at most 0.5 % 2 ns after the switch.
+let bands = vector(8)*0
+let b = band_given
+if b lt 0
+  let b = band_first
 end
+let level0 = rail*(b - 2*floor(b/2))
+let level1 = rail*(floor(b/2) - 2*floor(b/4))
+let level2 = rail*floor(b/4)
+set pw0 = "0 0 0.1n 0 0.15n $&level0"
+set pw1 = "0 0 0.1n 0 0.15n $&level1"
+set pw2 = "0 0 0.1n 0 0.15n $&level2"
 alter @vband0[pwl] = [ $pw0 ]
 alter @vband1[pwl] = [ $pw1 ]
 alter @vband2[pwl] = [ $pw2 ]
-tran $sweep_s 20n 0 $sweep_s
-let diff0 = v(xtop.p0) - v(xtop.n0)
-let bands = vector(8)*0
-let b = 0
-while b lt 8
-  let t1 = 2.5n + b*2n
-  let t0 = t1 - 1.5n
-  meas tran first when diff0=0 cross=1 td=$&t0
-  let count = 0
-  let last = first
-  if first lt t1
-    let count = 1
+let window = 3/target
+let t_end = window + 4n
+let searching = 1
+stop when time = $&t_end
+tran $step_s 60n 0 $step_s
+while searching gt 0
+  let diff0 = v(xtop.p0) - v(xtop.n0)
+  let t0 = t_end - window
+  meas tran first when diff0=0 rise=1 td=$&t0
+  meas tran second when diff0=0 rise=2 td=$&t0
+  meas tran last when diff0=0 rise=last
+  let count = floor((last - first)/(second - first) + 0.5)
+  if count lt 1
+    echo "Error: band $&b shows no whole period of stage 0 in its look-up window"
+    quit 1
   end
-  while count lt 12
-    if count eq 0
-      break
+  let bands[b] = count/(last - first)
+  let f_mhz = bands[b]/1e6
+  echo "band_mhz_$&b = $&f_mhz"
+  let next = b + 1 - 2*(bands[b] lt target)
+  let searching = (band_given lt 0)*(next ge 0)*(next le 7)
+  if searching gt 0
+    if bands[next] gt 0
+      let searching = 0
     end
-    let next = count + 1
-    meas tran cx when diff0=0 cross=$&next td=$&t0
-    if cx gt t1
-      break
-    end
-    let last = cx
-    let count = next
   end
-  if count ge 2
-    let bands[b] = (count - 1)/(2*(last - first))
+  if searching gt 0
+    let t_switch = t_end
+    let t_end = t_end + window + 2n
+    let t1 = t_switch + 50p
+    let new0 = rail*(next - 2*floor(next/2))
+    let new1 = rail*(floor(next/2) - 2*floor(next/4))
+    let new2 = rail*floor(next/4)
+    set pw0 = "$pw0 $&t_switch $&level0 $&t1 $&new0"
+    set pw1 = "$pw1 $&t_switch $&level1 $&t1 $&new1"
+    set pw2 = "$pw2 $&t_switch $&level2 $&t1 $&new2"
+    alter @vband0[pwl] = [ $pw0 ]
+    alter @vband1[pwl] = [ $pw1 ]
+    alter @vband2[pwl] = [ $pw2 ]
+    let level0 = new0
+    let level1 = new1
+    let level2 = new2
+    let b = next
+    stop when time = $&t_end
+    resume
   end
-  let b = b + 1
 end
-meas tran vmid_v avg v(vmid) from=1n to=16n
-let best = band_given
-if best lt 0
-  let best = 0
-  let b = 1
-  while b lt 8
-    if abs(bands[b] - target) lt abs(bands[best] - target)
-      let best = b
+meas tran vmid_v avg v(vmid) from=1n to=$&t_end
+let best = b
+let k = 0
+while k lt 8
+  if bands[k] gt 0
+    if abs(bands[k] - target) lt abs(bands[best] - target)
+      let best = k
     end
-    let b = b + 1
   end
+  let k = k + 1
 end
 let f_band = bands[best]
 let f_mhz = f_band/1e6
 echo "band = $&best"
 echo "band_mhz = $&f_mhz"
 echo "vmid_v = $&vmid_v"
-if f_band eq 0
-  echo "Error: band $&best does not oscillate within its look-up window"
-  quit 1
-end
+delete all
 let offset = (target/f_band - 1)/gain_guess
 let offset = offset + (offset gt 0.3)*(0.3 - offset) + (offset lt -0.3)*(-0.3 - offset)
 let vctrl1 = vmid_v + offset

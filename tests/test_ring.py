@@ -273,3 +273,9 @@ def test_plates_preset_under_either_name():
     assert "v(xtop.xring.xband_n3_bottom2)=1.085" in ring.plate_ic(extracted, 1.8)[0]
     assert ring.plate_ic(other, 1.8) == []
 
+
+
+def test_band_search_starts_inside_the_bands_at_every_process():
+    processes = {corner.process for corner in ring.spicerun.CORNERS.values()}
+    assert set(ring.FIRST_BAND) == processes
+    assert all(0 <= band <= 7 for band in ring.FIRST_BAND.values())
