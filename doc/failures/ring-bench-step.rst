@@ -58,3 +58,50 @@ one-run look-up with two levels costs as much as two runs. Ending on the fifth i
 about 10 % and moved the figure by up to 0.8 deg at tt. The lock point cannot come from the first
 three injected edges either: at tt sample 1 the lock moved 5.9, 5.6 and 1.8 ps over them, not on a
 geometric approach.
+
+Spread between samples
+----------------------
+
+The spread of CPU time between samples in CI (26 to 69 s) comes mostly from the machine's load,
+not from the samples. Re-run outside sign-off with the CI headers and netlists of nine samples
+(tt, ss and ff samples 1, 6 and 12), every sample reproduced its CI figures to the last digit,
+while its CPU time moved by up to a factor of two: tt sample 12 took 32.1 s in CI and 56.0 s here,
+ff sample 12 69.0 s in CI and 41.5 s here. ngspice's own counts (rusage all after each analysis)
+vary far less:
+
+======  ===========  =================  =====================
+Corner  Time points  Newton iterations  Iterations a point
+======  ===========  =================  =====================
+tt      8554 to 8590 32800 to 33700     3.8 to 3.9
+ss      8345 to 8375 30700 to 30900     3.7
+ff      9398 to 9539 37700 to 38200     4.0
+======  ===========  =================  =====================
+
+A time point costs about 4 ms, most of it in the device evaluation. The truncation error holds
+the step near 14 ps, so the cost follows the simulated time. At ff sample 12 the band sweep took
+1085 points, the first free-running run 2011, the second run's free part 1982, the injected part
+up to the samp_trim code 2875 and the rest 1545, and each of the three operating points about
+1 s.
+
+Note that a local run needs the sign-off tool's start-up file (`set ngbehavior=hsa` and the
+rest, through SPICE_USERINIT_DIR) to draw the same mismatch as CI. Without it the same header
+gave other samples (tt sample 1: vmid 0.8498 V against 0.8569 V in CI).
+
+The band search that replaced the sweep costs about as much (8224 to 9482 points a sample, within
+1.5 % of before, on the same nine samples), so the mean stays near 45 CPU s on a loaded machine.
+Run side by side with the old deck at a load of about 2.5, tt sample 1, ss sample 1 and ff sample
+12 took 46.0, 46.7 and 52.0 s against 42.7, 45.9 and 49.2 s.
+
+We tried starting each free-running window at 9.5 ns and the first injected edge 5.5 ns earlier,
+with the first injected edge still 4.6 ns after the step to the balance. That saved 9 to 10 % of
+the time points, but at ss balance_v moved by 0.28 to 0.45 mV and quad_error_deg by up to 0.7 deg
+(ss sample 12, 11.07 to 11.77), and tt sample 1 moved by 0.23 deg, so it was dropped. A first
+version of it stopped the second run at 21.5 ns, after the third free-running reference edge had
+risen at 21 ns. The change of the pad source then cut that pulse to 0.5 ns, the deck counted it
+as the first injected edge, the final period fell on the fifth injected edge, and lock_step_ps
+rose to 6.7 ps at ff sample 12. A free-running run must therefore stop before its next reference
+edge.
+
+The 25 s a sample is out of reach with the present measurement. The injected part after its first
+edge is 54.5 ns, about 3800 points and 16 s on an idle machine, and the two free-running points
+need 15 ns of settling each at ss.
