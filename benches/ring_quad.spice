@@ -115,7 +115,7 @@ set step_s = "$&step_time"
 * stage 0 in a window of three target periods, which starts 4 ns after the start for the first
 * band and 2 ns after the switch for each later one. The first band steps in just after the start,
 * as in the later runs. A bit switched off on the way leaves its plates at ground, which moved a
-* band by at most 0.5 % 2 ns after the switch.
+* band by up to 0.7 % 2 ns after the switch.
 let bands = vector(8)*0
 let b = band_given
 if b lt 0

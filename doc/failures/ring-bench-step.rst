@@ -88,8 +88,7 @@ rest, through SPICE_USERINIT_DIR) to draw the same mismatch as CI. Without it th
 gave other samples (tt sample 1: vmid 0.8498 V against 0.8569 V in CI).
 
 The band search that replaced the sweep costs about as much (8224 to 9482 points a sample, within
-1.5 % of before, on the same nine samples), so the mean stays near 45 CPU s on a loaded machine.
-Run side by side with the old deck at a load of about 2.5, tt sample 1, ss sample 1 and ff sample
+1.5 % of before, on the same nine samples), so the CPU time a sample is unchanged. Run side by side with the old deck at a load of about 2.5, tt sample 1, ss sample 1 and ff sample
 12 took 46.0, 46.7 and 52.0 s against 42.7, 45.9 and 49.2 s.
 
 We tried starting each free-running window at 9.5 ns and the first injected edge 5.5 ns earlier,
