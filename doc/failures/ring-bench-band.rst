@@ -49,4 +49,5 @@ search of the part would keep those bands as well.
 The first free-running point now starts from the measured frequency of the kept band, so it lands
 within 1 % of the target (792.5 to 803.2 MHz, against 772 to 858 MHz before), and the second
 within 0.3 %. Where the band did not change, balance_v moved by at most 0.1 mV, except at
-ff sample 1 (0.6 mV), where the first point had been 5 % off before.
+tt sample 1 (0.9 mV) and ff sample 1 (0.6 mV), whose first points had been 2.7 % and 5.3 % off
+before.
