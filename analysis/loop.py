@@ -337,7 +337,7 @@ def simulate(name, text, folder, cosim=True):
     stuck = False
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "loop.spice"], cwd=run_dir, stdout=log,
-                                   stderr=subprocess.STDOUT)
+                                   stderr=subprocess.STDOUT, env=spicerun.environment())
         while True:
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:

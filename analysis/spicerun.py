@@ -46,6 +46,29 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s
 SIMULATOR_ERRORS = ("Error", "error:", "Timestep too small", "singular matrix", "could not find", "alter:")
 
 
+# The start-up settings that the sign-off tool gives ngspice, for runs outside it
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def environment():
+    """The environment of an ngspice run. Inside sign-off the tool's start-up file is kept. Outside
+    it the same settings come from build/spiceinit, because without them a seed drew other
+    mismatch samples than in CI."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return dict(os.environ)
+    folder = ROOT / "build" / "spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / ".spiceinit"
+    if not init.exists() or init.read_text() != SPICEINIT:
+        init.write_text(SPICEINIT)
+    return {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
+
+
 def header(name):
     """Corner header in the form the sign-off tool writes, on the kit's continuous models."""
     corner = CORNERS[name]
@@ -102,7 +125,7 @@ def run_deck(deck, folder, header_text, netlist_text, params=None, extra=()):
     shutil.copy(deck, folder / deck.name)
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
+                                   stderr=subprocess.STDOUT, env=environment())
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     text = (folder / "ngspice.log").read_text(errors="replace")
