@@ -445,6 +445,18 @@ def tuning_from(result):
     return Tuning([WINDOW[0], vmid, WINDOW[1]], rows, vmid)
 
 
+def lookup_start(result, n):
+    """Band, balance and KVCO at N from the corner's tuning table, as parameters that open an
+    offset or beta deck's look-ups."""
+    band, balance, kvco = (figure(result.figures, name, result.name)
+                           for name in (f"band_n{n}", f"balance_v_n{n}", f"kvco_mhz_per_v_n{n}"))
+    if not (0 <= band < BANDS and band == int(band)):
+        raise ValueError(f"{result.name} selected band {band:g} at N = {n}")
+    if not (balance > 0 and kvco > 0):
+        raise ValueError(f"{result.name} gave a balance of {balance:g} V at {kvco:g} MHz/V for N = {n}")
+    return {"band": int(band), "vstart": f"{balance:.5f}", "kvco": f"{kvco:.5g}"}
+
+
 def pump_from(result):
     """vctrl points and, at each, the static up and down currents (A) and the worse mismatch (%)."""
     figures = result.figures
@@ -568,16 +580,16 @@ class Corner:
         bench.submit("pump", Job(PUMP, {"points": 3}))
 
         self.results["ring_corner"] = bench.result("ring_corner")
-        bands = {n: -1 for n in RATIOS}
+        starts = {n: {"band": -1} for n in RATIOS}
         if self.got("ring_corner"):
             self.table = self.attempt("ring_corner", lambda: tuning_from(self.results["ring_corner"]))
             for n in RATIOS:
-                band = self.attempt("ring_corner", lambda n=n: self.figures("ring_corner", f"band_n{n}")[0])
-                if band is not None:
-                    bands[n] = int(band)
-        # An offset or beta run looks its band up itself only when the corner's table failed.
+                starts[n] = self.attempt("ring_corner", lambda n=n: lookup_start(self.results["ring_corner"], n)) \
+                    or starts[n]
+        # An offset or beta run looks its band up itself, and opens its balance look-up at 0.75 and
+        # 0.95 V, only when the corner's table failed.
         for n in RATIOS:
-            bench.submit(f"offset_n{n}", Job(OFFSET, {"n": n, "band": bands[n]}))
+            bench.submit(f"offset_n{n}", Job(OFFSET, {"n": n, **starts[n]}))
         if self.table is not None:
             start = frequency_range(self.table)[1]
             stop = 1.5 * start
@@ -589,7 +601,7 @@ class Corner:
             for temp in (COLD, HOT):
                 if self.extreme(supply, temp) != "ring_corner":
                     bench.submit(table_name(supply, temp), Job(RING_TUNE, {"points": 3, "balance": 0}, temp, supply))
-        bench.submit("beta", Job(BETA, {"n": 8, "band": bands[8]}))
+        bench.submit("beta", Job(BETA, {"n": 8, **starts[8]}))
         bench.submit("start", Job(RING_START))
         bench.submit("filter", Job(FILTER))
         bench.submit("timing", Job(DELAYS))

@@ -5,10 +5,15 @@ inj_beta deck: injection strength beta for every width code at N times the refer
 * band -1 looks the band up
 * lockpoint 1 locks on the falling crossing of stage 0, 0 on the rising one
 * lockdelay 0 aims the chosen crossing 50 ps plus T_out/8 after the first samp edge
+* vstart above 0 opens the balance look-up there with a first step of kvco (MHz/V)
 .param n=8 band=-1 lockpoint=0 lockdelay=0 tfirst=4n vc=0.85 strim=16 inj=0 shift=60p
+.param vstart=0 kvco=0
 .param step=10p tmax=20p
 .include params.spice
 .csparam n_ratio={n}
+.csparam vdd_value={vdd}
+.csparam vstart_guess={vstart}
+.csparam kvco_guess={kvco}
 .csparam band_start={band}
 .csparam lock_falling={lockpoint}
 .csparam lock_delay={lockdelay}
@@ -27,10 +32,12 @@ Vref vdd_ref 0 {vdd}
 * REFERENCE
 * Edges every 10 ns from tfirst, 300 ps edges and 5 ns high. From the third cycle on,
 * every third edge comes shift late, so each width code sees one pulse on a phase
-* error and two after it.
-Bcycle cycle 0 V=floor((time - {tfirst} + 2n)/10n)
+* error and two after it. tfirst comes in ns from a source, so that the control
+* section can move it without a reset.
+Vtfirst tfirst_ns 0 {tfirst/1n}
+Bcycle cycle 0 V=floor((time - v(tfirst_ns)*1n + 2n)/10n)
 Blate late_ps 0 V=(v(cycle) >= 2 && v(cycle) - 3*floor((v(cycle) - 2)/3) == 2) ? {shift/1p} : 0
-Bphase phase_ns 0 V=(time - {tfirst} - 10n*v(cycle) - v(late_ps)*1p)*1e9
+Bphase phase_ns 0 V=(time - v(tfirst_ns)*1n - 10n*v(cycle) - v(late_ps)*1p)*1e9
 Bpad pad 0 V={vdd}*max(0, min(1, min(v(phase_ns)/0.3, (5.3 - v(phase_ns))/0.3)))
 Rpad pad ref_in 100
 Xrefbuf vdd_ref 0 ref_in refclk refbuf
@@ -38,7 +45,7 @@ Crefclk refclk 0 16f $ pfd and logic clock pins with the top's wire estimate
 
 * STATIC CODES FROM THE LOGIC
 * The width code is 0 in the two settling cycles, then steps every three cycles from 0 to 7.
-Bwidth width 0 V={inj} > 0 ? max(floor((v(cycle) - 2)/3), 0) : 0
+Bwidth width 0 V=v(inj_s) > {vdd/2} ? max(floor((v(cycle) - 2)/3), 0) : 0
 .param s0={n == 6 ? 0 : (n == 7 ? 1 : 0)} s1={n == 8 ? 1 : 0}
 * With band below zero the bands step every 5 ns from 1 ns, for the band look-up.
 .func band_now() {band < 0 ? min(floor(max(time - 1n, 0)/5n), 7) : band}
@@ -115,9 +122,12 @@ Xdivin vdd_load 0 p1 divider_input
 
 .control
 set num_threads=1
-option method=trap reltol=1e-4
+* reltol stays at its default of 1e-3. A reset drops every option set here, so
+* the runs that made this deck's figures never had a tighter one.
+option method=trap
 * Values that must outlive a run are kept in the const plot, and each run's
-* results are carried across as strings.
+* results are carried across as strings. Runs change sources by alter, not by
+* alterparam, because a reset reloads the kit models (about 3 s a run).
 setplot const
 let target = n_ratio*100e6
 let period = 1/target
@@ -130,8 +140,7 @@ let tmax = tmax_time
 * nearest the target, as the logic's search does.
 let band = band_start
 if band < 0
-  alterparam vc = 0.85
-  reset
+  alter vctrl dc = 0.85
   tran $&tstep 43n 0 $&tmax
   let diff = v(p0) - v(n0)
   let best = 0
@@ -151,17 +160,28 @@ if band < 0
   set best_s = "$&best"
   setplot const
   let band = $best_s
+  alterparam band = $&band
+  reset
 end
-alterparam band = $&band
 
 * BALANCE LOOK-UP
 * Each count spans one whole reference period, so the samplers' kickback is in it
-* once, as it is in the locked loop.
+* once, as it is in the locked loop. Without a first guess the secant opens at
+* 0.75 and 0.95 V.
 let vlist = vector(8)*0
 let flist = vector(8)*0
 let slist = vector(8)*0
+let first = 1
 let vlist[0] = 0.75
 let vlist[1] = 0.95
+if vstart_guess > 0
+  if kvco_guess <= 0
+    echo "Error: a first guess of the balance needs a KVCO"
+    quit
+  end
+  let first = 0
+  let vlist[0] = vstart_guess
+end
 let found = 0
 let kfound = 0
 let k = 0
@@ -172,8 +192,7 @@ while k < 8
   set period_s = "$&period"
   let aimdelay = lock_delay + (lock_delay eq 0)*(50p + period/8)
   set lockdelay_s = "$&aimdelay"
-  alterparam vc = $&v
-  reset
+  alter vctrl dc = $&v
   tran $&tstep $&tstop 0 $&tmax
   let diff = v(p0) - v(n0)
   let t1 = $tfirst_s + 1n
@@ -197,7 +216,7 @@ while k < 8
   setplot const
   let flist[k] = $counted
   let slist[k] = $shift_s
-  if k >= 1
+  if k >= first
     let error_ppm = (flist[k]/target - 1)*1e6
     if abs(error_ppm) < 20
       let found = 1
@@ -205,7 +224,10 @@ while k < 8
       break
     end
     if k < 7
-      let slope = (flist[k] - flist[k-1])/(vlist[k] - vlist[k-1])
+      let slope = kvco_guess*1e6
+      if k >= 1
+        let slope = (flist[k] - flist[k-1])/(vlist[k] - vlist[k-1])
+      end
       let vlist[k+1] = vlist[k] + (target - flist[k])/slope
     end
   end
@@ -222,16 +244,16 @@ let fbalance = flist[kfound]
 * The reference edges are moved so that the chosen crossing of stage 0 falls near
 * where it will lock, as found in the count at the balance.
 let tfirst = tfirst + slist[kfound]
-alterparam tfirst = $&tfirst
-alterparam vc = $&vbalance
-alterparam inj = 1
+let tfirst_value = tfirst/1n
+alter vtfirst dc = $&tfirst_value
+alter vctrl dc = $&vbalance
+alter vinj dc = $&vdd_value
 
 * INJECTED RUN
 let cycles = 26
 let tstop = tfirst + cycles*10n + 1n
 set tfirst_s = "$&tfirst"
 set period_s = "$&period"
-reset
 tran $&tstep $&tstop 0 $&tmax
 let diff0 = v(p0) - v(n0)
 let x = vector(26)*0

@@ -5,10 +5,15 @@ track_offset deck: the samplers' uncalibrated offset at N times the reference, i
 * band -1 looks the band up
 * lockpoint 1 locks on the falling crossing of stage 0, 0 on the rising one
 * lockdelay 0 aims the chosen crossing 50 ps plus T_out/8 after the first samp edge
+* vstart above 0 opens the balance look-up there with a first step of kvco (MHz/V)
 .param n=8 band=-1 width=4 lockpoint=0 lockdelay=0 tfirst=4n vc=0.85 strim_start=16 inj=0
+.param vstart=0 kvco=0
 .param step=10p tmax=20p
 .include params.spice
 .csparam n_ratio={n}
+.csparam vdd_value={vdd}
+.csparam vstart_guess={vstart}
+.csparam kvco_guess={kvco}
 .csparam band_start={band}
 .csparam lock_falling={lockpoint}
 .csparam lock_delay={lockdelay}
@@ -157,9 +162,12 @@ Rstrim4 strim4_s strim4 1k
 
 .control
 set num_threads=1
-option method=trap reltol=1e-4
+* reltol stays at its default of 1e-3. A reset drops every option set here, so
+* the runs that made this deck's figures never had a tighter one.
+option method=trap
 * Values that must outlive a run are kept in the const plot, and each run's
-* results are carried across as strings.
+* results are carried across as strings. Runs change sources by alter, not by
+* alterparam, because a reset reloads the kit models (about 3 s a run).
 setplot const
 let target = n_ratio*100e6
 let period = 1/target
@@ -172,8 +180,7 @@ let tmax = tmax_time
 * nearest the target, as the logic's search does.
 let band = band_start
 if band < 0
-  alterparam vc = 0.85
-  reset
+  alter vctrl dc = 0.85
   tran $&tstep 43n 0 $&tmax
   let diff = v(p0) - v(n0)
   let best = 0
@@ -193,17 +200,28 @@ if band < 0
   set best_s = "$&best"
   setplot const
   let band = $best_s
+  alterparam band = $&band
+  reset
 end
-alterparam band = $&band
 
 * BALANCE LOOK-UP
 * Each count spans one whole reference period, so the samplers' kickback is in it
-* once, as it is in the locked loop.
+* once, as it is in the locked loop. Without a first guess the secant opens at
+* 0.75 and 0.95 V.
 let vlist = vector(8)*0
 let flist = vector(8)*0
 let slist = vector(8)*0
+let first = 1
 let vlist[0] = 0.75
 let vlist[1] = 0.95
+if vstart_guess > 0
+  if kvco_guess <= 0
+    echo "Error: a first guess of the balance needs a KVCO"
+    quit
+  end
+  let first = 0
+  let vlist[0] = vstart_guess
+end
 let found = 0
 let kfound = 0
 let k = 0
@@ -214,8 +232,7 @@ while k < 8
   set period_s = "$&period"
   let aimdelay = lock_delay + (lock_delay eq 0)*(50p + period/8)
   set lockdelay_s = "$&aimdelay"
-  alterparam vc = $&v
-  reset
+  alter vctrl dc = $&v
   tran $&tstep $&tstop 0 $&tmax
   let diff = v(p0) - v(n0)
   let t1 = $tfirst_s + 1n
@@ -239,7 +256,7 @@ while k < 8
   setplot const
   let flist[k] = $counted
   let slist[k] = $shift_s
-  if k >= 1
+  if k >= first
     let error_ppm = (flist[k]/target - 1)*1e6
     if abs(error_ppm) < 20
       let found = 1
@@ -247,7 +264,10 @@ while k < 8
       break
     end
     if k < 7
-      let slope = (flist[k] - flist[k-1])/(vlist[k] - vlist[k-1])
+      let slope = kvco_guess*1e6
+      if k >= 1
+        let slope = (flist[k] - flist[k-1])/(vlist[k] - vlist[k-1])
+      end
       let vlist[k+1] = vlist[k] + (target - flist[k])/slope
     end
   end
@@ -264,55 +284,85 @@ let fbalance = flist[kfound]
 * The reference edges are moved so that the chosen crossing of stage 0 falls near
 * where it will lock, as found in the count at the balance.
 let tfirst = tfirst + slist[kfound]
-alterparam tfirst = $&tfirst
-alterparam vc = $&vbalance
-alterparam inj = 1
+alter @vpad[pulse] = [ 0 $&vdd_value $&tfirst 300p 300p 4.7n 10n ]
+alter vctrl dc = $&vbalance
+alter vinj dc = $&vdd_value
 
 * INJECTED RUN
-let cycles = 8
-let tstop = tfirst + cycles*10n + 1n
+* Cycle 7 only repeats the final code, which cycles 2 to 6 have judged unless every
+* trial failed. The run therefore ends after cycle 6, and it is repeated with cycle 7
+* only when the final code is one that no cycle judged.
+let cycles = 7
+let judged = 0
 set tfirst_s = "$&tfirst"
 set period_s = "$&period"
-reset
-tran $&tstep $&tstop 0 $&tmax
-let diff3 = v(p3) - v(n3)
-let code = vector(8)*0
-let error = vector(8)*0
-let lead = vector(8)*0
-let aperture = vector(8)*0
-let trail = vector(8)*0
-let j = 0
-while j < 8
-  let t0 = $tfirst_s + j*10n
-  let tread = t0 + 4n
-  meas tran vs0 find v(strim0) at=$&t0
-  meas tran vs1 find v(strim1) at=$&t0
-  meas tran vs2 find v(strim2) at=$&t0
-  meas tran vs3 find v(strim3) at=$&t0
-  meas tran vs4 find v(strim4) at=$&t0
-  let code[j] = (vs0 gt 0.9) + 2*(vs1 gt 0.9) + 4*(vs2 gt 0.9) + 8*(vs3 gt 0.9) + 16*(vs4 gt 0.9)
-  meas tran vbb find v(bb) at=$&tread
-  meas tran vbbpol find v(bbpol) at=$&tread
-  let error[j] = (vbb gt 0.9) ne (vbbpol gt 0.9)
-  meas tran dup trig v(samp) val=0.9 rise=1 td=$&t0 targ v(pulse) val=0.9 rise=1 td=$&t0
-  meas tran ddown trig v(samp) val=0.9 rise=1 td=$&t0 targ v(pulse) val=0.9 fall=1 td=$&t0
-  let lead[j] = (dup + ddown)/2
-  meas tran ts when v(samp)=0.9 rise=1 td=$&t0
-  let tlook = ts - 0.5*$period_s
-  if lock_falling = 1
-    meas tran dx trig v(samp) val=0.9 rise=1 td=$&t0 targ diff3 val=0 fall=1 td=$&tlook
-  else
-    meas tran dx trig v(samp) val=0.9 rise=1 td=$&t0 targ diff3 val=0 rise=1 td=$&tlook
+while judged = 0
+  let tstop = tfirst + cycles*10n + 1n
+  set cycles_s = "$&cycles"
+  tran $&tstep $&tstop 0 $&tmax
+  let diff3 = v(p3) - v(n3)
+  let code = vector(8)*0
+  let error = vector(8)*0
+  let lead = vector(8)*0
+  let aperture = vector(8)*0
+  let trail = vector(8)*0
+  let j = 0
+  while j < $cycles_s
+    let t0 = $tfirst_s + j*10n
+    let tread = t0 + 4n
+    meas tran vs0 find v(strim0) at=$&t0
+    meas tran vs1 find v(strim1) at=$&t0
+    meas tran vs2 find v(strim2) at=$&t0
+    meas tran vs3 find v(strim3) at=$&t0
+    meas tran vs4 find v(strim4) at=$&t0
+    let code[j] = (vs0 gt 0.9) + 2*(vs1 gt 0.9) + 4*(vs2 gt 0.9) + 8*(vs3 gt 0.9) + 16*(vs4 gt 0.9)
+    meas tran vbb find v(bb) at=$&tread
+    meas tran vbbpol find v(bbpol) at=$&tread
+    let error[j] = (vbb gt 0.9) ne (vbbpol gt 0.9)
+    meas tran dup trig v(samp) val=0.9 rise=1 td=$&t0 targ v(pulse) val=0.9 rise=1 td=$&t0
+    meas tran ddown trig v(samp) val=0.9 rise=1 td=$&t0 targ v(pulse) val=0.9 fall=1 td=$&t0
+    let lead[j] = (dup + ddown)/2
+    meas tran ts when v(samp)=0.9 rise=1 td=$&t0
+    let tlook = ts - 0.5*$period_s
+    if lock_falling = 1
+      meas tran dx trig v(samp) val=0.9 rise=1 td=$&t0 targ diff3 val=0 fall=1 td=$&tlook
+    else
+      meas tran dx trig v(samp) val=0.9 rise=1 td=$&t0 targ diff3 val=0 rise=1 td=$&tlook
+    end
+    let aperture[j] = dx
+    let tlook = ts - 0.5*$period_s
+    if lock_falling = 1
+      meas tran dtrail trig diff3 val=0 fall=1 td=$&tlook targ v(pulse) val=0.9 fall=1 td=$&t0
+    else
+      meas tran dtrail trig diff3 val=0 rise=1 td=$&tlook targ v(pulse) val=0.9 fall=1 td=$&t0
+    end
+    let trail[j] = dtrail
+    let j = j + 1
   end
-  let aperture[j] = dx
-  let tlook = ts - 0.5*$period_s
-  if lock_falling = 1
-    meas tran dtrail trig diff3 val=0 fall=1 td=$&tlook targ v(pulse) val=0.9 fall=1 td=$&t0
-  else
-    meas tran dtrail trig diff3 val=0 rise=1 td=$&tlook targ v(pulse) val=0.9 fall=1 td=$&t0
+
+  let judged = 1
+  if cycles < 8
+    let t0 = $tfirst_s + 70n
+    meas tran vs0 find v(strim0) at=$&t0
+    meas tran vs1 find v(strim1) at=$&t0
+    meas tran vs2 find v(strim2) at=$&t0
+    meas tran vs3 find v(strim3) at=$&t0
+    meas tran vs4 find v(strim4) at=$&t0
+    let final = (vs0 gt 0.9) + 2*(vs1 gt 0.9) + 4*(vs2 gt 0.9) + 8*(vs3 gt 0.9) + 16*(vs4 gt 0.9)
+    let judged = 0
+    let j = 2
+    while j < 7
+      if code[j] = final
+        let judged = 1
+      end
+      let j = j + 1
+    end
+    echo "final code $&final, judged before: $&judged"
+    if judged = 0
+      setplot const
+      let cycles = 8
+    end
   end
-  let trail[j] = dtrail
-  let j = j + 1
 end
 
 * BALANCE CODE
@@ -322,7 +372,7 @@ let high = 32
 let jlow = 0
 let jhigh = 0
 let j = 2
-while j < 8
+while j < $cycles_s
   if error[j] = 0
     if code[j] > low
       let low = code[j]
@@ -337,7 +387,7 @@ while j < 8
   let j = j + 1
 end
 let j = 0
-while j < 8
+while j < $cycles_s
   let c = code[j]
   let e = error[j]
   let l = lead[j]*1e12

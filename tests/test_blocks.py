@@ -410,3 +410,27 @@ def test_offset_code(figures, expected):
 def test_offset_code_missing_fails():
     with pytest.raises(ValueError):
         blocks.offset_code(blocks.spicerun.Result("offset", None, {"band": 3}, 1.0))
+
+
+# LOOK-UP START
+
+def ring_figures(n, band, balance, kvco):
+    return blocks.spicerun.Result("ring_corner", None, {f"band_n{n}": band, f"balance_v_n{n}": balance,
+                                                        f"kvco_mhz_per_v_n{n}": kvco}, 1.0)
+
+
+def test_lookup_start_from_the_tuning_table():
+    start = blocks.lookup_start(ring_figures(7, 2, 0.828017, 562.307), 7)
+    assert start == {"band": 2, "vstart": "0.82802", "kvco": "562.31"}
+
+
+def test_lookup_start_takes_its_own_n():
+    with pytest.raises(ValueError):
+        blocks.lookup_start(ring_figures(7, 2, 0.828017, 562.307), 8)
+
+
+@pytest.mark.parametrize("band,balance,kvco", [(8, 0.8, 500), (1.5, 0.8, 500), (-1, 0.8, 500),
+                                               (2, 0.8, 0), (2, 0.8, -500), (2, -0.1, 500)])
+def test_lookup_start_garbled_fails(band, balance, kvco):
+    with pytest.raises(ValueError):
+        blocks.lookup_start(ring_figures(6, band, balance, kvco), 6)

@@ -1,0 +1,22 @@
+Sampler offset and beta decks ran at the default reltol
+======================================================
+
+The sampler offset deck and the injection beta deck set ``option method=trap reltol=1e-4`` at the
+top of their control section and then reloaded the circuit with ``alterparam`` and ``reset``
+before every transient. A reset drops the options that the control section has set, so every run
+of both decks, and every figure they have printed, came from ngspice's default reltol of 1e-3.
+
+We found it while replacing the resets by ``alter`` to save the 3 s that each reload of the kit
+models costs. The first count of the offset deck, the only one without a reset before it, then
+ran 600 ppm faster than the others. At tt (CI run folder of the blocks bench, schematic blocks
+with the ring core extracted from the drawn layout, N = 8, band 1, vctrl 0.801546 V) one count
+read 800.007 MHz at the default reltol and 800.506 MHz with reltol 1e-4 in force, which also took
+twice the Newton iterations (16250 against 8245).
+
+Both decks now state the default, set no reltol, and change their sources by ``alter``, so every
+run has the setting that made the recorded figures. Note that the balance look-up's 20 ppm
+target is finer than the 600 ppm that the count moves between the two settings. The injected runs
+share the count's setting and step sizes, so the lock point follows the simulated ring rather
+than the true one, but a count error of this size would still move the balance by about 1 mV.
+With reltol 1e-4 in force throughout, the offset deck put the N = 8 balance at code 18.5 against
+16.5 and 17.5 at the default (tt, same folder), and cost 150 CPU s against 78 s.
