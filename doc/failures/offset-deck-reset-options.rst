@@ -15,8 +15,20 @@ twice the Newton iterations (16250 against 8245).
 
 Both decks now state the default, set no reltol, and change their sources by ``alter``, so every
 run has the setting that made the recorded figures. Note that the balance look-up's 20 ppm
-target is finer than the 600 ppm that the count moves between the two settings. The injected runs
-share the count's setting and step sizes, so the lock point follows the simulated ring rather
-than the true one, but a count error of this size would still move the balance by about 1 mV.
-With reltol 1e-4 in force throughout, the offset deck put the N = 8 balance at code 18.5 against
-16.5 and 17.5 at the default (tt, same folder), and cost 150 CPU s against 78 s.
+target is finer than the 600 ppm (about 0.7 mV of vctrl) that the count moves between the two
+settings. The injected run shares the count's setting and step sizes, so the search sees the same
+simulated ring that the count found balanced.
+
+The offset deck at tt, N = 8 (same folder and cells) put the balance at these codes:
+
+=====================================  =======  ===========  =======
+run                                    reltol   balance (V)  code
+=====================================  =======  ===========  =======
+CI run, resets before every run        1e-3     0.801555     16.5
+same deck on this machine              1e-3     0.801546     17.5
+alter, look-up opened at 0.8164 V      1e-4     0.800796     18.5
+alter, look-up opened at 0.81638 V     1e-3     0.801559     16.5
+=====================================  =======  ===========  =======
+
+The run with reltol 1e-4 cost 150 CPU s against 78 s for the last one, on a machine shared with
+other runs.
