@@ -26,6 +26,12 @@ XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 .ends driver
 Vkick kick_src 0 pwl(0 {vdd} {tkick} {vdd} {tkick+50p} 0)
 Xkick vdd_load 0 kick_src kick driver
+
+* STEP AFTER THE RELEASE
+* The grid's corners hold the step to 10 ps from the release on, because at the 2 ns step of the
+* held kick the start from the equal-node state was damped and read as no start.
+Vgrid grid 0 pulse(0 1 {tkick} 10p 10p 0 20p)
+Rgrid grid 0 1k
 Vband0 band0_src 0 0
 Vband1 band1_src 0 0
 Vband2 band2_src 0 0

@@ -119,10 +119,21 @@ ss_rc     984.0                 859.4              7.0
 ff_rc     1304.3                1030.2             9.4
 ========  ====================  =================  =====
 
-The start deck on the drawn core started the ring in both of its cases at ss_cold, ff_hot and
-ff_rc. At ss_rc it read no swing after the kick's release with band 0 and vctrl at 1.25 V (case
-0), and a start with band 7 and vctrl at 0.45 V (case 1). The same case 0 at ss_rc with the
-deck's maximum step cut from 2 ns to 20 ps started the ring (swing 3.49 V, one run), so the miss
-comes from the deck's 2 ns step, which damps the start from the equal-node state, and not from
-the circuit. The deck is not changed yet, and it stands in the pending list (ring-start-step).
-The start runs took 36 to 40 CPU s at the slow crossings and 11 to 32 s at the fast ones.
+The start deck on the drawn core first started the ring in both of its cases at ss_cold, ff_hot
+and ff_rc. At ss_rc it read no swing after the kick's release with band 0 and vctrl at 1.25 V
+(case 0). The same case with the deck's maximum step cut from 2 ns to 20 ps started the ring
+(swing 3.49 V), so the miss came from the deck's 2 ns step, which damps the start from the
+equal-node state, and not from the circuit. The deck now holds its step to 10 ps from the release
+on. Run again on the extracted netlist of the CI run (blocks bench cells) with the crossing
+headers, it starts the ring in both cases at every crossing:
+
+========  ==================  ==================  =====
+Crossing  Swing case 0 (V)    Swing case 1 (V)    CPU s
+========  ==================  ==================  =====
+ss_cold   3.53                3.45                51.7
+ff_hot    3.44                3.40                43.0
+ss_rc     3.48                3.44                27.5
+ff_rc     3.82                3.80                12.0
+========  ==================  ==================  =====
+
+At tt, ss and ff the same runs took 5.6, 5.2 and 7.8 CPU s.
