@@ -42,3 +42,11 @@ floating plates of the bands switched off on the way shifted its frequency by se
 sample 1 and ff sample 3, and at ss the poorer first guess put the first free-running point 4 %
 from the target, so that the secant step ended 1.6 to 3.2 mV low on all three samples and moved
 quad_error_deg by up to 2.2 deg.
+
+Since the band search measures the kept band over whole periods (note on the band search), the
+second free-running point lands within 0.03 % of the target, and the secant step from it is short.
+Copies of the bench's deck from sign-off sim runs (`signoff sim signoff/realock.toml ring`, samples
+1 to 3 at ff and 1 to 2 at tt), with injection held off and stopped after the second run, put the
+ring at the bench's balance at 799.958, 799.956 and 799.948 MHz at ff and 799.987 and 800.019 MHz
+at tt, timed over two reference periods that each hold one samp event. That is within 65 ppm, or
+about 0.1 mV of vctrl.
