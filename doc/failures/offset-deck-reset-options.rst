@@ -32,3 +32,8 @@ alter, look-up opened at 0.81638 V     1e-3     0.801559     16.5
 
 The run with reltol 1e-4 cost 150 CPU s against 78 s for the last one, on a machine shared with
 other runs.
+
+The ring tracking deck (ringcore_track_tb), which runs outside CI for the notes on tracking at the
+crossings, sets reltol 1e-4 the same way before its resets, so its figures in those notes were
+also made at the default. It is not changed, because it is not run again until those crossings
+are (crossings-track on the pending list).
