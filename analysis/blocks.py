@@ -535,12 +535,12 @@ def table_name(supply, temp):
 class Corner:
     """One corner's deck runs and the figures drawn from them."""
 
-    def __init__(self, folder, header_text, netlist_text, vdd, temp):
+    def __init__(self, folder, header_text, netlist_text, vdd, temp, workers=WORKERS):
         self.folder = Path(folder)
         self.netlist_text = netlist_text
         self.vdd = vdd
         self.temp = temp
-        self.bench = Bench(folder, header_text, netlist_text)
+        self.bench = Bench(folder, header_text, netlist_text, workers)
         self.failures = self.bench.failures
         self.results = {}
         self.measured = {}
@@ -803,6 +803,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Block decks, linear loop and model cold starts at one corner.")
     parser.add_argument("--corner", default="tt", choices=sorted(spicerun.CORNERS))
     parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs side by side")
     args = parser.parse_args(argv)
 
     if "SIGNOFF_DIR" in os.environ:
@@ -820,7 +821,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     print(f"# blocks at {corner}: {vdd:g} V, {temp:g} C, schematic")
 
-    run = Corner(folder, header_text, netlist_text, vdd, temp)
+    run = Corner(folder, header_text, netlist_text, vdd, temp, args.jobs)
     run.run_decks()
     return run.measure()
 
