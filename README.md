@@ -83,26 +83,27 @@ on the falling crossing of stage 0 at ss and the rising one at tt and ff, and la
 cycles. The PLL runs in two parts: a settling run with the PFD, pump, filter and vtoi on
 transistors and one phase accumulator for ring, divider and buffers, fitted to the look-ups, and
 ten cycles of the whole deck started in lock, both after a reference phase step of about 260 ps.
-Every run starts from the balance that the look-ups found, with the band capacitors' plates
-preset to their running level.
+Every run starts from the balance that the look-ups found, with stage 0 held partly switched at
+the operating point and the band capacitors' plates preset to their running level.
 
 | Figure (drawn core) | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| lock_drift_ps | injection | 0.59 | 0.72 | 0.47 | at most 10 |
-| start_error_ps | injection / settling / ten-cycle | 249 to 268 | 249 to 272 | 250 to 274 | at least 200 |
+| lock_drift_ps | injection | 0.55 | 0.72 | 0.44 | at most 10 |
+| start_error_ps | injection / settling / ten-cycle | 249 to 266 | 246 to 261 | 249 to 274 | at least 200 |
 | count_error | injection / ten-cycle | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | correction_sign | injection / ten-cycle | 1 / 1 | 1 / 1 | 1 / 1 | 1 |
-| spur_dbc | injection | -33.1 | -39.7 | -33.6 | at most -30 |
+| spur_dbc | injection | -33.7 | -41.5 | -33.6 | at most -30 |
 | power_mw | injection | 3.89 | 3.39 | 4.87 | at most 6 at tt (stretch 4) |
-| step_agreement_pct | model against injection | 5.8 | 10.4 | 241.0 | at most 20 |
-| phase_spacing_deg | injection | 9.4 | 9.9 | 11.3 | |
+| step_agreement_pct | model against injection | 5.2 | 13.1 | 223.0 | at most 20 |
+| phase_spacing_deg | injection | 9.0 | 8.4 | 11.3 | |
 | samp_trim | look-up (band) | 22 (1) | 23 (0) | 5 (4) | inside 1 to 30 |
-| CPU time (s) | whole bench | 1359 | 1162 | 1989 | |
+| CPU time (s) | whole bench | 1132 | 984 | 1255 | |
 
 The power at tt divides as ring 1.58 mW, output buffers 1.57, vtoi 0.29, pulse generator 0.15,
 divider 0.11, pump 0.08, bias 0.07, samplers 0.02 and reference buffer 0.02. At ff the model's
-pulse removes one share beta (0.64) of any error, while on transistors the first pulse of the
-250 ps step removes 0.57 and the second 0.90, which is why the agreement fails there.
+pulse removes one share beta (0.65) of any error, while on transistors the first pulse of the
+250 ps step removes 0.61 of the distance to the fixed point and the second 0.98, which is why the
+agreement fails there.
 
 The blocks bench runs the block decks at the corner, the linear loop (python-control) and the
 model's cold starts (`make blocks CORNER=`).
@@ -117,12 +118,12 @@ model's cold starts (`make blocks CORNER=`).
 | lock_time_us, worst over N (model) | 15.6 | 16.9 | 15.6 | at most 20 |
 | samplers' balance, N = 6 / 7 / 8 (drawn core, code) | 16.5 / 20.5 / 16.5 | 28.5 / 30.5 / 16.5 | 5.5 / 6.5 / 5.5 | inside 0 to 31 |
 | beta at width codes 0 to 3 | 0.90 / 0.95 / 0.92 / 0.86 | 0.83 / 0.87 / 0.84 / 0.75 | 0.88 / 0.94 / 0.93 / 0.90 | |
-| CPU time (s) | 757 | 645 | 788 | |
+| CPU time (s) | 722 | 613 | 734 | |
 
 The ring starts from the equal-node state at every corner, and a band selected at either
 temperature extreme holds N times the reference at the other. The logic bench on the model ran
 66 cases with no failure, and the Icarus reset test left no output unknown. The whole CI run took
-30 minutes of wall time on eight cores and 163 CPU minutes, over the 150 that CI is allowed.
+22 minutes of wall time on eight cores and 139 CPU minutes, inside the 150 that CI is allowed.
 
 The samplers' balance in the blocks bench comes from the offset deck with the band plates at
 ground, which read about 40 ps early at ss on the schematic. With the plates preset the balance
@@ -132,7 +133,7 @@ model's agreement at ff, quadrature and the rows whose benches are not built yet
 vtoi, pump and bias at the crossings" and "Tracking detector over corners and crossings" in
 `doc/`.
 
-![Lock transient at tt, loop bench outside CI, drawn ring core](doc/lock_transient.png)
+![Lock transient at tt, loop bench in CI, drawn ring core](doc/lock_transient.png)
 
 ### Quadrature
 
@@ -143,10 +144,10 @@ the sampled crossing, one mismatch sample a run. quad_error_deg is the largest d
 
 | Figure (drawn core, 20 samples) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| quad_error_deg, mean + 3 sigma | 22.3 | 20.7 | 23.7 | at most 4 |
-| same without the injected cycle, mean | 2.0 | 2.3 | 1.7 | |
-| buffer delay spread, mean (ps) | 5.0 | 5.9 | 4.2 | |
-| CPU time (s), 20 samples | 1006 | 715 | 1094 | |
+| quad_error_deg, mean + 3 sigma | 22.4 | 20.7 | 22.4 | at most 4 |
+| same without the injected cycle, mean | 2.0 | 2.3 | 1.6 | |
+| buffer delay spread, mean (ps) | 5.0 | 5.8 | 4.2 | |
+| CPU time (s), 20 samples | 974 | 741 | 956 | |
 
 The worst spacing lies in the injected cycle, because the injection switch holds p0 and n0
 together at mid-supply for the pulse width and the ph0 and ph180 buffers resolve that plateau by
