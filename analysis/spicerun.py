@@ -12,6 +12,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -65,7 +66,10 @@ def environment():
     folder.mkdir(parents=True, exist_ok=True)
     init = folder / ".spiceinit"
     if not init.exists() or init.read_text() != SPICEINIT:
-        init.write_text(SPICEINIT)
+        # Written aside and moved into place, because runs side by side may start while it is written.
+        spare = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        spare.write_text(SPICEINIT)
+        os.replace(spare, init)
     return {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
 
 
