@@ -97,7 +97,7 @@ the operating point and the band capacitors' plates preset to their running leve
 | step_agreement_pct | model against injection | 5.2 | 13.1 | 223.0 | at most 20 |
 | phase_spacing_deg | injection | 9.0 | 8.4 | 11.3 | |
 | samp_trim | look-up (band) | 22 (1) | 23 (0) | 5 (4) | inside 1 to 30 |
-| CPU time (s) | whole bench | 1132 | 984 | 1255 | |
+| CPU time (s) | whole bench | 1039 | 958 | 1221 | |
 
 The power at tt divides as ring 1.58 mW, output buffers 1.57, vtoi 0.29, pulse generator 0.15,
 divider 0.11, pump 0.08, bias 0.07, samplers 0.02 and reference buffer 0.02. At ff the model's
@@ -118,12 +118,12 @@ model's cold starts (`make blocks CORNER=`).
 | lock_time_us, worst over N (model) | 15.6 | 16.9 | 15.6 | at most 20 |
 | samplers' balance, N = 6 / 7 / 8 (drawn core, code) | 16.5 / 20.5 / 16.5 | 28.5 / 30.5 / 16.5 | 5.5 / 6.5 / 5.5 | inside 0 to 31 |
 | beta at width codes 0 to 3 | 0.90 / 0.95 / 0.92 / 0.86 | 0.83 / 0.87 / 0.84 / 0.75 | 0.88 / 0.94 / 0.93 / 0.90 | |
-| CPU time (s) | 722 | 613 | 734 | |
+| CPU time (s) | 659 | 559 | 681 | |
 
 The ring starts from the equal-node state at every corner, and a band selected at either
 temperature extreme holds N times the reference at the other. The logic bench on the model ran
 66 cases with no failure, and the Icarus reset test left no output unknown. The whole CI run took
-22 minutes of wall time on eight cores and 139 CPU minutes, inside the 150 that CI is allowed.
+21 minutes of wall time on eight cores and 131 CPU minutes, inside the 150 that CI is allowed.
 
 The samplers' balance in the blocks bench comes from the offset deck with the band plates at
 ground, which read about 40 ps early at ss on the schematic. With the plates preset the balance
@@ -147,7 +147,7 @@ the sampled crossing, one mismatch sample a run. quad_error_deg is the largest d
 | quad_error_deg, mean + 3 sigma | 22.4 | 20.7 | 22.4 | at most 4 |
 | same without the injected cycle, mean | 2.0 | 2.3 | 1.6 | |
 | buffer delay spread, mean (ps) | 5.0 | 5.8 | 4.2 | |
-| CPU time (s), 20 samples | 974 | 741 | 956 | |
+| CPU time (s), 20 samples | 893 | 752 | 893 | |
 
 The worst spacing lies in the injected cycle, because the injection switch holds p0 and n0
 together at mid-supply for the pulse width and the ph0 and ph180 buffers resolve that plateau by
