@@ -9,4 +9,6 @@ run of c256a48 took 150.0 CPU minutes in all, and in it the loop's injection run
 decks took 30 to 120% more CPU time than the same runs outside CI on a less loaded machine.
 
 The blocks and loop benches now run one ngspice at a time under sign-off (`--jobs 1` in their
-commands), so the runs never outnumber the cores. Outside sign-off both still default to two.
+commands), so the runs never outnumber the cores. Outside sign-off both still default to two. The
+next CI runs took 139 and 131 CPU minutes, with the same figures, and 22 and 21 minutes of wall
+time against 21 before.
