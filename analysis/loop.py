@@ -211,6 +211,7 @@ class Bench:
     tops: dict = field(default_factory=dict)
     plate_follow: list | None = None
     shunt: bool = False  # whole-deck runs start with rshunt
+    ledger: list = field(default_factory=list)  # (name, points, iterations, CPU s) of every run
 
     @property
     def target(self):
@@ -243,6 +244,7 @@ Rref ref_source ref_in 100
         saved = " ".join(setup.saved)
         control = "\n".join(setup.control) or (
             f"tran {setup.step:.3e} {setup.timeline.stop:.4e} 0 {setup.step:.3e}\nwrite out.raw {saved}")
+        control += f"\n{COUNTS}"
         ic = setup.ic or (f".ic {ring_ic(vdd)} {self.node(setup.kind, 'vctrl')}={setup.vctrl:.6f} "
                           f"{self.node(setup.kind, 'vc1')}={setup.vctrl:.6f}")
         if setup.kind == "whole" and self.plate_follow:
@@ -291,14 +293,22 @@ set filetype=ascii
         shunted = replace(setup, options=f"{setup.options} rshunt=1e11")
         if setup.kind == "whole" and self.shunt:
             print(f"# run {name}: rshunt=1e11 from the start, as an earlier whole-deck run needed it")
-            return simulate(name, self.deck(shunted), self.folder, cosim=cosim)
-        try:
-            return simulate(name, self.deck(setup), self.folder, cosim=cosim)
-        except OperatingPointError:
-            print(f"# run {name}: no operating point, repeated with rshunt=1e11")
-            if setup.kind == "whole":
-                self.shunt = True
-            return simulate(name, self.deck(shunted), self.folder, cosim=cosim)
+            run = simulate(name, self.deck(shunted), self.folder, cosim=cosim)
+        else:
+            try:
+                run = simulate(name, self.deck(setup), self.folder, cosim=cosim)
+            except OperatingPointError:
+                print(f"# run {name}: no operating point, repeated with rshunt=1e11")
+                if setup.kind == "whole":
+                    self.shunt = True
+                run = simulate(name, self.deck(shunted), self.folder, cosim=cosim)
+        self.ledger.append((name, run.points, run.iterations, run.cpu_s))
+        return run
+
+    def enter(self, result):
+        """A block deck's run in the ledger."""
+        log_text = (result.folder / "ngspice.log").read_text(errors="replace")
+        self.ledger.append((result.name, *counts(log_text), result.cpu_s))
 
     def run_all(self, jobs):
         with ThreadPoolExecutor(max_workers=min(self.workers, len(jobs))) as pool:
@@ -310,6 +320,21 @@ class OperatingPointError(RuntimeError):
     pass
 
 
+# ngspice's own counts, far steadier than CPU seconds on a shared machine
+COUNTS = "rusage totiter tranpoints"
+COUNT_LINES = {"points": "Transient timepoints", "iterations": "Total iterations"}
+
+
+def counts(log_text):
+    """Time points and Newton iterations that a run's log reports, summed over its analyses."""
+    found = {}
+    for line in log_text.splitlines():
+        for key, label in COUNT_LINES.items():
+            if line.startswith(label + " ="):
+                found[key] = int(float(line.split("=")[1]))
+    return found.get("points", 0), found.get("iterations", 0)
+
+
 @dataclass
 class Run:
     name: str
@@ -317,6 +342,8 @@ class Run:
     figures: dict
     cpu_s: float
     folder: Path | None = None
+    points: int = 0
+    iterations: int = 0
 
 
 def simulate(name, text, folder, cosim=True):
@@ -361,7 +388,7 @@ def simulate(name, text, folder, cosim=True):
         if match:
             figures[match.group(1)] = float(match.group(2))
     data = rawfile.read(run_dir / "out.raw") if (run_dir / "out.raw").exists() else {}
-    return Run(name, data, figures, usage.ru_utime + usage.ru_stime, run_dir)
+    return Run(name, data, figures, usage.ru_utime + usage.ru_stime, run_dir, *counts(log_text))
 
 
 # NETLIST
@@ -638,6 +665,7 @@ def plate_lookup(bench):
         cells_text += "\n" + subckt_blocks((ROOT / "spice" / "ringcore.spice").read_text())["ringcore_band"]
     result = spicerun.run_deck(PLATE_DECK, bench.folder / "plate", bench.header.read_text(),
                                cells_text, {"period": f"{1 / bench.target:.4e}"})
+    bench.enter(result)
     follow = [result.figures.get(f"plate_follow_{bit}") for bit in range(3)]
     if any(share is None or not 0.5 < share < 1 for share in follow):
         raise RuntimeError(f"band plates follow their node by {follow}")
@@ -662,6 +690,7 @@ def samp_trim_lookup(bench, trim, edge):
                                        flat=flat_core(bench.cells.read_text())))
     result = spicerun.run_deck(SAMP_DECK, bench.folder / "samp_trim", bench.header.read_text(),
                                bench.cells.read_text(), params, extra)
+    bench.enter(result)
     figures = result.figures
     if figures.get("offset_in_range") == 1 and "offset_code" in figures:
         return int(figures["offset_code"] - 0.5), True, result.cpu_s
@@ -1212,6 +1241,8 @@ def main(argv=None):
               f"against {(inj.track[-1] - inj.track[0]) * 1e6:.0f} uV; its own checks failed {figures['failures']:.0f}")
         print(f"step_agreement_pct = {agreement:.1f}")
 
+    for name, points, iterations, seconds in bench.ledger:
+        print(f"# run {name}: {points} time points, {iterations} iterations, {seconds:.1f} CPU s")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_total_s = {sum(cpu.values()):.1f}")

@@ -34,5 +34,6 @@ echo "plate_follow_1 = $&follow1"
 echo "plate_follow_2 = $&follow2"
 echo "plate_low_0_v = $&plate0_low"
 echo "plate_low_2_v = $&plate2_low"
+rusage totiter tranpoints
 .endc
 .end

@@ -421,5 +421,6 @@ if in_range
 else
   echo "offset_code_bound = $&low"
 end
+rusage totiter tranpoints
 .endc
 .end
