@@ -331,8 +331,10 @@ def counts(log_text):
     for line in log_text.splitlines():
         for key, label in COUNT_LINES.items():
             if line.startswith(label + " ="):
-                found[key] = int(float(line.split("=")[1]))
-    return found.get("points", 0), found.get("iterations", 0)
+                found[key] = int(line.split("=")[1])
+    if len(found) < len(COUNT_LINES):
+        raise ValueError(f"the log reports no {' or '.join(COUNT_LINES[k] for k in COUNT_LINES if k not in found)}")
+    return found["points"], found["iterations"]
 
 
 @dataclass
@@ -551,6 +553,10 @@ class Tuning:
                                f"outside 0.45 to 1.25 V")
         return vctrl
 
+    def slope(self, vctrl):
+        """Gain at vctrl, taken at the end points beyond them."""
+        return float(self.curve().derivative()(min(max(vctrl, self.vctrl[0]), self.vctrl[-1])))
+
 
 TUNING_OFFSETS = (-0.1, 0.1)  # V from vmid, where the balance lies within half a band step
 TUNING_BAND = 3
@@ -602,7 +608,7 @@ def free_look(bench, run, setup):
     frequency = measure.frequency_between(ph0, enable - 2e-9, enable + 8e-9)
     quiet = ph0[(ph0 > enable + 8e-9) & (ph0 < min(enable + 14e-9, loop))]
     if quiet.size < 3:
-        quiet = ph0[(ph0 > enable + 8e-9) & (ph0 < loop)]
+        quiet = ph0[(ph0 > enable + 8e-9) & (ph0 < loop + 0.2e-9)]
     period = (quiet[-1] - quiet[0]) / (quiet.size - 1)
     first, last = np.searchsorted(ph0, [enable - 2e-9, enable + 8e-9])
     lag = (ph0[last] - ph0[first]) - (last - first) * period
@@ -672,18 +678,28 @@ def plate_lookup(bench):
     return follow, result.cpu_s
 
 
-def samp_trim_lookup(bench, trim, edge):
+@dataclass
+class Samp:
+    code: int
+    inside: bool  # the samplers balance inside the range
+    vctrl: float  # the offset deck's own balance, V
+    kvco: float  # its slope there, Hz/V
+    cpu_s: float
+
+
+def samp_trim_lookup(bench, trim, edge, tuning):
     """The samp_trim code at which the samplers balance with injection on at the balance and
     tracking held off, from the sampler offset deck on this corner's cells.
 
     Where the balance lies beyond the range, the logic's search would end on the end code and
     count a failed attempt. The runs then go on at that end code, so that the corner still prints
-    what the loop does there. Returns the code, whether the balance was inside the range and the
-    CPU time.
+    what the loop does there. The deck's own balance and KVCO open the whole-deck look-ups.
     """
     if not SAMP_DECK.exists():
         raise RuntimeError(f"{SAMP_DECK.relative_to(ROOT)} is missing: give --samp-trim")
-    params = {"n": bench.n, "band": bench.band, "width": trim, "lockpoint": int(edge == "fall")}
+    vstart = tuning.solve(bench.target)
+    params = {"n": bench.n, "band": bench.band, "width": trim, "lockpoint": int(edge == "fall"),
+              "vstart": f"{vstart:.5f}", "kvco": f"{tuning.slope(vstart) / 1e6:.5g}"}
     extra = []
     if bench.plate_follow:
         extra.append(".ic " + plate_ic(bench.vdd, bench.plate_follow, SAMP_DECK_LEVELS, prefix="xring.",
@@ -692,11 +708,14 @@ def samp_trim_lookup(bench, trim, edge):
                                bench.cells.read_text(), params, extra)
     bench.enter(result)
     figures = result.figures
+    if "vctrl_v" not in figures or figures.get("local_kvco_mhz_per_v", 0) <= 0:
+        raise RuntimeError(f"the sampler offset deck printed no balance or KVCO: {figures}")
+    balance = figures["vctrl_v"], figures["local_kvco_mhz_per_v"] * 1e6
     if figures.get("offset_in_range") == 1 and "offset_code" in figures:
-        return int(figures["offset_code"] - 0.5), True, result.cpu_s
+        return Samp(int(figures["offset_code"] - 0.5), True, *balance, result.cpu_s)
     if "offset_code_bound" not in figures:
         raise RuntimeError(f"the sampler offset deck printed no balance: {figures}")
-    return int(min(max(figures["offset_code_bound"], 0), 31)), False, result.cpu_s
+    return Samp(int(min(max(figures["offset_code_bound"], 0), 31)), False, *balance, result.cpu_s)
 
 
 def injected_lock_point(bench, free, edge, offset):
@@ -751,16 +770,25 @@ def ilcm_gap(bench, free, epsilon, aim, lock_offset, edge, fast):
     return free.loop - free.enable + float((last - target) % period), pulse_delay
 
 
+DIV_SETTLED = 4e-9  # enable write's edge to the first divided edge past its samp event
+
+
 def pll_gap(bench, free, epsilon, aim):
     """Gap from the enable write to the first loop edge that puts the first compared divided edge
     aim before refclk.
 
     The compared divided edge is the look-up's, carried past the samp event of the first loop
     edge, which the look-up lacks, and moved by epsilon. It comes about 10 ns after the PFD is
-    enabled, when the PFD's input has settled. Returns the gap and the compared edge.
+    enabled, when the PFD's input has settled. The look-up ends before it, so its last divided
+    edge is carried on by whole divided periods at the ring's period away from samp, which
+    repeats the simulated edge within 0.4 ps. Returns the gap and the compared edge.
     """
     vdd = bench.vdd
     div = rising(free.run, "v(xtop.div)", vdd)
+    div = div[div > free.enable + DIV_SETTLED]
+    if not div.size:
+        raise RuntimeError("the PLL look-up holds no divided edge after the enable write's samp event")
+    div = np.concatenate([div, div[-1] + bench.n * free.period * np.arange(1, 4)])
     for edge in div:
         compared = edge + free.lag - epsilon * edge
         loop = compared + aim - free.refclk_delay - T_REF
@@ -986,28 +1014,44 @@ class Looks:
     cpu_s: float
 
 
-AGREE_PPM = 1000  # largest gap from the PLL look-up's frequency to N times the reference
+# Largest gap from the PLL look-up's frequency to N times the reference. The injection look-up is
+# placed with the offset deck's gain, so this gap only moves the ten-cycle run's placement, which
+# held its aim within 20 ps from a look-up 18000 ppm off at ss.
+AGREE_PPM = 3000
+PLL_LOOK_SPAN = 14.5e-9  # enable write's edge to the end of the PLL look-up
 
 
-def look_ups(bench, args, tuning, samp_trim, edge):
-    """Whole-deck look-ups at the balance and offset that the ring look-up predicts.
+def first_guess(bench, tuning, samp):
+    """vctrl of the first PLL look-up and the gain that moves it on.
 
-    The PLL look-up runs free to the latest first compared edge of the ten-cycle run. Where it
-    lands more than AGREE_PPM from N times the reference, it is run once more at the balance that
-    it and the ring look-up's gain give. The injection look-up is placed from it with the pulse
-    delay of the pulse look-up so that stage 0 starts close to lock, and injects for six
-    reference cycles, which gives the lock point. The balance and the gain come from a line
-    through the look-ups.
+    The offset deck's ring carries the samp events and the preset band plates, as the whole
+    deck's does. Its balance lay 700 to 2400 ppm below the whole deck's at tt, ss and ff, and the
+    last step of its secant gave the whole deck's gain within 5 %. The ring look-up's balance lay
+    0.4 to 2.5 % off, so it serves only where the offset deck did not run.
     """
     target = bench.target
-    curve = tuning.curve()
-    v_bal = tuning.solve(target)
-    slope = float(curve.derivative()(min(max(v_bal, tuning.vctrl[0]), tuning.vctrl[-1])))
+    if samp is not None:
+        return samp.vctrl, samp.kvco
+    vctrl = tuning.solve(target)
+    return vctrl, tuning.slope(vctrl)
+
+
+def look_ups(bench, args, tuning, samp, samp_trim, edge):
+    """Whole-deck look-ups at the balance and offset that the earlier look-ups predict.
+
+    The PLL look-up runs free for PLL_LOOK_SPAN after the enable write's edge. Where it lands more
+    than AGREE_PPM from N times the reference, it is run once more at the balance that it and the
+    first gain give. The injection look-up is placed from it with the pulse delay of the pulse
+    look-up so that stage 0 starts close to lock, and injects for six reference cycles, which
+    gives the lock point. The balance and the gain come from a line through the look-ups.
+    """
+    target = bench.target
+    v_bal, slope = first_guess(bench, tuning, samp)
     n, band, trim = bench.n, bench.band, args.trim
 
     def pll_setup(vctrl):
         timeline = make_timeline(n, MODE_PLL, band, trim, samp_trim, 0, enable=0)
-        timeline.stop = timeline.edges[-1] + 27e-9
+        timeline.stop = timeline.edges[-1] + HALF_EDGE + PLL_LOOK_SPAN
         return Setup("whole", vctrl, timeline, saved=FREE_SAVED)
 
     setup = pll_setup(v_bal)
@@ -1021,7 +1065,8 @@ def look_ups(bench, args, tuning, samp_trim, edge):
     cpu = run.cpu_s + pulse.cpu_s
     looks = [pll]
     if abs(pll.frequency / target - 1) > AGREE_PPM * 1e-6:
-        slope *= pll.frequency / target
+        if samp is None:
+            slope *= pll.frequency / target
         setup = pll_setup(v_bal + (target - pll.frequency) / slope)
         run = bench.run("free_pll_again", setup)
         pll = free_look(bench, run, setup)
@@ -1110,17 +1155,20 @@ def main(argv=None):
 
     # SAMP TRIM LOOK-UP
     samp_trim = args.samp_trim
+    samp = None
     if samp_trim is None:
-        samp_trim, inside, cpu["lookup_samp"] = samp_trim_lookup(bench, args.trim, edge)
-        if inside:
+        samp = samp_trim_lookup(bench, args.trim, edge, tuning)
+        samp_trim, cpu["lookup_samp"] = samp.code, samp.cpu_s
+        if samp.inside:
             print(f"# samp_trim look-up: the samplers balance at code {samp_trim}")
         else:
             print(f"# samp_trim look-up: the samplers' balance lies beyond the range, the runs use "
                   f"the end code {samp_trim}, where the logic's search would fail")
-        print(f"samp_trim_in_range = {int(inside)}")
+        print(f"# offset deck's balance {samp.vctrl:.5f} V, KVCO there {samp.kvco / 1e6:.1f} MHz/V")
+        print(f"samp_trim_in_range = {int(samp.inside)}")
 
     # WHOLE-DECK LOOK-UPS
-    looks = look_ups(bench, args, tuning, samp_trim, edge)
+    looks = look_ups(bench, args, tuning, samp, samp_trim, edge)
     cpu["lookup_free"] = looks.cpu_s
     balance, v_ilcm, kvco = looks.balance, looks.ilcm_vctrl, looks.kvco
     delay = divider_delay(bench, looks.pll)
@@ -1154,6 +1202,9 @@ def main(argv=None):
     if args.mode in ("both", "pll"):
         gap, _ = pll_gap(bench, looks.pll, looks.epsilon["pll"], args.step_ps * 1e-12)
         timeline = make_timeline(bench.n, MODE_PLL, bench.band, args.trim, samp_trim, 11, gap)
+        # The count's last ph0 edge and the last compared divided edge come well within 1.5 ns of
+        # the last reference edge, so the run ends there.
+        timeline.stop = timeline.edges[-1] + 1.5e-9
         starts["pll"] = timeline.edges[timeline.loop + 1] + HALF_EDGE
         saved = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.div)", "v(ph0)", "v(xtop.vctrl)", "v(xtop.vc1)"]
         jobs["pll"] = Setup("whole", balance, timeline, saved=saved)

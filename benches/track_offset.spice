@@ -284,6 +284,11 @@ let kvco_found = kvco_guess
 if kfound > 0
   let kvco_found = (flist[kfound] - flist[0])/(vlist[kfound] - vlist[0])/1e6
 end
+* The last secant step spans a few hundred ppm, so its slope is the KVCO at the balance.
+let kvco_local = kvco_found
+if kfound > 0
+  let kvco_local = (flist[kfound] - flist[kfound-1])/(vlist[kfound] - vlist[kfound-1])/1e6
+end
 
 * LOCK POINT
 * The reference edges are moved so that the chosen crossing of stage 0 falls near
@@ -406,6 +411,7 @@ let in_range = (low ge 0)*(high le 31)
 echo "band = $&const.band"
 echo "vctrl_v = $&const.vbalance"
 echo "lookup_kvco_mhz_per_v = $&const.kvco_found"
+echo "local_kvco_mhz_per_v = $&const.kvco_local"
 let residual_ppm = (const.fbalance/const.target - 1)*1e6
 echo "residual_ppm = $&residual_ppm"
 echo "offset_in_range = $&in_range"
