@@ -18,12 +18,13 @@ include mk/model.mk
 include mk/flow.mk
 
 # BLOCK DECKS, LINEAR LOOP AND COLD STARTS
-blocks:
-	$(PYTHON) -m analysis.blocks --corner $(CORNER)
+# Outside sign-off the benches take the extracted ring core from build/extracted, as sign-off does.
+blocks: build/extracted/ringcore.spice
+	$(PYTHON) -m analysis.blocks --corner $(CORNER) --extracted $<
 
 # CLOSED LOOP
-loop: logic-cosim
-	$(PYTHON) -m analysis.loop --corner $(CORNER) --mode $(MODE) --n $(N)
+loop: logic-cosim build/extracted/ringcore.spice
+	$(PYTHON) -m analysis.loop --corner $(CORNER) --mode $(MODE) --n $(N) --extracted build/extracted/ringcore.spice
 
 # ISF AND DEVICE NOISE
 # Every node of the extracted core, kicked at two charge sizes, and .noise of the cell, vtoi,

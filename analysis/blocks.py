@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from analysis import budget, measure, model, pll_linear, rawfile, spicerun
-from analysis.netlist import KIT_CELLS, ROOT, kit_cells, referenced_cells, standalone_netlist, subckt_blocks
+from analysis.netlist import KIT_CELLS, ROOT, extracted_netlist, kit_cells, referenced_cells, standalone_netlist, subckt_blocks
 
 FREF = 100e6
 RATIOS = (6, 7, 8)
@@ -835,6 +835,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(spicerun.CORNERS))
     parser.add_argument("--folder", type=Path, default=None)
     parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs side by side")
+    parser.add_argument("--extracted", type=Path, default=None,
+                        help="extracted ring core in place of the schematic one, outside the sign-off tool")
     args = parser.parse_args(argv)
 
     if "SIGNOFF_DIR" in os.environ:
@@ -847,10 +849,11 @@ def main(argv=None):
         corner = args.corner
         folder = args.folder or ROOT / "build" / "blocks" / corner
         header_text = spicerun.header(corner)
-        netlist_text = standalone_netlist()
+        netlist_text = extracted_netlist(args.extracted) if args.extracted else standalone_netlist()
         vdd, temp = spicerun.CORNERS[corner].vdd, float(spicerun.CORNERS[corner].temp)
     folder.mkdir(parents=True, exist_ok=True)
-    print(f"# blocks at {corner}: {vdd:g} V, {temp:g} C, schematic")
+    core = "extracted" if "SIGNOFF_DIR" in os.environ or args.extracted else "schematic"
+    print(f"# blocks at {corner}: {vdd:g} V, {temp:g} C, {core} ring core")
 
     run = Corner(folder, header_text, netlist_text, vdd, temp, args.jobs)
     if corner == "tt":

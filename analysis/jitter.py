@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from analysis import loop, measure, rawfile, ring, spicerun
-from analysis.netlist import ROOT, kit_cells, referenced_cells, standalone_netlist, strip_blocks, subckt_blocks
+from analysis.netlist import ROOT, extracted_netlist, kit_cells, referenced_cells, subckt_blocks
 
 FREF = 100e6
 NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
@@ -16,7 +16,6 @@ WINDOW = (0.45, 1.25)  # V, the tuning window of vctrl
 ISF_DECK = ROOT / "benches" / "ring_isf.spice"
 NOISE_DECK = ROOT / "benches" / "ring_noise.spice"
 TUNE_DECK = ROOT / "benches" / "ring_tune.spice"
-EXTRACTED = ROOT / "build" / "extracted" / "ringcore.spice"
 
 # KICKS
 # Two charges, the second twice the first, about 0.5 and 1 % of a node's charge swing. Each phase
@@ -389,14 +388,6 @@ def netlist_with_stage(netlist_text):
         return netlist_text
     schematic = subckt_blocks((ROOT / "spice" / "ringcore.spice").read_text())
     return netlist_text + "\n" + schematic["ringcore_stage"]
-
-
-def extracted_netlist(path=EXTRACTED):
-    """The schematic blocks with the extracted ring core in place of the drawn one's schematic."""
-    if not Path(path).is_file():
-        raise FileNotFoundError(f"{path} is missing: make layout, then signoff extract signoff/ringcore.toml ringcore")
-    text = strip_blocks(standalone_netlist(), ["ringcore", "ringcore_stage", "ringcore_band"])
-    return text + "\n" + Path(path).read_text()
 
 
 def submit(bench, name, deck, params, extra=()):

@@ -14,7 +14,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from analysis import measure, model, rawfile, spicerun
-from analysis.netlist import (BLOCKS, ROOT, derive, kit_cells, parse_subckt, referenced_cells,
+from analysis.netlist import (BLOCKS, ROOT, derive, extracted_netlist, kit_cells, parse_subckt, referenced_cells,
                               standalone_netlist, strip_blocks, subckt_blocks, subckt_text)
 
 FREF = 100e6
@@ -404,11 +404,12 @@ def prepare(args, folder):
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
         header_text = spicerun.header(args.corner)
-        netlist_text = standalone_netlist(skip=args.standins)
+        netlist_text = (extracted_netlist(args.extracted) if args.extracted
+                        else standalone_netlist(skip=args.standins))
         vdd = spicerun.CORNERS[args.corner].vdd
 
     if args.standins:
-        if "SIGNOFF_DIR" in os.environ:
+        if "SIGNOFF_DIR" in os.environ or args.extracted:
             netlist_text = strip_blocks(netlist_text, args.standins)
         netlist_text += "\n".join(block for name, block in subckt_blocks(STANDINS.read_text()).items()
                                   if name in args.standins)
@@ -1122,6 +1123,8 @@ def main(argv=None):
     parser.add_argument("--step-ps", type=float, default=265.0, help="reference phase step of the PLL runs")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
     parser.add_argument("--folder", type=Path, default=None, help="run folder outside the sign-off tool")
+    parser.add_argument("--extracted", type=Path, default=None,
+                        help="extracted ring core in place of the schematic one, outside the sign-off tool")
     args = parser.parse_args(argv)
 
     args.standins = [name for name in args.standins.split(",") if name]

@@ -68,6 +68,17 @@ def standalone_netlist(skip=()):
     return text + kit_cells(referenced_cells(text), defined)
 
 
+EXTRACTED = ROOT / "build" / "extracted" / "ringcore.spice"
+
+
+def extracted_netlist(path=EXTRACTED):
+    """The schematic blocks with the extracted ring core in place of the drawn one's schematic."""
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path} is missing: make layout, then signoff extract signoff/ringcore.toml ringcore")
+    text = strip_blocks(standalone_netlist(), ["ringcore", "ringcore_stage", "ringcore_band"])
+    return text + "\n" + Path(path).read_text()
+
+
 # DERIVED TOPS
 
 

@@ -193,8 +193,8 @@ OpenROAD flow" in `doc/` gives its settings. Random jitter has no figure yet.
 
 | Command | What it does |
 |---|---|
-| `make blocks CORNER=tt` | The blocks bench at one corner or crossing: every block deck the model needs, the linear loop and the model's cold starts, in `build/blocks/CORNER/` |
-| `make loop CORNER=tt MODE=both N=8` | The loop bench: look-ups, the injection run, and the PLL's settling and ten-cycle runs (`MODE=ilcm` or `MODE=pll` for one of them), with the logic cosimulated, in `build/loop/CORNER/` |
+| `make blocks CORNER=tt` | The blocks bench at one corner or crossing on the extracted ring core, as sign-off runs it: every block deck the model needs, the linear loop and the model's cold starts, in `build/blocks/CORNER/` |
+| `make loop CORNER=tt MODE=both N=8` | The loop bench: look-ups, the injection run, and the PLL's settling and ten-cycle runs (`MODE=ilcm` or `MODE=pll` for one of them), with the logic cosimulated, on the extracted ring core, in `build/loop/CORNER/` |
 | `make logic` | The logic's self-checking bench on the real-number model, and its Icarus reset test |
 | `make isf CORNER=tt [BAND=4]` | Charge kicks on every node of the extracted ring core at two sizes (impulse sensitivity) and `.noise` of the delay cell, vtoi with the bias, the filter and the pump, in `build/isf/CORNER/`; a band that N = 8's search does not select runs at the ratio whose band it is |
 | `make budget CORNER=tt MODE=pll` | The Leeson fit of the ring and every noise source through its transfer function in PLL or injection mode (`MODE=ilcm`), integrated from 10 kHz to 50 MHz, with each source's share; runs `make isf` and the block decks it needs when their results are missing |
