@@ -80,32 +80,39 @@ PFD
 The reset pulse is the shorter of the up and dn pulses when both edges arrive together, from
 ``blocks_delays`` (pump switch gates as load) and from ``pfd_tb`` at zero offset, both at the
 corner's supply. The dead zone is read from ``pfd_tb`` as the up width less the dn width in ps at
--5, 0 and +5 ps of phase offset (div late is positive), and the slope between -5 and +5 ps.
+-5, 0 and +5 ps of phase offset (div late is positive), and the slope between -5 and +5 ps. These
+figures come from runs of the two commands above made after the reset path was changed (failure
+note on the short reset at ff), and the other figures of ``blocks_delays`` came out as before.
 
 ========  =====================  ==================  =======  =======  =======  =====
 Corner    Reset, pump load (ps)  Reset, pfd_tb (ps)  -5 ps    0 ps     +5 ps    Slope
 ========  =====================  ==================  =======  =======  =======  =====
-tt        164.0                  190.9               -10.12   -4.19    1.74     1.19
-ss        195.6                  230.4               -12.71   -6.47    -0.25    1.25
-ff        **129.9**              151.4               -8.60    -2.83    2.95     1.16
-ss_cold   241.7                  269.2               -11.92   -6.25    -0.59    1.13
-ff_hot    **143.3**              178.4               -9.35    -3.25    2.85     1.22
-ss_rc     195.8                  230.4               -12.71   -6.47    -0.25    1.25
-ff_rc     **129.9**              151.4               -8.60    -2.83    2.95     1.16
+tt        193.9                  215.0               -9.31    -3.55    2.21     1.15
+ss        238.5                  270.6               -9.89    -3.95    1.97     1.19
+ff        151.6                  164.9               -8.71    -3.03    2.62     1.13
+ss_cold   278.2                  298.0               -10.62   -5.11    0.42     1.10
+ff_hot    169.3                  197.6               -8.51    -2.52    3.46     1.20
+ss_rc     238.6                  270.6               -9.89    -3.95    1.97     1.19
+ff_rc     151.6                  164.9               -8.71    -3.03    2.62     1.13
 ========  =====================  ==================  =======  =======  =======  =====
 
-A 5 ps offset moves the difference by 5.7 to 6.2 ps to either side of its zero-offset value at
-every corner, so the dead zone is under 5 ps everywhere. At zero offset up is 2.8 to 6.5 ps
+A 5 ps offset moves the difference by 5.5 to 6.0 ps to either side of its zero-offset value at
+every corner, so the dead zone is under 5 ps everywhere. At zero offset up is 2.5 to 5.1 ps
 shorter than dn, which the PLL takes up as a static phase offset. The offsets of 20 and 200 ps
-give differences of 16.3 to 31.4 ps and 205.6 to 235.2 ps, and with pfd_en low no output rises
+give differences of 17.0 to 27.6 ps and 204.2 to 226.5 ps, and with pfd_en low no output rises
 above 1.5 mV.
 
-Under the pump's load the reset pulse misses the budget of 150 to 300 ps at ff, ff_hot and ff_rc,
-where it is 129.9, 143.3 and 129.9 ps (failure note on the short reset at ff). The pump deck of the
-crossing note on the ring, vtoi, pump and bias shows the PFD-driven pump's net charge per cycle at
-zero phase error within -0.16 to 0.34 fC at ff_hot and ff_rc, so the pump still switches in that
-pulse. With the lighter load of ``pfd_tb`` the pulse is 151.4 ps at ff and ff_rc, 1.4 ps above the
-floor. The longest pulse is 269.2 ps, in ``pfd_tb`` at ss_cold.
+The reset pulse meets the budget of 150 to 300 ps at every corner and crossing in both decks,
+with little room at either end: 151.6 ps under the pump's load at ff and ff_rc, and 298.0 ps in
+``pfd_tb`` at ss_cold. ``pfd_tb`` gives a pulse 13 to 32 ps longer than the pump deck, because its
+edges arrive together while the pump deck's arrive some tens of ps apart. Over the whole sweep of
+``pfd_tb`` the shortest pulse is 149.3 ps, at ff and ff_rc with div 200 ps early. That offset is
+not part of the budget's reading, and the pulse there is 0.7 ps under the floor.
+
+Before the change the pump-loaded pulse was 129.9 ps at ff and ff_rc and 143.3 ps at ff_hot. At
+tt it grew from 164.0 to 193.9 ps, and the pump stays on that much longer at zero phase error. The
+pump deck's net charge at zero phase error in the crossing note on the ring, vtoi, pump and bias
+was made with the earlier reset path and was not run again.
 
 Filter
 ------
@@ -199,8 +206,7 @@ Block                     Budget               Result
 ========================  ===================  ============================================
 Reference buffer          edges under 80 ps    met everywhere, at most 42.5 ps
 PFD dead zone             under 5 ps           met everywhere
-PFD reset pulse           150 to 300 ps        missed under the pump's load at ff, ff_hot,
-                                               ff_rc (129.9 to 143.3), met in pfd_tb
+PFD reset pulse           150 to 300 ps        met in both decks, 151.6 to 298.0 ps
 Filter and loop           10 kOhm, 51 pF,      plan values at tt, loop 1.49 to 2.62 MHz and
                           2.55 pF              at least 61.9 deg at the crossings
 Divider                   1.2 times fastest    met everywhere, at least 1.47
@@ -212,19 +218,19 @@ CPU seconds
 -----------
 
 CPU seconds of each run as the runner printed them, while other sessions shared the machine. The
-``pfd_tb`` and ``outbuf_tb`` columns are the runs at the corner's supply. A run of ``pfd_tb`` at tt
-before its enable was moved took 78.2 s for figures within 0.01 ps of these, so the times vary by
-a few tens of percent. The run at ff with pfd_en high from the start failed in its measurements,
-and the runner printed no CPU time for it.
+``blocks_delays`` and ``pfd_tb`` columns are the runs with the present reset path, and the
+``pfd_tb`` and ``outbuf_tb`` columns are the runs at the corner's supply. ``pfd_tb`` at ff took
+113.0 s before the reset path was changed and 96.5 s after, so the times vary by a few tens of
+percent.
 
 ========  =============  ======  ==========  ==========  =========
 Corner    blocks_delays  pfd_tb  blocks_lpf  divider_tb  outbuf_tb
 ========  =============  ======  ==========  ==========  =========
-tt        6.6            90.5    0.8         23.7        0.5
-ss        5.6            83.0    0.8         19.5        0.8
-ff        6.2            94.8    1.2         26.6        0.8
-ss_cold   6.4            81.4    1.3         20.9        0.8
-ff_hot    6.1            92.7    0.9         19.9        0.5
-ss_rc     5.4            89.1    0.9         18.9        0.9
-ff_rc     6.6            86.6    1.2         27.4        0.6
+tt        4.6            96.0    0.8         23.7        0.5
+ss        5.3            119.7   0.8         19.5        0.8
+ff        6.0            96.5    1.2         26.6        0.8
+ss_cold   3.7            94.9    1.3         20.9        0.8
+ff_hot    4.9            117.6   0.9         19.9        0.5
+ss_rc     4.2            116.3   0.9         18.9        0.9
+ff_rc     4.4            109.5   1.2         27.4        0.6
 ========  =============  ======  ==========  ==========  =========

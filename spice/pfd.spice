@@ -2,13 +2,18 @@
 
 * RESET
 * The reset gate takes the active-low states, so pfd_en folds into one OAI without an inverter.
+* Its pull-up is two half stacks in opposite order, so the pulse is the same whichever flop
+* sets first. With one stack a leading reference precharged its middle node and cut the pulse
+* at ff by 14 ps.
 XMrst_na reset ref_state rst_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XMrst_nb reset div_state rst_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XMrst_ne rst_s pfd_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMrst_pa rst_m ref_state vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ series pair, wide for a 200 ps reset pulse
-XMrst_pb reset div_state rst_m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ series pair, wide for a 200 ps reset pulse
+XMrst_pa rst_m ref_state vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half stack, ref first
+XMrst_pb reset div_state rst_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half stack, ref first
+XMrst_pc rst_n div_state vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half stack, div first
+XMrst_pd reset ref_state rst_n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half stack, div first
 XMrst_pe reset pfd_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, enable is static
-XMrstb_n reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ wide for a 200 ps reset pulse
+XMrstb_n reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.70 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ narrow, holds the pulse above 150 ps at ff
 XMrstb_p reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ release edge is not timed
 
 * REF FLIP-FLOP
