@@ -73,7 +73,7 @@ plots: layout
 
 # DATASHEET
 # Reads the tables that the last sign-off runs left. A configuration with no table yet gets a
-# whole sign-off run first, which takes about 20 minutes on eight cores.
+# whole sign-off run first, which took about 53 minutes on eight cores in the last CI run.
 datasheet: $(addsuffix /spec/table.md,$(SIGNOFF_RUNS))
 	$(PYTHON) -m analysis.datasheet $(SIGNOFF_RUNS) --output doc/datasheet.md
 

@@ -325,6 +325,7 @@ SOURCES = [
     ("logic.unknown_outputs", "RTL in Icarus"),
     ("logic.*", "RTL on the model"),
     ("flow.*", "the logic's OpenROAD flow"),
+    ("bias_start.*", "transistors, bias block schematic alone"),
     ("*.area_um2", "drawn layout"),
 ]
 

@@ -6,16 +6,17 @@ sign-off run plants it in a copy of the project, reruns the bench of the row tha
 every corner of that row, and passes only when the row turns from met to missed with the bench
 run to its end. The product holds no switch for any of them.
 
-==================  =========================================  ====================  ==========
-Fault               Slip                                       Row                   Bench
-==================  =========================================  ====================  ==========
-band_cap_side       4x band capacitor drawn 3.82 um wide       lvs (ringcore)        layout
-cp_reference_units  pump reference diode XMref with 48 units   rj_pll                blocks
-bias_kick_node      start-up follower's source on nsrc         bias_start_fast_ramp  bias_start
-==================  =========================================  ====================  ==========
+======================  =========================================  ====================  ==========
+Fault                   Slip                                       Row                   Bench
+======================  =========================================  ====================  ==========
+band_cap_side           4x band capacitor drawn 3.82 um wide       lvs (ringcore)        layout
+cp_reference_units      pump reference diode XMref with 48 units   rj_pll                blocks
+bias_kick_node          start-up follower's source on nsrc         bias_start_fast_ramp  bias_start
+count_sync_rising_edge  Gray snapshot on the rising edge of        logic_bench           logic
+                        refclk
+======================  =========================================  ====================  ==========
 
-The logic's fault is not built yet. The layout fault is described with the ring core's layout in
-the project's README.
+The layout fault is described with the ring core's layout in the project's README.
 
 Pump reference units
 --------------------
@@ -104,6 +105,33 @@ ff      0 / 0.111              7.05 / 7.99            2.7 / 2.0
 Under the fault the pump reference settled at 0.02, 0.7 and 0.004 nA at tt, ss and ff, so the
 deck printed the time that the enable stayed high after the supply, a lower bound of the start.
 Both rows were missed at every corner.
+
+Gray snapshot edge
+------------------
+
+``realock_count_sync`` takes the divided clock's Gray count into the reference domain on the
+falling edge of refclk, because in lock the divided edge sits on the rising edge. The fault moves
+the first two flops to the rising edge, as design review R6 warns. The synchroniser then samples
+the count while it changes, so a window can read one edge more or less than N times its length.
+
+The logic bench's divided_edge_sweep case moves the divided edge across the rising edge of refclk
+while locked and checks 64 edges in every window, no loss of lock and a loss count of zero. On
+the patched copy all three checks failed (40 of 156 windows off), which made failures 1 of 66
+cases, and the clean logic passed all 66.
+
+CI outcome
+----------
+
+Every fault ran inside the CI run of ``.ci/run`` with its patch on a copy. Each bench ran to its
+end, and its row turned from met to missed. The clean figures are the same run's, the bias rows
+for the 10 ns ramp, and the CPU time is the faulted bench's:
+
+======================  ==========================  ==========================  ========
+Fault                   Clean                       Fault                       CPU s
+======================  ==========================  ==========================  ========
+bias_kick_node          0.111 to 0.162 us           7.99 us at tt, ss and ff    5.9
+count_sync_rising_edge  0 failures in 66 cases      1 failure in 66 cases       167
+======================  ==========================  ==========================  ========
 
 CPU time in CI
 --------------

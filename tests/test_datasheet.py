@@ -139,6 +139,25 @@ def test_pending_rows_without_figures_are_unmet():
 
 # FAILURES
 
+@pytest.mark.parametrize("name", ["realock", "ringcore"])
+def test_every_row_of_the_project_has_a_source(name):
+    _, specs, layouts = datasheet.read_config(ROOT, name)
+    assert specs
+    for row in specs:
+        assert datasheet.source(row, layouts)
+
+
+def test_bias_deck_rows_name_the_bias_schematic():
+    _, specs, layouts = datasheet.read_config(ROOT, "realock")
+    rows = {row.name: row for row in specs}
+    assert datasheet.source(rows["bias_start_fast_ramp"], layouts) == "transistors, bias block schematic alone"
+
+
+def test_figure_of_an_unknown_bench_fails():
+    with pytest.raises(DatasheetError, match="no source"):
+        datasheet.source(Spec("row", "nobench.figure", "row", "", 0, None, CORNERS, False), set())
+
+
 def test_row_with_no_figure_fails():
     with pytest.raises(DatasheetError, match="row range_low has no figure"):
         realock_rows(exclude=())

@@ -131,3 +131,11 @@ and shorter settling moved the balance in the ring bench (note "Ring bench time 
 time"). The extreme tables' points and windows were not cut. A further cut needs a cheaper offset
 deck (the search without event-driven instances, with its balance then found again at the new
 step), or fewer extreme tables.
+The CI run after these changes gave the samplers' balance at tt for N = 8 as code 17.5, where
+the CI run before them gave 16.5 (N = 6 and 7 and the other corners were unchanged). The offset
+deck as it stood before its runs were shortened, run again on that CI run's folder at tt, N = 8
+(same header, netlist and look-up start), also gave 17.5, so the shorter runs did not move it.
+What remains is the look-up's start, which now comes from a tuning table found by source
+stepping, whose balances moved by up to 18 ppm. A search that ends at another vctrl within its
+tolerance (this one ended at -8.8 ppm) can move a balance that lies near a code edge by one
+code. The old table's start was not run again to confirm this.

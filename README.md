@@ -88,21 +88,21 @@ the operating point and the band capacitors' plates preset to their running leve
 
 | Figure (drawn core) | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| lock_drift_ps | injection | 0.55 | 0.72 | 0.44 | at most 10 |
-| start_error_ps | injection / settling / ten-cycle | 249 to 266 | 246 to 261 | 249 to 274 | at least 200 |
+| lock_drift_ps | injection / settling | 0.62 / 0.46 | 0.64 / 0.73 | 0.34 / 0.00 | at most 10 |
+| start_error_ps | injection / settling / ten-cycle | 249 to 267 | 246 to 261 | 250 to 273 | at least 200 |
 | count_error | injection / ten-cycle | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | correction_sign | injection / ten-cycle | 1 / 1 | 1 / 1 | 1 / 1 | 1 |
-| spur_dbc | injection | -33.7 | -41.5 | -33.6 | at most -30 |
+| spur_dbc | injection | -33.6 | -41.1 | -33.5 | at most -30 |
 | power_mw | injection | 3.89 | 3.39 | 4.87 | at most 6 at tt (stretch 4) |
-| step_agreement_pct | model against injection | 5.2 | 13.1 | 223.0 | at most 20 |
-| phase_spacing_deg | injection | 9.0 | 8.4 | 11.3 | |
+| step_agreement_pct | model against injection | 5.2 | 16.8 | 241.3 | at most 20 |
+| phase_spacing_deg | injection | 9.0 | 8.6 | 11.4 | |
 | samp_trim | look-up (band) | 22 (1) | 23 (0) | 5 (4) | inside 1 to 30 |
-| CPU time (s) | whole bench | 1039 | 958 | 1221 | |
+| CPU time (s) | whole bench | 1713 | 1537 | 2003 | |
 
 The power at tt divides as ring 1.58 mW, output buffers 1.57, vtoi 0.29, pulse generator 0.15,
 divider 0.11, pump 0.08, bias 0.07, samplers 0.02 and reference buffer 0.02. At ff the model's
-pulse removes one share beta (0.65) of any error, while on transistors the first pulse of the
-250 ps step removes 0.61 of the distance to the fixed point and the second 0.98, which is why the
+pulse removes one share beta (0.64) of any error, while on transistors the first pulse of the
+250 ps step removes 0.59 of the distance to the fixed point and the second 0.99, which is why the
 agreement fails there.
 
 The blocks bench runs the block decks at the corner, the linear loop (python-control) and the
@@ -115,10 +115,12 @@ model's cold starts (`make blocks CORNER=`).
 | band_overlap_pct (drawn core) | 64.6 | 48.2 | 80.5 | at least 5 |
 | pll_bw_mhz, lowest to highest over N (linear loop on drawn-core figures) | 1.75 to 1.86 | 1.23 to 1.65 | 1.94 to 2.10 | 1 to 4 |
 | pll_pm_deg (same) | 65.0 to 65.1 | 64.7 to 65.3 | 63.9 to 64.4 | at least 50 |
-| lock_time_us, worst over N (model) | 15.6 | 16.9 | 15.6 | at most 20 |
-| samplers' balance, N = 6 / 7 / 8 (drawn core, code) | 16.5 / 20.5 / 16.5 | 28.5 / 30.5 / 16.5 | 5.5 / 6.5 / 5.5 | inside 0 to 31 |
-| beta at width codes 0 to 3 | 0.90 / 0.95 / 0.92 / 0.86 | 0.83 / 0.87 / 0.84 / 0.75 | 0.88 / 0.94 / 0.93 / 0.90 | |
-| CPU time (s) | 659 | 559 | 681 | |
+| lock_time_us, worst over N (model) | 15.7 | 16.3 | 15.7 | at most 20 |
+| samplers' balance, N = 6 / 7 / 8 (drawn core, code) | 16.5 / 20.5 / 17.5 | 28.5 / 30.5 / 16.5 | 5.5 / 6.5 / 5.5 | inside 0 to 31 |
+| beta at width codes 0 to 3 | 0.90 / 0.95 / 0.92 / 0.86 | 0.83 / 0.87 / 0.84 / 0.75 | 0.89 / 0.94 / 0.93 / 0.90 | |
+| rj_pll_ps, PLL mode, estimate | 24.4 | | | at most 30 at tt |
+| rj_ilcm_ps, injection mode, estimate | 3.48 | | | at most 9 at tt (stretch 7) |
+| CPU time (s) | 1098 | 815 | 1031 | |
 
 ![Tuning of every band at tt, ss and ff, ring_tune deck alone on the schematic core](doc/tuning.png)
 
@@ -128,17 +130,23 @@ and `make plots TUNING_RUN=build/blocks/{corner}` draws them from the blocks ben
 
 The ring starts from the equal-node state at every corner, and a band selected at either
 temperature extreme holds N times the reference at the other. The logic bench on the model ran
-66 cases with no failure, and the Icarus reset test left no output unknown. The whole CI run took
-21 minutes of wall time on eight cores and 131 CPU minutes, inside the 150 that CI is allowed.
+66 cases with no failure, and the Icarus reset test left no output unknown.
+
+Random jitter is an estimate from simulated sensitivities and device noise (charge kicks on the
+extracted core, `.noise` of the cell, vtoi, bias, filter and pump, a Leeson fit, and each source
+through the loop's transfer function in its mode), integrated from 10 kHz to 50 MHz at 800 MHz
+and tt. The blocks bench gave 24.4 ps in PLL mode, where the flicker noise of vtoi's nbias diode
+makes 24.3 ps of it, and 3.48 ps in injection mode. The note "Random jitter estimate" in `doc/`
+gives the method and every source's share.
 
 The bias_start bench runs the bias deck alone on the schematic. Its rows hold the bias start
-within 1 us of the supply after a 1 us and a 10 ns ramp. `signoff sim` of this revision, not yet
-CI, gave 0.005 / 0.139 us at tt, 0.007 / 0.162 us at ss and 0 / 0.111 us at ff, in 1.4 to 2.7
-CPU s a corner. Two circuit faults are planted by the sign-off run: the pump reference diode with
-48 units, which halves Icp and takes pll_bw_mhz at ss down to 0.68 to 0.86 MHz, and the bias
-start-up follower on the wrong node, which leaves the bias off. The note "Planted faults" in
-`doc/` gives their runs. The pump fault reruns the blocks bench at all three corners, about 32
-CPU minutes by the last CI run's bench times, which would take CI past its 150 CPU minutes.
+within 1 us of the supply after a 1 us and a 10 ns ramp, and CI gave 0.005 / 0.139 us at tt,
+0.007 / 0.162 us at ss and 0 / 0.111 us at ff. Three faults are planted by the sign-off run, each
+in a copy, and each turned its row from met to missed in CI: the pump reference diode with 48
+units, which halves Icp and raised rj_pll_ps to 39.8 (pll_bw_mhz at tt fell to 0.95 to 1.00);
+the bias start-up follower on the wrong node, which left the bias off for 8 us; and the Gray
+snapshot of the divided count on the rising edge of refclk, which failed the logic bench's sweep
+of the divided edge. The note "Planted faults" in `doc/` gives their runs.
 
 The samplers' balance in the blocks bench comes from the offset deck with the band plates at
 ground, which read about 40 ps early at ss on the schematic. With the plates preset the balance
@@ -162,7 +170,7 @@ the sampled crossing, one mismatch sample a run. quad_error_deg is the largest d
 | quad_error_deg, mean + 3 sigma | 22.4 | 20.7 | 22.4 | at most 4 |
 | same without the injected cycle, mean | 2.0 | 2.3 | 1.6 | |
 | buffer delay spread, mean (ps) | 5.0 | 5.8 | 4.2 | |
-| CPU time (s), 20 samples | 893 | 752 | 893 | |
+| CPU time (s), 20 samples | 1508 | 1383 | 1808 | |
 
 The worst spacing lies in the injected cycle, because the injection switch holds p0 and n0
 together at mid-supply for the pulse width and the ph0 and ph180 buffers resolve that plateau by
@@ -184,10 +192,30 @@ band capacitor drawn 2.6% narrow, is refused by LVS.
 ![Ring core layout from build/ringcore.gds](doc/ringcore_layout.png)
 
 The logic through the stock OpenROAD flow on sky130hd (`make flow`) routed with no violation in
-`signoff sim signoff/realock.toml flow`, and its extracted layout met setup and hold with a 5%
-derate, with a worst slack of 0.226 ns at the slow corner and 0.111 ns at the fast one, in 1539
-cells and 319 to 326 CPU seconds. That bench has not run in CI yet. The note "The logic through the
-OpenROAD flow" in `doc/` gives its settings. Random jitter has no figure yet.
+CI, and its extracted layout met setup and hold with a 5% derate, with a worst slack of 0.226 ns
+at the slow corner and 0.111 ns at the fast one, in 1539 cells and 238 CPU seconds. The note "The
+logic through the OpenROAD flow" in `doc/` gives its settings.
+
+### CI time
+
+`.ci/run` on a fresh clone of this revision beside a copy of the shared documents, with HOME
+empty, took 54 minutes of wall time on eight cores and 248 CPU minutes (user 245.8, system 2.1),
+against the 150 that CI is allowed. The same machine ran the ring bench, whose code and figures
+are unchanged since the CI run that took 131 CPU minutes, 1.7 to 2 times slower than that run
+did, so most of the gap is the machine's. The row ci-cpu-time in `signoff/pending` stays open.
+
+| Bench | tt | ss | ff | All |
+|---|---|---|---|---|
+| loop | 1713 | 1537 | 2003 | 5253 |
+| ring, 20 samples | 1508 | 1383 | 1808 | 4699 |
+| blocks | 1098 | 815 | 1031 | 2944 |
+| pump reference fault (blocks at tt) | 1173 | | | 1173 |
+| flow | | | | 238 |
+| logic, and its fault | | | | 139 + 167 |
+| bias_start, and its fault | 1.8 + 1.9 | 1.8 + 2.0 | 2.1 + 2.0 | 11.6 |
+
+The figures are ngspice's and the tools' own CPU seconds in that run. Builds, the Icarus test,
+pytest and the ring core's sign-off take the rest, about 4 minutes.
 
 ## Use
 
