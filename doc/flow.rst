@@ -86,6 +86,7 @@ Results
 -------
 
 Runs: `signoff sim signoff/realock.toml flow`, twice on this revision with the same figures,
+then the CI run of `.ci/run` and `make flow` on a fresh clone, both again with the same figures,
 routed layout with extracted wiring.
 
 ================================  =========  =========
@@ -107,8 +108,8 @@ derate_pct                      5
 Logic cells                     1539
 Logic cell area                 15026 um2
 Core area                       30910 um2
-CPU time                        319 and 326 s
-Wall time                       325 and 335 s
+CPU time                        319 and 326 s, 238 s in CI
+Wall time                       325 and 335 s, 241 s in CI
 ==============================  =============
 
 The cell count and area take standard cells and ties, and leave out taps and fill. The worst
