@@ -117,7 +117,7 @@ and 2 drive the output buffers), so this errs towards more noise.
 The ring runs at 799.53 MHz at 0.7942 V in band 1 (the look-up's tolerance is 0.1 %). The loop
 values come from the block decks of the same run: Icp 10.18 µA and KVCO 635 MHz/V at the
 balance, R 10.0 kOhm, C1 51.0 pF, C2 2.57 pF, β 0.78 at width code 4, a PFD reset pulse of
-164 ps, tgate 260 ps and 0.31 fC a tracking step (4.8 ppm).
+194 ps, tgate 260 ps and 0.31 fC a tracking step (4.8 ppm).
 
 =====================  =========================  =========================
 Sensitivity            ``make isf``, 8 nodes      blocks bench, p0
@@ -150,15 +150,16 @@ Source              PLL (ps)      share         injection     share
 ring                1.88          0.6 %         0.40          1.3 %
 vtoi and bias       24.28         98.8 %        3.43          97.5 %
 filter              1.79          0.5 %         0.21          0.4 %
-pump and PFD        0.74          0.1 %
+pump and PFD        0.81          0.1 %
 tracking pump                                   0.04          0.0 %
 reference           0.07          0.0 %         0.21          0.4 %
 tracking steps                                  0.21          0.4 %
-total               24.43                       3.48
+total               24.43                       3.47
 ==================  ============  ============  ============  ============
 
-These are the figures of ``make budget CORNER=tt``. The blocks bench gave rj_pll_ps 24.44 ps and
-rj_ilcm_ps 3.48 ps, with its coarser ISF of p0 (ring 2.00 and 0.42 ps). Both modes meet the
+These are the figures of ``make budget CORNER=tt``, run again on a fresh clone after the PFD's
+reset pulse was lengthened from 164 ps (the pump and PFD share was 0.74 ps before). The blocks
+bench in the CI run gave rj_pll_ps 24.44 ps and rj_ilcm_ps 3.48 ps, with its coarser ISF of p0 (ring 2.00 and 0.42 ps). Both modes meet the
 specification's limits (30 ps and 9 ps, and the 7 ps stretch of injection mode). The PLL-mode
 figure is 81 % of its limit, and vtoi's nbias diode makes nearly all of it, because the loop's
 1.8 MHz bandwidth leaves the ring side's flicker noise near that offset. The same source gives
