@@ -73,6 +73,7 @@ capacitance only). The other blocks are still schematics with junction areas and
 loads. The figures below come from the CI run of `signoff run signoff/realock.toml` (`.ci/run` on
 a fresh clone of this revision's circuits, benches and model), which ended SIGNOFF OPEN with every
 failure on the pending list, while `signoff run signoff/ringcore.toml` ended SIGNOFF PASS.
+`make datasheet` wrote `doc/datasheet.md` from the tables of that run.
 Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
 -40 C, low).
 
