@@ -112,7 +112,7 @@ not part of the budget's reading, and the pulse there is 0.7 ps under the floor.
 Before the change the pump-loaded pulse was 129.9 ps at ff and ff_rc and 143.3 ps at ff_hot. At
 tt it grew from 164.0 to 193.9 ps, and the pump stays on that much longer at zero phase error. The
 pump deck's net charge at zero phase error in the crossing note on the ring, vtoi, pump and bias
-was made with the earlier reset path and was not run again.
+was run again with the new reset path.
 
 Filter
 ------

@@ -67,17 +67,22 @@ Start, pump and bias
 ========  =====  ================  =================  ==================  ==========  =====
 Crossing  Start  Pump mismatch %   Lock charge fC     Tracking step fC    Bias Icp    vmid
 ========  =====  ================  =================  ==================  ==========  =====
-ss_cold   yes    1.05              -1.52 to -0.73     0.27 up, 0.37 down  6.90 uA     0.806
-ff_hot    yes    2.23              -0.16 to 0.30      0.35 up, 0.50 down  15.09 uA    0.808
-ss_rc     yes    2.68              -1.32 to -0.68     0.39 up, 0.43 down  15.96 uA    0.801
-ff_rc     yes    0.86              -0.15 to 0.34      0.35 up, 0.30 down  6.94 uA     0.900
+ss_cold   yes    1.04              -2.71 to -1.57     0.27 up, 0.37 down  6.90 uA     0.806
+ff_hot    yes    2.22              -0.14 to 0.26      0.35 up, 0.50 down  15.09 uA    0.808
+ss_rc     yes    2.69              -2.02 to -1.13     0.39 up, 0.43 down  15.96 uA    0.801
+ff_rc     yes    0.88              -0.19 to 0.14      0.35 up, 0.30 down  6.94 uA     0.900
 ========  =====  ================  =================  ==================  ==========  =====
 
 Start is from the equal-node state with the kick held for 1 us, at band 0 and vctrl 1.25 V and at
 band 7 and 0.45 V. The mismatch is the worst of the static and pulsed up/down currents over vctrl
 0.45 to 1.25 V. The lock charge is the PFD-driven pump's net charge per cycle with no phase error,
 over the same range. The tracking step is one gate of the pump at lowcur into the filter at vctrl
-0.85 V, and its vctrl excursion stays under 6 uV, below the vc1 step, at every crossing.
+0.85 V, and its vctrl excursion stays under 6 uV, below the vc1 step, at every crossing. The pump
+mismatch and lock charge columns come from cp_pump run again after the PFD's reset pulse was
+lengthened (failure note on the short reset at ff). The longer pulse keeps both sides on 22 to
+43 ps longer (``blocks_delays``), which took the lock charge at ss_cold from -1.52 to -0.73 fC to
+the figures above, a static phase offset of about 0.3 ps at its Icp of about 9 uA. The other columns are from the earlier
+runs.
 
 Mended at the crossings
 -----------------------
@@ -92,10 +97,10 @@ CPU seconds
 ========  ==========  ==========  =======  ========  =======
 Crossing  ring_tune   ring_start  cp_pump  cp_track  bias_tb
 ========  ==========  ==========  =======  ========  =======
-ss_cold   73.7        8.5         28.8     4.8       1.3
-ff_hot    40.0        7.3         25.1     3.6       2.1
-ss_rc     38.0        18.8        26.2     3.8       1.8
-ff_rc     43.2        8.5         28.3     4.0       1.8
+ss_cold   73.7        8.5         43.9     4.8       1.3
+ff_hot    40.0        7.3         46.4     3.6       2.1
+ss_rc     38.0        18.8        47.2     3.8       1.8
+ff_rc     43.2        8.5         50.3     4.0       1.8
 ========  ==========  ==========  =======  ========  =======
 
 ring_tune takes longest at ss_cold, where every operating point needs source stepping to bring the
