@@ -152,8 +152,9 @@ of the divided edge. The note "Planted faults" in `doc/` gives their runs.
 The samplers' balance in the blocks bench comes from the offset deck with the band plates at
 ground, which read about 40 ps early at ss on the schematic. With the plates preset the balance
 for N = 6 and 7 at ss lies beyond code 31, where the part would fall back to PLL mode. That, the
-model's agreement at ff, quadrature and the rows whose benches are not built yet stand in
-`signoff/pending`, which CI prints. The runs at the crossings are recorded in the notes "Ring,
+model's agreement at ff, quadrature, the band plates' creep, the output buffer's edge and power
+budgets and the CPU budgets of CI stand in `signoff/pending`, which CI prints, each with its
+reason. The runs at the crossings are recorded in the notes "Ring,
 vtoi, pump and bias at the crossings", "Tracking detector over corners and crossings" and
 "Reference buffer, PFD, filter, divider and output buffer at the crossings" in `doc/`.
 
