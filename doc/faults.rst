@@ -124,11 +124,13 @@ CI outcome
 
 Every fault ran inside the CI run of ``.ci/run`` with its patch on a copy. Each bench ran to its
 end, and its row turned from met to missed. The clean figures are the same run's, the bias rows
-for the 10 ns ramp, and the CPU time is the faulted bench's:
+for the 10 ns ramp, and the CPU time is the faulted bench's. Under the pump fault pll_bw_mhz at tt
+fell from 1.75 to 1.86 to 0.95 to 1.00, and rj_ilcm_ps stayed at 3.47:
 
 ======================  ==========================  ==========================  ========
 Fault                   Clean                       Fault                       CPU s
 ======================  ==========================  ==========================  ========
+cp_reference_units      rj_pll_ps 24.44             rj_pll_ps 39.82             1173
 bias_kick_node          0.111 to 0.162 us           7.99 us at tt, ss and ff    5.9
 count_sync_rising_edge  0 failures in 66 cases      1 failure in 66 cases       167
 ======================  ==========================  ==========================  ========
@@ -137,6 +139,6 @@ CPU time in CI
 --------------
 
 A fault reruns its row's bench at every corner of the row. The pump fault names rj_pll, which
-is held at tt alone, so it reruns the blocks bench at tt once, about 700 CPU s at CI's rate with the
-jitter runs. The bias fault adds about 7 CPU s, and its bench another 7 CPU s to the
-specification run. The logic fault reruns the logic bench once, about 90 CPU s.
+is held at tt alone, so it reruns the blocks bench at tt once, 1173 CPU s in the CI run above.
+The bias fault took 5.9 CPU s, and its bench 5.7 CPU s in the specification run. The logic fault
+reruns the logic bench once, 167 CPU s.
