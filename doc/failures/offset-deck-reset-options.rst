@@ -1,5 +1,5 @@
 Sampler offset and beta decks ran at the default reltol
-======================================================
+=======================================================
 
 The sampler offset deck and the injection beta deck set ``option method=trap reltol=1e-4`` at the
 top of their control section and then reloaded the circuit with ``alterparam`` and ``reset``

@@ -1,5 +1,5 @@
 Ring bench look-ups read a ring that was still settling
-======================================================
+=======================================================
 
 The first ring bench found the balance from windows of one reference period that began 7 ns after
 the start, and stepped vctrl within one run from the first free-running point to the second and

@@ -69,13 +69,13 @@ while its CPU time moved by up to a factor of two: tt sample 12 took 32.1 s in C
 ff sample 12 69.0 s in CI and 41.5 s here. ngspice's own counts (rusage all after each analysis)
 vary far less:
 
-======  ===========  =================  =====================
-Corner  Time points  Newton iterations  Iterations a point
-======  ===========  =================  =====================
-tt      8554 to 8590 32800 to 33700     3.8 to 3.9
-ss      8345 to 8375 30700 to 30900     3.7
-ff      9398 to 9539 37700 to 38200     4.0
-======  ===========  =================  =====================
+======  ============  =================  =====================
+Corner  Time points   Newton iterations  Iterations a point
+======  ============  =================  =====================
+tt      8554 to 8590  32800 to 33700     3.8 to 3.9
+ss      8345 to 8375  30700 to 30900     3.7
+ff      9398 to 9539  37700 to 38200     4.0
+======  ============  =================  =====================
 
 A time point costs about 4 ms, most of it in the device evaluation. The truncation error holds
 the step near 14 ps, so the cost follows the simulated time. At ff sample 12 the band sweep took
