@@ -204,9 +204,9 @@ logic through the OpenROAD flow" in `doc/` gives its settings.
 empty, took 54 minutes of wall time on eight cores and 248 CPU minutes (user 245.8, system 2.1),
 against the 150 that CI is allowed. The same machine ran the ring bench, whose code and figures
 are unchanged since the CI run that took 131 CPU minutes, 1.7 to 2 times slower than that run
-did, so most of the gap is the machine's. A second run on the same machine, of the revision
-that only adds the notes and plots made from the first, printed the same figures in 61 minutes
-and 277 CPU minutes. The row ci-cpu-time in `signoff/pending` stays open.
+did, so most of the gap is the machine's. A second run on the same machine, of a revision that
+adds to it only notes, plots, the datasheet and a fix of the datasheet's generator, printed the
+same figures in 61 minutes and 277 CPU minutes. The row ci-cpu-time in `signoff/pending` stays open.
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
