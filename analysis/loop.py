@@ -577,7 +577,7 @@ def band_lookup(bench, band=None):
     return Tuning(band, vmid, bands, vctrl, bands[band] * shape, cpu)
 
 
-FREE_SAVED = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.p0)", "v(xtop.n0)", "v(xtop.p1)", "v(ph0)",
+FREE_SAVED = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.p0)", "v(xtop.n0)", "v(xtop.p2)", "v(ph0)",
               "v(xtop.div)", "v(xtop.pulse)", "v(xtop.samp)", "v(xtop.vctrl)", "v(xtop.vc1)"]
 
 
@@ -799,12 +799,12 @@ def pll_gap(bench, free, epsilon, aim):
 
 
 def divider_delay(bench, free):
-    """Delay from the ring's stage 1 to the divided edge, modulo one ring period."""
+    """Delay from the ring's stage 2 to the divided edge, modulo one ring period."""
     vdd = bench.vdd
     div = rising(free.run, "v(xtop.div)", vdd)
-    p1 = rising(free.run, "v(xtop.p1)", vdd)
-    div = div[div > p1[0]]
-    delays = [edge - p1[p1 < edge][-1] for edge in div]
+    p2 = rising(free.run, "v(xtop.p2)", vdd)
+    div = div[div > p2[0]]
+    delays = [edge - p2[p2 < edge][-1] for edge in div]
     return float(np.median(delays))
 
 

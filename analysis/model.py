@@ -124,7 +124,7 @@ def nominal_parameters():
     tune_v            V           vctrl of each table point
     tune_f_mhz        MHz         frequency of each band at each point (8 rows)
     drift_ppm_c       ppm/C       each band's drift at fixed vctrl (8 values)
-    div_delay_ps      ps          ring stage 1 to div
+    div_delay_ps      ps          ring stage 2 to div
     outbuf_delay_ps   ps          ring to the output phases
     ================  ==========  ======================================================
 

@@ -25,12 +25,12 @@ BENCH_TOP = "realock_ring_bench"
 PORTS = ["vdd_bias", "vdd_refbuf", "vdd_pulsegen", "vdd_vtoi", "vdd_ring", "vdd_bbpd", "vdd_outbuf", "vss",
          "en", "ref_in", "ph0", "ph90", "ph180", "ph270", "iref_cp", "vmid", "refclk", "trim0", "trim1",
          "trim2", "strim0", "strim1", "strim2", "strim3", "strim4", "nsel0", "nsel1", "inj_en", "tgate",
-         "vctrl", "band0", "band1", "band2", "kick", "p1", "bb", "bbpol"]
+         "vctrl", "band0", "band1", "band2", "kick", "p2", "bb", "bbpol"]
 
 # Ring nodes that each buffer reads, and the stage whose differential crossing it follows
-BUFFER_INPUTS = {"ph0": "xtop.p0", "ph90": "xtop.p2", "ph180": "xtop.n0", "ph270": "xtop.n2"}
-STAGES = {"ph0": ("xtop.p0", "xtop.n0", "rise"), "ph90": ("xtop.p2", "xtop.n2", "rise"),
-          "ph180": ("xtop.p0", "xtop.n0", "fall"), "ph270": ("xtop.p2", "xtop.n2", "fall")}
+BUFFER_INPUTS = {"ph0": "xtop.p1", "ph90": "xtop.p3", "ph180": "xtop.n1", "ph270": "xtop.n3"}
+STAGES = {"ph0": ("xtop.p1", "xtop.n1", "rise"), "ph90": ("xtop.p3", "xtop.n3", "rise"),
+          "ph180": ("xtop.p1", "xtop.n1", "fall"), "ph270": ("xtop.p3", "xtop.n3", "fall")}
 
 # The share of its node's voltage that a floating band plate follows (0.91 to 0.92 at every
 # corner in the loop bench's plate deck).

@@ -107,15 +107,15 @@ XMshn clki clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XMshp clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cclki clki vss 10f $ wire and the clock gates of both prescaler flops
 .ends divider_input
-Xout0 vdd_load 0 p0 ph0 outbuf
-Xout90 vdd_load 0 p2 ph90 outbuf
-Xout180 vdd_load 0 n0 ph180 outbuf
-Xout270 vdd_load 0 n2 ph270 outbuf
+Xout0 vdd_load 0 p1 ph0 outbuf
+Xout90 vdd_load 0 p3 ph90 outbuf
+Xout180 vdd_load 0 n1 ph180 outbuf
+Xout270 vdd_load 0 n3 ph270 outbuf
 Cspine0 ph0 0 100f
 Cspine90 ph90 0 100f
 Cspine180 ph180 0 100f
 Cspine270 ph270 0 100f
-Xdivin vdd_load 0 p1 divider_input
+Xdivin vdd_load 0 p2 divider_input
 
 * A snapshot of the running ring, stage 3 in mid transition.
 .ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)={vdd/2} v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd/2}

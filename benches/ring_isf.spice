@@ -66,15 +66,15 @@ XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 XMn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cnext out vss 4f
 .ends divider_input
-Xdivider vdd_divider 0 p1 divider_input
+Xdivider vdd_divider 0 p2 divider_input
 Xbb vdd_bbpd 0 p3 n3 samp bb bbpd
 Xbbpol vdd_bbpd 0 n1 p1 samp bbpol bbpd
 Cw_bb bb 0 6f
 Cw_bbpol bbpol 0 6f
-Xout0 vdd_outbuf 0 p0 ph0 outbuf
-Xout90 vdd_outbuf 0 p2 ph90 outbuf
-Xout180 vdd_outbuf 0 n0 ph180 outbuf
-Xout270 vdd_outbuf 0 n2 ph270 outbuf
+Xout0 vdd_outbuf 0 p1 ph0 outbuf
+Xout90 vdd_outbuf 0 p3 ph90 outbuf
+Xout180 vdd_outbuf 0 n1 ph180 outbuf
+Xout270 vdd_outbuf 0 n3 ph270 outbuf
 Cspine0 ph0 0 100f
 Cspine90 ph90 0 100f
 Cspine180 ph180 0 100f

@@ -68,7 +68,7 @@ XC2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=35.57 l=35.57 $ 2.55 pF
 * DEVICES UNDER TEST
 Xtop vdd vdd vdd vdd vdd vdd vdd 0 en ref_in ph0 ph90 ph180 ph270 iref_cp vmid refclk
 + trim0 trim1 trim2 strim0 strim1 strim2 strim3 strim4 nsel0 nsel1 inj_en tgate vctrl
-+ band0 band1 band2 kick p1 bb bbpol realock_ring_bench
++ band0 band1 band2 kick p2 bb bbpol realock_ring_bench
 
 * LOADS OF THE BLOCKS LEFT OUT
 .subckt divider_input vdd vss clk
@@ -78,7 +78,7 @@ XMshn clki clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XMshp clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cclki clki vss 10f $ wire and the clock gates of both prescaler flops
 .ends divider_input
-Xdivider_input vdd 0 p1 divider_input
+Xdivider_input vdd 0 p2 divider_input
 XMiref iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's reference diode
 Crefclk refclk 0 7f $ pfd arm and set gates, logic clock pins
 Ctgate tgate 0 4f $ pump gate
@@ -90,12 +90,12 @@ Cspine180 ph180 0 100f
 Cspine270 ph270 0 100f
 
 .save v(ref_in) v(xtop.samp) v(xtop.pulse) v(vctrl) v(vmid) v(ph0) v(ph90) v(ph180) v(ph270)
-+ v(xtop.p0) v(xtop.n0) v(p1) v(xtop.n1) v(xtop.p2) v(xtop.n2) v(xtop.p3) v(xtop.n3)
++ v(xtop.p0) v(xtop.n0) v(xtop.p1) v(xtop.n1) v(p2) v(xtop.n2) v(xtop.p3) v(xtop.n3)
 
 * A snapshot of the running ring with every node partly switched, so that the starving devices
 * start near their running current.
-.ic v(xtop.p0)={0.672*vdd} v(xtop.n0)={0.328*vdd} v(p1)={0.584*vdd} v(xtop.n1)={0.416*vdd}
-+ v(xtop.p2)={0.447*vdd} v(xtop.n2)={0.553*vdd} v(xtop.p3)={0.341*vdd} v(xtop.n3)={0.659*vdd}
+.ic v(xtop.p0)={0.672*vdd} v(xtop.n0)={0.328*vdd} v(xtop.p1)={0.584*vdd} v(xtop.n1)={0.416*vdd}
++ v(p2)={0.447*vdd} v(xtop.n2)={0.553*vdd} v(xtop.p3)={0.341*vdd} v(xtop.n3)={0.659*vdd}
 .options method=trap noopiter klu
 
 .control
@@ -384,6 +384,6 @@ meas tran cross_final when diff3=0 cross=1 td=$&look
 let lead = (cross_final - samp_final)*1e12
 echo "samp_lead_ps = $&lead"
 write out.raw v(ref_in) v(xtop.samp) v(xtop.pulse) v(vctrl) v(ph0) v(ph90) v(ph180) v(ph270)
-+ v(xtop.p0) v(xtop.n0) v(p1) v(xtop.n1) v(xtop.p2) v(xtop.n2) v(xtop.p3) v(xtop.n3)
++ v(xtop.p0) v(xtop.n0) v(xtop.p1) v(xtop.n1) v(p2) v(xtop.n2) v(xtop.p3) v(xtop.n3)
 .endc
 .end

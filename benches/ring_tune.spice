@@ -64,11 +64,11 @@ XMn drain in tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 Ctail tail vss 4f
 Cdrain drain vss 4f
 .ends sampler_input
-Xbuffer_p0 vdd_load 0 p0 buffer_stage
-Xbuffer_n0 vdd_load 0 n0 buffer_stage
-Xbuffer_p2 vdd_load 0 p2 buffer_stage
-Xbuffer_n2 vdd_load 0 n2 buffer_stage
-Xdivider_p1 vdd_load 0 p1 buffer_stage cnext=4f
+Xbuffer_p1 vdd_load 0 p1 buffer_stage
+Xbuffer_n1 vdd_load 0 n1 buffer_stage
+Xbuffer_p3 vdd_load 0 p3 buffer_stage
+Xbuffer_n3 vdd_load 0 n3 buffer_stage
+Xdivider_p2 vdd_load 0 p2 buffer_stage cnext=4f
 Xbb_p3 0 p3 sampler_input
 Xbb_n3 0 n3 sampler_input
 Xbbpol_p1 0 p1 sampler_input

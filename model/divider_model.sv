@@ -1,4 +1,4 @@
-// Divider by 6, 7 or 8 with its delay, fed by the ring's count of stage 1.
+// Divider by 6, 7 or 8 with its delay, fed by the ring's count of stage 2.
 `timescale 1ns / 1fs
 module divider_model (
   input  logic       tap,

@@ -19,7 +19,7 @@ module ringcore_model (
   input  int         tune_update,
   input  real        detune,       // relative step of the ring frequency
   output logic       running,
-  output logic       tap,          // toggles at every count of stage 1 that completes a division
+  output logic       tap,          // toggles at every count of stage 2 that completes a division
   output real        phase,        // cycles of stage 0, rising at whole and falling at half cycles
   output real        phase_time,   // s
   output real        frequency,    // Hz at phase_time
@@ -28,7 +28,7 @@ module ringcore_model (
 );
   import realock_model_pkg::*;
 
-  localparam real STAGE1_LAG = 0.125;  // cycles
+  localparam real STAGE2_LAG = 0.25;   // cycles from the rising crossing of stage 0 to that of p2
   localparam real RESOLUTION = 2e-15;  // s, below the 1 fs time step
 
   real  theta;
@@ -146,7 +146,7 @@ module ringcore_model (
       running = 1'b1;
       t_last  = $realtime * NS;
       theta   = 0.0;
-      tap_at  = STAGE1_LAG + ratio;
+      tap_at  = STAGE2_LAG + ratio;
       -> wake;
     end
   endtask

@@ -19,17 +19,17 @@ Xvtoi vdd_vtoi vss vctrl iref_vtoi pbias nbias vtoi
 
 * OSCILLATOR AND DIVIDER
 Xring vdd_ring vss pbias nbias band0 band1 band2 pulse kick p0 p1 p2 p3 n0 n1 n2 n3 ringcore
-Xdivider vdd_divider vss p1 nsel0 nsel1 div divider
+Xdivider vdd_divider vss p2 nsel0 nsel1 div divider
 
 * SAMPLERS
 Xbb vdd_bbpd vss p3 n3 samp bb bbpd
 Xbbpol vdd_bbpd vss n1 p1 samp bbpol bbpd
 
 * OUTPUT BUFFERS
-Xout0 vdd_outbuf vss p0 ph0 outbuf
-Xout90 vdd_outbuf vss p2 ph90 outbuf
-Xout180 vdd_outbuf vss n0 ph180 outbuf
-Xout270 vdd_outbuf vss n2 ph270 outbuf
+Xout0 vdd_outbuf vss p1 ph0 outbuf
+Xout90 vdd_outbuf vss p3 ph90 outbuf
+Xout180 vdd_outbuf vss n1 ph180 outbuf
+Xout270 vdd_outbuf vss n3 ph270 outbuf
 
 * LOGIC
 Xlogic vdd_logic vss refclk div bb bbpol rst_n wr_en addr0 addr1 addr2 addr3

@@ -204,7 +204,7 @@ def run_data(vdd=1.8, step=5 * PS, stop=40 * NS, skew=0.0):
 
     data["v(ref_in)"] = square(0.8 * NS, 10 * NS, 5 * NS)
     data["v(xtop.pulse)"] = square(1.7 * NS, 10 * NS, 0.3 * NS)
-    for k, node in enumerate(("p0", "p2", "n0", "n2")):
+    for k, node in enumerate(("p1", "p3", "n1", "n3")):
         data[f"v(xtop.{node})"] = ramp(1 * NS + k * T_OUT / 4, T_OUT)
     for k, phase in enumerate(ring.PHASES):
         data[f"v({phase})"] = ramp(1 * NS + k * T_OUT / 4 + 150 * PS + (skew if k == 2 else 0.0), T_OUT)
@@ -260,7 +260,7 @@ def test_bench_top_keeps_the_deck_order():
 
 
 def test_bench_top_refuses_changed_wiring():
-    text = ring.TOP.read_text().replace("Xout270 vdd_outbuf vss n2 ph270 outbuf", "Xout270 vdd_outbuf vss n2 ph271 outbuf")
+    text = ring.TOP.read_text().replace("Xout270 vdd_outbuf vss n3 ph270 outbuf", "Xout270 vdd_outbuf vss n3 ph271 outbuf")
     with pytest.raises(ValueError, match="ports"):
         ring.bench_top(text)
 
