@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis import loop, measure, rawfile, ring, spicerun
+from analysis import loop, measure, rawfile, spicerun
 from analysis.netlist import ROOT, extracted_netlist, kit_cells, referenced_cells, subckt_blocks
 
 FREF = 100e6
@@ -427,8 +427,8 @@ def node_result(schedule, run, vdd):
     qmax = c_node * swing
     rms = [shape.rms(row) for row in range(len(shape.charges))]
     dc = [shape.dc(row) for row in range(len(shape.charges))]
-    # The frequency moves after some kicks and stays moved (the band plates), which the fit keeps
-    # out of the steps. Its total over the run is printed.
+    # The frequency can move after a kick and stay moved, which the fit keeps out of the steps.
+    # Its total over the run is printed.
     drift = float(-np.sum(fit.slopes))
     return {
         "node": schedule.node,
@@ -450,11 +450,9 @@ def node_result(schedule, run, vdd):
 def measure_ring(bench, plan, vdd, log=print):
     """Look the balance up, kick every node of the plan, and run the noise deck. Returns the
     figures as a dictionary that json can write, or raises with the reason."""
-    plates = [".ic " + loop.plate_ic(vdd, [ring.PLATE_FOLLOW] * 3, loop.RING_LEVELS, prefix="xring.",
-                                     flat=loop.flat_core(bench.netlist_text))]
     lookup = {"band": plan.band, "n": plan.n, "lookup": 1, "vstart": f"{plan.vstart:.5f}",
               "kvco": f"{plan.kvco / 1e6:.5g}", "settle": f"{SETTLE:.3e}", "tol": LOOKUP_TOLERANCE}
-    submit(bench, "isf_balance", ISF_DECK, lookup, plates)
+    submit(bench, "isf_balance", ISF_DECK, lookup)
     balance = bench.result("isf_balance")
     if balance is None:
         log_path = bench.folder / "isf_balance" / "ngspice.log"
@@ -474,7 +472,7 @@ def measure_ring(bench, plan, vdd, log=print):
         schedules[node] = kick_schedule(node, 1 / frequency, plan.phases)
         params = {"band": plan.band, "n": plan.n, "lookup": 0, "vstart": f"{vctrl:.5f}",
                   "tstop": f"{schedules[node].stop:.6e}", "settle": f"{SETTLE:.3e}"}
-        submit(bench, f"isf_{node}", ISF_DECK, params, plates + kick_source(schedules[node]))
+        submit(bench, f"isf_{node}", ISF_DECK, params, kick_source(schedules[node]))
 
     nodes = {}
     for node in plan.nodes:
@@ -546,7 +544,7 @@ def report(result):
 
 def tuning_start(bench, n, log=print, band=None):
     """Band that the search selects for N at this corner, and its balance and KVCO from the
-    corner's tuning table (whose plates start at ground).
+    corner's tuning table.
 
     With a band asked for that N's search does not select, the ratio whose band it is runs
     instead, since a band reaches only the targets near its own frequency at vmid.

@@ -22,7 +22,6 @@ T_REF = 1 / FREF
 COSIM = ROOT / "build" / "logic" / "realock_cosim.so"
 STANDINS = ROOT / "benches" / "standins.spice"
 SAMP_DECK = ROOT / "benches" / "track_offset.spice"
-PLATE_DECK = ROOT / "benches" / "loop_plate.spice"
 TOP = ROOT / "spice" / "realock_top.spice"
 LOGIC = ROOT / "spice" / "logic.spice"
 
@@ -141,10 +140,6 @@ def bus_sources(timeline, vdd):
     return "\n".join(lines)
 
 
-RING_LEVELS = {"p0": 0.672, "n0": 0.328, "p1": 0.584, "n1": 0.416, "p2": 0.447, "n2": 0.553,
-               "p3": 0.341, "n3": 0.659}
-
-
 # The whole deck's start: stage 0 held partly switched, and the stages after it at the rails
 # where the operating point leaves them.
 START_LEVELS = {"p0": 0.672, "n0": 0.328, "p1": 0.0, "n1": 1.0, "p2": 1.0, "n2": 0.0, "p3": 0.0, "n3": 1.0}
@@ -161,20 +156,6 @@ def ring_ic(vdd, prefix="xtop."):
     every whole-deck run.
     """
     return " ".join(f"v({prefix}{node})={START_LEVELS[node] * vdd:.4g}" for node in START_HELD)
-
-
-def plate_ic(vdd, follow, levels, prefix="xtop.xring.", flat=False):
-    """Band capacitor plates at the share of their node's voltage that they follow while the ring
-    runs, so that their lowest point sits at ground.
-
-    From the operating point a switched-off plate sits at ground under a node at 0.3 to 0.7 of the
-    supply, so it dips far below ground on every cycle and is pumped up through its switch for
-    hundreds of ns, which speeds the ring up by 2000 ppm and more. A plate whose switch turns on
-    after the start is discharged by it.
-    """
-    joint = "_" if flat else "."
-    return " ".join(f"v({prefix}xband_{node}{joint}bottom{bit})={share * level * vdd:.4g}"
-                    for node, level in levels.items() for bit, share in enumerate(follow))
 
 
 def flat_core(cells_text):
@@ -209,7 +190,6 @@ class Bench:
     band: int = 0
     workers: int = 2
     tops: dict = field(default_factory=dict)
-    plate_follow: list | None = None
     shunt: bool = False  # whole-deck runs start with rshunt
     ledger: list = field(default_factory=list)  # (name, points, iterations, CPU s) of every run
 
@@ -247,9 +227,6 @@ Rref ref_source ref_in 100
         control += f"\n{COUNTS}"
         ic = setup.ic or (f".ic {ring_ic(vdd)} {self.node(setup.kind, 'vctrl')}={setup.vctrl:.6f} "
                           f"{self.node(setup.kind, 'vc1')}={setup.vctrl:.6f}")
-        if setup.kind == "whole" and self.plate_follow:
-            ic += "\n.ic " + plate_ic(vdd, self.plate_follow, START_LEVELS,
-                                      flat=flat_core(self.cells.read_text()))
         extra = "\n".join(setup.lines)
         return f"""realock loop {setup.kind}
 .include {self.header}
@@ -467,20 +444,30 @@ def stage0(run, edge):
 
 
 RING_LEAD = 15e-9  # kick, start and vtoi's recovery
+SEGMENT = 10e-9
+
+# The band change from band 7 to band 0 releases every band plate, in the band where their load
+# counts most. The drift run holds band 0 after it and times stage 1 in windows side by side, at a
+# fixed 15 ps step: at ff band 0 runs at 1.6 GHz, where the truncation error cut the 25 ps step
+# unevenly and moved the period of a 10 ns window by up to 90 ppm.
+DRIFT_FIRST = 20e-9
+DRIFT_LAST = 150e-9
+DRIFT_WINDOW = 10e-9
+DRIFT_STEP = 15e-12
 
 
-def ring_points(bench, points, segment=10e-9):
-    """Free-running frequency of the ring with its own loads at (band, offset) points, one segment
-    each in one transient after the ring's start, with vctrl at vmid plus the offset.
+def ring_setup(bench, points, lengths, step):
+    """The ring with its own loads stepped through (band, offset) points that last the given
+    lengths after the ring's start, with vctrl at vmid plus the offset; returns the setup and the
+    start of each point.
 
     vctrl is vmid through a source that adds the offsets after the start. The ring starts from its
     equal-node operating point by a kick just after the start. With vctrl set apart from vmid, with
     a snapshot of the running ring or with the kick held as an initial condition, the operating
-    point of this deck failed to converge at some vctrl. Returns the frequencies, vmid and the CPU
-    time.
+    point of this deck failed to converge at some vctrl.
     """
     vdd = bench.vdd
-    starts = [RING_LEAD + k * segment for k in range(len(points))]
+    starts = RING_LEAD + np.concatenate(([0.0], np.cumsum(lengths[:-1])))
     levels = {"nsel0": (bench.n - 6) & 1, "nsel1": (bench.n - 6) >> 1, "pulse": 0, "samp": 0}
     lines = []
     for net, level in levels.items():
@@ -491,11 +478,9 @@ def ring_points(bench, points, segment=10e-9):
     lines += [f"Vkick_in kick_in 0 {pwl([(0, 0), (0.1e-9, 0), (0.15e-9, vdd), (4e-9, vdd), (4.05e-9, 0)])}",
               "Xbuf_kick kick_in 0 0 vdd vdd kick sky130_fd_sc_hd__buf_1"]
 
-    # The band steps in just after the start, so that the off band capacitors' floating plates
-    # start from the whole deck's operating point, with band 0. Started in band 1, the ring took
-    # about 97 Newton iterations a time point.
+    # BAND AND VCTRL STEPS
     for bit in range(3):
-        wave_points = [(0.0, 0.0), (0.1e-9, 0.0), (0.15e-9, ((points[0][0] >> bit) & 1) * vdd)]
+        wave_points = [(0.0, ((points[0][0] >> bit) & 1) * vdd)]
         for k in range(1, len(points)):
             wave_points += [(starts[k], wave_points[-1][1]), (starts[k] + 50e-12, ((points[k][0] >> bit) & 1) * vdd)]
         lines += [f"Vband{bit}_in band{bit}_in 0 {pwl(wave_points)}",
@@ -506,21 +491,24 @@ def ring_points(bench, points, segment=10e-9):
         wave_points += [(starts[k], offsets[k - 1]), (starts[k] + 0.5e-9, offsets[k])]
     lines.append(f"Vctrl vctrl vmid {pwl(wave_points)}")
 
-    stop = starts[-1] + segment
-    control = [f"tran 25p {stop:.4e} 0 25p", "write out.raw v(ph0) v(vmid)"]
-    setup = Setup("ring", 0.0, lines=lines, control=control, ic=" ")
-    run = bench.run(f"ring_{len(list(bench.folder.glob('ring_*')))}", setup)
+    stop = starts[-1] + lengths[-1]
+    control = [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", "write out.raw v(ph0) v(xtop.p1) v(xtop.n1) v(vmid)"]
+    return Setup("ring", 0.0, lines=lines, control=control, ic=" "), starts
+
+
+def point_frequencies(run, vdd, points, starts, lengths):
+    """Frequency of ph0 over the last 7 ns of each point, the last 5 ns after a step of vctrl,
+    because vtoi needs longer after a step of vctrl than the ring after a band change."""
     edges = rising(run, "v(ph0)", vdd)
     frequencies = []
     for k, point in enumerate(points):
-        # vtoi needs longer after a step of vctrl than the ring after a band change.
         settle = 5e-9 if k and point[1] != points[k - 1][1] else 3e-9
-        inside = edges[(edges > starts[k] + settle) & (edges < starts[k] + segment)]
+        end = starts[k] + lengths[k]
+        inside = edges[(edges > end - SEGMENT + settle) & (edges < end)]
         if inside.size < 2:
             raise RuntimeError(f"ring look-up point {point}: the ring is not running")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    t, v = wave(run, "v(vmid)")
-    return np.array(frequencies), float(np.interp(2e-9, t, v)), run.cpu_s
+    return np.array(frequencies)
 
 
 @dataclass
@@ -531,6 +519,8 @@ class Tuning:
     vctrl: np.ndarray
     frequency: np.ndarray
     cpu_s: float
+    drift: float | None = None  # relative period change from 20 to 150 ns after a band change
+    settled: float | None = None  # band 0 at the end of the drift run, Hz
 
     def curve(self):
         if np.any(np.diff(self.frequency) <= 0):
@@ -565,16 +555,37 @@ TUNING_BAND = 3
 
 def band_lookup(bench, band=None):
     """The band nearest N times the reference at vmid, as the band search keeps it, and its tuning
-    about vmid, taken as the shape of one band's tuning scaled to its own frequency at vmid."""
+    about vmid, taken as the shape of one band's tuning scaled to its own frequency at vmid.
+
+    The drift run beside it steps from band 7 to band 0 and gives the largest change of stage 1's
+    period from DRIFT_FIRST to DRIFT_LAST after the change.
+    """
     target = bench.target
     points = [(b, 0.0) for b in range(8)] + [(TUNING_BAND, offset) for offset in TUNING_OFFSETS]
-    frequency, vmid, cpu = ring_points(bench, points)
+    lengths = [SEGMENT] * len(points)
+    setup, starts = ring_setup(bench, points, lengths, 25e-12)
+    changes = [(7, 0.0), (0, 0.0)]
+    drift_lengths = [SEGMENT, DRIFT_LAST]
+    drift_setup, drift_starts = ring_setup(bench, changes, drift_lengths, DRIFT_STEP)
+    index = len(list(bench.folder.glob("ring_*")))
+    runs = bench.run_all({f"ring_{index}": setup, f"ring_drift_{index}": drift_setup})
+    run, drift_run = runs.values()
+
+    frequency = point_frequencies(run, bench.vdd, points, starts, lengths)
     bands = dict(enumerate(frequency[:8]))
     if band is None:
         band = min(bands, key=lambda b: abs(bands[b] - target))
     shape = np.array([frequency[8], bands[TUNING_BAND], frequency[9]]) / bands[TUNING_BAND]
+    t, v = wave(run, "v(vmid)")
+    vmid = float(np.interp(2e-9, t, v))
     vctrl = vmid + np.array([TUNING_OFFSETS[0], 0.0, TUNING_OFFSETS[1]])
-    return Tuning(band, vmid, bands, vctrl, bands[band] * shape, cpu)
+
+    t, p1 = wave(drift_run, "v(xtop.p1)")
+    _, n1 = wave(drift_run, "v(xtop.n1)")
+    stage1 = measure.crossings(t, p1 - n1, 0.0, "rise")
+    drift = measure.period_drift(stage1, drift_starts[1], DRIFT_FIRST, DRIFT_LAST, DRIFT_WINDOW)
+    settled = point_frequencies(drift_run, bench.vdd, changes, drift_starts, drift_lengths)[1]
+    return Tuning(band, vmid, bands, vctrl, bands[band] * shape, run.cpu_s + drift_run.cpu_s, drift, settled)
 
 
 FREE_SAVED = ["v(ref_in)", "v(xtop.refclk)", "v(xtop.p0)", "v(xtop.n0)", "v(xtop.p2)", "v(ph0)",
@@ -659,26 +670,6 @@ def pulse_lookup(bench, trim, samp_trim):
                  gate_start[gate] - loop, gate_end[gate] - gate_start[gate], run.cpu_s)
 
 
-# The sampler offset deck's own snapshot of the ring
-SAMP_DECK_LEVELS = {"p0": 1.0, "p1": 0.0, "p2": 1.0, "p3": 0.5, "n0": 0.0, "n1": 1.0, "n2": 0.0, "n3": 0.5}
-
-
-def plate_lookup(bench):
-    """Share of its node's swing that each band capacitor's floating plate follows; returns the
-    shares and the CPU time."""
-    cells_text = bench.cells.read_text()
-    # The drawn core is extracted flat, so the deck takes its band cell from the schematic.
-    if flat_core(cells_text):
-        cells_text += "\n" + subckt_blocks((ROOT / "spice" / "ringcore.spice").read_text())["ringcore_band"]
-    result = spicerun.run_deck(PLATE_DECK, bench.folder / "plate", bench.header.read_text(),
-                               cells_text, {"period": f"{1 / bench.target:.4e}"})
-    bench.enter(result)
-    follow = [result.figures.get(f"plate_follow_{bit}") for bit in range(3)]
-    if any(share is None or not 0.5 < share < 1 for share in follow):
-        raise RuntimeError(f"band plates follow their node by {follow}")
-    return follow, result.cpu_s
-
-
 @dataclass
 class Samp:
     code: int
@@ -701,12 +692,8 @@ def samp_trim_lookup(bench, trim, edge, tuning):
     vstart = tuning.solve(bench.target)
     params = {"n": bench.n, "band": bench.band, "width": trim, "lockpoint": int(edge == "fall"),
               "vstart": f"{vstart:.5f}", "kvco": f"{tuning.slope(vstart) / 1e6:.5g}"}
-    extra = []
-    if bench.plate_follow:
-        extra.append(".ic " + plate_ic(bench.vdd, bench.plate_follow, SAMP_DECK_LEVELS, prefix="xring.",
-                                       flat=flat_core(bench.cells.read_text())))
     result = spicerun.run_deck(SAMP_DECK, bench.folder / "samp_trim", bench.header.read_text(),
-                               bench.cells.read_text(), params, extra)
+                               bench.cells.read_text(), params)
     bench.enter(result)
     figures = result.figures
     if "vctrl_v" not in figures or figures.get("local_kvco_mhz_per_v", 0) <= 0:
@@ -1025,8 +1012,7 @@ PLL_LOOK_SPAN = 14.5e-9  # enable write's edge to the end of the PLL look-up
 def first_guess(bench, tuning, samp):
     """vctrl of the first PLL look-up and the gain that moves it on.
 
-    The offset deck's ring carries the samp events and the preset band plates, as the whole
-    deck's does. Its balance lay 700 to 2400 ppm below the whole deck's at tt, ss and ff, and the
+    The offset deck's ring carries the samp events, as the whole deck's does. Its balance lay 700 to 2400 ppm below the whole deck's at tt, ss and ff, and the
     last step of its secant gave the whole deck's gain within 5 %. The ring look-up's balance lay
     0.4 to 2.5 % off, so it serves only where the offset deck did not run.
     """
@@ -1122,6 +1108,8 @@ def main(argv=None):
     parser.add_argument("--start-ps", type=float, default=250.0, help="starting error of the injection run")
     parser.add_argument("--step-ps", type=float, default=265.0, help="reference phase step of the PLL runs")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
+    parser.add_argument("--lookups-only", action="store_true",
+                        help="stop after the look-ups (ring, samp_trim and whole deck) and print their figures")
     parser.add_argument("--folder", type=Path, default=None, help="run folder outside the sign-off tool")
     parser.add_argument("--extracted", type=Path, default=None,
                         help="extracted ring core in place of the schematic one, outside the sign-off tool")
@@ -1151,10 +1139,10 @@ def main(argv=None):
           + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in sorted(tuning.bands.items())))
     print(f"# band {tuning.band}: " + ", ".join(f"{f / 1e6:.1f} MHz at {v:.3f} V"
                                                for v, f in zip(tuning.vctrl, tuning.frequency)))
-
-    # PLATE LOOK-UP
-    bench.plate_follow, cpu["lookup_plate"] = plate_lookup(bench)
-    print("# band plates follow their node by " + ", ".join(f"{share:.3f}" for share in bench.plate_follow))
+    print(f"# band 7 to band 0: largest change of stage 1's period from {DRIFT_FIRST * 1e9:.0f} to "
+          f"{DRIFT_LAST * 1e9:.0f} ns after the change, positive when the ring slows; band 0 then runs at "
+          f"{tuning.settled / 1e6:.1f} MHz")
+    print(f"band_drift_ppm = {tuning.drift * 1e6:.1f}")
 
     # SAMP TRIM LOOK-UP
     samp_trim = args.samp_trim
@@ -1187,6 +1175,8 @@ def main(argv=None):
     print(f"balance_v = {balance:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"samp_trim = {samp_trim}")
+    if args.lookups_only:
+        return finish(bench, cpu)
 
     # RUNS
     jobs = {}
@@ -1295,6 +1285,10 @@ def main(argv=None):
               f"against {(inj.track[-1] - inj.track[0]) * 1e6:.0f} uV; its own checks failed {figures['failures']:.0f}")
         print(f"step_agreement_pct = {agreement:.1f}")
 
+    return finish(bench, cpu)
+
+
+def finish(bench, cpu):
     for name, points, iterations, seconds in bench.ledger:
         print(f"# run {name}: {points} time points, {iterations} iterations, {seconds:.1f} CPU s")
     for name, seconds in cpu.items():

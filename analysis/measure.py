@@ -145,6 +145,40 @@ def frequency_between(edges, t_start: float, t_stop: float) -> float:
     return float((last - first) / (edges[last] - edges[first]))
 
 
+def fitted_period(edges, t_start: float, t_stop: float) -> float:
+    """Period of the edges between t_start and t_stop, from a straight line through their times
+    against their count, which weighs every edge and not only the first and last."""
+    edges = _edges("edges", edges, 2)
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    if t_stop <= t_start:
+        raise ValueError("t_stop must be after t_start")
+    inside = edges[(edges >= t_start) & (edges < t_stop)]
+    if inside.size < 3:
+        raise ValueError(f"{inside.size} edges between {t_start:g} and {t_stop:g} s, need three")
+    period = float(np.polyfit(np.arange(inside.size), inside, 1)[0])
+    if inside[0] - t_start > 1.5 * period or t_stop - inside[-1] > 1.5 * period:
+        raise ValueError(f"the edges between {t_start:g} and {t_stop:g} s leave a gap at an end")
+    return period
+
+
+def period_drift(edges, start: float, first: float, last: float, width: float) -> float:
+    """Largest relative change of the period after start, signed, between the window of the given
+    width at first and each later window up to last. Windows lie side by side; a positive value
+    means the period grew, so the ring slowed."""
+    start = _scalar("start", start)
+    first = _positive("first", first)
+    last = _scalar("last", last)
+    width = _positive("width", width)
+    count = int(np.floor((last - first) / width + 1e-9))
+    if count < 2:
+        raise ValueError("the span from first to last holds fewer than two windows")
+    periods = np.array([fitted_period(edges, start + first + k * width, start + first + (k + 1) * width)
+                        for k in range(count)])
+    changes = periods[1:] / periods[0] - 1
+    return float(changes[np.argmax(np.abs(changes))])
+
+
 def delays_to_next(ref_edges, edges) -> np.ndarray:
     """For each reference edge, the time to the first edge at or after it."""
     ref_edges = _edges("ref_edges", ref_edges)

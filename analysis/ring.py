@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis import loop, measure, rawfile, spicerun
+from analysis import measure, rawfile, spicerun
 from analysis.netlist import (ROOT, derive, kit_cells, parse_subckt, referenced_cells, standalone_netlist,
                               subckt_blocks, subckt_text)
 
@@ -31,10 +31,6 @@ PORTS = ["vdd_bias", "vdd_refbuf", "vdd_pulsegen", "vdd_vtoi", "vdd_ring", "vdd_
 BUFFER_INPUTS = {"ph0": "xtop.p1", "ph90": "xtop.p3", "ph180": "xtop.n1", "ph270": "xtop.n3"}
 STAGES = {"ph0": ("xtop.p1", "xtop.n1", "rise"), "ph90": ("xtop.p3", "xtop.n3", "rise"),
           "ph180": ("xtop.p1", "xtop.n1", "fall"), "ph270": ("xtop.p3", "xtop.n3", "fall")}
-
-# The share of its node's voltage that a floating band plate follows (0.91 to 0.92 at every
-# corner in the loop bench's plate deck).
-PLATE_FOLLOW = 0.915
 
 # What the deck prints of its look-ups, and the largest change of the lock between the last two
 # reference edges for which the final period counts as settled.
@@ -173,20 +169,6 @@ def bench_top(top_text):
     return subckt_text(derived)
 
 
-def plate_ic(netlist_text, vdd):
-    """Band plates at the share of their node's snapshot voltage that they follow while the ring
-    runs, under the names of the schematic core or of the extracted one.
-
-    From the operating point a switched-off plate sits at ground, dips below it on every cycle
-    and is pumped up through its switch, which speeds the ring up by hundreds of ppm over the
-    bench's runs. A core that names its plates otherwise starts them from the operating point.
-    """
-    flat = loop.flat_core(netlist_text)
-    if flat and "xband_p0_bottom0" not in subckt_blocks(netlist_text).get("ringcore", ""):
-        return []
-    return [".ic " + loop.plate_ic(vdd, [PLATE_FOLLOW] * 3, loop.RING_LEVELS, flat=flat)]
-
-
 def mismatch_header(corner, seed):
     """The corner header with the kit's mismatch on and the given seed, for runs outside sign-off.
     Seed 0 gives the header without mismatch."""
@@ -288,9 +270,8 @@ def main(argv=None):
     # and ff, as the loop bench's injection run does.
     params = {"lockpoint": int(process == "ss"), "first_band": FIRST_BAND[process]}
     params.update(item.split("=", 1) for item in args.param)
-    extra = plate_ic(netlist_text, vdd)
-    result = spicerun.run_deck(DECK, folder, header_text, cells, params, extra)
-    print(f"# ring bench at {where}, plates {'preset' if extra else 'from the operating point'}")
+    result = spicerun.run_deck(DECK, folder, header_text, cells, params)
+    print(f"# ring bench at {where}")
     missing = [name for name in DECK_FIGURES if name not in result.figures]
     if missing:
         raise RuntimeError(f"the deck printed no {', '.join(missing)}; see {folder / 'ngspice.log'}")

@@ -81,7 +81,7 @@ Cspine180 ph180 0 100f
 Cspine270 ph270 0 100f
 
 * Every node starts partly switched, so that the starving devices start near their running
-* current. The band plates start from params.spice at the level that they follow while running.
+* current.
 .ic v(p0)={0.672*vdd} v(n0)={0.328*vdd} v(p1)={0.584*vdd} v(n1)={0.416*vdd}
 + v(p2)={0.447*vdd} v(n2)={0.553*vdd} v(p3)={0.341*vdd} v(n3)={0.659*vdd}
 

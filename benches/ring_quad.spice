@@ -114,8 +114,8 @@ set step_s = "$&step_time"
 * neighbouring bands bracket it or an end band is reached. Each band is timed by whole periods of
 * stage 0 in a window of three target periods, which starts 4 ns after the start for the first
 * band and 2 ns after the switch for each later one. The first band steps in just after the start,
-* as in the later runs. A bit switched off on the way leaves its plates at ground, which moved a
-* band by up to 0.7 % 2 ns after the switch.
+* as in the later runs. A bit switched off on the way releases its plates from ground, and the ring
+* runs slow until the holders have lifted them (0.8 % over the first 10 ns from band 7 to band 0).
 let bands = vector(8)*0
 let b = band_given
 if b lt 0
@@ -209,9 +209,9 @@ set band2_s = "$&new2"
 * Two runs from the start, the second a Newton step from the first. vtoi settles for about 10 ns
 * after the start at ss and the ring for 15 ns after a step of vctrl, so each point is a run of its
 * own, and its window, exactly one reference period with one samp event, starts at 15 ns. The band
-* steps in from band 0 just after the start, so that the off band capacitors' floating plates start
-* from band 0's operating point. samp_trim is 0 at the first reference edge of the first run and
-* 31 at that of the second, which gives the samp step.
+* steps in from band 0 just after the start, so that every run starts from the same operating
+* point. samp_trim is 0 at the first reference edge of the first run and 31 at that of the second,
+* which gives the samp step.
 alter @vband0[pwl] = [ 0 0 0.1n 0 0.15n $band0_s ]
 alter @vband1[pwl] = [ 0 0 0.1n 0 0.15n $band1_s ]
 alter @vband2[pwl] = [ 0 0 0.1n 0 0.15n $band2_s ]

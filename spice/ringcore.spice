@@ -17,13 +17,16 @@ XMPLN outn outp railp vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=
 XMNLN outn outp railn vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ quarter of the delay inverter, keeps p and n apart
 .ends ringcore_stage
 
-.subckt ringcore_band vss node band0 band1 band2
+.subckt ringcore_band vss node band0 band1 band2 bandb0 bandb1 bandb2 vhold
 XC0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=2.43 $ 10 fF unit, so that band 7 covers 600 MHz at ff with the drawn wiring
 XMS0 bottom0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1x unit, switch RC well under a stage delay
+XMH0 bottom0 bandb0 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate through about 25 kOhm; a longer channel loads the plate and slows band 0
 XC1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.73 l=3.38 $ 2x unit
 XMS1 bottom1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x unit, switch RC well under a stage delay
+XMH1 bottom1 bandb1 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate through about 25 kOhm; a longer channel loads the plate and slows band 0
 XC2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.92 l=4.7 $ 4x unit
 XMS2 bottom2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit, switch RC well under a stage delay
+XMH2 bottom2 bandb2 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate through about 25 kOhm; a longer channel loads the plate and slows band 0
 .ends ringcore_band
 
 .subckt ringcore vdd vss pbias nbias band0 band1 band2 pulse kick p0 p1 p2 p3 n0 n1 n2 n3
@@ -34,14 +37,26 @@ Xstage2 vdd vss pbias nbias p1 n1 p2 n2 ringcore_stage
 Xstage3 vdd vss pbias nbias p2 n2 p3 n3 ringcore_stage
 
 * BAND BANK
-Xband_p0 vss p0 band0 band1 band2 ringcore_band
-Xband_p1 vss p1 band0 band1 band2 ringcore_band
-Xband_p2 vss p2 band0 band1 band2 ringcore_band
-Xband_p3 vss p3 band0 band1 band2 ringcore_band
-Xband_n0 vss n0 band0 band1 band2 ringcore_band
-Xband_n1 vss n1 band0 band1 band2 ringcore_band
-Xband_n2 vss n2 band0 band1 band2 ringcore_band
-Xband_n3 vss n3 band0 band1 band2 ringcore_band
+Xband_p0 vss p0 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_p1 vss p1 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_p2 vss p2 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_p3 vss p3 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_n0 vss n0 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_n1 vss n1 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_n2 vss n2 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_n3 vss n3 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+
+* PLATE HOLD
+* vhold sits near a third of the supply, because a holder conducts more while its plate is below
+* vhold, which lifts the plates' mean about 0.4 V above it, to mid-supply.
+XMBP0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum local inverter
+XMBN0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum local inverter
+XMBP1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum local inverter
+XMBN1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum local inverter
+XMBP2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum local inverter
+XMBN2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum local inverter
+XMHP vhold vhold vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.5 nf=4 ad=1.827 as=2.7405 pd=13.76 ps=20.64 $ recharges the plates released from band 7 to band 0 within 20 ns at ss; short, because gate area on vhold slows it
+XMHN vhold vhold vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 4.8 times the pfet's width for vhold at 0.35 of the supply, 43 uA at tt
 
 * INJECTION SWITCH AND OFF COPIES
 XMINJ p0 pulse n0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low Ron for beta, gate cap on pulse

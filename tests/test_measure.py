@@ -107,6 +107,69 @@ def test_frequency_between_bad_window():
         measure.frequency_between(edges, 5 * NS, 50 * NS)
 
 
+def stepped_ring(changes, start=5 * NS, stop=170 * NS, period=T_OUT):
+    """Ring edges from start whose period changes by the relative amount at each (time, change)
+    pair, times counted from start."""
+    edges = [start]
+    while edges[-1] < stop:
+        now = edges[-1] - start
+        scale = 1 + sum(change for when, change in changes if now >= when)
+        edges.append(edges[-1] + period * scale)
+    return np.array(edges)
+
+
+def test_fitted_period_exact_and_robust_to_one_edge():
+    edges = stepped_ring([])
+    assert measure.fitted_period(edges, 20 * NS, 30 * NS) == pytest.approx(T_OUT, rel=1e-12)
+    # One edge 1 ps late moves the line far less than it moves the first-to-last period.
+    edges[np.searchsorted(edges, 29 * NS)] += 1 * PS
+    fitted = measure.fitted_period(edges, 20 * NS, 30 * NS)
+    assert 0 < fitted / T_OUT - 1 < 1 * PS / (9 * T_OUT)
+
+
+@pytest.mark.parametrize("change", [200e-6, -200e-6])
+def test_period_drift_sign_and_size(change):
+    edges = stepped_ring([(60 * NS, change)])
+    drift = measure.period_drift(edges, 5 * NS, 20 * NS, 150 * NS, 10 * NS)
+    assert drift == pytest.approx(change, rel=1e-6)
+
+
+def test_period_drift_flat_ring_is_zero():
+    drift = measure.period_drift(stepped_ring([]), 5 * NS, 20 * NS, 150 * NS, 10 * NS)
+    assert abs(drift) < 1e-12
+
+
+@pytest.mark.parametrize("early, late, expected", [(100e-6, -400e-6, -300e-6), (-100e-6, 400e-6, 300e-6),
+                                                   (300e-6, -200e-6, 300e-6), (-300e-6, 200e-6, -300e-6)])
+def test_period_drift_takes_the_largest_either_order(early, late, expected):
+    edges = stepped_ring([(50 * NS, early), (110 * NS, late)])
+    drift = measure.period_drift(edges, 5 * NS, 20 * NS, 150 * NS, 10 * NS)
+    assert drift == pytest.approx(expected, rel=1e-6)
+
+
+def test_period_drift_before_the_window_is_ignored():
+    edges = stepped_ring([(10 * NS, 5000e-6)])
+    assert abs(measure.period_drift(edges, 5 * NS, 20 * NS, 150 * NS, 10 * NS)) < 1e-12
+
+
+def test_period_drift_bad_input():
+    edges = stepped_ring([])
+    with pytest.raises(ValueError):
+        measure.period_drift(edges, 5 * NS, 20 * NS, 200 * NS, 10 * NS)  # edges end too early
+    with pytest.raises(ValueError):
+        measure.period_drift(edges, 5 * NS, 20 * NS, 25 * NS, 10 * NS)  # fewer than two windows
+    with pytest.raises(ValueError):
+        measure.period_drift(edges[::-1], 5 * NS, 20 * NS, 150 * NS, 10 * NS)
+    with pytest.raises(ValueError):
+        measure.period_drift([], 5 * NS, 20 * NS, 150 * NS, 10 * NS)
+    with pytest.raises(ValueError):
+        measure.fitted_period(edges, 20 * NS, 21 * NS)  # under three edges
+    with pytest.raises(ValueError):
+        measure.fitted_period(edges[edges < 26 * NS], 20 * NS, 30 * NS)  # cut short
+    with pytest.raises(ValueError):
+        measure.fitted_period(edges[edges > 24 * NS], 20 * NS, 30 * NS)  # starts late
+
+
 def test_delays_to_next():
     delays = measure.delays_to_next([0.0, 10.0, 20.0], [3.0, 10.0, 25.0, 27.0])
     np.testing.assert_allclose(delays, [3.0, 0.0, 5.0])

@@ -265,16 +265,6 @@ def test_bench_top_refuses_changed_wiring():
         ring.bench_top(text)
 
 
-def test_plates_preset_under_either_name():
-    schematic = ".subckt ringcore_band vss node band0 band1 band2\n.ends ringcore_band\n"
-    extracted = ".subckt ringcore vdd vss\nX8 p3 xband_p0_bottom0 sky130_fd_pr__cap_mim_m3_1 l=1.9 w=1.9\n.ends\n"
-    other = ".subckt ringcore vdd vss\nX8 p3 a_10_20# sky130_fd_pr__cap_mim_m3_1 l=1.9 w=1.9\n.ends\n"
-    assert "v(xtop.xring.xband_p0.bottom0)=1.107" in ring.plate_ic(schematic, 1.8)[0]
-    assert "v(xtop.xring.xband_n3_bottom2)=1.085" in ring.plate_ic(extracted, 1.8)[0]
-    assert ring.plate_ic(other, 1.8) == []
-
-
-
 def test_band_search_starts_inside_the_bands_at_every_process():
     processes = {corner.process for corner in ring.spicerun.CORNERS.values()}
     assert set(ring.FIRST_BAND) == processes

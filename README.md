@@ -85,7 +85,9 @@ cycles. The PLL runs in two parts: a settling run with the PFD, pump, filter and
 transistors and one phase accumulator for ring, divider and buffers, fitted to the look-ups, and
 ten cycles of the whole deck started in lock, both after a reference phase step of about 260 ps.
 Every run starts from the balance that the look-ups found, with stage 0 held partly switched at
-the operating point and the band capacitors' plates preset to their running level.
+the operating point. The ring look-up also prints band_drift_ppm, the drift of the ring's period
+from 20 to 150 ns after the band change from band 7 to band 0, which must stay within 100 ppm, and
+`--lookups-only` stops the bench after the look-ups.
 
 | Figure (drawn core) | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
