@@ -447,13 +447,13 @@ RING_LEAD = 15e-9  # kick, start and vtoi's recovery
 SEGMENT = 10e-9
 
 # The band change from band 7 to band 0 releases every band plate, in the band where their load
-# counts most. The drift run holds band 0 after it and times stage 1 in windows side by side, at a
-# fixed 15 ps step: at ff band 0 runs at 1.6 GHz, where the truncation error cut the 25 ps step
-# unevenly and moved the period of a 10 ns window by up to 90 ppm.
+# counts most. The drift run starts in band 7, changes to band 0 after the ring's start and times
+# stage 1 in windows side by side. Its step is 20 ps, because at ff band 0 runs at 1.6 GHz, where
+# the truncation error cut a 25 ps step unevenly and moved the period of a window by up to 90 ppm.
 DRIFT_FIRST = 20e-9
 DRIFT_LAST = 150e-9
 DRIFT_WINDOW = 10e-9
-DRIFT_STEP = 15e-12
+DRIFT_STEP = 20e-12
 
 
 def ring_setup(bench, points, lengths, step):
@@ -565,7 +565,7 @@ def band_lookup(bench, band=None):
     lengths = [SEGMENT] * len(points)
     setup, starts = ring_setup(bench, points, lengths, 25e-12)
     changes = [(7, 0.0), (0, 0.0)]
-    drift_lengths = [SEGMENT, DRIFT_LAST]
+    drift_lengths = [0.0, DRIFT_LAST]
     drift_setup, drift_starts = ring_setup(bench, changes, drift_lengths, DRIFT_STEP)
     index = len(list(bench.folder.glob("ring_*")))
     runs = bench.run_all({f"ring_{index}": setup, f"ring_drift_{index}": drift_setup})
@@ -584,7 +584,7 @@ def band_lookup(bench, band=None):
     _, n1 = wave(drift_run, "v(xtop.n1)")
     stage1 = measure.crossings(t, p1 - n1, 0.0, "rise")
     drift = measure.period_drift(stage1, drift_starts[1], DRIFT_FIRST, DRIFT_LAST, DRIFT_WINDOW)
-    settled = point_frequencies(drift_run, bench.vdd, changes, drift_starts, drift_lengths)[1]
+    settled = point_frequencies(drift_run, bench.vdd, changes[1:], drift_starts[1:], drift_lengths[1:])[0]
     return Tuning(band, vmid, bands, vctrl, bands[band] * shape, run.cpu_s + drift_run.cpu_s, drift, settled)
 
 
