@@ -444,7 +444,8 @@ def stage0(run, edge):
 
 
 RING_LEAD = 15e-9  # kick, start and vtoi's recovery
-SEGMENT = 10e-9
+SEGMENT = 10e-9  # each band point
+RING_STEP = 25e-12
 
 # The band change from band 7 to band 0 releases every band plate, in the band where their load
 # counts most. The drift run starts in band 7, changes to band 0 after the ring's start and times
@@ -563,7 +564,7 @@ def band_lookup(bench, band=None):
     target = bench.target
     points = [(b, 0.0) for b in range(8)] + [(TUNING_BAND, offset) for offset in TUNING_OFFSETS]
     lengths = [SEGMENT] * len(points)
-    setup, starts = ring_setup(bench, points, lengths, 25e-12)
+    setup, starts = ring_setup(bench, points, lengths, RING_STEP)
     changes = [(7, 0.0), (0, 0.0)]
     drift_lengths = [0.0, DRIFT_LAST]
     drift_setup, drift_starts = ring_setup(bench, changes, drift_lengths, DRIFT_STEP)
@@ -1012,9 +1013,10 @@ PLL_LOOK_SPAN = 14.5e-9  # enable write's edge to the end of the PLL look-up
 def first_guess(bench, tuning, samp):
     """vctrl of the first PLL look-up and the gain that moves it on.
 
-    The offset deck's ring carries the samp events, as the whole deck's does. Its balance lay 700 to 2400 ppm below the whole deck's at tt, ss and ff, and the
-    last step of its secant gave the whole deck's gain within 5 %. The ring look-up's balance lay
-    0.4 to 2.5 % off, so it serves only where the offset deck did not run.
+    The offset deck's ring carries the samp events, as the whole deck's does. Its balance lay 700
+    to 2400 ppm below the whole deck's at tt, ss and ff, and the last step of its secant gave the
+    whole deck's gain within 5 %. The ring look-up's balance lay 0.4 to 2.5 % off, so it serves
+    only where the offset deck did not run.
     """
     target = bench.target
     if samp is not None:
