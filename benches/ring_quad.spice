@@ -4,7 +4,11 @@ ring_quad deck: quadrature at the spine with injection on at N times the referen
 
 * band -1 looks the band up, starting from first_band
 * lockpoint 1 locks on the falling crossing of stage 0, 0 on the rising one
-.param n=8 width=4 band=-1 first_band=0 lockpoint=0 tstep=15p gain=0.8
+* delta is the error before the pulse at edges 10 and 11
+* pulse_off 1 turns injection off before edge 10 and ends the run after it
+* samp_shift moves samp_trim by that many codes from the lock point
+* bb_offset sets the bench-only sources that the ring bench can put in front of bb's inputs
+.param n=8 width=4 band=-1 first_band=0 lockpoint=0 tstep=15p gain=0.8 delta=5p pulse_off=0 bb_offset=0 samp_shift=0
 .include params.spice
 .csparam n_ratio={n}
 .csparam band_given={band}
@@ -12,6 +16,9 @@ ring_quad deck: quadrature at the spine with injection on at N times the referen
 .csparam lock_falling={lockpoint}
 .csparam step_time={tstep}
 .csparam gain_guess={gain}
+.csparam delta_error={delta}
+.csparam no_pulse={pulse_off}
+.csparam code_shift={samp_shift}
 .csparam supply={vdd}
 
 * SUPPLY AND REFERENCE
@@ -90,13 +97,15 @@ Cspine180 ph180 0 100f
 Cspine270 ph270 0 100f
 
 .save v(ref_in) v(xtop.samp) v(xtop.pulse) v(vctrl) v(vmid) v(ph0) v(ph90) v(ph180) v(ph270)
-+ v(xtop.p0) v(xtop.n0) v(xtop.p1) v(xtop.n1) v(p2) v(xtop.n2) v(xtop.p3) v(xtop.n3)
++ v(xtop.p0) v(xtop.n0) v(xtop.p1) v(xtop.n1) v(p2) v(xtop.n2) v(xtop.p3) v(xtop.n3) v(bb) v(bbpol)
 
 * A snapshot of the running ring with every node partly switched, so that the starving devices
 * start near their running current.
 .ic v(xtop.p0)={0.672*vdd} v(xtop.n0)={0.328*vdd} v(xtop.p1)={0.584*vdd} v(xtop.n1)={0.416*vdd}
 + v(p2)={0.447*vdd} v(xtop.n2)={0.553*vdd} v(xtop.p3)={0.341*vdd} v(xtop.n3)={0.659*vdd}
-.options method=trap noopiter klu
+* abstol and vntol are ten times the defaults. That saves about 5 % of the Newton iterations and
+* moved quad_error_deg by at most 0.03 deg on three mismatch samples at tt.
+.options method=trap noopiter klu abstol=1e-10 vntol=1e-5
 
 .control
 set num_threads=1
@@ -231,7 +240,7 @@ repeat 2
     tran $step_s 27n 0 $step_s
   else
     stop when time = 26.5n
-    tran $step_s 100n 0 $step_s
+    tran $step_s 120n 0 $step_s
   end
   let diff0 = v(xtop.p0) - v(xtop.n0)
   let ta = 15n
@@ -348,7 +357,7 @@ let ratio = ratio + (ratio lt 0)*(0 - ratio) + (ratio gt 0.85)*(0.85 - ratio)
 let point = lock[2] + (lock[2] - lock[1])*ratio/(1 - ratio)
 let shift = ratio*(lock[2] - point)
 let lead = (point - (samp_k - ref_k))*1e12
-let code = 16 + floor(lead*1e-12/samp_step + 0.5)
+let code = 16 + floor(lead*1e-12/samp_step + 0.5) + code_shift
 let in_range = (code ge 0)*(code le 31)
 let code = code + (code lt 0)*(0 - code) + (code gt 31)*(31 - code)
 let shift_ps = shift*1e12
@@ -371,19 +380,73 @@ alter @vstrim3[pwl] = [ 0 $vdd_s 6n $vdd_s 6.05n 0 $&t0 0 $&t1 $&c3 ]
 alter @vstrim4[pwl] = [ 0 $vdd_s $&t0 $vdd_s $&t1 $&c4 ]
 let moved = first_edge + shift
 alter @vpad[pulse] = [ 0 $vdd_s $&moved 3e-10 3e-10 4.7e-09 1e-08 ]
-let t_final = moved + 54.5n
-stop when time = $&t_final
+let t_balance = moved + 55.6n
+stop when time = $&t_balance
 resume
 
-* FINAL PERIOD
+* BALANCE PERIOD
 let diff3 = v(xtop.p3) - v(xtop.n3)
 meas tran ref_final when v(ref_in)=$half_s rise=9
 meas tran samp_final when v(xtop.samp)=$half_s rise=1 td=$&ref_final
 let look = samp_final - 0.3n
 meas tran cross_final when diff3=0 cross=1 td=$&look
+meas tran cross_up when diff3=0 rise=1 td=$&look
 let lead = (cross_final - samp_final)*1e12
 echo "samp_lead_ps = $&lead"
+
+* ERROR BEFORE THE PULSE
+* Edge 10 is placed so that the sampled crossing of stage 3 comes delta_error later after its
+* reference edge than at the balance, and edge 11 so that it comes delta_error earlier. The ring's
+* phase is not a straight line between pulses, so the sampled crossing is predicted from the last
+* crossing before the stop plus the time from the same crossing after pulse 8 to the sampled
+* crossing at edge 9. Where the pulse starts ahead of the sampled crossing (ss), that crossing
+* moves by a few percent of the error with its own pulse, so the error at edge 11 is scaled by
+* what edge 10 reached against the crossing before it. Each stop is 5.6 ns after the reference
+* edge, where the pad is low again.
+if abs(cross_up - cross_final) lt 1p
+  set dir_s = "rise"
+else
+  set dir_s = "fall"
+end
+let t_back = cross_final - 1.5/target
+meas tran cross_before when diff3=0 $dir_s=1 td=$&t_back
+let pad_delay = ref_final - moved - 50n
+let lead_balance = cross_final - ref_final
+let lead_before = cross_before - ref_final
+let aim = (1 - no_pulse)*delta_error
+let edge = 9
+repeat 2
+  let diff3 = v(xtop.p3) - v(xtop.n3)
+  meas tran cross_last when diff3=0 $dir_s=last
+  let t_back = cross_last - (edge - 8)*10n - 0.5/target
+  meas tran cross_back when diff3=0 $dir_s=1 td=$&t_back
+  let ref_next = cross_last + cross_final - cross_back - lead_balance - aim
+  let td = ref_next - pad_delay - (edge - 3)*10n
+  alter @vpad[pulse] = [ 0 $vdd_s $&td 3e-10 3e-10 4.7e-09 1e-08 ]
+  if no_pulse eq 1
+    let t_off = ref_next - 4n
+    let t_off1 = t_off + 50p
+    alter @vinj[pwl] = [ 0 0 26.5n 0 26.55n $vdd_s $&t_off $vdd_s $&t_off1 0 ]
+  end
+  let t_stop = ref_next + 5.6n
+  stop when time = $&t_stop
+  resume
+  if no_pulse eq 1
+    break
+  end
+  let diff3 = v(xtop.p3) - v(xtop.n3)
+  let edge = edge + 1
+  meas tran ref_now when v(ref_in)=$half_s rise=$&edge
+  meas tran samp_now when v(xtop.samp)=$half_s rise=1 td=$&ref_now
+  let look = samp_now - 0.3n
+  meas tran cross_now when diff3=0 cross=1 td=$&look
+  let t_back = cross_now - 1.5/target
+  meas tran cross_before when diff3=0 $dir_s=1 td=$&t_back
+  let gain = (cross_now - ref_now - lead_balance)/(cross_before - ref_now - lead_before)
+  let gain = gain + (gain lt 0.8)*(0.8 - gain) + (gain gt 1.2)*(1.2 - gain)
+  let aim = -delta_error/gain
+end
 write out.raw v(ref_in) v(xtop.samp) v(xtop.pulse) v(vctrl) v(ph0) v(ph90) v(ph180) v(ph270)
-+ v(xtop.p0) v(xtop.n0) v(xtop.p1) v(xtop.n1) v(p2) v(xtop.n2) v(xtop.p3) v(xtop.n3)
++ v(xtop.p0) v(xtop.n0) v(xtop.p1) v(xtop.n1) v(p2) v(xtop.n2) v(xtop.p3) v(xtop.n3) v(bb) v(bbpol)
 .endc
 .end

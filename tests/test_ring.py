@@ -185,66 +185,212 @@ def test_buffer_input_missing_or_garbled_fails():
         ring.buffer_delays([np.full(10, np.inf)] + inputs[1:], outputs, 0.0, 20 * NS)
 
 
+# SHIFT AGAINST THE BALANCE
+
+
+@pytest.mark.parametrize("shift", [1.5 * PS, -4 * PS])
+def test_shift_against_the_balance_crossings(shift):
+    balance = 20 * NS + np.arange(2) * T_OUT
+    times = 10 * NS + np.arange(40) * T_OUT
+    times[(times > 29 * NS) & (times < 33 * NS)] += shift
+    assert ring.shift_against(times, balance, 10 * NS) == pytest.approx(shift, abs=1e-16)
+
+
+def test_shift_against_the_balance_averages_its_pairs():
+    balance = 20 * NS + np.arange(2) * T_OUT
+    times = 10 * NS + np.arange(40) * T_OUT
+    times[16] += 1 * PS
+    times[17] += 3 * PS
+    assert ring.shift_against(times, balance, 10 * NS - 10 * PS) == pytest.approx(12 * PS, abs=1e-16)
+
+
+def test_shift_against_the_balance_needs_partners():
+    balance = 20 * NS + np.arange(2) * T_OUT
+    times = 10 * NS + np.arange(40) * T_OUT
+    with pytest.raises(ValueError, match="no partner"):
+        ring.shift_against(times, balance, 10 * NS + T_OUT / 2)
+    with pytest.raises(ValueError, match="no edges"):
+        ring.shift_against([], balance, 0.0)
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        ring.shift_against(times, balance[::-1], 0.0)
+
+
 # FIGURES OF A RUN
 
 
-def run_data(vdd=1.8, step=5 * PS, stop=40 * NS, skew=0.0):
-    """Waveforms of a locked run as the deck saves them: reference, ring nodes, spine."""
-    t = np.arange(0.0, stop, step)
+def run_data(vdd=1.8, errors=None, beta=0.8, skew=0.0, point=0.9 * NS, step=5 * PS, edges=11, bb=True):
+    """Waveforms of an injected run as the deck saves them.
+
+    The ring runs at exactly N times the reference. errors maps a reference edge (from 1) to the
+    error before its pulse, the sampled crossing of stage 3 after samp, and the pulse then moves
+    the whole ring by -beta times that error. ph90 comes skew late.
+    """
+    errors = errors or {}
+    base = 1 * NS
+    crossing = base + T_OUT / 4 + 2 * T_OUT
+    refs, samps, jumps, steps = [], [], [], []
+    for k in range(1, edges + 1):
+        error = errors.get(k, 0.0)
+        refs.append(crossing - point - error)
+        samps.append(crossing - error)
+        jumps.append(crossing + T_OUT / 16)
+        steps.append(-beta * error)
+        crossing += ring.T_REF + steps[-1]
+    t = np.arange(0.0, refs[-1] + 5.6 * NS, step)
     data = {"time": t}
+    phase = np.zeros_like(t)
+    for jump, moved in zip(jumps, steps):
+        phase += np.where(t > jump, moved, 0.0)
 
-    def square(delay, period, width=None):
-        phase = ((t - delay) / period) % 1.0
-        return vdd * (phase < (0.5 if width is None else width / period))
+    def windows(starts, width, edge=100 * PS):
+        # each window crosses vdd/2 at its start, on edges of 100 ps
+        level = np.zeros_like(t)
+        for begin in starts:
+            level += np.clip((t - begin) / edge + 0.5, 0, 1) - np.clip((t - begin - width) / edge + 0.5, 0, 1)
+        return vdd * level
 
-    def ramp(delay, period):
-        # a triangle between 0 and vdd, rising through vdd/2 at delay
-        phase = ((t - delay) / period + 0.25) % 1.0
-        return vdd * np.where(phase < 0.5, 2 * phase, 2 - 2 * phase)
+    def ramp(delay):
+        # a triangle between 0 and vdd, rising through vdd/2 at delay and every T_OUT after
+        cycle = ((t - delay - phase) / T_OUT + 0.25) % 1.0
+        return vdd * np.where(cycle < 0.5, 2 * cycle, 2 - 2 * cycle)
 
-    data["v(ref_in)"] = square(0.8 * NS, 10 * NS, 5 * NS)
-    data["v(xtop.pulse)"] = square(1.7 * NS, 10 * NS, 0.3 * NS)
+    data["v(ref_in)"] = windows(refs, 5 * NS)
+    data["v(xtop.samp)"] = windows(samps, 1 * NS)
+    data["v(xtop.pulse)"] = windows([jump - 0.15 * NS for jump in jumps], 0.3 * NS)
+    if bb:
+        data["v(bb)"] = windows([samp + 0.5 * NS for samp, k in zip(samps, range(1, edges + 1))
+                                 if errors.get(k, 0.0) > 0], 9 * NS)
+    data["v(xtop.p0)"] = ramp(base - T_OUT / 8)
+    data["v(xtop.n0)"] = ramp(base + 3 * T_OUT / 8)
     for k, node in enumerate(("p1", "p3", "n1", "n3")):
-        data[f"v(xtop.{node})"] = ramp(1 * NS + k * T_OUT / 4, T_OUT)
-    for k, phase in enumerate(ring.PHASES):
-        data[f"v({phase})"] = ramp(1 * NS + k * T_OUT / 4 + 150 * PS + (skew if k == 2 else 0.0), T_OUT)
+        data[f"v(xtop.{node})"] = ramp(base + k * T_OUT / 4)
+    for k, name in enumerate(ring.PHASES):
+        data[f"v({name})"] = ramp(base + k * T_OUT / 4 + 150 * PS + (skew if k == 1 else 0.0))
     return data
 
 
-def test_figures_of_a_clean_run():
-    figures = ring.figures(run_data(), 1.8, 4)
-    assert figures["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
-    assert figures["ring_quad_error_deg"] == pytest.approx(0.0, abs=0.05)
-    assert figures["buffer_spread_ps"] == pytest.approx(0.0, abs=0.2)
-    assert figures["quiet_quad_error_deg"] == pytest.approx(0.0, abs=0.05)
-    assert figures["lock_step_ps"] == pytest.approx(0.0, abs=0.2)
+ERRORS = {8: -0.5 * PS, 10: 5 * PS, 11: -5 * PS}
 
 
-def test_figures_trace_a_slow_buffer():
-    figures = ring.figures(run_data(skew=8 * PS), 1.8, 4)
-    assert figures["quad_error_deg"] == pytest.approx(degrees(8 * PS), abs=0.05)
-    assert figures["buffer_spread_ps"] == pytest.approx(8.0, abs=0.2)
-    assert figures["ring_quad_error_deg"] == pytest.approx(0.0, abs=0.05)
+def test_figures_of_a_run_with_errors_before_the_pulse():
+    figures = ring.figures(run_data(errors=ERRORS), 1.8)
+    assert figures["delta_ps_pos"] == pytest.approx(5.0, abs=0.01)
+    assert figures["delta_ps_neg"] == pytest.approx(-5.0, abs=0.01)
+    assert figures["stage0_ps_pos"] == pytest.approx(1.0, abs=0.01)
+    assert figures["stage0_ps_neg"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["step_ps_pos"] == pytest.approx(-4.0, abs=0.01)
+    assert figures["step_ps_neg"] == pytest.approx(4.0, abs=0.01)
+    assert figures["quad_balance_deg"] == pytest.approx(0.0, abs=0.01)
+    assert figures["quad_pos_deg"] == pytest.approx(degrees(4 * PS), abs=0.01)
+    assert figures["quad_neg_deg"] == pytest.approx(degrees(4 * PS), abs=0.01)
+    assert figures["quad_error_deg"] == pytest.approx(degrees(4 * PS), abs=0.01)
+    assert figures["injected_pos_deg"] == pytest.approx(degrees(4 * PS), abs=0.01)
+    assert figures["quiet_quad_error_deg"] == pytest.approx(0.0, abs=0.01)
+    assert figures["ring_quad_error_deg"] == pytest.approx(0.0, abs=0.01)
+    assert figures["buffer_spread_ps"] == pytest.approx(0.0, abs=0.1)
+    assert figures["lock_step_ps"] == pytest.approx(0.5, abs=0.02)
+    assert (figures["bb_balance"], figures["bb_pos"], figures["bb_neg"]) == (0, 1, 0)
 
 
-def test_figures_need_one_pulse_in_the_final_period():
-    data = run_data()
+def test_error_is_taken_against_the_balance_period():
+    errors = {9: 2 * PS, 10: 7 * PS, 11: -3 * PS}
+    figures = ring.figures(run_data(errors=errors, beta=0.6), 1.8)
+    assert figures["delta_ps_pos"] == pytest.approx(5.0, abs=0.01)
+    assert figures["delta_ps_neg"] == pytest.approx(-5.0, abs=0.01)
+    assert figures["step_ps_pos"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["quad_balance_deg"] == pytest.approx(degrees(1.2 * PS), abs=0.01)
+    assert figures["quad_pos_deg"] == pytest.approx(degrees(4.2 * PS), abs=0.01)
+
+
+@pytest.mark.parametrize("skew, worse", [(1 * PS, "neg"), (-1 * PS, "pos")])
+def test_the_worse_sign_is_taken(skew, worse):
+    # A late ph90 adds to the step of one sign on the spacing that the pulse lands on
+    figures = ring.figures(run_data(errors=ERRORS, skew=skew), 1.8)
+    better = {"pos": "neg", "neg": "pos"}[worse]
+    assert figures[f"quad_{worse}_deg"] == pytest.approx(degrees(5 * PS), abs=0.01)
+    assert figures[f"quad_{better}_deg"] == pytest.approx(degrees(3 * PS), abs=0.01)
+    assert figures["quad_error_deg"] == figures[f"quad_{worse}_deg"]
+    assert figures["quiet_quad_error_deg"] == pytest.approx(degrees(1 * PS), abs=0.01)
+    assert figures["buffer_spread_ps"] == pytest.approx(1.0, abs=0.1)
+
+
+def test_figures_need_one_pulse_in_each_period():
+    data = run_data(errors=ERRORS)
     data["v(xtop.pulse)"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError, match="0 injection pulses"):
-        ring.figures(data, 1.8, 4)
+        ring.figures(data, 1.8)
 
 
-def test_figures_need_every_vector():
-    data = run_data()
-    del data["v(ph90)"]
-    with pytest.raises(ValueError, match="v\\(ph90\\)"):
-        ring.figures(data, 1.8, 4)
+@pytest.mark.parametrize("name", ["v(ph90)", "v(bb)", "v(xtop.p0)", "v(xtop.samp)"])
+def test_figures_need_every_vector(name):
+    data = run_data(errors=ERRORS)
+    del data[name]
+    with pytest.raises(ValueError, match=name.replace("(", "\\(").replace(")", "\\)")):
+        ring.figures(data, 1.8)
 
 
 def test_figures_need_reference_edges():
-    data = run_data(stop=8 * NS)
     with pytest.raises(ValueError, match="reference edges"):
-        ring.figures(data, 1.8, 4)
+        ring.figures(run_data(errors=ERRORS, edges=10), 1.8)
+
+
+def test_check_fails_an_error_off_delta_or_a_moving_lock():
+    figures = ring.figures(run_data(errors=ERRORS), 1.8)
+    ring.check(figures, 5 * PS)
+    with pytest.raises(RuntimeError, match="reached 5.00 ps, not 4.00 ps"):
+        ring.check(figures, 4 * PS)
+    swapped = ring.figures(run_data(errors={10: -5 * PS, 11: 5 * PS}), 1.8)
+    with pytest.raises(RuntimeError, match="reached -5.00 ps, not 5.00 ps"):
+        ring.check(swapped, 5 * PS)
+    with pytest.raises(RuntimeError, match="lock still moved"):
+        ring.check({**figures, "lock_step_ps": 12.0}, 5 * PS)
+
+
+# BUDGET LINES
+
+
+def test_pulse_effect_compares_the_injected_cycle_with_the_pulse_off():
+    on = ring.period_view(run_data(errors={9: 2 * PS}), 1.8, 9)
+    off = ring.period_view(run_data(), 1.8, 9)
+    off["sequence"] = off["sequence"].copy()
+    off["sequence"][22:] += 1 * PS  # in the injected cycle
+    off["sequence"][5:] += 3 * PS  # far from the pulse
+    lines = ring.pulse_effect(on, off)
+    assert lines["injected_on_deg"] == pytest.approx(degrees(1.6 * PS), abs=0.01)
+    assert lines["injected_off_deg"] == pytest.approx(degrees(1 * PS), abs=0.01)
+    assert lines["pulse_effect_deg"] == pytest.approx(degrees(1.6 * PS), abs=0.01)
+    off["sequence"] = off["sequence"] + T_OUT / 2
+    with pytest.raises(ValueError, match="line up"):
+        ring.pulse_effect(on, off)
+
+
+def test_kickback_is_the_shift_between_the_two_decisions():
+    high = ring.period_view(run_data(errors={9: 1 * PS}), 1.8, 9)
+    low = ring.period_view(run_data(errors={9: -1 * PS}), 1.8, 9)
+    assert (high["decision"], low["decision"]) == (1, 0)
+    lines = ring.kickback(high, low, high)
+    # Against its reference edge, the sampled crossing comes 2 ps later in the first run and
+    # the pulse before the ph90 edge takes back 1.6 ps of it.
+    assert lines["kick_ph90_ps"] == pytest.approx(0.4, abs=0.02)
+    assert lines["offset_ph90_ps"] == pytest.approx(0.0, abs=0.02)
+    assert lines["kick_spacing_deg"] == pytest.approx(degrees(1.6 * PS), abs=0.01)
+    with pytest.raises(ValueError, match="did not hold"):
+        ring.kickback(high, high, high)
+    with pytest.raises(ValueError, match="twice the offset"):
+        ring.kickback(high, low, low)
+
+
+def test_kickback_takes_out_the_offset_own_shift():
+    # The offset alone moves ph90 by 0.3 ps for each f, the decision by 0.4 ps more
+    high = ring.period_view(run_data(errors={9: 1 * PS}), 1.8, 9)
+    low = ring.period_view(run_data(errors={9: -1 * PS}), 1.8, 9)
+    higher = ring.period_view(run_data(errors={9: 1 * PS}), 1.8, 9)
+    for view, moved in ((high, 0.3 * PS), (low, -0.3 * PS), (higher, 0.6 * PS)):
+        view["spine"] = [edges + (moved if k == 1 else 0.0) for k, edges in enumerate(view["spine"])]
+    lines = ring.kickback(high, low, higher)
+    assert lines["kick_ph90_ps"] == pytest.approx(0.4, abs=0.02)
+    assert lines["offset_ph90_ps"] == pytest.approx(0.3, abs=0.02)
+    assert lines["kick_ph270_ps"] == pytest.approx(0.4, abs=0.02)
 
 
 # NETLIST
@@ -273,6 +419,16 @@ def test_plates_preset_under_either_name():
     assert "v(xtop.xring.xband_n3_bottom2)=1.085" in ring.plate_ic(extracted, 1.8)[0]
     assert ring.plate_ic(other, 1.8) == []
 
+
+
+def test_forced_sampler_puts_a_source_on_each_input():
+    text = ring.forced_sampler(ring.bench_top(ring.TOP.read_text()))
+    assert "Xbb vdd_bbpd vss bb_inp bb_inn samp bb bbpd\n" in text
+    assert "Vbb_inp bb_inp p3 {bb_offset/2}\n" in text
+    assert "Vbb_inn bb_inn n3 {-bb_offset/2}\n" in text
+    assert "Xbbpol vdd_bbpd vss n1 p1 samp bbpol bbpd" in text
+    with pytest.raises(ValueError, match="no line"):
+        ring.forced_sampler(text)
 
 
 def test_band_search_starts_inside_the_bands_at_every_process():
