@@ -349,7 +349,8 @@ survive it. It found four faults, so the change is not designed yet.
      - Keep beta times delta as its own line, sized from the delta that the spur budget allows,
        and balance the spur and quadrature budgets together. The new pulse item gets a measured
        number.
-     - To come: the ring bench with samp offset by plus and minus 10 ps.
+     - Now: the ring bench judges quad_error_deg with the error before the pulse at +5 ps and
+       -5 ps (measured quadrature budget below).
    * - X3
      - With the divider kept on p1, every node carries a widened buffer first stage and a divider
        copy, three to four times the plan's first-stage gate, which costs the fastest band at ss
@@ -366,4 +367,118 @@ survive it. It found four faults, so the change is not designed yet.
      - medium
      - Measure the ph90 edge with bb forced each way and budget the difference. If it is large,
        the samplers read stages 1 and 3 through small first-stage copies mirrored on every node.
-     - To come: the ring bench with the sampler's decision forced.
+     - Now: the ring bench's budget runs with bb forced each way (measured quadrature budget
+       below).
+
+Measured quadrature budget
+--------------------------
+
+The plan budgets quadrature as the sum of the random 3 sigma, the load imbalance, the injection
+step beta times delta at delta = 5 ps, the pulse's own effect on stages 1 and 3 at zero error and
+the samplers' kickback on ph90 and ph270. The ring bench now judges quad_error_deg as the worse of
+two reference periods in which the sampled crossing of stage 3 comes 5 ps later and 5 ps earlier
+after its reference edge than at the balance (failure note on the error before the pulse). It
+prints the error reached (delta_ps_pos, delta_ps_neg) and fails a run that lands more than
+0.5 ps from 5 ps. The balance period gives quad_balance_deg and quiet_quad_error_deg.
+
+Schematic core, no mismatch (seed 0), `python3 -m analysis.ring --corner C --seed 0`, in degrees:
+
+======  ================  ============  ============  ==============  ===============
+Corner  quad_balance_deg  quad_pos_deg  quad_neg_deg  quad_error_deg  Error (ps)
+======  ================  ============  ============  ==============  ===============
+tt      1.21              2.32          1.06          2.32            +4.85, -4.99
+ss      1.73              2.55          1.00          2.55            +4.79, -4.88
+ff      1.17              1.55          1.23          1.55            +5.07, -4.74
+======  ================  ============  ============  ==============  ===============
+
+The lines below were measured at tt on the schematic core without mismatch by::
+
+    python3 -m analysis.ring --corner tt --seed 0 --budget --param samp_shift=-18
+
+which runs the bench, the same run with injection off from reference edge 10 on at the same
+vctrl, and three runs with bench-only sources in series with bb's inputs (differential offsets of
++60, -60 and +120 mV, half on each input). The bench puts samp on the sampled crossing, and bb then decides
+the same way at 0 and +-5 ps. samp_shift -18 moves samp 18 codes earlier, to where bb balances as
+SAMP_CAL would leave it, so that the forced decisions differ by a small offset and the kick lands
+when it does in a part. The bench figures at samp_shift -18 differ from those with samp on the
+crossing by 0.08 deg in quad_error_deg (2.24 against 2.32) and by 0.19 deg in quad_neg_deg (1.25
+against 1.06).
+
+In the injected cycle the kickback lands on the spacing from ph0 to ph90, because the ph90 edge
+follows the sampled crossing of stage 3. The pulse and the step land on the spacing from ph90 to
+ph180, because the ph180 edge (stage 1) is the first after the pulse.
+
+Injection step
+~~~~~~~~~~~~~~
+
+Stage 0 is the shift of its crossings after the pulse against the balance period, and the step is
+that shift less the error, the share that the pulse took out (beta about 0.75).
+
+=========  ==========  =============  =========  =======================  ==================
+Period     Error (ps)  Stage 0 (ps)   Step (ps)  ph90 to ph180 (deg)      Worst spacing (deg)
+=========  ==========  =============  =========  =======================  ==================
+Balance    0           0              0          -1.18                    1.21
++5 ps      +4.84       +1.22          -3.62      -2.24                    2.24
+-5 ps      -4.91       -1.26          +3.66      -0.11                    1.25
+=========  ==========  =============  =========  =======================  ==================
+
+beta times delta is 1.06 deg at +5 ps and 1.07 deg at -5 ps. The worse sign is +5 ps, a ring that
+comes late, because the step then adds to the pulse's own pull on ph180.
+
+Pulse at zero error
+~~~~~~~~~~~~~~~~~~~
+
+The spacings of the injected cycle at the balance against the same spacings with injection off at
+the same vctrl, in degrees. The spacings away from the pulse lie between -0.10 and +0.29
+(quiet_quad_error_deg 0.29).
+
+==============  =======  =========  ======
+Spacing         Pulse    Pulse off  Change
+==============  =======  =========  ======
+ph0 to ph90     +1.20    +0.97      +0.23
+ph90 to ph180   -1.18    +0.20      -1.39
+ph180 to ph270  +0.14    +0.34      -0.20
+ph270 to ph0    -0.25    -0.28      +0.03
+==============  =======  =========  ======
+
+The pulse pulls the ph180 edge about 4.8 ps early (1.39 deg, pulse_effect_deg).
+
+Kickback
+~~~~~~~~
+
+With injection off the spacing from ph0 to ph90 still stands at +0.97 deg, against -0.09 to +0.11
+deg (mean -0.01) for the same spacing in the other cycles. The supplies are ideal and the pulse is
+off, so only the samplers act on the ring at samp, and we take the difference, 0.98 deg (3.4 ps),
+as their kickback with bb deciding 0. Forced each way, in ps from the reference edge:
+
+=================================  =======  =======  ==========
+Figure                             bb 1     bb 0     Difference
+=================================  =======  =======  ==========
+First ph90 edge after samp         1157.36  1157.00  +0.34
+First ph270 edge after samp        1778.53  1778.65  +0.12
+Largest change of a spacing (deg)                    0.07
+=================================  =======  =======  ==========
+
+The difference column takes out the offset's own shift, read from the run at twice the offset on
+the assumption that it is linear (0.01 ps on ph90 and -0.11 ps on ph270). The decision adds at most
+0.07 deg to the 0.98 deg.
+
+Sum
+~~~
+
+====================  ==========  ==============  ===================
+Line                  Plan (deg)  Measured (deg)  Spacing
+====================  ==========  ==============  ===================
+Random 3 sigma        2.5                         any
+Load imbalance        0.5         0.29            away from the pulse
+beta times delta      1.4         1.07            ph90 to ph180
+Pulse at zero error   measured    1.39            ph90 to ph180
+Kickback              measured    1.05            ph0 to ph90
+====================  ==========  ==============  ===================
+
+The random 3 sigma line comes from the ring bench with mismatch, 20 samples at each corner, which
+was not run for this section. In the plan's form the measured lines sum to 3.80 deg and leave
+0.20 deg of the 4 deg for the random 3 sigma, against the plan's 2.5 deg, so the row cannot be met
+as budgeted. Taken spacing by spacing, ph90 to ph180 carries the pulse and the step at +5 ps and
+stands at -2.24 deg without mismatch, which leaves 1.76 deg for the random 3 sigma on that
+spacing.

@@ -104,3 +104,60 @@ edge.
 The 25 s a sample is out of reach with the present measurement. The injected part after its first
 edge is 54.5 ns, about 3800 points and 16 s on an idle machine, and the two free-running points
 need 15 ns of settling each at ss.
+
+Periods with an error before the pulse
+--------------------------------------
+
+The two periods with the error before the pulse at +5 ps and -5 ps (failure note on the error
+before the pulse) add 21 ns to a sample. With a CPU reading after each analysis (tt, seed 0,
+schematic core, before the two savings below), a sample took:
+
+==============================================  ========  ===========  ======
+Part                                            Sim (ns)  Time points  CPU s
+==============================================  ========  ===========  ======
+Start-up and band search (three bands)          about 19  1329         13.9
+First free-running run                          27        1852         18.1
+Second free-running run, to 26.5 ns             26.5      1818         19.2
+Capture, to the samp_trim code                  about 39  2636         18.8
+Two settling edges and the balance period       about 22  1505         8.7
+Error period at +5 ps                           10        691          4.9
+Error period at -5 ps                           10        686          5.3
+==============================================  ========  ===========  ======
+
+Parsing takes 1.6 s once, and each of the three runs from the start 1.3 s for its operating point.
+The rest follows the time points, 7 to 9 ms each, and the step sits at its 15 ps limit almost
+throughout.
+
+Two savings were kept. The band search now starts from the band that the bench keeps without
+mismatch (3, 1 and 5 at tt, ss and ff), so it measures two bands in place of three. abstol and
+vntol are ten times the defaults, which took about 5 % of the Newton iterations. quad_error_deg
+of samples 1 to 3 at tt (schematic, two runs side by side, the first two columns together):
+
+======  ===================  ===================  ========================
+Sample  Before the savings   With the savings     Also balance at edge 8
+======  ===================  ===================  ========================
+1       2.920 (97.1 s)       2.905 (92.6 s)       2.589 (79.4 s)
+2       1.438 (97.2 s)       1.471 (87.4 s)       1.351 (73.5 s)
+3       2.616 (88.9 s)       2.618 (80.8 s)       2.453 (64.9 s)
+======  ===================  ===================  ========================
+
+The savings moved the figure by at most 0.033 deg and the CPU time by 8 %. At seed 0 they moved
+it by 0.04 deg at ff (1.59 to 1.55) and by 0.16 deg at ss (2.71 to 2.55), where the lock still
+moves 2.3 ps into the balance period. Taking the balance period one edge earlier (edge 8, with
+the error periods at 9 and 10) saves one reference period but moved sample 1 by 0.33 deg, so it
+was dropped. Its CPU column ran alone and later, under another load. Device bypass
+(`.options bypass=1`) saved about 18 % on a 20 ns free-running run but moved its frequency by
+1500 ppm, and was not tried further.
+
+Seed 0, the bench before the error periods (19e0ded) and after, run side by side at each corner:
+
+======  ==========  =========  ============================
+Corner  Before (s)  After (s)  quad_error_deg before, after
+======  ==========  =========  ============================
+tt      94.9        102.2      1.17 (balance), 2.32
+ss      71.2        80.7       1.88 (balance), 2.55
+ff      94.2        106.7      1.15 (balance), 1.55
+======  ==========  =========  ============================
+
+The error periods cost 8 to 13 % net of the savings. 30 CPU s a sample is out of reach with this
+measurement: the three runs from the start alone take about 50 s at tt.

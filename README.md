@@ -164,8 +164,11 @@ vtoi, pump and bias at the crossings", "Tracking detector over corners and cross
 
 The ring bench runs the drawn core with the pulse generator, both samplers, the four output
 buffers and 100 fF of spine each, injection on at 800 MHz, with vctrl at the balance and samp on
-the sampled crossing, one mismatch sample a run. quad_error_deg is the largest deviation from
-90 degrees among the 32 spacings of one reference period at the spine.
+the sampled crossing, one mismatch sample a run. It takes the largest deviation from 90 degrees
+among the 32 spacings of one reference period at the spine, at the balance (quad_balance_deg) and
+in two periods with the error before the pulse at +5 ps and -5 ps, the most that the spur budget
+leaves after calibration and drift. quad_error_deg is the worse of those two. The table below ran
+before the bench took the two error periods, when quad_error_deg was the figure at the balance.
 
 | Figure (drawn core, 20 samples) | tt | ss | ff | Limit |
 |---|---|---|---|---|
