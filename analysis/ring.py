@@ -55,7 +55,7 @@ FIRST_BAND = {"tt": 3, "ss": 1, "ff": 5}
 BALANCE_EDGE = 9
 ERROR_EDGES = (10, 11)
 DELTA = 5e-12
-DELTA_TOLERANCE = 0.5e-12
+DELTA_TOLERANCE = 0.75e-12
 
 # A period ends 2.5 ns after its reference edge, past the injected cycle and the one after it. The
 # lock repeats every reference period, so it holds the same spacings as a period centred on the

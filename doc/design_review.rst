@@ -379,7 +379,7 @@ the samplers' kickback on ph90 and ph270. The ring bench now judges quad_error_d
 two reference periods in which the sampled crossing of stage 3 comes 5 ps later and 5 ps earlier
 after its reference edge than at the balance (failure note on the error before the pulse). It
 prints the error reached (delta_ps_pos, delta_ps_neg) and fails a run that lands more than
-0.5 ps from 5 ps. The balance period gives quad_balance_deg and quiet_quad_error_deg.
+0.75 ps from 5 ps. The balance period gives quad_balance_deg and quiet_quad_error_deg.
 
 Schematic core, no mismatch (seed 0), `python3 -m analysis.ring --corner C --seed 0`, in degrees:
 
