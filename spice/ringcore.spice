@@ -5,16 +5,16 @@ XMNS railn nbias vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.3 nf=2 ad=4.06 as=8.12
 
 * DELAY INVERTERS
 * Minimum length, because twice the length costs the ceiling at ss with res and cap low.
-XMPP outp inp railp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=1.5225 pd=7.58 ps=11.37 $ 2.3x the nfet for balanced edges, two fingers on one drain as drawn
-XMNP outp inp railn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37 $ ceiling 1.3x the target at ss with res and cap low, two fingers on one drain as drawn
-XMPN outn inn railp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=1.5225 pd=7.58 ps=11.37 $ 2.3x the nfet for balanced edges, two fingers on one drain as drawn
-XMNN outn inn railn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.6525 pd=3.58 ps=5.37 $ ceiling 1.3x the target at ss with res and cap low, two fingers on one drain as drawn
+XMPP outp inp railp vdd sky130_fd_pr__pfet_01v8 w=9.1 l=0.15 nf=2 ad=1.3195 as=1.97925 pd=9.68 ps=14.52 $ 2.3x the nfet; 1.3x the first cut against mismatch, two fingers on one drain as drawn
+XMNP outp inp railn vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 nf=2 ad=0.5655 as=0.84825 pd=4.48 ps=6.72 $ 1.3x the first cut against mismatch, ceiling kept at ss; two fingers on one drain as drawn
+XMPN outn inn railp vdd sky130_fd_pr__pfet_01v8 w=9.1 l=0.15 nf=2 ad=1.3195 as=1.97925 pd=9.68 ps=14.52 $ 2.3x the nfet; 1.3x the first cut against mismatch, two fingers on one drain as drawn
+XMNN outn inn railn vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 nf=2 ad=0.5655 as=0.84825 pd=4.48 ps=6.72 $ 1.3x the first cut against mismatch, ceiling kept at ss; two fingers on one drain as drawn
 
 * LATCH
-XMPLP outp outn railp vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ quarter of the delay inverter, keeps p and n apart
-XMNLP outp outn railn vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ quarter of the delay inverter, keeps p and n apart
-XMPLN outn outp railp vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ quarter of the delay inverter, keeps p and n apart
-XMNLN outn outp railn vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ quarter of the delay inverter, keeps p and n apart
+XMPLP outp outn railp vdd sky130_fd_pr__pfet_01v8 w=2.08 l=0.15 nf=1 ad=0.6032 as=0.6032 pd=4.74 ps=4.74 $ quarter of the delay inverter, keeps p and n apart, widened with it
+XMNLP outp outn railn vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 nf=1 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ quarter of the delay inverter, keeps p and n apart, widened with it
+XMPLN outn outp railp vdd sky130_fd_pr__pfet_01v8 w=2.08 l=0.15 nf=1 ad=0.6032 as=0.6032 pd=4.74 ps=4.74 $ quarter of the delay inverter, keeps p and n apart, widened with it
+XMNLN outn outp railn vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 nf=1 ad=0.2639 as=0.2639 pd=2.4 ps=2.4 $ quarter of the delay inverter, keeps p and n apart, widened with it
 .ends ringcore_stage
 
 .subckt ringcore_band vss node band0 band1 band2 bandb0 bandb1 bandb2 vhold
@@ -85,14 +85,14 @@ XMKN_n3 n3 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 XMKP_n3 n3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ junction copy of the kick pfet
 
 * BUFFER INPUT COPIES
-XMBP_p0 dummy_p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the buffer first stage
-XMBN_p0 dummy_p0 p0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the buffer first stage
+XMBP_p0 dummy_p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the buffer first stage
+XMBN_p0 dummy_p0 p0 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ same as the buffer first stage
 XMBL_p0 vss dummy_p0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate of about 5 fF for a light next stage, because 35 fF costs 18% of ring power for 0.8 ps of spacing
-XMBP_n0 dummy_n0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the buffer first stage
-XMBN_n0 dummy_n0 n0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the buffer first stage
+XMBP_n0 dummy_n0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the buffer first stage
+XMBN_n0 dummy_n0 n0 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ same as the buffer first stage
 XMBL_n0 vss dummy_n0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate of about 5 fF for a light next stage, because 35 fF costs 18% of ring power for 0.8 ps of spacing
-XMBP_n2 dummy_n2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the buffer first stage
-XMBN_n2 dummy_n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the buffer first stage
+XMBP_n2 dummy_n2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the buffer first stage
+XMBN_n2 dummy_n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ same as the buffer first stage
 XMBL_n2 vss dummy_n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate of about 5 fF for a light next stage, because 35 fF costs 18% of ring power for 0.8 ps of spacing
 
 * SAMPLER INPUT COPIES
