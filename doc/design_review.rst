@@ -341,7 +341,10 @@ survive it. It found four faults, so the change is not designed yet.
      - Size from the worst trial figure, after finding the dominant device group with mismatch on
        one group at a time (starving devices, delay inverters, latches, buffer first stage).
        Judge only on 20 samples a corner.
-     - To come: the ring bench with mismatch by device group, then 20 samples a corner.
+     - Now: the ring bench with the kit's mismatch on one device group at a time, 20 samples at
+       tt on the schematic core (analysis/ring_groups.py; failure note on the mismatch groups),
+       which named the buffer first stage, then the delay inverters and the latch; the ring
+       bench with 20 samples at tt, ss and ff in CI.
    * - X2
      - The spur budget lets delta reach 10 ps, so beta times delta is 9 to 9.9 ps (2.6 to 2.85
        degrees) in one spacing, against the 1 degree of the quadrature budget.
@@ -359,7 +362,8 @@ survive it. It found four faults, so the change is not designed yet.
      - Take the divider's clock from p2, which carries no buffer after the change, so each node
        carries one first-stage copy, scale the latch with the inverters, and keep the injection
        switch's junction copies on every node.
-     - To come: core_f_high and the blocks bench's tuning rows on the redrawn core.
+     - Now: the divider reads p2. core_f_high in the ring core's sign-off and the blocks bench's
+       tuning rows (range, overlap, per-side margins, loop-gain spread) on the redrawn core in CI.
    * - X4
      - samp lands on stage 3's crossing, which would now drive ph90 and ph270. The sampler's
        kickback moves that output edge once every reference period (3.5 ps for 14 mV at the
@@ -369,6 +373,52 @@ survive it. It found four faults, so the change is not designed yet.
        the samplers read stages 1 and 3 through small first-stage copies mirrored on every node.
      - Now: the ring bench's budget runs with bb forced each way (measured quadrature budget
        below).
+
+Ring core revision 2
+--------------------
+
+The plan's third revision took C4 with X1 to X4 fixed and added the held band plates (Y5), after a
+review of the drawn core (Y) and a reading of the revision itself (Z). The rows that the ring core's
+second revision answers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - Y5
+     - The switched-off band plates float, the ring speeds up by up to 2400 ppm after a band
+       change, and the benches preset the plates, which hid it.
+     - high
+     - One nfet holder per plate, on while its bit is off, ties the plate to vhold, a diode
+       divider inside the core at about 0.35 of the supply; the holder's conduction below vhold
+       puts the plates near mid-supply. Every bench starts the plates from the circuit's own
+       level (failure note on the plate creep).
+     - Now: band_drift_ppm of the loop bench's ring look-up (band 7 to band 0, 20 to 150 ns) at
+       tt, ss and ff.
+   * - Y6
+     - The outputs were read from stage 0, whose nodes the pulse holds together.
+     - high
+     - ph0 from p1, ph90 from p3, ph180 from n1, ph270 from n3, the divider on p2, a buffer
+       first-stage copy on p0, n0 and n2; the delay inverters and latches 1.3 times wider and the
+       buffer first stage larger from the group runs (X1).
+     - Now: the ring bench, 20 samples at tt, ss and ff, and its group runs at tt.
+   * - Z1
+     - At the balance the ring bench passes a part whose calibration has drifted.
+     - high
+     - The ring bench judges quad_error_deg with the error before the pulse at +5 and -5 ps and
+       keeps the worse; the figure at the balance is printed beside it.
+     - Now: quad_error_deg, quad_balance_deg and delta_ps_pos/neg of the ring bench in CI.
+   * - Z4
+     - The new runs push CI past its CPU budget.
+     - medium
+     - Each new run is measured: the drift run of the ring look-up and the two error periods of
+       the ring bench.
+     - Now: the CI time table of the README, and ci-cpu-time in the pending list.
 
 Measured quadrature budget
 --------------------------

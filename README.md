@@ -21,7 +21,8 @@ mode.
                    samp_trim, N) └─ tgate ─┼───┼──► cp                       │
                                            ▼   └──────────── injection switch (stage 0) ◄─┘
                      bbpd ×2 before the pulse: stage 3 gives bb, stage 1 gives bbpol
-                                                     div ◄─ divider ◄─ ring stage 1
+                     outbuf: ph0 from p1, ph90 from p3, ph180 from n1, ph270 from n3
+                                                     div ◄─ divider ◄─ ring stage 2
  bias (beta multiplier, start-up) ─► reference currents and vmid to every block
 ```
 
