@@ -258,7 +258,9 @@ def figures(data, vdd, final):
 # BENCH
 
 
-def main(argv=None):
+def main(argv=None, edit=None):
+    """One sample of the ring bench. edit, if given, maps the deck's path and the cells' text to
+    the deck and cells that run in their place."""
     parser = argparse.ArgumentParser(description="Quadrature at the spine with injection on, one mismatch sample.")
     parser.add_argument("--corner", default="tt", choices=sorted(spicerun.CORNERS))
     parser.add_argument("--seed", type=int, default=1, help="mismatch sample outside sign-off, 0 for none")
@@ -289,7 +291,10 @@ def main(argv=None):
     params = {"lockpoint": int(process == "ss"), "first_band": FIRST_BAND[process]}
     params.update(item.split("=", 1) for item in args.param)
     extra = plate_ic(netlist_text, vdd)
-    result = spicerun.run_deck(DECK, folder, header_text, cells, params, extra)
+    deck = DECK
+    if edit is not None:
+        deck, cells = edit(DECK, cells)
+    result = spicerun.run_deck(deck, folder, header_text, cells, params, extra)
     print(f"# ring bench at {where}, plates {'preset' if extra else 'from the operating point'}")
     missing = [name for name in DECK_FIGURES if name not in result.figures]
     if missing:
