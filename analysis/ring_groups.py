@@ -141,7 +141,8 @@ def pulse_centre(data, vdd, start, stop):
     return (rise[0] + after[0]) / 2
 
 
-def final_worst(folder, vdd):
+def final_period(folder, vdd):
+    """The spine's edges, the start of the final period and the centre of its pulse."""
     data = rawfile.read(Path(folder) / "out.raw")
     ref = ring.crossings(data, "ref_in", vdd / 2, "rise")
     if ref.size < ring.FINAL_EDGE:
@@ -149,8 +150,7 @@ def final_worst(folder, vdd):
     start = ref[ring.FINAL_EDGE - 1] - ring.PERIOD_LEAD
     spine = [ring.crossings(data, phase, vdd / 2, "rise") for phase in ring.PHASES]
     sequence = ring.phase_sequence(spine, start)
-    pulse = pulse_centre(data, vdd, sequence[0], sequence[-1])
-    return worst_spacing(spine, start, ring.T_OUT, pulse)
+    return spine, start, pulse_centre(data, vdd, sequence[0], sequence[-1])
 
 
 # ONE SAMPLE
@@ -176,7 +176,10 @@ def run(group, argv):
 
         print(f"# mismatch on {group}")
         status = ring.main(argv, edit=None if group == ALL else edit)
-    worst = final_worst(folder, spicerun.CORNERS[known.corner].vdd)
+    spine, start, pulse = final_period(folder, spicerun.CORNERS[known.corner].vdd)
+    worst = worst_spacing(spine, start, ring.T_OUT, pulse)
+    errors = ring.spacings_deg(spine, start, ring.T_OUT) - 90.0
+    print(f"spacing_error_deg = {','.join(f'{value:.4f}' for value in errors)}")
     print(f"worst_phase = {worst['phase']}")
     print(f"worst_error_deg = {worst['error_deg']:.4f}")
     print(f"worst_after_pulse = {worst['after_pulse']:.3f}")
@@ -249,6 +252,43 @@ def summary(table):
     return rows
 
 
+def spacing_spread(table, parts):
+    """Spread of each of the 32 spacings over the samples. Per group the RMS and the largest of
+    the spacings' sigmas, and over the seeds that every part and the whole ran, the sum of the
+    parts' spacing variances against the whole's and the RMS of what the parts' deviations from
+    their means leave of the whole's."""
+    def errors(runs):
+        return {seed: np.array([float(value) for value in str(figures["spacing_error_deg"]).split(",")])
+                for seed, figures in runs.items() if "failed" not in figures}
+
+    spread = {}
+    for group, runs in table.items():
+        vectors = errors(runs)
+        if len(vectors) > 1:
+            sigma = np.std(np.array(list(vectors.values())), axis=0, ddof=1)
+            spread[group] = {"rms": float(np.sqrt(np.mean(sigma ** 2))), "max": float(sigma.max())}
+    parts = [group for group in parts if group in table]
+    if ALL not in table or not parts:
+        return spread, None
+    whole = errors(table[ALL])
+    each = {group: errors(table[group]) for group in parts}
+    seeds = sorted(set(whole).intersection(*(set(vectors) for vectors in each.values())))
+    if len(seeds) < 2:
+        return spread, None
+
+    def centred(vectors):
+        block = np.array([vectors[seed] for seed in seeds])
+        return block - block.mean(axis=0)
+
+    total = centred(whole)
+    pieces = [centred(each[group]) for group in parts]
+    check = {"seeds": len(seeds),
+             "whole_var": float(np.mean(np.var(total, axis=0, ddof=1))),
+             "parts_var": float(sum(np.mean(np.var(piece, axis=0, ddof=1)) for piece in pieces)),
+             "residual_rms": float(np.sqrt(np.mean((total - sum(pieces)) ** 2)))}
+    return spread, check
+
+
 def print_summary(rows):
     print(f"{'group':12s} {'n':>3s} {'mean':>6s} {'sigma':>6s} {'m+3s':>6s} {'quiet':>6s} {'qmax':>6s}  worst spacing")
     for group, row in rows.items():
@@ -289,6 +329,13 @@ def main(argv=None):
                       args.out or RESULTS / args.corner)
         rows = summary(table)
         print_summary(rows)
+        spread, check = spacing_spread(table, [*GROUPS, REST])
+        for group, values in spread.items():
+            print(f"{group:12s} spacing sigma rms {values['rms']:.3f} deg, largest {values['max']:.3f} deg")
+        if check:
+            print(f"spacing variance over {check['seeds']} seeds: parts {check['parts_var']:.4f} deg^2, "
+                  f"whole {check['whole_var']:.4f} deg^2; the parts' sum misses the whole by "
+                  f"{check['residual_rms']:.3f} deg rms")
         return 1 if any(row["failed"] for row in rows.values()) else 0
 
     parser = argparse.ArgumentParser(

@@ -201,3 +201,26 @@ def test_summary_gives_mean_sigma_and_the_common_worst_spacing():
 def test_seed_ranges():
     assert ring_groups.seed_list("1-20") == list(range(1, 21))
     assert ring_groups.seed_list("7") == [7]
+
+
+def spacing_run(errors):
+    return {"spacing_error_deg": ",".join(f"{value:.6f}" for value in errors)}
+
+
+def test_spacing_spread_adds_the_parts_and_finds_what_they_miss():
+    first = {1: np.array([1.0, 0.0]), 2: np.array([-1.0, 0.0]), 3: np.array([0.0, 0.0])}
+    second = {1: np.array([0.0, 2.0]), 2: np.array([0.0, 0.0]), 3: np.array([0.0, -2.0])}
+    whole = {seed: first[seed] + second[seed] for seed in first}
+    table = {"all": {seed: spacing_run(vector) for seed, vector in whole.items()},
+             "latch": {seed: spacing_run(vector) for seed, vector in first.items()},
+             "spine": {seed: spacing_run(vector) for seed, vector in second.items()}}
+    spread, check = ring_groups.spacing_spread(table, ["latch", "spine"])
+    assert spread["latch"]["max"] == pytest.approx(1.0)
+    assert spread["spine"]["max"] == pytest.approx(2.0)
+    assert spread["spine"]["rms"] == pytest.approx(np.sqrt(2.0))
+    assert check["parts_var"] == pytest.approx(0.5 + 2.0)
+    assert check["whole_var"] == pytest.approx(0.5 + 2.0)
+    assert check["residual_rms"] == pytest.approx(0.0, abs=1e-6)
+    table["all"][2] = spacing_run(whole[2] + np.array([0.0, 3.0]))
+    _, check = ring_groups.spacing_spread(table, ["latch", "spine"])
+    assert check["residual_rms"] > 0.5
