@@ -248,6 +248,7 @@ def summary(table):
                        "sigma": sigma, "mean_3sigma": float(quad.mean() + 3 * sigma),
                        "quiet_mean": float(quiet.mean()), "quiet_max": float(quiet.max()),
                        "worst": f"{common} ({places.count(common)} of {len(places)})",
+                       "near_pulse": sum(int(figures["worst_near_pulse"]) for figures in good),
                        "cpu_s": float(sum(figures["cpu_s"] for figures in good))}
     return rows
 
@@ -290,13 +291,13 @@ def spacing_spread(table, parts):
 
 
 def print_summary(rows):
-    print(f"{'group':12s} {'n':>3s} {'mean':>6s} {'sigma':>6s} {'m+3s':>6s} {'quiet':>6s} {'qmax':>6s}  worst spacing")
+    print(f"{'group':12s} {'n':>3s} {'mean':>6s} {'sigma':>6s} {'m+3s':>6s} {'quiet':>6s} {'qmax':>6s} {'pulse':>5s}  worst spacing")
     for group, row in rows.items():
         if row["samples"] == 0:
             print(f"{group:12s}   0  every run failed: {row['failed']}")
             continue
         print(f"{group:12s} {row['samples']:3d} {row['mean']:6.2f} {row['sigma']:6.2f} {row['mean_3sigma']:6.2f} "
-              f"{row['quiet_mean']:6.2f} {row['quiet_max']:6.2f}  {row['worst']}"
+              f"{row['quiet_mean']:6.2f} {row['quiet_max']:6.2f} {row['near_pulse']:5d}  {row['worst']}"
               + (f"  failed {row['failed']}" if row["failed"] else ""))
     parts = [group for group in [*GROUPS, REST] if group in rows and rows[group]["samples"] > 1]
     if ALL in rows and rows[ALL]["samples"] > 1 and parts:

@@ -194,6 +194,7 @@ def test_summary_gives_mean_sigma_and_the_common_worst_spacing():
     assert rows["all"]["mean_3sigma"] == pytest.approx(5.0)
     assert rows["all"]["quiet_max"] == pytest.approx(0.7)
     assert rows["all"]["worst"] == "ph0 pulse (2 of 3)"
+    assert rows["all"]["near_pulse"] == 2
     assert rows["latch"]["failed"] == [2]
     assert rows["latch"]["samples"] == 1
 
