@@ -1,8 +1,11 @@
 .subckt outbuf vdd vss in out
 
 * FIRST STAGE
-XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip-point sigma, same gate on every ring node
-XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trip-point sigma, same gate on every ring node
+* Its trip-point mismatch set 70 % of the spacing spread at 2/4 um. An nfet threshold shift moves the
+* trip point by 0.59 of itself and a pfet one by 0.41, so the nfet grows, in length, where the kit's
+* mismatch also falls, and the pfet stays at minimum length.
+XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 0.85 um2, trip-point sigma 3.9 mV from 6.4
+XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ holds the trip point at 0.85 V against the longer nfet
 Cw_mid mid vss 1f $ wire between stages
 
 * SPINE DRIVER
