@@ -372,8 +372,9 @@ def check(result, delta):
 # BENCH
 
 
-def run(corner, seed, folder, params=(), forced=False):
-    """One run of the deck; returns the run's result and vdd."""
+def run(corner, seed, folder, params=(), forced=False, edit=None):
+    """One run of the deck; returns the run's result and vdd. edit, if given, maps the deck's path
+    and the cells' text to the deck and cells that run in their place."""
     if "SIGNOFF_DIR" in os.environ:
         process = os.environ["SIGNOFF_PROCESS"]
         header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -394,7 +395,10 @@ def run(corner, seed, folder, params=(), forced=False):
     # and ff, as the loop bench's injection run does.
     values = {"lockpoint": int(process == "ss"), "first_band": FIRST_BAND[process], "delta": f"{DELTA * 1e12:g}p"}
     values.update(params)
-    result = spicerun.run_deck(DECK, folder, header_text, cells, values)
+    deck = DECK
+    if edit is not None:
+        deck, cells = edit(DECK, cells)
+    result = spicerun.run_deck(deck, folder, header_text, cells, values)
     missing = [name for name in DECK_FIGURES if name not in result.figures]
     if missing:
         raise RuntimeError(f"the deck printed no {', '.join(missing)}; see {folder / 'ngspice.log'}")
@@ -480,7 +484,8 @@ def budget(corner, seed, folder, params, where):
     return 0
 
 
-def main(argv=None):
+def main(argv=None, edit=None):
+    """One sample of the ring bench, with the deck and cells passed through edit if given."""
     parser = argparse.ArgumentParser(description="Quadrature at the spine with injection on, one mismatch sample.")
     parser.add_argument("--corner", default="tt", choices=sorted(spicerun.CORNERS))
     parser.add_argument("--seed", type=int, default=1, help="mismatch sample outside sign-off, 0 for none")
@@ -502,7 +507,7 @@ def main(argv=None):
     if args.budget:
         return budget(args.corner, args.seed, folder, params, where)
 
-    result, vdd = run(args.corner, args.seed, folder, params)
+    result, vdd = run(args.corner, args.seed, folder, params, edit=edit)
     print(f"# ring bench at {where}")
     for name in sorted(name for name in result.figures if name.startswith("band_mhz_")):
         print(f"{name} = {result.figures[name]:.6g}")
