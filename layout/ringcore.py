@@ -17,6 +17,13 @@ VIA_BELOW = {"met1": "mcon", "met2": "via", "met3": "via2", "met4": "via3"}
 PAD = {"li": 0.35, "met1": 0.32, "met2": 0.37, "met3": 0.49, "met4": 0.49}
 SD = 0.29  # source or drain contact column, diffusion end to gate
 
+# HOLDERS AND BAND COMPLEMENTS
+HOLD = (0.42, 4.0)  # plate holder nfet, w and l
+BANDB_P = (0.84, 0.15)  # band complement inverter
+BANDB_N = (0.42, 0.15)
+VHOLD_P = (0.42, 4.0)  # hold level, diode pfet to vdd
+VHOLD_N = (0.42, 8.0)  # hold level, diode nfet to vss
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -257,21 +264,26 @@ def arm(c):
 
 
 # NODE BLOCK
-# Kick devices, the input copy and the band bank of one node, with its three MIMs on top. The
-# node enters at SPINE on the left, where a via stack takes it up to the MIMs. Every device has
+# Kick devices, input copies, band bank and plate holders of one node, with its three MIMs on top.
+# The node enters at SPINE on the left, where a via stack takes it up to the MIMs. Every device has
 # the schematic's one finger, drawn with its gates along x where it is wider than the row: pfets
-# below the spine, nfets above it and the band switches to the right.
+# below the spine, nfets above it and the band switches to the right. The holders lie above the
+# block's top edge, in the corner that the pair's two blocks leave free.
 BLOCK_W = 14.1
-BLOCK_H = 5.6
+BLOCK_H = 6.5
 SPINE = 2.85
-KICK_V = 4.6
-COPY = {"p0": "sampler", "n0": "sampler", "p2": "sampler", "n2": "sampler",
-        "n1": "buffer", "p3": "buffer", "n3": "buffer"}
+KICK_V = 5.4
+TOP_TAP = 6.15
+COPY = {"p0": ("buffer", "sampler"), "n0": ("buffer", "sampler"), "n2": ("buffer", "sampler"),
+        "p2": ("sampler",)}
 BANK = (  # capm corner, width and length of the 4x, 2x and 1x plates
-    (1.985, 1.88, 3.92, 4.7),
-    (7.385, 3.07, 2.73, 3.38),
-    (11.595, 3.9, 1.9, 2.43),
+    (1.985, 2.3, 3.92, 4.7),
+    (7.385, 3.62, 2.73, 3.38),
+    (11.595, 4.57, 1.9, 2.43),
 )
+ROW_A, ROW_B = 7.09, 8.05
+VHOLD_Y = 7.77
+TRACK = {"bandb0": 9.3, "bandb1": 9.8, "bandb2": 10.3}
 
 
 def reach(net):
@@ -298,30 +310,31 @@ def mim(c, x, y, width, length):
 
 
 def block(c, node):
-    copy = COPY.get(node)
-    top, bottom = 5.335, 0.185  # outer edges of the vss and vdd taps' li
+    copies = COPY.get(node, ())
+    buffer = "buffer" in copies
+    top, bottom = TOP_TAP + 0.085, 0.185  # outer edges of the vss and vdd taps' li
 
     # RAILS AND WELLS
     c.tap(0.68, 0.1, 5.6, 0.44)
     c.box("met1", 0.7, 0.02, 5.7, 0.52)
     c.tap(6.3, 0.1, BLOCK_W, 0.44)
     c.box("met1", 6.2, 0.02, reach("vss"), 0.52)
-    c.tap(0.68, 5.08, BLOCK_W, 5.42)
-    c.box("met1", 0.7, 5.0, reach("vss"), 5.5)
+    c.tap(0.68, TOP_TAP - 0.17, BLOCK_W, TOP_TAP + 0.17)
+    c.box("met1", 0.7, TOP_TAP - 0.25, reach("vss"), TOP_TAP + 0.25)
     land(c, "vss", 0.27, "met1")
-    land(c, "vss", 5.25, "met1")
+    land(c, "vss", TOP_TAP, "met1")
     c.box("nsdm", 0.675, -0.05, 5.725, 0.68)
     c.box("psdm", 0.675, 0.68, 5.725, 3.12)
     c.box("psdm", 6.175, -0.05, BLOCK_W + 0.125, 0.68)
     c.box("nsdm", 6.175, 0.68, BLOCK_W + 0.125, 3.05)
-    c.box("nsdm", 0.675, 3.39, 5.725, 4.91)
-    c.box("psdm", 0.675, 4.91, BLOCK_W + 0.125, 5.6)
+    c.box("nsdm", 0.675, 3.39, 5.725, 5.81)
+    c.box("psdm", 0.675, 5.81, BLOCK_W + 0.125, BLOCK_H)
     c.box("nwell", 0.5, -0.3, 5.8, 3.175)
 
     # KICK PFET AND BUFFER PFET
     # The kick pfet's drain row lies under the spine. On buffer nodes the buffer pfet shares its
     # vdd row; the others carry the same gate lead without the device.
-    if copy == "buffer":
+    if buffer:
         (dummy, vdd, _), (gate, kick_gate) = c.across(1.0, 1.825, 4, 0.15, 2, "p", metal={2})
     else:
         (vdd, _), (kick_gate,) = c.across(1.0, 2.265, 4, 0.15, 1, "p", metal={1})
@@ -330,7 +343,7 @@ def block(c, node):
     c.pad(1.3, vdd)
     c.vwire("met1", 1.3, bottom, vdd, 0.26)
     kick_pad(c, kick_gate)
-    c.box("poly", 5.13 if copy != "buffer" else 5.0, gate - 0.075, 5.53, gate + 0.075)
+    c.box("poly", 5.0 if buffer else 5.13, gate - 0.075, 5.53, gate + 0.075)
     c.box("poly", 5.2, gate - 0.165, 5.53, gate + 0.165)
     c.contact(0.635, kick_gate, metal=False)
     c.contact(5.365, gate)
@@ -338,9 +351,8 @@ def block(c, node):
     if node != "n0":
         c.box("li", 0.55, bottom, 0.72, kick_gate)
 
-    # KICK NFET AND INPUT COPY
-    # The copy's gate shares the kick nfet's vss row, and nodes without a copy carry its lead.
-    if copy:
+    # KICK NFET AND BUFFER NFET
+    if buffer:
         (node_row, vss, far), (kick_gate, gate) = c.across(1.0, 3.515, 2, 0.15, 2, "n")
     else:
         (node_row, vss), (kick_gate,) = c.across(1.0, 3.515, 2, 0.15, 1, "n")
@@ -349,11 +361,10 @@ def block(c, node):
     c.pad(1.5, vss)
     c.vwire("met1", 1.5, vss, top, 0.26)
     kick_pad(c, kick_gate)
-    c.box("poly", 3.13 if not copy else 3.0, gate - 0.075, 3.53, gate + 0.075)
+    c.box("poly", 3.0 if buffer else 3.13, gate - 0.075, 3.53, gate + 0.075)
     c.box("poly", 3.2, gate - 0.165, 3.53, gate + 0.165)
     c.contact(0.635, kick_gate, metal=node == "p0")
     c.contact(3.365, gate)
-    c.vwire("met1", 3.365, SPINE, gate, 0.26)
     if node == "p0":
         c.stack(0.635, kick_gate, "met1", "met2")
         c.vwire("met2", 0.635, kick_gate, KICK_V, 0.3)
@@ -361,46 +372,55 @@ def block(c, node):
         land(c, "kick", KICK_V)
     else:
         c.box("li", 0.55, kick_gate, 0.72, top)
-    if copy == "sampler":
-        c.box("li", 2.415, far, 2.585, top)
+
+    # SAMPLER COPY
+    # A row of its own under the top tap, both rows on vss.
+    if "sampler" in copies:
+        (low, _), (sample,) = c.across(1.0, 4.955, 2, 0.15, 1, "n")
+        c.box("li", 2.415, low, 2.585, top)
+    else:
+        sample = 5.32
+    c.box("poly", 3.0 if "sampler" in copies else 3.13, sample - 0.075, 3.53, sample + 0.075)
+    c.box("poly", 3.2, sample - 0.165, 3.53, sample + 0.165)
+    c.contact(3.365, sample)
+    c.vwire("met1", 3.365, SPINE, sample, 0.26)
 
     # BUFFER LOAD
-    # The dummy output runs on second metal from both rows to the load's gate.
-    if copy == "buffer":
-        (low, high), (load,) = c.across(4.0, 3.6, 1, 0.5, 1, "n", poly=(0.13, 0.53))
+    # The dummy output runs on second metal from the pfet row to the nfet row and the load's gate.
+    if buffer:
+        (low, _), (load,) = c.across(4.0, 3.6, 1, 0.5, 1, "n", poly=(0.13, 0.53))
         c.box("li", 4.415, low, 4.585, top)
         c.box("poly", 5.2, load - 0.165, 5.53, load + 0.165)
         c.contact(5.365, load)
         c.stack(5.365, load, "met1", "met2")
-        c.stack(4.6, dummy, "li", "met2")
-        c.stack(2.8, far, "li", "met2")
-        c.vwire("met2", 4.6, dummy, far, 0.3)
-        c.hwire("met2", 2.65, 4.75, far, 0.3)
-        c.hwire("met2", 4.6, 5.365, load, 0.3)
+        for x, y in ((2.8, dummy), (2.8, far), (4.85, dummy)):
+            c.stack(x, y, "li", "met2")
+        c.vwire("met2", 2.8, dummy, far, 0.3)
+        c.vwire("met2", 4.85, dummy, load, 0.3)
+        c.hwire("met2", 4.7, 5.365, load, 0.3)
 
     # KICK INVERTER
     # On n0 the kick inverter drives kickb, the kick pfet's gate, on local interconnect and second
-    # metal. Kick comes down the right side on second metal.
+    # metal. Both gates are led out on poly to a first-metal riser at the block's right edge.
     if node == "n0":
         (source, drain), (pgate,) = c.across(3.0, 0.805, 0.84, 0.15, 1, "p", poly=(0.13, 0.53))
-        (ndrain, nsource), (ngate,) = c.across(4.0, 3.6, 0.42, 0.15, 1, "n", poly=(0.13, 0.53))
+        (ndrain, nsource), (ngate,) = c.across(4.75, 4.95, 0.42, 0.15, 1, "n", poly=(0.13, 0.53))
         c.box("li", 3.335, bottom, 3.505, source)
-        c.box("li", 4.125, nsource, 4.295, top)
+        c.box("li", 4.875, nsource, 5.045, top)
         c.box("li", 0.55, drain - 0.085, 0.72, kickb)
         c.box("li", 0.55, drain - 0.085, 3.2, drain + 0.085)
-        for x, y in ((4.205, pgate), (4.785, ngate)):
-            c.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-            c.contact(x, y)
-            c.stack(x, y, "met1", "met2")
-        c.vwire("met2", 4.785, pgate - 0.15, KICK_V, 0.3)
-        c.hwire("met2", 4.205, 4.935, pgate, 0.3)
-        c.hwire("met2", 4.635, reach("kick"), KICK_V, 0.3)
+        for y in (pgate, ngate):
+            c.box("poly", 4.3, y - 0.075, 5.965, y + 0.075)
+            c.box("poly", 5.635, y - 0.165, 5.965, y + 0.165)
+            c.contact(5.8, y)
+        c.vwire("met1", 5.8, pgate, KICK_V, 0.26)
+        c.stack(5.8, KICK_V, "met1", "met2")
+        c.hwire("met2", 5.65, reach("kick"), KICK_V, 0.3)
         land(c, "kick", KICK_V)
         c.stack(3.55, drain, "li", "met2")
-        c.stack(4.2, ndrain, "li", "met2")
-        c.vwire("met2", 4.2, 1.7, ndrain, 0.3)
-        c.hwire("met2", 3.4, 4.35, 1.7, 0.3)
-        c.vwire("met2", 3.55, drain, 1.7, 0.3)
+        c.stack(4.96, ndrain, "li", "met2")
+        c.vwire("met2", 3.55, drain, ndrain, 0.3)
+        c.hwire("met2", 3.4, 4.96, ndrain, 0.3)
     c.hwire("met1", 0.19, 5.495, SPINE, 0.26)
 
     # BAND SWITCHES AND BANK
@@ -432,11 +452,39 @@ def block(c, node):
     for x, y, width, length in BANK:
         mim(c, x, y, width, length)
 
+    # PLATE HOLDERS
+    # Each drain stack lands on its plate's third metal just above the capm edge, because via2 must
+    # keep 0.1 um from capm. The 1x holder takes a second row and reaches its plate by a tab.
+    length = HOLD[1] + 2 * SD
+    holders = (  # band complement, left end, row, drain column, gate contact x
+        ("bandb2", 2.355, ROW_A, 0, 4.6),
+        ("bandb1", 7.505, ROW_A, 0, 8.2),
+        ("bandb0", 13.39 - length, ROW_B, 1, 11.1),
+    )
+    for net, x, y, side, head in holders:
+        columns, _ = c.mos(x, y, HOLD[0], HOLD[1], 1, "n")
+        drain, source = columns[side], columns[1 - side]
+        c.stack(drain, y + HOLD[0] / 2, "li", "met3")
+        c.box("li", source - 0.085, min(y + HOLD[0] / 2, VHOLD_Y) - 0.085, source + 0.085,
+              max(y + HOLD[0] / 2, VHOLD_Y) + 0.085)
+        c.square("mcon", source, VHOLD_Y, 0.17)
+        contact = y + HOLD[0] + 0.365
+        c.box("poly", head - 0.165, y + HOLD[0], head + 0.165, contact + 0.165)
+        c.contact(head, contact, metal=False)
+        c.box("li", head - 0.085, contact, head + 0.085, TRACK[net])
+        c.stack(head, TRACK[net], "li", "met2")
+        c.hwire("met2", head - 0.185, reach(net), TRACK[net], 0.3)
+        land(c, net, TRACK[net])
+    c.box("met3", 13.0, BANK[2][1] + BANK[2][3] - 0.1, 13.49, ROW_B + HOLD[0] / 2 + 0.245)
+    c.hwire("met1", holders[0][1] + length - SD / 2 - 0.2, reach("vhold"), VHOLD_Y, 0.3)
+    land(c, "vhold", VHOLD_Y, "met1")
+    c.box("nsdm", 2.23, ROW_A - 0.125, 13.515, ROW_B + HOLD[0] + 0.125)
+
     # NODE STACK AND BRIDGES
     c.stack(0.35, SPINE, "met1", "met4")
     c.box("met4", 0.105, SPINE - 0.15, 2.1, SPINE + 0.15)
     c.box("met4", 5.8, 4.5, 7.5, 4.8)
-    c.box("met4", 10.0, 4.3, 11.7, 4.6)
+    c.box("met4", 10.0, 5.0, 11.7, 5.3)
 
     # VDD LEAD
     c.stack(5.4, 0.27, "met1", "met2")
@@ -474,8 +522,10 @@ BLOCK_Y = OUT_N[0] - SPINE
 BLOCK_X = BLOCK_Y + BLOCK_H + 0.6
 ENTRY = BLOCK_X + 0.35
 JOG_X = OUT_N[0] + 0.7
-RINGS = ("vss", "vdd", "pbias", "nbias", "band0", "band1", "band2", "kick", "pulse")
-RING_0 = 26.0
+RINGS = ("vss", "vdd", "pbias", "nbias", "band0", "band1", "band2", "kick", "bandb0", "bandb1",
+         "bandb2", "vhold", "pulse")
+INNER = ("bandb0", "bandb1", "bandb2", "vhold")  # rings of nets that are no port
+RING_0 = 26.9
 RING_PITCH = 0.9
 
 
@@ -534,6 +584,76 @@ def quadrant(c, k):
     c.stack(ring(net), BLOCK_Y + BLOCK_H + 0.3, "met2", "met3")
 
 
+# BAND COMPLEMENTS AND HOLD LEVEL
+# One cell in the corner between blocks p0 and n0. The band inputs and vhold leave along x on
+# second metal, the complements along y on first metal, so no lead crosses another on its layer.
+CORNER = 15.6
+INVERTER_X = (0.3, 1.5, 2.7)
+
+
+def outward(net):
+    """Cell coordinate of the ring of net, along x or y."""
+    return ring(net) - CORNER + 0.25
+
+
+def complements(c):
+    # TAPS AND WELL
+    c.tap(0.3, 0.0, 9.6, 0.34)
+    c.box("met1", 0.3, -0.08, outward("vss"), 0.42)
+    c.stack(outward("vss") - 0.25, 0.17, "met1", "met3")
+    c.box("tap", 0.3, 4.4, 9.6, 4.74)
+    for k in range(27):
+        c.square("licon", 0.505 + 0.34 * k, 4.57, 0.17)
+    c.box("li", 0.34, 4.485, 9.56, 4.655)
+    for k in range(15):
+        c.square("mcon", 4.285 + 0.36 * k, 4.57, 0.17)
+    c.box("met1", 4.15, 4.32, outward("vdd"), 4.82)
+    c.stack(outward("vdd") - 0.25, 4.57, "met1", "met3")
+    c.box("psdm", 0.175, -0.125, 9.725, 0.465)
+    c.box("nsdm", 0.175, 0.625, 9.005, 2.445)
+    c.box("psdm", 0.175, 2.975, 8.905, 4.065)
+    c.box("nsdm", 0.175, 4.275, 9.725, 4.865)
+    c.box("nwell", 0.0, 2.8, 9.9, 5.1)
+
+    # HOLD LEVEL
+    # Both diodes are single long fingers; their gate contacts join the drains on li.
+    (source, drain), _ = c.mos(0.3, 0.75, VHOLD_N[0], VHOLD_N[1], 1, "n")
+    c.box("li", source - 0.085, 0.17, source + 0.085, 0.96)
+    c.box("poly", 8.035, 1.17, 8.365, 1.7)
+    c.contact(8.2, 1.535, metal=False)
+    c.box("li", 8.2, 1.45, 8.6, 1.62)
+    (psource, pdrain), _ = c.mos(4.2, 3.3, VHOLD_P[0], VHOLD_P[1], 1, "p")
+    c.box("li", psource - 0.085, 3.51, psource + 0.085, 4.57)
+    c.box("poly", 7.935, 2.77, 8.265, 3.3)
+    c.contact(8.1, 2.935, metal=False)
+    c.box("li", 8.1, 2.85, 8.6, 3.02)
+    c.box("li", 8.55, 0.96, 8.82, 3.72)
+    c.stack(8.7, 1.0, "li", "met2")
+    c.hwire("met2", 8.515, outward("vhold"), 1.0, 0.3)
+    c.stack(outward("vhold") - 0.25, 1.0, "met2", "met3")
+
+    # INVERTERS
+    # Band k's gate contact sits between the rows and its lead drops 0.5 um a bit to clear the
+    # others; the output leaves upwards from the pfet drain.
+    for k, x in enumerate(INVERTER_X):
+        (nsource, ndrain), (gate,) = c.mos(x, 1.9, BANDB_N[0], BANDB_N[1], 1, "n")
+        (psource, pdrain), _ = c.mos(x, 3.1, BANDB_P[0], BANDB_P[1], 1, "p")
+        c.box("poly", gate - 0.075, 2.32, gate + 0.075, 3.1)
+        c.box("li", nsource - 0.085, 0.17, nsource + 0.085, 2.11)
+        c.box("li", psource - 0.085, 3.52, psource + 0.085, 4.57)
+        c.box("li", ndrain - 0.085, 2.11, ndrain + 0.085, 3.52)
+        c.box("poly", x + 0.035, 2.545, gate + 0.075, 2.875)
+        c.contact(x + 0.2, 2.71)
+        y = 2.71 - 0.5 * k
+        c.vwire("met1", x + 0.2, y, 2.71, 0.26)
+        c.stack(x + 0.2, y, "met1", "met2")
+        c.hwire("met2", x + 0.015, outward(f"band{k}"), y, 0.3)
+        c.stack(outward(f"band{k}") - 0.25, y, "met2", "met3")
+        c.stack(pdrain, 3.6, "li", "met1")
+        c.vwire("met1", pdrain, 3.6, outward(f"bandb{k}"), 0.26)
+        c.stack(pdrain, outward(f"bandb{k}") - 0.25, "met1", "met3")
+
+
 def main(path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -548,6 +668,7 @@ def main(path):
         label = Canvas(layout, top, arm_trans(k))
         label.label("met2", P_PORT, OUTPUT_Y, nodes[0])
         label.label("met2", N_PORT, OUTPUT_Y, nodes[1])
+    complements(Canvas(layout, top, db.DCplxTrans(1, 0, False, CORNER, CORNER)))
 
     # RINGS
     # pulse ends at its pad, because a ring would load the narrow width codes with 35 fF.
@@ -561,7 +682,8 @@ def main(path):
         c.box("met3", -r - 0.25, r - 0.25, r + 0.25, r + 0.25)
         c.box("met3", -r - 0.25, -r - 0.25, -r + 0.25, r + 0.25)
         c.box("met3", r - 0.25, -r - 0.25, r + 0.25, r + 0.25)
-        c.label("met3", r, 0, net)
+        if net not in INNER:
+            c.label("met3", r, 0, net)
     layout.write(path)
 
 

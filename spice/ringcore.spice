@@ -17,13 +17,16 @@ XMPLN outn outp railp vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=
 XMNLN outn outp railn vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ quarter of the delay inverter, keeps p and n apart
 .ends ringcore_stage
 
-.subckt ringcore_band vss node band0 band1 band2
+.subckt ringcore_band vss node band0 band1 band2 bandb0 bandb1 bandb2 vhold
 XC0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=2.43 $ 10 fF unit, so that band 7 covers 600 MHz at ff with the drawn wiring
 XMS0 bottom0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1x unit, switch RC well under a stage delay
 XC1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.73 l=3.38 $ 2x unit
 XMS1 bottom1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x unit, switch RC well under a stage delay
 XC2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.92 l=4.7 $ 4x unit
 XMS2 bottom2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit, switch RC well under a stage delay
+XMH0 bottom0 bandb0 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate at vhold, long for a small junction and leak
+XMH1 bottom1 bandb1 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate at vhold, long for a small junction and leak
+XMH2 bottom2 bandb2 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate at vhold, long for a small junction and leak
 .ends ringcore_band
 
 .subckt ringcore vdd vss pbias nbias band0 band1 band2 pulse kick p0 p1 p2 p3 n0 n1 n2 n3
@@ -34,14 +37,26 @@ Xstage2 vdd vss pbias nbias p1 n1 p2 n2 ringcore_stage
 Xstage3 vdd vss pbias nbias p2 n2 p3 n3 ringcore_stage
 
 * BAND BANK
-Xband_p0 vss p0 band0 band1 band2 ringcore_band
-Xband_p1 vss p1 band0 band1 band2 ringcore_band
-Xband_p2 vss p2 band0 band1 band2 ringcore_band
-Xband_p3 vss p3 band0 band1 band2 ringcore_band
-Xband_n0 vss n0 band0 band1 band2 ringcore_band
-Xband_n1 vss n1 band0 band1 band2 ringcore_band
-Xband_n2 vss n2 band0 band1 band2 ringcore_band
-Xband_n3 vss n3 band0 band1 band2 ringcore_band
+Xband_p0 vss p0 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_p1 vss p1 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_p2 vss p2 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_p3 vss p3 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_n0 vss n0 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_n1 vss n1 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_n2 vss n2 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+Xband_n3 vss n3 band0 band1 band2 bandb0 bandb1 bandb2 vhold ringcore_band
+
+* BAND COMPLEMENTS
+XMBI0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, drives only holder gates
+XMBI0N bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, drives only holder gates
+XMBI1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, drives only holder gates
+XMBI1N bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, drives only holder gates
+XMBI2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, drives only holder gates
+XMBI2N bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, drives only holder gates
+
+* HOLD LEVEL
+XMVP vhold vhold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode to vdd, long for a small standing current
+XMVN vhold vhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode to vss, twice the pfet's length against the nfet's higher mobility
 
 * INJECTION SWITCH AND OFF COPIES
 XMINJ p0 pulse n0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low Ron for beta, gate cap on pulse
