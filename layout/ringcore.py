@@ -281,9 +281,9 @@ BANK = (  # capm corner, width and length of the 4x, 2x and 1x plates
     (7.385, 3.62, 2.73, 3.38),
     (11.595, 4.57, 1.9, 2.43),
 )
-ROW_A, ROW_B = 7.09, 8.05
+ROW_A, ROW_B = 7.09, 8.05  # holder rows
 VHOLD_Y = 7.77
-TRACK = {"bandb0": 9.3, "bandb1": 9.8, "bandb2": 10.3}
+TRACK = {"bandb0": 9.3, "bandb1": 9.8, "bandb2": 10.3}  # holder gate leads
 
 
 def reach(net):
@@ -616,7 +616,7 @@ def complements(c):
     c.box("nwell", 0.0, 2.8, 9.9, 5.1)
 
     # HOLD LEVEL
-    # Both diodes are single long fingers; their gate contacts join the drains on li.
+    # Both diodes are single long fingers, with their gate contacts joined to the drains on li.
     (source, drain), _ = c.mos(0.3, 0.75, VHOLD_N[0], VHOLD_N[1], 1, "n")
     c.box("li", source - 0.085, 0.17, source + 0.085, 0.96)
     c.box("poly", 8.035, 1.17, 8.365, 1.7)
@@ -633,8 +633,8 @@ def complements(c):
     c.stack(outward("vhold") - 0.25, 1.0, "met2", "met3")
 
     # INVERTERS
-    # Band k's gate contact sits between the rows and its lead drops 0.5 um a bit to clear the
-    # others; the output leaves upwards from the pfet drain.
+    # Each band lead drops 0.5 um further than the last from the gate contacts between the rows,
+    # so the three leads run apart. The complements leave upwards from the pfet drains.
     for k, x in enumerate(INVERTER_X):
         (nsource, ndrain), (gate,) = c.mos(x, 1.9, BANDB_N[0], BANDB_N[1], 1, "n")
         (psource, pdrain), _ = c.mos(x, 3.1, BANDB_P[0], BANDB_P[1], 1, "p")
