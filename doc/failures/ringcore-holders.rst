@@ -1,0 +1,28 @@
+Holders and copies on the drawn ring core
+=========================================
+
+The redrawn node blocks failed their first checks in two places, both in new wiring.
+
+- Extraction found the kick inverter's pfet gate on a net of its own on n0. Its gate is now led
+  on poly to a first-metal riser at the block's right edge, and the poly runner started at
+  x = 5.0 um while the gate ended at 4.37 um. The runner now starts on the gate.
+- DRC in both decks refused the complement cell. The vhold stack's li pad left a 0.065 um notch
+  against the diode's gate strap (li.3), and the first licon of the n-tap sat 0.085 um from the
+  tap's end (licon.7 and li.5, which want 0.12 and 0.08 um). The stack moved down to y = 1.0 um
+  in the cell and the licons start 0.205 um in.
+
+With both fixed the whole sign-off run passed. The holders then showed what they cost. In band 0
+every switch is off and every holder is on, so each bottom plate reaches vhold through the
+holder's channel. With a holder of 0.42/4 um that is some tens of kOhm, not far from the
+reactance of a few fF of plate parasitics at 800 MHz, and the plates load the nodes again.
+
+=============================================  ======================
+Core bench at ss, extracted layout, band 0      core.f_high_mhz
+=============================================  ======================
+Holders drawn, 0.42/4 um                        815.5
+Same netlist with the 24 holders deleted        898.4
+=============================================  ======================
+
+The first figure comes from the full sign-off run, the second from `python3 -m analysis.core` on
+the run's netlist and ss header with the holder lines removed. A holder with a longer channel,
+or a weaker gate drive, gives the speed back.
