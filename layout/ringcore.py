@@ -17,6 +17,14 @@ VIA_BELOW = {"met1": "mcon", "met2": "via", "met3": "via2", "met4": "via3"}
 PAD = {"li": 0.35, "met1": 0.32, "met2": 0.37, "met3": 0.49, "met4": 0.49}
 SD = 0.29  # source or drain contact column, diffusion end to gate
 
+# RING DEVICES
+DELAY_N = (1.5, 0.15)  # delay inverters, w of one of the two fingers and l
+DELAY_P = (3.5, 0.15)
+LATCH_N = (0.7, 0.15)
+LATCH_P = (1.6, 0.15)
+STARVE_N = (14.0, 0.3, 2)  # starving pair, w of one finger, l and fingers
+STARVE_P = (14.0, 0.3, 4)
+
 # HOLDERS AND BAND COMPLEMENTS
 HOLD = (0.42, 4.0)  # plate holder nfet, w and l
 BANDB_P = (0.84, 0.15)  # band complement inverter
@@ -154,14 +162,19 @@ DELAY_X = 0.3
 P_PORT = 0.885
 N_PORT = 1.765
 INPUT_Y = -0.365
-OUTPUT_Y = 10.2
+NFET_Y = 0.0
+PFET_Y = NFET_Y + DELAY_N[0] + 0.52
+LATCH_P_Y = PFET_Y + DELAY_P[0] + 0.47
+LATCH_N_Y = LATCH_P_Y + LATCH_P[0] + 0.52
+LATCH_TOP = LATCH_N_Y + LATCH_N[0]
+OUTPUT_Y = LATCH_TOP + 1.39
 ARM_BOTTOM = -0.9
-ARM_TOP = 10.55
-NFET_Y, PFET_Y = 0.0, 2.02
-LATCH_P_Y, LATCH_N_Y = 5.99, 8.11
-RAIL_N_Y, RAIL_P_Y = 0.75, 3.77
-STARVE_X, STARVE_END = 3.1, 17.1
-NSTARVE_Y, PSTARVE_Y = 0.9, 2.89
+ARM_TOP = OUTPUT_Y + 0.35
+RAIL_N_Y, RAIL_P_Y = NFET_Y + DELAY_N[0] / 2, PFET_Y + DELAY_P[0] / 2
+STARVE_X = 3.1
+STARVE_END = STARVE_X + max(STARVE_N[0], STARVE_P[0])
+NSTARVE_Y = 0.9
+PSTARVE_Y = NSTARVE_Y + (STARVE_N[2] + 1) * SD + STARVE_N[2] * STARVE_N[1] + 0.52
 RAIL_BAR = 2.65
 BIAS_X = STARVE_END + 0.365
 TIE_X = STARVE_END + 0.92
@@ -170,8 +183,9 @@ TIE_X = STARVE_END + 0.92
 def arm(c):
     # DELAY PAIR
     # The gates run from the input bars through both rows; drains stay on li up to the outputs.
-    c.mos(DELAY_X, NFET_Y, 1.5, 0.15, 4, "n", poly=(0.53, PFET_Y + 3.5 + 0.13 - 1.5))
-    columns, _ = c.mos(DELAY_X, PFET_Y, 3.5, 0.15, 4, "p", poly=None)
+    c.mos(DELAY_X, NFET_Y, DELAY_N[0], DELAY_N[1], 4, "n",
+          poly=(0.53, PFET_Y + DELAY_P[0] + 0.13 - DELAY_N[0]))
+    columns, _ = c.mos(DELAY_X, PFET_Y, DELAY_P[0], DELAY_P[1], 4, "p", poly=None)
     c.box("poly", 0.59, -0.53, 1.18, -0.2)
     c.box("poly", 1.47, -0.53, 2.06, -0.2)
     c.contact(P_PORT, INPUT_Y)
@@ -179,28 +193,29 @@ def arm(c):
     for x in (P_PORT, N_PORT):
         c.box("li", x - 0.085, -0.02, x + 0.085, OUTPUT_Y)
         c.stack(x, OUTPUT_Y, "li", "met2")
-    c.box("li", 1.24, PFET_Y - 0.02, 1.41, LATCH_P_Y + 1.62)
+    c.box("li", 1.24, PFET_Y - 0.02, 1.41, LATCH_P_Y + LATCH_P[0] + 0.02)
 
     # LATCH
     # Cross-coupled inverters above the delay pfets; their gates are contacted beyond the
     # latch nfets, where the g_n jog crosses d_p on poly and its strap crosses d_p on first metal.
-    c.mos(0.74, LATCH_P_Y, 1.6, 0.15, 2, "p", poly=None)
-    c.mos(0.74, LATCH_N_Y, 0.7, 0.15, 2, "n", metal={1}, poly=None)
-    c.box("poly", 1.03, LATCH_P_Y - 0.13, 1.18, 9.245)
-    c.box("poly", 1.47, LATCH_P_Y - 0.13, 1.62, 9.785)
-    c.box("poly", 0.28, 8.915, 1.18, 9.245)
-    c.contact(0.445, 9.08)
-    c.box("met1", 0.315, 8.95, 1.91, 9.21)
-    c.square("mcon", N_PORT, 9.08, 0.17)
-    c.box("poly", 1.16, 9.455, 1.62, 9.785)
-    c.contact(1.325, 9.62, metal=False)
-    c.box("li", 0.8, 9.535, 1.41, 9.705)
+    c.mos(0.74, LATCH_P_Y, LATCH_P[0], LATCH_P[1], 2, "p", poly=None)
+    c.mos(0.74, LATCH_N_Y, LATCH_N[0], LATCH_N[1], 2, "n", metal={1}, poly=None)
+    g_n, g_p = LATCH_TOP + 0.27, LATCH_TOP + 0.81  # gate contacts
+    c.box("poly", 1.03, LATCH_P_Y - 0.13, 1.18, g_n + 0.165)
+    c.box("poly", 1.47, LATCH_P_Y - 0.13, 1.62, g_p + 0.165)
+    c.box("poly", 0.28, g_n - 0.165, 1.18, g_n + 0.165)
+    c.contact(0.445, g_n)
+    c.box("met1", 0.315, g_n - 0.13, 1.91, g_n + 0.13)
+    c.square("mcon", N_PORT, g_n, 0.17)
+    c.box("poly", 1.16, g_p - 0.165, 1.62, g_p + 0.165)
+    c.contact(1.325, g_p, metal=False)
+    c.box("li", 0.8, g_p - 0.085, 1.41, g_p + 0.085)
 
     # STARVED RAILS
     # The latch's railn comes down to the rail on third metal. Both rails meet the starving pair's
     # drain rows on first metal beyond the delay pair.
-    c.stack(1.325, LATCH_N_Y + 0.35, "met1", "met3")
-    c.vwire("met3", 1.325, RAIL_N_Y, LATCH_N_Y + 0.35, 0.3)
+    c.stack(1.325, LATCH_N_Y + LATCH_N[0] / 2, "met1", "met3")
+    c.vwire("met3", 1.325, RAIL_N_Y, LATCH_N_Y + LATCH_N[0] / 2, 0.3)
     c.stack(1.325, RAIL_N_Y, "met2", "met3")
     for x in columns[::2]:
         for y in (RAIL_N_Y, RAIL_P_Y):
@@ -213,8 +228,10 @@ def arm(c):
     # STARVING PAIR
     # Gates run along the arm, so both devices keep the schematic's 14 um fingers. Drain rows
     # leave at the inner end, source rows at the outer end over the tap strips.
-    rows_p, gates_p = c.across(STARVE_X, PSTARVE_Y, 14, 0.3, 4, "p", metal=range(5), poly=(0.13, 0.53))
-    rows_n, gates_n = c.across(STARVE_X, NSTARVE_Y, 14, 0.3, 2, "n", metal=range(3), poly=(0.13, 0.53))
+    rows_p, gates_p = c.across(STARVE_X, PSTARVE_Y, *STARVE_P[:2], STARVE_P[2], "p",
+                               metal=range(STARVE_P[2] + 1), poly=(0.13, 0.53))
+    rows_n, gates_n = c.across(STARVE_X, NSTARVE_Y, *STARVE_N[:2], STARVE_N[2], "n",
+                               metal=range(STARVE_N[2] + 1), poly=(0.13, 0.53))
     pbias = rows_p[-1] + 0.51
     nbias = rows_n[0] - 0.51
     c.box("poly", STARVE_END + 0.2, gates_p[0] - 0.075, STARVE_END + 0.53, pbias + 0.165)
@@ -240,15 +257,15 @@ def arm(c):
     for rows in (rows_p, rows_n):
         c.turned().tap(rows[0] - 0.145, TIE_X - 0.17, rows[-1] + 0.145, TIE_X + 0.17)
         c.vwire("met1", TIE_X, rows[0] - 0.145, rows[-1] + 0.145, 0.3)
-    c.box("nsdm", 0.175, -0.125, 2.475, 1.625)
-    c.box("nsdm", 0.615, LATCH_N_Y - 0.125, 2.035, LATCH_N_Y + 0.825)
+    c.box("nsdm", 0.175, -0.125, 2.475, NFET_Y + DELAY_N[0] + 0.125)
+    c.box("nsdm", 0.615, LATCH_N_Y - 0.125, 2.035, LATCH_TOP + 0.125)
     c.box("nsdm", STARVE_X - 0.125, rows_n[0] - 0.27, STARVE_END + 0.125, rows_n[-1] + 0.27)
     c.box("nsdm", TIE_X - 0.295, rows_p[0] - 0.27, TIE_X + 0.295, rows_p[-1] + 0.27)
-    c.box("psdm", 0.175, PFET_Y - 0.125, 2.475, PFET_Y + 3.625)
-    c.box("psdm", 0.615, PFET_Y + 3.625, 2.035, LATCH_P_Y + 1.725)
+    c.box("psdm", 0.175, PFET_Y - 0.125, 2.475, PFET_Y + DELAY_P[0] + 0.125)
+    c.box("psdm", 0.615, PFET_Y + DELAY_P[0] + 0.125, 2.035, LATCH_P_Y + LATCH_P[0] + 0.125)
     c.box("psdm", STARVE_X - 0.125, rows_p[0] - 0.27, STARVE_END + 0.125, rows_p[-1] + 0.27)
     c.box("psdm", TIE_X - 0.295, rows_n[0] - 0.27, TIE_X + 0.295, rows_n[-1] + 0.27)
-    c.box("nwell", 0.12, PFET_Y - 0.18, 2.53, LATCH_P_Y + 1.78)
+    c.box("nwell", 0.12, PFET_Y - 0.18, 2.53, LATCH_P_Y + LATCH_P[0] + 0.18)
     c.box("nwell", 0.12, rows_p[0] - 0.325, TIE_X + 0.35, rows_p[-1] + 0.325)
 
     # SUPPLY AND BIAS LEADS
@@ -525,7 +542,7 @@ JOG_X = OUT_N[0] + 0.7
 RINGS = ("vss", "vdd", "pbias", "nbias", "band0", "band1", "band2", "kick", "bandb0", "bandb1",
          "bandb2", "vhold", "pulse")
 INNER = ("bandb0", "bandb1", "bandb2", "vhold")  # rings of nets that are no port
-RING_0 = 26.9
+RING_0 = max(BLOCK_X + BLOCK_W, HALF + TIE_X + 0.35) + 1.06
 RING_PITCH = 0.9
 
 
@@ -587,7 +604,7 @@ def quadrant(c, k):
 # BAND COMPLEMENTS AND HOLD LEVEL
 # One cell in the corner between blocks p0 and n0. The band inputs and vhold leave along x on
 # second metal, the complements along y on first metal, so no lead crosses another on its layer.
-CORNER = 15.6
+CORNER = BLOCK_Y + TRACK["bandb2"] + 0.66
 INVERTER_X = (0.3, 1.5, 2.7)
 
 
