@@ -167,7 +167,9 @@ PFET_Y = NFET_Y + DELAY_N[0] + 0.52
 LATCH_P_Y = PFET_Y + DELAY_P[0] + 0.47
 LATCH_N_Y = LATCH_P_Y + LATCH_P[0] + 0.52
 LATCH_TOP = LATCH_N_Y + LATCH_N[0]
-OUTPUT_Y = LATCH_TOP + 1.39
+LATCH_MCONS = int((LATCH_N[0] - 0.21) / 0.36 + 1e-6) + 1  # on the railn column
+LATCH_GATE = max(LATCH_TOP, LATCH_N_Y + (LATCH_N[0] + 0.17 + 0.36 * (LATCH_MCONS - 1)) / 2 + 0.06) + 0.27
+OUTPUT_Y = LATCH_GATE + 1.12
 ARM_BOTTOM = -0.9
 ARM_TOP = OUTPUT_Y + 0.35
 RAIL_N_Y, RAIL_P_Y = NFET_Y + DELAY_N[0] / 2, PFET_Y + DELAY_P[0] / 2
@@ -200,7 +202,7 @@ def arm(c):
     # latch nfets, where the g_n jog crosses d_p on poly and its strap crosses d_p on first metal.
     c.mos(0.74, LATCH_P_Y, LATCH_P[0], LATCH_P[1], 2, "p", poly=None)
     c.mos(0.74, LATCH_N_Y, LATCH_N[0], LATCH_N[1], 2, "n", metal={1}, poly=None)
-    g_n, g_p = LATCH_TOP + 0.27, LATCH_TOP + 0.81  # gate contacts
+    g_n, g_p = LATCH_GATE, LATCH_GATE + 0.54  # gate contacts
     c.box("poly", 1.03, LATCH_P_Y - 0.13, 1.18, g_n + 0.165)
     c.box("poly", 1.47, LATCH_P_Y - 0.13, 1.62, g_p + 0.165)
     c.box("poly", 0.28, g_n - 0.165, 1.18, g_n + 0.165)
@@ -529,7 +531,7 @@ def band_lead(c, band, x, y, line):
 # leave the top of arm k and enter the bottom of arm k + 1 at the corner they share. The p and n
 # blocks of a pair are mirror images across the diagonal, and their entries lie beyond both
 # ports in x and y, so every node's tree has the same length, the crossed pair of link 3 too.
-HALF = (ARM_TOP - ARM_BOTTOM) / 2
+HALF = snap((ARM_TOP - ARM_BOTTOM) / 2)
 SHIFT = -ARM_BOTTOM - HALF
 OUT_P = (HALF + P_PORT, SHIFT + OUTPUT_Y)
 OUT_N = (HALF + N_PORT, SHIFT + OUTPUT_Y)
