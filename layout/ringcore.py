@@ -544,7 +544,9 @@ JOG_X = OUT_N[0] + 0.7
 RINGS = ("vss", "vdd", "pbias", "nbias", "band0", "band1", "band2", "kick", "bandb0", "bandb1",
          "bandb2", "vhold", "pulse")
 INNER = ("bandb0", "bandb1", "bandb2", "vhold")  # rings of nets that are no port
-RING_0 = max(BLOCK_X + BLOCK_W, HALF + TIE_X + 0.35) + 1.06
+CORNER = BLOCK_Y + TRACK["bandb2"] + 0.66
+DIODE_END = max(0.3 + VHOLD_N[1] + 2 * SD, 4.3 + VHOLD_P[1] + 2 * SD)  # in the corner cell
+RING_0 = max(BLOCK_X + BLOCK_W, HALF + TIE_X + 0.35, CORNER + DIODE_END + 1.02) + 1.06
 RING_PITCH = 0.9
 
 
@@ -606,7 +608,6 @@ def quadrant(c, k):
 # BAND COMPLEMENTS AND HOLD LEVEL
 # One cell in the corner between blocks p0 and n0. The band inputs and vhold leave along x on
 # second metal, the complements along y on first metal, so no lead crosses another on its layer.
-CORNER = BLOCK_Y + TRACK["bandb2"] + 0.66
 INVERTER_X = (0.3, 1.5, 2.7)
 
 
@@ -616,39 +617,43 @@ def outward(net):
 
 
 def complements(c):
+    right = DIODE_END
+    edge = right + 0.72
+
     # TAPS AND WELL
-    c.tap(0.3, 0.0, 9.6, 0.34)
+    c.tap(0.3, 0.0, edge, 0.34)
     c.box("met1", 0.3, -0.08, outward("vss"), 0.42)
     c.stack(outward("vss") - 0.25, 0.17, "met1", "met3")
-    c.box("tap", 0.3, 4.4, 9.6, 4.74)
-    for k in range(27):
+    c.box("tap", 0.3, 4.4, edge, 4.74)
+    for k in range(int((edge - 0.71) / 0.34 + 1e-6) + 1):
         c.square("licon", 0.505 + 0.34 * k, 4.57, 0.17)
-    c.box("li", 0.34, 4.485, 9.56, 4.655)
-    for k in range(15):
+    c.box("li", 0.34, 4.485, edge - 0.04, 4.655)
+    for k in range(int((edge - 4.56) / 0.36 + 1e-6) + 1):
         c.square("mcon", 4.285 + 0.36 * k, 4.57, 0.17)
     c.box("met1", 4.15, 4.32, outward("vdd"), 4.82)
     c.stack(outward("vdd") - 0.25, 4.57, "met1", "met3")
-    c.box("psdm", 0.175, -0.125, 9.725, 0.465)
-    c.box("nsdm", 0.175, 0.625, 9.005, 2.445)
-    c.box("psdm", 0.175, 2.975, 8.905, 4.065)
-    c.box("nsdm", 0.175, 4.275, 9.725, 4.865)
-    c.box("nwell", 0.0, 2.8, 9.9, 5.1)
+    c.box("psdm", 0.175, -0.125, edge + 0.125, 0.465)
+    c.box("nsdm", 0.175, 0.625, right + 0.125, 2.445)
+    c.box("psdm", 0.175, 2.975, right + 0.025, 4.065)
+    c.box("nsdm", 0.175, 4.275, edge + 0.125, 4.865)
+    c.box("nwell", 0.0, 2.8, edge + 0.3, 5.1)
 
     # HOLD LEVEL
-    # Both diodes are single long fingers, with their gate contacts joined to the drains on li.
-    (source, drain), _ = c.mos(0.3, 0.75, VHOLD_N[0], VHOLD_N[1], 1, "n")
+    # Both diodes are single long fingers that end at the same edge, with their gate contacts
+    # joined to the drains on li.
+    (source, drain), _ = c.mos(right - VHOLD_N[1] - 2 * SD, 0.75, VHOLD_N[0], VHOLD_N[1], 1, "n")
     c.box("li", source - 0.085, 0.17, source + 0.085, 0.96)
-    c.box("poly", 8.035, 1.17, 8.365, 1.7)
-    c.contact(8.2, 1.535, metal=False)
-    c.box("li", 8.2, 1.45, 8.6, 1.62)
-    (psource, pdrain), _ = c.mos(4.2, 3.3, VHOLD_P[0], VHOLD_P[1], 1, "p")
+    c.box("poly", drain - 0.7, 1.17, drain - 0.37, 1.7)
+    c.contact(drain - 0.535, 1.535, metal=False)
+    (psource, pdrain), _ = c.mos(right - 0.1 - VHOLD_P[1] - 2 * SD, 3.3, VHOLD_P[0], VHOLD_P[1], 1, "p")
+    c.box("li", drain - 0.535, 1.45, pdrain - 0.035, 1.62)
     c.box("li", psource - 0.085, 3.51, psource + 0.085, 4.57)
-    c.box("poly", 7.935, 2.77, 8.265, 3.3)
-    c.contact(8.1, 2.935, metal=False)
-    c.box("li", 8.1, 2.85, 8.6, 3.02)
-    c.box("li", 8.55, 0.96, 8.82, 3.72)
-    c.stack(8.7, 1.0, "li", "met2")
-    c.hwire("met2", 8.515, outward("vhold"), 1.0, 0.3)
+    c.box("poly", pdrain - 0.7, 2.77, pdrain - 0.37, 3.3)
+    c.contact(pdrain - 0.535, 2.935, metal=False)
+    c.box("li", pdrain - 0.535, 2.85, pdrain - 0.035, 3.02)
+    c.box("li", pdrain - 0.085, 0.96, drain + 0.085, 3.72)
+    c.stack(drain - 0.035, 1.0, "li", "met2")
+    c.hwire("met2", drain - 0.22, outward("vhold"), 1.0, 0.3)
     c.stack(outward("vhold") - 0.25, 1.0, "met2", "met3")
 
     # INVERTERS
