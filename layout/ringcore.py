@@ -543,9 +543,10 @@ ENTRY = BLOCK_X + 0.35
 JOG_X = OUT_N[0] + 0.7
 RINGS = ("vss", "vdd", "pbias", "nbias", "band0", "band1", "band2", "kick", "bandb0", "bandb1",
          "bandb2", "vhold", "pulse")
-INNER = ("bandb0", "bandb1", "bandb2", "vhold")  # rings of nets that are no port
+# The rings of inner nets carry no label, because a label in the top cell makes a port.
+INNER = ("bandb0", "bandb1", "bandb2", "vhold")
 CORNER = BLOCK_Y + TRACK["bandb2"] + 0.66
-DIODE_END = max(0.3 + VHOLD_N[1] + 2 * SD, 4.3 + VHOLD_P[1] + 2 * SD)  # in the corner cell
+DIODE_END = max(0.3 + VHOLD_N[1] + 2 * SD, 4.3 + VHOLD_P[1] + 2 * SD)  # right end of the hold diodes
 RING_0 = max(BLOCK_X + BLOCK_W, HALF + TIE_X + 0.35, CORNER + DIODE_END + 1.02) + 1.06
 RING_PITCH = 0.9
 
@@ -639,8 +640,6 @@ def complements(c):
     c.box("nwell", 0.0, 2.8, edge + 0.3, 5.1)
 
     # HOLD LEVEL
-    # Both diodes are single long fingers that end at the same edge, with their gate contacts
-    # joined to the drains on li.
     (source, drain), _ = c.mos(right - VHOLD_N[1] - 2 * SD, 0.75, VHOLD_N[0], VHOLD_N[1], 1, "n")
     c.box("li", source - 0.085, 0.17, source + 0.085, 0.96)
     c.box("poly", drain - 0.7, 1.17, drain - 0.37, 1.7)
