@@ -26,11 +26,11 @@ STARVE_N = (14.0, 0.3, 2)  # starving pair, w of one finger, l and fingers
 STARVE_P = (14.0, 0.3, 4)
 
 # HOLDERS AND BAND COMPLEMENTS
-HOLD = (0.42, 4.0)  # plate holder nfet, w and l
+HOLD = (0.42, 1.0)  # plate holder nfet, w and l
 BANDB_P = (0.84, 0.15)  # band complement inverter
 BANDB_N = (0.42, 0.15)
-VHOLD_P = (0.42, 4.0)  # hold level, diode pfet to vdd
-VHOLD_N = (0.42, 8.0)  # hold level, diode nfet to vss
+VHOLD_P = (4.2, 0.5, 2)  # hold level, diode pfet to vdd, w of one finger, l and fingers
+VHOLD_N = (5.0, 0.5, 8)  # hold level, diode nfet to vss
 
 
 def snap(value):
@@ -300,9 +300,10 @@ BANK = (  # capm corner, width and length of the 4x, 2x and 1x plates
     (7.385, 3.62, 2.73, 3.38),
     (11.595, 4.57, 1.9, 2.43),
 )
-ROW_A, ROW_B = 7.09, 8.05  # holder rows
-VHOLD_Y = 7.77
-TRACK = {"bandb0": 9.3, "bandb1": 9.8, "bandb2": 10.3}  # holder gate leads
+HOLD_ROW = 7.09
+HOLD_X = {"bandb2": 2.355, "bandb1": 7.505, "bandb0": 11.755}  # drains over the 4x, 2x and 1x plates
+VHOLD_Y = 7.95
+TRACK = {"bandb0": 8.6, "bandb1": 9.1, "bandb2": 9.6}  # holder gate leads
 
 
 def reach(net):
@@ -473,31 +474,24 @@ def block(c, node):
 
     # PLATE HOLDERS
     # Each drain stack lands on its plate's third metal just above the capm edge, because via2 must
-    # keep 0.1 um from capm. The 1x holder takes a second row and reaches its plate by a tab.
-    length = HOLD[1] + 2 * SD
-    holders = (  # band complement, left end, row, drain column, gate contact x
-        ("bandb2", 2.355, ROW_A, 0, 4.6),
-        ("bandb1", 7.505, ROW_A, 0, 8.2),
-        ("bandb0", 13.39 - length, ROW_B, 1, 11.1),
-    )
-    for net, x, y, side, head in holders:
-        columns, _ = c.mos(x, y, HOLD[0], HOLD[1], 1, "n")
-        drain, source = columns[side], columns[1 - side]
-        c.stack(drain, y + HOLD[0] / 2, "li", "met3")
-        c.box("li", source - 0.085, min(y + HOLD[0] / 2, VHOLD_Y) - 0.085, source + 0.085,
-              max(y + HOLD[0] / 2, VHOLD_Y) + 0.085)
+    # keep 0.1 um from capm.
+    for net, x in HOLD_X.items():
+        (drain, source), (gate,) = c.mos(x, HOLD_ROW, HOLD[0], HOLD[1], 1, "n")
+        c.stack(drain, HOLD_ROW + HOLD[0] / 2, "li", "met3")
+        c.box("li", source - 0.085, HOLD_ROW + HOLD[0] / 2, source + 0.085, VHOLD_Y + 0.085)
         c.square("mcon", source, VHOLD_Y, 0.17)
-        contact = y + HOLD[0] + 0.365
-        c.box("poly", head - 0.165, y + HOLD[0], head + 0.165, contact + 0.165)
-        c.contact(head, contact, metal=False)
-        c.box("li", head - 0.085, contact, head + 0.085, TRACK[net])
-        c.stack(head, TRACK[net], "li", "met2")
-        c.hwire("met2", head - 0.185, reach(net), TRACK[net], 0.3)
+        contact = HOLD_ROW + HOLD[0] + 0.365
+        c.box("poly", gate - 0.165, HOLD_ROW + HOLD[0], gate + 0.165, contact + 0.165)
+        c.contact(gate, contact, metal=False)
+        c.box("li", gate - 0.085, contact, gate + 0.085, TRACK[net])
+        c.stack(gate, TRACK[net], "li", "met2")
+        c.hwire("met2", gate - 0.185, reach(net), TRACK[net], 0.3)
         land(c, net, TRACK[net])
-    c.box("met3", 13.0, BANK[2][1] + BANK[2][3] - 0.1, 13.49, ROW_B + HOLD[0] / 2 + 0.245)
-    c.hwire("met1", holders[0][1] + length - SD / 2 - 0.2, reach("vhold"), VHOLD_Y, 0.3)
+    first = min(HOLD_X.values()) + HOLD[1] + 1.5 * SD
+    c.hwire("met1", first - 0.2, reach("vhold"), VHOLD_Y, 0.5)
     land(c, "vhold", VHOLD_Y, "met1")
-    c.box("nsdm", 2.23, ROW_A - 0.125, 13.515, ROW_B + HOLD[0] + 0.125)
+    c.box("nsdm", min(HOLD_X.values()) - 0.125, HOLD_ROW - 0.125,
+          max(HOLD_X.values()) + HOLD[1] + 2 * SD + 0.125, HOLD_ROW + HOLD[0] + 0.125)
 
     # NODE STACK AND BRIDGES
     c.stack(0.35, SPINE, "met1", "met4")
@@ -545,9 +539,10 @@ RINGS = ("vss", "vdd", "pbias", "nbias", "band0", "band1", "band2", "kick", "ban
          "bandb2", "vhold", "pulse")
 # The rings of inner nets carry no label, because a label in the top cell makes a port.
 INNER = ("bandb0", "bandb1", "bandb2", "vhold")
-CORNER = BLOCK_Y + TRACK["bandb2"] + 0.66
-DIODE_END = max(0.3 + VHOLD_N[1] + 2 * SD, 4.3 + VHOLD_P[1] + 2 * SD)  # right end of the hold diodes
-RING_0 = max(BLOCK_X + BLOCK_W, HALF + TIE_X + 0.35, CORNER + DIODE_END + 1.02) + 1.06
+CORNER = BLOCK_Y + max(TRACK.values()) + 0.66
+DIODE_X = 4.3  # hold level nfet in the corner cell
+DIODE_END = DIODE_X + (VHOLD_N[2] + 1) * SD + VHOLD_N[2] * VHOLD_N[1]
+RING_0 = max(BLOCK_X + BLOCK_W, HALF + TIE_X + 0.35, CORNER + DIODE_END + 0.3) + 1.06
 RING_PITCH = 0.9
 
 
@@ -618,42 +613,56 @@ def outward(net):
 
 
 def complements(c):
-    right = DIODE_END
-    edge = right + 0.72
+    right = DIODE_END + 0.3
 
-    # TAPS AND WELL
-    c.tap(0.3, 0.0, edge, 0.34)
+    # TAPS AND WELLS
+    c.tap(0.3, 0.0, right, 0.34)
     c.box("met1", 0.3, -0.08, outward("vss"), 0.42)
     c.stack(outward("vss") - 0.25, 0.17, "met1", "met3")
-    c.box("tap", 0.3, 4.4, edge, 4.74)
-    for k in range(int((edge - 0.71) / 0.34 + 1e-6) + 1):
+    c.box("tap", 0.3, 4.4, 3.72, 4.74)
+    for k in range(9):
         c.square("licon", 0.505 + 0.34 * k, 4.57, 0.17)
-    c.box("li", 0.34, 4.485, edge - 0.04, 4.655)
-    for k in range(int((edge - 4.56) / 0.36 + 1e-6) + 1):
-        c.square("mcon", 4.285 + 0.36 * k, 4.57, 0.17)
-    c.box("met1", 4.15, 4.32, outward("vdd"), 4.82)
-    c.stack(outward("vdd") - 0.25, 4.57, "met1", "met3")
-    c.box("psdm", 0.175, -0.125, edge + 0.125, 0.465)
-    c.box("nsdm", 0.175, 0.625, right + 0.125, 2.445)
-    c.box("psdm", 0.175, 2.975, right + 0.025, 4.065)
-    c.box("nsdm", 0.175, 4.275, edge + 0.125, 4.865)
-    c.box("nwell", 0.0, 2.8, edge + 0.3, 5.1)
+    c.box("li", 0.34, 4.485, 3.985, 4.655)
+    c.tap(3.75, 9.15, 9.5, 9.49)
+    c.box("met1", 3.8, 9.07, outward("vdd"), 9.57)
+    c.stack(outward("vdd") - 0.25, 9.32, "met1", "met3")
+    c.box("psdm", 0.175, -0.125, right + 0.125, 0.465)
+    c.box("nsdm", 0.175, 0.625, 3.555, 2.445)
+    c.box("nsdm", DIODE_X - 0.125, 0.625, DIODE_END + 0.125, 5.875)
+    c.box("psdm", 0.175, 2.975, 3.555, 4.065)
+    c.box("nsdm", 0.175, 4.275, DIODE_X, 4.865)
+    c.box("nwell", 0.0, 2.8, 3.9, 5.1)
+    c.box("psdm", DIODE_X - 0.125, 6.875, DIODE_X + VHOLD_P[0] + 0.125, 8.995)
+    c.box("nsdm", 3.625, 9.025, 9.625, 9.615)
+    c.box("nwell", 3.55, 6.6, 9.8, 9.8)
 
     # HOLD LEVEL
-    (source, drain), _ = c.mos(right - VHOLD_N[1] - 2 * SD, 0.75, VHOLD_N[0], VHOLD_N[1], 1, "n")
-    c.box("li", source - 0.085, 0.17, source + 0.085, 0.96)
-    c.box("poly", drain - 0.7, 1.17, drain - 0.37, 1.7)
-    c.contact(drain - 0.535, 1.535, metal=False)
-    (psource, pdrain), _ = c.mos(right - 0.1 - VHOLD_P[1] - 2 * SD, 3.3, VHOLD_P[0], VHOLD_P[1], 1, "p")
-    c.box("li", drain - 0.535, 1.45, pdrain - 0.035, 1.62)
-    c.box("li", psource - 0.085, 3.51, psource + 0.085, 4.57)
-    c.box("poly", pdrain - 0.7, 2.77, pdrain - 0.37, 3.3)
-    c.contact(pdrain - 0.535, 2.935, metal=False)
-    c.box("li", pdrain - 0.535, 2.85, pdrain - 0.035, 3.02)
-    c.box("li", pdrain - 0.085, 0.96, drain + 0.085, 3.72)
-    c.stack(drain - 0.035, 1.0, "li", "met2")
-    c.hwire("met2", drain - 0.22, outward("vhold"), 1.0, 0.3)
-    c.stack(outward("vhold") - 0.25, 1.0, "met2", "met3")
+    # The nfet's gates meet in a bar along its top, contacted over every drain. The pfet's outer
+    # rows reach vdd on li, and the li riser at its left also feeds the inverters' tap.
+    n = VHOLD_N[2]
+    columns, gates = c.mos(DIODE_X, 0.75, VHOLD_N[0], VHOLD_N[1], n, "n",
+                           li={k: 0.17 for k in range(0, n + 1, 2)})
+    top = 0.75 + VHOLD_N[0]
+    c.box("poly", gates[0] - 0.25, top + 0.08, gates[-1] + 0.25, top + 0.5)
+    for x in columns[1::2]:
+        c.box("li", x - 0.085, top - 0.15, x + 0.085, top + 0.29)
+        c.contact(x, top + 0.29)
+    c.hwire("met1", 3.87, columns[-2] + 0.13, top + 0.29, 0.3)
+    c.stack(columns[-1] + 0.3, top + 0.29, "met1", "met2")
+    c.hwire("met1", columns[-2], columns[-1] + 0.3, top + 0.29, 0.3)
+    c.hwire("met2", columns[-1] + 0.115, outward("vhold"), top + 0.29, 0.3)
+    c.stack(outward("vhold") - 0.25, top + 0.29, "met2", "met3")
+    rows, gates = c.across(DIODE_X, 7.0, VHOLD_P[0], VHOLD_P[1], VHOLD_P[2], "p", metal={1},
+                           poly=(0.13, 0.53))
+    end = DIODE_X + VHOLD_P[0]
+    c.box("poly", end + 0.2, gates[0] - 0.25, end + 0.53, gates[-1] + 0.25)
+    c.contact(end + 0.365, rows[1], metal=False)
+    c.box("li", end - 0.2, rows[1] - 0.085, end + 0.45, rows[1] + 0.085)
+    c.box("met1", 3.87, rows[1] - 0.13, DIODE_X + 0.3, rows[1] + 0.13)
+    c.vwire("met1", 4.0, top + 0.29, rows[1], 0.26)
+    c.box("li", 3.815, rows[0] - 0.085, DIODE_X + 0.3, rows[0] + 0.085)
+    c.box("li", 3.815, 4.485, 3.985, 9.32)
+    c.box("li", 6.0, rows[2], 6.17, 9.32)
 
     # INVERTERS
     # Each band lead drops 0.5 um further than the last from the gate contacts between the rows,

@@ -24,9 +24,9 @@ XC1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.73 l=3.38 $ 2x unit
 XMS1 bottom1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x unit, switch RC well under a stage delay
 XC2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.92 l=4.7 $ 4x unit
 XMS2 bottom2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit, switch RC well under a stage delay
-XMH0 bottom0 bandb0 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate at vhold, long for a small junction and leak
-XMH1 bottom1 bandb1 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate at vhold, long for a small junction and leak
-XMH2 bottom2 bandb2 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate at vhold, long for a small junction and leak
+XMH0 bottom0 bandb0 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate at vhold, short so that its gate adds little to the plate
+XMH1 bottom1 bandb1 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate at vhold, short so that its gate adds little to the plate
+XMH2 bottom2 bandb2 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate at vhold, short so that its gate adds little to the plate
 .ends ringcore_band
 
 .subckt ringcore vdd vss pbias nbias band0 band1 band2 pulse kick p0 p1 p2 p3 n0 n1 n2 n3
@@ -55,8 +55,8 @@ XMBI2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 XMBI2N bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, drives only holder gates
 
 * HOLD LEVEL
-XMVP vhold vhold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode to vdd, long for a small standing current
-XMVN vhold vhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode to vss, twice the pfet's length against the nfet's higher mobility
+XMVP vhold vhold vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 nf=2 ad=1.218 as=1.827 pd=8.98 ps=13.47 $ diode to vdd, stiff enough to recharge the released plates within a few ns
+XMVN vhold vhold vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ diode to vss, sets vhold with the pfet
 
 * INJECTION SWITCH AND OFF COPIES
 XMINJ p0 pulse n0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low Ron for beta, gate cap on pulse
