@@ -11,18 +11,21 @@ The redrawn node blocks failed their first checks in two places, both in new wir
   tap's end (licon.7 and li.5, which want 0.12 and 0.08 um). The stack moved down to y = 1.0 um
   in the cell and the licons start 0.205 um in.
 
-With both fixed the whole sign-off run passed. The holders then showed what they cost. In band 0
-every switch is off and every holder is on, so each bottom plate reaches vhold through the
-holder's channel. With a holder of 0.42/4 um that is some tens of kOhm, not far from the
-reactance of a few fF of plate parasitics at 800 MHz, and the plates load the nodes again.
+With both fixed the whole sign-off run passed, but with little margin. In band 0 every switch is
+off and every holder is on, so each bottom plate reaches vhold through the holder's channel. The
+first holders were 0.42/4 um, whose channel resistance of some tens of kOhm is not far from the
+reactance of a few fF of plate parasitics at 800 MHz, and whose gate adds to the plate, so the
+plates loaded the nodes again. The holders are now 0.42/1 um.
 
 =============================================  ======================
 Core bench at ss, extracted layout, band 0      core.f_high_mhz
 =============================================  ======================
-Holders drawn, 0.42/4 um                        815.5
+Holders of 0.42/4 um                            815.5
 Same netlist with the 24 holders deleted        898.4
+Holders of 0.42/1 um                            890.8
 =============================================  ======================
 
-The first figure comes from the full sign-off run, the second from `python3 -m analysis.core` on
-the run's netlist and ss header with the holder lines removed. A holder with a longer channel,
-or a weaker gate drive, gives the speed back.
+The first and last figures come from full sign-off runs, the second from `python3 -m
+analysis.core` on the first run's netlist and ss header with the holder lines removed. The short
+holders also let all three sit in one row over their plates, where the long ones needed a second
+row and a tab of third metal up from the 1x plate.

@@ -182,23 +182,23 @@ their trip-point mismatch. The row is not met.
 
 | Figure (extracted layout) | Value |
 |---|---|
-| Area | 75.2 x 74.1 um, 5572 um2 |
-| Transistors, MIM capacitors | 163, 24 |
+| Area | 75.7 x 74.6 um, 5653 um2 |
+| Transistors, MIM capacitors | 171, 24 |
 | Wiring per ring node | 11.2 to 12.0 fF |
-| core.f_high_mhz at tt / ss / ff | 1046 / 816 / 1328 (at least 800) |
+| core.f_high_mhz at tt / ss / ff | 1141 / 891 / 1441 (at least 800) |
 
 The figures come from `signoff run signoff/ringcore.toml` on this revision, which ended SIGNOFF
 PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in Netgen (155
-devices after parallel ones are merged, 17 ports), and core_f_high met at every corner. Its
-fault, the 4x band capacitor drawn 2.6% narrow, is refused by LVS. The run took 74 CPU seconds
-and 1.3 minutes of wall time.
+devices after parallel fingers are merged, 17 ports), and core_f_high met at every corner. Its
+fault, the 4x band capacitor drawn 2.6% narrow, is refused by LVS. The run took 83 CPU seconds
+and 1.5 minutes of wall time.
 
 Each node block carries the kick devices, its input copies (buffer and sampler copies on p0, n0
 and n2, the sampler copy alone on p2), the band switches and their MIMs, and one holder for each
-bottom plate. The band complements and the vhold diodes sit in the corner between blocks p0 and
-n0. The output taps p1, n1, p3 and n3 are wired alike. In band 0 every holder is on and ties its
-plate to vhold, which costs about 9% of the ring's speed at ss. The core bench at ss reads
-898 MHz on the same extracted netlist with the 24 holders deleted.
+bottom plate, drawn above the plate. The band complements and the vhold diodes sit in the corner
+between blocks p0 and n0, and reach the blocks through four rings of their own. The output taps
+p1, n1, p3 and n3 carry no copy and are wired alike. The nodes with a buffer copy (p0, n0, n2)
+carry 0.6 to 0.8 fF more wiring than the others, mostly to the copy's output.
 
 ![Ring core layout from build/ringcore.gds](doc/ringcore_layout.png)
 
