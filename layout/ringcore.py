@@ -29,8 +29,8 @@ STARVE_P = (14.0, 0.3, 4)
 HOLD = (0.42, 1.0)  # plate holder nfet, w and l
 BANDB_P = (0.84, 0.15)  # band complement inverter
 BANDB_N = (0.42, 0.15)
-VHOLD_P = (4.2, 0.5, 2)  # hold level, diode pfet to vdd, w of one finger, l and fingers
-VHOLD_N = (5.0, 0.5, 8)  # hold level, diode nfet to vss
+VHOLD_P = (3.15, 0.5, 4)  # hold level, diode pfet to vdd, w of one finger, l and fingers
+VHOLD_N = (5.0, 0.5, 12)  # hold level, diode nfet to vss
 
 
 def snap(value):
@@ -540,7 +540,7 @@ RINGS = ("vss", "vdd", "pbias", "nbias", "band0", "band1", "band2", "kick", "ban
 # The rings of inner nets carry no label, because a label in the top cell makes a port.
 INNER = ("bandb0", "bandb1", "bandb2", "vhold")
 CORNER = BLOCK_Y + max(TRACK.values()) + 0.66
-DIODE_X = 4.3  # hold level nfet in the corner cell
+DIODE_X, PDIODE_X = 0.3, 4.3  # hold level diodes in the corner cell
 DIODE_END = DIODE_X + (VHOLD_N[2] + 1) * SD + VHOLD_N[2] * VHOLD_N[1]
 RING_0 = max(BLOCK_X + BLOCK_W, HALF + TIE_X + 0.35, CORNER + DIODE_END + 0.3) + 1.06
 RING_PITCH = 0.9
@@ -602,8 +602,9 @@ def quadrant(c, k):
 
 
 # BAND COMPLEMENTS AND HOLD LEVEL
-# One cell in the corner between blocks p0 and n0. The band inputs and vhold leave along x on
-# second metal, the complements along y on first metal, so no lead crosses another on its layer.
+# One cell in the corner between blocks p0 and n0, with the hold level's nfet along its bottom.
+# The band inputs and vhold leave along x on second metal, the complements and vdd along y on
+# first metal, so no lead crosses another on its layer.
 INVERTER_X = (0.3, 1.5, 2.7)
 
 
@@ -612,77 +613,87 @@ def outward(net):
     return ring(net) - CORNER + 0.25
 
 
+def strip(c, x1, y1, x2, y2):
+    """Tap strip contacted on li only."""
+    c.box("tap", x1, y1, x2, y2)
+    for k in range(int((x2 - x1 - 0.41) / 0.34 + 1e-6) + 1):
+        c.square("licon", x1 + 0.205 + 0.34 * k, (y1 + y2) / 2, 0.17)
+    c.box("li", x1 + 0.04, (y1 + y2) / 2 - 0.085, x2 - 0.04, (y1 + y2) / 2 + 0.085)
+
+
 def complements(c):
+    n, m = VHOLD_N[2], VHOLD_P[2]
     right = DIODE_END + 0.3
+    height = (m + 1) * SD + m * VHOLD_P[1]
 
     # TAPS AND WELLS
     c.tap(0.3, 0.0, right, 0.34)
     c.box("met1", 0.3, -0.08, outward("vss"), 0.42)
     c.stack(outward("vss") - 0.25, 0.17, "met1", "met3")
-    c.box("tap", 0.3, 4.4, 3.72, 4.74)
-    for k in range(9):
-        c.square("licon", 0.505 + 0.34 * k, 4.57, 0.17)
-    c.box("li", 0.34, 4.485, 3.985, 4.655)
-    c.tap(3.75, 9.15, 9.5, 9.49)
-    c.box("met1", 3.8, 9.07, outward("vdd"), 9.57)
-    c.stack(outward("vdd") - 0.25, 9.32, "met1", "met3")
+    strip(c, 0.3, 6.5, 3.2, 6.84)
+    strip(c, 0.3, 9.65, 3.72, 9.99)
+    c.box("li", 3.68, 9.735, 3.985, 9.905)
+    c.square("mcon", 0.45, 9.82, 0.17)
+    c.vwire("met1", 0.45, 9.65, outward("vdd"), 0.26)
+    c.stack(0.45, outward("vdd") - 0.25, "met1", "met3")
     c.box("psdm", 0.175, -0.125, right + 0.125, 0.465)
-    c.box("nsdm", 0.175, 0.625, 3.555, 2.445)
     c.box("nsdm", DIODE_X - 0.125, 0.625, DIODE_END + 0.125, 5.875)
-    c.box("psdm", 0.175, 2.975, 3.555, 4.065)
-    c.box("nsdm", 0.175, 4.275, DIODE_X, 4.865)
-    c.box("nwell", 0.0, 2.8, 3.9, 5.1)
-    c.box("psdm", DIODE_X - 0.125, 6.875, DIODE_X + VHOLD_P[0] + 0.125, 8.995)
-    c.box("nsdm", 3.625, 9.025, 9.625, 9.615)
-    c.box("nwell", 3.55, 6.6, 9.8, 9.8)
+    c.box("psdm", 0.175, 6.375, 3.325, 6.965)
+    c.box("nsdm", 0.175, 7.025, 3.555, 7.695)
+    c.box("psdm", 0.175, 8.225, 3.555, 9.315)
+    c.box("nsdm", 0.175, 9.525, 3.845, 10.115)
+    c.box("psdm", PDIODE_X - 0.125, 6.775, PDIODE_X + VHOLD_P[0] + 0.125, 6.9 + height + 0.125)
+    c.box("nwell", 0.0, 8.05, 3.9, 10.2)
+    c.box("nwell", 3.8, 6.6, PDIODE_X + VHOLD_P[0] + 0.95, 6.9 + height + 0.18)
 
     # HOLD LEVEL
-    # The nfet's gates meet in a bar along its top, contacted over every drain. The pfet's outer
-    # rows reach vdd on li, and the li riser at its left also feeds the inverters' tap.
-    n = VHOLD_N[2]
+    # The nfet's gates meet in a bar along its top, contacted over every drain. Its first source
+    # column carries vss up to the inverters' tap, and the li riser at the pfet's left joins the
+    # pfet's vdd rows to the inverters' well tap.
     columns, gates = c.mos(DIODE_X, 0.75, VHOLD_N[0], VHOLD_N[1], n, "n",
                            li={k: 0.17 for k in range(0, n + 1, 2)})
     top = 0.75 + VHOLD_N[0]
+    c.box("li", columns[0] - 0.085, top - 0.15, columns[0] + 0.085, 6.67)
     c.box("poly", gates[0] - 0.25, top + 0.08, gates[-1] + 0.25, top + 0.5)
     for x in columns[1::2]:
         c.box("li", x - 0.085, top - 0.15, x + 0.085, top + 0.29)
         c.contact(x, top + 0.29)
-    c.hwire("met1", 3.87, columns[-2] + 0.13, top + 0.29, 0.3)
+    c.hwire("met1", columns[1] - 0.13, columns[-1] + 0.3, top + 0.29, 0.4)
     c.stack(columns[-1] + 0.3, top + 0.29, "met1", "met2")
-    c.hwire("met1", columns[-2], columns[-1] + 0.3, top + 0.29, 0.3)
     c.hwire("met2", columns[-1] + 0.115, outward("vhold"), top + 0.29, 0.3)
     c.stack(outward("vhold") - 0.25, top + 0.29, "met2", "met3")
-    rows, gates = c.across(DIODE_X, 7.0, VHOLD_P[0], VHOLD_P[1], VHOLD_P[2], "p", metal={1},
-                           poly=(0.13, 0.53))
-    end = DIODE_X + VHOLD_P[0]
+    rows, gates = c.across(PDIODE_X, 6.9, VHOLD_P[0], VHOLD_P[1], m, "p",
+                           metal=set(range(1, m + 1, 2)), poly=(0.13, 0.53))
+    end = PDIODE_X + VHOLD_P[0]
     c.box("poly", end + 0.2, gates[0] - 0.25, end + 0.53, gates[-1] + 0.25)
     c.contact(end + 0.365, rows[1], metal=False)
     c.box("li", end - 0.2, rows[1] - 0.085, end + 0.45, rows[1] + 0.085)
-    c.box("met1", 3.87, rows[1] - 0.13, DIODE_X + 0.3, rows[1] + 0.13)
-    c.vwire("met1", 4.0, top + 0.29, rows[1], 0.26)
-    c.box("li", 3.815, rows[0] - 0.085, DIODE_X + 0.3, rows[0] + 0.085)
-    c.box("li", 3.815, 4.485, 3.985, 9.32)
-    c.box("li", 6.0, rows[2], 6.17, 9.32)
+    for row in rows[1::2]:
+        c.box("met1", 3.87, row - 0.13, PDIODE_X + 0.3, row + 0.13)
+    c.vwire("met1", 4.0, top + 0.29, rows[-2], 0.26)
+    for row in rows[::2]:
+        c.box("li", 3.815, row - 0.085, PDIODE_X + 0.3, row + 0.085)
+    c.box("li", 3.815, rows[0] - 0.085, 3.985, max(rows[-1], 9.82) + 0.085)
 
     # INVERTERS
     # Each band lead drops 0.5 um further than the last from the gate contacts between the rows,
     # so the three leads run apart. The complements leave upwards from the pfet drains.
     for k, x in enumerate(INVERTER_X):
-        (nsource, ndrain), (gate,) = c.mos(x, 1.9, BANDB_N[0], BANDB_N[1], 1, "n")
-        (psource, pdrain), _ = c.mos(x, 3.1, BANDB_P[0], BANDB_P[1], 1, "p")
-        c.box("poly", gate - 0.075, 2.32, gate + 0.075, 3.1)
-        c.box("li", nsource - 0.085, 0.17, nsource + 0.085, 2.11)
-        c.box("li", psource - 0.085, 3.52, psource + 0.085, 4.57)
-        c.box("li", ndrain - 0.085, 2.11, ndrain + 0.085, 3.52)
-        c.box("poly", x + 0.035, 2.545, gate + 0.075, 2.875)
-        c.contact(x + 0.2, 2.71)
-        y = 2.71 - 0.5 * k
-        c.vwire("met1", x + 0.2, y, 2.71, 0.26)
+        (nsource, ndrain), (gate,) = c.mos(x, 7.15, BANDB_N[0], BANDB_N[1], 1, "n")
+        (psource, pdrain), _ = c.mos(x, 8.35, BANDB_P[0], BANDB_P[1], 1, "p")
+        c.box("poly", gate - 0.075, 7.57, gate + 0.075, 8.35)
+        c.box("li", nsource - 0.085, 6.67, nsource + 0.085, 7.36)
+        c.box("li", psource - 0.085, 8.77, psource + 0.085, 9.82)
+        c.box("li", ndrain - 0.085, 7.36, ndrain + 0.085, 8.77)
+        c.box("poly", x + 0.035, 7.795, gate + 0.075, 8.125)
+        c.contact(x + 0.2, 7.96)
+        y = 7.96 - 0.5 * k
+        c.vwire("met1", x + 0.2, y, 7.96, 0.26)
         c.stack(x + 0.2, y, "met1", "met2")
         c.hwire("met2", x + 0.015, outward(f"band{k}"), y, 0.3)
         c.stack(outward(f"band{k}") - 0.25, y, "met2", "met3")
-        c.stack(pdrain, 3.6, "li", "met1")
-        c.vwire("met1", pdrain, 3.6, outward(f"bandb{k}"), 0.26)
+        c.stack(pdrain, 8.85, "li", "met1")
+        c.vwire("met1", pdrain, 8.85, outward(f"bandb{k}"), 0.26)
         c.stack(pdrain, outward(f"bandb{k}") - 0.25, "met1", "met3")
 
 
