@@ -184,16 +184,16 @@ their trip-point mismatch. The row is not met.
 
 | Figure (extracted layout) | Value |
 |---|---|
-| Area | 75.7 x 74.6 um, 5653 um2 |
-| Transistors, MIM capacitors | 171, 24 |
+| Area | 75.2 x 74.1 um, 5572 um2 |
+| Transistors, MIM capacitors | 177, 24 |
 | Wiring per ring node | 11.2 to 12.0 fF |
-| core.f_high_mhz at tt / ss / ff | 1141 / 891 / 1441 (at least 800) |
+| core.f_high_mhz at tt / ss / ff | 1142 / 891 / 1443 (at least 800) |
 
 The figures come from `signoff run signoff/ringcore.toml` on this revision, which ended SIGNOFF
 PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in Netgen (155
 devices after parallel fingers are merged, 17 ports), and core_f_high met at every corner. Its
-fault, the 4x band capacitor drawn 2.6% narrow, is refused by LVS. The run took 83 CPU seconds
-and 1.5 minutes of wall time.
+fault, the 4x band capacitor drawn 2.6% narrow, is refused by LVS. The run took 82 CPU seconds
+and 1.3 minutes of wall time.
 
 Each node block carries the kick devices, its input copies (buffer and sampler copies on p0, n0
 and n2, the sampler copy alone on p2), the band switches and their MIMs, and one holder for each
