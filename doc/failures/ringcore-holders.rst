@@ -10,6 +10,9 @@ The redrawn node blocks failed their first checks in two places, both in new wir
   against the diode's gate strap (li.3), and the first licon of the n-tap sat 0.085 um from the
   tap's end (licon.7 and li.5, which want 0.12 and 0.08 um). The stack moved down to y = 1.0 um
   in the cell and the licons start 0.205 um in.
+- After the hold level grew to twelve nfet fingers, the cell was rearranged with the nfet along
+  its bottom. The vhold riser on first metal then stood 0.135 um from a drain contact's pad
+  above the drains' strap (m1.2). The strap is now 0.4 um wide and covers the pads.
 
 With both fixed the whole sign-off run passed, but with little margin. In band 0 every switch is
 off and every holder is on, so each bottom plate reaches vhold through the holder's channel. The
@@ -22,10 +25,11 @@ Core bench at ss, extracted layout, band 0      core.f_high_mhz
 =============================================  ======================
 Holders of 0.42/4 um                            815.5
 Same netlist with the 24 holders deleted        898.4
-Holders of 0.42/1 um                            890.8
+Holders of 0.42/1 um                            891.2
 =============================================  ======================
 
-The first and last figures come from full sign-off runs, the second from `python3 -m
-analysis.core` on the first run's netlist and ss header with the holder lines removed. The short
+The first and last figures come from full sign-off runs, the last with the hold level drawn as
+the core's schematic now gives it, the second from `python3 -m analysis.core` on the first run's
+netlist and ss header with the holder lines removed. The short
 holders also let all three sit in one row over their plates, where the long ones needed a second
 row and a tab of third metal up from the 1x plate.
