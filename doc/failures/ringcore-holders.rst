@@ -1,7 +1,7 @@
 Holders and copies on the drawn ring core
 =========================================
 
-The redrawn node blocks failed their first checks in two places, both in new wiring.
+The redrawn core failed its checks three times, each time in new wiring.
 
 - Extraction found the kick inverter's pfet gate on a net of its own on n0. Its gate is now led
   on poly to a first-metal riser at the block's right edge, and the poly runner started at
@@ -14,7 +14,7 @@ The redrawn node blocks failed their first checks in two places, both in new wir
   its bottom. The vhold riser on first metal then stood 0.135 um from a drain contact's pad
   above the drains' strap (m1.2). The strap is now 0.4 um wide and covers the pads.
 
-With both fixed the whole sign-off run passed, but with little margin. In band 0 every switch is
+With the first two fixed the whole sign-off run passed, but with little margin. In band 0 every switch is
 off and every holder is on, so each bottom plate reaches vhold through the holder's channel. The
 first holders were 0.42/4 um, whose channel resistance of some tens of kOhm is not far from the
 reactance of a few fF of plate parasitics at 800 MHz, and whose gate adds to the plate, so the
@@ -30,6 +30,6 @@ Holders of 0.42/1 um                            891.2
 
 The first and last figures come from full sign-off runs, the last with the hold level drawn as
 the core's schematic now gives it, the second from `python3 -m analysis.core` on the first run's
-netlist and ss header with the holder lines removed. The short
-holders also let all three sit in one row over their plates, where the long ones needed a second
-row and a tab of third metal up from the 1x plate.
+netlist and ss header with the holder lines removed. The short holders also let all three sit
+in one row over their plates, where the long ones needed a second row and a tab of third metal up
+from the 1x plate.
