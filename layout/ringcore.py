@@ -159,8 +159,13 @@ class Canvas:
 # below (y < 0) and outputs leaving at the top. The p half takes the inner two fingers of the
 # delay pair and the n half the outer two, so p leaves at P_PORT and n at N_PORT.
 DELAY_X = 0.3
-P_PORT = 0.885
-N_PORT = 1.765
+GATE_L = DELAY_N[1]  # delay pair and latch share their columns, so they share l
+assert DELAY_P[1] == LATCH_N[1] == LATCH_P[1] == GATE_L
+PITCH = GATE_L + SD
+P_PORT = DELAY_X + SD / 2 + PITCH
+RAIL_X = P_PORT + PITCH
+N_PORT = RAIL_X + PITCH
+DELAY_END = DELAY_X + 5 * SD + 4 * GATE_L
 INPUT_Y = -0.365
 NFET_Y = 0.0
 PFET_Y = NFET_Y + DELAY_N[0] + 0.52
@@ -173,11 +178,11 @@ OUTPUT_Y = LATCH_GATE + 1.12
 ARM_BOTTOM = -0.9
 ARM_TOP = OUTPUT_Y + 0.35
 RAIL_N_Y, RAIL_P_Y = NFET_Y + DELAY_N[0] / 2, PFET_Y + DELAY_P[0] / 2
-STARVE_X = 3.1
+STARVE_X = DELAY_END + 0.75
 STARVE_END = STARVE_X + max(STARVE_N[0], STARVE_P[0])
 NSTARVE_Y = 0.9
 PSTARVE_Y = NSTARVE_Y + (STARVE_N[2] + 1) * SD + STARVE_N[2] * STARVE_N[1] + 0.52
-RAIL_BAR = 2.65
+RAIL_BAR = DELAY_END + 0.3
 BIAS_X = STARVE_END + 0.365
 TIE_X = STARVE_END + 0.92
 
@@ -185,40 +190,41 @@ TIE_X = STARVE_END + 0.92
 def arm(c):
     # DELAY PAIR
     # The gates run from the input bars through both rows; drains stay on li up to the outputs.
-    c.mos(DELAY_X, NFET_Y, DELAY_N[0], DELAY_N[1], 4, "n",
-          poly=(0.53, PFET_Y + DELAY_P[0] + 0.13 - DELAY_N[0]))
-    columns, _ = c.mos(DELAY_X, PFET_Y, DELAY_P[0], DELAY_P[1], 4, "p", poly=None)
-    c.box("poly", 0.59, -0.53, 1.18, -0.2)
-    c.box("poly", 1.47, -0.53, 2.06, -0.2)
+    _, gates = c.mos(DELAY_X, NFET_Y, DELAY_N[0], GATE_L, 4, "n",
+                     poly=(0.53, PFET_Y + DELAY_P[0] + 0.13 - DELAY_N[0]))
+    columns, _ = c.mos(DELAY_X, PFET_Y, DELAY_P[0], GATE_L, 4, "p", poly=None)
+    c.box("poly", gates[0] - GATE_L / 2, -0.53, gates[1] + GATE_L / 2, -0.2)
+    c.box("poly", gates[2] - GATE_L / 2, -0.53, gates[3] + GATE_L / 2, -0.2)
     c.contact(P_PORT, INPUT_Y)
     c.contact(N_PORT, INPUT_Y)
     for x in (P_PORT, N_PORT):
         c.box("li", x - 0.085, -0.02, x + 0.085, OUTPUT_Y)
         c.stack(x, OUTPUT_Y, "li", "met2")
-    c.box("li", 1.24, PFET_Y - 0.02, 1.41, LATCH_P_Y + LATCH_P[0] + 0.02)
+    c.box("li", RAIL_X - 0.085, PFET_Y - 0.02, RAIL_X + 0.085, LATCH_P_Y + LATCH_P[0] + 0.02)
 
     # LATCH
     # Cross-coupled inverters above the delay pfets; their gates are contacted beyond the
     # latch nfets, where the g_n jog crosses d_p on poly and its strap crosses d_p on first metal.
-    c.mos(0.74, LATCH_P_Y, LATCH_P[0], LATCH_P[1], 2, "p", poly=None)
-    c.mos(0.74, LATCH_N_Y, LATCH_N[0], LATCH_N[1], 2, "n", metal={1}, poly=None)
+    _, gates = c.mos(P_PORT - SD / 2, LATCH_P_Y, LATCH_P[0], GATE_L, 2, "p", poly=None)
+    c.mos(P_PORT - SD / 2, LATCH_N_Y, LATCH_N[0], GATE_L, 2, "n", metal={1}, poly=None)
+    left, right = gates[0] + GATE_L / 2, gates[1] + GATE_L / 2  # gate edges towards n
     g_n, g_p = LATCH_GATE, LATCH_GATE + 0.54  # gate contacts
-    c.box("poly", 1.03, LATCH_P_Y - 0.13, 1.18, g_n + 0.165)
-    c.box("poly", 1.47, LATCH_P_Y - 0.13, 1.62, g_p + 0.165)
-    c.box("poly", 0.28, g_n - 0.165, 1.18, g_n + 0.165)
-    c.contact(0.445, g_n)
-    c.box("met1", 0.315, g_n - 0.13, 1.91, g_n + 0.13)
+    c.box("poly", left - GATE_L, LATCH_P_Y - 0.13, left, g_n + 0.165)
+    c.box("poly", right - GATE_L, LATCH_P_Y - 0.13, right, g_p + 0.165)
+    c.box("poly", P_PORT - 0.605, g_n - 0.165, left, g_n + 0.165)
+    c.contact(P_PORT - 0.44, g_n)
+    c.box("met1", P_PORT - 0.57, g_n - 0.13, N_PORT + 0.145, g_n + 0.13)
     c.square("mcon", N_PORT, g_n, 0.17)
-    c.box("poly", 1.16, g_p - 0.165, 1.62, g_p + 0.165)
-    c.contact(1.325, g_p, metal=False)
-    c.box("li", 0.8, g_p - 0.085, 1.41, g_p + 0.085)
+    c.box("poly", RAIL_X - 0.165, g_p - 0.165, right, g_p + 0.165)
+    c.contact(RAIL_X, g_p, metal=False)
+    c.box("li", P_PORT - 0.085, g_p - 0.085, RAIL_X + 0.085, g_p + 0.085)
 
     # STARVED RAILS
     # The latch's railn comes down to the rail on third metal. Both rails meet the starving pair's
     # drain rows on first metal beyond the delay pair.
-    c.stack(1.325, LATCH_N_Y + LATCH_N[0] / 2, "met1", "met3")
-    c.vwire("met3", 1.325, RAIL_N_Y, LATCH_N_Y + LATCH_N[0] / 2, 0.3)
-    c.stack(1.325, RAIL_N_Y, "met2", "met3")
+    c.stack(RAIL_X, LATCH_N_Y + LATCH_N[0] / 2, "met1", "met3")
+    c.vwire("met3", RAIL_X, RAIL_N_Y, LATCH_N_Y + LATCH_N[0] / 2, 0.3)
+    c.stack(RAIL_X, RAIL_N_Y, "met2", "met3")
     for x in columns[::2]:
         for y in (RAIL_N_Y, RAIL_P_Y):
             c.pad(x, y)
@@ -255,19 +261,20 @@ def arm(c):
     c.hwire("met1", STARVE_X, STARVE_X + 5, well_tap, 0.3)
     c.box("met1", STARVE_X, rows_p[-1], STARVE_X + 0.4, well_tap)
     c.box("nsdm", STARVE_X - 0.125, well_tap - 0.295, STARVE_X + 5.125, well_tap + 0.295)
-    c.box("nwell", 2.0, rows_p[-1], STARVE_X + 5.18, well_tap + 0.35)
+    c.box("nwell", DELAY_END - 0.35, rows_p[-1], STARVE_X + 5.18, well_tap + 0.35)
     for rows in (rows_p, rows_n):
         c.turned().tap(rows[0] - 0.145, TIE_X - 0.17, rows[-1] + 0.145, TIE_X + 0.17)
         c.vwire("met1", TIE_X, rows[0] - 0.145, rows[-1] + 0.145, 0.3)
-    c.box("nsdm", 0.175, -0.125, 2.475, NFET_Y + DELAY_N[0] + 0.125)
-    c.box("nsdm", 0.615, LATCH_N_Y - 0.125, 2.035, LATCH_TOP + 0.125)
+    latch = (P_PORT - SD / 2 - 0.125, N_PORT + SD / 2 + 0.125)
+    c.box("nsdm", DELAY_X - 0.125, -0.125, DELAY_END + 0.125, NFET_Y + DELAY_N[0] + 0.125)
+    c.box("nsdm", latch[0], LATCH_N_Y - 0.125, latch[1], LATCH_TOP + 0.125)
     c.box("nsdm", STARVE_X - 0.125, rows_n[0] - 0.27, STARVE_END + 0.125, rows_n[-1] + 0.27)
     c.box("nsdm", TIE_X - 0.295, rows_p[0] - 0.27, TIE_X + 0.295, rows_p[-1] + 0.27)
-    c.box("psdm", 0.175, PFET_Y - 0.125, 2.475, PFET_Y + DELAY_P[0] + 0.125)
-    c.box("psdm", 0.615, PFET_Y + DELAY_P[0] + 0.125, 2.035, LATCH_P_Y + LATCH_P[0] + 0.125)
+    c.box("psdm", DELAY_X - 0.125, PFET_Y - 0.125, DELAY_END + 0.125, PFET_Y + DELAY_P[0] + 0.125)
+    c.box("psdm", latch[0], PFET_Y + DELAY_P[0] + 0.125, latch[1], LATCH_P_Y + LATCH_P[0] + 0.125)
     c.box("psdm", STARVE_X - 0.125, rows_p[0] - 0.27, STARVE_END + 0.125, rows_p[-1] + 0.27)
     c.box("psdm", TIE_X - 0.295, rows_n[0] - 0.27, TIE_X + 0.295, rows_n[-1] + 0.27)
-    c.box("nwell", 0.12, PFET_Y - 0.18, 2.53, LATCH_P_Y + LATCH_P[0] + 0.18)
+    c.box("nwell", DELAY_X - 0.18, PFET_Y - 0.18, DELAY_END + 0.18, LATCH_P_Y + LATCH_P[0] + 0.18)
     c.box("nwell", 0.12, rows_p[0] - 0.325, TIE_X + 0.35, rows_p[-1] + 0.325)
 
     # SUPPLY AND BIAS LEADS
