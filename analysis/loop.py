@@ -444,16 +444,17 @@ def stage0(run, edge):
 
 
 RING_LEAD = 15e-9  # kick, start and vtoi's recovery
-SEGMENT = 10e-9
+SEGMENT = 10e-9  # each band point
+RING_STEP = 25e-12
 
 # The band change from band 7 to band 0 releases every band plate, in the band where their load
-# counts most. The drift run holds band 0 after it and times stage 1 in windows side by side, at a
-# fixed 15 ps step: at ff band 0 runs at 1.6 GHz, where the truncation error cut the 25 ps step
-# unevenly and moved the period of a 10 ns window by up to 90 ppm.
+# counts most. The drift run starts in band 7, changes to band 0 after the ring's start and times
+# stage 1 in windows side by side. Its step is 20 ps, because at ff band 0 runs at 1.6 GHz, where
+# the truncation error cut a 25 ps step unevenly and moved the period of a window by up to 90 ppm.
 DRIFT_FIRST = 20e-9
 DRIFT_LAST = 150e-9
 DRIFT_WINDOW = 10e-9
-DRIFT_STEP = 15e-12
+DRIFT_STEP = 20e-12
 
 
 def ring_setup(bench, points, lengths, step):
@@ -563,9 +564,9 @@ def band_lookup(bench, band=None):
     target = bench.target
     points = [(b, 0.0) for b in range(8)] + [(TUNING_BAND, offset) for offset in TUNING_OFFSETS]
     lengths = [SEGMENT] * len(points)
-    setup, starts = ring_setup(bench, points, lengths, 25e-12)
+    setup, starts = ring_setup(bench, points, lengths, RING_STEP)
     changes = [(7, 0.0), (0, 0.0)]
-    drift_lengths = [SEGMENT, DRIFT_LAST]
+    drift_lengths = [0.0, DRIFT_LAST]
     drift_setup, drift_starts = ring_setup(bench, changes, drift_lengths, DRIFT_STEP)
     index = len(list(bench.folder.glob("ring_*")))
     runs = bench.run_all({f"ring_{index}": setup, f"ring_drift_{index}": drift_setup})
@@ -584,7 +585,7 @@ def band_lookup(bench, band=None):
     _, n1 = wave(drift_run, "v(xtop.n1)")
     stage1 = measure.crossings(t, p1 - n1, 0.0, "rise")
     drift = measure.period_drift(stage1, drift_starts[1], DRIFT_FIRST, DRIFT_LAST, DRIFT_WINDOW)
-    settled = point_frequencies(drift_run, bench.vdd, changes, drift_starts, drift_lengths)[1]
+    settled = point_frequencies(drift_run, bench.vdd, changes[1:], drift_starts[1:], drift_lengths[1:])[0]
     return Tuning(band, vmid, bands, vctrl, bands[band] * shape, run.cpu_s + drift_run.cpu_s, drift, settled)
 
 
@@ -1012,9 +1013,10 @@ PLL_LOOK_SPAN = 14.5e-9  # enable write's edge to the end of the PLL look-up
 def first_guess(bench, tuning, samp):
     """vctrl of the first PLL look-up and the gain that moves it on.
 
-    The offset deck's ring carries the samp events, as the whole deck's does. Its balance lay 700 to 2400 ppm below the whole deck's at tt, ss and ff, and the
-    last step of its secant gave the whole deck's gain within 5 %. The ring look-up's balance lay
-    0.4 to 2.5 % off, so it serves only where the offset deck did not run.
+    The offset deck's ring carries the samp events, as the whole deck's does. Its balance lay 700
+    to 2400 ppm below the whole deck's at tt, ss and ff, and the last step of its secant gave the
+    whole deck's gain within 5 %. The ring look-up's balance lay 0.4 to 2.5 % off, so it serves
+    only where the offset deck did not run.
     """
     target = bench.target
     if samp is not None:
