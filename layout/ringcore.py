@@ -18,10 +18,10 @@ PAD = {"li": 0.35, "met1": 0.32, "met2": 0.37, "met3": 0.49, "met4": 0.49}
 SD = 0.29  # source or drain contact column, diffusion end to gate
 
 # RING DEVICES
-DELAY_N = (1.5, 0.15)  # delay inverters, w of one of the two fingers and l
-DELAY_P = (3.5, 0.15)
-LATCH_N = (0.7, 0.15)
-LATCH_P = (1.6, 0.15)
+DELAY_N = (1.95, 0.15)  # delay inverters, w of one of the two fingers and l
+DELAY_P = (4.55, 0.15)
+LATCH_N = (0.91, 0.15)
+LATCH_P = (2.08, 0.15)
 STARVE_N = (14.0, 0.3, 2)  # starving pair, w of one finger, l and fingers
 STARVE_P = (14.0, 0.3, 4)
 
