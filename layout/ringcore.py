@@ -24,6 +24,8 @@ LATCH_N = (0.91, 0.15)
 LATCH_P = (2.08, 0.15)
 STARVE_N = (14.0, 0.3, 2)  # starving pair, w of one finger, l and fingers
 STARVE_P = (14.0, 0.3, 4)
+BUFFER_P = (5.0, 0.15)  # buffer first-stage copy, total w of its two fingers and l
+BUFFER_N = (3.4, 0.25)
 
 # HOLDERS AND BAND COMPLEMENTS
 HOLD = (0.42, 1.0)  # plate holder nfet, w and l
@@ -291,15 +293,18 @@ def arm(c):
 
 # NODE BLOCK
 # Kick devices, input copies, band bank and plate holders of one node, with its three MIMs on top.
-# The node enters at SPINE on the left, where a via stack takes it up to the MIMs. Every device has
-# the schematic's one finger, drawn with its gates along x where it is wider than the row: pfets
-# below the spine, nfets above it and the band switches to the right. The holders lie above the
-# block's top edge, in the corner that the pair's two blocks leave free.
+# The node enters at SPINE on the left, where a via stack takes it up to the MIMs. Devices are drawn
+# with their gates along x where they are wider than the row: pfets below the spine, nfets above
+# it and the band switches to the right. The buffer copies take two fingers, because one finger of
+# 5 um does not fit the block's width. The holders lie above the block's top edge, in the corner
+# that the pair's two blocks leave free.
 BLOCK_W = 14.1
 BLOCK_H = 6.5
 SPINE = 2.85
 KICK_V = 5.4
 TOP_TAP = 6.15
+DUMMY_V = 3.3  # dummy output run to the buffer load
+KICKB_Y = 0.9  # kickb run on n0, under the buffer pfet
 COPY = {"p0": ("buffer", "sampler"), "n0": ("buffer", "sampler"), "n2": ("buffer", "sampler"),
         "p2": ("sampler",)}
 BANK = (  # capm corner, width and length of the 4x, 2x and 1x plates
@@ -358,40 +363,41 @@ def block(c, node):
     c.box("psdm", 0.675, 5.81, BLOCK_W + 0.125, BLOCK_H)
     c.box("nwell", 0.5, -0.3, 5.8, 3.175)
 
-    # KICK PFET AND BUFFER PFET
-    # The kick pfet's drain row lies under the spine. On buffer nodes the buffer pfet shares its
-    # vdd row; the others carry the same gate lead without the device.
-    if buffer:
-        (dummy, vdd, _), (gate, kick_gate) = c.across(1.0, 1.825, 4, 0.15, 2, "p", metal={2})
-    else:
-        (vdd, _), (kick_gate,) = c.across(1.0, 2.265, 4, 0.15, 1, "p", metal={1})
-        gate = kick_gate - 0.44
-    kickb = kick_gate  # the kick pfet's gate, kickb on n0
+    # KICK PFET
+    # The kick pfet's drain row lies under the spine.
+    (vdd, _), (kick_gate,) = c.across(1.0, 2.265, 4, 0.15, 1, "p", metal={1})
     c.pad(1.3, vdd)
     c.vwire("met1", 1.3, bottom, vdd, 0.26)
     kick_pad(c, kick_gate)
-    c.box("poly", 5.0 if buffer else 5.13, gate - 0.075, 5.53, gate + 0.075)
-    c.box("poly", 5.2, gate - 0.165, 5.53, gate + 0.165)
     c.contact(0.635, kick_gate, metal=False)
-    c.contact(5.365, gate)
-    c.vwire("met1", 5.365, gate, SPINE, 0.26)
-    if node != "n0":
+    if node == "n0":
+        c.box("li", 0.55, KICKB_Y, 0.72, kick_gate)
+        c.stack(0.635, KICKB_Y, "li", "met2")
+    else:
         c.box("li", 0.55, bottom, 0.72, kick_gate)
 
-    # KICK NFET AND BUFFER NFET
+    # BUFFER PFET
+    # Two fingers with the drains outside and vdd in the middle. Nodes without the copy carry
+    # the same gate bar and riser.
     if buffer:
-        (node_row, vss, far), (kick_gate, gate) = c.across(1.0, 3.515, 2, 0.15, 2, "n")
-    else:
-        (node_row, vss), (kick_gate,) = c.across(1.0, 3.515, 2, 0.15, 1, "n")
-        gate = kick_gate + 0.44
+        (dummy, vdd, far), _ = c.across(1.0, 0.825, BUFFER_P[0] / 2, BUFFER_P[1], 2, "p")
+        c.pad(1.3, vdd)
+        for y in (dummy, far):
+            c.pad(2.6, y)
+        c.vwire("met1", 2.6, dummy, far, 0.26)
+        c.stack(2.6, far, "met1", "met2")
+        c.vwire("met2", 2.6, far, DUMMY_V, 0.3)
+    c.box("poly", 3.63, 1.115, 3.995, 1.705)
+    c.contact(3.83, 1.41)
+    c.vwire("met1", 3.83, 1.41, SPINE, 0.26)
+
+    # KICK NFET
+    (node_row, vss), (kick_gate,) = c.across(1.0, 3.515, 2, 0.15, 1, "n")
     c.box("li", 1.915, SPINE, 2.085, node_row)
     c.pad(1.5, vss)
     c.vwire("met1", 1.5, vss, top, 0.26)
     kick_pad(c, kick_gate)
-    c.box("poly", 3.0 if buffer else 3.13, gate - 0.075, 3.53, gate + 0.075)
-    c.box("poly", 3.2, gate - 0.165, 3.53, gate + 0.165)
     c.contact(0.635, kick_gate, metal=node == "p0")
-    c.contact(3.365, gate)
     if node == "p0":
         c.stack(0.635, kick_gate, "met1", "met2")
         c.vwire("met2", 0.635, kick_gate, KICK_V, 0.3)
@@ -400,6 +406,20 @@ def block(c, node):
     else:
         c.box("li", 0.55, kick_gate, 0.72, top)
 
+    # BUFFER NFET
+    # Drains outside and vss in the middle, as the pfet.
+    if buffer:
+        (dummy, vss, far), _ = c.across(3.8, 3.515, BUFFER_N[0] / 2, BUFFER_N[1], 2, "n")
+        c.pad(5.2, vss)
+        c.vwire("met1", 5.2, vss, top, 0.26)
+        for y in (dummy, far):
+            c.pad(4.5, y)
+        c.vwire("met1", 4.5, dummy, far, 0.26)
+        c.stack(4.5, dummy, "met1", "met2")
+        c.vwire("met2", 4.5, DUMMY_V, dummy, 0.37)
+    c.box("poly", 3.35, 3.855, 3.67, 4.545)
+    c.contact(3.51, 4.2)
+
     # SAMPLER COPY
     # A row of its own under the top tap, both rows on vss.
     if "sampler" in copies:
@@ -407,47 +427,47 @@ def block(c, node):
         c.box("li", 2.415, low, 2.585, top)
     else:
         sample = 5.32
-    c.box("poly", 3.0 if "sampler" in copies else 3.13, sample - 0.075, 3.53, sample + 0.075)
-    c.box("poly", 3.2, sample - 0.165, 3.53, sample + 0.165)
-    c.contact(3.365, sample)
-    c.vwire("met1", 3.365, SPINE, sample, 0.26)
+    c.box("poly", 3.0 if "sampler" in copies else 3.13, sample - 0.075, 3.675, sample + 0.075)
+    c.box("poly", 3.345, sample - 0.165, 3.675, sample + 0.165)
+    c.contact(3.51, sample)
+    c.vwire("met1", 3.51, SPINE, sample, 0.26)
 
     # BUFFER LOAD
-    # The dummy output runs on second metal from the pfet row to the nfet row and the load's gate.
+    # Beside the band switches, where the n implant has room for it. The dummy output reaches it
+    # on second metal along DUMMY_V.
     if buffer:
-        (low, _), (load,) = c.across(4.0, 3.6, 1, 0.5, 1, "n", poly=(0.13, 0.53))
-        c.box("li", 4.415, low, 4.585, top)
-        c.box("poly", 5.2, load - 0.165, 5.53, load + 0.165)
-        c.contact(5.365, load)
-        c.stack(5.365, load, "met1", "met2")
-        for x, y in ((2.8, dummy), (2.8, far), (4.85, dummy)):
-            c.stack(x, y, "li", "met2")
-        c.vwire("met2", 2.8, dummy, far, 0.3)
-        c.vwire("met2", 4.85, dummy, load, 0.3)
-        c.hwire("met2", 4.7, 5.365, load, 0.3)
+        (low, _), (load,) = c.across(6.45, 1.95, 1, 0.5, 1, "n", poly=(0.13, 0.53))
+        c.box("nsdm", 6.325, 2.9, 7.575, 3.155)
+        c.box("li", 6.865, low, 7.035, top)
+        c.box("poly", 7.65, load - 0.165, 7.98, load + 0.165)
+        c.contact(7.815, load)
+        c.vwire("met1", 7.815, load, DUMMY_V, 0.26)
+        c.stack(7.815, DUMMY_V, "met1", "met2")
+        c.hwire("met2", 2.45, 7.965, DUMMY_V, 0.3)
 
     # KICK INVERTER
-    # On n0 the kick inverter drives kickb, the kick pfet's gate, on local interconnect and second
-    # metal. Both gates are led out on poly to a first-metal riser at the block's right edge.
+    # On n0 the kick inverter drives kickb, the kick pfet's gate, on second metal. Its pfet sits
+    # right of the buffer pfet and its nfet beside the buffer load.
     if node == "n0":
-        (source, drain), (pgate,) = c.across(3.0, 0.805, 0.84, 0.15, 1, "p", poly=(0.13, 0.53))
-        (ndrain, nsource), (ngate,) = c.across(4.75, 4.95, 0.42, 0.15, 1, "n", poly=(0.13, 0.53))
-        c.box("li", 3.335, bottom, 3.505, source)
-        c.box("li", 4.875, nsource, 5.045, top)
-        c.box("li", 0.55, drain - 0.085, 0.72, kickb)
-        c.box("li", 0.55, drain - 0.085, 3.2, drain + 0.085)
-        for y in (pgate, ngate):
-            c.box("poly", 4.3, y - 0.075, 5.965, y + 0.075)
-            c.box("poly", 5.635, y - 0.165, 5.965, y + 0.165)
-            c.contact(5.8, y)
+        (source, drain), (pgate,) = c.across(4.35, 0.805, 0.84, 0.15, 1, "p", poly=(0.13, 0.53))
+        c.box("li", 4.685, bottom, 4.855, source)
+        c.box("poly", 5.635, pgate - 0.165, 5.965, pgate + 0.165)
+        c.contact(5.8, pgate)
         c.vwire("met1", 5.8, pgate, KICK_V, 0.26)
         c.stack(5.8, KICK_V, "met1", "met2")
         c.hwire("met2", 5.65, reach("kick"), KICK_V, 0.3)
         land(c, "kick", KICK_V)
-        c.stack(3.55, drain, "li", "met2")
-        c.stack(4.96, ndrain, "li", "met2")
-        c.vwire("met2", 3.55, drain, ndrain, 0.3)
-        c.hwire("met2", 3.4, 4.96, ndrain, 0.3)
+        (ndrain, nsource), (ngate,) = c.across(8.4, 1.95, 0.42, 0.15, 1, "n", poly=(0.13, 0.53))
+        c.box("li", 8.525, nsource, 8.695, top)
+        c.box("poly", 9.02, ngate - 0.165, 9.35, ngate + 0.165)
+        c.contact(9.185, ngate)
+        c.stack(9.185, ngate, "met1", "met2")
+        c.vwire("met2", 9.185, ngate, KICK_V, 0.3)
+        c.stack(4.6, drain, "li", "met2")
+        c.stack(8.61, ndrain, "li", "met2")
+        c.hwire("met2", 0.485, 4.75, KICKB_Y, 0.3)
+        c.vwire("met2", 4.6, KICKB_Y, ndrain, 0.3)
+        c.hwire("met2", 4.45, 8.76, ndrain, 0.3)
     c.hwire("met1", 0.19, 5.495, SPINE, 0.26)
 
     # BAND SWITCHES AND BANK

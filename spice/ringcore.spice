@@ -85,14 +85,14 @@ XMKN_n3 n3 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 XMKP_n3 n3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ junction copy of the kick pfet
 
 * BUFFER INPUT COPIES
-XMBP_p0 dummy_p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the buffer first stage
-XMBN_p0 dummy_p0 p0 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ same as the buffer first stage
+XMBP_p0 dummy_p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=0.725 pd=6.16 ps=0.58 $ buffer first stage in two fingers, drains outside
+XMBN_p0 dummy_p0 p0 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 nf=2 ad=0.986 as=0.493 pd=4.56 ps=0.58 $ buffer first stage in two fingers, drains outside
 XMBL_p0 vss dummy_p0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate of about 5 fF for a light next stage, because 35 fF costs 18% of ring power for 0.8 ps of spacing
-XMBP_n0 dummy_n0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the buffer first stage
-XMBN_n0 dummy_n0 n0 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ same as the buffer first stage
+XMBP_n0 dummy_n0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=0.725 pd=6.16 ps=0.58 $ buffer first stage in two fingers, drains outside
+XMBN_n0 dummy_n0 n0 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 nf=2 ad=0.986 as=0.493 pd=4.56 ps=0.58 $ buffer first stage in two fingers, drains outside
 XMBL_n0 vss dummy_n0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate of about 5 fF for a light next stage, because 35 fF costs 18% of ring power for 0.8 ps of spacing
-XMBP_n2 dummy_n2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the buffer first stage
-XMBN_n2 dummy_n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ same as the buffer first stage
+XMBP_n2 dummy_n2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=0.725 pd=6.16 ps=0.58 $ buffer first stage in two fingers, drains outside
+XMBN_n2 dummy_n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 nf=2 ad=0.986 as=0.493 pd=4.56 ps=0.58 $ buffer first stage in two fingers, drains outside
 XMBL_n2 vss dummy_n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate of about 5 fF for a light next stage, because 35 fF costs 18% of ring power for 0.8 ps of spacing
 
 * SAMPLER INPUT COPIES
