@@ -1,7 +1,7 @@
 Holders and copies on the drawn ring core
 =========================================
 
-The redrawn core failed its checks three times, each time in new wiring.
+The redrawn core failed its checks four times, each time in new wiring.
 
 - Extraction found the kick inverter's pfet gate on a net of its own on n0. Its gate is now led
   on poly to a first-metal riser at the block's right edge, and the poly runner started at
@@ -13,6 +13,11 @@ The redrawn core failed its checks three times, each time in new wiring.
 - After the hold level grew to twelve nfet fingers, the cell was rearranged with the nfet along
   its bottom. The vhold riser on first metal then stood 0.135 um from a drain contact's pad
   above the drains' strap (m1.2). The strap is now 0.4 um wide and covers the pads.
+- When the buffer copies moved to two-finger rows of their own, DRC refused two spots. The gate
+  bar's poly contact stood 0.21 um from the pfet's diffusion, where Magic wants 0.235 um next to
+  p implant (licon.9 with psdm.5a), and the second-metal pad on the nfet copy's drain left a
+  0.025 um gap to the dummy run below it (m2.2). The contact moved 0.035 um out and the drop
+  to the run is now as wide as the pad.
 
 With the first two fixed the whole sign-off run passed, but with little margin. In band 0 every switch is
 off and every holder is on, so each bottom plate reaches vhold through the holder's channel. The

@@ -188,30 +188,27 @@ their trip-point mismatch. The row is not met.
 | Figure (extracted layout) | Value |
 |---|---|
 | Area | 77.4 x 76.3 um, 5904 um2 |
-| Transistors, MIM capacitors | 177, 24 |
-| Wiring per ring node | 11.5 to 12.4 fF |
-| core.f_high_mhz at tt / ss / ff | 1124 / 894 / 1399 (at least 800) |
+| Transistors, MIM capacitors | 183, 24 |
+| Wiring per ring node | 11.7 to 12.8 fF |
+| core.f_high_mhz at tt / ss / ff | 1085 / 864 / 1348 (at least 800) |
 
-The drawn core does not yet match its schematic. The delay inverters and latches are drawn at
-their present widths, but the buffer copies on p0, n0 and n2 are still drawn as the former buffer
-first stage (pfet 4/0.15, nfet 2/0.15) where the schematic now gives 5/0.15 and 3.4/0.25. Those
-copies shared their rows with the kick devices of the same widths, and the new ones need rows of
-their own that the node block has no room for yet. `signoff run signoff/ringcore.toml` on this
-revision therefore ends SIGNOFF FAIL: zero DRC errors in the kit's KLayout deck and in Magic,
-core_f_high met at every corner (figures above, taken from that run's extracted layout with the
-smaller copies), an LVS mismatch on the six copies, and the fault band_cap_side not caught,
-because LVS already fails without it. The run took 114 CPU seconds and 1.9 minutes of wall time.
+The figures come from `signoff run signoff/ringcore.toml -j 1` on commit 2e22841, which ended
+SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in Netgen (155
+devices after parallel fingers are merged, 17 ports), and core_f_high met at every corner. Its
+fault, the 4x band capacitor drawn 2.6% narrow, is refused by LVS. The run took 49 CPU seconds
+(of which the three core benches took 32) and 48 seconds of wall time.
 
-The same run on a copy of this revision whose schematic keeps the former copy sizes ended SIGNOFF
-PASS, with an LVS match in Netgen (155 devices after parallel fingers are merged, 17 ports), the
-same core_f_high figures, and the 4x band capacitor drawn 2.6% narrow refused by LVS.
+The buffer copies on p0, n0 and n2 are drawn as the buffer first stage (pfet 5/0.15, nfet
+3.4/0.25) in two fingers each, with the drains on the outer rows, and the schematic gives them
+nf=2 with the same junction areas. Compared with the former copies of 4/0.15 and 2/0.15, the
+larger gates lower core.f_high_mhz at ss from 894 (the same run on commit 01d3728) to 864.
 
 Each node block carries the kick devices, its input copies (buffer and sampler copies on p0, n0
 and n2, the sampler copy alone on p2), the band switches and their MIMs, and one holder for each
 bottom plate, drawn above the plate. The band complements and the vhold diodes sit in the corner
 between blocks p0 and n0, and reach the blocks through four rings of their own. The output taps
 p1, n1, p3 and n3 carry no copy and are wired alike. The nodes with a buffer copy (p0, n0, n2)
-carry 0.6 to 0.8 fF more wiring than the others, mostly to the copy's output.
+carry 0.7 to 1.0 fF more wiring than the others, mostly to the copy's output.
 
 ![Ring core layout from build/ringcore.gds](doc/ringcore_layout.png)
 
