@@ -17,6 +17,23 @@ VIA_BELOW = {"met1": "mcon", "met2": "via", "met3": "via2", "met4": "via3"}
 PAD = {"li": 0.35, "met1": 0.32, "met2": 0.37, "met3": 0.49, "met4": 0.49}
 SD = 0.29  # source or drain contact column, diffusion end to gate
 
+# RING DEVICES
+DELAY_N = (1.95, 0.15)  # delay inverters, w of one of the two fingers and l
+DELAY_P = (4.55, 0.15)
+LATCH_N = (0.91, 0.15)
+LATCH_P = (2.08, 0.15)
+STARVE_N = (14.0, 0.3, 2)  # starving pair, w of one finger, l and fingers
+STARVE_P = (14.0, 0.3, 4)
+BUFFER_P = (5.0, 0.15)  # buffer first-stage copy, total w of its two fingers and l
+BUFFER_N = (3.4, 0.25)
+
+# HOLDERS AND BAND COMPLEMENTS
+HOLD = (0.42, 1.0)  # plate holder nfet, w and l
+BANDB_P = (0.84, 0.15)  # band complement inverter
+BANDB_N = (0.42, 0.15)
+VHOLD_P = (3.15, 0.5, 4)  # hold level, diode pfet to vdd, w of one finger, l and fingers
+VHOLD_N = (5.0, 0.5, 12)  # hold level, diode nfet to vss
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -144,18 +161,30 @@ class Canvas:
 # below (y < 0) and outputs leaving at the top. The p half takes the inner two fingers of the
 # delay pair and the n half the outer two, so p leaves at P_PORT and n at N_PORT.
 DELAY_X = 0.3
-P_PORT = 0.885
-N_PORT = 1.765
+GATE_L = DELAY_N[1]  # delay pair and latch share their columns, so they share l
+assert DELAY_P[1] == LATCH_N[1] == LATCH_P[1] == GATE_L
+PITCH = GATE_L + SD
+P_PORT = DELAY_X + SD / 2 + PITCH
+RAIL_X = P_PORT + PITCH
+N_PORT = RAIL_X + PITCH
+DELAY_END = DELAY_X + 5 * SD + 4 * GATE_L
 INPUT_Y = -0.365
-OUTPUT_Y = 10.2
+NFET_Y = 0.0
+PFET_Y = NFET_Y + DELAY_N[0] + 0.52
+LATCH_P_Y = PFET_Y + DELAY_P[0] + 0.47
+LATCH_N_Y = LATCH_P_Y + LATCH_P[0] + 0.52
+LATCH_TOP = LATCH_N_Y + LATCH_N[0]
+LATCH_MCONS = int((LATCH_N[0] - 0.21) / 0.36 + 1e-6) + 1  # on the railn column
+LATCH_GATE = max(LATCH_TOP, LATCH_N_Y + (LATCH_N[0] + 0.17 + 0.36 * (LATCH_MCONS - 1)) / 2 + 0.06) + 0.27
+OUTPUT_Y = LATCH_GATE + 1.12
 ARM_BOTTOM = -0.9
-ARM_TOP = 10.55
-NFET_Y, PFET_Y = 0.0, 2.02
-LATCH_P_Y, LATCH_N_Y = 5.99, 8.11
-RAIL_N_Y, RAIL_P_Y = 0.75, 3.77
-STARVE_X, STARVE_END = 3.1, 17.1
-NSTARVE_Y, PSTARVE_Y = 0.9, 2.89
-RAIL_BAR = 2.65
+ARM_TOP = OUTPUT_Y + 0.35
+RAIL_N_Y, RAIL_P_Y = NFET_Y + DELAY_N[0] / 2, PFET_Y + DELAY_P[0] / 2
+STARVE_X = DELAY_END + 0.75
+STARVE_END = STARVE_X + max(STARVE_N[0], STARVE_P[0])
+NSTARVE_Y = 0.9
+PSTARVE_Y = NSTARVE_Y + (STARVE_N[2] + 1) * SD + STARVE_N[2] * STARVE_N[1] + 0.52
+RAIL_BAR = DELAY_END + 0.3
 BIAS_X = STARVE_END + 0.365
 TIE_X = STARVE_END + 0.92
 
@@ -163,38 +192,41 @@ TIE_X = STARVE_END + 0.92
 def arm(c):
     # DELAY PAIR
     # The gates run from the input bars through both rows; drains stay on li up to the outputs.
-    c.mos(DELAY_X, NFET_Y, 1.5, 0.15, 4, "n", poly=(0.53, PFET_Y + 3.5 + 0.13 - 1.5))
-    columns, _ = c.mos(DELAY_X, PFET_Y, 3.5, 0.15, 4, "p", poly=None)
-    c.box("poly", 0.59, -0.53, 1.18, -0.2)
-    c.box("poly", 1.47, -0.53, 2.06, -0.2)
+    _, gates = c.mos(DELAY_X, NFET_Y, DELAY_N[0], GATE_L, 4, "n",
+                     poly=(0.53, PFET_Y + DELAY_P[0] + 0.13 - DELAY_N[0]))
+    columns, _ = c.mos(DELAY_X, PFET_Y, DELAY_P[0], GATE_L, 4, "p", poly=None)
+    c.box("poly", gates[0] - GATE_L / 2, -0.53, gates[1] + GATE_L / 2, -0.2)
+    c.box("poly", gates[2] - GATE_L / 2, -0.53, gates[3] + GATE_L / 2, -0.2)
     c.contact(P_PORT, INPUT_Y)
     c.contact(N_PORT, INPUT_Y)
     for x in (P_PORT, N_PORT):
         c.box("li", x - 0.085, -0.02, x + 0.085, OUTPUT_Y)
         c.stack(x, OUTPUT_Y, "li", "met2")
-    c.box("li", 1.24, PFET_Y - 0.02, 1.41, LATCH_P_Y + 1.62)
+    c.box("li", RAIL_X - 0.085, PFET_Y - 0.02, RAIL_X + 0.085, LATCH_P_Y + LATCH_P[0] + 0.02)
 
     # LATCH
     # Cross-coupled inverters above the delay pfets; their gates are contacted beyond the
     # latch nfets, where the g_n jog crosses d_p on poly and its strap crosses d_p on first metal.
-    c.mos(0.74, LATCH_P_Y, 1.6, 0.15, 2, "p", poly=None)
-    c.mos(0.74, LATCH_N_Y, 0.7, 0.15, 2, "n", metal={1}, poly=None)
-    c.box("poly", 1.03, LATCH_P_Y - 0.13, 1.18, 9.245)
-    c.box("poly", 1.47, LATCH_P_Y - 0.13, 1.62, 9.785)
-    c.box("poly", 0.28, 8.915, 1.18, 9.245)
-    c.contact(0.445, 9.08)
-    c.box("met1", 0.315, 8.95, 1.91, 9.21)
-    c.square("mcon", N_PORT, 9.08, 0.17)
-    c.box("poly", 1.16, 9.455, 1.62, 9.785)
-    c.contact(1.325, 9.62, metal=False)
-    c.box("li", 0.8, 9.535, 1.41, 9.705)
+    _, gates = c.mos(P_PORT - SD / 2, LATCH_P_Y, LATCH_P[0], GATE_L, 2, "p", poly=None)
+    c.mos(P_PORT - SD / 2, LATCH_N_Y, LATCH_N[0], GATE_L, 2, "n", metal={1}, poly=None)
+    left, right = gates[0] + GATE_L / 2, gates[1] + GATE_L / 2  # gate edges towards n
+    g_n, g_p = LATCH_GATE, LATCH_GATE + 0.54  # gate contacts
+    c.box("poly", left - GATE_L, LATCH_P_Y - 0.13, left, g_n + 0.165)
+    c.box("poly", right - GATE_L, LATCH_P_Y - 0.13, right, g_p + 0.165)
+    c.box("poly", P_PORT - 0.605, g_n - 0.165, left, g_n + 0.165)
+    c.contact(P_PORT - 0.44, g_n)
+    c.box("met1", P_PORT - 0.57, g_n - 0.13, N_PORT + 0.145, g_n + 0.13)
+    c.square("mcon", N_PORT, g_n, 0.17)
+    c.box("poly", RAIL_X - 0.165, g_p - 0.165, right, g_p + 0.165)
+    c.contact(RAIL_X, g_p, metal=False)
+    c.box("li", P_PORT - 0.085, g_p - 0.085, RAIL_X + 0.085, g_p + 0.085)
 
     # STARVED RAILS
     # The latch's railn comes down to the rail on third metal. Both rails meet the starving pair's
     # drain rows on first metal beyond the delay pair.
-    c.stack(1.325, LATCH_N_Y + 0.35, "met1", "met3")
-    c.vwire("met3", 1.325, RAIL_N_Y, LATCH_N_Y + 0.35, 0.3)
-    c.stack(1.325, RAIL_N_Y, "met2", "met3")
+    c.stack(RAIL_X, LATCH_N_Y + LATCH_N[0] / 2, "met1", "met3")
+    c.vwire("met3", RAIL_X, RAIL_N_Y, LATCH_N_Y + LATCH_N[0] / 2, 0.3)
+    c.stack(RAIL_X, RAIL_N_Y, "met2", "met3")
     for x in columns[::2]:
         for y in (RAIL_N_Y, RAIL_P_Y):
             c.pad(x, y)
@@ -206,8 +238,10 @@ def arm(c):
     # STARVING PAIR
     # Gates run along the arm, so both devices keep the schematic's 14 um fingers. Drain rows
     # leave at the inner end, source rows at the outer end over the tap strips.
-    rows_p, gates_p = c.across(STARVE_X, PSTARVE_Y, 14, 0.3, 4, "p", metal=range(5), poly=(0.13, 0.53))
-    rows_n, gates_n = c.across(STARVE_X, NSTARVE_Y, 14, 0.3, 2, "n", metal=range(3), poly=(0.13, 0.53))
+    rows_p, gates_p = c.across(STARVE_X, PSTARVE_Y, *STARVE_P[:2], STARVE_P[2], "p",
+                               metal=range(STARVE_P[2] + 1), poly=(0.13, 0.53))
+    rows_n, gates_n = c.across(STARVE_X, NSTARVE_Y, *STARVE_N[:2], STARVE_N[2], "n",
+                               metal=range(STARVE_N[2] + 1), poly=(0.13, 0.53))
     pbias = rows_p[-1] + 0.51
     nbias = rows_n[0] - 0.51
     c.box("poly", STARVE_END + 0.2, gates_p[0] - 0.075, STARVE_END + 0.53, pbias + 0.165)
@@ -229,19 +263,20 @@ def arm(c):
     c.hwire("met1", STARVE_X, STARVE_X + 5, well_tap, 0.3)
     c.box("met1", STARVE_X, rows_p[-1], STARVE_X + 0.4, well_tap)
     c.box("nsdm", STARVE_X - 0.125, well_tap - 0.295, STARVE_X + 5.125, well_tap + 0.295)
-    c.box("nwell", 2.0, rows_p[-1], STARVE_X + 5.18, well_tap + 0.35)
+    c.box("nwell", DELAY_END - 0.35, rows_p[-1], STARVE_X + 5.18, well_tap + 0.35)
     for rows in (rows_p, rows_n):
         c.turned().tap(rows[0] - 0.145, TIE_X - 0.17, rows[-1] + 0.145, TIE_X + 0.17)
         c.vwire("met1", TIE_X, rows[0] - 0.145, rows[-1] + 0.145, 0.3)
-    c.box("nsdm", 0.175, -0.125, 2.475, 1.625)
-    c.box("nsdm", 0.615, LATCH_N_Y - 0.125, 2.035, LATCH_N_Y + 0.825)
+    latch = (P_PORT - SD / 2 - 0.125, N_PORT + SD / 2 + 0.125)
+    c.box("nsdm", DELAY_X - 0.125, -0.125, DELAY_END + 0.125, NFET_Y + DELAY_N[0] + 0.125)
+    c.box("nsdm", latch[0], LATCH_N_Y - 0.125, latch[1], LATCH_TOP + 0.125)
     c.box("nsdm", STARVE_X - 0.125, rows_n[0] - 0.27, STARVE_END + 0.125, rows_n[-1] + 0.27)
     c.box("nsdm", TIE_X - 0.295, rows_p[0] - 0.27, TIE_X + 0.295, rows_p[-1] + 0.27)
-    c.box("psdm", 0.175, PFET_Y - 0.125, 2.475, PFET_Y + 3.625)
-    c.box("psdm", 0.615, PFET_Y + 3.625, 2.035, LATCH_P_Y + 1.725)
+    c.box("psdm", DELAY_X - 0.125, PFET_Y - 0.125, DELAY_END + 0.125, PFET_Y + DELAY_P[0] + 0.125)
+    c.box("psdm", latch[0], PFET_Y + DELAY_P[0] + 0.125, latch[1], LATCH_P_Y + LATCH_P[0] + 0.125)
     c.box("psdm", STARVE_X - 0.125, rows_p[0] - 0.27, STARVE_END + 0.125, rows_p[-1] + 0.27)
     c.box("psdm", TIE_X - 0.295, rows_n[0] - 0.27, TIE_X + 0.295, rows_n[-1] + 0.27)
-    c.box("nwell", 0.12, PFET_Y - 0.18, 2.53, LATCH_P_Y + 1.78)
+    c.box("nwell", DELAY_X - 0.18, PFET_Y - 0.18, DELAY_END + 0.18, LATCH_P_Y + LATCH_P[0] + 0.18)
     c.box("nwell", 0.12, rows_p[0] - 0.325, TIE_X + 0.35, rows_p[-1] + 0.325)
 
     # SUPPLY AND BIAS LEADS
@@ -257,21 +292,30 @@ def arm(c):
 
 
 # NODE BLOCK
-# Kick devices, the input copy and the band bank of one node, with its three MIMs on top. The
-# node enters at SPINE on the left, where a via stack takes it up to the MIMs. Every device has
-# the schematic's one finger, drawn with its gates along x where it is wider than the row: pfets
-# below the spine, nfets above it and the band switches to the right.
+# Kick devices, input copies, band bank and plate holders of one node, with its three MIMs on top.
+# The node enters at SPINE on the left, where a via stack takes it up to the MIMs. Devices are drawn
+# with their gates along x where they are wider than the row: pfets below the spine, nfets above
+# it and the band switches to the right. The buffer copies take two fingers, because one finger of
+# 5 um does not fit the block's width. The holders lie above the block's top edge, in the corner
+# that the pair's two blocks leave free.
 BLOCK_W = 14.1
-BLOCK_H = 5.6
+BLOCK_H = 6.5
 SPINE = 2.85
-KICK_V = 4.6
-COPY = {"p0": "sampler", "n0": "sampler", "p2": "sampler", "n2": "sampler",
-        "n1": "buffer", "p3": "buffer", "n3": "buffer"}
+KICK_V = 5.4
+TOP_TAP = 6.15
+DUMMY_V = 3.3  # dummy output run to the buffer load
+KICKB_Y = 0.9  # kickb run on n0, under the buffer pfet
+COPY = {"p0": ("buffer", "sampler"), "n0": ("buffer", "sampler"), "n2": ("buffer", "sampler"),
+        "p2": ("sampler",)}
 BANK = (  # capm corner, width and length of the 4x, 2x and 1x plates
-    (1.985, 1.88, 3.92, 4.7),
-    (7.385, 3.07, 2.73, 3.38),
-    (11.595, 3.9, 1.9, 2.43),
+    (1.985, 2.3, 3.92, 4.7),
+    (7.385, 3.62, 2.73, 3.38),
+    (11.595, 4.57, 1.9, 2.43),
 )
+HOLD_ROW = 7.09
+HOLD_X = {"bandb2": 2.355, "bandb1": 7.505, "bandb0": 11.755}  # drains over the 4x, 2x and 1x plates
+VHOLD_Y = 7.95
+TRACK = {"bandb0": 8.6, "bandb1": 9.1, "bandb2": 9.6}  # holder gate leads
 
 
 def reach(net):
@@ -298,62 +342,62 @@ def mim(c, x, y, width, length):
 
 
 def block(c, node):
-    copy = COPY.get(node)
-    top, bottom = 5.335, 0.185  # outer edges of the vss and vdd taps' li
+    copies = COPY.get(node, ())
+    buffer = "buffer" in copies
+    top, bottom = TOP_TAP + 0.085, 0.185  # outer edges of the vss and vdd taps' li
 
     # RAILS AND WELLS
     c.tap(0.68, 0.1, 5.6, 0.44)
     c.box("met1", 0.7, 0.02, 5.7, 0.52)
     c.tap(6.3, 0.1, BLOCK_W, 0.44)
     c.box("met1", 6.2, 0.02, reach("vss"), 0.52)
-    c.tap(0.68, 5.08, BLOCK_W, 5.42)
-    c.box("met1", 0.7, 5.0, reach("vss"), 5.5)
+    c.tap(0.68, TOP_TAP - 0.17, BLOCK_W, TOP_TAP + 0.17)
+    c.box("met1", 0.7, TOP_TAP - 0.25, reach("vss"), TOP_TAP + 0.25)
     land(c, "vss", 0.27, "met1")
-    land(c, "vss", 5.25, "met1")
+    land(c, "vss", TOP_TAP, "met1")
     c.box("nsdm", 0.675, -0.05, 5.725, 0.68)
     c.box("psdm", 0.675, 0.68, 5.725, 3.12)
     c.box("psdm", 6.175, -0.05, BLOCK_W + 0.125, 0.68)
     c.box("nsdm", 6.175, 0.68, BLOCK_W + 0.125, 3.05)
-    c.box("nsdm", 0.675, 3.39, 5.725, 4.91)
-    c.box("psdm", 0.675, 4.91, BLOCK_W + 0.125, 5.6)
+    c.box("nsdm", 0.675, 3.39, 5.725, 5.81)
+    c.box("psdm", 0.675, 5.81, BLOCK_W + 0.125, BLOCK_H)
     c.box("nwell", 0.5, -0.3, 5.8, 3.175)
 
-    # KICK PFET AND BUFFER PFET
-    # The kick pfet's drain row lies under the spine. On buffer nodes the buffer pfet shares its
-    # vdd row; the others carry the same gate lead without the device.
-    if copy == "buffer":
-        (dummy, vdd, _), (gate, kick_gate) = c.across(1.0, 1.825, 4, 0.15, 2, "p", metal={2})
-    else:
-        (vdd, _), (kick_gate,) = c.across(1.0, 2.265, 4, 0.15, 1, "p", metal={1})
-        gate = kick_gate - 0.44
-    kickb = kick_gate  # the kick pfet's gate, kickb on n0
+    # KICK PFET
+    # The kick pfet's drain row lies under the spine.
+    (vdd, _), (kick_gate,) = c.across(1.0, 2.265, 4, 0.15, 1, "p", metal={1})
     c.pad(1.3, vdd)
     c.vwire("met1", 1.3, bottom, vdd, 0.26)
     kick_pad(c, kick_gate)
-    c.box("poly", 5.13 if copy != "buffer" else 5.0, gate - 0.075, 5.53, gate + 0.075)
-    c.box("poly", 5.2, gate - 0.165, 5.53, gate + 0.165)
     c.contact(0.635, kick_gate, metal=False)
-    c.contact(5.365, gate)
-    c.vwire("met1", 5.365, gate, SPINE, 0.26)
-    if node != "n0":
+    if node == "n0":
+        c.box("li", 0.55, KICKB_Y, 0.72, kick_gate)
+        c.stack(0.635, KICKB_Y, "li", "met2")
+    else:
         c.box("li", 0.55, bottom, 0.72, kick_gate)
 
-    # KICK NFET AND INPUT COPY
-    # The copy's gate shares the kick nfet's vss row, and nodes without a copy carry its lead.
-    if copy:
-        (node_row, vss, far), (kick_gate, gate) = c.across(1.0, 3.515, 2, 0.15, 2, "n")
-    else:
-        (node_row, vss), (kick_gate,) = c.across(1.0, 3.515, 2, 0.15, 1, "n")
-        gate = kick_gate + 0.44
+    # BUFFER PFET
+    # Two fingers with the drains outside and vdd in the middle. Nodes without the copy carry
+    # the same gate bar and riser.
+    if buffer:
+        (dummy, vdd, far), _ = c.across(1.0, 0.825, BUFFER_P[0] / 2, BUFFER_P[1], 2, "p")
+        c.pad(1.3, vdd)
+        for y in (dummy, far):
+            c.pad(2.6, y)
+        c.vwire("met1", 2.6, dummy, far, 0.26)
+        c.stack(2.6, far, "met1", "met2")
+        c.vwire("met2", 2.6, far, DUMMY_V, 0.3)
+    c.box("poly", 3.63, 1.115, 3.995, 1.705)
+    c.contact(3.83, 1.41)
+    c.vwire("met1", 3.83, 1.41, SPINE, 0.26)
+
+    # KICK NFET
+    (node_row, vss), (kick_gate,) = c.across(1.0, 3.515, 2, 0.15, 1, "n")
     c.box("li", 1.915, SPINE, 2.085, node_row)
     c.pad(1.5, vss)
     c.vwire("met1", 1.5, vss, top, 0.26)
     kick_pad(c, kick_gate)
-    c.box("poly", 3.13 if not copy else 3.0, gate - 0.075, 3.53, gate + 0.075)
-    c.box("poly", 3.2, gate - 0.165, 3.53, gate + 0.165)
     c.contact(0.635, kick_gate, metal=node == "p0")
-    c.contact(3.365, gate)
-    c.vwire("met1", 3.365, SPINE, gate, 0.26)
     if node == "p0":
         c.stack(0.635, kick_gate, "met1", "met2")
         c.vwire("met2", 0.635, kick_gate, KICK_V, 0.3)
@@ -361,46 +405,69 @@ def block(c, node):
         land(c, "kick", KICK_V)
     else:
         c.box("li", 0.55, kick_gate, 0.72, top)
-    if copy == "sampler":
-        c.box("li", 2.415, far, 2.585, top)
+
+    # BUFFER NFET
+    # Drains outside and vss in the middle, as the pfet.
+    if buffer:
+        (dummy, vss, far), _ = c.across(3.8, 3.515, BUFFER_N[0] / 2, BUFFER_N[1], 2, "n")
+        c.pad(5.2, vss)
+        c.vwire("met1", 5.2, vss, top, 0.26)
+        for y in (dummy, far):
+            c.pad(4.5, y)
+        c.vwire("met1", 4.5, dummy, far, 0.26)
+        c.stack(4.5, dummy, "met1", "met2")
+        c.vwire("met2", 4.5, DUMMY_V, dummy, 0.37)
+    c.box("poly", 3.35, 3.855, 3.67, 4.545)
+    c.contact(3.51, 4.2)
+
+    # SAMPLER COPY
+    # A row of its own under the top tap, both rows on vss.
+    if "sampler" in copies:
+        (low, _), (sample,) = c.across(1.0, 4.955, 2, 0.15, 1, "n")
+        c.box("li", 2.415, low, 2.585, top)
+    else:
+        sample = 5.32
+    c.box("poly", 3.0 if "sampler" in copies else 3.13, sample - 0.075, 3.675, sample + 0.075)
+    c.box("poly", 3.345, sample - 0.165, 3.675, sample + 0.165)
+    c.contact(3.51, sample)
+    c.vwire("met1", 3.51, SPINE, sample, 0.26)
 
     # BUFFER LOAD
-    # The dummy output runs on second metal from both rows to the load's gate.
-    if copy == "buffer":
-        (low, high), (load,) = c.across(4.0, 3.6, 1, 0.5, 1, "n", poly=(0.13, 0.53))
-        c.box("li", 4.415, low, 4.585, top)
-        c.box("poly", 5.2, load - 0.165, 5.53, load + 0.165)
-        c.contact(5.365, load)
-        c.stack(5.365, load, "met1", "met2")
-        c.stack(4.6, dummy, "li", "met2")
-        c.stack(2.8, far, "li", "met2")
-        c.vwire("met2", 4.6, dummy, far, 0.3)
-        c.hwire("met2", 2.65, 4.75, far, 0.3)
-        c.hwire("met2", 4.6, 5.365, load, 0.3)
+    # Beside the band switches, where the n implant has room for it. The dummy output reaches it
+    # on second metal along DUMMY_V.
+    if buffer:
+        (low, _), (load,) = c.across(6.45, 1.95, 1, 0.5, 1, "n", poly=(0.13, 0.53))
+        c.box("nsdm", 6.325, 2.9, 7.575, 3.155)
+        c.box("li", 6.865, low, 7.035, top)
+        c.box("poly", 7.65, load - 0.165, 7.98, load + 0.165)
+        c.contact(7.815, load)
+        c.vwire("met1", 7.815, load, DUMMY_V, 0.26)
+        c.stack(7.815, DUMMY_V, "met1", "met2")
+        c.hwire("met2", 2.45, 7.965, DUMMY_V, 0.3)
 
     # KICK INVERTER
-    # On n0 the kick inverter drives kickb, the kick pfet's gate, on local interconnect and second
-    # metal. Kick comes down the right side on second metal.
+    # On n0 the kick inverter drives kickb, the kick pfet's gate, on second metal. Its pfet sits
+    # right of the buffer pfet and its nfet beside the buffer load.
     if node == "n0":
-        (source, drain), (pgate,) = c.across(3.0, 0.805, 0.84, 0.15, 1, "p", poly=(0.13, 0.53))
-        (ndrain, nsource), (ngate,) = c.across(4.0, 3.6, 0.42, 0.15, 1, "n", poly=(0.13, 0.53))
-        c.box("li", 3.335, bottom, 3.505, source)
-        c.box("li", 4.125, nsource, 4.295, top)
-        c.box("li", 0.55, drain - 0.085, 0.72, kickb)
-        c.box("li", 0.55, drain - 0.085, 3.2, drain + 0.085)
-        for x, y in ((4.205, pgate), (4.785, ngate)):
-            c.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-            c.contact(x, y)
-            c.stack(x, y, "met1", "met2")
-        c.vwire("met2", 4.785, pgate - 0.15, KICK_V, 0.3)
-        c.hwire("met2", 4.205, 4.935, pgate, 0.3)
-        c.hwire("met2", 4.635, reach("kick"), KICK_V, 0.3)
+        (source, drain), (pgate,) = c.across(4.35, 0.805, 0.84, 0.15, 1, "p", poly=(0.13, 0.53))
+        c.box("li", 4.685, bottom, 4.855, source)
+        c.box("poly", 5.635, pgate - 0.165, 5.965, pgate + 0.165)
+        c.contact(5.8, pgate)
+        c.vwire("met1", 5.8, pgate, KICK_V, 0.26)
+        c.stack(5.8, KICK_V, "met1", "met2")
+        c.hwire("met2", 5.65, reach("kick"), KICK_V, 0.3)
         land(c, "kick", KICK_V)
-        c.stack(3.55, drain, "li", "met2")
-        c.stack(4.2, ndrain, "li", "met2")
-        c.vwire("met2", 4.2, 1.7, ndrain, 0.3)
-        c.hwire("met2", 3.4, 4.35, 1.7, 0.3)
-        c.vwire("met2", 3.55, drain, 1.7, 0.3)
+        (ndrain, nsource), (ngate,) = c.across(8.4, 1.95, 0.42, 0.15, 1, "n", poly=(0.13, 0.53))
+        c.box("li", 8.525, nsource, 8.695, top)
+        c.box("poly", 9.02, ngate - 0.165, 9.35, ngate + 0.165)
+        c.contact(9.185, ngate)
+        c.stack(9.185, ngate, "met1", "met2")
+        c.vwire("met2", 9.185, ngate, KICK_V, 0.3)
+        c.stack(4.6, drain, "li", "met2")
+        c.stack(8.61, ndrain, "li", "met2")
+        c.hwire("met2", 0.485, 4.75, KICKB_Y, 0.3)
+        c.vwire("met2", 4.6, KICKB_Y, ndrain, 0.3)
+        c.hwire("met2", 4.45, 8.76, ndrain, 0.3)
     c.hwire("met1", 0.19, 5.495, SPINE, 0.26)
 
     # BAND SWITCHES AND BANK
@@ -432,11 +499,32 @@ def block(c, node):
     for x, y, width, length in BANK:
         mim(c, x, y, width, length)
 
+    # PLATE HOLDERS
+    # Each drain stack lands on its plate's third metal just above the capm edge, because via2 must
+    # keep 0.1 um from capm.
+    for net, x in HOLD_X.items():
+        (drain, source), (gate,) = c.mos(x, HOLD_ROW, HOLD[0], HOLD[1], 1, "n")
+        c.stack(drain, HOLD_ROW + HOLD[0] / 2, "li", "met3")
+        c.box("li", source - 0.085, HOLD_ROW + HOLD[0] / 2, source + 0.085, VHOLD_Y + 0.085)
+        c.square("mcon", source, VHOLD_Y, 0.17)
+        contact = HOLD_ROW + HOLD[0] + 0.365
+        c.box("poly", gate - 0.165, HOLD_ROW + HOLD[0], gate + 0.165, contact + 0.165)
+        c.contact(gate, contact, metal=False)
+        c.box("li", gate - 0.085, contact, gate + 0.085, TRACK[net])
+        c.stack(gate, TRACK[net], "li", "met2")
+        c.hwire("met2", gate - 0.185, reach(net), TRACK[net], 0.3)
+        land(c, net, TRACK[net])
+    first = min(HOLD_X.values()) + HOLD[1] + 1.5 * SD
+    c.hwire("met1", first - 0.2, reach("vhold"), VHOLD_Y, 0.5)
+    land(c, "vhold", VHOLD_Y, "met1")
+    c.box("nsdm", min(HOLD_X.values()) - 0.125, HOLD_ROW - 0.125,
+          max(HOLD_X.values()) + HOLD[1] + 2 * SD + 0.125, HOLD_ROW + HOLD[0] + 0.125)
+
     # NODE STACK AND BRIDGES
     c.stack(0.35, SPINE, "met1", "met4")
     c.box("met4", 0.105, SPINE - 0.15, 2.1, SPINE + 0.15)
     c.box("met4", 5.8, 4.5, 7.5, 4.8)
-    c.box("met4", 10.0, 4.3, 11.7, 4.6)
+    c.box("met4", 10.0, 5.0, 11.7, 5.3)
 
     # VDD LEAD
     c.stack(5.4, 0.27, "met1", "met2")
@@ -464,7 +552,7 @@ def band_lead(c, band, x, y, line):
 # leave the top of arm k and enter the bottom of arm k + 1 at the corner they share. The p and n
 # blocks of a pair are mirror images across the diagonal, and their entries lie beyond both
 # ports in x and y, so every node's tree has the same length, the crossed pair of link 3 too.
-HALF = (ARM_TOP - ARM_BOTTOM) / 2
+HALF = snap((ARM_TOP - ARM_BOTTOM) / 2)
 SHIFT = -ARM_BOTTOM - HALF
 OUT_P = (HALF + P_PORT, SHIFT + OUTPUT_Y)
 OUT_N = (HALF + N_PORT, SHIFT + OUTPUT_Y)
@@ -474,8 +562,14 @@ BLOCK_Y = OUT_N[0] - SPINE
 BLOCK_X = BLOCK_Y + BLOCK_H + 0.6
 ENTRY = BLOCK_X + 0.35
 JOG_X = OUT_N[0] + 0.7
-RINGS = ("vss", "vdd", "pbias", "nbias", "band0", "band1", "band2", "kick", "pulse")
-RING_0 = 26.0
+RINGS = ("vss", "vdd", "pbias", "nbias", "band0", "band1", "band2", "kick", "bandb0", "bandb1",
+         "bandb2", "vhold", "pulse")
+# The rings of inner nets carry no label, because a label in the top cell makes a port.
+INNER = ("bandb0", "bandb1", "bandb2", "vhold")
+CORNER = BLOCK_Y + max(TRACK.values()) + 0.66
+DIODE_X, PDIODE_X = 0.3, 4.3  # hold level diodes in the corner cell
+DIODE_END = DIODE_X + (VHOLD_N[2] + 1) * SD + VHOLD_N[2] * VHOLD_N[1]
+RING_0 = max(BLOCK_X + BLOCK_W, HALF + TIE_X + 0.35, CORNER + DIODE_END + 0.3) + 1.06
 RING_PITCH = 0.9
 
 
@@ -534,6 +628,102 @@ def quadrant(c, k):
     c.stack(ring(net), BLOCK_Y + BLOCK_H + 0.3, "met2", "met3")
 
 
+# BAND COMPLEMENTS AND HOLD LEVEL
+# One cell in the corner between blocks p0 and n0, with the hold level's nfet along its bottom.
+# The band inputs and vhold leave along x on second metal, the complements and vdd along y on
+# first metal, so no lead crosses another on its layer.
+INVERTER_X = (0.3, 1.5, 2.7)
+
+
+def outward(net):
+    """Cell coordinate of the ring of net, along x or y."""
+    return ring(net) - CORNER + 0.25
+
+
+def strip(c, x1, y1, x2, y2):
+    """Tap strip contacted on li only."""
+    c.box("tap", x1, y1, x2, y2)
+    for k in range(int((x2 - x1 - 0.41) / 0.34 + 1e-6) + 1):
+        c.square("licon", x1 + 0.205 + 0.34 * k, (y1 + y2) / 2, 0.17)
+    c.box("li", x1 + 0.04, (y1 + y2) / 2 - 0.085, x2 - 0.04, (y1 + y2) / 2 + 0.085)
+
+
+def complements(c):
+    n, m = VHOLD_N[2], VHOLD_P[2]
+    right = DIODE_END + 0.3
+    height = (m + 1) * SD + m * VHOLD_P[1]
+
+    # TAPS AND WELLS
+    c.tap(0.3, 0.0, right, 0.34)
+    c.box("met1", 0.3, -0.08, outward("vss"), 0.42)
+    c.stack(outward("vss") - 0.25, 0.17, "met1", "met3")
+    strip(c, 0.3, 6.5, 3.2, 6.84)
+    strip(c, 0.3, 9.65, 3.72, 9.99)
+    c.box("li", 3.68, 9.735, 3.985, 9.905)
+    c.square("mcon", 0.45, 9.82, 0.17)
+    c.vwire("met1", 0.45, 9.65, outward("vdd"), 0.26)
+    c.stack(0.45, outward("vdd") - 0.25, "met1", "met3")
+    c.box("psdm", 0.175, -0.125, right + 0.125, 0.465)
+    c.box("nsdm", DIODE_X - 0.125, 0.625, DIODE_END + 0.125, 5.875)
+    c.box("psdm", 0.175, 6.375, 3.325, 6.965)
+    c.box("nsdm", 0.175, 7.025, 3.555, 7.695)
+    c.box("psdm", 0.175, 8.225, 3.555, 9.315)
+    c.box("nsdm", 0.175, 9.525, 3.845, 10.115)
+    c.box("psdm", PDIODE_X - 0.125, 6.775, PDIODE_X + VHOLD_P[0] + 0.125, 6.9 + height + 0.125)
+    c.box("nwell", 0.0, 8.05, 3.9, 10.2)
+    c.box("nwell", 3.8, 6.6, PDIODE_X + VHOLD_P[0] + 0.95, 6.9 + height + 0.18)
+
+    # HOLD LEVEL
+    # The nfet's gates meet in a bar along its top, contacted over every drain. Its first source
+    # column carries vss up to the inverters' tap, and the li riser at the pfet's left joins the
+    # pfet's vdd rows to the inverters' well tap.
+    columns, gates = c.mos(DIODE_X, 0.75, VHOLD_N[0], VHOLD_N[1], n, "n",
+                           li={k: 0.17 for k in range(0, n + 1, 2)})
+    top = 0.75 + VHOLD_N[0]
+    c.box("li", columns[0] - 0.085, top - 0.15, columns[0] + 0.085, 6.67)
+    c.box("poly", gates[0] - 0.25, top + 0.08, gates[-1] + 0.25, top + 0.5)
+    for x in columns[1::2]:
+        c.box("li", x - 0.085, top - 0.15, x + 0.085, top + 0.29)
+        c.contact(x, top + 0.29)
+    c.hwire("met1", columns[1] - 0.13, columns[-1] + 0.3, top + 0.29, 0.4)
+    c.stack(columns[-1] + 0.3, top + 0.29, "met1", "met2")
+    c.hwire("met2", columns[-1] + 0.115, outward("vhold"), top + 0.29, 0.3)
+    c.stack(outward("vhold") - 0.25, top + 0.29, "met2", "met3")
+    rows, gates = c.across(PDIODE_X, 6.9, VHOLD_P[0], VHOLD_P[1], m, "p",
+                           metal=set(range(1, m + 1, 2)), poly=(0.13, 0.53))
+    end = PDIODE_X + VHOLD_P[0]
+    c.box("poly", end + 0.2, gates[0] - 0.25, end + 0.53, gates[-1] + 0.25)
+    c.contact(end + 0.365, rows[1], metal=False)
+    c.box("li", end - 0.2, rows[1] - 0.085, end + 0.45, rows[1] + 0.085)
+    for row in rows[1::2]:
+        c.box("met1", 3.87, row - 0.13, PDIODE_X + 0.3, row + 0.13)
+    c.vwire("met1", 4.0, top + 0.29, rows[-2], 0.26)
+    for row in rows[::2]:
+        c.box("li", 3.815, row - 0.085, PDIODE_X + 0.3, row + 0.085)
+    c.box("li", 3.815, rows[0] - 0.085, 3.985, max(rows[-1], 9.82) + 0.085)
+
+    # INVERTERS
+    # Each band lead drops 0.5 um further than the last from the gate contacts between the rows,
+    # so the three leads run apart. The complements leave upwards from the pfet drains.
+    for k, x in enumerate(INVERTER_X):
+        (nsource, ndrain), (gate,) = c.mos(x, 7.15, BANDB_N[0], BANDB_N[1], 1, "n")
+        (psource, pdrain), _ = c.mos(x, 8.35, BANDB_P[0], BANDB_P[1], 1, "p")
+        c.box("poly", gate - 0.075, 7.57, gate + 0.075, 8.35)
+        c.box("li", nsource - 0.085, 6.67, nsource + 0.085, 7.36)
+        c.box("li", psource - 0.085, 8.77, psource + 0.085, 9.82)
+        c.box("li", ndrain - 0.085, 7.36, ndrain + 0.085, 8.77)
+        c.box("poly", x + 0.035, 7.795, gate + 0.075, 8.125)
+        c.contact(x + 0.2, 7.96)
+        y = 7.96 - 0.5 * k
+        c.vwire("met1", x + 0.2, y, 7.96, 0.26)
+        c.stack(x + 0.2, y, "met1", "met2")
+        c.hwire("met2", x + 0.015, outward(f"band{k}"), y, 0.3)
+        c.stack(outward(f"band{k}") - 0.25, y, "met2", "met3")
+        c.stack(pdrain, 8.85, "li", "met1")
+        c.vwire("met1", pdrain, 8.85, outward(f"bandb{k}"), 0.26)
+        c.stack(pdrain, outward(f"bandb{k}") - 0.25, "met1", "met3")
+
+
 def main(path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -548,6 +738,7 @@ def main(path):
         label = Canvas(layout, top, arm_trans(k))
         label.label("met2", P_PORT, OUTPUT_Y, nodes[0])
         label.label("met2", N_PORT, OUTPUT_Y, nodes[1])
+    complements(Canvas(layout, top, db.DCplxTrans(1, 0, False, CORNER, CORNER)))
 
     # RINGS
     # pulse ends at its pad, because a ring would load the narrow width codes with 35 fF.
@@ -561,7 +752,8 @@ def main(path):
         c.box("met3", -r - 0.25, r - 0.25, r + 0.25, r + 0.25)
         c.box("met3", -r - 0.25, -r - 0.25, -r + 0.25, r + 0.25)
         c.box("met3", r - 0.25, -r - 0.25, r + 0.25, r + 0.25)
-        c.label("met3", r, 0, net)
+        if net not in INNER:
+            c.label("met3", r, 0, net)
     layout.write(path)
 
 
