@@ -28,7 +28,7 @@ BUFFER_P = (5.0, 0.15)  # buffer first-stage copy, total w of its two fingers an
 BUFFER_N = (3.4, 0.25)
 
 # HOLDERS AND BAND COMPLEMENTS
-HOLD = (0.42, 1.0)  # plate holder nfet, w and l
+HOLD = (0.42, 0.5)  # plate holder nfet, w and l
 BANDB_P = (0.84, 0.15)  # band complement inverter
 BANDB_N = (0.42, 0.15)
 VHOLD_P = (3.15, 0.5, 4)  # hold level, diode pfet to vdd, w of one finger, l and fingers
@@ -313,7 +313,7 @@ BANK = (  # capm corner, width and length of the 4x, 2x and 1x plates
     (11.595, 4.57, 1.9, 2.43),
 )
 HOLD_ROW = 7.09
-HOLD_X = {"bandb2": 2.355, "bandb1": 7.505, "bandb0": 11.755}  # drains over the 4x, 2x and 1x plates
+HOLD_X = {"bandb2": 2.855, "bandb1": 8.005, "bandb0": 12.255}  # drains over the 4x, 2x and 1x plates, sources where the vhold bar starts
 VHOLD_Y = 7.95
 TRACK = {"bandb0": 8.6, "bandb1": 9.1, "bandb2": 9.6}  # holder gate leads
 

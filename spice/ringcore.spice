@@ -20,13 +20,13 @@ XMNLN outn outp railn vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 nf=1 ad=0.2639 a
 .subckt ringcore_band vss node band0 band1 band2 bandb0 bandb1 bandb2 vhold
 XC0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.9 l=2.43 $ 10 fF unit, so that band 7 covers 600 MHz at ff with the drawn wiring
 XMS0 bottom0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1x unit, switch RC well under a stage delay
-XMH0 bottom0 bandb0 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate through about 25 kOhm; a longer channel loads the plate and slows band 0
+XMH0 bottom0 bandb0 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 12 kOhm; at 1 um its loss held the drawn ring still in band 0 at ss after the kick
 XC1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.73 l=3.38 $ 2x unit
 XMS1 bottom1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x unit, switch RC well under a stage delay
-XMH1 bottom1 bandb1 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate through about 25 kOhm; a longer channel loads the plate and slows band 0
+XMH1 bottom1 bandb1 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 12 kOhm; at 1 um its loss held the drawn ring still in band 0 at ss after the kick
 XC2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.92 l=4.7 $ 4x unit
 XMS2 bottom2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit, switch RC well under a stage delay
-XMH2 bottom2 bandb2 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the off plate through about 25 kOhm; a longer channel loads the plate and slows band 0
+XMH2 bottom2 bandb2 vhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 12 kOhm; at 1 um its loss held the drawn ring still in band 0 at ss after the kick
 .ends ringcore_band
 
 .subckt ringcore vdd vss pbias nbias band0 band1 band2 pulse kick p0 p1 p2 p3 n0 n1 n2 n3

@@ -38,3 +38,17 @@ the core's schematic now gives it, the second from `python3 -m analysis.core` on
 netlist and ss header with the holder lines removed. The short holders also let all three sit
 in one row over their plates, where the long ones needed a second row and a tab of third metal up
 from the 1x plate.
+
+Holders too long for the start at ss
+------------------------------------
+
+With 0.42/1 um holders the drawn core did not start from the equal-node state in band 0 at 1.25 V
+at ss: the blocks bench's start deck, run on the extracted core outside CI, left p0 - n0 swinging
+by 0.04 mV 30 ns after the kick's release, while band 7 at 0.45 V started. With the holders' gates
+tied off the same deck started (3.48 V of swing), so the holders' loss was what held the ring. The
+same deck with the holders' length edited in the extracted netlist started at 0.5 um (3.39 V) and
+stayed still at 2 and 3 um. A holder of about 12 kOhm keeps the off plate nearer a plain
+capacitor, and the ring deck at ss put band 0's ceiling at 899 MHz against 889 MHz with 1 um.
+The holders are now 0.42/0.5 um, drawn 0.5 um further right so that their sources stay where the
+vhold bar starts; a first try that kept the drains in place put the bar's end 0.05 um from its
+mirror across the diagonal (li.3, m1.2, m2.2). core_f_high at ss is 873 MHz on the redrawn core.

@@ -191,10 +191,11 @@ their trip-point mismatch. The row is not met.
 | Area | 77.4 x 76.3 um, 5904 um2 |
 | Transistors, MIM capacitors | 183, 24 |
 | Wiring per ring node | 11.7 to 12.8 fF |
-| core.f_high_mhz at tt / ss / ff | 1085 / 864 / 1348 (at least 800) |
+| core.f_high_mhz at tt / ss / ff | 1086 / 873 / 1326 (at least 800) |
 
-The figures come from `signoff run signoff/ringcore.toml -j 1` on commit 2e22841, which ended
-SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in Netgen (155
+The figures come from `signoff run signoff/ringcore.toml -j 1` on this revision (plate holders of
+0.42/0.5 um), which ended SIGNOFF PASS; the wiring per node is from the same run on commit 2e22841,
+whose holders were 1 um long. The run on 2e22841 also ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in Netgen (155
 devices after parallel fingers are merged, 17 ports), and core_f_high met at every corner. Its
 fault, the 4x band capacitor drawn 2.6% narrow, is refused by LVS. The run took 49 CPU seconds
 (of which the three core benches took 32) and 48 seconds of wall time.
@@ -202,7 +203,8 @@ fault, the 4x band capacitor drawn 2.6% narrow, is refused by LVS. The run took 
 The buffer copies on p0, n0 and n2 are drawn as the buffer first stage (pfet 5/0.15, nfet
 3.4/0.25) in two fingers each, with the drains on the outer rows, and the schematic gives them
 nf=2 with the same junction areas. Compared with the former copies of 4/0.15 and 2/0.15, the
-larger gates lower core.f_high_mhz at ss from 894 (the same run on commit 01d3728) to 864.
+larger gates lower core.f_high_mhz at ss from 894 (the same run on commit 01d3728) to 864. The
+holders shortened from 1 to 0.5 um raise it to 873 (failure note on the holders).
 
 Each node block carries the kick devices, its input copies (buffer and sampler copies on p0, n0
 and n2, the sampler copy alone on p2), the band switches and their MIMs, and one holder for each
