@@ -31,7 +31,7 @@ XMmirror_b amp mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.
 * The amplifier holds sense at vctrl, so the ring current is vctrl over Rconv with no threshold
 * in it. Mconv copies the ring's starving pfet at one eighth.
 XMconv sense amp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.3 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 1:8 of the starving pfet, 2.1 um2 for flicker
-XRconv sense vss vss sky130_fd_pr__res_high_po_1p41 l=56 $ 13.1 kOhm, 65 uA at vctrl 0.85 V, so that 800 MHz lies within half a band step of the drawn ring's fastest band at vmid at ss
+XRconv sense vss vss sky130_fd_pr__res_high_po_1p41 l=48 $ 11.2 kOhm, 76 uA at vctrl 0.85 V, so that 800 MHz lies within half a band step of the drawn ring's fastest band at vmid at ss, with the larger loads of its second revision
 
 * RING SIDE
 * Riso keeps most of the starving pfets' kickback off the loop. With the ring gates behind it the

@@ -94,3 +94,45 @@ With 3 to 5 samples the sigma is loose, and neither attempt shows the row met. W
   ran out at 31 at ss, as it does in the bench.
 - In both, the band search picked band 2 at ff sample 2, where the bench picked band 3, so that
   sample is not like for like.
+
+Second revision of the ring core
+--------------------------------
+
+The core now drives the buffers from stages 1 and 3 and the divider from stage 2, holds its off
+band plates, and carries the resized delay inverters, latches and buffer first stage (failure note
+on the mismatch groups). The ring bench judges quad_error_deg with the error before the pulse at
++5 and -5 ps and keeps the worse (failure note on the error before the pulse). The plateau no
+longer reaches the spine, but the pulse still pulls stage 1: the measured budget in the design
+review puts 1.39 deg on the spacing from ph90 to ph180 at zero error, and beta times delta adds
+1.07 deg to the same spacing at +5 ps.
+
+Trials on the schematic core without mismatch (seed 0), ring bench with the error periods,
+`python3 -m analysis.ring --corner C --seed 0 [--param width=W]`, in degrees of quad_error_deg
+(quad_balance_deg in brackets):
+
+==========================================================  =============  =============  =============
+Core                                                        tt             ss             ff
+==========================================================  =============  =============  =============
+Outputs on stages 1 and 3, plates preset, width code 4      2.32 (1.21)    2.55 (1.73)    1.55 (1.17)
+Same, width code 2                                          1.62 (1.13)    1.62 (1.55)    2.31 (0.92)
+Same, width code 1                                          2.01 (0.96)
+Same, sampler input pair 1 um instead of 2 um               3.00 (1.87)
+Plates held by the 0.42/1 um holders, width code 4          2.89 (1.75)
+Same, 1 pF on vhold                                         2.84 (1.66)
+Holders and the resized devices (band 2 at tt)              3.22 (2.11)
+Same, plates held through 250/125/62.5 kOhm resistors       2.98 (1.91)
+==========================================================  =============  =============  =============
+
+- A narrower pulse trades the pulse's own pull against beta times delta: code 2 helps at tt and
+  ss and costs at ff, so the worst corner barely moves (2.55 to 2.31), and a width code change
+  reaches the logic's reset values, the loop bench and the model. Not taken.
+- The samplers' kickback lands on ph90 early enough to offset part of the pulse's pull on ph180,
+  so a smaller input pair made the spacing from ph90 to ph180 worse. Not taken.
+- The holders cost about 0.6 deg without mismatch. The decoupling of vhold did not change it, and
+  ideal resistors in series with the holder switches, sized for a time constant of 2.3 ns on every
+  plate, gave back only 0.24 deg. The holders stay.
+
+With the kit's mismatch the schematic gave 3.80 deg mean + 3 sigma over 20 samples at tt at the
+balance with the resized devices (5 samples: 3.82 at ss, 1.61 at ff), before the error periods
+were added. The row stays unmet; the pulse's effect on stage 1 is the largest remaining term, and
+the random 3 sigma left for it is under 1.5 deg.
