@@ -549,6 +549,14 @@ class Tuning:
         """Gain at vctrl, taken at the end points beyond them."""
         return float(self.curve().derivative()(min(max(vctrl, self.vctrl[0]), self.vctrl[-1])))
 
+    def value(self, vctrl):
+        """Frequency at vctrl, carried on at the end slopes beyond the points, because the
+        balance can lie past vmid + 0.1 V (band 0 at ss)."""
+        vctrl = np.asarray(vctrl, dtype=float)
+        inside = np.clip(vctrl, self.vctrl[0], self.vctrl[-1])
+        slope = np.where(vctrl < self.vctrl[0], self.slope(self.vctrl[0]), self.slope(self.vctrl[-1]))
+        return self.curve()(inside) + (vctrl - inside) * slope
+
 
 TUNING_OFFSETS = (-0.1, 0.1)  # V from vmid, where the balance lies within half a band step
 TUNING_BAND = 3
@@ -810,10 +818,9 @@ def accumulator(bench, tuning, v_bal, kvco, delay, first_edge):
     step. Its first rising edge at div comes at first_edge. The divider's delay is a buffer
     after the oscillator, because d_osc does not apply its own output delays.
     """
-    curve = tuning.curve()
-    local = curve.derivative()(v_bal)
-    grid = np.linspace(tuning.vctrl[0], tuning.vctrl[-1], 41)
-    frequency = (bench.target + (curve(grid) - curve(v_bal)) * kvco / local) / bench.n
+    local = tuning.slope(v_bal)
+    grid = np.linspace(min(tuning.vctrl[0], v_bal - 0.1), max(tuning.vctrl[-1], v_bal + 0.1), 41)
+    frequency = (bench.target + (tuning.value(grid) - tuning.value(v_bal)) * kvco / local) / bench.n
     if np.any(frequency <= 0):
         raise RuntimeError("the stand-in's tuning curve falls to zero")
     event = first_edge - delay - EDGE_STANDIN / 2
@@ -946,9 +953,8 @@ def model_values(bench, tuning, looks, delay, trim, samp_trim, injection):
     values["itrk_up_ua_per_v"] = (up if up.size else down).mean() * per_volt
     values["itrk_dn_ua_per_v"] = (down if down.size else up).mean() * per_volt
 
-    curve = tuning.curve()
     points = tuning.vctrl
-    own = bench.target + (curve(points) - curve(looks.balance)) * looks.kvco / curve.derivative()(looks.balance)
+    own = bench.target + (tuning.value(points) - tuning.value(looks.balance)) * looks.kvco / tuning.slope(looks.balance)
     table = []
     for band in range(8):
         ratio = tuning.bands.get(band, tuning.bands[tuning.band] * 1.12 ** (tuning.band - band))

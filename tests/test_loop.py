@@ -111,3 +111,12 @@ def test_first_guess_from_ring_without_offset_deck():
     assert 0.75 < vctrl < 0.85
     assert float(RING.curve()(vctrl)) == pytest.approx(800e6, rel=1e-3)
     assert 500e6 < slope < 700e6  # the lower segment rises 600 MHz/V
+
+
+def test_tuning_value_carries_the_end_slopes_past_the_points():
+    tuning = loop.Tuning(0, 0.8, {0: 750e6}, np.array([0.7, 0.8, 0.9]), np.array([700e6, 750e6, 790e6]), 0.0)
+    assert tuning.value(0.8) == pytest.approx(750e6)
+    assert tuning.value(0.95) == pytest.approx(790e6 + 0.05 * tuning.slope(0.9))
+    assert tuning.value(0.65) == pytest.approx(700e6 - 0.05 * tuning.slope(0.7))
+    assert tuning.value(0.95) > tuning.value(0.9)
+    assert np.all(np.isfinite(tuning.value(np.linspace(0.5, 1.2, 15))))

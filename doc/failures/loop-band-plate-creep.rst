@@ -42,7 +42,7 @@ time point when started in band 1).
 Fix: plates held by the ring core
 ---------------------------------
 
-Each bottom plate now has a holder nfet (0.42/1 um) to a node vhold, gated by the inverse of its
+Each bottom plate now has a holder nfet (0.42/1 um, later 0.42/0.5 um, below) to a node vhold, gated by the inverse of its
 band bit, so it conducts only while the bit is off. vhold comes from a diode-connected pfet
 (12.6/0.5 um) and nfet (60/0.5 um) in series at 0.35 of the supply: 0.63 V and 43 uA at tt,
 0.61 V and 61 uA at ss, 0.66 V and 38 uA at ff, 85 uA at ff_hot and 3.7 uA at ss_cold. A holder
@@ -100,6 +100,11 @@ schematic) kept band 3 and samp_trim 26 and gave quad_error_deg 1.65 against 1.1
 0.34 against 0.35. Its balance moved by 5.7 mV, and in the final period stage 3 now crosses
 1.88 ps after samp, against 0.78 ps before it (samp_lead_ps).
 
-The benches no longer preset any plate, and the plate deck is gone. The drawn core still has
-floating plates until it is redrawn, and the drift was not run at ss_cold, where the generator
-gives only 3.7 uA.
+The benches no longer preset any plate, and the plate deck is gone. The drift was not run at
+ss_cold, where the generator gives only 3.7 uA.
+
+On the drawn core the 1 um holders held the ring still in band 0 at 1.25 V at ss after the kick,
+and the holders are now 0.42/0.5 um, about 12 kOhm (failure note on the holders). The figures
+above are those of the 1 um holders on the schematic; band_drift_ppm of the loop bench on the
+drawn core with the 0.5 um holders comes from the CI run, given in the closing line of this note
+once it has run.

@@ -71,10 +71,10 @@ the part enabled restarts at PLL_ACQ, so PLL mode can be forced and released.
 
 The ring core is drawn (below), and every bench simulates its extracted netlist (Magic,
 capacitance only). The other blocks are still schematics with junction areas and estimated wire
-loads. The figures below come from the CI run of `signoff run signoff/realock.toml` (`.ci/run` on
-a fresh clone of this revision's circuits, benches and model), which ended SIGNOFF OPEN with every
-failure on the pending list, while `signoff run signoff/ringcore.toml` ended SIGNOFF PASS.
-`make datasheet` wrote `doc/datasheet.md` from the tables of that run.
+loads. The loop and blocks tables below come from the CI run of the ring core's first revision
+(commit 4a4b9ce), which ended SIGNOFF OPEN with every failure on the pending list. The quadrature,
+layout and CI time sections, and `doc/datasheet.md` (written by `make datasheet` from its tables),
+come from the CI run of this revision, the ring core's second.
 Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
 -40 C, low).
 
@@ -152,11 +152,12 @@ the bias start-up follower on the wrong node, which left the bias off for 8 us; 
 snapshot of the divided count on the rising edge of refclk, which failed the logic bench's sweep
 of the divided edge. The note "Planted faults" in `doc/` gives their runs.
 
-The samplers' balance in the blocks bench comes from the offset deck with the band plates at
-ground, which read about 40 ps early at ss on the schematic. With the plates preset the balance
-for N = 6 and 7 at ss lies beyond code 31, where the part would fall back to PLL mode. That, the
-model's agreement at ff, quadrature, the band plates' creep, the output buffer's edge and power
-budgets and the CPU budgets of CI stand in `signoff/pending`, which CI prints, each with its
+The ring core's second revision holds its off band plates, so every bench now starts them from
+the circuit's own level. That moved the samplers' balance at ss beyond code 31 for N = 6 and 7 in
+the blocks bench's offset deck, where the model's cold start fails to calibrate, and the part would
+fall back to PLL mode. That (with lock_time, which it fails at ss), the ring's start in band 0 at
+1.25 V at ff, the model's agreement at ff, quadrature, the output buffer's edge and power budgets
+and the CPU budgets of CI stand in `signoff/pending`, which CI prints, each with its
 reason. The runs at the crossings are recorded in the notes "Ring,
 vtoi, pump and bias at the crossings", "Tracking detector over corners and crossings" and
 "Reference buffer, PFD, filter, divider and output buffer at the crossings" in `doc/`.
