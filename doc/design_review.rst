@@ -526,8 +526,10 @@ Pulse at zero error   measured    1.39            ph90 to ph180
 Kickback              measured    1.05            ph0 to ph90
 ====================  ==========  ==============  ===================
 
-The random 3 sigma line comes from the ring bench with mismatch, 20 samples at each corner, which
-was not run for this section. In the plan's form the measured lines sum to 3.80 deg and leave
+The random 3 sigma line comes from the ring bench with mismatch, 20 samples at each corner, in the
+CI run of the drawn core's second revision: mean + 3 sigma of quad_error_deg 4.92, 4.82 and 3.46
+deg at tt, ss and ff (3.54, 3.79 and 3.40 at the balance), so the random part adds about 2 deg at
+tt and ss on top of the injected cycle's own figure. In the plan's form the measured lines sum to 3.80 deg and leave
 0.20 deg of the 4 deg for the random 3 sigma, against the plan's 2.5 deg, so the row cannot be met
 as budgeted. Taken spacing by spacing, ph90 to ph180 carries the pulse and the step at +5 ps and
 stands at -2.24 deg without mismatch, which leaves 1.76 deg for the random 3 sigma on that

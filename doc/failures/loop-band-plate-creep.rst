@@ -105,6 +105,6 @@ ss_cold, where the generator gives only 3.7 uA.
 
 On the drawn core the 1 um holders held the ring still in band 0 at 1.25 V at ss after the kick,
 and the holders are now 0.42/0.5 um, about 12 kOhm (failure note on the holders). The figures
-above are those of the 1 um holders on the schematic; band_drift_ppm of the loop bench on the
-drawn core with the 0.5 um holders comes from the CI run, given in the closing line of this note
-once it has run.
+above are those of the 1 um holders on the schematic. On the drawn core with the 0.5 um holders,
+the loop bench's band_drift_ppm in the CI run of the ring core's second revision was 19.5 at tt,
+61.0 at ss and 46.3 at ff, inside 100 ppm at every corner.

@@ -105,8 +105,9 @@ balance the ring at stage 3's crossing, while the pulse resets stage 0, so any m
 delays between the two turns into a step at the pulse. Wider inverters leave more of each stage's
 delay to the starving pair, whose share of that step nearly doubled, and cost 150 uW of ring power at
 tt in the same band. Attempt 2 drops them and gains 0.11 deg at tt but loses 0.15 deg at ss on five
-samples. The core was redrawn with attempt 1, whose ceiling estimate keeps 800 MHz at ss, and the
-drawn core's figures below decide it. The starving pair cannot grow on its own, because it mirrors vtoi's
+samples. The core was redrawn with attempt 1, whose ceiling estimate keeps 800 MHz at ss. On the
+drawn core, with the error periods of the bench, CI gave 4.92, 4.82 and 3.46 deg mean + 3 sigma at
+tt, ss and ff (3.54, 3.79 and 3.40 at the balance), and core_f_high 873 MHz at ss. The starving pair cannot grow on its own, because it mirrors vtoi's
 XMconv and XMdiode at 0.3 um (a longer starving pair alone moved the ring's current by 17 % and its
 gain by half). The rest group's share at the pulse comes from the samplers: in 4 to 5 of 20 samples
 at tt and 3 to 4 of 5 at ss samp_trim ends at code 31, samp then sits up to 26 ps from the sampled

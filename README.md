@@ -171,19 +171,23 @@ buffers and 100 fF of spine each, injection on at 800 MHz, with vctrl at the bal
 the sampled crossing, one mismatch sample a run. It takes the largest deviation from 90 degrees
 among the 32 spacings of one reference period at the spine, at the balance (quad_balance_deg) and
 in two periods with the error before the pulse at +5 ps and -5 ps, the most that the spur budget
-leaves after calibration and drift. quad_error_deg is the worse of those two. The table below ran
-before the bench took the two error periods, when quad_error_deg was the figure at the balance.
+leaves after calibration and drift. quad_error_deg is the worse of those two. The table comes
+from the CI run of this revision (`.ci/run` on a fresh clone, extracted core).
 
-| Figure (drawn core, 20 samples) | tt | ss | ff | Limit |
+| Figure (drawn core, second revision, 20 samples) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| quad_error_deg, mean + 3 sigma | 22.4 | 20.7 | 22.4 | at most 4 |
-| same without the injected cycle, mean | 2.0 | 2.3 | 1.6 | |
-| buffer delay spread, mean (ps) | 5.0 | 5.8 | 4.2 | |
-| CPU time (s), 20 samples | 1508 | 1383 | 1808 | |
+| quad_error_deg (error before the pulse at 5 ps, worse sign), mean + 3 sigma | 4.92 | 4.82 | 3.46 | at most 4 |
+| quad_balance_deg (at the balance), mean + 3 sigma | 3.54 | 3.79 | 3.40 | |
+| same without the injected cycle, mean | 1.51 | 1.61 | 1.25 | |
+| buffer delay spread, mean (ps) | 2.50 | 2.77 | 2.04 | |
+| CPU time (s), 20 samples | 1970 | 1888 | 1990 | |
 
-The worst spacing lies in the injected cycle, because the injection switch holds p0 and n0
-together at mid-supply for the pulse width and the ph0 and ph180 buffers resolve that plateau by
-their trip-point mismatch. The row is not met.
+The first revision, which read the outputs from stages 0 and 2, gave 22.4, 20.7 and 22.4 deg at
+the balance. With the outputs on stages 1 and 3 the plateau that the injection switch holds no
+longer reaches the spine, and the resized buffer first stage halved the buffers' delay spread.
+The worst spacing still lies in the injected cycle: the pulse pulls ph180 early and the error
+before the pulse adds beta times delta to the same spacing (measured budget in
+`doc/design_review.rst`). The row is met at ff and not at tt and ss.
 
 ### Ring core layout
 
