@@ -227,26 +227,21 @@ logic through the OpenROAD flow" in `doc/` gives its settings.
 
 ### CI time
 
-`.ci/run` on a fresh clone of this revision beside a copy of the shared documents, with HOME
-empty, took 54 minutes of wall time on eight cores and 248 CPU minutes (user 245.8, system 2.1),
-against the 150 that CI is allowed. The same machine ran the ring bench, whose code and figures
-are unchanged since the CI run that took 131 CPU minutes, 1.7 to 2 times slower than that run
-did, so most of the gap is the machine's. A second run on the same machine, of a revision that
-adds to it only notes, plots, the datasheet and a fix of the datasheet's generator, printed the
-same figures in 61 minutes and 277 CPU minutes. The row ci-cpu-time in `signoff/pending` stays open.
+`.ci/run` on a fresh clone of this revision (6c417bf) beside a copy of the shared documents, with
+HOME empty, took 60 minutes of wall time on eight cores and 281 CPU minutes (user 278.9, system
+2.1), against the 150 that CI is allowed, and exited 2: realock's sign-off ended SIGNOFF FAIL,
+because the loop bench at ss stopped on the PLL stand-in's tuning curve (mended after the run, and
+rerun outside CI on the drawn core with every loop row met at ss) while ringcore ended SIGNOFF
+PASS. The rows ci-cpu-time and ring-cpu-time in `signoff/pending` stay open.
 
-| Bench | tt | ss | ff | All |
+| Bench (CPU s) | tt | ss | ff | All |
 |---|---|---|---|---|
-| loop | 1713 | 1537 | 2003 | 5253 |
-| ring, 20 samples | 1508 | 1383 | 1808 | 4699 |
-| blocks | 1098 | 815 | 1031 | 2944 |
-| pump reference fault (blocks at tt) | 1173 | | | 1173 |
-| flow | | | | 238 |
-| logic, and its fault | | | | 139 + 167 |
-| bias_start, and its fault | 1.8 + 1.9 | 1.8 + 2.0 | 2.1 + 2.0 | 11.6 |
+| loop | 1884 | stopped | 2332 | |
+| ring, 20 samples | 1970 | 1888 | 1990 | 5848 |
+| blocks | 1322 | 1061 | 1200 | 3583 |
+| faults (pump reference at tt, bias kick, count sync) | | | | 1197 |
 
-The figures are ngspice's and the tools' own CPU seconds in that run. Builds, the Icarus test,
-pytest and the ring core's sign-off take the rest, about 4 minutes.
+The loop's rerun at ss outside CI took 1475 CPU s with three runs side by side.
 
 ## Use
 
