@@ -72,9 +72,10 @@ the part enabled restarts at PLL_ACQ, so PLL mode can be forced and released.
 The ring core is drawn (below), and every bench simulates its extracted netlist (Magic,
 capacitance only). The other blocks are still schematics with junction areas and estimated wire
 loads. The loop and blocks tables below come from the CI run of the ring core's first revision
-(commit 4a4b9ce), which ended SIGNOFF OPEN with every failure on the pending list. The quadrature,
-layout and CI time sections, and `doc/datasheet.md` (written by `make datasheet` from its tables),
-come from the CI run of this revision, the ring core's second.
+(commit 4a4b9ce), which ended SIGNOFF OPEN with every failure on the pending list, and so does
+`doc/datasheet.md`: `make datasheet` refused the tables of this revision's CI run, whose loop bench
+stopped at ss. The quadrature, layout and CI time sections come from the CI run of this revision,
+the ring core's second.
 Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
 -40 C, low).
 
