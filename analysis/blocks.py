@@ -789,6 +789,16 @@ class Corner:
             self.measured["drift_ppm_c"] = [1e6 * (drifts[SUPPLIES[0]][b] + drifts[SUPPLIES[1]][b]) / 2
                                             / (HOT - COLD) for b in range(BANDS)]
 
+    def search_ends(self):
+        tables = {}
+        for supply in SUPPLIES:
+            for temp in (COLD, HOT):
+                name = self.extreme(supply, temp)
+                if not self.got(name):
+                    raise ValueError(f"the tuning table at {supply:g} V and {temp:g} C is missing")
+                tables[supply, temp] = tuning_from(self.results[name])
+        show("search_refusals", search_at_ends(self.measured, self.temp, tables, self.folder / "search_ends"))
+
     def linear_loop(self):
         if self.filter is None or len(self.kvco) != len(RATIOS):
             return
@@ -822,6 +832,7 @@ class Corner:
                     ("drift", self.drift_and_margins), ("linear loop", self.linear_loop),
                     ("jitter", lambda: self.noise and self.noise.report(self)),
                     ("model", lambda: cold_starts(self.measured, self.temp, self.folder)),
+                    ("search at the ends", self.search_ends),
                     ("area", self.area), ("cpu", self.cpu)]
         for section, action in sections:
             self.attempt(section, action)
@@ -907,6 +918,40 @@ def cold_starts(measured, temp, folder):
             # A cold start that never locks, or loses its lock, prints a time that fails the row.
             print("# no lasting injection lock")
             show("lock_time_us", 1000)
+
+
+
+def search_at_ends(measured, temp, tables, folder):
+    """Band searches of the model on the tuning tables of the corner's supply and temperature ends,
+    each at the table's own temperature, as far as the hand-over to SAMP_CAL. Returns the number
+    of searches that did not hand over although a band's window holds N times the reference.
+
+    tables maps (supply, temperature) to a Tuning.
+    """
+    values, _ = model_parameters(measured, temp)
+    folder = Path(folder)
+    compiled = model.build(folder)
+    refusals = 0
+    for (supply, table_temp), table in sorted(tables.items()):
+        end = {**values, "vmid_v": table.vmid, "tune_v": list(table.vctrl),
+               "tune_f_mhz": [list(row / 1e6) for row in table.freq], "tune_temp_c": table_temp}
+        for n in RATIOS:
+            target = n * FREF
+            held = any(row[0] <= target <= row[-1] for row in table.freq)
+            tag = f"{supply:.2f}".replace(".", "v") + f"_{'cold' if table_temp == COLD else 'hot'}_n{n}"
+            figures = model.run_case(compiled, end, folder / tag, "search_handover",
+                                     {"n": n, "temp_c": f"{table_temp:g}"})
+            where = f"{supply:g} V, {table_temp:g} C, N = {n}"
+            if figures["handed_over"] == 1:
+                print(f"# search at {where}: band {figures['band']:g}, vctrl {figures['vctrl_v']:.3f} V "
+                      f"at the hand-over after {figures['handover_us']:.2f} us")
+            elif held:
+                refusals += 1
+                print(f"# search at {where}: no hand-over (cal_fail {figures['cal_fail']:g}, band "
+                      f"{figures['band']:g}), although a band's window holds {target / 1e6:g} MHz")
+            else:
+                print(f"# search at {where}: no hand-over, and no band's window holds {target / 1e6:g} MHz")
+    return refusals
 
 
 if __name__ == "__main__":

@@ -246,6 +246,30 @@ module realock_model_tb;
     report_lock_time();
   endtask
 
+  // Search and PLL acquisition alone, as far as the hand-over to SAMP_CAL
+  task automatic case_search_handover();
+    int  n;
+    int  taken;
+    real start;
+    if (!$value$plusargs("n=%d", n))
+      n = 8;
+    start = $realtime;
+    power_up(n);
+    write_register(ADDR_CTRL, control(MODE_AUTO));
+    taken = 0;
+    while (state() != ST_SAMP_CAL && state() != ST_CAL_FAIL && taken < 4000) begin
+      @(posedge dut.refclk);
+      #1;
+      taken++;
+    end
+    check(state() == ST_SAMP_CAL, $sformatf("search at %0.1f MHz hands over to SAMP_CAL", n * fref / 1e6));
+    $display("handed_over = %0d", state() == ST_SAMP_CAL);
+    $display("cal_fail = %0d", cal_fail);
+    $display("band = %0d", dut.band);
+    $display("vctrl_v = %0.4f", dut.vctrl_now());
+    $display("handover_us = %0.3f", ($realtime - start) * NS / US);
+  endtask
+
   task automatic case_n_write();
     int n;
     int n_to;
@@ -787,11 +811,15 @@ module realock_model_tb;
   // RUN
   initial begin
     string name;
+    real temp_c;
     if (!$value$plusargs("case=%s", name))
       $fatal(1, "no +case=NAME given");
+    if ($value$plusargs("temp_c=%f", temp_c))
+      temperature = temp_c;
     wait (loaded);
     cycles(2);
     if (name == "cold_start")           case_cold_start();
+    else if (name == "search_handover") case_search_handover();
     else if (name == "band_target")     case_band_target();
     else if (name == "n_write")         case_n_write();
     else if (name == "loss_of_lock")    case_loss_of_lock();
