@@ -26,7 +26,7 @@ Setting                     Value                                Reason
 `HOLD_SLACK_MARGIN`         0.1 ns                               same
 `FASTROUTE_TCL`             `flow/fastroute.tcl`                 met1 adjusted by 90%, the rest by 20%
 `PRE_GLOBAL_ROUTE_TCL`      `flow/pin_access.tcl`                one access point a pin
-`DETAILED_ROUTE_ARGS`       `-no_pin_access` and the defaults    pin access is already done in global route
+`DETAILED_ROUTE_ARGS`       `-min_access_points 1`, defaults     one access point a pin, as in global route
 `SKIP_REPORT_METRICS`       1                                    no metrics reports are read
 `NUM_CORES`                 1                                    least CPU time
 ==========================  ===================================  ==========================================

@@ -33,9 +33,10 @@ export TNS_END_PERCENT    = 100
 export FASTROUTE_TCL        = $(REALOCK_ROOT)/flow/fastroute.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(REALOCK_ROOT)/flow/pin_access.tcl
 
-# The global route step has already found the pin access points of the repaired netlist, so the
-# detailed router does not look for them again. The other arguments are the flow's own.
-export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
+# One access point a pin, as in global routing. The router finds them again, because the repairs
+# after global routing add cells that have none, and with -no_pin_access it then aborted. The
+# other arguments are the flow's own.
+export DETAILED_ROUTE_ARGS = -min_access_points 1 -droute_end_iter 64 -verbose 1
 
 # The bench reads none of the metrics reports
 export SKIP_REPORT_METRICS = 1

@@ -7,6 +7,7 @@ module realock_sequencer #(
   parameter int HOLD_CYCLES     = 300,
   parameter int CAL_STEP_CYCLES = 3,   // drops the sign decided on the old code, one cycle spare
   parameter int MAX_WINDOWS     = 8,
+  parameter int REACH_COUNTS    = 13,  // of 128, 10.2 %; every band tunes over 20 % beyond f(vmid)
   parameter int BALANCE_LIMIT   = 32,
   parameter int ONE_SIDED_LIMIT = 4096,
   parameter int INJ_ATTEMPTS    = 3
@@ -59,6 +60,7 @@ module realock_sequencer #(
 
   // One divided edge per reference cycle over a 64-cycle window
   localparam logic [COUNT_WIDTH-1:0] TARGET = COUNT_WIDTH'(64);
+  localparam logic [COUNT_WIDTH:0]   TARGET_TWO = (COUNT_WIDTH + 1)'(128);
 
   localparam int TIMER_WIDTH = 9;
   localparam int RUN_WIDTH   = $clog2(ONE_SIDED_LIMIT + 2);
@@ -128,6 +130,13 @@ module realock_sequencer #(
   logic                   miss_seen;
   logic                   deciding;
   logic                   deciding_next;
+  logic                   reaching;
+  logic                   reaching_next;
+  logic [COUNT_WIDTH-1:0] count_near;
+  logic [COUNT_WIDTH:0]   reach_total;
+  logic [COUNT_WIDTH:0]   reach_error;
+  logic                   reach_miss;
+  logic                   reach_seen;
 
   logic [4:0]             samp_code_next;
   logic [4:0]             samp_bit;
@@ -182,6 +191,12 @@ module realock_sequencer #(
   assign nearest_error    = neighbour_nearer ? error_now : error_t3;
   assign search_miss      = ({nearest_error, 1'b0} > {1'b0, step_size});
 
+  // A band more than half a step from the target, as the end bands can be, is counted for a
+  // second window and kept when both windows together lie within its reach.
+  assign reach_total = {1'b0, count_near} + {1'b0, window_count};
+  assign reach_error = (reach_total >= TARGET_TWO) ? reach_total - TARGET_TWO : TARGET_TWO - reach_total;
+  assign reach_miss  = (reach_error > (COUNT_WIDTH + 1)'(REACH_COUNTS));
+
   // SAMP SEARCH ARITHMETIC
   // A later samp gives more early signs, so an early majority clears the bit on trial.
   assign samp_kept = signs_early ? (samp_code & ~samp_bit) : samp_code;
@@ -215,6 +230,7 @@ module realock_sequencer #(
     samp_bit_next      = samp_bit;
     samp_cal_fail_next = samp_cal_fail;
     deciding_next      = 1'b0;
+    reaching_next      = reaching;
     inj_failures_next  = inj_failures;
     give_up_next       = give_up;
     cal_fail_next      = cal_fail;
@@ -255,18 +271,29 @@ module realock_sequencer #(
           if (override_en) begin
             if (timer == TIMER_WIDTH'(PRESET_CYCLES - 1))
               state_next = PLL_ACQ;
+          end else if (deciding && reaching) begin
+            // Second window of the nearer band, decided like the last trial
+            reaching_next = 1'b0;
+            if (!reach_seen) begin
+              band_result_next   = band_trial;
+              search_failed_next = 1'b0;
+              state_next         = PLL_ACQ;
+            end else if (search_failed) begin
+              cal_fail_next = 1'b1;
+              state_next    = CAL_FAIL;
+            end else begin
+              search_failed_next = 1'b1;
+              search_retry       = 1'b1;
+            end
           end else if (deciding) begin
             // Last trial, decided in the cycle after its window on the comparisons
             // registered there
             band_result_next = nearer_seen ? band_trial : band_t3;
             if (miss_seen) begin
-              if (search_failed) begin
-                cal_fail_next = 1'b1;
-                state_next    = CAL_FAIL;
-              end else begin
-                search_failed_next = 1'b1;
-                search_retry       = 1'b1;
-              end
+              band_trial_next = nearer_seen ? band_trial : band_t3;
+              reaching_next   = 1'b1;
+              step_done       = 1'b1;
+              settling_next   = 1'b1;
             end else begin
               search_failed_next = 1'b0;
               state_next         = PLL_ACQ;
@@ -276,6 +303,8 @@ module realock_sequencer #(
               settling_next = 1'b0;
               settle_done   = 1'b1;
             end
+          end else if (window_end && reaching) begin
+            deciding_next = 1'b1;
           end else if (window_end) begin
             step_done     = 1'b1;
             settling_next = 1'b1;
@@ -421,6 +450,7 @@ module realock_sequencer #(
       search_step_next = 2'd0;
       band_trial_next  = 3'b100;
       settling_next    = 1'b1;
+      reaching_next    = 1'b0;
     end
 
     samp_start = (state_next == SAMP_CAL) && (state != SAMP_CAL);
@@ -458,6 +488,9 @@ module realock_sequencer #(
       band_result   <= '0;
       search_failed <= 1'b0;
       deciding      <= 1'b0;
+      reaching      <= 1'b0;
+      count_near    <= '0;
+      reach_seen    <= 1'b0;
       nearer_seen   <= 1'b0;
       miss_seen     <= 1'b0;
       samp_code     <= SAMP_MID;
@@ -478,6 +511,10 @@ module realock_sequencer #(
       band_result   <= band_result_next;
       search_failed <= search_failed_next;
       deciding      <= deciding_next;
+      reaching      <= reaching_next;
+      reach_seen    <= reach_miss;           // read only when deciding
+      if (deciding_next && !reaching)
+        count_near <= neighbour_nearer ? window_count : count_t3;
       nearer_seen   <= neighbour_nearer;  // read only when deciding
       miss_seen     <= search_miss;
       samp_code     <= samp_code_next;

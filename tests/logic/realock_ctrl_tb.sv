@@ -583,6 +583,13 @@ module realock_ctrl_tb;
     cycles(1);
     check(state == ST_BAND_SEARCH && preset, "N write restarts at BAND_SEARCH");
 
+    // FASTEST BAND 7 % SLOW, beyond half its step and within its reach
+    ring_target = -0.6;
+    ring_band = 0;
+    write_register(4'h1, 8'h02);
+    wait_state(ST_PLL_ACQ, 800, taken);
+    check(taken >= 0 && band == 3'd0 && !cal_fail, $sformatf("band 0 kept after its second window (band %0d)", band));
+
     // REFERENCE BEYOND THE FASTEST BAND
     ring_target = -1.1;
     ring_band = 9;

@@ -29,14 +29,16 @@ mode.
 ## Operation
 
 After reset the logic holds the ring's kick while the bias settles, searches the band whose
-frequency at vmid is nearest N times the reference, and locks the PLL. Two good 64-cycle count
-windows and a 3 us hold later, SAMP_CAL turns injection on with tracking held off and searches
-samp_trim for the code at which the samplers' error sign balances. INJ_ON then enables tracking,
-and LOCKED follows once a count window is good and the error signs balance. A calibration that
-ends on an end code, or injection that does not lock within eight windows, is a failed attempt
-and returns to PLL_ACQ. After three failed attempts the part stays in PLL mode (PLL_LOCKED), which
-the mode override also enters and leaves. A wrong count, or an error sign that stays one-sided for
-4096 cycles, ends LOCKED and restarts at PLL_ACQ.
+frequency at vmid is nearest N times the reference, and locks the PLL. A band that lies more than
+half a band step from the target, as the end bands can at the supply and temperature ends, is
+counted for a second window and kept when both windows together lie within 13 of 128 counts of it,
+well inside its vctrl reach. Two good 64-cycle count windows and a 3 us hold later, SAMP_CAL turns
+injection on with tracking held off and searches samp_trim for the code at which the samplers'
+error sign balances. INJ_ON then enables tracking, and LOCKED follows once a count window is good
+and the error signs balance. A calibration that ends on an end code, or injection that does not
+lock within eight windows, is a failed attempt and returns to PLL_ACQ. After three failed attempts
+the part stays in PLL mode (PLL_LOCKED), which the mode override also enters and leaves. A wrong
+count, or an error sign that stays one-sided for 4096 cycles, ends LOCKED and restarts at PLL_ACQ.
 
 | State | Code | Lock output |
 |---|---|---|
@@ -111,7 +113,9 @@ pulse removes one share beta (0.64) of any error, while on transistors the first
 agreement fails there.
 
 The blocks bench runs the block decks at the corner, the linear loop (python-control) and the
-model's cold starts (`make blocks CORNER=`).
+model's cold starts (`make blocks CORNER=`). It also runs the model's band search and PLL
+acquisition on the tuning tables of the corner's process at 1.71 and 1.89 V and -40 and 125 C for
+every N, and search_refusals counts the searches that refuse a band whose window holds the target.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
