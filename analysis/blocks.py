@@ -743,16 +743,22 @@ class Corner:
         self.measured["pulse_width_ps"] = widths
         self.measured.update(extra)
         offsets = {}
+        margins = []
         for n in RATIOS:
             if self.got(f"offset_n{n}"):
                 code, inside = offset_code(self.results[f"offset_n{n}"])
                 offsets[n] = samp_shift(delays, code)
                 show(f"samp_offset_in_range_n{n}", int(inside))
                 show(f"samp_offset_code_n{n}", code)
+                # Codes from the settled balance to the end codes 0 and 31
+                show(f"samp_margin_low_n{n}", code)
+                show(f"samp_margin_high_n{n}", len(delays) - 1 - code)
+                margins += [code, len(delays) - 1 - code]
                 show(f"samp_offset_ps_n{n}", offsets[n])
                 self.measured[f"bb_offset_n{n}_ps"] = offsets[n]
         if len(offsets) == len(RATIOS):
             show("samp_offset_spread_ps", max(offsets.values()) - min(offsets.values()))
+            show("samp_margin_codes", min(margins))
 
     def injection(self):
         if self.got("beta"):

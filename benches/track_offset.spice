@@ -6,7 +6,8 @@ track_offset deck: the samplers' uncalibrated offset at N times the reference, i
 * lockpoint 1 locks on the falling crossing of stage 0, 0 on the rising one
 * lockdelay 0 aims the chosen crossing 50 ps plus T_out/8 after the first samp edge
 * vstart above 0 opens the balance look-up there with a first step of kvco (MHz/V)
-.param n=8 band=-1 width=4 lockpoint=0 lockdelay=0 tfirst=4n vc=0.85 strim_start=16 inj=0
+* settle is the free run from the DC start to each count of the balance look-up, in reference periods
+.param n=8 band=-1 width=4 lockpoint=0 lockdelay=0 tfirst=4n vc=0.85 strim_start=16 inj=0 settle=4
 .param vstart=0 kvco=0
 .param step=10p tmax=20p
 .include params.spice
@@ -18,6 +19,7 @@ track_offset deck: the samplers' uncalibrated offset at N times the reference, i
 .csparam lock_falling={lockpoint}
 .csparam lock_delay={lockdelay}
 .csparam tfirst_guess={tfirst}
+.csparam settle_periods={settle}
 .csparam step_time={step}
 .csparam tmax_time={tmax}
 
@@ -101,10 +103,11 @@ Xdivin vdd_load 0 p2 divider_input
 * A bench copy of the logic's binary search, one decision per reference cycle. The
 * token waits two cycles for the lock to settle, then tries bits 4 to 0. An error
 * (bb xor bbpol) of 1 means samp is late, so the bit under trial is cleared.
-Aadc [bb bbpol refclk] [bb_d bbpol_d refclk_d] search_adc
+Vsearch_en search_en 0 {vdd}
+Aadc [bb bbpol refclk search_en] [bb_d bbpol_d refclk_d search_en_d] search_adc
 Axor [bb_d bbpol_d] err_d search_xor
 Anerr err_d nerr_d search_inv
-Aclk refclk_d sclk_d search_inv
+Aclk [refclk_d search_en_d] sclk_d search_nand
 Await0 zero_d sclk_d null null wait0_d null search_one
 Await1 wait0_d sclk_d null null wait1_d null search_zero
 Atry4 wait1_d sclk_d null null try4_d ntry4_d search_zero
@@ -147,6 +150,7 @@ Rstrim4 strim4_s strim4 1k
 .model search_xor d_xor(rise_delay=1p fall_delay=1p)
 .model search_inv d_inverter(rise_delay=1p fall_delay=1p)
 .model search_and d_and(rise_delay=1p fall_delay=1p)
+.model search_nand d_nand(rise_delay=1p fall_delay=1p)
 .model search_or d_or(rise_delay=1p fall_delay=1p)
 .model search_low d_pulldown(load=0)
 .model search_one d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)
@@ -205,12 +209,14 @@ if band < 0
 end
 
 * BALANCE LOOK-UP
-* Each count spans one whole reference period, so the samplers' kickback is in it
-* once, as it is in the locked loop. Without a first guess the secant opens at
-* 0.75 and 0.95 V.
+* From its DC start the ring runs about 2000 ppm fast for some tens of ns, and after a step of
+* vctrl it creeps for as long, so every point is a run of its own whose count waits settle
+* reference periods, and the run at the balance goes on into the injected cycles. Each count
+* spans one whole reference period, so the samplers' kickback is in it once, as it is in the
+* locked loop. The search logic's clock is held, so samp stays at strim_start. Without a first
+* guess the secant opens at 0.75 and 0.95 V.
 let vlist = vector(8)*0
 let flist = vector(8)*0
-let slist = vector(8)*0
 let first = 1
 let vlist[0] = 0.75
 let vlist[1] = 0.95
@@ -225,38 +231,30 @@ end
 let found = 0
 let kfound = 0
 let k = 0
+let tcount = tfirst + 1n + settle_periods*10n
+alter vsearch_en dc = 0
 while k < 8
+  * Each run counts one period later than the last, so that its stop lies beyond the
+  * paused run's time.
+  let tend = tcount + 10n + 1.5*period + 0.1n
+  let tlast = tend + 10n + 2*period + 80n
   let v = vlist[k]
-  * The last counted crossing comes at most one and a half periods after 11 ns.
-  let tstop = tfirst + 11n + 1.5*period + 0.1n
-  set tfirst_s = "$&tfirst"
-  set period_s = "$&period"
-  let aimdelay = lock_delay + (lock_delay eq 0)*(50p + period/8)
-  set lockdelay_s = "$&aimdelay"
   alter vctrl dc = $&v
-  tran $&tstep $&tstop 0 $&tmax
+  stop when time > $&tend
+  tran $&tstep $&tlast 0 $&tmax
+  delete all
+  set lookup_plot = $curplot
   let diff = v(p0) - v(n0)
-  let t1 = $tfirst_s + 1n
-  meas tran ta when diff=0 rise=1 td=$&t1
-  meas tran tp when diff=0 rise=2 td=$&t1
+  set tcount_s = "$&const.tcount"
+  meas tran ta when diff=0 rise=1 td=$tcount_s
+  meas tran tp when diff=0 rise=2 td=$tcount_s
   let periods = floor(10n/(tp - ta) + 0.5)
   let count = periods + 1
-  meas tran tb when diff=0 rise=$&count td=$&t1
+  meas tran tb when diff=0 rise=$&count td=$tcount_s
   let f = periods/(tb - ta)
-  let t1 = $tfirst_s - 0.5n
-  meas tran tsamp when v(samp)=0.9 rise=1 td=$&t1
-  let aim = tsamp + $lockdelay_s - 0.5*$period_s
-  if lock_falling = 1
-    meas tran tcross when diff=0 fall=1 td=$&aim
-  else
-    meas tran tcross when diff=0 rise=1 td=$&aim
-  end
-  let shift = tcross - tsamp - $lockdelay_s
   set counted = "$&f"
-  set shift_s = "$&shift"
   setplot const
   let flist[k] = $counted
-  let slist[k] = $shift_s
   if k >= first
     let error_ppm = (flist[k]/target - 1)*1e6
     if abs(error_ppm) < 20
@@ -272,12 +270,20 @@ while k < 8
       let vlist[k+1] = vlist[k] + (target - flist[k])/slope
     end
   end
+  let tcount = tcount + 10n
   let k = k + 1
 end
 if found = 0
   echo "Error: the balance was not found within 20 ppm"
   quit
 end
+* samp from the first reference edge, at strim_start, for the injected run's first edge
+setplot $lookup_plot
+let t1 = tfirst - 0.5n
+meas tran tsamp when v(samp)=0.9 rise=1 td=$&t1
+let samp_delay = tsamp - tfirst
+set samp_delay_s = "$&samp_delay"
+setplot const
 let vbalance = vlist[kfound]
 let fbalance = flist[kfound]
 let kvco_found = kvco_guess
@@ -290,27 +296,49 @@ if kfound > 0
   let kvco_local = (flist[kfound] - flist[kfound-1])/(vlist[kfound] - vlist[kfound-1])/1e6
 end
 
-* LOCK POINT
-* The reference edges are moved so that the chosen crossing of stage 0 falls near
-* where it will lock, as found in the count at the balance.
-let tfirst = tfirst + slist[kfound]
-alter @vpad[pulse] = [ 0 $&vdd_value $&tfirst 300p 300p 4.7n 10n ]
-alter vctrl dc = $&vbalance
-alter vinj dc = $&vdd_value
-
 * INJECTED RUN
-* Cycle 7 only repeats the final code, which cycles 2 to 6 have judged unless every
-* trial failed. The run therefore ends after cycle 6, and it is repeated with cycle 7
-* only when the final code is one that no cycle judged. The search steps on the
-* falling reference edge, so the final code stands 6.5 ns after the last rising one.
+* The same transient goes on at the balance. The next reference edge comes where samp leads
+* the chosen crossing of stage 0 by the aimed delay, so that the ring starts near where it will
+* lock, and injection and the search start with it. Cycle 7 only repeats the final code, which
+* cycles 2 to 6 have judged unless every trial failed, so the run is taken on into cycle 7 only
+* when the final code is one that no cycle judged. The search steps on the falling reference
+* edge, so the final code stands 6.5 ns after the last rising one. The run waits for the
+* reference to fall and leaves it low for at least 4 ns, because an edge soon after the last
+* gives a runt pulse, and the search's clock gate opens while refclk is low.
+let tlow = tcount + 14.5n
+stop when time > $&tlow
+resume
+delete all
+setplot $lookup_plot
+let diff = v(p0) - v(n0)
+let tnow = time[length(time) - 1]
+set tnow_s = "$&tnow"
+let t1 = tnow - const.period
+if lock_falling = 1
+  meas tran tcross when diff=0 fall=1 td=$&t1
+else
+  meas tran tcross when diff=0 rise=1 td=$&t1
+end
+set tcross_s = "$&tcross"
+setplot const
+let aimdelay = lock_delay + (lock_delay eq 0)*(50p + period/8)
+let samp_lead = $samp_delay_s + aimdelay
+let tfirst = $tcross_s + period*ceil(($tnow_s + 4n + samp_lead - $tcross_s)/period) - samp_lead
+alter @vpad[pulse] = [ 0 $&vdd_value $&tfirst 300p 300p 4.7n 10n ]
+alter vinj dc = $&vdd_value
+alter vsearch_en dc = $&vdd_value
 let cycles = 7
 let judged = 0
-set tfirst_s = "$&tfirst"
-set period_s = "$&period"
 while judged = 0
-  let tstop = tfirst + cycles*10n - 2.5n
+  setplot const
+  let tend = tfirst + cycles*10n - 2.5n
   set cycles_s = "$&cycles"
-  tran $&tstep $&tstop 0 $&tmax
+  stop when time > $&tend
+  resume
+  delete all
+  set tfirst_s = "$&tfirst"
+  set period_s = "$&period"
+  setplot $lookup_plot
   let diff3 = v(p3) - v(n3)
   let code = vector(8)*0
   let error = vector(8)*0
