@@ -270,7 +270,7 @@ them began.
 Found on the drawn ring core
 ----------------------------
 
-Putting the extracted ring core into every bench gave three more cases. W1 is a fault of the plan
+Putting the extracted ring core into every bench gave five more cases. W1 is a fault of the plan
 and is not fixed. Its candidate fix moves the output buffers, which changes the plan and must be
 read against the specification and the plan before design work on it.
 
@@ -309,6 +309,18 @@ read against the specification and the plan before design work on it.
      - The look-up holds the kick for 4 ns. The logic holds it through BIAS_WAIT (1 us).
      - Now: the loop bench's ring look-up at ss, and the blocks bench's start from the
        equal-node state at every corner.
+   * - W4
+     - At the supply and temperature ends the end bands lie 5 to 10% from N·100 MHz at vmid, and
+       the half-step rule ended the search in CAL_FAIL.
+     - high
+     - A second window; kept within 13 of 128 counts.
+     - Now: band_search_ends.
+   * - W5
+     - The offset deck counted a ring 2000 ppm fast after its DC start; the settled balance lay
+       below code 0 at ff.
+     - high
+     - Settled counts; samp's fixed ramp load halved.
+     - Now: samp_balance_margin.
 
 Change proposed for W1, read before design
 ------------------------------------------

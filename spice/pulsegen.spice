@@ -55,7 +55,7 @@ XCna vdd sga vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XMnb sr nsel1 sgb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=9 $ N = 8
 XCnb vdd sgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=9 $ N = 8 against N = 7
 Cw_sr sr vss 2f $ strap along the trim bank
-XCsf vdd sr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ places the balance mid-range over corners and N
+XCsf vdd sr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ places the settled balance mid-range over corners and N
 
 * SAMPLE CLOCK
 * Four stages, one more than from the late ramp to the pulse end, so that the gate

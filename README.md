@@ -40,6 +40,10 @@ lock within eight windows, is a failed attempt and returns to PLL_ACQ. After thr
 the part stays in PLL mode (PLL_LOCKED), which the mode override also enters and leaves. A wrong
 count, or an error sign that stays one-sided for 4096 cycles, ends LOCKED and restarts at PLL_ACQ.
 
+Modes 1 and 2 entered from IDLE go straight to PLL_ACQ and INJ_ON, and skip the bias wait, the
+kick and the band search. At 125 C a ring held in its equal-node state does not start without the
+kick (seen at ss, and at tt and ff at 125 C).
+
 | State | Code | Lock output |
 |---|---|---|
 | IDLE | 0 | low |
@@ -137,8 +141,10 @@ The tuning curves come from the ring_tune deck run alone at each corner on the s
 (`python3 -m analysis.spicerun benches/ring_tune.spice --corner CORNER --param points=3 --param balance=0`),
 and `make plots TUNING_RUN=build/blocks/{corner}` draws them from the blocks bench instead.
 
-The ring starts from the equal-node state at every corner, and a band selected at either
-temperature extreme holds N times the reference at the other. The logic bench on the model ran
+With the kick that the logic gives in BIAS_WAIT the ring starts from the equal-node state in band
+0 at vctrl 1.25 V and in band 7 at 0.45 V at tt and ss, and in band 7 at ff. In band 0 at 1.25 V at
+ff it does not start after the kick (ring-start-ff in `signoff/pending`). A band selected at either temperature extreme holds N
+times the reference at the other. The logic bench on the model ran
 66 cases with no failure, and the Icarus reset test left no output unknown.
 
 Random jitter is an estimate from simulated sensitivities and device noise (charge kicks on the
