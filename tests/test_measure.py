@@ -121,8 +121,10 @@ def stepped_ring(changes, start=5 * NS, stop=170 * NS, period=T_OUT):
 def test_fitted_period_exact_and_robust_to_one_edge():
     edges = stepped_ring([])
     assert measure.fitted_period(edges, 20 * NS, 30 * NS) == pytest.approx(T_OUT, rel=1e-12)
-    # One edge 1 ps late moves the line far less than it moves the first-to-last period.
-    edges[np.searchsorted(edges, 29 * NS)] += 1 * PS
+    # One edge 1 ps late moves the line far less than it moves the first-to-last period. The edge
+    # is the last one before 30 ns, because the one after 29 ns lies at 30 ns plus rounding,
+    # outside the window.
+    edges[np.searchsorted(edges, 30 * NS) - 1] += 1 * PS
     fitted = measure.fitted_period(edges, 20 * NS, 30 * NS)
     assert 0 < fitted / T_OUT - 1 < 1 * PS / (9 * T_OUT)
 
