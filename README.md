@@ -77,11 +77,10 @@ the part enabled restarts at PLL_ACQ, so PLL mode can be forced and released.
 
 The ring core is drawn (below), and every bench simulates its extracted netlist (Magic,
 capacitance only). The other blocks are still schematics with junction areas and estimated wire
-loads. The loop and blocks tables below come from the CI run of the ring core's first revision
-(commit 4a4b9ce), which ended SIGNOFF OPEN with every failure on the pending list, and so does
-`doc/datasheet.md`: `make datasheet` refused the tables of this revision's CI run, whose loop bench
-stopped at ss. The quadrature, layout and CI time sections come from the CI run of this revision,
-the ring core's second.
+loads. The loop, blocks, quadrature and CI time tables below come from the CI run of this revision
+(`.ci/run` on a fresh clone of commit 708ad40, the ring core's second revision), and the layout
+section from the ring core's own sign-off run. `doc/datasheet.md` still carries the first
+revision's figures and says so.
 Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
 -40 C, low).
 
@@ -99,22 +98,26 @@ from 20 to 150 ns after the band change from band 7 to band 0, which must stay w
 
 | Figure (drawn core) | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| lock_drift_ps | injection / settling | 0.62 / 0.46 | 0.64 / 0.73 | 0.34 / 0.00 | at most 10 |
-| start_error_ps | injection / settling / ten-cycle | 249 to 267 | 246 to 261 | 250 to 273 | at least 200 |
-| count_error | injection / ten-cycle | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| correction_sign | injection / ten-cycle | 1 / 1 | 1 / 1 | 1 / 1 | 1 |
-| spur_dbc | injection | -33.6 | -41.1 | -33.5 | at most -30 |
-| power_mw | injection | 3.89 | 3.39 | 4.87 | at most 6 at tt (stretch 4) |
-| step_agreement_pct | model against injection | 5.2 | 16.8 | 241.3 | at most 20 |
-| phase_spacing_deg | injection | 9.0 | 8.6 | 11.4 | |
-| samp_trim | look-up (band) | 22 (1) | 23 (0) | 5 (4) | inside 1 to 30 |
-| CPU time (s) | whole bench | 1713 | 1537 | 2003 | |
+| lock_drift_ps | injection / settling | 0.54 / 0.18 | 0.62 / 0.28 | 0.84 / 0.03 | at most 10 |
+| start_error_ps | injection / settling / ten-cycle | 249 / 262 / 274 | 250 / 262 / 261 | 246 / 263 / 4017 | at least 200 |
+| count_error | injection / ten-cycle | 0 / 0 | 0 / 0 | 0 / 1 | 0 |
+| correction_sign | injection / ten-cycle | 1 / 1 | -1 / 1 | 1 / 1 | 1 |
+| spur_dbc | injection | -39.3 | -49.7 | -38.8 | at most -30 |
+| power_mw | injection | 4.53 | 4.00 | 5.70 | at most 6 at tt (stretch 4) |
+| step_agreement_pct | model against injection | 25.3 | 288.1 | 326.5 | at most 20 |
+| phase_spacing_deg | injection | 1.52 | 3.01 | 3.02 | |
+| samp_trim | look-up (band) | 15 (1) | 19 (0) | 5 (4) | inside 1 to 30 |
+| CPU time (s) | whole bench | 886 | 861 | 1125 | |
 
-The power at tt divides as ring 1.58 mW, output buffers 1.57, vtoi 0.29, pulse generator 0.15,
-divider 0.11, pump 0.08, bias 0.07, samplers 0.02 and reference buffer 0.02. At ff the model's
-pulse removes one share beta (0.64) of any error, while on transistors the first pulse of the
-250 ps step removes 0.59 of the distance to the fixed point and the second 0.99, which is why the
-agreement fails there.
+The power at tt divides as ring 2.14 mW, output buffers 1.60, vtoi 0.34, pulse generator 0.15,
+divider 0.12, pump 0.08, bias 0.07, samplers 0.02 and reference buffer 0.02, so the stretch row of
+4 mW is missed. The model's pulse removes one share beta of any error, while on transistors the
+share depends on the error, which is why the agreement fails. The whole-deck free runs that give
+the loop bench its balance are counted within some tens of ns of their DC start, while the ring
+still runs fast. At ss their balance lies 2183 ppm below the settled offset deck's, so the
+injection run starts below the settled balance and tracking moves vc1 up, away from the look-up's
+balance (correction_sign -1), and at ff the ten-cycle PLL run started 4 ns from lock and slipped a
+cycle. Both rows stand in `signoff/pending`.
 
 The blocks bench runs the block decks at the corner, the linear loop (python-control) and the
 model's cold starts (`make blocks CORNER=`). It also runs the model's band search and PLL
@@ -123,17 +126,25 @@ every N, and search_refusals counts the searches that refuse a band whose window
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| f_low_mhz (drawn core) | 261.1 | 208.2 | 335.8 | at most 600 |
-| f_high_mhz (drawn core) | 1169.1 | 909.1 | 1487.8 | at least 800 |
-| band_overlap_pct (drawn core) | 64.6 | 48.2 | 80.5 | at least 5 |
-| pll_bw_mhz, lowest to highest over N (linear loop on drawn-core figures) | 1.75 to 1.86 | 1.23 to 1.65 | 1.94 to 2.10 | 1 to 4 |
-| pll_pm_deg (same) | 65.0 to 65.1 | 64.7 to 65.3 | 63.9 to 64.4 | at least 50 |
-| lock_time_us, worst over N (model) | 15.7 | 16.3 | 15.7 | at most 20 |
-| samplers' balance, N = 6 / 7 / 8 (drawn core, code) | 16.5 / 20.5 / 17.5 | 28.5 / 30.5 / 16.5 | 5.5 / 6.5 / 5.5 | inside 0 to 31 |
-| beta at width codes 0 to 3 | 0.90 / 0.95 / 0.92 / 0.86 | 0.83 / 0.87 / 0.84 / 0.75 | 0.89 / 0.94 / 0.93 / 0.90 | |
-| rj_pll_ps, PLL mode, estimate | 24.4 | | | at most 30 at tt |
-| rj_ilcm_ps, injection mode, estimate | 3.48 | | | at most 9 at tt (stretch 7) |
-| CPU time (s) | 1098 | 815 | 1031 | |
+| f_low_mhz (drawn core) | 278.8 | 224.0 | 356.0 | at most 600 |
+| f_high_mhz (drawn core) | 1147.5 | 911.6 | 1425.1 | at least 800 |
+| band_overlap_pct (drawn core) | 89.3 | 64.9 | 106.1 | at least 5 |
+| pll_bw_mhz, lowest to highest over N (linear loop on drawn-core figures) | 1.98 to 2.07 | 1.35 to 1.75 | 2.24 to 2.32 | 1 to 4 |
+| pll_pm_deg (same) | 65.2 to 65.3 | 65.1 to 65.3 | 64.7 to 64.9 | at least 50 |
+| lock_time_us, worst over N (model) | 15.0 | 17.1 | 15.8 | at most 20 |
+| search_refusals (model on the four end tables, every N) | 0 | 0 | 0 | 0 |
+| samplers' settled balance, N = 6 / 7 / 8 (drawn core, code) | 16.5 / 14.5 / 15.5 | 24.5 / 20.5 / 20.5 | 4.5 / 4.5 / 5.5 | |
+| samp_margin_codes, to the nearer end code | 14.5 | 6.5 | 4.5 | at least 2 |
+| beta at width codes 0 to 3 | 0.86 / 0.91 / 0.86 / 0.78 | 0.77 / 0.79 / 0.71 / 0.61 | 0.90 / 0.95 / 0.94 / 0.89 | |
+| rj_pll_ps, PLL mode, estimate | 23.5 | | | at most 30 at tt |
+| rj_ilcm_ps, injection mode, estimate | 3.92 | | | at most 9 at tt (stretch 7) |
+| CPU time (s) | 734 | 653 | 807 | |
+
+The offset deck counts the free-running ring only after four reference periods from its DC start,
+because the ring runs about 2000 ppm fast before that, and its run at the balance goes on into the
+injected cycles. Over the crossings outside CI the settled balance lies at 4.5 to 23.5 codes at
+ss_cold, ff_hot and ss_rc and at 27.5 to 29.5 at ff_rc, 1.5 codes from the top at N = 8, which
+stands in `signoff/pending` (failure note on the samp range).
 
 ![Tuning of every band at tt, ss and ff, ring_tune deck alone on the schematic core](doc/tuning.png)
 
@@ -143,33 +154,29 @@ and `make plots TUNING_RUN=build/blocks/{corner}` draws them from the blocks ben
 
 With the kick that the logic gives in BIAS_WAIT the ring starts from the equal-node state in band
 0 at vctrl 1.25 V and in band 7 at 0.45 V at tt and ss, and in band 7 at ff. In band 0 at 1.25 V at
-ff it does not start after the kick (ring-start-ff in `signoff/pending`). A band selected at either temperature extreme holds N
-times the reference at the other. The logic bench on the model ran
-66 cases with no failure, and the Icarus reset test left no output unknown.
+ff it does not start after the kick (ring-start-ff in `signoff/pending`). A band selected at
+either temperature extreme holds N times the reference at the other. The logic bench on the model
+ran 66 cases with no failure, and the Icarus reset test left no output unknown.
 
 Random jitter is an estimate from simulated sensitivities and device noise (charge kicks on the
 extracted core, `.noise` of the cell, vtoi, bias, filter and pump, a Leeson fit, and each source
 through the loop's transfer function in its mode), integrated from 10 kHz to 50 MHz at 800 MHz
-and tt. The blocks bench gave 24.4 ps in PLL mode, where the flicker noise of vtoi's nbias diode
-makes 24.3 ps of it, and 3.48 ps in injection mode. The note "Random jitter estimate" in `doc/`
-gives the method and every source's share.
+and tt. The blocks bench gave 23.5 ps in PLL mode and 3.92 ps in injection mode. The note "Random
+jitter estimate" in `doc/` gives the method and every source's share on an earlier run.
 
 The bias_start bench runs the bias deck alone on the schematic. Its rows hold the bias start
 within 1 us of the supply after a 1 us and a 10 ns ramp, and CI gave 0.005 / 0.139 us at tt,
 0.007 / 0.162 us at ss and 0 / 0.111 us at ff. Three faults are planted by the sign-off run, each
 in a copy, and each turned its row from met to missed in CI: the pump reference diode with 48
-units, which halves Icp and raised rj_pll_ps to 39.8 (pll_bw_mhz at tt fell to 0.95 to 1.00);
-the bias start-up follower on the wrong node, which left the bias off for 8 us; and the Gray
+units, which halves Icp and raised rj_pll_ps to 38.2 (pll_bw_mhz at tt fell to 1.05 to 1.09);
+the bias start-up follower on the wrong node, which left the bias off for 8.0 us; and the Gray
 snapshot of the divided count on the rising edge of refclk, which failed the logic bench's sweep
 of the divided edge. The note "Planted faults" in `doc/` gives their runs.
 
-The ring core's second revision holds its off band plates, so every bench now starts them from
-the circuit's own level. That moved the samplers' balance at ss beyond code 31 for N = 6 and 7 in
-the blocks bench's offset deck, where the model's cold start fails to calibrate, and the part would
-fall back to PLL mode. That (with lock_time, which it fails at ss), the ring's start in band 0 at
-1.25 V at ff, the model's agreement at ff, quadrature, the output buffer's edge and power budgets
-and the CPU budgets of CI stand in `signoff/pending`, which CI prints, each with its
-reason. The runs at the crossings are recorded in the notes "Ring,
+Quadrature, the model's agreement, the loop bench's count and correction rows at ff and ss, the
+ring's start in band 0 at 1.25 V at ff, the samplers' margin at ff_rc, the output buffer's edge
+and power budgets and the CPU budgets of the benches stand in `signoff/pending`, which CI prints,
+each with its reason. The runs at the crossings are recorded in the notes "Ring,
 vtoi, pump and bias at the crossings", "Tracking detector over corners and crossings" and
 "Reference buffer, PFD, filter, divider and output buffer at the crossings" in `doc/`.
 
@@ -187,18 +194,21 @@ from the CI run of this revision (`.ci/run` on a fresh clone, extracted core).
 
 | Figure (drawn core, second revision, 20 samples) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| quad_error_deg (error before the pulse at 5 ps, worse sign), mean + 3 sigma | 4.92 | 4.82 | 3.46 | at most 4 |
-| quad_balance_deg (at the balance), mean + 3 sigma | 3.54 | 3.79 | 3.40 | |
-| same without the injected cycle, mean | 1.51 | 1.61 | 1.25 | |
-| buffer delay spread, mean (ps) | 2.50 | 2.77 | 2.04 | |
-| CPU time (s), 20 samples | 1970 | 1888 | 1990 | |
+| quad_error_deg (error before the pulse at 5 ps, worse sign), mean + 3 sigma | 4.79 | 4.80 | 3.46 | at most 4 |
+| quad_balance_deg (at the balance), mean + 3 sigma | 3.45 | 3.77 | 3.41 | |
+| same without the injected cycle, mean | 1.51 | 1.60 | 1.24 | |
+| buffer delay spread, mean (ps) | 2.50 | 2.76 | 2.04 | |
+| samples whose samp stops at code 31 | 10 | 17 | 0 | |
+| CPU time (s), 20 samples | 824 | 703 | 885 | |
 
 The first revision, which read the outputs from stages 0 and 2, gave 22.4, 20.7 and 22.4 deg at
 the balance. With the outputs on stages 1 and 3 the plateau that the injection switch holds no
 longer reaches the spine, and the resized buffer first stage halved the buffers' delay spread.
 The worst spacing still lies in the injected cycle: the pulse pulls ph180 early and the error
 before the pulse adds beta times delta to the same spacing (measured budget in
-`doc/design_review.rst`). The row is met at ff and not at tt and ss.
+`doc/design_review.rst`). The row is met at ff and not at tt and ss. Since the samp range moved
+earlier, the crossing on which the bench puts samp lies beyond code 31 in most samples at tt and
+ss, so samp stops up to a few codes before it, on the side where SAMP_CAL leaves it.
 
 ### Ring core layout
 
@@ -232,27 +242,26 @@ carry 0.7 to 1.0 fF more wiring than the others, mostly to the copy's output.
 ![Ring core layout from build/ringcore.gds](doc/ringcore_layout.png)
 
 The logic through the stock OpenROAD flow on sky130hd (`make flow`) routed with no violation in
-CI, and its extracted layout met setup and hold with a 5% derate, with a worst slack of 0.226 ns
-at the slow corner and 0.111 ns at the fast one, in 1539 cells and 238 CPU seconds. The note "The
+CI, and its extracted layout met setup and hold with a 5% derate, with a worst slack of 0.193 ns
+at the slow corner and 0.110 ns at the fast one, in 1710 cells and 185 CPU seconds. The note "The
 logic through the OpenROAD flow" in `doc/` gives its settings.
 
 ### CI time
 
-`.ci/run` on a fresh clone of this revision (6c417bf) beside a copy of the shared documents, with
-HOME empty, took 60 minutes of wall time on eight cores and 281 CPU minutes (user 278.9, system
-2.1), against the 150 that CI is allowed, and exited 2: realock's sign-off ended SIGNOFF FAIL,
-because the loop bench at ss stopped on the PLL stand-in's tuning curve (mended after the run, and
-rerun outside CI on the drawn core with every loop row met at ss) while ringcore ended SIGNOFF
-PASS. The rows ci-cpu-time and ring-cpu-time in `signoff/pending` stay open.
+`.ci/run` on a fresh clone of commit 708ad40 beside a copy of the shared documents, with HOME
+empty, took 31 minutes of wall time on eight cores and 143 CPU minutes (user 8480 s, system 99 s),
+under the 150 that CI is allowed but not 20 % under it, which the plan aims at (ci-cpu-time in
+`signoff/pending`). ringcore ended SIGNOFF PASS. realock ended SIGNOFF FAIL with one failure off
+the pending list: lock_time was met at every corner, and its pending row, which signoff refuses
+once nothing fails under it, was withdrawn after the run. The same machine ran the ring bench 2.1
+to 2.8 times faster than the machine of the previous CI run.
 
 | Bench (CPU s) | tt | ss | ff | All |
 |---|---|---|---|---|
-| loop | 1884 | stopped | 2332 | |
-| ring, 20 samples | 1970 | 1888 | 1990 | 5848 |
-| blocks | 1322 | 1061 | 1200 | 3583 |
-| faults (pump reference at tt, bias kick, count sync) | | | | 1197 |
-
-The loop's rerun at ss outside CI took 1475 CPU s with three runs side by side.
+| loop | 886 | 861 | 1125 | 2872 |
+| ring, 20 samples | 824 | 703 | 885 | 2412 |
+| blocks | 734 | 653 | 807 | 2194 |
+| faults (pump reference at tt, bias kick, count sync) | | | | 680 |
 
 ## Use
 
