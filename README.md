@@ -79,8 +79,8 @@ The ring core is drawn (below), and every bench simulates its extracted netlist 
 capacitance only). The other blocks are still schematics with junction areas and estimated wire
 loads. The loop, blocks, quadrature and CI time tables below come from the CI run of this revision
 (`.ci/run` on a fresh clone of commit 708ad40, the ring core's second revision), and the layout
-section from the ring core's own sign-off run. `doc/datasheet.md` still carries the first
-revision's figures and says so.
+section from the ring core's own sign-off run. `doc/datasheet.md` carries the first revision's
+figures but for lock_time and power, which come from this run, and says so.
 Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
 -40 C, low).
 

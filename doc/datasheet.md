@@ -1,4 +1,4 @@
-The figures of this datasheet are those of the ring core's first revision, from its sign-off runs at revision c829c3a, except the power rows, which come from the loop bench at tt on the second revision, and the status of lock_time, which is that of the second revision. `make datasheet` (analysis/datasheet.py) wrote the rest from the sign-off runs in build/signoff/realock and build/signoff/ringcore, at revision c829c3a.
+The figures of this datasheet are those of the ring core's first revision, from its sign-off runs at revision c829c3a, except the lock_time and power rows, which come from the CI run of the second revision at commit 708ad40. `make datasheet` (analysis/datasheet.py) wrote the rest from the sign-off runs in build/signoff/realock and build/signoff/ringcore, at revision c829c3a.
 
 # realock datasheet
 
@@ -92,9 +92,9 @@ The Written column is the time of each run's report.json. The revision is that o
 | Quadrature spacing error, 3 sigma of mismatch, injection on, 800 MHz, ring bench (quadrature) | at most 4 deg | 22.4 (3sigma of 20 samples) | 20.7 (3sigma of 20 samples) | 22.41 (3sigma of 20 samples) | 22.41 deg at ff, 3sigma of 20 samples | -18.41 deg | transistors, ringcore extracted, other blocks schematic | build/signoff/realock | unmet |
 | PLL-mode closed-loop -3 dB bandwidth, every N, model (pll_bandwidth) | at least 1, at most 4 MHz | 1.751 to 1.861 | 1.232 to 1.653 | 1.944 to 2.099 | 1.232 MHz at ss | +0.2316 MHz | model: linear loop on the block figures | build/signoff/realock | met |
 | PLL-mode phase margin, every N, model (pll_phase_margin) | at least 50 deg | 64.96 to 65.13 | 64.71 to 65.27 | 63.88 to 64.4 | 63.88 deg at ff | +13.88 deg | model: linear loop on the block figures | build/signoff/realock | met |
-| Reset to injection lock, every N, model (lock_time) | at most 20 us | 15.01 to 15.65 | 15.65 to 16.29 | 15.01 to 15.65 | 16.29 us at ss | +3.71 us | model | build/signoff/realock | unmet on the second revision |
-| Power, injection mode, 800 MHz, spine loaded, transistors (power) | at most 6 mW | 4.526 | not required | not required | 4.526 mW at tt | +1.474 mW | transistors, ringcore extracted (second revision), other blocks schematic | loop bench at tt outside sign-off | met |
-| Power, stretch, transistors (power_stretch) | at most 4 mW | 4.526 | not required | not required | 4.526 mW at tt | -0.526 mW | transistors, ringcore extracted (second revision), other blocks schematic | loop bench at tt outside sign-off | stretch, missed |
+| Reset to injection lock, every N, model (lock_time) | at most 20 us | 15.01 | 15.01 to 17.1 | 15.01 to 15.82 | 17.1 us at ss | +2.9 us | model (second revision) | CI run of 708ad40 | met |
+| Power, injection mode, 800 MHz, spine loaded, transistors (power) | at most 6 mW | 4.526 | not required | not required | 4.526 mW at tt | +1.474 mW | transistors, ringcore extracted (second revision), other blocks schematic | CI run of 708ad40 | met |
+| Power, stretch, transistors (power_stretch) | at most 4 mW | 4.526 | not required | not required | 4.526 mW at tt | -0.526 mW | transistors, ringcore extracted (second revision), other blocks schematic | CI run of 708ad40 | stretch, missed |
 | Closed loop holds lock, transistors, typical corner (lock_typical) | at most 10 ps | 0.459 to 0.622 | not required | not required | 0.622 ps at tt | +9.378 ps | transistors, ringcore extracted, other blocks schematic | build/signoff/realock | met |
 | Closed loop holds lock, transistors, every corner (lock) | at most 10 ps | 0.459 to 0.622 | 0.643 to 0.734 | 0.002 to 0.335 | 0.734 ps at ss | +9.266 ps | transistors, ringcore extracted, other blocks schematic | build/signoff/realock | met |
 | Ring cycles in a reference period minus N, transistors, every corner (lock_count) | at most 0 | 0 | 0 | 0 | 0 at tt | 0 | transistors, ringcore extracted, other blocks schematic | build/signoff/realock | met |
@@ -116,7 +116,6 @@ The margin is the distance of the worst figure inside its limit, negative where 
 
 ### Unmet rows
 
-- lock_time: the first revision's model cold starts locked within 16.29 us at every corner. On the ring core's second revision the row stands in `signoff/pending`, which gives its figures and reasons.
 - power_stretch: the second revision draws 4.526 mW at tt, 800 MHz, injection mode, spine loaded, all twelve supplies (ring 2.140 mW, output buffers 1.595 mW), against the stretch limit of 4 mW. The 6 mW row holds.
 
 - quadrature: mean + 3 sigma of quad_error_deg over 20 mismatch samples is 22.4 at tt, 20.7 at ss and 22.4 at ff (ring bench on the drawn core in CI) against 4, because the injection switch holds p0 and n0 together at mid-supply for the pulse width and the ph0 and ph180 buffers resolve that plateau by their trip-point mismatch; three attempts are recorded in the failure note on the injected cycle: the bench as built, the narrowest width code (5.7 to 6.4 on 3 to 5 samples) and the buffers on stages 1 and 3 (4.7 to 5.9); the spacings away from the pulse alone give 3.4 to 5.1, so the row also needs less mismatch in the ring and buffers, and moving the buffers changes the plan and must be read first
