@@ -926,7 +926,6 @@ def cold_starts(measured, temp, folder):
             show("lock_time_us", 1000)
 
 
-
 def search_at_ends(measured, temp, tables, folder):
     """Band searches of the model on the tuning tables of the corner's supply and temperature ends,
     each at the table's own temperature, as far as the hand-over to SAMP_CAL. Returns the number
