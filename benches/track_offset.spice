@@ -313,7 +313,8 @@ setplot $lookup_plot
 let diff = v(p0) - v(n0)
 let tnow = time[length(time) - 1]
 set tnow_s = "$&tnow"
-let t1 = tnow - const.period
+* A window of one and a half periods holds a crossing even when one falls on its end.
+let t1 = tnow - 1.5*const.period
 if lock_falling = 1
   meas tran tcross when diff=0 fall=1 td=$&t1
 else

@@ -48,22 +48,30 @@ The blocks bench prints the settled balance's distance from both end codes (row
 samp_balance_margin, at least 2 codes for N = 6, 7 and 8).
 
 The samp range then moved earlier at the cause. The pulse generator's fixed ramp load (XCsf) is
-halved, which brings samp 14.6 ps (ff) to 23.7 ps (ss) earlier, 5.6 to 6.7 codes. The mended deck
-on the extracted core, outside CI, with the band that the search keeps at vmid:
+halved, which brings samp 14.6 ps (ff) to 23.7 ps (ss) earlier, 5.6 to 6.7 codes. The settled
+balance from the blocks bench at each corner and crossing (`make blocks CORNER=`, extracted core,
+committed netlists, outside CI), whose offset decks start from the band that the search keeps and
+the tuning table's balance:
 
 ========  =====  =====  =====
 Case      N = 6  N = 7  N = 8
 ========  =====  =====  =====
 tt        16.5   14.5   15.5
 ss        24.5   20.5   20.5
-ff        4.5    3.5    5.5
+ff        4.5    4.5    5.5
 ss_cold   20.5   21.5   23.5
 ff_hot    14.5   11.5   10.5
 ss_rc     7.5    4.5    4.5
 ff_rc     28.5   27.5   29.5
 ========  =====  =====  =====
 
-Every balance lies inside the range. The corners keep at least 3.5 codes at either end, but ff_rc
+A balance holds to one code. At ff for N = 7, twelve offset decks that differ only in the first
+reference edge, the settling time, the stage 0 crossing aimed at, the start of the search, the
+time step, reltol, the linear solver, ngspice's start-up file or the maths library's code path
+read 3.5 four times and 4.5 eight times; at ss_rc for N = 7 seven such runs all read 4.5, and at
+tt for N = 8 four read 15.5.
+
+Every balance lies inside the range. The corners keep at least 4.5 codes at either end, but ff_rc
 at N = 8 keeps only 1.5 codes from code 31, short of the plan's 2. The spread of 26 codes comes
 mostly from the resistors (ff against ff_rc): samp's ramp (3 kOhm) carries a much smaller
 resistor delay than the pulse end's late ramp (8 kOhm into a larger load), so resistors high or

@@ -142,9 +142,11 @@ every N, and search_refusals counts the searches that refuse a band whose window
 
 The offset deck counts the free-running ring only after four reference periods from its DC start,
 because the ring runs about 2000 ppm fast before that, and its run at the balance goes on into the
-injected cycles. Over the crossings outside CI the settled balance lies at 4.5 to 23.5 codes at
-ss_cold, ff_hot and ss_rc and at 27.5 to 29.5 at ff_rc, 1.5 codes from the top at N = 8, which
-stands in `signoff/pending` (failure note on the samp range).
+injected cycles. The blocks bench at every corner and crossing outside CI (`make blocks
+CORNER=`, extracted core, committed netlists) gives the table's balances again, and at the
+crossings 20.5 to 23.5 codes at ss_cold, 10.5 to 14.5 at ff_hot, 4.5 to 7.5 at ss_rc and 27.5 to
+29.5 at ff_rc, 1.5 codes from the top at N = 8, which stands in `signoff/pending` (failure note on
+the samp range, which also shows that a balance holds to one code).
 
 ![Tuning of every band at tt, ss and ff, ring_tune deck alone on the schematic core](doc/tuning.png)
 
