@@ -77,10 +77,11 @@ the part enabled restarts at PLL_ACQ, so PLL mode can be forced and released.
 
 The ring core is drawn (below), and every bench simulates its extracted netlist (Magic,
 capacitance only). The other blocks are still schematics with junction areas and estimated wire
-loads. The loop, blocks, quadrature and CI time tables below come from the CI run of this revision
-(`.ci/run` on a fresh clone of commit 708ad40, the ring core's second revision), and the layout
-section from the ring core's own sign-off run. `doc/datasheet.md` carries the first revision's
-figures but for lock_time and power, which come from this run, and says so.
+loads. The loop, blocks, quadrature and CI time tables below come from the CI run of commit
+e6614f5 (`.ci/run` on a fresh clone, the ring core's second revision), which gave every figure of
+the CI run of 708ad40 again but the CPU times, and the layout section from the ring core's own
+sign-off run. `doc/datasheet.md` carries the first revision's figures but for lock_time and
+power, which come from the run of 708ad40, and says so.
 Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
 -40 C, low).
 
@@ -107,7 +108,7 @@ from 20 to 150 ns after the band change from band 7 to band 0, which must stay w
 | step_agreement_pct | model against injection | 25.3 | 288.1 | 326.5 | at most 20 |
 | phase_spacing_deg | injection | 1.52 | 3.01 | 3.02 | |
 | samp_trim | look-up (band) | 15 (1) | 19 (0) | 5 (4) | inside 1 to 30 |
-| CPU time (s) | whole bench | 886 | 861 | 1125 | |
+| CPU time (s) | whole bench | 1141 | 1113 | 1394 | |
 
 The power at tt divides as ring 2.14 mW, output buffers 1.60, vtoi 0.34, pulse generator 0.15,
 divider 0.12, pump 0.08, bias 0.07, samplers 0.02 and reference buffer 0.02, so the stretch row of
@@ -138,7 +139,7 @@ every N, and search_refusals counts the searches that refuse a band whose window
 | beta at width codes 0 to 3 | 0.86 / 0.91 / 0.86 / 0.78 | 0.77 / 0.79 / 0.71 / 0.61 | 0.90 / 0.95 / 0.94 / 0.89 | |
 | rj_pll_ps, PLL mode, estimate | 23.5 | | | at most 30 at tt |
 | rj_ilcm_ps, injection mode, estimate | 3.92 | | | at most 9 at tt (stretch 7) |
-| CPU time (s) | 734 | 653 | 807 | |
+| CPU time (s) | 783 | 702 | 843 | |
 
 The offset deck counts the free-running ring only after four reference periods from its DC start,
 because the ring runs about 2000 ppm fast before that, and its run at the balance goes on into the
@@ -201,7 +202,7 @@ from the CI run of this revision (`.ci/run` on a fresh clone, extracted core).
 | same without the injected cycle, mean | 1.51 | 1.60 | 1.24 | |
 | buffer delay spread, mean (ps) | 2.50 | 2.76 | 2.04 | |
 | samples whose samp stops at code 31 | 10 | 17 | 0 | |
-| CPU time (s), 20 samples | 824 | 703 | 885 | |
+| CPU time (s), 20 samples | 849 | 938 | 1402 | |
 
 The first revision, which read the outputs from stages 0 and 2, gave 22.4, 20.7 and 22.4 deg at
 the balance. With the outputs on stages 1 and 3 the plateau that the injection switch holds no
@@ -250,20 +251,21 @@ logic through the OpenROAD flow" in `doc/` gives its settings.
 
 ### CI time
 
-`.ci/run` on a fresh clone of commit 708ad40 beside a copy of the shared documents, with HOME
-empty, took 31 minutes of wall time on eight cores and 143 CPU minutes (user 8480 s, system 99 s),
-under the 150 that CI is allowed but not 20 % under it, which the plan aims at (ci-cpu-time in
-`signoff/pending`). ringcore ended SIGNOFF PASS. realock ended SIGNOFF FAIL with one failure off
-the pending list: lock_time was met at every corner, and its pending row, which signoff refuses
-once nothing fails under it, was withdrawn after the run. The same machine ran the ring bench 2.1
-to 2.8 times faster than the machine of the previous CI run.
+`.ci/run` on a fresh clone of commit e6614f5 beside a copy of the shared documents, with HOME
+empty, took 38 minutes of wall time on eight cores and 175 CPU minutes (user 10420 s, system
+69 s), over the 150 that CI is allowed (ci-cpu-time in `signoff/pending`). ringcore ended SIGNOFF
+PASS, and realock SIGNOFF OPEN with every failure on the pending list. The CI run of 708ad40 took
+143 CPU minutes, and only the offset deck's look-back for a stage 0 crossing has changed since. In
+the run of e6614f5 the offset deck at ff for N = 6 took 161 CPU s, and 89 s outside CI beside two
+other runs, for the same number of iterations within 0.03 %, so the benches' CPU grows with the
+load that CI puts on the machine.
 
 | Bench (CPU s) | tt | ss | ff | All |
 |---|---|---|---|---|
-| loop | 886 | 861 | 1125 | 2872 |
-| ring, 20 samples | 824 | 703 | 885 | 2412 |
-| blocks | 734 | 653 | 807 | 2194 |
-| faults (pump reference at tt, bias kick, count sync) | | | | 680 |
+| loop | 1141 | 1113 | 1394 | 3648 |
+| ring, 20 samples | 849 | 938 | 1402 | 3188 |
+| blocks | 783 | 702 | 843 | 2328 |
+| faults (pump reference at tt, bias kick, count sync) | | | | 838 |
 
 ## Use
 
