@@ -65,11 +65,11 @@ ss_rc     7.5    4.5    4.5
 ff_rc     28.5   27.5   29.5
 ========  =====  =====  =====
 
-A balance holds to one code. At ff for N = 7, twelve offset decks that differ only in the first
-reference edge, the settling time, the stage 0 crossing aimed at, the start of the search, the
-time step, reltol, the linear solver, ngspice's start-up file or the maths library's code path
-read 3.5 four times and 4.5 eight times; at ss_rc for N = 7 seven such runs all read 4.5, and at
-tt for N = 8 four read 15.5.
+A balance holds to one code. At ff for N = 7, twelve offset decks that differ only in the
+look-up's first guess, the first reference edge, the settling time, the stage 0 crossing aimed
+at, the search's first code, the time step, reltol, the linear solver, ngspice's start-up file or
+the maths library's code path read 3.5 four times and 4.5 eight times; at ss_rc for N = 7 seven
+such runs all read 4.5, and at tt for N = 8 four read 15.5.
 
 Every balance lies inside the range. The corners keep at least 4.5 codes at either end, but ff_rc
 at N = 8 keeps only 1.5 codes from code 31, short of the plan's 2. The spread of 26 codes comes
