@@ -220,14 +220,23 @@ ss, so samp stops up to a few codes before it, on the side where SAMP_CAL leaves
 | Area | 77.4 x 76.3 um, 5904 um2 |
 | Transistors, MIM capacitors | 183, 24 |
 | Wiring per ring node | 11.7 to 12.8 fF |
-| core.f_high_mhz at tt / ss / ff | 1086 / 873 / 1326 (at least 800) |
+| core.f_high_mhz at tt / ss / ff | 1153 / 916 / 1432 (at least 800) |
 
 The figures come from `signoff run signoff/ringcore.toml -j 1` on this revision (plate holders of
-0.42/0.5 um), which ended SIGNOFF PASS; the wiring per node is from the same run on commit 2e22841,
+0.42/0.5 um, vtoi's conversion resistor of 11.2 kOhm), which ended SIGNOFF PASS; the core bench
+loads the core with vtoi, and the same run on commit 6c417bf~1, where the resistor was 13.1 kOhm, gave
+core.f_high_mhz of 1086 / 873 / 1326. The wiring per node is from the same run on commit 2e22841,
 whose holders were 1 um long. The run on 2e22841 also ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in Netgen (155
 devices after parallel fingers are merged, 17 ports), and core_f_high met at every corner. Its
 fault, the 4x band capacitor drawn 2.6% narrow, is refused by LVS. The run took 49 CPU seconds
 (of which the three core benches took 32) and 48 seconds of wall time.
+
+The sign-off's DRC, the kit's KLayout deck and Magic's, does not report a miss of the enclosure
+of diffusion and tap by their implants (nsd.5a and psd.5a, 0.125 um, butting edges excepted); the
+KLayout deck has no such rule.
+`python3 -m analysis.implants build/ringcore.gds` checks these two rules, and pytest runs it on
+the built core (`tests/test_implants.py`): it finds no miss on this revision. Each tap's implant
+in the node blocks reaches 0.125 um beyond the tap's inner end.
 
 The buffer copies on p0, n0 and n2 are drawn as the buffer first stage (pfet 5/0.15, nfet
 3.4/0.25) in two fingers each, with the drains on the outer rows, and the schematic gives them
@@ -295,7 +304,8 @@ every figure against the specification's limits, and only a last line of SIGNOFF
 off. SIGNOFF OPEN means that every failure stands on the list in `signoff/pending`. The benches
 also need ngspice 45 with d_cosim, Verilator (through `ngspice vlnggen`), Icarus Verilog, the
 SKY130 kit under `$PDK_ROOT`, Magic and Netgen (through `signoff`), Python with the klayout module
-(`$PYTHON_EXE`) for the layout script, and Python with numpy, scipy, control, matplotlib and pytest.
+(`$PYTHON_EXE`) for the layout script, and Python with numpy, scipy, control, matplotlib, pytest and the
+klayout module (for the implant check in pytest).
 `.ci/run` installs the Python packages and the build tools.
 
 ## Layout of the sources
