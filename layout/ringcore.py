@@ -355,7 +355,8 @@ def block(c, node):
     c.box("met1", 0.7, TOP_TAP - 0.25, reach("vss"), TOP_TAP + 0.25)
     land(c, "vss", 0.27, "met1")
     land(c, "vss", TOP_TAP, "met1")
-    # Each tap's implant reaches 0.125 beyond the tap's left end, at x = 0.555 (nsd.5a, psd.5a).
+    # The vdd tap's nsdm and the vss tap's psdm reach 0.125 beyond the taps' left ends at
+    # x = 0.68, to 0.555 (nsd.5a, psd.5a).
     c.box("nsdm", 0.555, -0.05, 5.725, 0.68)
     c.box("psdm", 0.675, 0.68, 5.725, 3.12)
     c.box("psdm", 6.175, -0.05, BLOCK_W + 0.125, 0.68)
