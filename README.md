@@ -267,7 +267,11 @@ PASS, and realock SIGNOFF OPEN with every failure on the pending list. The CI ru
 143 CPU minutes, and only the offset deck's look-back for a stage 0 crossing has changed since. In
 the run of e6614f5 the offset deck at ff for N = 6 took 161 CPU s, and 89 s outside CI beside two
 other runs, for the same number of iterations within 0.03 %, so the benches' CPU grows with the
-load that CI puts on the machine.
+load that CI puts on the machine. On a fresh clone of 7910e56 (the ring core's tap implants and
+the blocks bench's time-out changed since e6614f5), on an eight-core 2 GHz AMD EPYC of family 23,
+`.ci/run` took 78 minutes of wall time and 444 CPU minutes (user 26511 s, system 158 s), with the
+same verdicts and open figures; there the blocks bench took 2374, 2094 and 2772 CPU s at tt, ss
+and ff, and 2065 s at tt outside CI.
 
 | Bench (CPU s) | tt | ss | ff | All |
 |---|---|---|---|---|
