@@ -1,8 +1,9 @@
 """Enclosure of diffusion and tap by their implants, nsd.5a and psd.5a of the SKY130 periphery rules.
 
 The sign-off's DRC, the kit's KLayout deck (which has no such rule) and Magic's, does not report a
-miss of these two rules, so this check stands in for them. Each implant must enclose the diffusion and tap under it
-by 0.125 um, except on a butting edge, where the active goes on under the other implant.
+miss of these two rules, so this check stands in for them. Each implant must enclose the diffusion
+and tap under it by 0.125 um, except on a butting edge, where the active goes on under the other
+implant.
 """
 import argparse
 import sys
@@ -11,7 +12,7 @@ import klayout.db as db
 
 DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
 ENCLOSURE = 0.125  # um
-RULES = (("nsd.5a", NSDM, PSDM), ("psd.5a", PSDM, NSDM))
+RULES = (("nsd.5a", "nsdm", "psdm"), ("psd.5a", "psdm", "nsdm"))
 
 
 def region(layout, cell, pair):
@@ -21,16 +22,17 @@ def region(layout, cell, pair):
 def misses(layout, cell):
     """Every enclosure miss in cell and below, as (rule, x, y) with the active edge's centre in um."""
     active = region(layout, cell, DIFF) + region(layout, cell, TAP)
+    implants = {"nsdm": region(layout, cell, NSDM), "psdm": region(layout, cell, PSDM)}
     distance = round(ENCLOSURE / layout.dbu)
     found = []
     for rule, implant, other in RULES:
-        under = active & region(layout, cell, implant)
-        butting = (active & region(layout, cell, other)).edges()
+        under = active & implants[implant]
+        butting = (active & implants[other]).edges()
         edges = under.edges() - butting
         # An edge where the active runs on with no implant lies on the implant's edge, so it is
         # found at distance zero.
-        pairs = region(layout, cell, implant).edges().enclosing_check(edges, distance, False,
-                                                                       db.Metrics.Euclidian)
+        pairs = implants[implant].edges().enclosing_check(edges, distance, False,
+                                                          db.Metrics.Euclidian)
         for pair in pairs.each():
             centre = pair.second.bbox().center()
             found.append((rule, centre.x * layout.dbu, centre.y * layout.dbu))
